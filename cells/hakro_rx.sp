@@ -1,0 +1,81 @@
+* ==============================================================================
+* hakro_rx.sp  receive lane top level
+* ==============================================================================
+.subckt hakro_rx pad_p pad_n iref en band4 band3 band2 band1 band0
++ fine6 fine5 fine4 fine3 fine2 fine1 fine0 pup pdn kp1 kp0
++ q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
++ ck312 ck156 ck78 vdd vss
+
+* ------------------------------------------------------------------------------
+* Input and bias
+* ------------------------------------------------------------------------------
+xterm  pad_p pad_n rx_term
+xbias  iref nbias pbias vgn vgp vdd vss rx_bias
+xamp   pad_p pad_n amp_p amp_n vgn vgp nbias pbias vdd vss rx_amp
+xbuf   amp_p amp_n smp_p smp_n vdd vss rx_buf
+
+* ------------------------------------------------------------------------------
+* Ring and clock buffers
+* ------------------------------------------------------------------------------
+xring  en band4 band3 band2 band1 band0 fine6 fine5 fine4 fine3 fine2 fine1 fine0
++      pup pdn kp1 kp0 nbias p0 p45 p90 p135 p180 p225 p270 p315 vdd vss ring
+xcb0   p0   ck0   vdd vss clk_buf
+xcb45  p45  ck45  vdd vss clk_buf
+xcb90  p90  ck90  vdd vss clk_buf
+xcb135 p135 ck135 vdd vss clk_buf
+xcb180 p180 ck180 vdd vss clk_buf
+xcb225 p225 ck225 vdd vss clk_buf
+xcb270 p270 ck270 vdd vss clk_buf
+xcb315 p315 ck315 vdd vss clk_buf
+
+* ------------------------------------------------------------------------------
+* Samplers
+* ------------------------------------------------------------------------------
+xsd0   smp_p smp_n ck0   d0 d0b vdd vss sampler
+xse0   smp_p smp_n ck90  e0 e0b vdd vss sampler
+xsd1   smp_p smp_n ck180 d1 d1b vdd vss sampler
+xse1   smp_p smp_n ck270 e1 e1b vdd vss sampler
+
+* ------------------------------------------------------------------------------
+* Deserialiser and divider
+* ------------------------------------------------------------------------------
+xdes   d0 e0 d1 e1 ck0 ck90 ck180 ck270 ck156
++      q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 vdd vss deser
+xdiv   ck0 ck312 ck156 ck78 vdd vss clk_div
+
+* ------------------------------------------------------------------------------
+* Odd-phase dummy loads
+* ------------------------------------------------------------------------------
+* The 45, 135, 225 and 315 degree buffers see the gate area of one sampler
+* clock pin (6 um tail, four 0.5 um resets) and one deserialiser phase pin
+* (2.1/3.15 um), so every ring node carries the same buffer load.
+xdn45  vss ck45  vss vss sky130_fd_pr__nfet_01v8 w=8.1  l=0.15 ad=2.35 as=2.35 pd=16.78 ps=16.78
+xdp45  vdd ck45  vdd vdd sky130_fd_pr__pfet_01v8 w=5.15 l=0.15 ad=1.49 as=1.49 pd=10.88 ps=10.88
+xdn135 vss ck135 vss vss sky130_fd_pr__nfet_01v8 w=8.1  l=0.15 ad=2.35 as=2.35 pd=16.78 ps=16.78
+xdp135 vdd ck135 vdd vdd sky130_fd_pr__pfet_01v8 w=5.15 l=0.15 ad=1.49 as=1.49 pd=10.88 ps=10.88
+xdn225 vss ck225 vss vss sky130_fd_pr__nfet_01v8 w=8.1  l=0.15 ad=2.35 as=2.35 pd=16.78 ps=16.78
+xdp225 vdd ck225 vdd vdd sky130_fd_pr__pfet_01v8 w=5.15 l=0.15 ad=1.49 as=1.49 pd=10.88 ps=10.88
+xdn315 vss ck315 vss vss sky130_fd_pr__nfet_01v8 w=8.1  l=0.15 ad=2.35 as=2.35 pd=16.78 ps=16.78
+xdp315 vdd ck315 vdd vdd sky130_fd_pr__pfet_01v8 w=5.15 l=0.15 ad=1.49 as=1.49 pd=10.88 ps=10.88
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+cw_amp_p  amp_p  vss 10f
+cw_amp_n  amp_n  vss 10f
+cw_smp_p  smp_p  vss 25f
+cw_smp_n  smp_n  vss 25f
+cw_ck0    ck0    vss 12f
+cw_ck90   ck90   vss 12f
+cw_ck180  ck180  vss 12f
+cw_ck270  ck270  vss 12f
+cw_ck45   ck45   vss 12f
+cw_ck135  ck135  vss 12f
+cw_ck225  ck225  vss 12f
+cw_ck315  ck315  vss 12f
+cw_d0     d0     vss 5f
+cw_e0     e0     vss 5f
+cw_d1     d1     vss 5f
+cw_e1     e1     vss 5f
+cw_ck156  ck156  vss 10f
+.ends hakro_rx

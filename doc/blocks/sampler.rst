@@ -1,0 +1,167 @@
+=========================================
+Samplers, deserialiser and clock divider
+=========================================
+
+1. Design
+=========
+
+1.1 Sampler
+-----------
+
+Each of the four samplers is a StrongARM latch clocked at 625 MHz. It resets
+while ``clk`` is low and decides on the rising edge, which is the sampling
+instant. The input pair is nfet_01v8_lvt, because the buffer holds the inputs
+at a common mode of about 0.9 V and the standard device has too little
+overdrive there to meet the clock-to-q budget. The regeneration devices are
+2 x 0.3 um. Minimum-length devices in that position gave most of the offset.
+
+The output latch drives ``q`` and ``qb`` from both StrongARM outputs and their
+inverses at the same time, and a weak long-channel inverter pair holds the
+result through the reset phase, so ``q`` is rail to rail for the whole clock
+period. A NAND set-reset latch was simulated first. Its input load on the
+StrongARM outputs depends on the stored state, and it showed about 9 mV of
+offset with mismatch switched off (typical corner, ``q`` loaded by the
+deserialiser input), against under 1 mV for the present latch in the same
+testbench.
+
+1.2 Deserialiser
+----------------
+
+The deserialiser takes the four sample streams (``d0``, ``e0``, ``d1``,
+``e1``) into one 16-bit word per ``ck156`` cycle. It contains 228 kit
+transistors. Every stream is shifted by dynamic C2MOS flip-flops on the phase
+half a period after its own sampler clock, where the sample has settled for
+0.56 ns and stays for another 1.04 ns. ``d1`` and ``e1`` are shifted on
+``ck90`` and ``e0`` on ``ck0``. ``d0`` is taken on ``ck180`` and then moves
+to ``ck0``. Each dynamic node is rewritten every 1.6 ns.
+
+The output register is one clocked inverter per bit, driving ``q`` directly.
+Its inputs are the inverted master nodes of the shift registers, which hold
+still through the load window, so no extra inverter is needed and each chain
+ends in a master latch alone. The load window runs from a ``ck0`` rise to the
+following ``ck90`` rise, once per word. It is enabled when ``ck156`` sampled
+on ``ck180`` is high in the present and the previous cycle, which places it in
+the second ``ck0`` cycle after each ``ck156`` rise. The word therefore changes
+about midway between ``ck156`` rises. Between windows ``q`` is held on its own
+capacitance for about 6 ns, which is less than one ``ck156`` period. When the
+window closes, coupling through the clock devices lifts a high ``q`` about
+0.1 V above the supply and pulls a low one about 0.05 V below ground.
+
+Note that the divider delay from ``ck0`` to ``ck156`` must stay below about
+0.7 ns, because ``ck156`` is sampled on the next ``ck180`` rise.
+
+``ck0`` also drives the divider's first stage. The inverters on ``ck90``,
+``ck180`` and ``ck270`` are therefore sized to the gate area of the ``ck0``
+inverter and the divider's clock devices together, to keep the four quarters
+of the ring equally loaded. ``ck270`` is not used otherwise.
+
+1.3 Clock divider
+-----------------
+
+The divider is three toggle stages in a ripple chain, 33 transistors in all.
+Each stage is a nine-transistor true single-phase clock (TSPC) flip-flop whose
+inverting output is fed straight back as data, followed by an output
+inverter that also clocks the next stage. Every internal node is rewritten
+within one cycle of its clock, so every starting state leads to toggling and
+no reset is needed. Every output edge follows a rising edge of ``ck``. Each
+stage's output node is dynamic while its clock is low, for 3.2 ns at most in
+the last stage.
+
+The divider and the deserialiser hold no static state. While the ring is
+stopped their nodes are left to leakage, so ``ck312``, ``ck156``, ``ck78`` and
+``q`` are undefined until the ring has run for two ``ck156`` periods.
+
+2. Word order
+=============
+
+The word presented at a ``ck156`` rise holds the samples taken at ``ck0``
+rises n-6 to n-3, where n is the ``ck0`` rise just before that ``ck156`` rise.
+The table gives the source of each output bit, with sample k+i the i-th
+sample of the word in time order.
+
+======  =============  ======  =============
+Output  Sample         Output  Sample
+======  =============  ======  =============
+q0      d0, k          q8      e0, k
+q1      d1, k          q9      e1, k
+q2      d0, k+1        q10     e0, k+1
+q3      d1, k+1        q11     e1, k+1
+q4      d0, k+2        q12     e0, k+2
+q5      d1, k+2        q13     e1, k+2
+q6      d0, k+3        q14     e0, k+3
+q7      d1, k+3        q15     e1, k+3
+======  =============  ======  =============
+
+3. Device sizes
+===============
+
+The sampler's sizes are listed below. Lengths are 0.15 um unless given.
+
+==========================  =================  ===================================
+Device                      W / L (um)         Reason
+==========================  =================  ===================================
+tail                        6                  clock to q
+input pair (lvt)            6 / 0.4            offset and overdrive at 0.9 V
+regeneration, n and p       2 / 0.3            offset
+reset pMOS                  0.5                precharge within the low phase
+output inverters            0.64 n, 0.96 p     light load on the StrongARM nodes
+output drivers              1.5                clock to q into the deserialiser
+keepers                     0.42 / 0.5         weak enough to be overdriven
+==========================  =================  ===================================
+
+The deserialiser's clocked inverters use 0.42 um nMOS and 0.64 um pMOS. Its
+phase inverters are 2.1 / 3.15 um on ``ck90``, ``ck180`` and ``ck270`` and
+0.84 / 1.26 um on ``ck0``. The divider's stages use 0.84 um devices, with
+0.42 um for the input nMOS and 0.64 um for the precharge pMOS, and 0.84 /
+1.26 um output inverters.
+
+4. Measured results
+===================
+
+The results below were simulated on the schematic at the typical corner
+(1.8 V, 25 C) with estimated wire loads. Each row names the testbench that
+printed it.
+
+============================================  =====================  ==================
+Quantity                                      Value                  Testbench
+============================================  =====================  ==================
+sampler offset, worst of 30 mismatch samples  13.9 mV                benches/sampler.sp
+sampler offset, sigma of the 30 samples       6.1 mV                 benches/sampler.sp
+sampler offset, no mismatch                   -0.85 mV               benches/sampler.sp
+clock to q, +-75 mV input                     240.8 ps               benches/sampler.sp
+sampler supply current                        73.0 uA                benches/sampler.sp
+deserialiser word errors (14 words)           0                      benches/deser.sp
+q setup to the ck156 rise                     3.00 ns                benches/deser.sp
+q hold after the ck156 rise                   3.30 ns                benches/deser.sp
+deserialiser supply current                   0.193 mA               benches/deser.sp
+divider start, five starting states           all divide by 2, 4, 8  benches/div.sp
+divider supply current                        0.026 mA               benches/div.sp
+============================================  =====================  ==================
+
+Clock to q ranged from 236 to 244 ps and the sampler current from 72.8 to
+73.4 uA over the 30 mismatch samples.
+
+At the slow corner (1.71 V, 125 C) the deserialiser testbench gave no word
+errors, 2.95 ns setup, 3.33 ns hold and 0.188 mA, with ``q`` between -0.05 V
+and 1.82 V at every check. The divider testbench divided correctly from all
+five starting states there and drew 0.026 mA.
+
+The sampler testbench drives ``clk`` through 200 ohm with 50 ps edges and the
+inputs through 1 kohm at 0.9 V, with ``q`` loaded by a replica of the
+deserialiser's input flop. The offset is found by bisection over +-60 mV in
+eleven steps, each holding the input for five clock cycles. Clock to q is taken
+at +-75 mV, half the smallest eye that the lane allows, from ``clk`` at half
+supply to ``q`` at half supply.
+
+The deserialiser testbench drives the four streams from PRBS7 patterns with
+50 ps edges through 1 kohm, each changing 0.2 ns after its phase clock, and
+takes ``ck156`` from the divider. A bit is counted as an error if it differs
+from the expected sample at the ``ck156`` rise or 2.5 ns before or after it.
+The last 16 samples of each stream alternate in groups of four, so every output
+bit toggles there and the setup and hold search always finds an edge.
+
+The divider testbench runs five dividers for 112 ns: one from the operating
+point, two forced into inconsistent input and output states, one with every
+stage node at half supply and the clock starting high, and one powered by a
+10 ns supply ramp. For each output the period averaged over four cycles after
+30 ns must lie within 1% of two, four or eight ``ck`` periods.

@@ -1,0 +1,65 @@
+<!-- ==============================================================================
+     README.md  HAKRO receive lane
+     ============================================================================== -->
+# HAKRO receive lane
+
+HAKRO is the receive end of a 1.25 Gb/s NRZ lane between two dies of a network-in-package, on SKY130 at
+1.8 V ±5% from −40 to 125 °C. The lane arrives on a 100 Ω differential line matched at both ends
+(2Rout = Zdiff = Rin), after the transmission-line circuit of "High-Speed Transmission Circuit for Micro Network
+on Si ULSI" (section 2). A res_high_po resistor terminates the pads. A complementary-pair amplifier, coupled
+from the pads by MIM capacitors and biased inside the IP, drives resistive-feedback inverters that lift the signal
+for four half-rate StrongARM samplers. Latch deserialisers gather the data and edge samples into a 16-bit word at
+156.25 MHz. A four-stage differential ring at 625 MHz, tuned by band capacitors on all eight nodes and a fine
+current DAC with a proportional segment, gives the sampling phases. A bang-bang phase detector and a
+second-order digital loop in SystemVerilog close the loop.
+
+The block diagram shows the data path from the pads to the word.
+
+```
+          rx_term   rx_amp             rx_buf        sampler x4          deser            loop RTL
+ pad_p ─┬─[100Ω]─┬─||─[n+p pairs]─┬─[inverters]─┬─ d0  @ 0°   ──┐
+ pad_n ─┴────────┴─||─            │             ├─ e0  @ 90°  ──┼─[4 x 1:4]─ q[15:0] ─[rx_bbpd, rx_loop_filter]
+                                  │             ├─ d1  @ 180° ──┤   @156.25 MHz        pup pdn kp fine
+                                  │             └─ e1  @ 270° ──┘                        │
+ iref ─[rx_bias]─ tails, gate biases                                                     │
+ ring: 4 stages, en, band[4:0] on 8 nodes, fine[6:0] + pup/pdn DAC ◄─────────────────────┘
+       ─ clk_buf x8 ─ 4 phases ─ samplers, deser;  0° ─ clk_div ─ ck312, ck156, ck78
+```
+
+## 1. Results
+
+The table gives the specification's rows as last measured. Every figure comes from the schematic (hand-written
+SPICE with junction areas and estimated wire loads) in ngspice, at the corner named, by the run named.
+RESULTS_TABLE
+
+## 2. Set-up and use
+
+The project needs `signoff`, the sign-off command installed on the design machines (`signoff help`). Its last
+line is the verdict, and only SIGNOFF PASS is signed off. Every unmet row and every part not yet built stands in
+signoff/pending, and `signoff run` prints SIGNOFF OPEN while that list is not empty. ngspice 45 with XSPICE
+(d_cosim and the ivlng bridge), Icarus Verilog 13 and the SKY130 PDK under $PDK_ROOT are also needed. Python
+packages are pinned in requirements.txt.
+
+The two commands below do all the set-up they need. The first runs the transistor lane at the typical corner,
+and the second runs the tests.
+
+```
+make lane
+make test
+```
+
+`make signoff` runs the whole sign-off, and `.ci/run` is what CI runs on every landing.
+
+## 3. Repository
+
+The table lists the folders.
+
+| Folder | Contents |
+|---|---|
+| cells/ | one SPICE subcircuit a block, ring.sp and the top level hakro_rx.sp |
+| rtl/ | loop logic in SystemVerilog |
+| benches/ | ngspice decks, the lane script and the bench channel and driver (benches/lib) |
+| hakro/ | Python measurement code (raw files, eye, bits, energy, ring table, channel S-parameters, PRBS) |
+| signoff/ | the sign-off configuration, its locked limits and the pending list |
+| tests/ | pytest tests, RTL testbenches, cases written here (tests/cases) |
+| doc/ | block notes, channel note, design review table and design notes |

@@ -30,6 +30,7 @@ ACQ_CYCLES    = 25              # ck156 cycles of acquisition (200 UI)
 SKIP_BITS     = 32              # compare window opens this many bits after tracking
 MIN_BITS      = 254
 EXTRA_BITS    = 280             # bits simulated after the window opens
+CALIBRATIONS  = 3               # short whole-receiver runs to scale the ring table
 # Channel instances: -26 dB is the channel as built. The -20 dB variant takes a
 # 50 mm package with stronger inductive lane coupling and thinner on-die loss,
 # which keeps the victim at 3.95 dB and gives -19.99 dB of FEXT at 625 MHz.
@@ -119,7 +120,7 @@ def loop_lines(fine_init):
     return lines
 
 
-def write_deck(where, folder, band, fine, rate, stop_s, channel):
+def write_deck(where, folder, band, fine, rate, stop_s, channel, name="lane"):
     ui_s = 1.0 / rate
     count = int(np.ceil((stop_s - DATA_S) / ui_s)) + 2
     victim = prbs.bits("prbs7", count)
@@ -178,12 +179,12 @@ def write_deck(where, folder, band, fine, rate, stop_s, channel):
         "set filetype=binary",
         "save " + " ".join(probes),
         f"tran 5p {stop_s:.4g} 0 25p",
-        "write lane.raw",
+        f"write {name}.raw",
         "quit",
         ".endc",
         ".end",
     ]
-    deck = folder / "lane.sp"
+    deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck, victim
 
@@ -250,6 +251,22 @@ def run_ngspice(deck, folder, log_name):
         raise SystemExit(f"lane: ngspice failed ({done.returncode}): {' | '.join(bad)}")
 
 
+def fine_step(where, ring_dir, band, fine):
+    """Mean table step over the fine codes either side of the one chosen."""
+    low, high = max(fine - 1, 0), min(fine + 1, 127)
+    below, above = ring_table.measure([(band, low), (band, high)], where["header"], where["netlist"], ring_dir,
+                                      vdd=where["vdd"])
+    return abs(above - below) / (high - low)
+
+
+def short_check(where, folder, band, fine, rate, channel, attempt):
+    """Ring frequency of the whole receiver at one code, loop held in reset."""
+    deck, _ = write_deck(where, folder, band, fine, rate, CHECK_S[1], channel, name=f"check{attempt}")
+    run_ngspice(deck, folder, f"check{attempt}.log")
+    time_s, wave = raw.read_raw(folder / f"check{attempt}.raw", ["v(xrx.ck0)"])
+    return frequency(time_s, wave["v(xrx.ck0)"], where["vdd"] / 2, CHECK_S)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("mode", choices=["model", "lane"])
@@ -260,10 +277,12 @@ def main():
     folder = where["dir"]
 
     # block table
-    band, fine, table_hz = ring_table.find_code(args.rate / 2, where["header"], where["netlist"], folder / "ring")
-    below, above = ring_table.measure([(band, max(fine - 1, 0)), (band, min(fine + 1, 127))],
-                                      where["header"], where["netlist"], folder / "ring")
-    step_hz = abs(above - below) / (min(fine + 1, 127) - max(fine - 1, 0))
+    vdd = where["vdd"]
+    target = args.rate / 2
+    ring_dir = folder / "ring"
+    table = ring_table.endpoint_table(where["header"], where["netlist"], ring_dir, vdd=vdd)
+    band, fine, table_hz = ring_table.find_code(target, where["header"], where["netlist"], ring_dir, vdd=vdd, table=table)
+    step_hz = fine_step(where, ring_dir, band, fine)
     emit("start_band", band)
     emit("start_fine", fine)
     emit("table_mhz", table_hz / 1e6)
@@ -271,12 +290,29 @@ def main():
     if args.mode == "model":
         return 0
 
-    # transistor lane
+    # lane scale: the table deck lacks the receiver's own wiring and loads
     build_loop(folder)
+    scale = 1.0
+    for attempt in range(CALIBRATIONS):
+        lane_hz = short_check(where, folder, band, fine, args.rate, CHANNELS[args.crosstalk_db], attempt)
+        scale = lane_hz / table_hz
+        emit(f"calibration{attempt}_mhz", lane_hz / 1e6)
+        if abs(lane_hz - target) <= step_hz:
+            break
+        band, fine, table_hz = ring_table.find_code(target / scale, where["header"], where["netlist"], ring_dir,
+                                                    vdd=vdd, table=table)
+        step_hz = fine_step(where, ring_dir, band, fine)
+    expected_hz = scale * table_hz
+    emit("lane_scale", scale)
+    emit("lane_band", band)
+    emit("lane_fine", fine)
+    emit("expected_mhz", expected_hz / 1e6)
+
+    # transistor lane
     stop_s = RESET_S + (ACQ_CYCLES + 3) * 8 / args.rate + (SKIP_BITS + EXTRA_BITS) / args.rate
     deck, victim = write_deck(where, folder, band, fine, args.rate, stop_s, CHANNELS[args.crosstalk_db])
     run_ngspice(deck, folder, "lane.log")
-    measure(where, folder, victim, args.rate, table_hz, step_hz)
+    measure(where, folder, victim, args.rate, expected_hz, scale * step_hz)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     emit("cpu_s", used.ru_utime + used.ru_stime)
     return 0

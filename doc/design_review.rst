@@ -84,3 +84,47 @@ built yet" does not exist in the project today, and its finding is listed in sig
      - minor
      - The budget reads 83 to 121 ohm.
      - Bench term, and the lane prints term_ohm from its operating point.
+
+2. Second Review
+================
+
+A second review of the plan by reading found the four cases below. Each entry gives the failing case in short,
+the fix or the reason for none, and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 28 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - A count taken from captured ripple-divider levels and a Gray count that changes later can read 8N
+       instead of 8N+8 at a wrap, an error of four fine steps in the last search window.
+     - serious
+     - rx_freq_detect is to count with one Gray counter on ck312, with no captured levels and doubled windows,
+       and the model is to carry divider and clock-tree delays.
+     - Not built yet (listed in signoff/pending).
+   * - S2
+     - After lock at −40 C a die warming to 125 C can run the fine code to an end, and nothing restarts the
+       search.
+     - serious
+     - In tracking, the sequencer is to clear lock and rerun the search when the fine code reaches an end or the
+       count leaves its tolerance, with a model case of drift after lock.
+     - Not built yet (listed in signoff/pending).
+   * - S3
+     - A 1 MHz coupling corner lets baseline wander on PRBS31 close the eye, which PRBS7 never shows.
+     - serious
+     - The coupling corner is 79 kHz at the typical corner and 62 kHz at the slow one. The error-rate estimate
+       on PRBS31 statistics with wander belongs to the model.
+     - Bench amp prints corner_hz, held below 1 MHz by its own row. The PRBS31 estimate is not built yet.
+   * - S4
+     - A lane of about 450 bits waits for a lock indication from the count and checker that comes thousands of
+       bits later.
+     - serious
+     - The loop's acquisition length is 25 ck156 cycles (200 UI), set when the co-simulation image is built, and
+       the loop's tracking output is the lane's lock indication. The lane opens its compare window 32 bits after
+       it. The sequencer's own lock, checked on the model, is not built yet.
+     - Bench lane prints tracking_ns, lead_in_bits and bits_compared.

@@ -156,6 +156,15 @@ def schedule(settles, window):
     return starts, opens
 
 
+def clock_load(node):
+    """Gate area of a sampler clock pin and a deserialiser phase pin, with wire."""
+    return [
+        f"xldn_{node} 0 {node} 0 0 sky130_fd_pr__nfet_01v8 w=8.1 l=0.15 ad=2.35 as=2.35 pd=16.78 ps=16.78",
+        f"xldp_{node} vdd {node} vdd vdd sky130_fd_pr__pfet_01v8 w=5.15 l=0.15 ad=1.49 as=1.49 pd=10.88 ps=10.88",
+        f"cw_{node} {node} 0 12f",
+    ]
+
+
 def deck_text(codes, header, netlist, ring_path, wave_path, vdd, settles, window=WINDOW_NS):
     starts, opens = schedule(settles, window)
     stop = opens[-1] + window + 0.5
@@ -170,8 +179,9 @@ def deck_text(codes, header, netlist, ring_path, wave_path, vdd, settles, window
         f".include {ring_path}",
         "",
         f"vsup vdd 0 {vdd}",
-        "iref vdd nbias 50u",
-        "xmref nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6",
+        f"vbref bref 0 {vdd}",
+        "iref bref iref 50u",
+        "xbias iref nbias pbias vgn vgp vdd 0 rx_bias",
         f"ven en_src 0 pwl(0 0 {ENABLE_NS}n 0 {ENABLE_NS + EDGE_NS}n {vdd})",
         "ren en_src en 1k",
     ]
@@ -189,7 +199,7 @@ def deck_text(codes, header, netlist, ring_path, wave_path, vdd, settles, window
     )
     for phase in PHASES:
         lines.append(f"xbuf{phase} p{phase} ck{phase} vdd 0 clk_buf")
-        lines.append(f"cload{phase} ck{phase} 0 25f")
+        lines += clock_load(f"ck{phase}")
     lines += [
         "",
         ".control",
@@ -406,9 +416,10 @@ def cover_and_step(header, netlist, workdir, jobs=1, vdd=None):
     return cover_pct(ranges), largest_step(steps, reaching) / 1e6, table, steps
 
 
-def find_code(target_hz, header, netlist, workdir, jobs=1, vdd=None):
-    """(band, fine, measured Hz) nearest the target."""
-    table = endpoint_table(header, netlist, workdir, jobs, vdd)
+def find_code(target_hz, header, netlist, workdir, jobs=1, vdd=None, table=None):
+    """(band, fine, measured Hz) nearest the target, from a given endpoint table or a new one."""
+    if table is None:
+        table = endpoint_table(header, netlist, workdir, jobs, vdd)
     ranges = band_ranges(table)
     inside = [band for band, (a, b) in ranges.items() if a <= target_hz <= b]
     if inside:

@@ -200,15 +200,15 @@ def frequency(time_s, clock_v, threshold_v, window_s):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def measure(where, folder, victim, rate, table_hz, step_hz):
+def measure(where, folder, victim, rate, step_hz):
     ui_s = 1.0 / rate
     time_s, wave = raw.read_raw(folder / "lane.raw")
     vdd = where["vdd"]
 
-    # ring at the starting codes
+    # ring at the starting codes against the data rate
     ring_hz = frequency(time_s, wave["v(xrx.ck0)"], vdd / 2, CHECK_S)
     emit("ring_check_mhz", ring_hz / 1e6)
-    emit("ring_check_error_steps", abs(ring_hz - table_hz) / step_hz)
+    emit("start_error_steps", abs(ring_hz - rate / 2) / step_hz)
 
     # lock indication
     rises = bits.rising_crossings(time_s, wave["v(tracking)"], vdd / 2)
@@ -312,7 +312,7 @@ def main():
     stop_s = RESET_S + (ACQ_CYCLES + 3) * 8 / args.rate + (SKIP_BITS + EXTRA_BITS) / args.rate
     deck, victim = write_deck(where, folder, band, fine, args.rate, stop_s, CHANNELS[args.crosstalk_db])
     run_ngspice(deck, folder, "lane.log")
-    measure(where, folder, victim, args.rate, expected_hz, scale * step_hz)
+    measure(where, folder, victim, args.rate, scale * step_hz)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     emit("cpu_s", used.ru_utime + used.ru_stime)
     return 0

@@ -84,3 +84,31 @@ ran at about 4.5 CPU seconds a nanosecond (25 ps maximum step, about 140 time po
 point) and did not finish 450 ns within its 40-minute limit. The deserialiser and divider were redrawn with
 fewer devices, and each code line of the loop now passes one kit inverter behind an inverting bridge instead of
 two.
+
+1.12 Ring table off the lane by 5%
+----------------------------------
+
+The first ring table fed the DAC from a bench mirror and loaded each clock buffer with 25 fF. At its code for
+625 MHz the ring in the whole receiver ran at 658 MHz, 86 fine steps away, and the loop never locked (130 errors
+in 312 bits at the typical corner). The table deck now takes nbias from rx_bias and loads each buffer with the
+gate area of a sampler clock pin and a deserialiser phase pin, which left 1.24 MHz (3.4 steps). The lane then
+runs the whole receiver for 24 ns at the table's code, scales the table by the ratio it measures, and picks the
+code again. At the typical corner the second pick ran at 625.14 MHz (0.4 fine steps from half the data rate),
+and the loop locked with no error in 288 bits.
+
+2. Run Times
+============
+
+The table gives the CPU time of the lane at the typical corner, as printed by the lane (cpu_s, children of the
+lane script), on the shared machine with other simulations running.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Run
+     - CPU time
+     - Note
+   * - lane at tt, 452 ns, ring table, two calibration runs and the lane
+     - 2650 s
+     - about 600 MOSFETs, 25 ps maximum step

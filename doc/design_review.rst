@@ -38,9 +38,9 @@ built yet" does not exist in the project today, and its finding is listed in sig
      - The lane compares bits before the loop has locked.
      - serious
      - The lane starts in acquisition from the table's codes and opens its compare window at the lock
-       indication plus 32 bits. It checks the ring's frequency at the starting codes first.
-     - Bench lane prints lead_in_bits, bits_compared and ring_check_error_mhz. The delayed-data make target is
-       not built yet.
+       indication plus 32 bits. It measures the ring's frequency at the starting codes before the loop runs.
+     - Bench lane prints lead_in_bits, bits_compared and start_error_steps, and the project's row
+       lane_start_frequency holds the start within one fine step. The delayed-data make target is not built yet.
    * - R4
      - The twisted ring can rest latched in its common-mode state.
      - serious

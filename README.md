@@ -30,7 +30,22 @@ The block diagram shows the data path from the pads to the word.
 
 The table gives the specification's rows as last measured. Every figure comes from the schematic (hand-written
 SPICE with junction areas and estimated wire loads) in ngspice, at the corner named, by the run named.
-RESULTS_TABLE
+
+| Row | Limit | Result | Corner | Run |
+|---|---|---|---|---|
+| 1. PRBS7 errors, both aggressors | 0 | 0 errors in 288 bits compared, 266 bits of lead-in | tt | `signoff sim signoff/hakro_rx.toml lane --corner tt` |
+| 1. PRBS7 errors at every corner, extracted ring | 0 | not met: ss and ff not brought up, ring not drawn | | |
+| 2. eye height at the sampler inputs | ≥ 150 mV at ss | 2639 mV at tt (ss not brought up) | tt | same lane run |
+| 2. eye width at the sampler inputs | ≥ 0.5 UI at ss | 0.88 UI at tt (ss not brought up) | tt | same lane run |
+| 3. band cover of 590 to 660 MHz | 100% | 100% at −40 and 125 °C at tt, ss and ff (schematic ring, before its table deck took rx_bias) | tt, ss, ff | `signoff sim signoff/hakro_rx.toml ring --corner X` |
+| 3. fine step | ≤ 0.6 MHz | 0.449 MHz worst | tt, ss, ff | same ring runs |
+| 4. sampler offset, worst of 30 samples | ≤ 35 mV | 13.9 mV (σ 6.1 mV) | tt | `signoff sim signoff/hakro_rx.toml sampler --corner tt --samples 30` |
+| 5. receiver energy | ≤ 24 pJ/bit | 5.69 pJ/bit | tt | same lane run |
+| 6. lock time and error-rate estimate | ≤ 60 µs, < 1e-12 | not built (the model does not exist yet) | | |
+| 7. model against transistors, eye height | ≤ 20% | not built | | |
+
+The lane compares 288 bits, so it shows no error rate below a few parts in a thousand. The typical eye is in
+doc/img/eye_tt.png and the channel's loss and crosstalk in doc/img/channel_loss.png.
 
 ## 2. Set-up and use
 

@@ -99,16 +99,33 @@ and the loop locked with no error in 288 bits.
 2. Run Times
 ============
 
-The table gives the CPU time of the lane at the typical corner, as printed by the lane (cpu_s, children of the
-lane script), on the shared machine with other simulations running.
+The table gives the CPU time that each lane printed (cpu_s, the children of the lane script: ring table,
+calibration runs and the lane) in the CI run of the first lane, with signoff running eight simulations at once.
+That whole `signoff run` took 3247 s of wall time, and the lanes were its longest chain. The ring bench took about
+4 CPU minutes a temperature on its own. The other benches were not timed one by one.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 40
 
-   * - Run
-     - CPU time
+   * - Bench and corner
+     - CPU time (s)
      - Note
-   * - lane at tt, 452 ns, ring table, two calibration runs and the lane
-     - 2650 s
-     - about 600 MOSFETs, 25 ps maximum step
+   * - lane, tt
+     - 2677
+     - 452 ns, about 600 MOSFETs, 25 ps maximum step
+   * - lane, ss
+     - 2297
+     -
+   * - lane, ff
+     - 3047
+     -
+   * - lane_1g5, tt
+     - 2439
+     - 1.5 Gb/s, stretch
+   * - lane_xtalk20, tt
+     - 2685
+     - −20 dB crosstalk, stretch
+
+Each lane is about three times the plan's 15 CPU minutes for one chain. The cost is in device evaluation: about
+140 time points a nanosecond at 15 to 30 ms a point.

@@ -28,24 +28,30 @@ The block diagram shows the data path from the pads to the word.
 
 ## 1. Results
 
-The table gives the specification's rows as last measured. Every figure comes from the schematic (hand-written
-SPICE with junction areas and estimated wire loads) in ngspice, at the corner named, by the run named.
+The table gives the specification's rows as last measured, on the schematic (hand-written SPICE with junction
+areas and estimated wire loads).
 
-| Row | Limit | Result | Corner | Run |
+| Row | Limit | Result | Corners | Run |
 |---|---|---|---|---|
-| 1. PRBS7 errors, both aggressors | 0 | 0 errors in 288 bits compared, 266 bits of lead-in | tt | `signoff sim signoff/hakro_rx.toml lane --corner tt` |
-| 1. PRBS7 errors at every corner, extracted ring | 0 | not met: ss and ff not brought up, ring not drawn | | |
-| 2. eye height at the sampler inputs | ≥ 150 mV at ss | 2639 mV at tt (ss not brought up) | tt | same lane run |
-| 2. eye width at the sampler inputs | ≥ 0.5 UI at ss | 0.88 UI at tt (ss not brought up) | tt | same lane run |
-| 3. band cover of 590 to 660 MHz | 100% | 100% at −40 and 125 °C at tt, ss and ff (schematic ring, before its table deck took rx_bias) | tt, ss, ff | `signoff sim signoff/hakro_rx.toml ring --corner X` |
-| 3. fine step | ≤ 0.6 MHz | 0.449 MHz worst | tt, ss, ff | same ring runs |
-| 4. sampler offset, worst of 30 samples | ≤ 35 mV | 13.9 mV (σ 6.1 mV) | tt | `signoff sim signoff/hakro_rx.toml sampler --corner tt --samples 30` |
-| 5. receiver energy | ≤ 24 pJ/bit | 5.69 pJ/bit | tt | same lane run |
-| 6. lock time and error-rate estimate | ≤ 60 µs, < 1e-12 | not built (the model does not exist yet) | | |
+| 1. PRBS7 errors, both aggressors | 0 | 0 errors at tt, ss and ff, on the ring's schematic (the ring is not drawn yet) | tt, ss, ff | lane |
+| bits compared after lock | ≥ 254 | 288 (tt, ss), 296 (ff), after 258 to 266 bits of lead-in | tt, ss, ff | lane |
+| 2. eye height at the sampler inputs | ≥ 150 mV at ss | 2668 mV at ss (2639 at tt, 2311 at ff) | ss | lane |
+| 2. eye width at the sampler inputs | ≥ 0.5 UI at ss | 0.88 UI at ss | ss | lane |
+| 3. band cover of 590 to 660 MHz | 100% | 100% at −40 and 125 °C, on the ring's schematic | tt, ss, ff | ring |
+| 3. fine step | ≤ 0.6 MHz | 0.507 MHz worst (tt, −40 °C) | tt, ss, ff | ring |
+| 4. sampler offset, worst of 30 samples | ≤ 35 mV | 13.9 mV | tt | sampler |
+| 5. receiver energy | ≤ 24 pJ/bit | 5.69 pJ/bit | tt | lane |
+| 6. lock time and error-rate estimate | ≤ 60 µs, < 1e-12 | not built (the model does not exist yet) | | model |
 | 7. model against transistors, eye height | ≤ 20% | not built | | |
+| stretch: PRBS7 at 1.5 Gb/s | 0 | 0 errors in 296 bits | tt | lane_1g5 |
+| stretch: PRBS7 with −20 dB crosstalk | 0 | 0 errors in 296 bits | tt | lane_xtalk20 |
 
-The lane compares 288 bits, so it shows no error rate below a few parts in a thousand. The typical eye is in
-doc/img/eye_tt.png and the channel's loss and crosstalk in doc/img/channel_loss.png.
+Every figure above comes from one run of `signoff run signoff/hakro_rx.toml` on a clean clone (the CI run of
+the first lane), bench by bench as the last column names, on the schematic in ngspice.
+
+The lane compares about 290 bits a corner, so it shows no error rate below a few parts in a thousand. The typical
+eye (doc/img/eye_tt.png) comes from `signoff sim signoff/hakro_rx.toml lane --corner tt` on the same circuit, and
+the channel's loss and crosstalk (doc/img/channel_loss.png) from `make channel-plot`.
 
 ## 2. Set-up and use
 

@@ -193,11 +193,12 @@ def write_deck(where, folder, band, fine, rate, stop_s, channel, name="lane"):
 # Measurements
 # ------------------------------------------------------------------------------
 def frequency(time_s, clock_v, threshold_v, window_s):
-    edges = bits.rising_crossings(time_s, clock_v, threshold_v)
+    edges = ring_table.rising_crossings(time_s, clock_v, threshold_v)
     edges = edges[(edges >= window_s[0]) & (edges <= window_s[1])]
-    if edges.size < 4:
-        raise SystemExit(f"lane: ring gave {edges.size} edges between {window_s[0]:g} and {window_s[1]:g} s")
-    return (edges.size - 1) / (edges[-1] - edges[0])
+    try:
+        return 1.0 / ring_table.period_from_crossings(edges)
+    except ring_table.RingTableError as error:
+        raise SystemExit(f"lane: ring clock between {window_s[0]:g} and {window_s[1]:g} s: {error}") from None
 
 
 def measure(where, folder, victim, rate, step_hz):

@@ -1,23 +1,33 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# lane.py  receive lane bench: block table, then transistor lane
+# lane.py  receive lane bench: starting codes, then transistor lane
 # ==============================================================================
 import argparse
 import os
+import re
 import pathlib
 import resource
 import subprocess
 import sys
+import time
+from dataclasses import dataclass, field
 
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches" / "cosim"))
 
+import gates  # noqa: E402
 from hakro import bits, energy, eye, prbs, pwl, raw, ring_table  # noqa: E402
 
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-LOOP_SOURCES = ["rtl/rx_bbpd.sv", "rtl/rx_loop_filter.sv", "rtl/rx_loop.sv", "benches/cosim/lane_loop.sv"]
+LOOP_TOP = "lane_loop"
+
+
+def loop_sources():
+    """Every RTL file and the co-simulation wrapper; synthesis keeps the wrapper's hierarchy."""
+    return sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "benches" / "cosim" / "lane_loop.sv"]
 
 # ------------------------------------------------------------------------------
 # Timeline
@@ -31,6 +41,8 @@ SKIP_BITS     = 32              # compare window opens this many bits after trac
 MIN_BITS      = 254
 EXTRA_BITS    = 280             # bits simulated after the window opens
 CALIBRATIONS  = 3               # short whole-receiver runs to scale the ring table
+TAIL_A        = 6e-3            # bench driver tail
+PRBS7_BITS    = 127
 # Channel instances: -26 dB is the channel as built. The -20 dB variant takes a
 # 50 mm package with stronger inductive lane coupling and thinner on-die loss,
 # which keeps the victim at 3.95 dB and gives -19.99 dB of FEXT at 625 MHz.
@@ -38,6 +50,49 @@ CHANNELS = {
     26: {},
     20: {"pkg_mm": 50, "kl_lane": 0.52, "kc_lane": 0.0, "die_r": 4.4},
 }
+
+# Lines of an ngspice log that void a lane. The last two mean that a
+# co-simulated loop lost step with the analog solver.
+LOG_FAILURES = ("error", "timestep too small", "behind vtime", "time reversal")
+
+
+@dataclass(frozen=True)
+class Settings:
+    rate: float = 1.25e9
+    crosstalk_db: int = 26
+    aggressor_phase_ui: float = 0.0
+    victim_tail_a: float = TAIL_A
+
+    @property
+    def ui_s(self):
+        return 1.0 / self.rate
+
+    @property
+    def channel(self):
+        return CHANNELS[self.crosstalk_db]
+
+
+@dataclass(frozen=True)
+class StartCodes:
+    band: int
+    fine: int
+    step_hz: float           # ring frequency change of one fine step at these codes
+
+
+@dataclass
+class Clock:
+    """CPU time of this script's children and wall time, by step."""
+    cpu_s: dict = field(default_factory=dict)
+    wall_s: dict = field(default_factory=dict)
+
+    def start(self):
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return used.ru_utime + used.ru_stime, time.monotonic()
+
+    def stop(self, name, mark):
+        cpu_s, wall_s = self.start()
+        self.cpu_s[name] = cpu_s - mark[0]
+        self.wall_s[name] = wall_s - mark[1]
 
 
 def corner():
@@ -61,13 +116,19 @@ def emit(name, value):
 
 
 # ------------------------------------------------------------------------------
-# Loop image
+# Loop netlist
 # ------------------------------------------------------------------------------
 def build_loop(folder):
-    image = folder / "lane_loop.vvp"
-    command = ["iverilog", "-g2012", f"-Plane_loop.ACQ_CYCLES={ACQ_CYCLES}", "-s", "lane_loop", "-o", str(image)]
-    subprocess.run(command + [str(ROOT / source) for source in LOOP_SOURCES], check=True)
-    return image
+    """The loop RTL synthesised to XSPICE gates and flops in the run folder.
+
+    XSPICE's own digital models are backed up with a rejected analog step,
+    which d_cosim cannot do, so the loop never loses step with the solver.
+    """
+    try:
+        return gates.write_subckt(loop_sources(), LOOP_TOP, folder,
+                                  {"ACQ_CYCLES": ACQ_CYCLES}, name="lane_loop")
+    except gates.GateError as error:
+        raise SystemExit(f"lane: loop netlist: {error}") from None
 
 
 # ------------------------------------------------------------------------------
@@ -86,11 +147,11 @@ def code_lines(name, value, width):
     return lines
 
 
-def driver_lines(label, sequence, ui_s, start_s, out_p, out_n):
+def driver_lines(label, sequence, ui_s, start_s, out_p, out_n, tail_a=TAIL_A):
     points = pwl.nrz_points(sequence, ui_s, start_s=start_s)
     return [
         pwl.pwl_line(f"vctrl_{label}", f"ctrl_{label}", "0", points),
-        f"xdrv_{label} {out_p} {out_n} ctrl_{label} vdd_tx txdrv",
+        f"xdrv_{label} {out_p} {out_n} ctrl_{label} vdd_tx txdrv itail={tail_a:.6g}",
     ]
 
 
@@ -105,9 +166,8 @@ def loop_lines(fine_init):
         "azero d_zero tie_low",
         ".model tie_high d_pullup",
         ".model tie_low d_pulldown",
-        "aloop [" + " ".join(digital_in + ties) + "]",
-        "+ [" + " ".join(f"d_{name}" for name in outs) + " d_tracking] loop",
-        '.model loop d_cosim simulation="ivlng" sim_args=["./lane_loop.vvp"] delay=10p',
+        "xloop " + " ".join(digital_in + ties),
+        "+ " + " ".join(f"d_{name}" for name in outs) + " d_tracking lane_loop",
         "aout [" + " ".join(f"d_{name}" for name in outs) + "] [" +
         " ".join(f"{name}_bar" for name in outs) + "] to_inverted",
         "atrack [d_tracking] [tracking] to_analog",
@@ -120,14 +180,19 @@ def loop_lines(fine_init):
     return lines
 
 
-def write_deck(where, folder, band, fine, rate, stop_s, channel, name="lane"):
-    ui_s = 1.0 / rate
+PROBES = ["v(pad_p)", "v(pad_n)", "v(xrx.amp_p)", "v(xrx.amp_n)", "v(xrx.smp_p)", "v(xrx.smp_n)",
+          "v(xrx.xamp.gnp)", "v(xrx.xamp.gnn)", "v(xrx.xamp.gpp)", "v(xrx.xamp.gpn)",
+          "v(xrx.ck0)", "v(ck156)", "v(tracking)", "v(pup)", "v(pdn)", "i(vdd)", "i(vterm)"] + \
+         [f"v(q{index})" for index in range(16)] + [f"v(fine{index})" for index in range(7)]
+
+
+def write_deck(where, folder, codes, settings, stop_s, name="lane"):
+    ui_s = settings.ui_s
     count = int(np.ceil((stop_s - DATA_S) / ui_s)) + 2
     victim = prbs.bits("prbs7", count)
     first, second = prbs.aggressor_bits(count)
+    aggressor_s = DATA_S + settings.aggressor_phase_ui * ui_s
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    probes = ["v(pad_p)", "v(pad_n)", "v(xrx.smp_p)", "v(xrx.smp_n)", "v(xrx.ck0)", "v(ck156)",
-              "v(tracking)", "v(pup)", "v(pdn)", "i(vdd)", "i(vterm)"] + [f"v(q{index})" for index in range(16)]
     lines = [
         f"* HAKRO receive lane at corner {where['name']}",
         f".include {where['header']}",
@@ -137,7 +202,11 @@ def write_deck(where, folder, band, fine, rate, stop_s, channel, name="lane"):
         f".include {ROOT}/benches/lib/channel.sp",
         f".include {ROOT}/benches/lib/driver.sp",
         f".include {pdk}/{KIT_CELLS}",
+        f".include {folder}/lane_loop.cir",
         f".param vdd={where['vdd']} vdd_tx={where['vdd_tx']}",
+        "",
+        "* KLU gives the same deserialised words as Sparse 1.3 in about 0.75 of its time",
+        ".options klu",
         "",
         "* supplies and reference",
         "vdd vdd 0 {vdd}",
@@ -148,11 +217,11 @@ def write_deck(where, folder, band, fine, rate, stop_s, channel, name="lane"):
         "iref bref iref 50u",
         "",
         "* far end, channel and aggressor terminations",
-        *driver_lines("a1", first, ui_s, DATA_S, "tx_a1p", "tx_a1n"),
-        *driver_lines("v", victim, ui_s, DATA_S, "tx_vp", "tx_vn"),
-        *driver_lines("a2", second, ui_s, DATA_S, "tx_a2p", "tx_a2n"),
+        *driver_lines("a1", first, ui_s, aggressor_s, "tx_a1p", "tx_a1n"),
+        *driver_lines("v", victim, ui_s, DATA_S, "tx_vp", "tx_vn", settings.victim_tail_a),
+        *driver_lines("a2", second, ui_s, aggressor_s, "tx_a2p", "tx_a2n"),
         "xch tx_a1p tx_a1n tx_vp tx_vn tx_a2p tx_a2n far_a1p far_a1n pad_p pad_n far_a2p far_a2n channel " +
-        " ".join(f"{key}={value}" for key, value in channel.items()),
+        " ".join(f"{key}={value}" for key, value in settings.channel.items()),
         "rfar_a1 far_a1p far_a1n 100",
         "rfar_a2 far_a2p far_a2n 100",
         "",
@@ -165,21 +234,25 @@ def write_deck(where, folder, band, fine, rate, stop_s, channel, name="lane"):
         "vterm term_top 0 0.1",
         "",
         "* band code and enable from kit inverters on the logic supply",
-        *code_lines("band", band, 5),
+        *code_lines("band", codes.band, 5),
         f"ven en_src 0 pwl(0 {where['vdd']} {EN_S} {where['vdd']} {EN_S + 50e-12} 0)",
         "xen en_src vss vss vdd_logic vdd_logic en sky130_fd_sc_hd__inv_1",
         f"vrst rst_src 0 pwl(0 0 {RESET_S} 0 {RESET_S + 60e-12} {where['vdd']})",
         "rrst rst_src rst 200",
         "",
-        "* loop RTL",
-        *loop_lines(fine),
+        "* loop RTL as XSPICE gates",
+        *loop_lines(codes.fine),
         "",
+        "* XSPICE devices cut trtol from 7 to 1. At 2 the words and the ring",
+        "* frequency hold (0.02%) at three quarters of the time points.",
         ".control",
         "set num_threads=1",
+        "set xtrtol=2",
         "set filetype=binary",
-        "save " + " ".join(probes),
+        "save " + " ".join(PROBES),
         f"tran 5p {stop_s:.4g} 0 25p",
         f"write {name}.raw",
+        "rusage traniter tranpoints time",
         "quit",
         ".endc",
         ".end",
@@ -189,8 +262,40 @@ def write_deck(where, folder, band, fine, rate, stop_s, channel, name="lane"):
     return deck, victim
 
 
+def stop_time(settings):
+    ui_s = settings.ui_s
+    return RESET_S + (ACQ_CYCLES + 3) * 8 * ui_s + (SKIP_BITS + EXTRA_BITS) * ui_s
+
+
 # ------------------------------------------------------------------------------
-# Measurements
+# Simulation
+# ------------------------------------------------------------------------------
+def log_failures(text):
+    """Lines of an ngspice log that void the run."""
+    return [line.strip() for line in text.splitlines()
+            if any(word in line.lower() for word in LOG_FAILURES)]
+
+
+def run_ngspice(deck, folder, log_name):
+    with open(folder / log_name, "w") as log:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / log_name).read_text(errors="replace")
+    bad = log_failures(text)
+    if done.returncode != 0 or bad:
+        raise SystemExit(f"lane: ngspice failed ({done.returncode}): {' | '.join(bad[:3])}")
+    return text
+
+
+def time_points(text):
+    """Accepted transient time points from the rusage lines of a log."""
+    found = re.findall(r"^Transient timepoints = (\d+)$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise SystemExit(f"lane: {len(found)} time point counts in the log, one expected")
+    return int(found[0])
+
+
+# ------------------------------------------------------------------------------
+# Starting codes
 # ------------------------------------------------------------------------------
 def frequency(time_s, clock_v, threshold_v, window_s):
     edges = ring_table.rising_crossings(time_s, clock_v, threshold_v)
@@ -201,15 +306,116 @@ def frequency(time_s, clock_v, threshold_v, window_s):
         raise SystemExit(f"lane: ring clock between {window_s[0]:g} and {window_s[1]:g} s: {error}") from None
 
 
-def measure(where, folder, victim, rate, step_hz):
-    ui_s = 1.0 / rate
+def fine_step(where, ring_dir, band, fine):
+    """Mean table step over the fine codes either side of the one chosen."""
+    low, high = max(fine - 1, 0), min(fine + 1, 127)
+    below, above = ring_table.measure([(band, low), (band, high)], where["header"], where["netlist"], ring_dir,
+                                      vdd=where["vdd"])
+    return abs(above - below) / (high - low)
+
+
+def table_codes(where, folder, settings):
+    """Band and fine nearest half the data rate in the ring table, with the table."""
+    ring_dir = folder / "ring"
+    table = ring_table.endpoint_table(where["header"], where["netlist"], ring_dir, vdd=where["vdd"])
+    band, fine, table_hz = ring_table.find_code(settings.rate / 2, where["header"], where["netlist"], ring_dir,
+                                                vdd=where["vdd"], table=table)
+    step_hz = fine_step(where, ring_dir, band, fine)
+    emit("start_band", band)
+    emit("start_fine", fine)
+    emit("table_mhz", table_hz / 1e6)
+    emit("table_step_mhz", step_hz / 1e6)
+    return table, StartCodes(band, fine, step_hz), table_hz
+
+
+def short_check(where, folder, codes, settings, attempt):
+    """Ring frequency of the whole receiver at one code, loop held in reset."""
+    deck, _ = write_deck(where, folder, codes, settings, CHECK_S[1], name=f"check{attempt}")
+    run_ngspice(deck, folder, f"check{attempt}.log")
+    time_s, wave = raw.read_raw(folder / f"check{attempt}.raw", ["v(xrx.ck0)"])
+    return frequency(time_s, wave["v(xrx.ck0)"], where["vdd"] / 2, CHECK_S)
+
+
+def pick_codes(where, folder, settings):
+    """Starting band and fine of the lane, with the fine step there.
+
+    The ring table lacks the receiver's own wiring and loads, so short runs
+    of the whole receiver scale it and the code is picked again.
+    """
+    target = settings.rate / 2
+    ring_dir = folder / "ring"
+    table, codes, table_hz = table_codes(where, folder, settings)
+    scale = 1.0
+    for attempt in range(CALIBRATIONS):
+        lane_hz = short_check(where, folder, codes, settings, attempt)
+        scale = lane_hz / table_hz
+        emit(f"calibration{attempt}_mhz", lane_hz / 1e6)
+        if abs(lane_hz - target) <= codes.step_hz:
+            break
+        band, fine, table_hz = ring_table.find_code(target / scale, where["header"], where["netlist"], ring_dir,
+                                                    vdd=where["vdd"], table=table)
+        codes = StartCodes(band, fine, fine_step(where, ring_dir, band, fine))
+    emit("lane_scale", scale)
+    emit("lane_band", codes.band)
+    emit("lane_fine", codes.fine)
+    emit("expected_mhz", scale * table_hz / 1e6)
+    return StartCodes(codes.band, codes.fine, scale * codes.step_hz)
+
+
+# ------------------------------------------------------------------------------
+# Measurements
+# ------------------------------------------------------------------------------
+def eye_error_pct(model_v, measured_v):
+    """Magnitude of the model's eye height error against the transistors, in %."""
+    if not (np.isfinite(model_v) and np.isfinite(measured_v)):
+        raise ValueError("eye heights must be finite")
+    if not measured_v > 0:
+        raise ValueError(f"the measured eye is shut ({measured_v * 1e3:.3g} mV), so no error can be taken")
+    return abs(model_v - measured_v) / measured_v * 100
+
+
+def gate_offset(time_s, gate_v, pad_v, start_s, ui_s, bits_=PRBS7_BITS):
+    """Baseline shift of the coupled gates against the pads, over one pattern period.
+
+    gate_v and pad_v are differential. The coupling passes the data to the
+    gates almost unchanged, so the mean difference over a whole PRBS7 period
+    is the charge left on the coupling capacitors.
+    """
+    window_s = (start_s, start_s + bits_ * ui_s)
+    return energy.mean_over(time_s, np.asarray(gate_v) - np.asarray(pad_v), window_s)
+
+
+def fine_codes(instants_s, time_s, fine_v, threshold_v):
+    """Fine code at the given instants from the seven code lines, fine0 first."""
+    fine_v = np.asarray(fine_v, dtype=float)
+    if fine_v.ndim != 2 or fine_v.shape[0] != 7 or fine_v.shape[1] != np.size(time_s):
+        raise ValueError("need seven fine waveforms as long as the time vector")
+    levels = np.array([np.interp(instants_s, time_s, line) for line in fine_v])
+    weights = 1 << np.arange(7)
+    return ((levels > threshold_v) * weights[:, None]).sum(axis=0)
+
+
+def lane_eyes(time_s, wave, ui_s, span, victim):
+    """Eyes at the pads, the amplifier outputs and the sampler inputs."""
+    places = {"pad": ("v(pad_p)", "v(pad_n)"), "amp": ("v(xrx.amp_p)", "v(xrx.amp_n)"),
+              "smp": ("v(xrx.smp_p)", "v(xrx.smp_n)")}
+    eyes = {}
+    for place, (positive, negative) in places.items():
+        diff = wave[positive] - wave[negative]
+        eyes[place] = eye.measure_eye(time_s, diff, ui_s, span, victim, search_s=(DATA_S, DATA_S + 3e-9))
+    return eyes
+
+
+def measure(where, folder, victim, settings, codes, model_eye_v=None, model_amp_eye_v=None):
+    """Figures of the lane run in folder; the model's eye heights (V) are optional."""
+    ui_s = settings.ui_s
     time_s, wave = raw.read_raw(folder / "lane.raw")
     vdd = where["vdd"]
 
     # ring at the starting codes against the data rate
     ring_hz = frequency(time_s, wave["v(xrx.ck0)"], vdd / 2, CHECK_S)
     emit("ring_check_mhz", ring_hz / 1e6)
-    emit("start_error_steps", abs(ring_hz - rate / 2) / step_hz)
+    emit("start_error_steps", abs(ring_hz - settings.rate / 2) / codes.step_hz)
 
     # lock indication
     rises = bits.rising_crossings(time_s, wave["v(tracking)"], vdd / 2)
@@ -231,41 +437,60 @@ def measure(where, folder, victim, rate, step_hz):
     emit("bits_compared", result.bits_compared)
     emit("lead_in_bits", start - result.latency)
 
-    # eye at the sampler inputs
-    diff = wave["v(xrx.smp_p)"] - wave["v(xrx.smp_n)"]
+    # fine code movement from the starting code, read half a word after each
+    # ck156 rise, well away from the ck78 rise that changes it
+    middles = instants + 4 * ui_s
+    fine = fine_codes(middles[middles < time_s[-1]], time_s, [wave[f"v(fine{index})"] for index in range(7)],
+                      vdd / 2)
+    emit("fine_moved_steps", int(np.abs(fine - codes.fine).max()))
+
+    # eyes at pads, amplifier outputs and sampler inputs
     span = (window_s, time_s[-1] - ui_s)
-    opened = eye.measure_eye(time_s, diff, ui_s, span, victim, search_s=(DATA_S, DATA_S + 3e-9))
-    emit("eye_height_mv", opened.height_v * 1e3)
-    emit("eye_width_ui", opened.width_ui)
+    eyes = lane_eyes(time_s, wave, ui_s, span, victim)
+    for place, prefix in (("pad", "pad_"), ("amp", "amp_"), ("smp", "")):
+        emit(f"{prefix}eye_height_mv", eyes[place].height_v * 1e3)
+        emit(f"{prefix}eye_width_ui", eyes[place].width_ui)
+    if model_eye_v is not None:
+        emit("eye_height_error_pct", eye_error_pct(model_eye_v, eyes["smp"].height_v))
+    if model_amp_eye_v is not None:
+        emit("amp_eye_height_error_pct", eye_error_pct(model_amp_eye_v, eyes["amp"].height_v))
+
+    # coupling charge at the amplifier gates at the first compared bit
+    pad = wave["v(pad_p)"] - wave["v(pad_n)"]
+    offsets = [gate_offset(time_s, wave[f"v(xrx.xamp.{p})"] - wave[f"v(xrx.xamp.{n})"], pad, window_s, ui_s)
+               for p, n in (("gnp", "gnn"), ("gpp", "gpn"))]
+    emit("amp_gate_offset_mv", max(abs(offset) for offset in offsets) * 1e3)
 
     # energy and termination
-    emit("energy_pj_per_bit", energy.energy_per_bit_pj(time_s, wave["i(vdd)"], vdd, rate, span))
+    emit("energy_pj_per_bit", energy.energy_per_bit_pj(time_s, wave["i(vdd)"], vdd, settings.rate, span))
     emit("term_ohm", 0.1 / abs(float(np.mean(wave["i(vterm)"][:10]))))
 
 
-def run_ngspice(deck, folder, log_name):
-    with open(folder / log_name, "w") as log:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / log_name).read_text(errors="replace")
-    if done.returncode != 0 or "error" in text.lower() and "no error" not in text.lower():
-        bad = [line for line in text.splitlines() if "error" in line.lower()][:3]
-        raise SystemExit(f"lane: ngspice failed ({done.returncode}): {' | '.join(bad)}")
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+def optional_env(name, scale=1.0):
+    """A value that signoff sim --at sets as SIGNOFF_NAME, or None."""
+    text = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if text is None or text == "":
+        return None
+    try:
+        return float(text) * scale
+    except ValueError:
+        raise SystemExit(f"lane: SIGNOFF_{name.upper()}={text!r} is not a number") from None
 
 
-def fine_step(where, ring_dir, band, fine):
-    """Mean table step over the fine codes either side of the one chosen."""
-    low, high = max(fine - 1, 0), min(fine + 1, 127)
-    below, above = ring_table.measure([(band, low), (band, high)], where["header"], where["netlist"], ring_dir,
-                                      vdd=where["vdd"])
-    return abs(above - below) / (high - low)
-
-
-def short_check(where, folder, band, fine, rate, channel, attempt):
-    """Ring frequency of the whole receiver at one code, loop held in reset."""
-    deck, _ = write_deck(where, folder, band, fine, rate, CHECK_S[1], channel, name=f"check{attempt}")
-    run_ngspice(deck, folder, f"check{attempt}.log")
-    time_s, wave = raw.read_raw(folder / f"check{attempt}.raw", ["v(xrx.ck0)"])
-    return frequency(time_s, wave["v(xrx.ck0)"], where["vdd"] / 2, CHECK_S)
+def settings_from(args):
+    phase = args.aggressor_phase if args.aggressor_phase is not None else optional_env("aggressor_phase")
+    tail_ma = args.victim_tail_ma if args.victim_tail_ma is not None else optional_env("victim_tail")
+    settings = Settings(rate=args.rate, crosstalk_db=args.crosstalk_db,
+                        aggressor_phase_ui=0.0 if phase is None else phase,
+                        victim_tail_a=TAIL_A if tail_ma is None else tail_ma * 1e-3)
+    if not 0 <= settings.aggressor_phase_ui < 1:
+        raise SystemExit(f"lane: aggressor phase {settings.aggressor_phase_ui} UI is outside 0 to 1")
+    if not 0 < settings.victim_tail_a <= TAIL_A:
+        raise SystemExit(f"lane: victim tail {settings.victim_tail_a * 1e3} mA is outside 0 to 6 mA")
+    return settings
 
 
 def main():
@@ -273,49 +498,46 @@ def main():
     parser.add_argument("mode", choices=["model", "lane"])
     parser.add_argument("--rate", type=float, default=1.25e9)
     parser.add_argument("--crosstalk-db", type=int, choices=sorted(CHANNELS), default=26)
+    parser.add_argument("--aggressor-phase", type=float, help="both aggressors late by this many UI")
+    parser.add_argument("--victim-tail-ma", type=float, help="victim driver tail in mA")
+    parser.add_argument("--model-eye-mv", type=float, help="the model's sampler-input eye height")
+    parser.add_argument("--model-amp-eye-mv", type=float, help="the model's amplifier-output eye height")
     args = parser.parse_args()
+    settings = settings_from(args)
     where = corner()
     folder = where["dir"]
+    clock = Clock()
 
-    # block table
-    vdd = where["vdd"]
-    target = args.rate / 2
-    ring_dir = folder / "ring"
-    table = ring_table.endpoint_table(where["header"], where["netlist"], ring_dir, vdd=vdd)
-    band, fine, table_hz = ring_table.find_code(target, where["header"], where["netlist"], ring_dir, vdd=vdd, table=table)
-    step_hz = fine_step(where, ring_dir, band, fine)
-    emit("start_band", band)
-    emit("start_fine", fine)
-    emit("table_mhz", table_hz / 1e6)
-    emit("table_step_mhz", step_hz / 1e6)
     if args.mode == "model":
+        table_codes(where, folder, settings)
         return 0
 
-    # lane scale: the table deck lacks the receiver's own wiring and loads
+    emit("aggressor_phase_ui", settings.aggressor_phase_ui)
+    emit("victim_tail_ma", settings.victim_tail_a * 1e3)
+
+    # loop netlist, then starting codes
+    mark = clock.start()
     build_loop(folder)
-    scale = 1.0
-    for attempt in range(CALIBRATIONS):
-        lane_hz = short_check(where, folder, band, fine, args.rate, CHANNELS[args.crosstalk_db], attempt)
-        scale = lane_hz / table_hz
-        emit(f"calibration{attempt}_mhz", lane_hz / 1e6)
-        if abs(lane_hz - target) <= step_hz:
-            break
-        band, fine, table_hz = ring_table.find_code(target / scale, where["header"], where["netlist"], ring_dir,
-                                                    vdd=vdd, table=table)
-        step_hz = fine_step(where, ring_dir, band, fine)
-    expected_hz = scale * table_hz
-    emit("lane_scale", scale)
-    emit("lane_band", band)
-    emit("lane_fine", fine)
-    emit("expected_mhz", expected_hz / 1e6)
+    clock.stop("loop", mark)
+    mark = clock.start()
+    codes = pick_codes(where, folder, settings)
+    clock.stop("pick", mark)
 
     # transistor lane
-    stop_s = RESET_S + (ACQ_CYCLES + 3) * 8 / args.rate + (SKIP_BITS + EXTRA_BITS) / args.rate
-    deck, victim = write_deck(where, folder, band, fine, args.rate, stop_s, CHANNELS[args.crosstalk_db])
-    run_ngspice(deck, folder, "lane.log")
-    measure(where, folder, victim, args.rate, scale * step_hz)
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    emit("cpu_s", used.ru_utime + used.ru_stime)
+    mark = clock.start()
+    deck, victim = write_deck(where, folder, codes, settings, stop_time(settings))
+    log = run_ngspice(deck, folder, "lane.log")
+    clock.stop("deck", mark)
+    emit("time_points", time_points(log))
+    model_eye = None if args.model_eye_mv is None else args.model_eye_mv * 1e-3
+    model_amp_eye = None if args.model_amp_eye_mv is None else args.model_amp_eye_mv * 1e-3
+    measure(where, folder, victim, settings, codes, model_eye, model_amp_eye)
+
+    for step in ("loop", "pick", "deck"):
+        emit(f"cpu_{step}_s", clock.cpu_s[step])
+        emit(f"wall_{step}_s", clock.wall_s[step])
+    emit("cpu_s", sum(clock.cpu_s.values()))
+    emit("wall_s", sum(clock.wall_s.values()))
     return 0
 
 

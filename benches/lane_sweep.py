@@ -1,0 +1,133 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# lane_sweep.py  slow-corner lanes over aggressor phase and victim tail
+# ==============================================================================
+import argparse
+import csv
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CONFIG = "signoff/hakro_rx.toml"
+RUNS = ROOT / "build" / "signoff" / "hakro_rx.sim.lane" / "spec" / "lane"
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+PHASES_UI = (0, 0.25, 0.5, 0.75)
+# Victim tails in mA, each about 0.6 of the one before, from the 1.5 mA case down
+TAILS_MA = (1.5, 0.9, 0.55, 0.33, 0.2, 0.12)
+COLUMNS = ("aggressor_phase_ui", "victim_tail_ma", "errors", "bits_compared", "lead_in_bits",
+           "pad_eye_height_mv", "pad_eye_width_ui", "amp_eye_height_mv", "eye_height_mv", "eye_width_ui",
+           "amp_gate_offset_mv", "cpu_deck_s", "cpu_s", "wall_s")
+
+
+def figures(text):
+    """Figures printed by one lane, by name; a name printed twice keeps its last value."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise SystemExit(f"lane_sweep: garbled figure line {line!r}") from None
+    return found
+
+
+def run_batch(corner, name, values, jobs, signoff="signoff"):
+    """One signoff sim call over values of one --at parameter; figures of each run."""
+    at = f"{name}=" + ",".join(f"{value:g}" for value in values)
+    command = [signoff, "sim", CONFIG, "lane", "--corner", corner, "--at", at, "-j", str(jobs)]
+    print("lane_sweep: " + " ".join(command), flush=True)
+    subprocess.run(command, cwd=ROOT)
+    results = []
+    for log in sorted(RUNS.glob(f"{corner}_*/command.log")):
+        text = log.read_text(errors="replace")
+        found = figures(text)
+        found["complete"] = "wall_s" in found
+        found["log"] = log
+        results.append(found)
+    if len(results) != len(values):
+        raise SystemExit(f"lane_sweep: {len(results)} run folders for {len(values)} values of {name}")
+    return results
+
+
+def keep(result, folder, label):
+    """Copy a run's log out of the sign-off folder, which the next call empties."""
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(result["log"], folder / f"{label}.log")
+
+
+def write_table(results, path):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(COLUMNS + ("complete",))
+        for result in results:
+            writer.writerow([f"{result[name]:g}" if name in result else "" for name in COLUMNS] +
+                            [int(result["complete"])])
+    print(path.read_text(), end="")
+
+
+def incomplete(results):
+    return [str(result["log"]) for result in results if not result["complete"]]
+
+
+def phase_sweep(args):
+    results = run_batch("ss", "aggressor_phase", PHASES_UI, args.jobs)
+    for result in results:
+        keep(result, args.out / "phase", f"phase_{result.get('aggressor_phase_ui', 'unknown'):g}")
+    write_table(sorted(results, key=lambda result: result.get("aggressor_phase_ui", -1)), args.out / "phase.csv")
+    broken = incomplete(results)
+    if broken:
+        raise SystemExit(f"lane_sweep: runs that did not finish: {', '.join(broken)}")
+    return 0
+
+
+def tail_sweep(args):
+    results = []
+    remaining = list(TAILS_MA)
+    while remaining:
+        batch, remaining = remaining[:args.jobs], remaining[args.jobs:]
+        found = run_batch("ss", "victim_tail", batch, args.jobs)
+        for result in found:
+            keep(result, args.out / "tail", f"tail_{result.get('victim_tail_ma', 0):g}ma")
+        results += found
+        if incomplete(found) or any(result["errors"] > 0 for result in found):
+            break
+    results.sort(key=lambda result: -result.get("victim_tail_ma", 0))
+    write_table(results, args.out / "tail.csv")
+    broken = incomplete(results)
+    if broken:
+        raise SystemExit(f"lane_sweep: runs that did not finish: {', '.join(broken)}")
+
+    # least tail carried without error, above every tail that failed
+    failing = [result["victim_tail_ma"] for result in results if result["errors"] > 0]
+    clean = [result for result in results if result["errors"] == 0 and
+             (not failing or result["victim_tail_ma"] > max(failing))]
+    if not failing:
+        print(f"least_tail_ma = {min(result['victim_tail_ma'] for result in clean):g} "
+              f"(no tail down to {TAILS_MA[-1]:g} mA failed)")
+        return 0
+    if not clean:
+        raise SystemExit(f"lane_sweep: the first tail, {TAILS_MA[0]:g} mA, already fails")
+    least = min(clean, key=lambda result: result["victim_tail_ma"])
+    print(f"least_tail_ma = {least['victim_tail_ma']:g}")
+    print(f"first_failing_tail_ma = {max(failing):g}")
+    print(f"least_tail_pad_eye_height_mv = {least['pad_eye_height_mv']:g}")
+    return 0
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("sweep", choices=["phase", "tail"])
+    parser.add_argument("--jobs", type=int, default=2, help="lanes at once")
+    parser.add_argument("--out", type=pathlib.Path, default=ROOT / "build" / "lane")
+    args = parser.parse_args()
+    args.out.mkdir(parents=True, exist_ok=True)
+    return phase_sweep(args) if args.sweep == "phase" else tail_sweep(args)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

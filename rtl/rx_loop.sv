@@ -3,16 +3,17 @@
 // ==============================================================================
 `timescale 1ns / 1ps
 
-module rx_loop #(
-    parameter int ACQ_THRESHOLD   = 8,
-    parameter int TRACK_THRESHOLD = 32
-) (
+module rx_loop (
     input  logic        ck156,
     input  logic        ck78,
     input  logic        rst_n,
     input  logic [15:0] q,
     input  logic [6:0]  fine_init,
-    input  logic [7:0]  acq_cycles,
+    input  logic [11:0] acq_length,
+    input  logic [1:0]  kp_acq,
+    input  logic [1:0]  kp_track,
+    input  logic [7:0]  threshold_acq,
+    input  logic [7:0]  threshold_track,
     output logic        pup,
     output logic        pdn,
     output logic [1:0]  kp,
@@ -25,18 +26,11 @@ module rx_loop #(
     // ------------------------------------------------------------------------
     // Assert at once, release on the second rise of each clock, so that a
     // stopped ring still leaves every output known.
-    logic [1:0] sync156;
-    logic [1:0] sync78;
+    logic rst156_n;
+    logic rst78_n;
 
-    always_ff @(posedge ck156 or negedge rst_n) begin
-        if (!rst_n) sync156 <= 2'b00;
-        else        sync156 <= {sync156[0], 1'b1};
-    end
-
-    always_ff @(posedge ck78 or negedge rst_n) begin
-        if (!rst_n) sync78 <= 2'b00;
-        else        sync78 <= {sync78[0], 1'b1};
-    end
+    rx_sync reset156 (.clk(ck156), .rst_n(rst_n), .d(1'b1), .q(rst156_n));
+    rx_sync reset78  (.clk(ck78),  .rst_n(rst_n), .d(1'b1), .q(rst78_n));
 
     // ------------------------------------------------------------------------
     // Phase detector and filter
@@ -46,29 +40,30 @@ module rx_loop #(
 
     rx_bbpd bbpd (
         .clk   (ck156),
-        .rst_n (sync156[1]),
+        .rst_n (rst156_n),
         .q     (q),
         .early (early),
         .late  (late)
     );
 
-    rx_loop_filter #(
-        .ACQ_THRESHOLD   (ACQ_THRESHOLD),
-        .TRACK_THRESHOLD (TRACK_THRESHOLD)
-    ) filter (
-        .ck156      (ck156),
-        .ck78       (ck78),
-        .rst156_n   (sync156[1]),
-        .rst78_n    (sync78[1]),
-        .early      (early),
-        .late       (late),
-        .fine_init  (fine_init),
-        .acq_cycles (acq_cycles),
-        .pup        (pup),
-        .pdn        (pdn),
-        .kp         (kp),
-        .fine       (fine),
-        .tracking   (tracking)
+    rx_loop_filter filter (
+        .ck156           (ck156),
+        .ck78            (ck78),
+        .rst156_n        (rst156_n),
+        .rst78_n         (rst78_n),
+        .early           (early),
+        .late            (late),
+        .fine_init       (fine_init),
+        .acq_length      (acq_length),
+        .kp_acq          (kp_acq),
+        .kp_track        (kp_track),
+        .threshold_acq   (threshold_acq),
+        .threshold_track (threshold_track),
+        .pup             (pup),
+        .pdn             (pdn),
+        .kp              (kp),
+        .fine            (fine),
+        .tracking        (tracking)
     );
 
 endmodule

@@ -3,23 +3,24 @@
 // ==============================================================================
 `timescale 1ns / 1ps
 
-module rx_loop_filter #(
-    parameter int ACQ_THRESHOLD   = 8,
-    parameter int TRACK_THRESHOLD = 32
-) (
-    input  logic       ck156,
-    input  logic       ck78,
-    input  logic       rst156_n,
-    input  logic       rst78_n,
-    input  logic       early,
-    input  logic       late,
-    input  logic [6:0] fine_init,
-    input  logic [7:0] acq_cycles,
-    output logic       pup,
-    output logic       pdn,
-    output logic [1:0] kp,
-    output logic [6:0] fine,
-    output logic       tracking
+module rx_loop_filter (
+    input  logic        ck156,
+    input  logic        ck78,
+    input  logic        rst156_n,
+    input  logic        rst78_n,
+    input  logic        early,
+    input  logic        late,
+    input  logic [6:0]  fine_init,
+    input  logic [11:0] acq_length,
+    input  logic [1:0]  kp_acq,
+    input  logic [1:0]  kp_track,
+    input  logic [7:0]  threshold_acq,
+    input  logic [7:0]  threshold_track,
+    output logic        pup,
+    output logic        pdn,
+    output logic [1:0]  kp,
+    output logic [6:0]  fine,
+    output logic        tracking
 );
 
     // ------------------------------------------------------------------------
@@ -45,20 +46,20 @@ module rx_loop_filter #(
     // ------------------------------------------------------------------------
     // Acquisition, then tracking (ck156)
     // ------------------------------------------------------------------------
-    logic [7:0] acq_count;
+    logic [11:0] acq_count;
 
     always_ff @(posedge ck156 or negedge rst156_n) begin
         if (!rst156_n) begin
             acq_count <= '0;
             tracking  <= 1'b0;
         end else if (!tracking) begin
-            acq_count <= acq_count + 8'd1;
-            if ({1'b0, acq_count} + 9'd1 >= {1'b0, acq_cycles})
+            acq_count <= acq_count + 12'd1;
+            if ({1'b0, acq_count} + 13'd1 >= {1'b0, acq_length})
                 tracking <= 1'b1;
         end
     end
 
-    assign kp = tracking ? 2'd1 : 2'd3;
+    assign kp = tracking ? kp_track : kp_acq;
 
     // ------------------------------------------------------------------------
     // Integral path (ck78)
@@ -68,18 +69,21 @@ module rx_loop_filter #(
     // reads the last two ck156 votes (pup, pdn and their copies one cycle
     // older). Whether the fixed skew lets it see the values just before or
     // just after the coincident ck156 rise, every vote is counted exactly once.
-    // tracking crosses the same way.
-    logic signed [7:0] accumulator;
-    logic signed [7:0] accumulator_next;
-    logic signed [7:0] threshold;
+    // tracking and the static inputs cross the same way.
+    logic signed [9:0] accumulator;
+    logic signed [9:0] accumulator_next;
+    logic signed [9:0] threshold;
+    logic        [7:0] threshold_code;
     logic        [6:0] fine_code;
     logic              loaded;
 
+    // A threshold of 0 would step on every rise, so it acts as 1
     always_comb begin
+        threshold_code   = tracking ? threshold_track : threshold_acq;
+        threshold        = (threshold_code == 8'd0) ? 10'sd1 : 10'(threshold_code);
         accumulator_next = accumulator
-                         + 8'(pup) + 8'(pup_last)
-                         - 8'(pdn) - 8'(pdn_last);
-        threshold = tracking ? 8'(TRACK_THRESHOLD) : 8'(ACQ_THRESHOLD);
+                         + 10'(pup) + 10'(pup_last)
+                         - 10'(pdn) - 10'(pdn_last);
     end
 
     always_ff @(posedge ck78 or negedge rst78_n) begin

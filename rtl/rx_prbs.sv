@@ -1,0 +1,150 @@
+// ==============================================================================
+// rx_prbs.sv  PRBS7 and PRBS31 generator and checker
+// ==============================================================================
+`timescale 1ns / 1ps
+
+module rx_prbs #(
+    parameter int SYNC_WORDS = 2,
+    parameter int LOSS_WORDS = 4,
+    parameter int BAD_BITS   = 4
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        prbs31,
+    input  logic        clear,
+    input  logic [15:0] data,
+    output logic [15:0] pattern,
+    output logic [15:0] errors,
+    output logic        in_sync
+);
+
+    // ------------------------------------------------------------------------
+    // Sequence arithmetic
+    // ------------------------------------------------------------------------
+    // A history holds the last 31 bits, oldest in bit 0, and a word holds the
+    // next 16, oldest in bit 0. b[n] = b[n-7] ^ b[n-6] for PRBS7 and
+    // b[n] = b[n-31] ^ b[n-28] for PRBS31.
+    function automatic logic [15:0] extend(input logic [30:0] history, input logic long);
+        logic [46:0] bits;
+        bits = {16'b0, history};
+        for (int i = 0; i < 16; i++)
+            bits[31+i] = long ? (bits[i] ^ bits[i+3]) : (bits[24+i] ^ bits[25+i]);
+        return bits[46:31];
+    endfunction
+
+    function automatic logic [15:0] predict(input logic [30:0] history, input logic [15:0] word,
+                                            input logic long);
+        logic [46:0] bits;
+        logic [15:0] result;
+        bits = {word, history};
+        for (int i = 0; i < 16; i++)
+            result[i] = long ? (bits[i] ^ bits[i+3]) : (bits[24+i] ^ bits[25+i]);
+        return result;
+    endfunction
+
+    function automatic logic live(input logic [30:0] history, input logic long);
+        return long ? (history != '0) : (history[30:24] != '0);
+    endfunction
+
+    function automatic logic [4:0] ones(input logic [15:0] word);
+        logic [4:0] count;
+        count = '0;
+        for (int i = 0; i < 16; i++)
+            count = count + 5'(word[i]);
+        return count;
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Generator
+    // ------------------------------------------------------------------------
+    // It starts as if its last 31 bits were ones, and is reseeded the same way
+    // if a change of polynomial leaves it in the all-zero state.
+    logic [30:0] generator;
+    logic [15:0] generated;
+
+    assign generated = extend(generator, prbs31);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            generator <= '1;
+            pattern   <= '0;
+        end else if (!live(generator, prbs31)) begin
+            generator <= '1;
+        end else begin
+            generator <= {generated, generator[30:16]};
+            pattern   <= generated;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Checker
+    // ------------------------------------------------------------------------
+    // Out of sync, each received bit is predicted from the received bits
+    // before it. After SYNC_WORDS clean words the checker runs on from the
+    // received history, so a later error is counted once, not three times.
+    logic [30:0] received;
+    logic [30:0] received_next;
+    logic [30:0] expected;
+    logic [15:0] expected_word;
+    logic [15:0] mismatch;
+    logic [4:0]  word_errors;
+    logic [2:0]  good_words;
+    logic [2:0]  bad_words;
+    logic [16:0] errors_sum;
+
+    always_comb begin
+        received_next = {data, received[30:16]};
+        expected_word = extend(expected, prbs31);
+        mismatch      = in_sync ? (data ^ expected_word)
+                                : (data ^ predict(received, data, prbs31));
+        word_errors   = ones(mismatch);
+        errors_sum    = {1'b0, errors} + 17'(word_errors);
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            received   <= '0;
+            expected   <= '0;
+            good_words <= '0;
+            bad_words  <= '0;
+            in_sync    <= 1'b0;
+        end else begin
+            received <= received_next;
+            if (!in_sync) begin
+                if (mismatch != '0 || !live(received_next, prbs31)) begin
+                    good_words <= '0;
+                end else if (good_words + 3'd1 >= 3'(SYNC_WORDS)) begin
+                    good_words <= '0;
+                    bad_words  <= '0;
+                    expected   <= received_next;
+                    in_sync    <= 1'b1;
+                end else begin
+                    good_words <= good_words + 3'd1;
+                end
+            end else begin
+                expected <= {expected_word, expected[30:16]};
+                if (word_errors <= 5'(BAD_BITS)) begin
+                    bad_words <= '0;
+                end else if (bad_words + 3'd1 >= 3'(LOSS_WORDS)) begin
+                    bad_words <= '0;
+                    in_sync   <= 1'b0;
+                end else begin
+                    bad_words <= bad_words + 3'd1;
+                end
+            end
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Error count
+    // ------------------------------------------------------------------------
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            errors <= '0;
+        else if (clear)
+            errors <= '0;
+        else if (in_sync)
+            errors <= errors_sum[16] ? 16'hFFFF : errors_sum[15:0];
+    end
+
+endmodule

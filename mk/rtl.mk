@@ -1,22 +1,35 @@
 # ==============================================================================
-# rtl.mk  loop RTL tests and the co-simulation build
+# rtl.mk  logic RTL tests, lint, synthesis and the co-simulation build
 # ==============================================================================
-IVERILOG ?= iverilog
-VVP      ?= vvp
+IVERILOG  ?= iverilog
+VVP       ?= vvp
+VERILATOR ?= verilator
+YOSYS     ?= yosys
 
-RTL_LOOP    := rtl/rx_bbpd.sv rtl/rx_loop_filter.sv rtl/rx_loop.sv
+RTL_LOOP    := rtl/rx_sync.sv rtl/rx_bbpd.sv rtl/rx_loop_filter.sv rtl/rx_loop.sv
+RTL_ALL     := $(sort $(wildcard rtl/*.sv))
 RTL_BUILD   ?= build/rtl
-RTL_BENCHES := tb_bbpd tb_loop_latency tb_loop_filter tb_reset
 COSIM_VVP   := build/cosim/lane_loop.vvp
+LIBERTY     ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: rtl-test logic-bench cosim
+# Benches on the RTL as it is, and the crossing bench on the synchroniser
+# model with a random extra capture cycle in place of rtl/rx_sync.sv
+RTL_BENCHES := tb_bbpd tb_loop_latency tb_loop_filter tb_reset tb_freq_detect tb_prbs tb_regs \
+               tb_search tb_crossings
+RTL_RANDOM  := $(filter-out rtl/rx_sync.sv,$(RTL_ALL)) tests/rtl/rx_sync_random.sv
+
+.PHONY: rtl-test rtl-lint rtl-synth logic-bench cosim
 
 # ------------------------------------------------------------------------------
 # Testbenches
 # ------------------------------------------------------------------------------
-$(RTL_BUILD)/%.vvp: tests/rtl/%.sv $(RTL_LOOP)
+$(RTL_BUILD)/tb_crossings.vvp: tests/rtl/tb_crossings.sv $(RTL_RANDOM)
 	@mkdir -p $(RTL_BUILD)
-	$(IVERILOG) -g2012 -Wall -s $* -o $@ $(RTL_LOOP) $<
+	$(IVERILOG) -g2012 -Wall -s tb_crossings -o $@ $(RTL_RANDOM) $<
+
+$(RTL_BUILD)/%.vvp: tests/rtl/%.sv $(RTL_ALL)
+	@mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -g2012 -Wall -s $* -o $@ $(RTL_ALL) $<
 
 rtl-test: $(RTL_BENCHES:%=$(RTL_BUILD)/%.vvp)
 	@for bench in $(RTL_BENCHES); do \
@@ -28,6 +41,19 @@ rtl-test: $(RTL_BENCHES:%=$(RTL_BUILD)/%.vvp)
 logic-bench:
 	@test -n "$(SIGNOFF_DIR)" || { echo "logic-bench: SIGNOFF_DIR is not set"; exit 1; }
 	@$(MAKE) -s -f mk/rtl.mk rtl-test RTL_BUILD=$(SIGNOFF_DIR)/rtl
+
+# ------------------------------------------------------------------------------
+# Lint and synthesis
+# ------------------------------------------------------------------------------
+rtl-lint:
+	$(VERILATOR) --lint-only -Wall --top-module rx_logic $(RTL_ALL)
+
+rtl-synth:
+	@test -f "$(LIBERTY)" || { echo "rtl-synth: no Liberty at $(LIBERTY)"; exit 1; }
+	@mkdir -p $(RTL_BUILD)
+	$(YOSYS) -q -l $(RTL_BUILD)/synth.log -p "read_liberty -lib $(LIBERTY); read_slang --top rx_logic $(RTL_ALL); \
+	    synth -top rx_logic -flatten; dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); \
+	    opt_clean; check -assert; stat -liberty $(LIBERTY)"
 
 # ------------------------------------------------------------------------------
 # Co-simulation image for d_cosim

@@ -6,7 +6,8 @@
 module rx_prbs #(
     parameter int SYNC_WORDS = 2,
     parameter int LOSS_WORDS = 4,
-    parameter int BAD_BITS   = 4
+    parameter int BAD_BITS   = 4,
+    parameter int COUNT_BITS = 16
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -14,7 +15,7 @@ module rx_prbs #(
     input  logic        clear,
     input  logic [15:0] data,
     output logic [15:0] pattern,
-    output logic [15:0] errors,
+    output logic [COUNT_BITS-1:0] errors,
     output logic        in_sync
 );
 
@@ -90,16 +91,13 @@ module rx_prbs #(
     logic [4:0]  word_errors;
     logic [2:0]  good_words;
     logic [2:0]  bad_words;
-    logic [16:0] errors_sum;
+    logic [COUNT_BITS:0] errors_sum;
 
-    always_comb begin
-        received_next = {data, received[30:16]};
-        expected_word = extend(expected, prbs31);
-        mismatch      = in_sync ? (data ^ expected_word)
-                                : (data ^ predict(received, data, prbs31));
-        word_errors   = ones(mismatch);
-        errors_sum    = {1'b0, errors} + 17'(word_errors);
-    end
+    assign received_next = {data, received[30:16]};
+    assign expected_word = extend(expected, prbs31);
+    assign mismatch      = in_sync ? (data ^ expected_word) : (data ^ predict(received, data, prbs31));
+    assign word_errors   = ones(mismatch);
+    assign errors_sum    = {1'b0, errors} + (COUNT_BITS+1)'(word_errors);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -144,7 +142,7 @@ module rx_prbs #(
         else if (clear)
             errors <= '0;
         else if (in_sync)
-            errors <= errors_sum[16] ? 16'hFFFF : errors_sum[15:0];
+            errors <= errors_sum[COUNT_BITS] ? '1 : errors_sum[COUNT_BITS-1:0];
     end
 
 endmodule

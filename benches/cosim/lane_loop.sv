@@ -10,7 +10,8 @@
 //   out_vector  [11] pup   [10] pdn   [9:8] kp1 kp0   [7:1] fine6..0
 //               [0] tracking
 //
-// acq_cycles is a parameter because ivlng passes at most 32 bits on a port.
+// The acquisition length is a parameter because ivlng passes at most 32 bits
+// on a port. Gains and thresholds are tied to the lane's values.
 
 module lane_loop #(
     parameter logic [7:0] ACQ_CYCLES = 8'd25
@@ -26,17 +27,21 @@ module lane_loop #(
     logic       tracking;
 
     rx_loop loop (
-        .ck156      (in_vector[25]),
-        .ck78       (in_vector[24]),
-        .rst_n      (in_vector[23]),
-        .q          (in_vector[22:7]),
-        .fine_init  (in_vector[6:0]),
-        .acq_cycles (ACQ_CYCLES),
-        .pup        (pup),
-        .pdn        (pdn),
-        .kp         (kp),
-        .fine       (fine),
-        .tracking   (tracking)
+        .ck156           (in_vector[25]),
+        .ck78            (in_vector[24]),
+        .rst_n           (in_vector[23]),
+        .q               (in_vector[22:7]),
+        .fine_init       (in_vector[6:0]),
+        .acq_length      ({4'd0, ACQ_CYCLES}),
+        .kp_acq          (2'd3),
+        .kp_track        (2'd1),
+        .threshold_acq   (8'd8),
+        .threshold_track (8'd32),
+        .pup             (pup),
+        .pdn             (pdn),
+        .kp              (kp),
+        .fine            (fine),
+        .tracking        (tracking)
     );
 
     assign out_vector = {pup, pdn, kp, fine, tracking};

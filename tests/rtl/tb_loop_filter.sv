@@ -14,7 +14,11 @@ module tb_loop_filter;
     logic        rst_n = 1'b1;
     logic [15:0] q     = WORD_QUIET;
     logic [6:0]  fine_init;
-    logic [7:0]  acq_cycles;
+    logic [11:0] acq_length;
+    logic [1:0]  kp_acq          = 2'd3;
+    logic [1:0]  kp_track        = 2'd1;
+    logic [7:0]  threshold_acq   = 8'd8;
+    logic [7:0]  threshold_track = 8'd32;
     logic        pup;
     logic        pdn;
     logic [1:0]  kp;
@@ -25,17 +29,21 @@ module tb_loop_filter;
     int          failed = 0;
 
     rx_loop dut (
-        .ck156      (ck156),
-        .ck78       (ck78),
-        .rst_n      (rst_n),
-        .q          (q),
-        .fine_init  (fine_init),
-        .acq_cycles (acq_cycles),
-        .pup        (pup),
-        .pdn        (pdn),
-        .kp         (kp),
-        .fine       (fine),
-        .tracking   (tracking)
+        .ck156           (ck156),
+        .ck78            (ck78),
+        .rst_n           (rst_n),
+        .q               (q),
+        .fine_init       (fine_init),
+        .acq_length      (acq_length),
+        .kp_acq          (kp_acq),
+        .kp_track        (kp_track),
+        .threshold_acq   (threshold_acq),
+        .threshold_track (threshold_track),
+        .pup             (pup),
+        .pdn             (pdn),
+        .kp              (kp),
+        .fine            (fine),
+        .tracking        (tracking)
     );
 
     // ------------------------------------------------------------------------
@@ -70,13 +78,13 @@ module tb_loop_filter;
         present(WORD_QUIET, 8);
     endtask
 
-    task automatic restart(input logic [6:0] start, input logic [7:0] cycles);
+    task automatic restart(input logic [6:0] start, input logic [11:0] cycles);
         @(posedge ck156);
         #1;
         rst_n      = 1'b0;
         q          = WORD_QUIET;
         fine_init  = start;
-        acq_cycles = cycles;
+        acq_length = cycles;
         #1;
         check("fine_init passes through in reset", fine == start);
         present(WORD_QUIET, 2);
@@ -91,7 +99,7 @@ module tb_loop_filter;
     // from the accumulator, so the step count exposes a vote lost or counted
     // twice across the crossing.
     task automatic count_votes(input string tag);
-        restart(7'd64, 8'd0);
+        restart(7'd64, 12'd0);
         check({tag, ": tracking gain"}, tracking === 1'b1 && kp == 2'd1);
         check({tag, ": no votes, no step"}, fine == 7'd64);
 
@@ -127,7 +135,7 @@ module tb_loop_filter;
 
     initial begin
         fine_init  = 7'd64;
-        acq_cycles = 8'd25;
+        acq_length = 12'd25;
 
         // related-clock crossing, both sides of the ck156 edge
         skew = 0.15;
@@ -137,7 +145,7 @@ module tb_loop_filter;
         skew = 0.15;
 
         // acquisition threshold and gain
-        restart(7'd40, 8'd255);
+        restart(7'd40, 12'd255);
         check("acquisition gain", tracking === 1'b0 && kp == 2'd3);
         present(WORD_LATE, 7);
         settle();
@@ -153,7 +161,7 @@ module tb_loop_filter;
         @(posedge ck156);
         #1;
         rst_n      = 1'b0;
-        acq_cycles = 8'd25;
+        acq_length = 12'd25;
         present(WORD_QUIET, 2);
         rst_n = 1'b1;
         rises = 0;
@@ -162,11 +170,11 @@ module tb_loop_filter;
             #0.5;
             rises++;
         end
-        $display("acq_cycles 25: tracking after %0d ck156 rises", rises);
-        check("tracking after acq_cycles plus the reset synchroniser", rises == 27);
+        $display("acq_length 25: tracking after %0d ck156 rises", rises);
+        check("tracking after acq_length plus the reset synchroniser", rises == 27);
 
         // saturation
-        restart(7'd125, 8'd0);
+        restart(7'd125, 12'd0);
         present(WORD_LATE, 32 * 6);
         settle();
         check("saturates at 127", fine == 7'd127);
@@ -174,13 +182,37 @@ module tb_loop_filter;
         settle();
         check("63 early votes leave 127 by one step", fine == 7'd126);
 
-        restart(7'd2, 8'd0);
+        restart(7'd2, 12'd0);
         present(WORD_EARLY, 32 * 5);
         settle();
         check("saturates at 0", fine == 7'd0);
         present(WORD_LATE, 63);
         settle();
         check("63 late votes leave 0 by one step", fine == 7'd1);
+
+        // gains and thresholds from the register ports
+        kp_acq          = 2'd2;
+        kp_track        = 2'd0;
+        threshold_track = 8'd200;
+        restart(7'd64, 12'd255);
+        check("kp_acq from its port", tracking === 1'b0 && kp == 2'd2);
+        restart(7'd64, 12'd0);
+        check("kp_track from its port", tracking === 1'b1 && kp == 2'd0);
+        present(WORD_LATE, 199);
+        settle();
+        check("199 late votes under a threshold of 200, no step", fine == 7'd64);
+        present(WORD_LATE, 1);
+        settle();
+        check("200th vote, one step up", fine == 7'd65);
+        present(WORD_EARLY, 400);
+        settle();
+        check("400 early votes, two steps down", fine == 7'd63);
+
+        threshold_track = 8'd0;
+        restart(7'd64, 12'd0);
+        present(WORD_LATE, 5);
+        settle();
+        check("threshold 0 acts as 1", fine == 7'd69);
 
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0) $fatal(1, "tb_loop_filter failed");

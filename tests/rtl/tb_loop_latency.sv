@@ -25,17 +25,21 @@ module tb_loop_latency;
     int          worst  = -1;
 
     rx_loop dut (
-        .ck156      (ck156),
-        .ck78       (ck78),
-        .rst_n      (rst_n),
-        .q          (q),
-        .fine_init  (7'd64),
-        .acq_cycles (8'd25),
-        .pup        (pup),
-        .pdn        (pdn),
-        .kp         (kp),
-        .fine       (fine),
-        .tracking   (tracking)
+        .ck156           (ck156),
+        .ck78            (ck78),
+        .rst_n           (rst_n),
+        .q               (q),
+        .fine_init       (7'd64),
+        .acq_length      (12'd25),
+        .kp_acq          (2'd3),
+        .kp_track        (2'd1),
+        .threshold_acq   (8'd8),
+        .threshold_track (8'd32),
+        .pup             (pup),
+        .pdn             (pdn),
+        .kp              (kp),
+        .fine            (fine),
+        .tracking        (tracking)
     );
 
     // ------------------------------------------------------------------------
@@ -45,10 +49,12 @@ module tb_loop_latency;
     always #3.2 ck156 = ~ck156;
     always @(posedge ck156) ck78 <= #0.15 ~ck78;
 
-    // The deserialiser changes q 1 ns after each ck156 rise
+    // The deserialiser changes q 3.3 ns after each ck156 rise
+    localparam real Q_DELAY = 3.3;
+
     task automatic present(input logic [15:0] word);
         @(posedge ck156);
-        #1;
+        #(Q_DELAY);
         q = word;
     endtask
 
@@ -82,7 +88,7 @@ module tb_loop_latency;
             end
             check({name, ": opposite output low"}, (want_late ? pdn : pup) === 1'b0);
             check({name, ": outputs known"}, (pup === 1'b0 || pup === 1'b1) && (pdn === 1'b0 || pdn === 1'b1));
-            #0.5;
+            #(Q_DELAY - 0.5);
             q = (cycle + 1 < RUN_LENGTH) ? word : WORD_QUIET;
         end
 

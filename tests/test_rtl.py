@@ -1,6 +1,7 @@
 # ==============================================================================
-# test_rtl.py  loop RTL testbenches under Icarus
+# test_rtl.py  logic RTL testbenches, lint and synthesis
 # ==============================================================================
+import os
 import pathlib
 import re
 import shutil
@@ -9,14 +10,25 @@ import subprocess
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-LOOP = ["rtl/rx_bbpd.sv", "rtl/rx_loop_filter.sv", "rtl/rx_loop.sv"]
-BENCHES = ["tb_bbpd", "tb_loop_latency", "tb_loop_filter", "tb_reset"]
+RTL = sorted(str(path.relative_to(ROOT)) for path in (ROOT / "rtl").glob("*.sv"))
+LOOP = ["rtl/rx_sync.sv", "rtl/rx_bbpd.sv", "rtl/rx_loop_filter.sv", "rtl/rx_loop.sv"]
+RANDOM_SYNC = "tests/rtl/rx_sync_random.sv"
+BENCHES = ["tb_bbpd", "tb_loop_latency", "tb_loop_filter", "tb_reset", "tb_freq_detect", "tb_prbs",
+           "tb_regs", "tb_search", "tb_crossings"]
 SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$", re.MULTILINE)
+LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 
 
 # ------------------------------------------------------------------------------
 # Helpers
 # ------------------------------------------------------------------------------
+def sources_for(bench):
+    """RTL files a bench is built from, with the random synchroniser model where it belongs."""
+    if bench == "tb_crossings":
+        return [name for name in RTL if not name.endswith("rx_sync.sv")] + [RANDOM_SYNC]
+    return list(RTL)
+
+
 def simulate(bench, folder, sources=None):
     """Compile one testbench with the given RTL files and run it."""
     # A missing simulator fails the test rather than skipping it.
@@ -24,7 +36,7 @@ def simulate(bench, folder, sources=None):
     vvp = shutil.which("vvp")
     assert iverilog and vvp, "iverilog or vvp is not on PATH"
 
-    sources = sources or [str(ROOT / name) for name in LOOP]
+    sources = sources or [str(ROOT / name) for name in sources_for(bench)]
     image = folder / f"{bench}.vvp"
     build = subprocess.run(
         [iverilog, "-g2012", "-s", bench, "-o", str(image), *sources,
@@ -42,17 +54,20 @@ def summary(result):
     return int(passed), int(failed)
 
 
-def mutate(folder, name, old, new):
-    """Copy of the loop RTL with one edit in one file."""
+def mutate(folder, bench, name, old, new):
+    """Copy of the bench's RTL with one edit in one file."""
     sources = []
-    for source in LOOP:
+    hits = 0
+    for source in sources_for(bench):
         text = (ROOT / source).read_text()
-        if source.endswith(name):
-            assert old in text, f"{old!r} not found in {source}"
+        if source.endswith("/" + name):
+            assert text.count(old) == 1, f"{old!r} not found once in {source}"
             text = text.replace(old, new)
+            hits += 1
         copy = folder / pathlib.Path(source).name
         copy.write_text(text)
         sources.append(str(copy))
+    assert hits == 1, f"{name} is not among the sources of {bench}"
     return sources
 
 
@@ -79,6 +94,34 @@ def test_reset_figure(tmp_path):
     assert found == ["0"], result.stdout
 
 
+def test_lint_clean():
+    verilator = shutil.which("verilator")
+    assert verilator, "verilator is not on PATH"
+    lint = subprocess.run([verilator, "--lint-only", "-Wall", "--top-module", "rx_logic", *RTL],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert lint.returncode == 0, lint.stdout + lint.stderr
+    assert "%Warning" not in lint.stderr and "%Error" not in lint.stderr, lint.stderr
+
+
+def test_synthesises_for_sky130hd(tmp_path):
+    yosys = shutil.which("yosys")
+    assert yosys, "yosys is not on PATH"
+    liberty = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / LIBERTY
+    assert liberty.is_file(), f"no Liberty at {liberty}"
+    script = (f"read_liberty -lib {liberty}; read_slang --top rx_logic {' '.join(RTL)}; "
+              f"synth -top rx_logic -flatten; dfflibmap -liberty {liberty}; "
+              f"abc -liberty {liberty}; opt_clean; check -assert; stat -liberty {liberty}")
+    log = tmp_path / "synth.log"
+    run = subprocess.run([yosys, "-q", "-l", str(log), "-p", script], cwd=ROOT,
+                         capture_output=True, text=True)
+    text = log.read_text() if log.exists() else ""
+    assert run.returncode == 0, run.stdout + run.stderr + text[-3000:]
+    area = re.findall(r"Chip area for module '\\rx_logic': ([0-9.]+)", text)
+    assert area and float(area[-1]) > 1000.0, text[-3000:]
+    cells = re.findall(r"sky130_fd_sc_hd__df\w+", text)
+    assert cells, "no sky130hd flip-flops in the netlist"
+
+
 # ------------------------------------------------------------------------------
 # Planted bugs, each of which a testbench must catch
 # ------------------------------------------------------------------------------
@@ -91,34 +134,34 @@ def expect_failure(bench, sources, tmp_path):
 
 
 def test_swapped_vote_sign_is_caught(tmp_path):
-    sources = mutate(tmp_path, "rx_bbpd.sv",
+    sources = mutate(tmp_path, "tb_bbpd", "rx_bbpd.sv",
                      "vote_early[i] = transition[i] && (edges[i] == data[i]);",
                      "vote_early[i] = transition[i] && (edges[i] == data[i+1]);")
     expect_failure("tb_bbpd", sources, tmp_path)
 
 
 def test_swapped_proportional_outputs_are_caught(tmp_path):
-    sources = mutate(tmp_path, "rx_loop_filter.sv",
+    sources = mutate(tmp_path, "tb_loop_latency", "rx_loop_filter.sv",
                      "pup      <= late;\n            pdn      <= early;",
                      "pup      <= early;\n            pdn      <= late;")
     expect_failure("tb_loop_latency", sources, tmp_path)
 
 
 def test_two_extra_stages_are_caught(tmp_path):
-    sources = mutate(tmp_path, "rx_loop.sv",
+    sources = mutate(tmp_path, "tb_loop_latency", "rx_loop.sv",
                      "    rx_bbpd bbpd (\n        .clk   (ck156),\n"
-                     "        .rst_n (sync156[1]),\n        .q     (q),",
+                     "        .rst_n (rst156_n),\n        .q     (q),",
                      "    logic [15:0] q_held, q_late;\n"
                      "    always_ff @(posedge ck156) begin\n"
                      "        q_held <= q;\n        q_late <= q_held;\n    end\n\n"
                      "    rx_bbpd bbpd (\n        .clk   (ck156),\n"
-                     "        .rst_n (sync156[1]),\n        .q     (q_late),")
+                     "        .rst_n (rst156_n),\n        .q     (q_late),")
     result = expect_failure("tb_loop_latency", sources, tmp_path)
     assert "loop_latency_ck156 = 3" in result.stdout, result.stdout
 
 
 def test_synchronous_reset_is_caught(tmp_path):
-    sources = mutate(tmp_path, "rx_loop_filter.sv",
+    sources = mutate(tmp_path, "tb_reset", "rx_loop_filter.sv",
                      "always_ff @(posedge ck78 or negedge rst78_n)",
                      "always_ff @(posedge ck78)")
     result = expect_failure("tb_reset", sources, tmp_path)
@@ -126,11 +169,62 @@ def test_synchronous_reset_is_caught(tmp_path):
     assert found and int(found[0]) > 0, result.stdout
 
 
+def test_ring_domain_without_reset_is_caught(tmp_path):
+    sources = mutate(tmp_path, "tb_reset", "rx_logic.sv",
+                     "rx_sync reset156  (.clk(ck156),  .rst_n(ring_rst_n),",
+                     "rx_sync reset156  (.clk(ck156),  .rst_n(1'b1),")
+    result = expect_failure("tb_reset", sources, tmp_path)
+    found = re.findall(r"^reset_unknown_outputs = (\d+)$", result.stdout, re.MULTILINE)
+    assert found and int(found[0]) > 0, result.stdout
+
+
 def test_lost_accumulator_remainder_is_caught(tmp_path):
-    sources = mutate(tmp_path, "rx_loop_filter.sv",
+    sources = mutate(tmp_path, "tb_loop_filter", "rx_loop_filter.sv",
                      "accumulator <= accumulator_next - threshold;",
                      "accumulator <= '0;")
     expect_failure("tb_loop_filter", sources, tmp_path)
+
+
+def test_threshold_register_ignored_is_caught(tmp_path):
+    sources = mutate(tmp_path, "tb_loop_filter", "rx_loop_filter.sv",
+                     "threshold_code   = tracking ? threshold_track : threshold_acq;",
+                     "threshold_code   = tracking ? 8'd32 : threshold_acq;")
+    expect_failure("tb_loop_filter", sources, tmp_path)
+
+
+def test_count_one_short_is_caught(tmp_path):
+    sources = mutate(tmp_path, "tb_freq_detect", "rx_freq_detect.sv",
+                     "low          <= 4'd1;", "low          <= 4'd0;")
+    expect_failure("tb_freq_detect", sources, tmp_path)
+
+
+def test_wrong_prbs31_tap_is_caught(tmp_path):
+    sources = mutate(tmp_path, "tb_prbs", "rx_prbs.sv",
+                     "bits[31+i] = long ? (bits[i] ^ bits[i+3])",
+                     "bits[31+i] = long ? (bits[i] ^ bits[i+2])")
+    expect_failure("tb_prbs", sources, tmp_path)
+
+
+def test_misplaced_register_field_is_caught(tmp_path):
+    sources = mutate(tmp_path, "tb_regs", "rx_regs.sv",
+                     "assign kp_track           = loop_word[15:14];",
+                     "assign kp_track           = loop_word[13:12];")
+    expect_failure("tb_regs", sources, tmp_path)
+
+
+def test_missing_end_rule_is_caught(tmp_path):
+    sources = mutate(tmp_path, "tb_search", "rx_band_search.sv",
+                     "&& ((band == 5'd0) || (band == 5'd31)));",
+                     "&& 1'b0);")
+    result = expect_failure("tb_search", sources, tmp_path)
+    assert "FAIL 400 ppm" in result.stdout, result.stdout
+
+
+def test_snapshot_without_handshake_is_caught(tmp_path):
+    sources = mutate(tmp_path, "tb_crossings", "rx_snapshot.sv",
+                     "end else if (request == acknowledge_seen) begin",
+                     "end else begin")
+    expect_failure("tb_crossings", sources, tmp_path)
 
 
 # ------------------------------------------------------------------------------

@@ -93,6 +93,7 @@ module rx_band_search #(
     logic        slow_valid;
     logic [17:0] low_count;
     logic [17:0] slope;
+    logic        anchor_high;
     logic        direction_up;
 
     // Restoring divider, quotient rounded and held to 9 bits
@@ -111,7 +112,17 @@ module rx_band_search #(
     assign final_target = scaled(target, final_log2, final_log2);
     assign trial        = result | bit_mask;
 
-    // Counts a fine step in the final window, from the fine window's slope
+    // Counts across the span in the fine window, never below 1, and the
+    // count nearer the target
+    logic [17:0] line_slope;
+    logic        near_high;
+    logic [17:0] anchor_count;
+
+    assign line_slope   = (last_count > low_count) ? last_count - low_count : 18'd1;
+    assign near_high    = distance(fine_target, last_count) < distance(fine_target, low_count);
+    assign anchor_count = near_high ? last_count : low_count;
+
+    // Counts across the span in the final window
     logic [WIDE-1:0] long_slope;
     logic [6:0]      corrected;
 
@@ -138,6 +149,7 @@ module rx_band_search #(
             slow_valid    <= 1'b0;
             low_count     <= '0;
             slope         <= '0;
+            anchor_high   <= 1'b0;
             direction_up  <= 1'b0;
             remainder     <= '0;
             divisor       <= '0;
@@ -291,13 +303,15 @@ module rx_band_search #(
                     state        <= SETTLING;
                 end
 
-                // Fine: straight line through two counts, then one long count
+                // Fine: straight line through two counts from the nearer of
+                // them, then one long count
                 FINE_HIGH_COUNT: begin
-                    slope        <= (last_count > low_count) ? last_count - low_count : 18'd1;
-                    direction_up <= fine_target > low_count;
-                    remainder    <= WIDE'(SPAN) * WIDE'(distance(fine_target, low_count)) * 2
-                                  + ((last_count > low_count) ? WIDE'(last_count - low_count) : WIDE'(1));
-                    divisor      <= ((last_count > low_count) ? WIDE'(last_count - low_count) : WIDE'(1)) * 2;
+                    slope        <= line_slope;
+                    anchor_high  <= near_high;
+                    direction_up <= fine_target > anchor_count;
+                    remainder    <= WIDE'(SPAN) * WIDE'(distance(fine_target, anchor_count)) * 2
+                                  + WIDE'(line_slope);
+                    divisor      <= WIDE'(line_slope) * 2;
                     quotient     <= '0;
                     quotient_bit <= 4'd9;
                     task_now     <= ESTIMATE;
@@ -322,7 +336,7 @@ module rx_band_search #(
                 end
 
                 ESTIMATE: begin
-                    fine         <= offset(7'(FINE_LOW), direction_up, quotient);
+                    fine         <= offset(anchor_high ? 7'(FINE_HIGH) : 7'(FINE_LOW), direction_up, quotient);
                     window_log2  <= final_log2;
                     task_now     <= LONG_COUNT;
                     settle_count <= 4'(SETTLE);

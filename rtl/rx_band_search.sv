@@ -155,7 +155,7 @@ module rx_band_search #(
             divisor       <= '0;
             quotient      <= '0;
             quotient_bit  <= '0;
-            band          <= '0;
+            band          <= 5'd16;
             fine          <= 7'd64;
             measure_start <= 1'b0;
             measure_log2  <= '0;

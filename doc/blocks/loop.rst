@@ -17,9 +17,11 @@ up) or pdn (early, slow it down), so each output is held for one ck156 cycle a v
 accumulator on ck78 that moves the fine code by one step each time it reaches the threshold. rx_loop joins the
 two blocks and holds a reset synchroniser for each clock.
 
-After reset the loop runs in acquisition, with kp = 3 (7 fine steps on the proportional segment) and a short
-integral threshold. After acq_cycles ck156 cycles it switches to tracking, with kp = 1 (3 fine steps) and a longer
-threshold, and asserts tracking. The lane opens its compare window 32 bits after tracking rises.
+After reset the loop runs in acquisition, with the gain kp_acq on the proportional segment (1 + 2 kp fine steps)
+and the integral threshold threshold_acq. After acq_length ck156 cycles it switches to tracking, with kp_track and
+threshold_track, and asserts tracking. The gains, thresholds and length are ports, set from the LOOP register in
+rx_logic and tied in the lane's co-simulation wrapper to kp 3 and 1, thresholds 8 and 32 and 25 cycles. The lane
+opens its compare window 32 bits after tracking rises.
 
 2. Ports
 ========
@@ -54,10 +56,18 @@ The ports of rx_loop are listed in the table below. Every signal is active high 
      - in
      - static
      - fine code loaded at reset, and passed to fine until the first ck78 rise after it
-   * - acq_cycles[7:0]
+   * - acq_length[11:0]
      - in
      - static
-     - length of acquisition in ck156 cycles (25 in the lane, 200 UI)
+     - length of acquisition in ck156 cycles (25 in the lane, 200 UI, and 625 in rx_logic)
+   * - kp_acq[1:0], kp_track[1:0]
+     - in
+     - static
+     - proportional gain in acquisition and in tracking
+   * - threshold_acq[7:0], threshold_track[7:0]
+     - in
+     - static
+     - net votes for one fine step in acquisition and in tracking, 0 acting as 1
    * - pup, pdn
      - out
      - ck156
@@ -65,7 +75,7 @@ The ports of rx_loop are listed in the table below. Every signal is active high 
    * - kp[1:0]
      - out
      - ck156
-     - proportional gain, 3 in acquisition and 1 in tracking
+     - proportional gain, kp_acq in acquisition and kp_track in tracking
    * - fine[6:0]
      - out
      - ck78
@@ -75,26 +85,11 @@ The ports of rx_loop are listed in the table below. Every signal is active high 
      - ck156
      - high from the switch to tracking until the next reset
 
-3. Parameters and Registers
-===========================
+3. Registers
+============
 
-The parameters of rx_loop and rx_loop_filter are given in the table below. The accumulator counts net votes
-(late minus early) and gives back one threshold for each fine step, so no vote is lost at a step. It keeps
-counting at a saturated code.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 24 10 66
-
-   * - Parameter
-     - Default
-     - Function
-   * - ACQ_THRESHOLD
-     - 8
-     - net votes for one fine step in acquisition
-   * - TRACK_THRESHOLD
-     - 32
-     - net votes for one fine step in tracking
+The accumulator counts net votes (late minus early) and gives back one threshold for each fine step, so no vote is
+lost at a step. It keeps counting at a saturated code.
 
 The registers that hold state are listed in the next table.
 
@@ -123,11 +118,11 @@ The registers that hold state are listed in the next table.
      - ck156
      - 0, decision and its copy one cycle older for the integral path
    * - acq_count, tracking
-     - 8, 1
+     - 12, 1
      - ck156
      - 0, acquisition timer and mode
    * - accumulator
-     - 8, signed
+     - 10, signed
      - ck78
      - 0, net votes since the last fine step
    * - fine_code, loaded
@@ -146,23 +141,25 @@ This costs no cycle of latency. The first word after reset has no stored bits an
 5. Clocks and Reset
 ===================
 
-rst_n asserts every register at once and is released by a two-stage synchroniser in each clock domain, so the
-outputs are known after reset even with ck156 and ck78 stopped. During reset the outputs are pup = pdn = 0,
-kp = 3, tracking = 0 and fine = fine_init.
+rst_n asserts every register at once and is released by rx_sync, the two-stage synchroniser of the logic, in each
+clock domain, so the outputs are known after reset even with ck156 and ck78 stopped. During reset the outputs are
+pup = pdn = 0, kp = kp_acq, tracking = 0 and fine = fine_init.
 
 ck78 is taken as a clock related to ck156, because it comes from the same ripple divider. Each ck78 rise reads pup,
 pdn and their one-cycle-older copies, which covers the two ck156 votes of one ck78 cycle. The ck78 rise lags a ck156
 rise by a fixed divider delay, so whether it sees the values before or after that rise, every vote is counted
-exactly once. The crossing must be timed with ck78 declared as a clock generated from ck156.
+exactly once. The crossing must be timed with ck78 declared as a clock generated from ck156. tracking and the
+static inputs cross the same way.
 
 6. Co-simulation
 ================
 
 The loop runs in ngspice through d_cosim and Icarus. benches/cosim/lane_loop.sv wraps rx_loop with one input
 vector and one output vector, and ``make cosim`` builds build/cosim/lane_loop.vvp (the path must stay lowercase,
-because ngspice lowers the case of sim_args). acq_cycles is the wrapper's parameter ACQ_CYCLES (25), because
-ivlng passes at most 32 bits on a port. The nodes are listed on the instance in the order of the table below,
-MSB first.
+because ngspice lowers the case of sim_args). The image is built from rtl/rx_sync.sv, rtl/rx_bbpd.sv,
+rtl/rx_loop_filter.sv, rtl/rx_loop.sv and the wrapper. acq_length is the wrapper's parameter ACQ_CYCLES (25),
+because ivlng passes at most 32 bits on a port, and the gains and thresholds are tied to 3 and 1 and to 8 and 32.
+The nodes are listed on the instance in the order of the table below, MSB first.
 
 .. list-table::
    :header-rows: 1
@@ -193,7 +190,8 @@ as shown.
 ==========
 
 The loop was run in Icarus (bench logic, every testbench under tests/rtl) and in ngspice (bench cosim,
-benches/cosim/smoke.sp). The latency is counted from the ck156 rise that captures a voting word. The smoke deck
+benches/cosim/smoke.sp), both with the ports above. The latency is counted from the ck156 rise that captures a
+voting word, with q changing 3.3 ns after each ck156 rise as from the deserialiser. The smoke deck
 switches the word from FFFF (no vote) to 55AA (late on every transition) and measures pup after the two kit
 inverters, loaded by 10 fF, at the vdd/2 crossing. The results are listed in the table below.
 
@@ -213,7 +211,7 @@ inverters, loaded by 10 fF, at the vdd/2 crossing. The results are listed in the
    * - kp1 fall after tracking at tt, ss, ff
      - 81, 107, 66 ps
      - bench cosim
-   * - tracking after rst_n rises (acq_cycles = 25)
+   * - tracking after rst_n rises (acq_length = 25)
      - 27 ck156 rises
      - tb_loop_filter, RTL
    * - reset_unknown_outputs

@@ -225,7 +225,8 @@ module tb_reset;
         end
         addr = '0;
         check({name, ": ring controls"}, en === 1'b0 && lane_pup === 1'b0 && lane_pdn === 1'b0
-                                         && lane_kp === 2'd3 && lane_fine === 7'd64);
+                                         && lane_kp === 2'd3 && band === 5'd16
+                                         && lane_fine === 7'd64);
         check({name, ": flags and word"}, lock === 1'b0 && timeout === 1'b0 && data === 16'd0);
         check({name, ": CONTROL"},  words[0] === 32'h0008_4080);
         check({name, ": TARGET"},   words[1] === 32'h0008_1000);

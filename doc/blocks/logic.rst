@@ -350,8 +350,9 @@ WINDOWS.lock_log2 is an optional field beyond the fixed map, and a host that lea
      - 0
      - checker in sync
 
-A shorter window's target is target >> (final_log2 - n), so band_log2 and fine_log2 must not exceed final_log2. A
-time-out register of 0 expires at once. The values of STATUS.state are listed in the next table.
+A shorter window's target is target >> (final_log2 - n), so band_log2 and fine_log2 must not exceed final_log2.
+TIMEOUTS.step must cover the final window with its settling, handshake and division, 1024 + about 40 refclk cycles
+at the reset values, against the 1280 set. A time-out register of 0 expires at once. The values of STATUS.state are listed in the next table.
 
 .. list-table::
    :header-rows: 1

@@ -45,14 +45,14 @@ module rx_band_search #(
     localparam logic [1:0] PHASE_FINE  = 2'd2;
     localparam logic [1:0] PHASE_CHECK = 2'd3;
 
-    localparam int          SPAN      = FINE_HIGH - FINE_LOW;
-    localparam logic [3:0]  PROBE_LOG2 = 4'd2;
-    localparam int          WIDE      = 48;
+    localparam int         SPAN       = FINE_HIGH - FINE_LOW;
+    localparam logic [3:0] PROBE_LOG2 = 4'd2;
+    localparam int         WIDE       = 48;
 
     // ------------------------------------------------------------------------
     // Helpers
     // ------------------------------------------------------------------------
-    // Target of a window of 2^n refclk cycles, from the final window's
+    // Target of a 2^n window, scaled down from the final window's
     function automatic logic [17:0] scaled(input logic [15:0] value, input logic [3:0] final_n,
                                            input logic [3:0] n);
         return (final_n > n) ? 18'(value >> (final_n - n)) : 18'(value);
@@ -109,7 +109,7 @@ module rx_band_search #(
 
     assign band_target  = scaled(target, final_log2, band_log2);
     assign fine_target  = scaled(target, final_log2, fine_log2);
-    assign final_target = scaled(target, final_log2, final_log2);
+    assign final_target = 18'(target);
     assign trial        = result | bit_mask;
 
     // Counts across the span in the fine window, never below 1, and the

@@ -387,7 +387,8 @@ at the reset values, against the 1280 set. A time-out register of 0 expires at o
      - lock asserted, counts back to back
    * - 8
      - stopped
-     - time-out flag set, loop held, codes held, until start is written 0
+     - time-out flag set, loop held, codes held, until start is written 0 (the flag stays set until the next
+       start)
    * - 9
      - relaunch
      - waits for the loop to stop before a new search

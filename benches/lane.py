@@ -4,8 +4,8 @@
 # ==============================================================================
 import argparse
 import os
-import re
 import pathlib
+import re
 import resource
 import subprocess
 import sys
@@ -23,11 +23,6 @@ from hakro import bits, energy, eye, prbs, pwl, raw, ring_table  # noqa: E402
 
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 LOOP_TOP = "lane_loop"
-
-
-def loop_sources():
-    """Every RTL file and the co-simulation wrapper; synthesis keeps the wrapper's hierarchy."""
-    return sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "benches" / "cosim" / "lane_loop.sv"]
 
 # ------------------------------------------------------------------------------
 # Timeline
@@ -118,6 +113,11 @@ def emit(name, value):
 # ------------------------------------------------------------------------------
 # Loop netlist
 # ------------------------------------------------------------------------------
+def loop_sources():
+    """Every RTL file and the co-simulation wrapper; synthesis keeps the wrapper's hierarchy."""
+    return sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "benches" / "cosim" / "lane_loop.sv"]
+
+
 def build_loop(folder):
     """The loop RTL synthesised to XSPICE gates and flops in the run folder.
 

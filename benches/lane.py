@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 from hakro import bits, energy, eye, prbs, pwl, raw, ring_table  # noqa: E402
 
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-LOOP_SOURCES = ["rtl/rx_bbpd.sv", "rtl/rx_loop_filter.sv", "rtl/rx_loop.sv", "benches/cosim/lane_loop.sv"]
+LOOP_SOURCES = ["rtl/rx_sync.sv", "rtl/rx_bbpd.sv", "rtl/rx_loop_filter.sv", "rtl/rx_loop.sv", "benches/cosim/lane_loop.sv"]
 
 # ------------------------------------------------------------------------------
 # Timeline

@@ -37,6 +37,7 @@ MIN_BITS      = 254
 EXTRA_BITS    = 280             # bits simulated after the window opens
 CALIBRATIONS  = 3               # short whole-receiver runs to scale the ring table
 TAIL_A        = 6e-3            # bench driver tail
+MAX_STEP_S    = 25e-12          # largest time step, also the bridges' timing error
 PRBS7_BITS    = 127
 # Channel instances: -26 dB is the channel as built. The -20 dB variant takes a
 # 50 mm package with stronger inductive lane coupling and thinner on-die loss,
@@ -123,12 +124,25 @@ def build_loop(folder):
 
     XSPICE's own digital models are backed up with a rejected analog step,
     which d_cosim cannot do, so the loop never loses step with the solver.
+    Returns the delay of the netlist's longest path, flop included.
     """
     try:
-        return gates.write_subckt(loop_sources(), LOOP_TOP, folder,
-                                  {"ACQ_CYCLES": ACQ_CYCLES}, name="lane_loop")
+        gates.write_subckt(loop_sources(), LOOP_TOP, folder, {"ACQ_CYCLES": ACQ_CYCLES}, name="lane_loop")
+        depth = gates.longest_path(folder / f"{LOOP_TOP}.json", LOOP_TOP)
     except gates.GateError as error:
         raise SystemExit(f"lane: loop netlist: {error}") from None
+    return (depth + 2) * gates.GATE_DELAY_S
+
+
+def clock_skew(time_s, ck156_v, ck78_v, threshold_v):
+    """Least time from a ck156 rise to the ck78 rise that follows it."""
+    fast = bits.rising_crossings(time_s, ck156_v, threshold_v)
+    slow = bits.rising_crossings(time_s, ck78_v, threshold_v)
+    slow = slow[slow > fast[0]] if fast.size else slow
+    if fast.size < 2 or slow.size < 2:
+        raise ValueError("ck156 and ck78 need two rises each")
+    before = fast[np.searchsorted(fast, slow) - 1]
+    return float(np.min(slow - before))
 
 
 # ------------------------------------------------------------------------------
@@ -182,7 +196,7 @@ def loop_lines(fine_init):
 
 PROBES = ["v(pad_p)", "v(pad_n)", "v(xrx.amp_p)", "v(xrx.amp_n)", "v(xrx.smp_p)", "v(xrx.smp_n)",
           "v(xrx.xamp.gnp)", "v(xrx.xamp.gnn)", "v(xrx.xamp.gpp)", "v(xrx.xamp.gpn)",
-          "v(xrx.ck0)", "v(ck156)", "v(tracking)", "v(pup)", "v(pdn)", "i(vdd)", "i(vterm)"] + \
+          "v(xrx.ck0)", "v(ck156)", "v(ck78)", "v(tracking)", "v(pup)", "v(pdn)", "i(vdd)", "i(vterm)"] + \
          [f"v(q{index})" for index in range(16)] + [f"v(fine{index})" for index in range(7)]
 
 
@@ -250,7 +264,7 @@ def write_deck(where, folder, codes, settings, stop_s, name="lane"):
         "set xtrtol=2",
         "set filetype=binary",
         "save " + " ".join(PROBES),
-        f"tran 5p {stop_s:.4g} 0 25p",
+        f"tran 5p {stop_s:.4g} 0 {MAX_STEP_S * 1e12:g}p",
         f"write {name}.raw",
         "rusage traniter tranpoints time",
         "quit",
@@ -406,11 +420,20 @@ def lane_eyes(time_s, wave, ui_s, span, victim):
     return eyes
 
 
-def measure(where, folder, victim, settings, codes, model_eye_v=None, model_amp_eye_v=None):
+def measure(where, folder, victim, settings, codes, loop_path_s, model_eye_v=None, model_amp_eye_v=None):
     """Figures of the lane run in folder; the model's eye heights (V) are optional."""
     ui_s = settings.ui_s
     time_s, wave = raw.read_raw(folder / "lane.raw")
     vdd = where["vdd"]
+
+    # The RTL lets a ck78 rise see the ck156 votes from just before or just
+    # after the coincident ck156 rise, but the gates must have settled by then.
+    # Each bridge can place its event up to one time step late.
+    skew_s = clock_skew(time_s, wave["v(ck156)"], wave["v(ck78)"], vdd / 2)
+    emit("ck78_skew_ps", skew_s * 1e12)
+    emit("loop_path_ps", loop_path_s * 1e12)
+    if skew_s <= loop_path_s + MAX_STEP_S:
+        raise SystemExit("lane: ck78 rises before the loop gates settle from the ck156 rise")
 
     # ring at the starting codes against the data rate
     ring_hz = frequency(time_s, wave["v(xrx.ck0)"], vdd / 2, CHECK_S)
@@ -517,7 +540,7 @@ def main():
 
     # loop netlist, then starting codes
     mark = clock.start()
-    build_loop(folder)
+    loop_path_s = build_loop(folder)
     clock.stop("loop", mark)
     mark = clock.start()
     codes = pick_codes(where, folder, settings)
@@ -531,7 +554,7 @@ def main():
     emit("time_points", time_points(log))
     model_eye = None if args.model_eye_mv is None else args.model_eye_mv * 1e-3
     model_amp_eye = None if args.model_amp_eye_mv is None else args.model_amp_eye_mv * 1e-3
-    measure(where, folder, victim, settings, codes, model_eye, model_amp_eye)
+    measure(where, folder, victim, settings, codes, loop_path_s, model_eye, model_amp_eye)
 
     for step in ("loop", "pick", "deck"):
         emit(f"cpu_{step}_s", clock.cpu_s[step])

@@ -235,6 +235,21 @@ def test_gate_delay_is_one_picosecond(tmp_path):
     assert ".model gate_or d_or rise_delay=1e-12 fall_delay=1e-12" in text
 
 
+def test_longest_path_counts_gates(tmp_path):
+    # a_0 -> not -> and -> xor -> flop D, against a_1 -> xor straight
+    ports = {"a": {"direction": "input", "bits": [2, 3]}, "y": {"direction": "output", "bits": [9]}}
+    path = netlist(tmp_path, {"n": cell("$_NOT_", A=2, Y=5), "g": cell("$_AND_", A=5, B=3, Y=6),
+                              "x": cell("$_XOR_", A=6, B=3, Y=7), "f": cell("$_DFF_P_", C=2, D=7, Q=8),
+                              "o": cell("$_NOT_", A=8, Y=9)}, ports)
+    assert gates.longest_path(path, "top") == 3
+
+
+def test_longest_path_of_the_loop(synthesised):
+    folder, _, _, _ = synthesised
+    depth = gates.longest_path(folder / "lane_loop.json", "lane_loop")
+    assert 5 < depth < 100
+
+
 # ------------------------------------------------------------------------------
 # Bad input
 # ------------------------------------------------------------------------------

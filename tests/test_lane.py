@@ -276,6 +276,25 @@ def test_swapped_pads_shut_the_eye():
     assert eyes["pad"].width_ui == 0
 
 
+def square(time_s, period_s, delay_s):
+    return np.where(((time_s - delay_s) % period_s) < period_s / 2, 1.8, 0.0)
+
+
+def test_clock_skew_known_answer():
+    time_s = np.arange(0, 100e-9, 1e-12)
+    ck156 = square(time_s, 6.4e-9, 1e-9)
+    ck78 = square(time_s, 12.8e-9, 1.15e-9)
+    assert lane.clock_skew(time_s, ck156, ck78, 0.9) == pytest.approx(150e-12, abs=2e-12)
+    # clocks swapped give the rest of the ck156 period
+    assert lane.clock_skew(time_s, ck78, ck156, 0.9) == pytest.approx(6.25e-9, abs=2e-12)
+
+
+def test_clock_skew_needs_edges():
+    time_s = np.arange(0, 100e-9, 1e-12)
+    with pytest.raises(ValueError):
+        lane.clock_skew(time_s, square(time_s, 6.4e-9, 1e-9), np.zeros_like(time_s), 0.9)
+
+
 # ------------------------------------------------------------------------------
 # Verdict of make lane
 # ------------------------------------------------------------------------------

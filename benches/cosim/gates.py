@@ -194,6 +194,42 @@ def xspice_subckt(netlist, top, name=None, delay_s=GATE_DELAY_S):
     return "\n".join(text) + "\n"
 
 
+def longest_path(netlist, top):
+    """Gates on the longest combinational path into a flop or an output port."""
+    module = json.loads(pathlib.Path(netlist).read_text())["modules"][top]
+    drivers = {}
+    ends = [bit for entry in module["ports"].values() if entry["direction"] == "output" for bit in entry["bits"]]
+    for entry in module["cells"].values():
+        connections = entry["connections"]
+        if entry["type"] in GATES:
+            drivers[connections["Y"][0]] = [connections[pin][0] for pin in GATES[entry["type"]][1]]
+        else:
+            ends += [bits[0] for pin, bits in connections.items() if pin != "Q"]
+
+    depths = {}
+
+    def depth(bit):
+        # iterative, since the chains of a wide adder outrun Python's recursion
+        stack = [bit]
+        while stack:
+            top_bit = stack[-1]
+            if top_bit in depths:
+                stack.pop()
+                continue
+            inputs = drivers.get(top_bit, [])
+            pending = [source for source in inputs if source not in depths]
+            if pending:
+                if len(stack) > 10 * len(drivers) + 10:
+                    raise GateError("combinational loop in the gate netlist")
+                stack.extend(pending)
+                continue
+            depths[top_bit] = 1 + max((depths[source] for source in inputs), default=-1) if inputs else 0
+            stack.pop()
+        return depths[bit]
+
+    return max((depth(bit) for bit in ends), default=0)
+
+
 def write_subckt(sources, top, folder, parameters=None, name=None):
     """Synthesise the RTL in folder and write NAME.cir beside its netlist."""
     netlist = synthesise(sources, top, folder, parameters)

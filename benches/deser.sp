@@ -84,27 +84,53 @@ re1   se1  e1  1k
 xdiv  ck0 ck312 ck156 ck78 vdd 0 clk_div
 xdut  d0 e0 d1 e1 ck0 ck90 ck180 ck270 ck156 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 vdes 0 deser
 
-* logic flop pins on every output
+* ------------------------------------------------------------------------------
+* Loads, the logic's flop inputs and their route
+* ------------------------------------------------------------------------------
+* Each q sees the D input of a sky130_fd_sc_hd__dfrtp_1 (its first inverter)
+* and 15 fF of route to the logic.
+.subckt flop_d d vdd vss
+xdn dn d vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdp dn d vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends flop_d
+xfq0   q0   vdd 0 flop_d
+xfq1   q1   vdd 0 flop_d
+xfq2   q2   vdd 0 flop_d
+xfq3   q3   vdd 0 flop_d
+xfq4   q4   vdd 0 flop_d
+xfq5   q5   vdd 0 flop_d
+xfq6   q6   vdd 0 flop_d
+xfq7   q7   vdd 0 flop_d
+xfq8   q8   vdd 0 flop_d
+xfq9   q9   vdd 0 flop_d
+xfq10  q10  vdd 0 flop_d
+xfq11  q11  vdd 0 flop_d
+xfq12  q12  vdd 0 flop_d
+xfq13  q13  vdd 0 flop_d
+xfq14  q14  vdd 0 flop_d
+xfq15  q15  vdd 0 flop_d
+crq0   q0   0   15f
+crq1   q1   0   15f
+crq2   q2   0   15f
+crq3   q3   0   15f
+crq4   q4   0   15f
+crq5   q5   0   15f
+crq6   q6   0   15f
+crq7   q7   0   15f
+crq8   q8   0   15f
+crq9   q9   0   15f
+crq10  q10  0   15f
+crq11  q11  0   15f
+crq12  q12  0   15f
+crq13  q13  0   15f
+crq14  q14  0   15f
+crq15  q15  0   15f
+
+* clock pins of the logic on ck312 and ck78
 .subckt pin in vdd vss
 xpn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 .ends pin
-xpq0   q0   vdd 0 pin
-xpq1   q1   vdd 0 pin
-xpq2   q2   vdd 0 pin
-xpq3   q3   vdd 0 pin
-xpq4   q4   vdd 0 pin
-xpq5   q5   vdd 0 pin
-xpq6   q6   vdd 0 pin
-xpq7   q7   vdd 0 pin
-xpq8   q8   vdd 0 pin
-xpq9   q9   vdd 0 pin
-xpq10  q10  vdd 0 pin
-xpq11  q11  vdd 0 pin
-xpq12  q12  vdd 0 pin
-xpq13  q13  vdd 0 pin
-xpq14  q14  vdd 0 pin
-xpq15  q15  vdd 0 pin
 xp312 ck312 vdd 0 pin
 xp78  ck78  vdd 0 pin
 
@@ -131,6 +157,7 @@ let errors = 0
 let words = 0
 let setup = 1
 let hold = 1
+let latest = 0
 meas tran trise when v(ck156)=$&vh rise=1 td=20n
 let tr = trise
 let tprev = 0
@@ -158,6 +185,9 @@ while tr < 107.2n
         if tc - tprev < hold
           let hold = tc - tprev
         end
+        if tc - tprev > latest
+          let latest = tc - tprev
+        end
       end
     end
   end
@@ -181,11 +211,13 @@ if words > 10
     let deser_words = words
     let deser_setup_ns = setup * 1e9
     let deser_hold_ns = hold * 1e9
+    let deser_delay_ns = latest * 1e9
     let deser_ma = -ides * 1000
     print deser_errors
     print deser_words
     print deser_setup_ns
     print deser_hold_ns
+    print deser_delay_ns
     print deser_ma
   end
 end

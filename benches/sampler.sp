@@ -28,19 +28,19 @@ rinn  inns  inn  1k
 * ------------------------------------------------------------------------------
 xdut  inp inn clk q qb vsmp 0 sampler
 
-* Replica of the deserialiser's d0 input flop with its master open through the
-* pMOS half of the gate. It stands in for the whole deserialiser, whose 600
-* transistors would multiply the run time of the mismatch samples.
+* Replica of the deserialiser's d0 input, its input inverter and first clocked
+* inverter, whose master is open whenever d0 changes. It stands in for the whole
+* deserialiser, which would multiply the run time of the mismatch samples. cw_d
+* is the top level's wire from the sampler to the deserialiser.
 .subckt d0_input d vdd vss
-xtn  m1  vss d    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtp  m1  vss d    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xin  m2  m1  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xip  m2  m1  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-xfp1 fp  m2  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfp2 m1  vdd fp   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfn2 m1  vss fn   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfn1 fn  m2  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-cw_d d   vss 4f
+xin  dn  d    vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xip  dn  d    vdd  vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xfp1 fp  dn   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xfp2 m1  vss  fp   vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xfn2 m1  vdd  fn   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfn1 fn  dn   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cw_d  d   vss 5f
+cw_dn dn  vss 1f
 .ends d0_input
 xload q vdd 0 d0_input
 

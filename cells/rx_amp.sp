@@ -7,11 +7,16 @@
 * Coupling from the pads
 * ------------------------------------------------------------------------------
 * Bottom plates (c1) face the gates, so their parasitic loads the divider
-* rather than the pads.
-Xcnp       inp      gnp      sky130_fd_pr__cap_mim_m3_1  w=31  l=31
-Xcnn       inn      gnn      sky130_fd_pr__cap_mim_m3_1  w=31  l=31
-Xcpp       inp      gpp      sky130_fd_pr__cap_mim_m3_1  w=31  l=31
-Xcpn       inn      gpn      sky130_fd_pr__cap_mim_m3_1  w=31  l=31
+* rather than the pads. Each coupling capacitor is two 22 um units, because
+* the kit's generator draws cap_mim_m3_1 only up to 30 um a side.
+Xcnp1      inp      gnp      sky130_fd_pr__cap_mim_m3_1  w=22  l=22
+Xcnp2      inp      gnp      sky130_fd_pr__cap_mim_m3_1  w=22  l=22
+Xcnn1      inn      gnn      sky130_fd_pr__cap_mim_m3_1  w=22  l=22
+Xcnn2      inn      gnn      sky130_fd_pr__cap_mim_m3_1  w=22  l=22
+Xcpp1      inp      gpp      sky130_fd_pr__cap_mim_m3_1  w=22  l=22
+Xcpp2      inp      gpp      sky130_fd_pr__cap_mim_m3_1  w=22  l=22
+Xcpn1      inn      gpn      sky130_fd_pr__cap_mim_m3_1  w=22  l=22
+Xcpn2      inn      gpn      sky130_fd_pr__cap_mim_m3_1  w=22  l=22
 
 * 1 Mohm to the replica biases, for a corner near 80 kHz
 Xrnp       gnp      vgn      vss  sky130_fd_pr__res_xhigh_po  w=0.35  l=135

@@ -93,6 +93,7 @@ xdut  d0 e0 d1 e1 ck0 ck90 ck180 ck270 ck156 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6
 xdn dn d vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdp dn d vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends flop_d
+
 xfq0   q0   vdd 0 flop_d
 xfq1   q1   vdd 0 flop_d
 xfq2   q2   vdd 0 flop_d
@@ -109,6 +110,7 @@ xfq12  q12  vdd 0 flop_d
 xfq13  q13  vdd 0 flop_d
 xfq14  q14  vdd 0 flop_d
 xfq15  q15  vdd 0 flop_d
+
 crq0   q0   0   15f
 crq1   q1   0   15f
 crq2   q2   0   15f

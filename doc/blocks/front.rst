@@ -18,13 +18,14 @@ The kit model lumps the poly heads of each strip into about 59 ohm, which is a f
 length is set so that the total is 100 ohm. The cell has no ground port, so the resistor bodies are tied to the
 global substrate node.
 
-rx_amp couples each pad to an nMOS gate and a pMOS gate through 1.9 pF MIM capacitors. Each gate is biased through
-a 1 Mohm res_xhigh_po resistor, at vgn for the nMOS pair and at vgp for the pMOS pair, which sets the coupling
-corner near 80 kHz. The pad common mode (1.56 to 1.74 V) therefore never reaches the gates. The bottom plates face
-the gates, where their parasitic only loads the capacitive divider. Both pairs drive the same two outputs, so the
-pMOS tail current flows through the pMOS pair, the outputs and the nMOS pair into the nMOS tail, and the 1 mA is
-used twice. The wells of the pMOS pair are tied to its common source to remove the body effect, because the kit's
-pMOS already needs about 1 V of gate drive at this current density.
+rx_amp couples each pad to an nMOS gate and a pMOS gate through 1.9 pF MIM capacitors. Each capacitor is two
+cap_mim_m3_1 units of 22 um square in parallel, because the kit's Magic generator draws that device only from 2 to
+30 um a side. Each gate is biased through a 1 Mohm res_xhigh_po resistor, at vgn for the nMOS pair and at vgp for
+the pMOS pair, which sets the coupling corner near 80 kHz. The pad common mode (1.56 to 1.74 V) therefore never
+reaches the gates. The bottom plates face the gates, where their parasitic only loads the capacitive divider. Both
+pairs drive the same two outputs, so the pMOS tail current flows through the pMOS pair, the outputs and the nMOS
+pair into the nMOS tail, and the 1 mA is used twice. The wells of the pMOS pair are tied to its common source to
+remove the body effect, because the kit's pMOS already needs about 1 V of gate drive at this current density.
 
 No load in rx_amp sets the output common mode. The feedback inverters of rx_buf hold their inputs near their own
 switching threshold, so the amplifier outputs sit at that level. Any difference between the nMOS and pMOS tail
@@ -61,9 +62,9 @@ parallel units.
      - w 5.73, l 4.04
      - 100 ohm at typical including the heads
    * - rx_amp
-     - coupling MIM, 4
-     - 31 x 31 (1.9 pF)
-     - corner near 80 kHz with 1 Mohm
+     - coupling MIM, 4, each two units
+     - 22 x 22 a unit (1.9 pF a pair)
+     - corner near 80 kHz with 1 Mohm, units within the generator's 30 um
    * - rx_amp
      - gate resistor res_xhigh_po, 4
      - w 0.35, l 135
@@ -116,7 +117,8 @@ four sampler cells (clocks held low) and 20 fF of wire on each side. It solves t
 at 625 MHz at pad common modes of 1.56, 1.65 and 1.74 V, each with +150 mV and -150 mV of pad differential, and
 prints the worst case. The headroom is the smallest drain-source voltage beyond vdsat among the two pairs and two
 tails. The bench benches/term.sp reads the termination from its operating point. The table gives the figures
-printed at tt (1.80 V, 25 C).
+that the schematic printed at tt (1.80 V, 25 C) in the runs ``signoff sim signoff/hakro_rx.toml amp --corner tt``
+and ``signoff sim signoff/hakro_rx.toml term --corner tt``.
 
 .. list-table::
    :header-rows: 1
@@ -136,11 +138,11 @@ printed at tt (1.80 V, 25 C).
      - at least 50
    * - amplifier gain at 625 MHz
      - amp.amp_gain_625
-     - 2.93
+     - 2.98
      - at least 2
    * - buffer gain at 625 MHz
      - amp.buf_gain_625
-     - 4.71
+     - 4.62
      - at least 2
    * - pads to sampler inputs at 625 MHz
      - amp.chain_gain_625
@@ -148,7 +150,7 @@ printed at tt (1.80 V, 25 C).
      - at least 3
    * - coupling corner (Hz)
      - amp.corner_hz
-     - 79.2 k
+     - 78.4 k
      - at most 1 M
    * - rx_amp supply (mA)
      - amp.amp_ma
@@ -186,7 +188,7 @@ The same bench also prints figures that hold no row. They are listed in the next
      - 104
    * - headroom while limiting, pads stepped to +150 and -150 mV (mV)
      - amp_limit_margin_mv
-     - 3.4
+     - -5.3
    * - sampler input differential after those steps (mV)
      - smp_high_mv, smp_low_mv
      - 1521, -1522
@@ -197,13 +199,14 @@ printed 119.62 ohm at ss and 84.32 ohm at ff.
 4. Limitations
 ==============
 
-The amplifier bench was run once at ss (1.71 V, 125 C). It printed a headroom of 127.2 mV, gains of 2.85, 5.04
-and 14.4, a corner of 61.7 kHz and supply currents of 1.001, 0.446 and 0.146 mA, so every row held there. The ff
-corner and both temperature ends have not been run on the amplifier.
+The amplifier bench was run once at ss (1.71 V, 125 C) with ``signoff sim signoff/hakro_rx.toml amp --corner ss``
+on the schematic. It printed a headroom of 127.2 mV, gains of 2.95, 4.86 and 14.3, a corner of 60.9 kHz and supply
+currents of 1.001, 0.446 and 0.146 mA, so every row held there. The ff corner and both temperature ends have not
+been run on the amplifier.
 
 The headroom rows are taken from the operating point. While the pads swing the full 150 mV, the conducting input
-devices come within 3.4 mV of vdsat at tt and enter triode by 156 mV at ss, because the amplifier outputs swing
-widely once the buffer limits. This does not break a row, but recovery from long runs has not been measured.
+devices enter triode by 5.3 mV at tt and by 165 mV at ss, because the amplifier outputs swing widely once the
+buffer limits. This does not break a row, but recovery from long runs has not been measured.
 
 The vgn and vgp biases come out at 1.24 V and 0.47 V rather than the 1.0 V and 0.7 V first planned, because of
 the kit's pMOS threshold and the nMOS body effect. The sampler load is the sampler cell with its clock held low,

@@ -1,3 +1,7 @@
+.. ==============================================================================
+.. sampler.rst  samplers, deserialiser and clock divider
+.. ==============================================================================
+
 =========================================
 Samplers, deserialiser and clock divider
 =========================================
@@ -28,24 +32,31 @@ testbench.
 ----------------
 
 The deserialiser takes the four sample streams (``d0``, ``e0``, ``d1``,
-``e1``) into one 16-bit word per ``ck156`` cycle. It contains 228 kit
-transistors. Every stream is shifted by dynamic C2MOS flip-flops on the phase
-half a period after its own sampler clock, where the sample has settled for
-0.56 ns and stays for another 1.04 ns. ``d1`` and ``e1`` are shifted on
-``ck90`` and ``e0`` on ``ck0``. ``d0`` is taken on ``ck180`` and then moves
-to ``ck0``. Each dynamic node is rewritten every 1.6 ns.
+``e1``) into one 16-bit word per ``ck156`` cycle. It contains 332 kit
+transistors. Each stream passes one inverter on entry and is then shifted by
+dynamic C2MOS flip-flops on the phase half a period after its own sampler
+clock, where the sample has settled for 0.56 ns and stays for another
+1.04 ns. ``d1`` and ``e1`` are shifted on ``ck90`` and ``e0`` on ``ck0``.
+``d0`` is taken on ``ck180`` and then moves to ``ck0``. Each dynamic node is
+rewritten every 1.6 ns. Because of the input inverter, every master node
+carries its sample in true sense.
 
-The output register is one clocked inverter per bit, driving ``q`` directly.
-Its inputs are the inverted master nodes of the shift registers, which hold
-still through the load window, so no extra inverter is needed and each chain
-ends in a master latch alone. The load window runs from a ``ck0`` rise to the
-following ``ck90`` rise, once per word. It is enabled when ``ck156`` sampled
-on ``ck180`` is high in the present and the previous cycle, which places it in
-the second ``ck0`` cycle after each ``ck156`` rise. The word therefore changes
-about midway between ``ck156`` rises. Between windows ``q`` is held on its own
-capacitance for about 6 ns, which is less than one ``ck156`` period. When the
-window closes, coupling through the clock devices lifts a high ``q`` about
-0.1 V above the supply and pulls a low one about 0.05 V below ground.
+The output register is one static latch per bit. A clocked inverter reads a
+master node of the shift registers, which holds still through the load window,
+so each chain ends in a master latch alone. It writes the latch node in the
+window, a static inverter drives ``q`` from that node, and a second clocked
+inverter fed back from ``q`` holds the node between windows. ``q`` is
+therefore driven at all times and sits at the rails. The load window runs from
+a ``ck0`` rise to the following ``ck90`` rise, once per word. It is enabled
+when ``ck156`` sampled on ``ck180`` is high in the present and the previous
+cycle, which places it in the second ``ck0`` cycle after each ``ck156`` rise.
+The word therefore changes a little past the midpoint between ``ck156``
+rises, and section 4 gives the delay.
+
+The hold inverter is fed from ``q`` itself, so ``q`` must pass half
+supply soon after the window closes. A probe of the deserialiser testbench at
+the slow corner showed ``q`` crossing about 0.12 ns after the window's gate
+fell, with the latch node keeping its new level.
 
 Note that the divider delay from ``ck0`` to ``ck156`` must stay below about
 0.7 ns, because ``ck156`` is sampled on the next ``ck180`` rise.
@@ -67,9 +78,11 @@ no reset is needed. Every output edge follows a rising edge of ``ck``. Each
 stage's output node is dynamic while its clock is low, for 3.2 ns at most in
 the last stage.
 
-The divider and the deserialiser hold no static state. While the ring is
-stopped their nodes are left to leakage, so ``ck312``, ``ck156``, ``ck78`` and
-``q`` are undefined until the ring has run for two ``ck156`` periods.
+The divider and the deserialiser's shift registers hold no static state.
+While the ring is stopped their nodes are left to leakage, so ``ck312``,
+``ck156`` and ``ck78`` are undefined until the ring has run for two ``ck156``
+periods. ``q`` keeps the last word loaded, or an arbitrary word after power-up,
+until the first load window.
 
 2. Word order
 =============
@@ -109,56 +122,89 @@ output drivers              1.5                clock to q into the deserialiser
 keepers                     0.42 / 0.5         weak enough to be overdriven
 ==========================  =================  ===================================
 
-The deserialiser's clocked inverters use 0.42 um nMOS and 0.64 um pMOS. Its
-phase inverters are 2.1 / 3.15 um on ``ck90``, ``ck180`` and ``ck270`` and
-0.84 / 1.26 um on ``ck0``. The divider's stages use 0.84 um devices, with
-0.42 um for the input nMOS and 0.64 um for the precharge pMOS, and 0.84 /
-1.26 um output inverters.
+The deserialiser's sizes are listed below, with lengths of 0.15 um.
+
+==========================  =================  ===================================
+Device                      W (um)             Reason
+==========================  =================  ===================================
+input inverters             0.42 n, 0.64 p     light load on the sampler outputs
+shift register stages       0.42 n, 0.64 p     rewritten every 1.6 ns
+output clocked inverters    0.42 n, 0.64 p     light load on the master nodes
+output inverters            0.64 n, 0.96 p     15 fF of route and a flop input
+hold clocked inverters      0.42 n, 0.42 p     hold only
+phase inverters             2.1 n, 3.15 p      ring load of ``ck0`` and divider
+``ck0`` inverter            0.84 n, 1.26 p     shares ``ck0`` with the divider
+==========================  =================  ===================================
+
+The phase inverters on ``ck90``, ``ck180`` and ``ck270`` carry the sizes that
+the odd-phase dummy loads of the top level copy. The divider's stages use
+0.84 um devices, with 0.42 um for the input nMOS and 0.64 um for the precharge
+pMOS, and 0.84 / 1.26 um output inverters.
 
 4. Measured results
 ===================
 
 The results below were simulated on the schematic at the typical corner
-(1.8 V, 25 C) with estimated wire loads. Each row names the testbench that
-printed it.
+(1.8 V, 25 C) with estimated wire loads, in the runs
+``signoff sim signoff/hakro_rx.toml BENCH --corner tt`` with BENCH set to
+``sampler``, ``deser`` and ``div``. Each row names the testbench that printed
+it.
 
 ============================================  =====================  ==================
 Quantity                                      Value                  Testbench
 ============================================  =====================  ==================
-sampler offset, worst of 30 mismatch samples  13.9 mV                benches/sampler.sp
-sampler offset, sigma of the 30 samples       6.1 mV                 benches/sampler.sp
-sampler offset, no mismatch                   -0.85 mV               benches/sampler.sp
-clock to q, +-75 mV input                     240.8 ps               benches/sampler.sp
+sampler offset, worst of 30 mismatch samples  12.2 mV                benches/sampler.sp
+sampler offset, sigma of the 30 samples       6.0 mV                 benches/sampler.sp
+sampler offset, no mismatch                   0.03 mV                benches/sampler.sp
+clock to q, +-75 mV input                     246.6 ps               benches/sampler.sp
 sampler supply current                        73.0 uA                benches/sampler.sp
 deserialiser word errors (14 words)           0                      benches/deser.sp
-q setup to the ck156 rise                     3.00 ns                benches/deser.sp
-q hold after the ck156 rise                   3.30 ns                benches/deser.sp
-deserialiser supply current                   0.193 mA               benches/deser.sp
+q setup to the ck156 rise                     2.82 ns                benches/deser.sp
+q hold after the ck156 rise                   3.47 ns                benches/deser.sp
+latest q change after the ck156 rise          3.58 ns                benches/deser.sp
+deserialiser supply current                   0.227 mA               benches/deser.sp
 divider start, five starting states           all divide by 2, 4, 8  benches/div.sp
 divider supply current                        0.026 mA               benches/div.sp
 ============================================  =====================  ==================
 
-Clock to q ranged from 236 to 244 ps and the sampler current from 72.8 to
-73.4 uA over the 30 mismatch samples.
+Clock to q ranged from 242.3 to 249.7 ps and the sampler current from 72.8 to
+73.3 uA over the 30 mismatch samples, so the slowest sample is within 0.3 ps of
+the 250 ps budget.
 
-At the slow corner (1.71 V, 125 C) the deserialiser testbench gave no word
-errors, 2.95 ns setup, 3.33 ns hold and 0.188 mA, with ``q`` between -0.05 V
-and 1.82 V at every check. The divider testbench divided correctly from all
-five starting states there and drew 0.026 mA.
+The deserialiser testbench was also run once at the slow and fast corners, on
+the schematic with ``--corner ss`` and ``--corner ff``. The rows are held at the
+typical corner only, and the table gives these runs for reference.
+
+==============================  ==================  ==================
+Quantity                        ss (1.71 V, 125 C)  ff (1.89 V, -40 C)
+==============================  ==================  ==================
+word errors (14 words)          0                   0
+q setup to the ck156 rise       2.70 ns             2.91 ns
+q hold after the ck156 rise     3.55 ns             3.42 ns
+latest q change after ck156     3.70 ns             3.49 ns
+supply current                  0.221 mA            0.235 mA
+==============================  ==================  ==================
+
+The divider testbench divided correctly from all five starting states at the
+slow corner and drew 0.026 mA there, in an earlier run on the same divider.
 
 The sampler testbench drives ``clk`` through 200 ohm with 50 ps edges and the
-inputs through 1 kohm at 0.9 V, with ``q`` loaded by a replica of the
-deserialiser's input flop. The offset is found by bisection over +-60 mV in
-eleven steps, each holding the input for five clock cycles. Clock to q is taken
-at +-75 mV, half the smallest eye that the lane allows, from ``clk`` at half
-supply to ``q`` at half supply.
+inputs through 1 kohm at 0.9 V. ``q`` is loaded by a replica of the
+deserialiser's ``d0`` input, its input inverter and first clocked inverter with
+the master open as it is whenever ``d0`` changes, and by the top level's 5 fF
+of wire. The offset is found by bisection over +-60 mV in eleven steps, each
+holding the input for five clock cycles. Clock to q is taken at +-75 mV, half
+the smallest eye that the lane allows, from ``clk`` at half supply to ``q`` at
+half supply.
 
 The deserialiser testbench drives the four streams from PRBS7 patterns with
 50 ps edges through 1 kohm, each changing 0.2 ns after its phase clock, and
-takes ``ck156`` from the divider. A bit is counted as an error if it differs
-from the expected sample at the ``ck156`` rise or 2.5 ns before or after it.
-The last 16 samples of each stream alternate in groups of four, so every output
-bit toggles there and the setup and hold search always finds an edge.
+takes ``ck156`` from the divider. Each ``q`` is loaded by the D input of a
+sky130_fd_sc_hd__dfrtp_1 (its first inverter) and 15 fF of route, as in the top
+level. A bit is counted as an error if it differs from the expected sample at
+the ``ck156`` rise or 2.5 ns before or after it. The last 16 samples of each
+stream alternate in groups of four, so every output bit toggles there and the
+setup and hold search always finds an edge.
 
 The divider testbench runs five dividers for 112 ns: one from the operating
 point, two forced into inconsistent input and output states, one with every

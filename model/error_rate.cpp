@@ -39,9 +39,10 @@ static void emit_eyes(Lane &lane, double aggressor_ui, const char *suffix)
 // margins at each aggressor phase. The worst phase gives the estimate.
 int command_error_rate(int argc, char **argv)
 {
-    Options options(argc, argv, 3, {{"ppm", "300"}, {"seed", "1"}, {"phases", "8"}, {"settle-us", "2"},
-                                    {"record-us", "8"}, {"wander-us", "10"}, {"sj-uipp", "0.3"},
-                                    {"sj-hz", "1e6"}, {"limit-us", "200"}, {"bathtub", ""}});
+    Options options(argc, argv, 3, with_settings({{"ppm", "300"}, {"seed", "1"}, {"phases", "8"},
+                                                  {"settle-us", "2"}, {"record-us", "8"}, {"wander-us", "10"},
+                                                  {"sj-uipp", "0.3"}, {"sj-hz", "1e6"}, {"limit-us", "200"},
+                                                  {"bathtub", ""}, {"phases-file", ""}}));
     double ui_s = params_value("ui_s", 0);
     double rj_ui = params_value("rj_rms_s", 0) / ui_s;
     int phases = (int)options.number("phases");
@@ -55,6 +56,7 @@ int command_error_rate(int argc, char **argv)
     lane_settings.temp_c = params_value("temp_c", 0);
     struct train_settings settings = default_settings();
     settings.prbs31 = 1;
+    apply_settings(options, settings);
 
     recording().faults.clear();
     recording().clear_decisions();
@@ -75,6 +77,15 @@ int command_error_rate(int argc, char **argv)
     lane.run(options.number("wander-us") * 1e-6);
     lane.set_record(false, false);
     double wander = span(recording().phase_ui.data(), (long)recording().phase_ui.size());
+    if (!options.text("phases-file").empty()) {
+        std::FILE *file = std::fopen(options.text("phases-file").c_str(), "w");
+        if (!file)
+            die(("cannot write " + options.text("phases-file")).c_str());
+        std::fprintf(file, "# phase_ui of each data decision in tracking, no sinusoidal jitter\n");
+        for (double phase : recording().phase_ui)
+            std::fprintf(file, "%.5f\n", phase);
+        std::fclose(file);
+    }
     emit("wander_uipp", wander);
     emit("wander_bits", (double)recording().phase_ui.size());
 

@@ -140,6 +140,37 @@ struct train_settings default_settings()
     return settings;
 }
 
+// Register settings a command line may override, each under its field name
+const std::map<std::string, std::string> &setting_options()
+{
+    static const std::map<std::string, std::string> names = {
+        {"kp-acq", ""}, {"kp-track", ""}, {"threshold-acq", ""}, {"threshold-track", ""},
+        {"acq-length", ""}, {"tolerance", ""}};
+    return names;
+}
+
+std::map<std::string, std::string> with_settings(std::map<std::string, std::string> defaults)
+{
+    for (const auto &item : setting_options())
+        defaults.insert(item);
+    return defaults;
+}
+
+void apply_settings(const Options &options, struct train_settings &settings)
+{
+    struct Field {
+        const char *name;
+        unsigned   *value;
+    };
+    const Field fields[] = {
+        {"kp-acq", &settings.kp_acq},          {"kp-track", &settings.kp_track},
+        {"threshold-acq", &settings.threshold_acq}, {"threshold-track", &settings.threshold_track},
+        {"acq-length", &settings.acq_length},  {"tolerance", &settings.tolerance}};
+    for (const Field &field : fields)
+        if (!options.text(field.name).empty())
+            *field.value = (unsigned)options.number(field.name);
+}
+
 void emit_faults()
 {
     emit("model_faults", (double)recording().faults.size());
@@ -150,9 +181,9 @@ void emit_faults()
 // ------------------------------------------------------------------------------
 static int command_train(int argc, char **argv)
 {
-    Options options(argc, argv, 3, {{"ppm", "300"}, {"ref-ppm", "0"}, {"band", "0"}, {"seed", "1"},
-                                    {"prbs", "7"}, {"temp", ""}, {"limit-us", "200"}, {"trace", ""},
-                                    {"hold-us", "5"}});
+    Options options(argc, argv, 3, with_settings({{"ppm", "300"}, {"ref-ppm", "0"}, {"band", "0"}, {"seed", "1"},
+                                                  {"prbs", "7"}, {"temp", ""}, {"limit-us", "200"},
+                                                  {"trace", ""}, {"hold-us", "5"}}));
     LaneSettings lane_settings;
     lane_settings.data_ppm = options.number("ppm");
     lane_settings.ref_ppm = options.number("ref-ppm");
@@ -163,6 +194,7 @@ static int command_train(int argc, char **argv)
     struct train_settings settings = default_settings();
     settings.start_band = (unsigned)options.number("band");
     settings.prbs31 = lane_settings.prbs31;
+    apply_settings(options, settings);
 
     std::FILE *trace = nullptr;
     if (!options.text("trace").empty()) {
@@ -205,11 +237,12 @@ static int command_train(int argc, char **argv)
 
 static int command_lock_sweep(int argc, char **argv)
 {
-    Options options(argc, argv, 3, {{"ppm", "300"}, {"seed", "1"}, {"limit-us", "200"}, {"hold-us", "2"},
-                                    {"runs", ""}});
+    Options options(argc, argv, 3, with_settings({{"ppm", "300"}, {"seed", "1"}, {"limit-us", "200"},
+                                                  {"hold-us", "2"}, {"runs", ""}}));
     double ppm = options.number("ppm");
     double temp_c = params_value("temp_c", 0);
     struct train_settings settings = default_settings();
+    apply_settings(options, settings);
 
     // The reference sits half a fine step between two codes of the band
     // nearest the middle of its fine range, the hardest case for the search.

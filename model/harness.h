@@ -47,6 +47,9 @@ struct RunResult {
     double              handover_s = 0.0;
 };
 
+std::map<std::string, std::string> with_settings(std::map<std::string, std::string> defaults);
+void apply_settings(const Options &options, struct train_settings &settings);
+
 double ring_target_hz(double ref_ppm);
 double table_hz(int band, int fine, double temp_c);
 Code   nearest_code(double hz, double temp_c);

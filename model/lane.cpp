@@ -31,6 +31,13 @@ void Recording::clear_decisions()
     bad_records = 0;
 }
 
+static uint64_t current_seed = 1;
+
+extern "C" uint64_t lane_seed()
+{
+    return current_seed;
+}
+
 extern "C" void model_fault(const char *message)
 {
     recording().faults.emplace_back(message);
@@ -89,6 +96,7 @@ extern "C" void record_eye(int node, int bit_index, int phase, double value_v, i
 Lane::Lane(const LaneSettings &settings)
     : context(new VerilatedContext), model(nullptr)
 {
+    current_seed = settings.seed;
     context->fatalOnError(false);
     context->fatalOnVpiError(false);
     model.reset(new Vmodel_top(context.get(), "lane"));

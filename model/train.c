@@ -12,8 +12,9 @@
  * Settings
  * ------------------------------------------------------------------------------ */
 /* The final window is the shortest whose count resolves a fine step to half
- * a step. The tolerance takes 300 ppm between the far end and the reference,
- * half a fine step of search error and one count of quantisation. */
+ * a step. The tolerance takes 300 ppm between the far end and the reference
+ * and two fine steps of the loop's pull-in while the final count runs, plus
+ * two counts of quantisation at the window's ends. */
 void train_defaults(struct train_settings *settings, double fine_step_ppm)
 {
     unsigned final_log2 = 8;
@@ -21,10 +22,11 @@ void train_defaults(struct train_settings *settings, double fine_step_ppm)
         final_log2++;
 
     settings->final_log2 = final_log2;
-    settings->fine_log2 = final_log2 - 1;
+    settings->fine_log2 = final_log2 - 2;
     settings->band_log2 = final_log2 - 4;
+    settings->lock_log2 = final_log2 - 2;
     settings->target = 4u << final_log2;
-    settings->tolerance = (unsigned)ceil((300.0 + 0.5 * fine_step_ppm) * 1e-6 * settings->target + 1.0);
+    settings->tolerance = (unsigned)ceil((300.0 + 2.0 * fine_step_ppm) * 1e-6 * settings->target) + 2;
     settings->repeats = 3;
 
     settings->acq_length = 625;
@@ -33,10 +35,10 @@ void train_defaults(struct train_settings *settings, double fine_step_ppm)
     settings->threshold_acq = 8;
     settings->threshold_track = 32;
 
-    // 16 refclk cycles a unit: the step allows two final windows
+    // units of 16 refclk cycles; a step covers the final window and 256 more
     settings->ring_start_timeout = 4;
-    settings->step_timeout = 2u << (final_log2 - 4);
-    settings->lock_timeout = 160;
+    settings->step_timeout = ((1u << final_log2) + 256) / 16;
+    settings->lock_timeout = 128;
 
     settings->prbs31 = 0;
     settings->start_band = 0;
@@ -61,7 +63,8 @@ void train_configure(const struct host *host, const struct train_settings *setti
     host->write(host->context, REG_TARGET, FIELD(settings->target, 0, 16) | FIELD(settings->tolerance, 16, 12));
     host->write(host->context, REG_WINDOWS,
                 FIELD(settings->band_log2, 0, 4) | FIELD(settings->fine_log2, 4, 4)
-                | FIELD(settings->final_log2, 8, 4) | FIELD(settings->repeats, 12, 4));
+                | FIELD(settings->final_log2, 8, 4) | FIELD(settings->repeats, 12, 4)
+                | FIELD(settings->lock_log2, 16, 4));
     host->write(host->context, REG_LOOP,
                 FIELD(settings->acq_length, 0, 12) | FIELD(settings->kp_acq, 12, 2)
                 | FIELD(settings->kp_track, 14, 2) | FIELD(settings->threshold_acq, 16, 8)

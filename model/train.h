@@ -42,6 +42,7 @@ struct train_settings {
     unsigned fine_log2;
     unsigned final_log2;
     unsigned repeats;
+    unsigned lock_log2;          /* optional field of WINDOWS, lock-detect span */
     unsigned acq_length;         /* ck156 cycles */
     unsigned kp_acq;
     unsigned kp_track;

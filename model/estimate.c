@@ -11,13 +11,18 @@
  * Gaussian tail
  * ------------------------------------------------------------------------------ */
 /* ln Q(x), Q(x) = P(N(0,1) > x). erfc holds to x = 20 (Q near 1e-89); past it
- * the asymptotic series is exact to double precision. */
+ * the asymptotic series, cut after its sixth term, is within 3e-12. */
 double log_q(double x)
 {
     if (x < 20.0)
         return log(0.5 * erfc(x / sqrt(2.0)));
     double inverse = 1.0 / (x * x);
-    double series = 1.0 - inverse + 3.0 * inverse * inverse - 15.0 * inverse * inverse * inverse;
+    double term = 1.0;
+    double series = 1.0;
+    for (int k = 1; k <= 5; k++) {
+        term *= -(2.0 * k - 1.0) * inverse;
+        series += term;
+    }
     return -0.5 * x * x - log(x) - LN_SQRT_2PI + log(series);
 }
 
@@ -71,8 +76,9 @@ int estimate_add(struct estimate *estimate, const double *margin_v, int count, d
  * Bathtub
  * ------------------------------------------------------------------------------ */
 /* Error rate against a fixed shift of every sampling instant, with random
- * jitter of rj_ui rms added as a Gaussian over the offsets. A shift beyond
- * half a UI either side counts as a coin toss (error probability 1/2). */
+ * jitter of rj_ui rms added as a Gaussian over the offsets by the trapezoid
+ * rule. A sampling instant beyond half a UI either side counts as a coin
+ * toss (error probability 1/2). */
 static double log_rate_at(const struct estimate *estimate, int point, double rj_ui)
 {
     double step = 1.0 / (ESTIMATE_POINTS - 1);
@@ -84,11 +90,12 @@ static double log_rate_at(const struct estimate *estimate, int point, double rj_
     double log_step = log(step / rj_ui);
     for (int k = 0; k < ESTIMATE_POINTS; k++) {
         double z = (k - point) * step / rj_ui;
-        total = log_add(total, estimate->log_sum[k] - log_bits + log_step - 0.5 * z * z - LN_SQRT_2PI);
+        double end = (k == 0 || k == ESTIMATE_POINTS - 1) ? log(0.5) : 0.0;
+        total = log_add(total, estimate->log_sum[k] - log_bits + log_step + end - 0.5 * z * z - LN_SQRT_2PI);
     }
     double shift = estimate_offset_ui(point);
-    double below = log_q((0.5 + shift + 0.5 * step) / rj_ui);
-    double above = log_q((0.5 - shift + 0.5 * step) / rj_ui);
+    double below = log_q((0.5 + shift) / rj_ui);
+    double above = log_q((0.5 - shift) / rj_ui);
     return log_add(total, log_add(below, above) + log(0.5));
 }
 

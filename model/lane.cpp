@@ -33,7 +33,7 @@ void Recording::clear_decisions()
 
 static uint64_t current_seed = 1;
 
-extern "C" uint64_t lane_seed()
+extern "C" unsigned long long lane_seed()
 {
     return current_seed;
 }

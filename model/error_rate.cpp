@@ -3,6 +3,7 @@
 // ==============================================================================
 #include <cmath>
 #include <cstdio>
+#include <memory>
 #include <string>
 #include <vector>
 
@@ -11,32 +12,124 @@
 #include "lane.h"
 #include "params.h"
 
+namespace {
+
 // ------------------------------------------------------------------------------
-// Eye heights of the latest scan
+// One far-end offset
 // ------------------------------------------------------------------------------
-static double node_height(int node)
+struct OffsetResult {
+    double                       ppm = 0.0;
+    double                       wander_uipp = NAN;
+    long                         wander_bits = 0;
+    double                       wander_sj_uipp = 0.0;
+    double                       least_margin_v = 1e9;
+    std::vector<double>          log10_ber;
+    std::vector<struct estimate> estimates;
+    int                          worst = -1;
+    long                         bits = 0;
+    long                         wrong = 0;
+    double                       sigma_v = 0.0;
+    double                       sigma_wander_v = 0.0;
+    unsigned                     prbs_errors = 0;
+    bool                         lock_held = false;
+};
+
+// Trains on PRBS31, measures the phase wander without jitter, then adds the
+// sinusoidal jitter and records every data decision's margins at each
+// aggressor phase.
+OffsetResult measure_offset(Lane &lane, const Options &options, double ppm, double rj_ui, int phases)
 {
-    Recording &record = recording();
-    const double *values = record.eye.data() + (long)node * record.eye_count * 128;
-    return eye_height(values, record.eye_bits.data(), record.eye_count, 64, nullptr);
+    OffsetResult out;
+    out.ppm = ppm;
+    struct train_settings settings = default_settings();
+    settings.prbs31 = 1;
+    apply_settings(options, settings);
+    RunResult result = train_lane(lane, settings, options.number("limit-us") * 1e-6, params_value("temp_c", 0), 0.0);
+    if (!result.locked) {
+        std::fprintf(stderr, "hakro_model: no lock at %+g ppm, so no error rate can be estimated\n", ppm);
+        return out;
+    }
+    unsigned drops = lane.lock_drops();
+    struct host port = lane.host();
+    struct train_status at_lock;
+    train_read(&port, &at_lock);
+
+    // wander without jitter
+    lane.run(options.number("settle-us") * 1e-6);
+    recording().clear_decisions();
+    lane.set_record(true, false);
+    lane.run(options.number("wander-us") * 1e-6);
+    lane.set_record(false, false);
+    out.wander_uipp = span(recording().phase_ui.data(), (long)recording().phase_ui.size());
+    out.wander_bits = (long)recording().phase_ui.size();
+    if (!options.text("phases-file").empty() && ppm > 0) {
+        std::FILE *file = std::fopen(options.text("phases-file").c_str(), "w");
+        if (!file)
+            die(("cannot write " + options.text("phases-file")).c_str());
+        std::fprintf(file, "# phase_ui of each data decision in tracking at %+g ppm, no sinusoidal jitter\n", ppm);
+        for (double phase : recording().phase_ui)
+            std::fprintf(file, "%.5f\n", phase);
+        std::fclose(file);
+    }
+
+    // aggressor phases under sinusoidal jitter
+    lane.set_jitter(options.number("sj-uipp"), options.number("sj-hz"));
+    long bad = 0;
+    for (int i = 0; i < phases; i++) {
+        lane.set_aggressors((double)i / phases);
+            lane.run(options.number("settle-us") * 1e-6);
+            recording().clear_decisions();
+        lane.set_record(true, true);
+        lane.run(options.number("record-us") * 1e-6);
+        lane.set_record(false, false);
+
+        Recording &record = recording();
+        out.estimates.push_back(record.estimate);
+        out.log10_ber.push_back(estimate_log10_ber(&record.estimate, rj_ui));
+        double phase_span = span(record.phase_ui.data(), (long)record.phase_ui.size());
+        if (!(phase_span <= out.wander_sj_uipp))
+            out.wander_sj_uipp = phase_span;
+        if (record.least_margin_v < out.least_margin_v)
+            out.least_margin_v = record.least_margin_v;
+        out.wrong += record.wrong;
+        out.bits += record.estimate.bits;
+        bad += record.bad_records;
+        out.sigma_v = record.sigma_v;
+        out.sigma_wander_v = record.sigma_wander_v;
+    }
+    out.worst = worst_index(out.log10_ber.data(), phases, 1);
+    if (bad)
+        out.worst = -1;
+
+    struct train_status status;
+    train_read(&port, &status);
+    out.prbs_errors = status.errors - at_lock.errors;
+    out.lock_held = status.lock && lane.lock_drops() == drops;
+    return out;
 }
 
-static void emit_eyes(Lane &lane, double aggressor_ui, const char *suffix)
+// ------------------------------------------------------------------------------
+// Eye heights of a scan
+// ------------------------------------------------------------------------------
+void emit_eyes(Lane &lane, double aggressor_ui, const char *suffix)
 {
     static const char *NODES[3] = {"pad", "amp", "smp"};
     lane.eye_scan(aggressor_ui);
+    Recording &record = recording();
     for (int node = 0; node < 3; node++) {
+        const double *values = record.eye.data() + (long)node * record.eye_count * 128;
+        double height = eye_height(values, record.eye_bits.data(), record.eye_count, 64, nullptr);
         std::string name = std::string("eye_") + NODES[node] + "_mv" + suffix;
-        emit(name.c_str(), node_height(node) * 1e3);
+        emit(name.c_str(), height * 1e3);
     }
 }
+
+}  // namespace
 
 // ------------------------------------------------------------------------------
 // Command
 // ------------------------------------------------------------------------------
-// Trains on PRBS31 at the given offset, measures the phase wander without
-// jitter, then adds 0.3 UIpp at 1 MHz and records every data decision's
-// margins at each aggressor phase. The worst phase gives the estimate.
+// Runs at +ppm and -ppm and prints the worse of the two for every figure.
 int command_error_rate(int argc, char **argv)
 {
     Options options(argc, argv, 3, with_settings({{"ppm", "300"}, {"seed", "1"}, {"phases", "8"},
@@ -48,125 +141,107 @@ int command_error_rate(int argc, char **argv)
     int phases = (int)options.number("phases");
     if (phases < 1 || phases > 64)
         die("--phases must be 1 to 64");
-
-    LaneSettings lane_settings;
-    lane_settings.data_ppm = options.number("ppm");
-    lane_settings.seed = (uint64_t)options.number("seed");
-    lane_settings.prbs31 = true;
-    lane_settings.temp_c = params_value("temp_c", 0);
-    struct train_settings settings = default_settings();
-    settings.prbs31 = 1;
-    apply_settings(options, settings);
+    double ppm = std::fabs(options.number("ppm"));
+    std::vector<double> offsets = {ppm};
+    if (ppm > 0.0)
+        offsets.push_back(-ppm);
 
     recording().faults.clear();
-    recording().clear_decisions();
-    Lane lane(lane_settings);
-    RunResult result = train_lane(lane, settings, options.number("limit-us") * 1e-6, lane_settings.temp_c, 0.0);
-    emit("lock", result.locked);
-    if (!result.locked) {
-        std::fprintf(stderr, "hakro_model: the lane did not lock, so no error rate can be estimated\n");
+    std::vector<OffsetResult> results;
+    std::unique_ptr<Lane> last;
+    double simulated_s = 0.0;
+    for (size_t i = 0; i < offsets.size(); i++) {
+        LaneSettings lane_settings;
+        lane_settings.data_ppm = offsets[i];
+        lane_settings.seed = (uint64_t)options.number("seed") + i;
+        lane_settings.prbs31 = true;
+        lane_settings.temp_c = params_value("temp_c", 0);
+        recording().clear_decisions();
+        // The old model goes first, because a new one of the same name would
+        // lose its scopes when the old one is deleted.
+        last.reset();
+        last.reset(new Lane(lane_settings));
+        results.push_back(measure_offset(*last, options, offsets[i], rj_ui, phases));
+        simulated_s += last->now();
+    }
+
+    // worst offset and phase
+    bool usable = true;
+    std::vector<double> worst_of_offset;
+    for (const OffsetResult &result : results) {
+        usable &= result.worst >= 0;
+        worst_of_offset.push_back(result.worst >= 0 ? result.log10_ber[result.worst] : NAN);
+    }
+    emit("lock", usable);
+    if (!usable) {
         emit_faults();
+        std::fprintf(stderr, "hakro_model: an offset or aggressor phase gave no usable estimate\n");
         return 1;
     }
-    unsigned drops = lane.lock_drops();
+    int worst = worst_index(worst_of_offset.data(), (int)results.size(), 1);
+    const OffsetResult &bad = results[worst];
+    double log10_ber = worst_of_offset[worst];
+    double worst_ui = (double)bad.worst / phases;
 
-    // wander without jitter
-    lane.run(options.number("settle-us") * 1e-6);
-    recording().clear_decisions();
-    lane.set_record(true, false);
-    lane.run(options.number("wander-us") * 1e-6);
-    lane.set_record(false, false);
-    double wander = span(recording().phase_ui.data(), (long)recording().phase_ui.size());
-    if (!options.text("phases-file").empty()) {
-        std::FILE *file = std::fopen(options.text("phases-file").c_str(), "w");
-        if (!file)
-            die(("cannot write " + options.text("phases-file")).c_str());
-        std::fprintf(file, "# phase_ui of each data decision in tracking, no sinusoidal jitter\n");
-        for (double phase : recording().phase_ui)
-            std::fprintf(file, "%.5f\n", phase);
-        std::fclose(file);
-    }
-    emit("wander_uipp", wander);
-    emit("wander_bits", (double)recording().phase_ui.size());
-
-    // aggressor phases under sinusoidal jitter
-    lane.set_jitter(options.number("sj-uipp"), options.number("sj-hz"));
-    std::vector<double> log10_ber(phases);
-    std::vector<struct estimate> estimates(phases);
-    double wander_jitter = 0.0;
-    double least_margin_v = 1e9;
-    long wrong = 0;
+    double wander = 0.0;
+    double wander_sj = 0.0;
+    double margin_v = 1e9;
     long bits = 0;
-    long bad = 0;
-    double sigma_v = 0.0;
-    double sigma_wander_v = 0.0;
-    for (int i = 0; i < phases; i++) {
-        double aggressor_ui = (double)i / phases;
-        lane.set_aggressors(aggressor_ui);
-        lane.run(options.number("settle-us") * 1e-6);
-        recording().clear_decisions();
-        lane.set_record(true, true);
-        lane.run(options.number("record-us") * 1e-6);
-        lane.set_record(false, false);
-
-        Recording &record = recording();
-        estimates[i] = record.estimate;
-        log10_ber[i] = estimate_log10_ber(&record.estimate, rj_ui);
-        double phase_span = span(record.phase_ui.data(), (long)record.phase_ui.size());
-        if (!(phase_span <= wander_jitter))
-            wander_jitter = phase_span;
-        if (record.least_margin_v < least_margin_v)
-            least_margin_v = record.least_margin_v;
-        wrong += record.wrong;
-        bits += record.estimate.bits;
-        bad += record.bad_records;
-        sigma_v = record.sigma_v;
-        sigma_wander_v = record.sigma_wander_v;
+    long wrong = 0;
+    unsigned prbs_errors = 0;
+    bool held = true;
+    for (const OffsetResult &result : results) {
+        wander = std::fmax(wander, result.wander_uipp);
+        wander_sj = std::fmax(wander_sj, result.wander_sj_uipp);
+        margin_v = std::fmin(margin_v, result.least_margin_v);
+        bits += result.bits;
+        wrong += result.wrong;
+        prbs_errors += result.prbs_errors;
+        held &= result.lock_held;
     }
-    int worst = worst_index(log10_ber.data(), phases, 1);
-    if (worst < 0 || bad)
-        die("an aggressor phase gave no usable estimate");
 
-    double worst_log10 = log10_ber[worst];
-    emit("ber", worst_log10 < -300.0 ? 1e-300 : std::pow(10.0, worst_log10));
-    emit("log10_ber", worst_log10);
-    emit("ber_bits", (double)estimates[worst].bits);
-    emit("ber_bits_all_phases", (double)bits);
-    emit("worst_aggressor_ui", (double)worst / phases);
-    emit("wander_sj_uipp", wander_jitter);
-    emit("margin_pad_mv", least_margin_v * 1e3);
-    emit("noise_pad_uv", sigma_v * 1e6);
-    emit("wander_sigma_pad_uv", sigma_wander_v * 1e6);
+    emit("ber", log10_ber < -300.0 ? 1e-300 : std::pow(10.0, log10_ber));
+    emit("log10_ber", log10_ber);
+    emit("ber_bits", (double)bad.estimates[bad.worst].bits);
+    emit("ber_bits_all", (double)bits);
+    emit("worst_ppm", bad.ppm);
+    emit("worst_aggressor_ui", worst_ui);
+    emit("wander_uipp", wander);
+    emit("wander_bits", (double)results[0].wander_bits);
+    emit("wander_sj_uipp", wander_sj);
+    emit("wander_sj_bits", (double)bits / phases / results.size());
+    emit("margin_pad_mv", margin_v * 1e3);
+    emit("margin_bits", (double)bits);
+    emit("noise_pad_uv", bad.sigma_v * 1e6);
+    emit("wander_sigma_pad_uv", bad.sigma_wander_v * 1e6);
     emit("rj_ui", rj_ui);
     emit("model_decision_errors", (double)wrong);
+    emit("prbs_errors_after_lock", prbs_errors);
+    emit("lock_held", held);
 
-    // bathtub at the worst phase
+    // bathtub at the worst offset and phase
     if (!options.text("bathtub").empty()) {
         std::vector<double> curve(ESTIMATE_POINTS);
-        if (estimate_bathtub(&estimates[worst], rj_ui, curve.data(), ESTIMATE_POINTS) != 0)
+        const struct estimate &estimate = bad.estimates[bad.worst];
+        if (estimate_bathtub(&estimate, rj_ui, curve.data(), ESTIMATE_POINTS) != 0)
             die("no bathtub from the worst phase");
         std::FILE *file = std::fopen(options.text("bathtub").c_str(), "w");
         if (!file)
             die(("cannot write " + options.text("bathtub")).c_str());
-        std::fprintf(file, "# offset_ui log10_ber  (%ld bits, aggressors at %.4f UI, rj %.4f UI rms)\n",
-                     estimates[worst].bits, (double)worst / phases, rj_ui);
+        std::fprintf(file,
+                     "# offset_ui log10_ber: estimate from %ld bits at %+g ppm, aggressors at %.4f UI, "
+                     "%.2f UIpp at %g Hz, rj %.4f UI rms\n",
+                     estimate.bits, bad.ppm, worst_ui, options.number("sj-uipp"), options.number("sj-hz"), rj_ui);
         for (int point = 0; point < ESTIMATE_POINTS; point++)
             std::fprintf(file, "%.6f %.4f\n", estimate_offset_ui(point), curve[point]);
         std::fclose(file);
     }
 
-    // checker and lock over the whole run
-    struct train_status status;
-    struct host port = lane.host();
-    train_read(&port, &status);
-    emit("prbs_errors", status.errors);
-    emit("lock_held", status.lock && lane.lock_drops() == drops);
-
     // eyes on the lane's patterns
-    emit_eyes(lane, 0.0, "");
-    emit_eyes(lane, (double)worst / phases, "_worst");
+    emit_eyes(*last, 0.0, "");
+    emit_eyes(*last, worst_ui, "_worst");
     emit("eye_bits", recording().eye_count);
-    emit("sim_us", lane.now() * 1e6);
+    emit("sim_us", simulated_s * 1e6);
     emit_faults();
     return recording().faults.empty() ? 0 : 1;
 }

@@ -210,10 +210,10 @@ static int command_train(int argc, char **argv)
     RunResult result = train_lane(lane, settings, options.number("limit-us") * 1e-6, lane_settings.temp_c,
                                   lane_settings.ref_ppm);
     unsigned drops_before = lane.lock_drops();
-    if (result.locked)
-        lane.run(options.number("hold-us") * 1e-6);
     struct train_status after;
     struct host port = lane.host();
+    if (result.locked)
+        lane.run(options.number("hold-us") * 1e-6);
     train_read(&port, &after);
 
     emit("lock", result.locked);
@@ -226,7 +226,7 @@ static int command_train(int argc, char **argv)
     emit("handover_us", result.handover ? result.handover_s * 1e6 : NAN);
     emit("handover_error_steps", result.handover ? result.handover_error_steps : NAN);
     emit("lock_held", after.lock && lane.lock_drops() == drops_before);
-    emit("prbs_errors", after.errors);
+    emit("prbs_errors_after_lock", result.locked ? after.errors - result.status.errors : NAN);
     emit("model_decision_errors", (double)recording().wrong);
     emit("sim_us", lane.now() * 1e6);
     emit_faults();

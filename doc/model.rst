@@ -1,0 +1,490 @@
+.. ==============================================================================
+.. model.rst  real-number lane model, harness and logic bench
+.. ==============================================================================
+
+==========
+Lane Model
+==========
+
+1. Design
+=========
+
+The lane model runs the real rx_logic RTL around real-number SystemVerilog models of the far end, the channel,
+the amplifier and buffer, the four samplers, the ring with its clock tree and divider, the deserialiser and the
+reference clock. Verilator compiles the models, the logic and a C++ harness into one program, hakro_model. C
+training code (model/train.c) sets the logic's registers through the host port and reads back band, fine, lock
+and the flags, as a host would.
+
+The model is evaluated at the ring's sampling instants, not on a fixed time step. The ring is a phase accumulator
+that computes the time of each quarter cycle from its codes. At each sampler clock edge the far end's bits, each
+with its own start time, are summed through the pulse responses to give the signal at that instant. Each sampler
+adds its offset and a seeded Gaussian noise and decides. The decisions enter a behavioural deserialiser, whose
+word drives rx_logic, and rx_logic drives the ring's codes. Everything between the pads and the decision is
+therefore evaluated once for each sample, and the run's length is set by counts of cycles and bits alone.
+
+Every model reads its parameters from a parameter folder (section 3) through DPI, and checks what it relies on
+with assertions. A failed assertion is reported as a model fault, and every command prints ``model_faults`` and
+returns a non-zero status when it is not 0.
+
+The block diagram shows the models and the signals between them.
+
+.. code-block:: text
+
+   model_far_end ─ bits, start times ─ model_channel ─ model_front ─ model_sampler x4 ─ model_deser ─ q[15:0]
+      (victim, 2 aggressors)            (pulses)       (zero, poles,   (offset, noise,     (word order)    │
+                                                        limits)         aperture)                          ▼
+   model_refclk ─ refclk ───────────────────────────────────────────────────────────────────────────► rx_logic
+   model_ring ─ ck0/90/180/270 at the sampler pins ─ model_divider ─ ck312, ck156, ck78 ──────────────► (RTL)
+        ▲                                                                                                  │
+        └──────────────────────────── en, band, fine, pup, pdn, kp ────────────────────────────────────────┘
+
+2. Models
+=========
+
+2.1 Far End and Reference
+-------------------------
+
+model_far_end holds the victim's PRBS7 or PRBS31 and the two aggressors' own PRBS9 and PRBS15, each from the
+seeds of the lane's drivers. Bit n of the victim starts at
+
+   t_n = g_n + (A / 2) UI sin(2 pi f_sj g_n),   g_(n+1) = g_n + ui_s / (1 + ppm 1e-6)
+
+where A is the sinusoidal jitter in UIpp. Each aggressor starts its bit n a fixed fraction of a UI after the
+victim's (its own phase). The aggressors are lanes of the same far die, so they share the victim's rate and
+sinusoidal jitter. model_refclk gives a reference of 1 / (16 ui_s) x (1 + ppm_ref 1e-6), which is 78.125 MHz at
+1.25 Gb/s, with its first rise at a set time.
+
+2.2 Channel
+-----------
+
+model_channel resamples each pulse file to 128 points a UI and sums
+
+   v(t) = sum_s sum_n b_s,n p_s(t - t_s,n),   b = +1 or -1
+
+over the victim and both crosstalk pulses, as the folder format defines them. The pulse is zero before the bit
+starts and after the end of its file. An assertion requires the victim pulse to end below 2% of its peak and the
+bit history to outlast the pulse.
+
+2.3 Amplifier and Buffer
+------------------------
+
+The amplifier and buffer are referred to the pads. The amplifier pole and then the buffer pole are applied to
+each pulse table, exactly for a signal linear between table points, so the channel gives the linear signal x at
+the pads, at the amplifier output and at the buffer output. The limits then act as
+
+   v_amp = L_a tanh(G_a x_amp / L_a),   v_smp = L_b tanh(G_b v_amp(x_buf) / L_b)
+
+with G and L the gains and limits of the folder. Both poles come before either limit, which is exact while neither
+limits and keeps the sign of every decision.
+
+The coupling zero removes the low-passed pad level w from the amplifier input. The corner lies far below the bit
+rate, so w moves once a bit as
+
+   w_n = h w_(n-1) + (1 - h) sum_s b_s,n dc_s,   h = exp(-UI 2 pi f_z)
+
+where dc_s is the level of a long run of +1 on source s. This is the baseline wander of the bit stream. For random
+data its rms is sqrt(sum_s dc_s^2 (1 - h) / (1 + h)).
+
+2.4 Samplers
+------------
+
+Each sampler averages its input over sampler_aperture_s, centred on its clock edge (Simpson's rule on three
+points, applied to the pulse tables). Sampler j decides 1 when v_smp + offset_j + n > 0, where n is drawn from its
+own seeded Gaussian stream with sampler_noise_v rms. The front end's noise front_noise_v is referred to the pads
+by the chain's small-signal gain G_a G_b and added to x before the limits.
+
+2.5 Ring, Clock Tree and Divider
+--------------------------------
+
+model_ring integrates the frequency
+
+   f = T(band, fine + (pup - pdn) prop_units[kp]) (1 + ring_tc_per_c (T_die - temp_c))
+
+where T is the ring table, linear between fine codes and extended past 0 and 127 by the end step. After a code
+change the frequency settles as f_t + (f_0 - f_t) exp(-s / ring_settle_s), and each quarter cycle is solved from
+that curve by Newton's method. Each quarter adds a Gaussian period error of ring_jitter_s / 2, so the period
+jitter is ring_jitter_s rms and the phase is a random walk. The sampler clock of phase j rises clk_tree_s plus
+quad_error_s[j] after its ring node. The codes are read at each clock pin edge. The ring starts ring_start_s after
+en rises and stops when en falls. An assertion holds pup and pdn never both high.
+
+model_divider toggles ck312 on each ck0 rise, ck156 on each ck312 rise and ck78 on each ck156 rise, each edge
+div_delay_s after the ck0 rise behind it. It has no reset and starts from a state set by the seed.
+
+2.6 Deserialiser
+----------------
+
+model_deser gives the word of the circuit's own order (Samplers, section 2). Its q changes deser_delay_s after a
+ck156 rise raised by ck0 rise n, to the d0, d1, e0 and e1 samples of ck0 cycles n - 2 to n + 1. An assertion
+requires every one of those samples to have been taken when q changes.
+
+3. Parameters
+=============
+
+A parameter folder holds params.txt and the ring table and pulse files it names. Every line of params.txt is
+``name value ...`` in SI units, and ``#`` starts a comment in every file of the folder. A name that is unknown,
+missing or given twice, a value that is not a finite number or lies outside its range, a ring table that is not
+32 lines of 128 frequencies, or a pulse file that is not one voltage a line of at least 4 UI, stops the program
+with a message. The names are listed in the table below with the design values of tests/cases/model_typical.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 22 48
+
+   * - Name
+     - Values
+     - Design value
+     - Source of the design value
+   * - corner, temp_c, vdd
+     - 1 each
+     - tt, 25, 1.8
+     -
+   * - ui_s
+     - 1
+     - 800 ps
+     - 1.25 Gb/s
+   * - ring_table
+     - file
+     - 520 to 740 MHz
+     - period linear in band, 560 ppm a fine code (Architecture 3.3)
+   * - prop_units
+     - 4
+     - 1, 3, 5, 7
+     - 1 + 2 kp (Ring Oscillator 1)
+   * - ring_jitter_s
+     - 1
+     - 0.5 ps
+     - period jitter budget (Architecture 3.2)
+   * - ring_tc_per_c
+     - 1
+     - -860 ppm/K
+     - band 0 at fine 0 from -40 to 125 C (Ring Oscillator 5)
+   * - ring_start_s
+     - 1
+     - 9.43 ns
+     - worst start from a supply ramp (Ring Oscillator 5)
+   * - ring_settle_s
+     - 1
+     - 2.4 ns
+     - 5.51 ns to 10% of a proportional step (Ring Oscillator 5)
+   * - clk_tree_s
+     - 1
+     - 100 ps
+     - two clk_buf inverters, estimate
+   * - quad_error_s
+     - 4
+     - 0, 3.5, 0, 3.5 ps
+     - alternating quarter error (Ring Oscillator 5)
+   * - div_delay_s
+     - 3
+     - 150, 300, 450 ps
+     - ripple divider, estimate
+   * - sampler_offset_v
+     - 4
+     - 10, -10, 10, -10 mV
+     - offset sigma budget (Architecture 2)
+   * - sampler_noise_v
+     - 1
+     - 1 mV
+     - StrongARM decision noise, estimate
+   * - sampler_aperture_s
+     - 1
+     - 40 ps
+     - aperture and setup budget of 0.05 UI (Architecture 3.2)
+   * - deser_delay_s
+     - 1
+     - 3.3 ns
+     - q hold after the ck156 rise (Samplers 4)
+   * - amp_gain, amp_pole_hz, amp_zero_hz, amp_limit_v
+     - 1 each
+     - 2.93, 1.5 GHz, 79.2 kHz, 0.45 V
+     - gain and corner from Front End 3, pole and limit estimates
+   * - buf_gain, buf_pole_hz, buf_limit_v
+     - 1 each
+     - 4.71, 2 GHz, 1.52 V
+     - gain and limit from Front End 3, pole estimate
+   * - front_noise_v
+     - 1
+     - 2 mV
+     - amplifier and buffer noise at the sampler input, estimate
+   * - pulse_dt_s, pulse_victim, pulse_fext1, pulse_fext2
+     - 1 each
+     - 5 ps, files
+     - 150 mV drive with 60 ps edges, 4 dB at 625 MHz (3 dB skin loss), FEXT -26 dB at 625 MHz
+   * - rj_rms_s (optional)
+     - 1
+     - 6.4 ps
+     - random jitter of the estimate, default 0.008 UI (Architecture 3.2)
+
+model/design_params.py writes the design folder (``make model-params``), and its files say so in their first
+lines. These are design values and estimates, not simulations at a corner. The folder that the model bench uses at
+each corner is written from the block benches.
+
+4. Noise and Jitter
+===================
+
+The model assumes the noise and jitter in the table below and no other. Each figure is a parameter, so its value
+at a corner comes from that corner's folder.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 20 54
+
+   * - Figure
+     - Parameter
+     - Use
+   * - ring period jitter
+     - ring_jitter_s
+     - simulated, a Gaussian of ring_jitter_s / 2 each quarter cycle, random walk in phase
+   * - sampler decision noise
+     - sampler_noise_v
+     - simulated at every decision, and as a Gaussian tail in the estimate (pad-referred by the chain's slope at
+       the threshold)
+   * - front-end noise
+     - front_noise_v
+     - simulated at every decision referred to the pads by G_a G_b, and as a Gaussian tail in the estimate
+   * - baseline wander
+     - amp_zero_hz
+     - simulated as w_n, and in the estimate as a Gaussian of the random-data rms of section 2.3
+   * - random jitter
+     - rj_rms_s
+     - not simulated, a Gaussian over the sampling instant in the estimate only
+   * - sinusoidal jitter
+     - command option
+     - simulated at the far end, 0.3 UIpp at 1 MHz in the error-rate run
+
+The far end has no random jitter of its own in the simulation, so rj_rms_s stands for it and for the ring's jitter
+together. The ring's jitter is therefore counted both in the simulated phase and in the Gaussian, which errs on the
+side of a higher rate.
+
+5. Harness
+==========
+
+5.1 Build
+---------
+
+``make -f mk/model.mk model`` builds build/model/hakro_model from model/, rtl/ and the C sources, and
+``MODEL_BUILD=folder`` builds it elsewhere, such as a sign-off run folder. The build uses Verilator with
+``--timing`` and gcc without -march=native. ``make model-logic-bench`` builds a second copy under
+MODEL_BUILD/bench in which model/rx_sync_random.sv replaces rtl/rx_sync.sv, and runs the logic bench (section 7)
+on MODEL_PARAMS (default tests/cases/model_typical).
+
+5.2 Commands
+------------
+
+The harness is called as ``hakro_model FOLDER COMMAND [--option value ...]``. Every figure is printed as a line
+``name = number``, and nothing else goes to stdout. Messages go to stderr. A folder that cannot be read ends the
+program with status 2, an unknown option with status 2, and a model fault with status 1. The commands are listed
+in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 36 50
+
+   * - Command
+     - Options (default)
+     - Figures
+   * - train
+     - --ppm far end against the reference (300), --ref-ppm (0), --band starting band (0), --seed (1), --prbs 7
+       or 31 (7), --temp die temperature (the folder's), --limit-us (200), --hold-us after lock (5), --trace FILE
+     - lock, lock_time_us, timeout, timeout_step, band, fine, searches, handover_us, handover_error_steps,
+       lock_held, prbs_errors_after_lock, model_decision_errors, sim_us, model_faults
+   * - lock-sweep
+     - --ppm (300), --seed (1), --limit-us (200), --hold-us (2), --runs FILE
+     - lock_time_us (worst), unlocked_runs, lock_lost_runs, runs, ref_ppm, handover_error_steps (worst),
+       sweep_sim_us, model_faults
+   * - error-rate
+     - --ppm (300), --seed (1), --phases aggressor phases (8), --settle-us (2), --record-us each phase (8),
+       --wander-us (10), --sj-uipp (0.3), --sj-hz (1e6), --limit-us (200), --bathtub FILE, --phases-file FILE
+     - lock, ber, log10_ber, ber_bits, ber_bits_all, worst_ppm, worst_aggressor_ui, wander_uipp, wander_bits,
+       wander_sj_uipp, wander_sj_bits, margin_pad_mv, margin_bits, noise_pad_uv, wander_sigma_pad_uv, rj_ui,
+       model_decision_errors, prbs_errors_after_lock, lock_held, eye_pad_mv, eye_amp_mv, eye_smp_mv and the same
+       with _worst, eye_bits, sim_us, model_faults
+   * - bench
+     - --seed (1), --only group, --drift-us (1000), --verbose 0 or 1
+     - one case_NAME = 1 or 0 a case, drift_searches, cases, failures, unreachable_timeout_flag
+
+train, lock-sweep and error-rate also take --kp-acq, --kp-track, --threshold-acq, --threshold-track, --acq-length
+and --tolerance, which replace the training code's register values.
+
+The trace file of train holds a line every 20 ns: time (us), COUNT's count and window log2, band, fine, the latest
+data sampling phase (UI) and lock and timeout. The lock time is taken from the refclk rise that registers
+CONTROL.start to the rise of lock. The hand-over is the first pup or pdn after start, and its error is the ring
+table's frequency at the codes then against 8 x refclk, in fine steps of the band nearest the target.
+
+lock-sweep trains from every one of the 32 starting bands at +ppm and -ppm, 64 runs. The reference is set half a
+fine step between two codes of the band whose code lies nearest fine 64, so that no code matches it exactly and
+the hand-over error cannot be below half a step. A run that does not lock counts as its whole limit in
+lock_time_us, and after lock each run holds for --hold-us and counts in lock_lost_runs if lock falls.
+
+error-rate trains on PRBS31 at +ppm and again at -ppm. At each offset it measures the sampling phase of every data
+decision for --wander-us without sinusoidal jitter, then turns on the jitter and records every data decision for
+--record-us at each aggressor phase k / phases UI, both aggressors together, after --settle-us of settling. Every
+figure is the worse of the two offsets, and the bathtub file belongs to the worst offset and phase.
+
+5.3 Training
+------------
+
+The training code computes its register values from the folder, as listed in the next table, and writes them
+before it writes CONTROL.start with the starting band.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Register field
+     - Value at 0.35 MHz a step
+     - Rule
+   * - final_log2, fine_log2, band_log2
+     - 10, 8, 6
+     - final window the shortest in which a fine step is at least 2 counts, then 4 and 16 times shorter
+   * - target
+     - 4096
+     - 4 x 2^final_log2
+   * - tolerance
+     - 8
+     - (300 ppm + 2 fine steps) of the target, rounded up, plus 2 counts
+   * - lock_log2, repeats
+     - 8, 3
+     -
+   * - acq_length, kp_acq, kp_track, threshold_acq, threshold_track
+     - 625, 3, 1, 8, 32
+     - 4 us of acquisition at about 4000 ppm, tracking at 3 fine steps
+   * - ring_start, step, lock time-outs
+     - 4, 80, 128
+     - in 16 refclk cycles; a step covers the final window and 256 cycles more
+
+6. Error-Rate Estimate
+======================
+
+At each recorded data decision the model takes the pad-referred margin s (x - theta) at 33 shifts of the sampling
+instant from -0.5 to 0.5 UI, where s is the sign of the bit sent, x the aperture-averaged linear signal without
+the wander, and theta the sampler's threshold referred to the pads. The harness interpolates the margins to 513
+points and adds Q(m / sigma) at each point, with sigma the root sum of squares of the pad-referred noise and the
+wander's rms. The sum over N decisions, divided by N, is the error rate against a fixed shift of the sampling
+instant. The random jitter rj_rms_s is then convolved over the shifts by the trapezoid rule, with a shift beyond
+half a UI counted as an error probability of 1/2. The bathtub file holds log10 of the result at every shift, and
+ber is its value at no shift.
+
+The recorded decisions carry the sampling phase as the loop placed it, with its limit cycle, the sinusoidal jitter's
+residue and the ring's jitter, and the margins carry the ISI, the crosstalk at its phase and the offsets. The
+Gaussian tails carry what a run of some ten thousand bits cannot show. The result is an estimate of the rate with
+those figures, and the number of decisions behind it is printed beside it (ber_bits). Rates below 1e-300 are
+printed as 1e-300, and log10_ber gives the exponent. Log-domain sums keep the estimate exact down to about
+1e-300000.
+
+wander_uipp is the peak-to-peak sampling phase of the data decisions in tracking, measured from the victim pulse's
+peak at the decision node. It counts the whole delay from sample to DAC, because the deserialiser, the logic's
+registers and the ring's settling are all in the loop. margin_pad_mv is the smallest pad-referred margin at the
+loop's sampling instants, with the simulated wander and without noise, over every recorded decision.
+
+The eye heights follow the lane's eye measurement (hakro/eye.py): the lane's PRBS7 and aggressor patterns at the
+nominal rate without jitter or wander, 2000 bits folded at 64 phases a UI over +-1 UI around the victim pulse's
+peak at each node, and the height of the inner opening at the best phase within +-0.5 UI. The pads, the amplifier
+outputs and the sampler inputs are scanned with the aggressors aligned (the phase the transistor lane uses) and at
+the worst aggressor phase of the estimate.
+
+7. Logic Bench
+==============
+
+The logic bench closes the logic's loops around the model, with every rx_sync replaced by a model that gives each
+changing bit a seeded random extra capture cycle. It prints one line a case, ``failures`` and
+``unreachable_timeout_flag``. A case passes only with no model fault. The cases are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 66
+
+   * - Group
+     - Cases
+     - Pass
+   * - lock
+     - 64
+     - from every starting band at +300 and -300 ppm: lock within 200 us, held for 5 us with no new checker error
+   * - unreachable
+     - 4
+     - reference at 1.1 times the top of the table, 0.9 times its bottom, and 400 ppm beyond each end: time-out
+       flag set with lock never asserted, within 1 ms
+   * - decision
+     - 254
+     - target at each band's fine-64 frequency (each band trial, and the choice of the nearer slope count) and
+       at the midpoint of neighbouring bands (the band pick), each at +300 and -300 ppm and two codes (one code
+       at a midpoint) either side, and two codes inside each end of the range: lock held as above and a
+       hand-over error of at most 2 fine steps
+   * - count
+     - 4
+     - manual codes one fine step above and below the target with the far end there: the final count on the
+       right side of the target, lock with the tolerance of section 5.3, and the final-check flag (step 4) with a
+       tolerance below one step less 2 counts
+   * - phase
+     - 8
+     - reference's first rise swept over a ck312 period at 0 ppm: lock held and three tracking counts within
+       2 counts of the target
+   * - drift
+     - 1
+     - lock at -40 C, then a die ramp to 125 C over 1 ms: lock lost at least once, and lock again with no
+       time-out flag
+
+unreachable_timeout_flag is 1 when all four unreachable cases pass. The drift ramp of 165 K in 1 ms is far faster
+than a die warms, and moves the ring by about 14% at fixed codes.
+
+8. Results at the Design Values
+===============================
+
+The table gives the figures printed on tests/cases/model_typical. Every figure is from the model, with the logic's
+RTL, none from a schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 48
+
+   * - Figure
+     - Value
+     - Command and bits behind it
+   * - lock_time_us (worst of 64 runs)
+     - 39.25 us
+     - lock-sweep, 0 runs unlocked, 0 losing lock
+   * - handover_error_steps (worst)
+     - 0.50
+     - lock-sweep, reference half a step off a code
+   * - ber (estimate)
+     - 5.3e-173
+     - error-rate, 9997 decisions at -300 ppm and aggressors at 0.5 UI, 160000 in all
+   * - wander_uipp, no sinusoidal jitter
+     - 0.148 UIpp
+     - error-rate, 12504 decisions
+   * - wander_sj_uipp, 0.3 UIpp at 1 MHz
+     - 0.174 UIpp
+     - error-rate, 10000 decisions a phase
+   * - margin_pad_mv
+     - 60.2 mV
+     - error-rate, 160000 decisions
+   * - pad-referred noise, wander rms
+     - 145 uV, 2.06 mV
+     -
+   * - eye height, pads / amplifier / sampler inputs, aligned
+     - 206 / 504 / 1938 mV
+     - error-rate, 2000 bits
+   * - the same at the worst aggressor phase
+     - 190 / 458 / 1786 mV
+     - error-rate, 2000 bits
+   * - logic bench
+     - 0 failures of 335, flag 1
+     - bench
+
+doc/img/training_tt.png shows a training trace from band 0 at +300 ppm and doc/img/bathtub_tt.png the bathtub of
+the error-rate run, both made by ``make model-plots``. The lock sweep took 34 CPU s and the error-rate run 34 CPU s,
+the logic bench about 4 CPU minutes.
+
+The sampling-phase wander of 0.148 UIpp exceeds the 0.08 UIpp of the project's row. Without noise or jitter it
+is 0.137 UIpp, so it is the bang-bang limit cycle. It falls to 0.082 UIpp with kp_track = 0 but the residue of the
+sinusoidal jitter then grows to 0.57 UIpp, and to 0.111 UIpp when the votes are taken from q without the input
+register of rx_bbpd, one ck156 cycle less in the loop.
+
+9. Limitations
+==============
+
+Both poles act before both limits, so a limited waveform is filtered as if it were linear, and the limits keep the
+sign of every decision. The aperture is a centred average of the linear signal. The aggressors share the victim's
+sinusoidal jitter and are swept together. The far end's own random jitter is not simulated. The codes reach the
+ring at the clock pins, a tree delay after the ring node. The ring's temperature term is linear. The deserialiser
+has no timing of its own beyond deser_delay_s and the word order.

@@ -83,8 +83,14 @@ module model_receiver
         end
         front.channel.set_aperture(offset_s, weight);
 
-        sampler_v       = '{d0.threshold_v(), e0.threshold_v(), d1.threshold_v(), e1.threshold_v()};
-        sampler_sigma_v = '{d0.noise_sigma_v(), e0.noise_sigma_v(), d1.noise_sigma_v(), e1.noise_sigma_v()};
+        sampler_v[0]       = d0.threshold_v();
+        sampler_v[1]       = e0.threshold_v();
+        sampler_v[2]       = d1.threshold_v();
+        sampler_v[3]       = e1.threshold_v();
+        sampler_sigma_v[0] = d0.noise_sigma_v();
+        sampler_sigma_v[1] = e0.noise_sigma_v();
+        sampler_sigma_v[2] = d1.noise_sigma_v();
+        sampler_sigma_v[3] = e1.noise_sigma_v();
         for (int j = 0; j < 4; j++) begin
             threshold_v[j] = front.pad_referred(sampler_v[j]);
             sigma_v[j] = $sqrt(front.noise_sigma() ** 2

@@ -114,10 +114,10 @@ module model_ring
             node_s  = now_s();
             quarter = 0;
             while (en) begin
-                pin_s = node_s + tree_s + quarter_error_s[quarter % 4];
+                pin_s = node_s + tree_s + quarter_error_s[quarter[1:0]];
                 assert (pin_s >= now_s()) else model_fault("ring: clock pins out of order");
                 #((pin_s - now_s()) / NS);
-                case (quarter % 4)
+                case (quarter[1:0])
                     0: begin cycle = cycle + 1; ck0 = 1'b1; ck180 = 1'b0; end
                     1: begin ck90  = 1'b1; ck270 = 1'b0; end
                     2: begin ck180 = 1'b1; ck0   = 1'b0; end

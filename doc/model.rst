@@ -369,8 +369,7 @@ The recorded decisions carry the sampling phase as the loop placed it, with its 
 residue and the ring's jitter, and the margins carry the ISI, the crosstalk at its phase and the offsets. The
 Gaussian tails carry what a run of some ten thousand bits cannot show. The result is an estimate of the rate with
 those figures, and the number of decisions behind it is printed beside it (ber_bits). Rates below 1e-300 are
-printed as 1e-300, and log10_ber gives the exponent. Log-domain sums keep the estimate exact down to about
-1e-300000.
+printed as 1e-300, and log10_ber gives the exponent. The sums are kept as logarithms, so no term underflows.
 
 wander_uipp is the peak-to-peak sampling phase of the data decisions in tracking, measured from the victim pulse's
 peak at the decision node. It counts the whole delay from sample to DAC, because the deserialiser, the logic's
@@ -413,8 +412,8 @@ changing bit a seeded random extra capture cycle. It prints one line a case, ``f
    * - count
      - 4
      - manual codes one fine step above and below the target with the far end there: the final count on the
-       right side of the target, lock with the tolerance of section 5.3, and the final-check flag (step 4) with a
-       tolerance below one step less 2 counts
+       right side of the target, and lock with the tolerance of section 5.3, or the flag at the final check
+       (step 4) with the tolerance set below a step's counts less 2
    * - phase
      - 8
      - reference's first rise swept over a ck312 period at 0 ppm: lock held and three tracking counts within
@@ -472,13 +471,36 @@ RTL, none from a schematic.
      - bench
 
 doc/img/training_tt.png shows a training trace from band 0 at +300 ppm and doc/img/bathtub_tt.png the bathtub of
-the error-rate run, both made by ``make model-plots``. The lock sweep took 34 CPU s and the error-rate run 34 CPU s,
-the logic bench about 4 CPU minutes.
+the error-rate run, both made by ``make model-plots``. The lock sweep took 36 CPU s, the error-rate run 28 CPU s and
+the logic bench 3.6 CPU minutes after a build of about 1 CPU minute.
 
-The sampling-phase wander of 0.148 UIpp exceeds the 0.08 UIpp of the project's row. Without noise or jitter it
-is 0.137 UIpp, so it is the bang-bang limit cycle. It falls to 0.082 UIpp with kp_track = 0 but the residue of the
-sinusoidal jitter then grows to 0.57 UIpp, and to 0.111 UIpp when the votes are taken from q without the input
-register of rx_bbpd, one ck156 cycle less in the loop.
+The sampling-phase wander of 0.148 UIpp exceeds the 0.08 UIpp of the project's row. With no noise and no ring
+jitter it is 0.145 UIpp, so it is the bang-bang limit cycle of the proportional path. The runs in the next table
+(error-rate with --phases 2) show how it moves. The runs marked as a copy changed the RTL or the folder in a scratch
+copy only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 56 22 22
+
+   * - Change
+     - wander_uipp
+     - wander_sj_uipp
+   * - none
+     - 0.148
+     - 0.174
+   * - kp_track = 0 (1 fine step)
+     - 0.086
+     - 0.573
+   * - prop_units[1] = 2 (copy of the folder)
+     - 0.117
+     - 0.155
+   * - votes taken from q without rx_bbpd's input register, one ck156 cycle less (copy of the RTL)
+     - 0.111
+     - 0.131
+   * - both of the two above
+     - 0.099
+     - 0.135
 
 9. Limitations
 ==============

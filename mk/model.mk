@@ -3,6 +3,7 @@
 # ==============================================================================
 VERILATOR    ?= verilator
 CC           ?= cc
+PYTHON       ?= python3
 MODEL_BUILD  ?= build/model
 MODEL_PARAMS ?= tests/cases/model_typical
 MODEL_SEED   ?= 1

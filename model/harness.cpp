@@ -121,7 +121,7 @@ RunResult train_lane(Lane &lane, const struct train_settings &settings, double l
     return result;
 }
 
-int fine_step_ppm_check(double *step_ppm)
+static int fine_step_ppm(double *step_ppm)
 {
     Code code = nearest_code(ring_target_hz(0.0), params_value("temp_c", 0));
     if (code.band < 0)
@@ -133,7 +133,7 @@ int fine_step_ppm_check(double *step_ppm)
 struct train_settings default_settings()
 {
     double step_ppm;
-    if (fine_step_ppm_check(&step_ppm) != 0)
+    if (fine_step_ppm(&step_ppm) != 0)
         die("no band of the ring table reaches 8 times the reference");
     struct train_settings settings;
     train_defaults(&settings, step_ppm);

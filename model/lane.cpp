@@ -212,6 +212,10 @@ void Lane::write(unsigned address, uint32_t value)
     top.eval();
     bool last = top.refclk;
     for (;;) {
+        if (!top.eventsPending()) {
+            std::fprintf(stderr, "lane: nothing scheduled during a host write at %.9g s\n", now());
+            std::exit(1);
+        }
         uint64_t next = top.nextTimeSlot();
         step_to(next);
         if (top.refclk && !last)

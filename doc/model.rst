@@ -351,7 +351,7 @@ before it writes CONTROL.start with the starting band.
      - 4 us of acquisition at about 4000 ppm, tracking at 3 fine steps
    * - ring_start, step, lock time-outs
      - 4, 80, 128
-     - in 16 refclk cycles; a step covers the final window and 256 cycles more
+     - in units of 16 refclk cycles, a step covering the final window and 256 cycles more
 
 6. Error-Rate Estimate
 ======================

@@ -41,6 +41,7 @@ rtl-test: $(RTL_BENCHES:%=$(RTL_BUILD)/%.vvp)
 logic-bench:
 	@test -n "$(SIGNOFF_DIR)" || { echo "logic-bench: SIGNOFF_DIR is not set"; exit 1; }
 	@$(MAKE) -s -f mk/rtl.mk rtl-test RTL_BUILD=$(SIGNOFF_DIR)/rtl
+	@$(MAKE) -s -f mk/model.mk model-logic-bench MODEL_BUILD=$(SIGNOFF_DIR)/model
 
 # ------------------------------------------------------------------------------
 # Lint and synthesis

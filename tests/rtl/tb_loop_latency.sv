@@ -49,8 +49,8 @@ module tb_loop_latency;
     always #3.2 ck156 = ~ck156;
     always @(posedge ck156) ck78 <= #0.15 ~ck78;
 
-    // The deserialiser changes q 3.3 ns after each ck156 rise
-    localparam real Q_DELAY = 3.3;
+    // The deserialiser changes q 3.5 to 3.7 ns after each ck156 rise
+    localparam real Q_DELAY = 3.6;
 
     task automatic present(input logic [15:0] word);
         @(posedge ck156);

@@ -16,8 +16,8 @@ RUNS = ROOT / "build" / "signoff" / "hakro_rx.sim.lane" / "spec" / "lane"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 PHASES_UI = (0, 0.25, 0.5, 0.75)
-# Victim tails in mA, each about 0.6 of the one before, from the 1.5 mA case down
-TAILS_MA = (1.5, 0.9, 0.55, 0.33, 0.2, 0.12)
+# Victim tails in mA, each half the one before, from the 1.5 mA case down
+TAILS_MA = (1.5, 0.75, 0.38, 0.19, 0.094, 0.047, 0.023)
 COLUMNS = ("aggressor_phase_ui", "victim_tail_ma", "errors", "bits_compared", "lead_in_bits",
            "pad_eye_height_mv", "pad_eye_width_ui", "amp_eye_height_mv", "eye_height_mv", "eye_width_ui",
            "amp_gate_offset_mv", "cpu_deck_s", "cpu_s", "wall_s")

@@ -102,21 +102,25 @@ def tail_sweep(args):
     if broken:
         raise SystemExit(f"lane_sweep: runs that did not finish: {', '.join(broken)}")
 
-    # least tail carried without error, above every tail that failed
-    failing = [result["victim_tail_ma"] for result in results if result["errors"] > 0]
-    clean = [result for result in results if result["errors"] == 0 and
-             (not failing or result["victim_tail_ma"] > max(failing))]
-    if not failing:
-        print(f"least_tail_ma = {min(result['victim_tail_ma'] for result in clean):g} "
-              f"(no tail down to {TAILS_MA[-1]:g} mA failed)")
-        return 0
-    if not clean:
-        raise SystemExit(f"lane_sweep: the first tail, {TAILS_MA[0]:g} mA, already fails")
-    least = min(clean, key=lambda result: result["victim_tail_ma"])
+    least, failing = least_tail(results)
     print(f"least_tail_ma = {least['victim_tail_ma']:g}")
-    print(f"first_failing_tail_ma = {max(failing):g}")
     print(f"least_tail_pad_eye_height_mv = {least['pad_eye_height_mv']:g}")
+    if failing is None:
+        print(f"no tail down to {TAILS_MA[-1]:g} mA failed")
+    else:
+        print(f"first_failing_tail_ma = {failing:g}")
     return 0
+
+
+def least_tail(results):
+    """The run of the least tail carried without error above every failing tail, and that tail (or None)."""
+    failing = [result["victim_tail_ma"] for result in results if result["errors"] > 0]
+    highest = max(failing) if failing else None
+    clean = [result for result in results if result["errors"] == 0 and
+             (highest is None or result["victim_tail_ma"] > highest)]
+    if not clean:
+        raise SystemExit("lane_sweep: no tail above the failing ones ran without error")
+    return min(clean, key=lambda result: result["victim_tail_ma"]), highest
 
 
 def main():

@@ -12,6 +12,7 @@ from conftest import ROOT
 sys.path.insert(0, str(ROOT / "benches"))
 import lane  # noqa: E402
 import lane_check  # noqa: E402
+import lane_sweep  # noqa: E402
 from hakro import prbs, pwl  # noqa: E402
 
 UI_S = 800e-12
@@ -317,3 +318,44 @@ def test_verdict_passes_with_the_model_row_open():
 def test_verdict_fails(lines):
     passed, _ = lane_check.verdict("\n".join(lines))
     assert not passed
+
+
+# ------------------------------------------------------------------------------
+# Sweeps
+# ------------------------------------------------------------------------------
+def test_sweep_reads_figures():
+    text = "lane: starting\nerrors = 0\nbits_compared = 296\npad_eye_height_mv = 57.0896\nerrors = 3\n"
+    assert lane_sweep.figures(text) == {"errors": 3.0, "bits_compared": 296.0, "pad_eye_height_mv": 57.0896}
+
+
+def test_sweep_fails_on_a_garbled_figure():
+    with pytest.raises(SystemExit):
+        lane_sweep.figures("errors = none\n")
+
+
+def runs(*pairs):
+    return [{"victim_tail_ma": tail, "errors": errors, "pad_eye_height_mv": 38 * tail} for tail, errors in pairs]
+
+
+def test_least_tail_above_the_first_failure():
+    least, failing = lane_sweep.least_tail(runs((1.5, 0), (0.75, 0), (0.38, 4)))
+    assert least["victim_tail_ma"] == 0.75
+    assert failing == 0.38
+    # order of the runs does not matter
+    least, failing = lane_sweep.least_tail(runs((0.38, 4), (1.5, 0), (0.75, 0)))
+    assert (least["victim_tail_ma"], failing) == (0.75, 0.38)
+
+
+def test_least_tail_ignores_a_clean_run_below_a_failure():
+    least, failing = lane_sweep.least_tail(runs((1.5, 0), (0.75, 2), (0.38, 0)))
+    assert (least["victim_tail_ma"], failing) == (1.5, 0.75)
+
+
+def test_least_tail_without_failure():
+    least, failing = lane_sweep.least_tail(runs((1.5, 0), (0.75, 0)))
+    assert (least["victim_tail_ma"], failing) == (0.75, None)
+
+
+def test_least_tail_fails_when_the_first_tail_fails():
+    with pytest.raises(SystemExit):
+        lane_sweep.least_tail(runs((1.5, 1), (0.75, 0)))

@@ -11,31 +11,35 @@ module rx_bbpd (
     output logic        late
 );
 
-    logic [15:0] word;
-    logic        last_data;
-    logic        last_edge;
-    logic        word_valid;
-    logic        last_valid;
+    // ------------------------------------------------------------------------
+    // Boundary bits of the previous word
+    // ------------------------------------------------------------------------
+    // q is not registered here, so the vote tree has the whole time from q's
+    // change to the clk fall on which the loop filter samples the decision.
+    // d[7] and e[7] are taken on rises, two stages deep, so at that fall
+    // last_data and last_edge hold the previous word's bits.
+    logic held_data;
+    logic held_edge;
+    logic held_valid;
+    logic last_data;
+    logic last_edge;
+    logic last_valid;
 
-    // ------------------------------------------------------------------------
-    // Input register
-    // ------------------------------------------------------------------------
-    // The edge bit e[7] of a word lies between its d[7] and the next word's
-    // d[0]. It is voted one word later, against the stored d[7] and e[7], so
-    // that no cycle is spent waiting for the next word.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            word       <= '0;
+            held_data  <= 1'b0;
+            held_edge  <= 1'b0;
+            held_valid <= 1'b0;
             last_data  <= 1'b0;
             last_edge  <= 1'b0;
-            word_valid <= 1'b0;
             last_valid <= 1'b0;
         end else begin
-            word       <= q;
-            last_data  <= word[7];
-            last_edge  <= word[15];
-            word_valid <= 1'b1;
-            last_valid <= word_valid;
+            held_data  <= q[7];
+            held_edge  <= q[15];
+            held_valid <= 1'b1;
+            last_data  <= held_data;
+            last_edge  <= held_edge;
+            last_valid <= held_valid;
         end
     end
 
@@ -48,8 +52,8 @@ module rx_bbpd (
     logic [7:0] vote_early;
     logic [7:0] vote_late;
 
-    assign data  = {word[7:0], last_data};
-    assign edges = {word[14:8], last_edge};
+    assign data  = {q[7:0], last_data};
+    assign edges = {q[14:8], last_edge};
 
     // Slot 0 is the boundary from the previous word, slots 1..7 are e[0]..e[6]
     always_comb begin

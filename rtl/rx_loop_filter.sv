@@ -24,12 +24,17 @@ module rx_loop_filter (
 );
 
     // ------------------------------------------------------------------------
-    // Proportional path (ck156)
+    // Proportional path (ck156 fall)
     // ------------------------------------------------------------------------
+    // The votes come straight from the deserialiser's word, which is valid
+    // from 3.7 ns after a ck156 rise to 3.4 ns after the next. The next rise
+    // would leave the vote tree under 2.7 ns, too little at the slow corner,
+    // so pup and pdn are taken on the fall after it. q may change 0.2 ns after
+    // that fall, so hold rests on the vote tree's minimum delay.
     logic pup_last;
     logic pdn_last;
 
-    always_ff @(posedge ck156 or negedge rst156_n) begin
+    always_ff @(negedge ck156 or negedge rst156_n) begin
         if (!rst156_n) begin
             pup      <= 1'b0;
             pdn      <= 1'b0;
@@ -66,10 +71,10 @@ module rx_loop_filter (
     // ------------------------------------------------------------------------
     // ck78 is ck156 divided by two in the same ripple divider, so the two
     // domains are treated as related clocks and timed together. Each ck78 rise
-    // reads the last two ck156 votes (pup, pdn and their copies one cycle
-    // older). Whether the fixed skew lets it see the values just before or
-    // just after the coincident ck156 rise, every vote is counted exactly once.
-    // tracking and the static inputs cross the same way.
+    // reads the last two votes (pup, pdn and their copies one cycle older),
+    // which change on ck156 falls, half a cycle from any ck78 edge, so every
+    // vote is counted exactly once. tracking and the static inputs cross on
+    // ck156 rises, and the fixed skew decides only which cycle they land in.
     logic signed [9:0] accumulator;
     logic signed [9:0] accumulator_next;
     logic signed [9:0] threshold;

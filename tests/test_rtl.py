@@ -16,6 +16,7 @@ RANDOM_SYNC = "tests/rtl/rx_sync_random.sv"
 BENCHES = ["tb_bbpd", "tb_loop_latency", "tb_loop_filter", "tb_reset", "tb_freq_detect", "tb_prbs",
            "tb_regs", "tb_search", "tb_crossings"]
 SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$", re.MULTILINE)
+LATENCY = re.compile(r"^loop_latency_ck156 = ([0-9.]+)$", re.MULTILINE)
 LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 
 
@@ -84,8 +85,7 @@ def test_bench_passes(bench, tmp_path):
 
 def test_latency_figure(tmp_path):
     result = simulate("tb_loop_latency", tmp_path)
-    found = re.findall(r"^loop_latency_ck156 = (\d+)$", result.stdout, re.MULTILINE)
-    assert found == ["1"], result.stdout
+    assert LATENCY.findall(result.stdout) == ["0.5"], result.stdout
 
 
 def test_reset_figure(tmp_path):
@@ -147,17 +147,37 @@ def test_swapped_proportional_outputs_are_caught(tmp_path):
     expect_failure("tb_loop_latency", sources, tmp_path)
 
 
-def test_two_extra_stages_are_caught(tmp_path):
+def test_three_extra_stages_are_caught(tmp_path):
     sources = mutate(tmp_path, "tb_loop_latency", "rx_loop.sv",
                      "    rx_bbpd bbpd (\n        .clk   (ck156),\n"
                      "        .rst_n (rst156_n),\n        .q     (q),",
-                     "    logic [15:0] q_held, q_late;\n"
+                     "    logic [15:0] q_held, q_older, q_late;\n"
                      "    always_ff @(posedge ck156) begin\n"
-                     "        q_held <= q;\n        q_late <= q_held;\n    end\n\n"
+                     "        q_held <= q;\n        q_older <= q_held;\n        q_late <= q_older;\n    end\n\n"
                      "    rx_bbpd bbpd (\n        .clk   (ck156),\n"
                      "        .rst_n (rst156_n),\n        .q     (q_late),")
     result = expect_failure("tb_loop_latency", sources, tmp_path)
-    assert "loop_latency_ck156 = 3" in result.stdout, result.stdout
+    assert LATENCY.findall(result.stdout) == ["2.5"], result.stdout
+
+
+def test_boundary_from_the_same_word_is_caught(tmp_path):
+    sources = mutate(tmp_path, "tb_bbpd", "rx_bbpd.sv",
+                     "last_data  <= held_data;", "last_data  <= q[7];")
+    expect_failure("tb_bbpd", sources, tmp_path)
+
+
+def test_unregistered_proportional_outputs_are_caught(tmp_path):
+    sources = mutate(tmp_path, "tb_loop_latency", "rx_loop_filter.sv",
+                     "            pup      <= 1'b0;\n            pdn      <= 1'b0;\n"
+                     "            pup_last <= 1'b0;\n            pdn_last <= 1'b0;\n"
+                     "        end else begin\n            pup      <= late;\n            pdn      <= early;\n"
+                     "            pup_last <= pup;\n            pdn_last <= pdn;\n        end\n    end\n",
+                     "            pup_last <= 1'b0;\n            pdn_last <= 1'b0;\n"
+                     "        end else begin\n"
+                     "            pup_last <= pup;\n            pdn_last <= pdn;\n        end\n    end\n\n"
+                     "    assign pup = late;\n    assign pdn = early;\n")
+    result = expect_failure("tb_loop_latency", sources, tmp_path)
+    assert "outputs held until the capturing edge" in result.stdout, result.stdout
 
 
 def test_synchronous_reset_is_caught(tmp_path):

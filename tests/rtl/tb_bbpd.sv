@@ -30,15 +30,34 @@ module tb_bbpd;
         end
     endtask
 
-    // Word {edges, data} is presented after a falling edge, captured on the
-    // next rise, and the decision is read just after that rise.
+    // Each word goes on q 3.6 ns after a rise, as from the deserialiser, and
+    // its decision is read 1 ns after the next rise, which stores its
+    // boundary bits. The loop filter samples the decision 2.2 ns later.
+    string pending_name;
+    logic  pending = 1'b0;
+    logic  pending_early;
+    logic  pending_late;
+
+    task automatic expect_next(input string name, input logic want_early, input logic want_late);
+        pending       = 1'b1;
+        pending_name  = name;
+        pending_early = want_early;
+        pending_late  = want_late;
+    endtask
+
+    task automatic flush();
+        @(posedge clk);
+        #1.0;
+        if (pending) check(pending_name, pending_early, pending_late);
+        pending = 1'b0;
+    endtask
+
     task automatic apply(input string name, input logic [7:0] edges, input logic [7:0] data,
                          input logic want_early, input logic want_late);
-        @(negedge clk);
+        flush();
+        #2.6;
         q = {edges, data};
-        @(posedge clk);
-        #0.5;
-        check(name, want_early, want_late);
+        expect_next(name, want_early, want_late);
     endtask
 
     // ------------------------------------------------------------------------
@@ -80,10 +99,11 @@ module tb_bbpd;
         repeat (2) @(posedge clk);
         #0.5;
         check("reset", 1'b0, 1'b0);
-        rst_n = 1'b1;
 
-        // no transitions, first boundary ignored after reset
-        apply("first word after reset",    8'h00, 8'hFF, 1'b0, 1'b0);
+        // no transitions, and no boundary vote for the word on q at release
+        q = {8'h00, 8'hFF};
+        expect_next("first word after reset", 1'b0, 1'b0);
+        rst_n = 1'b1;
         apply("steady ones",               8'h00, 8'hFF, 1'b0, 1'b0);
         apply("steady ones, edges high",   8'hFF, 8'hFF, 1'b0, 1'b0);
 
@@ -118,9 +138,11 @@ module tb_bbpd;
             previous = word;
         end
 
-        // asynchronous reset with the clock high
-        @(posedge clk);
-        #1;
+        // asynchronous reset with the clock high clears the stored boundary
+        expected = reference({8'h00, 8'h80}, previous, 1'b1);
+        apply("boundary setup",             8'h00, 8'h80, expected[1], expected[0]);
+        apply("boundary late before reset", 8'h00, 8'h00, 1'b0, 1'b1);
+        flush();
         rst_n = 1'b0;
         #0.1;
         check("async reset", 1'b0, 1'b0);

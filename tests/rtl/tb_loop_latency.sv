@@ -10,6 +10,8 @@ module tb_loop_latency;
     localparam logic [15:0] WORD_EARLY = 16'hAAAA;
     localparam int          LIMIT      = 2;
     localparam int          RUN_LENGTH = 3;
+    localparam real         PERIOD     = 6.4;
+    localparam real         Q_DELAY    = 3.6;   // deserialiser, 3.5 to 3.7 ns after a ck156 rise
 
     logic        ck156 = 1'b0;
     logic        ck78  = 1'b0;
@@ -22,7 +24,7 @@ module tb_loop_latency;
     logic        tracking;
     int          passed = 0;
     int          failed = 0;
-    int          worst  = -1;
+    real         worst  = -1.0;
 
     rx_loop dut (
         .ck156           (ck156),
@@ -46,11 +48,8 @@ module tb_loop_latency;
     // Clocks
     // ------------------------------------------------------------------------
     // ck78 toggles 150 ps after each ck156 rise, as from the ripple divider
-    always #3.2 ck156 = ~ck156;
+    always #(PERIOD / 2) ck156 = ~ck156;
     always @(posedge ck156) ck78 <= #0.15 ~ck78;
-
-    // The deserialiser changes q 3.5 to 3.7 ns after each ck156 rise
-    localparam real Q_DELAY = 3.6;
 
     task automatic present(input logic [15:0] word);
         @(posedge ck156);
@@ -71,32 +70,47 @@ module tb_loop_latency;
     // One forced vote
     // ------------------------------------------------------------------------
     // Cycle 0 is the ck156 rise that captures the first word of the run. The
-    // latency is the number of later rises until the output is seen changed.
+    // outputs are read just after every ck156 edge and again late in each
+    // half cycle, after q has changed, so a change away from a clock edge
+    // fails. The votes reach pup and pdn combinationally from q, so both must
+    // also hold until the capturing rise.
     task automatic measure(input string name, input logic [15:0] word, input logic want_late);
-        int   latency = -1;
-        int   width   = 0;
-        logic seen    = 1'b0;
+        real  capture;
+        real  latency    = -1.0;
+        int   half_width = 0;
+        logic value;
+        logic settled;
 
         present(word);
-        for (int cycle = 0; cycle < 10; cycle++) begin
-            @(posedge ck156);
-            #0.5;
-            if (want_late ? pup : pdn) begin
-                if (!seen) latency = cycle;
-                seen = 1'b1;
-                width++;
+        #(PERIOD - Q_DELAY - 0.2);
+        check({name, ": outputs held until the capturing edge"}, pup === 1'b0 && pdn === 1'b0);
+        @(posedge ck156);
+        capture = $realtime;
+
+        for (int half = 0; half < 20; half++) begin
+            #(capture + half * PERIOD / 2 + 0.01 - $realtime);
+            value = want_late ? pup : pdn;
+            if (value === 1'b1) begin
+                if (latency < 0.0) latency = half / 2.0;
+                half_width++;
             end
             check({name, ": opposite output low"}, (want_late ? pdn : pup) === 1'b0);
             check({name, ": outputs known"}, (pup === 1'b0 || pup === 1'b1) && (pdn === 1'b0 || pdn === 1'b1));
-            #(Q_DELAY - 0.5);
-            q = (cycle + 1 < RUN_LENGTH) ? word : WORD_QUIET;
+
+            if (half % 2 == 1) begin
+                #(capture + (half - 1) * PERIOD / 2 + Q_DELAY - $realtime);
+                if (half / 2 + 1 >= RUN_LENGTH) q = WORD_QUIET;
+            end
+            #(capture + (half + 1) * PERIOD / 2 - 0.2 - $realtime);
+            settled = want_late ? pup : pdn;
+            check({name, ": output changes only at a clock edge"}, settled === value);
         end
 
-        check({name, ": output changed"}, seen);
-        check({name, ": within the limit"}, seen && latency <= LIMIT);
-        check({name, ": one cycle a word"}, width == RUN_LENGTH);
-        if (seen) begin
-            $display("%s: %0d ck156 cycles, %0d wide", name, latency, width);
+        check({name, ": output changed"}, latency >= 0.0);
+        check({name, ": within the limit"}, latency >= 0.0 && latency <= LIMIT);
+        check({name, ": one cycle a word"}, half_width == 2 * RUN_LENGTH);
+        if (latency >= 0.0) begin
+            $display("%s: %.1f ck156 cycles, %.1f wide", name, latency, half_width / 2.0);
             if (latency > worst) worst = latency;
         end
     endtask
@@ -122,7 +136,7 @@ module tb_loop_latency;
         measure("late in tracking", WORD_LATE, 1'b1);
         measure("early in tracking", WORD_EARLY, 1'b0);
 
-        if (worst >= 0) $display("loop_latency_ck156 = %0d", worst);
+        if (worst >= 0.0) $display("loop_latency_ck156 = %.1f", worst);
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0) $fatal(1, "tb_loop_latency failed");
         $finish(0);

@@ -10,12 +10,12 @@ Phase Loop
 =========
 
 The phase loop turns the deserialiser's 16-bit word into the ring DAC's proportional and integral codes. rx_bbpd
-registers the word on each ck156 rise and takes an Alexander vote at every data transition of the half-word
-(8 UI). The votes are summed into one decision of early, late or none by majority, and a tie or a word with no
-transition gives none. rx_loop_filter registers the decision on the next ck156 rise as pup (late, speed the ring
-up) or pdn (early, slow it down), so each output is held for one ck156 cycle a vote. The same votes feed an
-accumulator on ck78 that moves the fine code by one step each time it reaches the threshold. rx_loop joins the
-two blocks and holds a reset synchroniser for each clock.
+takes an Alexander vote at every data transition of the half-word (8 UI) straight from q, without an input
+register, and sums the votes into one decision of early, late or none by majority. A tie or a word with no
+transition gives none. rx_loop_filter registers the decision on the ck156 fall that follows the word's first
+ck156 rise, as pup (late, speed the ring up) or pdn (early, slow it down), so each output is held for one ck156
+cycle a vote. The same votes feed an accumulator on ck78 that moves the fine code by one step each time it reaches
+the threshold. rx_loop joins the two blocks and holds a reset synchroniser for each clock.
 
 After reset the loop runs in acquisition, with the gain kp_acq on the proportional segment (1 + 2 kp fine steps)
 and the integral threshold threshold_acq. After acq_length ck156 cycles it switches to tracking, with kp_track and
@@ -39,7 +39,7 @@ The ports of rx_loop are listed in the table below. Every signal is active high 
    * - ck156
      - in
      -
-     - 156.25 MHz word clock from clk_div
+     - 156.25 MHz word clock from clk_div, both edges used
    * - ck78
      - in
      -
@@ -51,7 +51,7 @@ The ports of rx_loop are listed in the table below. Every signal is active high 
    * - q[15:0]
      - in
      - ck156
-     - deserialiser word, data on q[7:0] (q0 earliest), edges on q[15:8]
+     - deserialiser word, data on q[7:0] (q0 earliest), edges on q[15:8], static for one ck156 cycle
    * - fine_init[6:0]
      - in
      - static
@@ -70,7 +70,7 @@ The ports of rx_loop are listed in the table below. Every signal is active high 
      - net votes for one fine step in acquisition and in tracking, 0 acting as 1
    * - pup, pdn
      - out
-     - ck156
+     - ck156 fall
      - proportional segment, speed up and slow down, never both high
    * - kp[1:0]
      - out
@@ -95,27 +95,27 @@ The registers that hold state are listed in the next table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 10 10 56
+   :widths: 24 10 12 54
 
    * - Register
      - Bits
      - Clock
      - Reset value and use
-   * - word
-     - 16
+   * - held_data, held_edge
+     - 1 each
      - ck156
-     - 0, input register of rx_bbpd
+     - 0, d[7] and e[7] of the word on q at this rise
    * - last_data, last_edge
      - 1 each
      - ck156
-     - 0, d[7] and e[7] of the previous word
-   * - word_valid, last_valid
+     - 0, d[7] and e[7] of the word before, for the boundary vote
+   * - held_valid, last_valid
      - 1 each
      - ck156
-     - 0, ignore the boundary vote until two words have been captured
+     - 0, no boundary vote for the word on q when reset is released
    * - pup, pdn, pup_last, pdn_last
      - 1 each
-     - ck156
+     - ck156 fall
      - 0, decision and its copy one cycle older for the integral path
    * - acq_count, tracking
      - 12, 1
@@ -135,10 +135,51 @@ The registers that hold state are listed in the next table.
 
 For each pair of adjacent data bits d[j] and d[j+1] that differ, the edge bit between them votes early when it
 equals d[j] and late when it equals d[j+1]. Edge e[j] = q[8+j] lies between d[j] and d[j+1] for j = 0 to 6. Edge
-e[7] lies between d[7] and the next word's d[0], so it is voted one word later, against the stored d[7] and e[7].
-This costs no cycle of latency. The first word after reset has no stored bits and casts no boundary vote.
+e[7] lies between d[7] and the next word's d[0], so it is voted with the next word, against the stored d[7] and
+e[7]. This costs no cycle of latency. The word on q when reset is released casts no boundary vote.
 
-5. Clocks and Reset
+5. Timing
+=========
+
+The deserialiser's static output latches change q 3.49 to 3.70 ns after a ck156 rise and hold it until 3.42 to
+3.55 ns after the next rise (Samplers 4, ff to ss). The first ck156 rise after the change leaves 2.70 ns at the slow
+corner, too little for the vote tree, so pup and pdn are registered on the fall after that rise, 5.9 ns after q
+settles. That fall comes 0.22 ns before q can change again, so hold on the paths from q to pup and pdn rests on the
+vote tree's minimum delay. Every other register takes q on a rise. The first vote therefore reaches the DAC half a
+ck156 cycle after the rise that first sees its word.
+
+The logic flow must give q an input delay of 0.22 ns (hold) to 0.50 ns (setup) after the ck156 fall. The
+exception covers every path from q, because the rise-edge registers then see q settle 2.7 ns ahead of their edge
+and change 3.4 ns after it. While the sequencer searches, rst_n holds the loop in reset, so pup and pdn need to be
+timed only at the lane's rate (a 6.4 ns ck156).
+
+The loop alone was synthesised by yosys (stock abc mapping, no timing target) for three sky130_fd_sc_hd corners
+and timed by OpenSTA with ideal clocks, a 6.4 ns ck156, the input delay above, 150 ps edges on q and 10 fF on every
+output. This is a check on the structure, not the logic flow. The slacks are listed in the next table, with the
+register on the first rise as the alternative that was rejected.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Path from q (OpenSTA, RTL synthesised)
+     - ss_100C_1v60
+     - tt_025C_1v80
+     - ff_n40C_1v95
+   * - to pup or pdn on the fall, setup slack
+     - 0.70 ns
+     - 2.53 ns
+     - 2.58 ns
+   * - to pup or pdn on the fall, hold slack
+     - 0.90 ns
+     - 0.61 ns
+     - 0.47 ns
+   * - to pup or pdn on the first rise, setup slack (rejected)
+     - -2.41 ns
+     - 0.14 ns
+     -
+
+6. Clocks and Reset
 ===================
 
 rst_n asserts every register at once and is released by rx_sync, the two-stage synchroniser of the logic, in each
@@ -146,12 +187,12 @@ clock domain, so the outputs are known after reset even with ck156 and ck78 stop
 pup = pdn = 0, kp = kp_acq, tracking = 0 and fine = fine_init.
 
 ck78 is taken as a clock related to ck156, because it comes from the same ripple divider. Each ck78 rise reads pup,
-pdn and their one-cycle-older copies, which covers the two ck156 votes of one ck78 cycle. The ck78 rise lags a ck156
-rise by a fixed divider delay, so whether it sees the values before or after that rise, every vote is counted
-exactly once. The crossing must be timed with ck78 declared as a clock generated from ck156. tracking and the
-static inputs cross the same way.
+pdn and their one-cycle-older copies, which covers the two votes of one ck78 cycle. They change on ck156 falls, half
+a cycle away from every ck78 edge, so every vote is counted exactly once. tracking and the static inputs change on
+ck156 rises, and the ck78 rise 150 ps later sees them one ck78 cycle early or late, which moves no vote. The crossing
+must be timed with ck78 declared as a clock generated from ck156.
 
-6. Co-simulation
+7. Co-simulation
 ================
 
 The loop runs in ngspice through d_cosim and Icarus. benches/cosim/lane_loop.sv wraps rx_loop with one input
@@ -186,14 +227,20 @@ given back through dac_bridge into two sky130_fd_sc_hd__inv_1 in series on vdd_l
 XSPICE bridges and d_cosim default to 1 ns of delay, which is a sixth of a ck156 cycle, so the delays must be set
 as shown.
 
-7. Results
+8. Results
 ==========
 
+8.1 Logic
+---------
+
 The loop was run in Icarus (bench logic, every testbench under tests/rtl) and in ngspice (bench cosim,
-benches/cosim/smoke.sp), both with the ports above. The latency is counted from the ck156 rise that captures a
-voting word, with q changing 3.3 ns after each ck156 rise as from the deserialiser. The smoke deck
-switches the word from FFFF (no vote) to 55AA (late on every transition) and measures pup after the two kit
-inverters, loaded by 10 fF, at the vdd/2 crossing. The results are listed in the table below.
+benches/cosim/smoke.sp), both with the ports above. tb_loop_latency changes q 3.6 ns after each ck156 rise, as the
+deserialiser does, and counts from the rise that first sees a voting word. It also fails any change of pup or pdn
+away from a clock edge. The smoke deck switches the word from FFFF (no vote) to 55AA (late on every transition) and
+measures pup after the two kit inverters, loaded by 10 fF, at the vdd/2 crossing. Its word switches 1 ns after a
+ck156 rise, ahead of the fall that samples the vote, so it prints -0.48 cycles. A copy of its tt, ss and ff
+decks with the switch moved to 68.6 ns, 3.6 ns after the rise, was run by hand. The results are listed in the table
+below.
 
 .. list-table::
    :header-rows: 1
@@ -203,10 +250,13 @@ inverters, loaded by 10 fF, at the vdd/2 crossing. The results are listed in the
      - Value
      - Source
    * - loop_latency_ck156 (pup and pdn, both modes)
-     - 1 cycle
+     - 0.5 cycle
      - tb_loop_latency, RTL
-   * - pup_delay_ck156 at tt, ss, ff
-     - 1.022, 1.025, 1.020 cycles
+   * - pup_delay_ck156 at tt, ss, ff, word 3.6 ns after the rise
+     - 0.522, 0.525, 0.520 cycles
+     - copy of the cosim deck, RTL with kit inverters
+   * - pup_delay_ck156 at tt, ss, ff, word 1 ns after the rise
+     - -0.478, -0.475, -0.480 cycles
      - bench cosim, RTL with kit inverters
    * - kp1 fall after tracking at tt, ss, ff
      - 81, 107, 66 ps
@@ -217,3 +267,155 @@ inverters, loaded by 10 fF, at the vdd/2 crossing. The results are listed in the
    * - reset_unknown_outputs
      - 0
      - tb_reset, RTL
+
+8.2 Delay from Sample to DAC
+----------------------------
+
+The delay D of the limit cycle (2D + 1) 8 Kp runs from the mean of a word's edge samples to the centroid of the
+ring's response, less half the ck156 cycle that the decision is held. Its terms are listed in the next table for
+the model's design values (tests/cases/model_typical) and for the circuit at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 14 14 26
+
+   * - Term
+     - Model
+     - Circuit, tt
+     - Source
+   * - mean edge sample to the ck0 rise that raises ck156
+     - 0.00 ns
+     - 0.00 ns
+     - word order (Samplers 2)
+   * - ck0 rise to ck156 rise
+     - 0.30 ns
+     - 0.30 ns
+     - div_delay_s, estimate
+   * - ck156 rise to q change
+     - 3.30 ns
+     - 3.58 ns
+     - deser_delay_s, benches/deser.sp
+   * - q change to the ck156 fall after the next rise
+     - 6.30 ns
+     - 6.02 ns
+     - section 5
+   * - ck156 fall to the DAC input
+     - 0.10 ns
+     - 0.14 ns
+     - model quarter grid, cosim copy at tt
+   * - ring supply-node settling
+     - 2.40 ns
+     - 2.40 ns
+     - ring_settle_s (Ring Oscillator 5)
+   * - D
+     - 1.94 cycles
+     - 1.94 cycles
+     - 12.4 ns over 6.4 ns
+
+With the decision on the second ck156 rise, as before this change, D was 2.44 cycles, and on the first rise it
+would be 1.44. At the tracking step of 3 fine steps (1680 ppm, 0.0134 UI a cycle) the limit cycle is 0.066 UIpp,
+against 0.079 and 0.052.
+
+8.3 Sampling-Phase Wander
+-------------------------
+
+The model's error-rate command (section 5.2 of the Lane Model) prints the sampling-phase wander in tracking. The
+next table gives it on tests/cases/model_typical for three placements of the decision, at seeds 1, 2 and 3 (seed 1
+with the default eight aggressor phases, seeds 2 and 3 with ``--phases 2``, which leaves wander_uipp unchanged).
+The first-rise loop was run as a copy of the RTL only. Every figure is from the model with the logic's RTL.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 26 24
+
+   * - Decision register
+     - D
+     - wander_uipp, seeds 1, 2, 3
+     - wander_sj_uipp, seed 1
+   * - second ck156 rise (before)
+     - 2.44
+     - 0.148, 0.139, 0.145
+     - 0.174
+   * - ck156 fall after the first rise
+     - 1.94
+     - 0.131, 0.123, 0.128
+     - 0.157
+   * - first ck156 rise (timing not met)
+     - 1.44
+     - 0.111, 0.130, 0.106
+     - 0.149
+
+The wander exceeds the 0.08 UIpp of the project's row in every case. The 0.20 UIpp row under 0.3 UIpp of 1 MHz
+jitter is met. At seed 1 the same run gives an error-rate estimate of 4.5e-178 (10003 decisions at +300 ppm,
+aggressors at 0.5 UI) and a margin of 60.6 mV. The lock sweep still locks all 64 runs, the worst in 39.25 us, and
+the logic bench reports 0 failures of 335 cases with the flag at 1.
+
+The tracking registers were swept on the same folder with the decision on the fall (error-rate ``--phases 2``).
+Each wander figure in the table below is the mean of the seeds listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 16 20 22
+
+   * - Setting
+     - Seeds
+     - wander_uipp
+     - wander_sj_uipp, worst
+     - log10_ber, worst
+   * - kp_track 0 (1 fine step)
+     - 1, 2
+     - 0.085
+     - 0.576
+     - -23.6
+   * - kp_track 1 (3 fine steps)
+     - 1, 2, 3
+     - 0.127
+     - 0.160
+     - -179.2
+   * - kp_track 2 (5 fine steps)
+     - 1, 2
+     - 0.190
+     - 0.212
+     - -184.5
+   * - kp_track 3 (7 fine steps)
+     - 1, 2
+     - 0.240
+     - 0.266
+     - -158.9
+   * - threshold_track 8
+     - 1, 2, 3
+     - 0.134
+     - 0.177
+     - -195.2
+   * - threshold_track 16
+     - 1, 2, 3
+     - 0.125
+     - 0.167
+     - -189.2
+   * - threshold_track 64
+     - 1, 2, 3
+     - 0.142
+     - 0.158
+     - -193.2
+   * - threshold_track 128
+     - 1, 2, 3
+     - 0.126
+     - 0.173
+     - -189.4
+
+kp_track 1 is the only gain that both exceeds the tracking step's floor (one fine step, 300 ppm and the 754 ppm
+slope of the jitter, 1614 ppm) and meets the jitter row. The threshold moves the wander by less than the spread
+between seeds, so kp_track = 1 and threshold_track = 32, the reset values, remain the setting.
+
+Over these runs the model's wander follows (2D + 1) 8 Kp plus about 0.06 UI. Steps of 1, 2 and 3 fine steps (2 as
+a copy of the folder) give 0.082, 0.096 and 0.116 UIpp at D = 1.44, and D = 1.44, 1.94 and 2.44 give 0.116, 0.127
+and 0.144 UIpp at 3 fine steps (means of three seeds). The row therefore leaves about 0.017 UI for the limit cycle.
+At the least step the tracking rule allows (0.0129 UI a cycle) that needs D of about 0.15 cycles (1 ns), shorter
+than the 3.6 ns from the mean sample to q in the deserialiser alone. The ring's settling is 0.375 cycles of D, and
+a copy of the folder with ring_settle_s = 0 moved the first-rise wander only from 0.116 to 0.110 UIpp.
+
+The excess is not noise. With no noise, offset, crosstalk or ring jitter the first-rise loop still wanders 0.110
+UIpp, and 0.093 UIpp at 0 ppm (seed 1). A trace of the votes in a copy of the model shows them split between early
+and late over about 0.06 UI around the lock point, and no vote in about 16% of half-words. The zero crossings of
+random data on the design pulse, through the amplifier and buffer poles, spread over 0.098 UIpp (computed apart
+from the model).

@@ -1,0 +1,327 @@
+# ==============================================================================
+# model_bench.py  block figures, parameter folder and model runs
+# ==============================================================================
+import math
+import os
+import pathlib
+import resource
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from hakro import blocks, model_params, ring_table
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+# The specification's untrimmed sampler offset limit, taken on every sampler.
+# d0 and e0 are pushed up and d1 and e1 down, so each side of the eye loses
+# the full limit in one data sampler and the edge samplers pull apart.
+OFFSET_LIMIT_V = 35e-3
+OFFSET_SIGNS = (1, 1, -1, -1)
+PROP_UNITS = (1, 3, 5, 7)
+TIMING_KP = 3
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def emit(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def cpu_seconds():
+    return sum(used.ru_utime + used.ru_stime
+               for used in (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
+
+
+# ------------------------------------------------------------------------------
+# Ring table
+# ------------------------------------------------------------------------------
+def ring_frequencies(corner, folder):
+    """32 x 128 ring frequencies at the corner, in Hz, with the method that made them."""
+    if hasattr(ring_table, "model_table"):
+        table = np.asarray(ring_table.model_table(corner.header, corner.netlist, folder, vdd=corner.vdd), dtype=float)
+        return table, "ring_table.model_table at the corner with the receiver's own loads"
+
+    # interim: fine ends of every fourth band, period straight in band and frequency in fine
+    bands = sorted(set(range(0, ring_table.BAND_MAX + 1, 4)) | {ring_table.BAND_MAX})
+    ends = ring_table.endpoint_table(corner.header, corner.netlist, folder, vdd=corner.vdd, bands=bands)
+    every = np.arange(ring_table.BAND_MAX + 1)
+    low = 1 / np.interp(every, bands, [1 / ends[(band, 0)] for band in bands])
+    high = 1 / np.interp(every, bands, [1 / ends[(band, ring_table.FINE_MAX)] for band in bands])
+    fine = np.arange(ring_table.FINE_MAX + 1) / ring_table.FINE_MAX
+    table = low[:, None] + fine[None, :] * (high - low)[:, None]
+    return table, ("interim: ring_table.endpoint_table at fine 0 and 127 of every fourth band, period straight "
+                   "in band and frequency straight in fine")
+
+
+def nearest_code(table, target_hz):
+    """(band, fine) whose table frequency is nearest the target."""
+    table = np.asarray(table, dtype=float)
+    index = int(np.argmin(np.abs(table - target_hz)))
+    return divmod(index, table.shape[1])
+
+
+def step_at(table, band, fine):
+    """Mean fine step either side of a code, in Hz."""
+    low, high = max(fine - 1, 0), min(fine + 1, table.shape[1] - 1)
+    return abs(table[band, high] - table[band, low]) / (high - low)
+
+
+# ------------------------------------------------------------------------------
+# Block figures
+# ------------------------------------------------------------------------------
+def measure(corner, folder, rate_bps, channel):
+    """Every block figure at the corner, with at most two simulations at a time."""
+    folder = pathlib.Path(folder)
+
+    def ring_chain():
+        table, method = ring_frequencies(corner, folder / "ring")
+        band, fine = nearest_code(table, rate_bps / 2)
+        timing = blocks.measure_timing(corner, folder / "timing", rate_bps, band, fine)
+        noise = blocks.measure_dac_noise(corner, folder / "dac", fine, timing["ring_vtop_v"])
+        temperature = blocks.measure_ring_temperature(corner, folder / "ring_temp", band, fine)
+        return {"table": table, "table_method": method, "start_band": band, "start_fine": fine,
+                **timing, **noise, **temperature}
+
+    def front_chain():
+        front = blocks.measure_front(corner, folder / "front", rate_bps)
+        limits = blocks.measure_limits(corner, folder / "limit", front["amp_gain"], front["buf_gain"])
+        sampler = blocks.measure_sampler(corner, folder / "sampler", front["smp_cm_v"])
+        dt_s, pulses = blocks.measure_pulses(corner, folder / "pulses", rate_bps, channel)
+        return {**front, **limits, **sampler, "pulse_dt_s": dt_s, "pulses": pulses}
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        ring = pool.submit(ring_chain)
+        front = pool.submit(front_chain)
+        found = {**ring.result(), **front.result()}
+    return found
+
+
+def jitter(found, corner):
+    """Ring period jitter from the DAC's current noise and the stages' own bound."""
+    table = found["table"]
+    band, fine = found["start_band"], found["start_fine"]
+    frequency = table[band, fine]
+    per_code_hz = step_at(table, band, fine)
+    sensitivity = per_code_hz / abs(found["dac_per_code_a"])
+    dac = blocks.jitter_from_current_noise(found["dac_noise_1mhz"], sensitivity, frequency)
+    stages = blocks.jitter_of_stages(found["ring_vtop_v"] * found["dac_a"], frequency, corner.temp_c)
+    return math.hypot(dac, stages), dac, stages, sensitivity
+
+
+# ------------------------------------------------------------------------------
+# Parameter folder
+# ------------------------------------------------------------------------------
+def parameters(found, corner, rate_bps):
+    """Values and sources of every item of the parameter folder."""
+    total, dac, stages, sensitivity = jitter(found, corner)
+    band, fine = found["start_band"], found["start_fine"]
+    step_hz = step_at(found["table"], band, fine)
+    prop_measured = found["ring_step_ppm"] * 1e-6 * found["ring_hz"] / step_hz
+    offsets = [sign * OFFSET_LIMIT_V for sign in OFFSET_SIGNS]
+    here = f"at {corner.name} ({corner.vdd:g} V, {corner.temp_c:g} C)"
+    window = found["sampler_window_s"]
+
+    values = {
+        "corner": corner.name, "temp_c": corner.temp_c, "vdd": corner.vdd, "ui_s": 1 / rate_bps,
+        "prop_units": PROP_UNITS, "ring_jitter_s": total, "ring_tc_per_c": found["ring_tc_per_c"],
+        "ring_start_s": found["ring_start_s"], "ring_settle_s": found["ring_settle_s"],
+        "clk_tree_s": found["clk_tree_s"], "quad_error_s": found["quad_error_s"],
+        "div_delay_s": found["div_delay_s"], "sampler_offset_v": offsets,
+        "sampler_noise_v": found["sampler_noise_v"], "sampler_aperture_s": found["sampler_aperture_s"],
+        "deser_delay_s": found["deser_delay_s"],
+        "amp_gain": found["amp_gain"], "amp_pole_hz": found["amp_pole_hz"], "amp_zero_hz": found["amp_zero_hz"],
+        "amp_limit_v": found["amp_limit_v"], "buf_gain": found["buf_gain"], "buf_pole_hz": found["buf_pole_hz"],
+        "buf_limit_v": found["buf_limit_v"], "front_noise_v": found["front_noise_v"],
+        "pulse_dt_s": found["pulse_dt_s"],
+    }
+    sources = {
+        "corner": f"sign-off corner, {here}",
+        "temp_c": "corner temperature",
+        "vdd": "receiver supply at the corner",
+        "ui_s": "bit period of the bench's rate, at which the pulses were taken",
+        "ring_table": f"{found['table_method']}, Hz at pup = pdn = 0",
+        "prop_units": f"1 + 2 kp by the design of ring_dac; timing.sp measured {prop_measured:.2f} fine steps "
+                      f"at kp = {TIMING_KP}",
+        "ring_jitter_s": f"estimate, no periodic noise analysis here: ring_dac current noise "
+                         f"{found['dac_noise_1mhz']:.3g} A/rtHz at 1 MHz (dac_noise.sp .noise) times "
+                         f"{sensitivity:.3g} Hz/A gives sigma^2 = S_f/(2 f0^3) = ({dac * 1e12:.3g} ps)^2, and the "
+                         f"stages' own bound 7.33 kT/(P f0) after Abidi (IEEE JSSC 41(8), 2006) adds "
+                         f"({stages * 1e12:.3g} ps)^2",
+        "ring_tc_per_c": f"ring_temp.sp, band {band} fine {fine} at {corner.temp_c - blocks.TEMP_STEP_C:g} and "
+                         f"{corner.temp_c + blocks.TEMP_STEP_C:g} C",
+        "ring_start_s": "timing.sp, enable edge to 80% of the final swing on p0 - p180, supply settled",
+        "ring_settle_s": f"timing.sp, first-order fit to the ring phase after a pup edge at kp = {TIMING_KP} "
+                         f"({found['ring_step_ppm']:.0f} ppm); the step lands within a half period and "
+                         f"overshoots, so the fit is short",
+        "clk_tree_s": "timing.sp, p0 at mid swing to the 0 degree sampler clock pin at vdd/2",
+        "quad_error_s": "timing.sp, rising sampler clock pins against quarters of each ck0 cycle",
+        "div_delay_s": "timing.sp, ck0 rise to ck312, ck156 and ck78 rises at vdd/2",
+        "sampler_offset_v": f"assumed: the specification's {OFFSET_LIMIT_V * 1e3:g} mV untrimmed limit, + on d0 "
+                            f"and e0, - on d1 and e1, added to the input; sampler.sp measured "
+                            f"{found['sampler_systematic_offset_v'] * 1e3:.3g} mV without mismatch",
+        "sampler_noise_v": "estimate, 4 kT gamma / integral of the input pair's gm up to regeneration, gamma 1 "
+                           "(sampler.sp), after Razavi's StrongARM analysis (IEEE SSC Magazine, 2015)",
+        "sampler_aperture_s": f"sampler.sp, 10% to 90% of the sampling function over 0.8, from "
+                              f"{window[0] * 1e12:.0f} to {window[1] * 1e12:.0f} ps after the clock pin",
+        "deser_delay_s": "timing.sp, mean of ck156 rise to each q change",
+        "amp_gain": f"front.sp, pads to rx_amp outputs at {found['mid_hz'] / 1e6:.3g} MHz in the receiver",
+        "amp_pole_hz": f"front.sp, half-power point above mid band; rx_amp peaks to "
+                       f"{found['amp_gain_nyquist']:.3g} at the Nyquist frequency into the buffer",
+        "amp_zero_hz": "front.sp, high-pass fit below a hundredth of mid band",
+        "amp_limit_v": f"limit.sp, L of L tanh(G x / L) at the small-signal G fitted to a pad sweep of +-0.6 V; "
+                       f"with G free the fit gives G = {found['amp_large_gain']:.3g}, because the buffer's input "
+                       f"impedance rises once it clips",
+        "buf_gain": "front.sp, rx_buf gain at mid band with the four samplers and wire",
+        "buf_pole_hz": f"front.sp, the cascade's pole up to four times the Nyquist frequency with the amplifier's "
+                       f"divided out (rx_buf alone {found['buf_own_pole_hz'] / 1e9:.3g} GHz)",
+        "buf_limit_v": "limit.sp, L of L tanh(G x / L) at the small-signal G fitted to the buffer over the same sweep",
+        "front_noise_v": "front.sp .noise at the sampler inputs, 1 kHz to 20 GHz, source resistors included",
+        "pulse_dt_s": "a 32nd of a bit",
+        "pulse_victim": "pulses.sp, bench channel and drivers, receiver front end at the pads",
+        "pulse_fext1": "pulses.sp, aggressor 1 (a1p, a1n) to the victim pads",
+        "pulse_fext2": "pulses.sp, aggressor 2 (a2p, a2n) to the victim pads",
+    }
+    return values, sources
+
+
+def write_folder(found, corner, rate_bps, target):
+    values, sources = parameters(found, corner, rate_bps)
+    first = (f"# Written by hakro/model_bench.py (bench model, or make typical-params) from the decks in "
+             f"benches/blocks at {corner.name}")
+    return model_params.write(target, values, sources, found["table"], found["pulses"], first)
+
+
+# ------------------------------------------------------------------------------
+# Model runs
+# ------------------------------------------------------------------------------
+def model_binary():
+    """The model harness, built by its make target."""
+    built = subprocess.run(["make", "-s", "-f", "mk/model.mk", "model"], cwd=ROOT, capture_output=True, text=True)
+    if built.returncode != 0:
+        raise BenchError(f"the model harness did not build:\n{built.stdout[-1500:]}{built.stderr[-1500:]}")
+    binary = ROOT / "build" / "model" / "hakro_model"
+    if not binary.is_file():
+        raise BenchError(f"no harness at {binary}")
+    return binary
+
+
+def run_model(binary, params_folder, command, options, log_folder):
+    """One harness command; every figure it prints, and a failure on any bad line or exit."""
+    arguments = [str(binary), str(params_folder), command]
+    for key, value in options.items():
+        arguments += [f"--{key}", str(value)]
+    done = subprocess.run(arguments, cwd=log_folder, capture_output=True, text=True)
+    (pathlib.Path(log_folder) / f"model_{command}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise BenchError(f"model {command} failed ({done.returncode}): {done.stderr.strip()[-1500:]}")
+    figures = {}
+    for line in done.stdout.splitlines():
+        if not line.strip():
+            continue
+        name, equals, value = line.partition(" = ")
+        if not equals or not name.strip().isidentifier():
+            raise BenchError(f"model {command} printed a line that is no figure: {line!r}")
+        try:
+            figures[name.strip()] = float(value)
+        except ValueError:
+            raise BenchError(f"model {command} printed {line!r}") from None
+    if figures.get("model_faults", 0) != 0:
+        raise BenchError(f"model {command} reported {figures['model_faults']:g} faults")
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+BLOCK_FIGURES = [
+    ("amp_gain", 1, "amp_gain"), ("amp_gain_625", 1, "amp_gain_nyquist"), ("amp_zero_khz", 1e-3, "amp_zero_hz"),
+    ("amp_pole_ghz", 1e-9, "amp_pole_hz"), ("amp_limit_mv", 1e3, "amp_limit_v"), ("buf_gain", 1, "buf_gain"),
+    ("buf_pole_ghz", 1e-9, "buf_pole_hz"), ("buf_limit_mv", 1e3, "buf_limit_v"),
+    ("amp_large_gain", 1, "amp_large_gain"), ("buf_large_gain", 1, "buf_large_gain"),
+    ("chain_gain_625", 1, "chain_gain_nyquist"), ("front_noise_mv", 1e3, "front_noise_v"),
+    ("sampler_systematic_offset_mv", 1e3, "sampler_systematic_offset_v"), ("sampler_noise_mv", 1e3, "sampler_noise_v"),
+    ("sampler_aperture_ps", 1e12, "sampler_aperture_s"), ("sampler_clk_to_q_ps", 1e12, "sampler_clk_to_q_s"),
+    ("clk_tree_ps", 1e12, "clk_tree_s"), ("deser_delay_ns", 1e9, "deser_delay_s"),
+    ("ring_start_ns", 1e9, "ring_start_s"), ("ring_settle_ps", 1e12, "ring_settle_s"),
+    ("ring_prop_step_ppm", 1, "ring_step_ppm"), ("ring_check_mhz", 1e-6, "ring_hz"),
+    ("ring_vtop_v", 1, "ring_vtop_v"), ("ring_tc_ppm_per_c", 1e6, "ring_tc_per_c"),
+    ("dac_ma", 1e3, "dac_a"), ("dac_noise_pa_rthz_1mhz", 1e12, "dac_noise_1mhz"),
+    ("dac_noise_pa_rthz_10mhz", 1e12, "dac_noise_10mhz"),
+]
+
+
+def run(where, rate, channel, folder):
+    """Measure the blocks, write the parameter folder, run the model, and print every figure."""
+    start = cpu_seconds()
+    corner = blocks.corner_from(where)
+    folder = pathlib.Path(folder)
+    found = measure(corner, folder / "blocks", rate, channel)
+    params = folder / "params"
+    write_folder(found, corner, rate, params)
+    model_params.read(params)
+    measured = cpu_seconds() - start
+
+    figures = {}
+    for name, scale, key in BLOCK_FIGURES:
+        figures[name] = found[key] * scale
+    for index, name in enumerate(("ck312", "ck156", "ck78")):
+        figures[f"div_{name}_ps"] = found["div_delay_s"][index] * 1e12
+    for index, phase in enumerate((0, 90, 180, 270)):
+        figures[f"quad_{phase}_ps"] = found["quad_error_s"][index] * 1e12
+    total, dac, stages, _ = jitter(found, corner)
+    figures.update({"ring_jitter_ps": total * 1e12, "ring_jitter_dac_ps": dac * 1e12,
+                    "ring_jitter_stages_ps": stages * 1e12, "start_band": found["start_band"],
+                    "start_fine": found["start_fine"]})
+    at_start = found["table"][found["start_band"], found["start_fine"]]
+    figures["table_error_pct"] = (found["ring_hz"] / at_start - 1) * 100
+    victim = found["pulses"]["pulse_victim"]
+    figures["pulse_peak_mv"] = float(np.max(victim)) * 1e3
+    figures["fext_peak_mv"] = max(float(np.max(np.abs(found["pulses"][name]))) for name in ("pulse_fext1", "pulse_fext2")) * 1e3
+    for name, value in figures.items():
+        emit(name, value)
+
+    # The make target typical-params takes the folder out here, before the model runs.
+    copy = os.environ.get("HAKRO_PARAMS_OUT")
+    if copy:
+        shutil.rmtree(copy, ignore_errors=True)
+        shutil.copytree(params, copy)
+        emit("cpu_s", cpu_seconds() - start)
+        return figures
+
+    # model runs
+    binary = model_binary()
+    runs = folder / "model"
+    runs.mkdir(parents=True, exist_ok=True)
+    trained = run_model(binary, params, "train", {"ppm": 300}, runs)
+    if trained.get("lock") != 1:
+        raise BenchError("the model did not lock in training")
+    sweep = run_model(binary, params, "lock-sweep", {"ppm": 300}, runs)
+    rate_run = run_model(binary, params, "error-rate", {"ppm": 300}, runs)
+    band, fine = int(trained["band"]), int(trained["fine"])
+    table = found["table"]
+    model = {
+        "lock_time_us": sweep["lock_time_us"],
+        "unlocked_runs": sweep["unlocked_runs"],
+        "ber": rate_run["ber"],
+        "ber_bits": rate_run["ber_bits"],
+        "band": band,
+        "fine": fine,
+        "wander_uipp": rate_run["wander_uipp"],
+        "wander_sj_uipp": rate_run["wander_sj_uipp"],
+        "margin_mv": rate_run["margin_pad_mv"],
+        "eye_height_mv": rate_run["eye_smp_mv"],
+        "amp_eye_mv": rate_run["eye_amp_mv"],
+        "pad_eye_mv": rate_run["eye_pad_mv"],
+        "ring_mhz_at_codes": table[band, fine] / 1e6,
+        "step_mhz_at_codes": step_at(table, band, fine) / 1e6,
+    }
+    for name, value in model.items():
+        emit(name, value)
+    emit("blocks_cpu_s", measured)
+    emit("cpu_s", cpu_seconds() - start)
+    return {**figures, **model}

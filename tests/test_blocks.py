@@ -1,0 +1,294 @@
+# ==============================================================================
+# test_blocks.py  block measurements for the lane model
+# ==============================================================================
+import math
+import pathlib
+
+import numpy as np
+import pytest
+
+from hakro import blocks
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+FREQ = np.geomspace(1e3, 20e9, 161)
+
+
+def one_pole(freq, gain, pole):
+    return gain / (1 + 1j * freq / pole)
+
+
+def high_pass(freq, zero):
+    return (1j * freq / zero) / (1 + 1j * freq / zero)
+
+
+# ------------------------------------------------------------------------------
+# Small-signal fits
+# ------------------------------------------------------------------------------
+def test_high_pass_corner_known_answer():
+    response = one_pole(FREQ, 2.75, 8e9) * high_pass(FREQ, 80e3)
+    assert blocks.highpass_corner(FREQ, response, 2.75, 22e3) == pytest.approx(80e3, rel=0.01)
+
+
+def test_low_pass_pole_known_answer_and_cascade():
+    first = one_pole(FREQ, 1.0, 8e9)
+    second = one_pole(FREQ, 5.0, 3e9)
+    assert blocks.lowpass_pole(FREQ, second, 5.0, (1e6, 2.5e9)) == pytest.approx(3e9, rel=0.01)
+    # with the first pole divided out, the second is found, not the product
+    found = blocks.lowpass_pole(FREQ, first * second, 5.0, (1e6, 2.5e9), (8e9,))
+    assert found == pytest.approx(3e9, rel=0.01)
+    assert blocks.lowpass_pole(FREQ, first * second, 5.0, (1e6, 2.5e9)) < 2.9e9
+
+
+def test_low_pass_pole_rejects_a_rising_response():
+    rising = 2.0 * (1 + 1j * FREQ / 1e9)
+    with pytest.raises(blocks.BlockError):
+        blocks.lowpass_pole(FREQ, rising, 2.0, (1e6, 2.5e9))
+
+
+def test_falling_corner_of_a_peaking_response():
+    # a zero at 1 GHz and two poles at 3 GHz: peaks, then falls through the mid gain
+    response = 2.0 * (1 + 1j * FREQ / 1e9) / (1 + 1j * FREQ / 3e9) ** 2
+    found = blocks.falling_corner(FREQ, response, 2.0, 1e7)
+    exact = FREQ[np.argmin(np.abs(np.abs(response[FREQ > 1e7]) - 2 / math.sqrt(2))) + np.count_nonzero(FREQ <= 1e7)]
+    assert found == pytest.approx(exact, rel=0.05)
+    with pytest.raises(blocks.BlockError):
+        blocks.falling_corner(FREQ, one_pole(FREQ, 2.0, 1e12), 2.0, 1e7)
+
+
+def test_front_response_recovers_each_block():
+    nyquist = 625e6
+    amp = one_pole(FREQ, 2.75, 8e9) * high_pass(FREQ, 80e3)
+    buf = one_pole(FREQ, 5.0, 3e9)
+    pad = np.full(FREQ.size, 0.5 + 0j)
+    found = blocks.front_response(FREQ, pad, pad * amp, pad * amp * buf, 2 * nyquist)
+    assert found["amp_gain"] == pytest.approx(2.75, rel=0.01)
+    assert found["amp_zero_hz"] == pytest.approx(80e3, rel=0.02)
+    assert found["amp_pole_hz"] == pytest.approx(8e9, rel=0.05)
+    assert found["buf_gain"] == pytest.approx(5.0, rel=0.01)
+    assert found["buf_pole_hz"] == pytest.approx(3e9, rel=0.05)
+
+
+def test_front_response_swapped_blocks_are_told_apart():
+    pad = np.ones(FREQ.size, dtype=complex)
+    amp = one_pole(FREQ, 5.0, 8e9) * high_pass(FREQ, 80e3)
+    buf = one_pole(FREQ, 2.75, 3e9)
+    found = blocks.front_response(FREQ, pad, amp, amp * buf, 1.25e9)
+    assert found["amp_gain"] == pytest.approx(5.0, rel=0.01)
+    assert found["buf_gain"] == pytest.approx(2.75, rel=0.01)
+
+
+def test_responses_with_bad_input_fail():
+    response = one_pole(FREQ, 2.0, 1e9)
+    with pytest.raises(blocks.BlockError):
+        blocks.gain_at(FREQ, response, 50e9)
+    spoiled = response.copy()
+    spoiled[5] = np.nan
+    with pytest.raises(blocks.BlockError):
+        blocks.gain_at(FREQ, spoiled, 1e6)
+    with pytest.raises(blocks.BlockError):
+        blocks.gain_at(FREQ[::-1], response, 1e6)
+
+
+# ------------------------------------------------------------------------------
+# Large-signal limit
+# ------------------------------------------------------------------------------
+def test_tanh_limit_known_answer():
+    x = np.concatenate([np.linspace(0, 0.6, 50), np.linspace(0.6, -0.6, 100)])
+    y = 1.6 * np.tanh(5.0 * x / 1.6)
+    gain, limit = blocks.tanh_limit(x, y)
+    assert limit == pytest.approx(1.6, rel=0.01)
+    assert gain == pytest.approx(5.0, rel=0.01)
+    held, limit = blocks.tanh_limit(x, y, 5.0)
+    assert (held, limit) == (5.0, pytest.approx(1.6, rel=0.01))
+    _, halved = blocks.tanh_limit(x, 0.5 * y, 2.5)
+    assert halved == pytest.approx(0.8, rel=0.01)
+
+
+def test_tanh_limit_fails_on_a_straight_line_or_one_side():
+    x = np.linspace(-0.6, 0.6, 100)
+    with pytest.raises(blocks.BlockError):
+        blocks.tanh_limit(x, 3 * x)
+    with pytest.raises(blocks.BlockError):
+        blocks.tanh_limit(np.abs(x), np.tanh(np.abs(x)))
+
+
+# ------------------------------------------------------------------------------
+# Sampler
+# ------------------------------------------------------------------------------
+def test_aperture_and_its_order():
+    assert blocks.aperture(2.40e-9, 2.48e-9) == pytest.approx(100e-12)
+    with pytest.raises(blocks.BlockError):
+        blocks.aperture(2.48e-9, 2.40e-9)
+
+
+def test_sampler_noise_known_answer():
+    # 4 k T / (1e-13 / 0.8) at 25 C
+    expected = math.sqrt(4 * 1.380649e-23 * 298.15 * 0.8 / 1e-13)
+    assert blocks.sampler_noise(1e-13, 25.0) == pytest.approx(expected, rel=1e-6)
+    assert blocks.sampler_noise(4e-13, 25.0) == pytest.approx(expected / 2, rel=1e-6)
+    with pytest.raises(blocks.BlockError):
+        blocks.sampler_noise(-1e-13, 25.0)
+
+
+# ------------------------------------------------------------------------------
+# Timing
+# ------------------------------------------------------------------------------
+def test_edge_delays_pair_with_the_latest_reference():
+    reference = np.array([1.0, 2.6, 4.2]) * 1e-9
+    later = np.array([0.5, 1.1, 2.9, 4.4]) * 1e-9
+    assert blocks.edge_delays(reference, later, 1e-9) == pytest.approx(np.array([0.1, 0.3, 0.2]) * 1e-9)
+    with pytest.raises(blocks.BlockError):
+        blocks.edge_delays(reference, later, 0.25e-9)
+    with pytest.raises(blocks.BlockError):
+        blocks.edge_delays([], later, 1e-9)
+
+
+def test_quarter_positions_keep_sign_and_order():
+    period = 1.6e-9
+    starts = np.arange(6) * period
+    errors = [0.0, 3e-12, -2e-12, 1e-12]
+    edges = [starts + k * period / 4 + errors[k] for k in range(4)]
+    assert blocks.quarter_positions(edges) == pytest.approx(errors, abs=1e-15)
+    swapped = [edges[0], edges[2], edges[1], edges[3]]
+    with pytest.raises(blocks.BlockError):
+        blocks.quarter_positions(swapped)
+    with pytest.raises(blocks.BlockError):
+        blocks.quarter_positions(edges[:3])
+
+
+def test_crossings_both_of_a_sine():
+    time = np.arange(0, 4e-9, 1e-12)
+    found = blocks.crossings_both(time, np.sin(2 * np.pi * 625e6 * time + 0.1))
+    assert np.diff(found) == pytest.approx(np.full(found.size - 1, 0.8e-9), abs=1e-14)
+
+
+def synthetic_halves(tau, step, edge=20e-9, frequency=670e6, stop=30e-9, skew=3e-12):
+    """Crossing times in both directions of a ring whose frequency steps at edge."""
+    time = np.arange(8e-9, stop, 1e-13)
+    elapsed = np.clip(time - edge, 0, None)
+    change = np.where(time > edge, step * (1 - np.exp(-elapsed / tau)), 0.0)
+    phase = np.cumsum(frequency * (1 + change)) * 1e-13 * 2
+    marks = np.arange(np.ceil(phase[0]), np.floor(phase[-1]))
+    crossings = np.interp(marks, phase, time)
+    return crossings + np.where(marks % 2 == 1, skew, 0.0)
+
+
+def test_settle_constant_known_answer():
+    for tau in (0.5e-9, 2e-9):
+        found, step = blocks.settle_constant(synthetic_halves(tau, 0.005), 20e-9, 8e-9)
+        assert found == pytest.approx(tau, rel=0.1)
+        assert step == pytest.approx(0.005, rel=0.05)
+    _, step = blocks.settle_constant(synthetic_halves(1e-9, -0.005), 20e-9, 8e-9)
+    assert step == pytest.approx(-0.005, rel=0.05)
+
+
+def test_settle_constant_needs_a_step_and_crossings():
+    with pytest.raises(blocks.BlockError):
+        blocks.settle_constant(synthetic_halves(1e-9, 0.0), 20e-9, 8e-9)
+    with pytest.raises(blocks.BlockError):
+        blocks.settle_constant(synthetic_halves(1e-9, 0.005)[:10], 20e-9, 8e-9)
+
+
+# ------------------------------------------------------------------------------
+# Ring jitter estimate
+# ------------------------------------------------------------------------------
+def test_jitter_from_current_noise_known_answer():
+    # 1e-10 A/rtHz at 4e11 Hz/A is 40 Hz/rtHz, so sigma^2 = 1600 / (2 * 625e6^3)
+    expected = math.sqrt(1600 / (2 * 625e6 ** 3))
+    assert blocks.jitter_from_current_noise(1e-10, 4e11, 625e6) == pytest.approx(expected, rel=1e-9)
+    assert blocks.jitter_from_current_noise(2e-10, 4e11, 625e6) == pytest.approx(2 * expected, rel=1e-9)
+    with pytest.raises(blocks.BlockError):
+        blocks.jitter_from_current_noise(0.0, 4e11, 625e6)
+
+
+def test_jitter_of_stages_known_answer():
+    expected = math.sqrt(7.33 * 1.380649e-23 * 298.15 / (1e-3 * 625e6))
+    assert blocks.jitter_of_stages(1e-3, 625e6, 25.0) == pytest.approx(expected, rel=1e-9)
+    with pytest.raises(blocks.BlockError):
+        blocks.jitter_of_stages(-1e-3, 625e6, 25.0)
+
+
+# ------------------------------------------------------------------------------
+# Pulse responses
+# ------------------------------------------------------------------------------
+def test_pulse_from_halves_the_difference():
+    time = np.linspace(0, 10e-9, 10001)
+    pulse = 0.1 * np.exp(-((time - 3e-9) / 0.4e-9) ** 2)
+    quiet = -0.15 + 0.01 * np.sin(time * 1e9)
+    found = blocks.pulse_from(time, quiet + 2 * pulse, quiet, 2e-9, 0.8e-9, 25e-12, 160)
+    expected = np.interp(2e-9 + 25e-12 * np.arange(160), time, pulse)
+    assert found == pytest.approx(expected, abs=1e-9)
+
+
+def test_pulse_from_fails_on_an_early_difference_or_a_short_run():
+    time = np.linspace(0, 10e-9, 10001)
+    pulse = 0.1 * np.exp(-((time - 3e-9) / 0.4e-9) ** 2)
+    with pytest.raises(blocks.BlockError):
+        blocks.pulse_from(time, 2 * pulse + 0.01, np.zeros(time.size), 2e-9, 0.8e-9, 25e-12, 160)
+    with pytest.raises(blocks.BlockError):
+        blocks.pulse_from(time, 2 * pulse, np.zeros(time.size), 2e-9, 0.8e-9, 25e-12, 800)
+
+
+# ------------------------------------------------------------------------------
+# Logs, tables and decks
+# ------------------------------------------------------------------------------
+def test_figures_are_read_once_each():
+    log = "smp_cm_v = 8.42e-01\nfront_noise_v = 2.30e-03\nsampler_clock_s     =  2.526040e-09 at= 1e-9\n"
+    found = blocks.figures(log, ["smp_cm_v", "front_noise_v", "sampler_clock_s"])
+    assert found == {"smp_cm_v": 0.842, "front_noise_v": 2.3e-3, "sampler_clock_s": 2.52604e-9}
+    with pytest.raises(blocks.BlockError):
+        blocks.figures(log, ["smp_cm_v", "missing_v"])
+    with pytest.raises(blocks.BlockError):
+        blocks.figures(log + "smp_cm_v = 1\n", ["smp_cm_v"])
+    with pytest.raises(blocks.BlockError):
+        blocks.figures("smp_cm_v = nan\n", ["smp_cm_v"])
+
+
+def test_failures_in_a_log():
+    log = "Doing analysis\nError: no such vector onoise_spectrum\nmeas tran tq failed!\n"
+    assert len(blocks.failures(log)) == 2
+    assert blocks.failures("Doing analysis at TEMP = 25\nsmp_cm_v = 1\n") == []
+
+
+def test_read_table_of_complex_vectors():
+    table = blocks.read_table(CASES / "blocks_ac_good.txt")
+    assert table["frequency"] == pytest.approx([1e3, 1e6, 1e9])
+    assert table["pad_diff"][1] == pytest.approx(0.5 - 0.01j)
+    assert table["amp_diff"][2] == pytest.approx(1.5 + 0.2j)
+
+
+@pytest.mark.parametrize("name", ["blocks_ac_short_row.txt", "blocks_ac_text.txt", "blocks_ac_missing.txt"])
+def test_read_table_garbled_fails(name):
+    with pytest.raises(blocks.BlockError):
+        blocks.read_table(CASES / name)
+
+
+def test_render_needs_every_token_and_no_other():
+    tokens = {"HEADER": "h.spice", "NETLIST": "c.spice", "ROOT": "/r"}
+    text = blocks.render("front.sp", tokens)
+    assert ".include h.spice" in text and "@" not in text
+    with pytest.raises(blocks.BlockError):
+        blocks.render("front.sp", {"HEADER": "h.spice", "NETLIST": "c.spice"})
+    with pytest.raises(blocks.BlockError):
+        blocks.render("front.sp", {**tokens, "SWING": "0.6"})
+
+
+def test_wire_load_from_the_receiver():
+    assert blocks.wire_load("smp_p") == "25f"
+    with pytest.raises(blocks.BlockError):
+        blocks.wire_load("no_such_net")
+
+
+def test_corner_from_the_environment(tmp_path):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    environ = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path),
+               "SIGNOFF_VDD": "1.71", "SIGNOFF_VDD_TX": "1.89", "SIGNOFF_TEMP": "125", "SIGNOFF_CORNER": "ss"}
+    corner = blocks.corner_from(environ=environ)
+    assert (corner.name, corner.vdd, corner.vdd_tx, corner.temp_c) == ("ss", 1.71, 1.89, 125.0)
+    with pytest.raises(blocks.BlockError):
+        blocks.corner_from(environ={key: value for key, value in environ.items() if key != "SIGNOFF_TEMP"})
+    with pytest.raises(blocks.BlockError):
+        blocks.corner_from(environ={**environ, "SIGNOFF_VDD": "1.8V"})

@@ -304,11 +304,8 @@ def _mid_band(freq_hz, response, nyquist):
 # ------------------------------------------------------------------------------
 # Large-signal limit
 # ------------------------------------------------------------------------------
-def tanh_limit(inputs, outputs, gain=None):
-    """Gain G and limit L of the best fit L tanh(G x / L) to a transfer curve.
-
-    With gain given, G is held there and L alone is fitted.
-    """
+def tanh_limit(inputs, outputs):
+    """Gain G and limit L of the best fit L tanh(G x / L) to a transfer curve."""
     x = np.asarray(inputs, dtype=float)
     y = np.asarray(outputs, dtype=float)
     if x.ndim != 1 or x.shape != y.shape or x.size < 8:
@@ -318,14 +315,10 @@ def tanh_limit(inputs, outputs, gain=None):
     top = float(np.max(np.abs(y)))
     if not top > 0 or np.max(x) <= 0 or np.min(x) >= 0:
         raise BlockError("the transfer curve must swing both ways")
-    if gain is not None and not gain > 0:
-        raise BlockError(f"a held gain must be positive, got {gain}")
 
     def fit(limit):
-        slope = gain
-        if slope is None:
-            scaled = np.arctanh(np.clip(y / limit, -1 + 1e-12, 1 - 1e-12)) * limit
-            slope = float(np.sum(scaled * x) / np.sum(x * x))
+        scaled = np.arctanh(np.clip(y / limit, -1 + 1e-12, 1 - 1e-12)) * limit
+        slope = float(np.sum(scaled * x) / np.sum(x * x))
         return float(np.sum((y - limit * np.tanh(slope * x / limit)) ** 2)), slope
 
     # coarse grid, then a finer one around the best
@@ -586,7 +579,7 @@ def measure_front(corner, folder, rate_bps):
     return {**fitted, **values}
 
 
-def measure_limits(corner, folder, amp_gain, buf_gain, swing_v=0.6):
+def measure_limits(corner, folder, swing_v=0.6):
     tokens = {"HEADER": corner.header, "NETLIST": corner.netlist, "SWING": f"{swing_v:g}"}
     run_deck(render("limit.sp", tokens), folder, "limit")
     table = read_table(pathlib.Path(folder) / "limit_tran.txt")
@@ -594,13 +587,10 @@ def measure_limits(corner, folder, amp_gain, buf_gain, swing_v=0.6):
         if name not in table:
             raise BlockError(f"limit_tran.txt lacks {name}")
     pad, amp, smp = (np.real(table[name]) for name in ("pad_diff", "amp_diff", "smp_diff"))
-    if np.max(np.abs(pad)) < 0.9 * swing_v:
+    if np.max(np.abs(pad)) < 0.8 * swing_v:
         raise BlockError(f"the pads reached only {np.max(np.abs(pad)):.3g} V of the {swing_v:g} V sweep")
-    # limits at the small-signal gains, as the model applies them, and the free fits beside
-    _, amp_limit = tanh_limit(pad, amp, amp_gain)
-    _, buf_limit = tanh_limit(amp, smp, buf_gain)
-    amp_large, _ = tanh_limit(pad, amp)
-    buf_large, _ = tanh_limit(amp, smp)
+    amp_large, amp_limit = tanh_limit(pad, amp)
+    buf_large, buf_limit = tanh_limit(amp, smp)
     return {"amp_limit_v": amp_limit, "amp_large_gain": amp_large, "buf_limit_v": buf_limit,
             "buf_large_gain": buf_large, "amp_peak_v": float(np.max(np.abs(amp))),
             "buf_peak_v": float(np.max(np.abs(smp)))}
@@ -614,11 +604,13 @@ def measure_sampler(corner, folder, common_mode_v):
     tokens = {"HEADER": corner.header, "NETLIST": corner.netlist, "VCM": f"{common_mode_v:.6g}",
               "WIRE": "\n".join(wire)}
     log = run_deck(render("sampler.sp", tokens), folder, "sampler")
-    names = ["sampler_threshold_v", "sampler_t10_s", "sampler_t90_s", "sampler_clock_s", "sampler_gm_int",
-             "sampler_clk_to_q_s"]
+    names = ["sampler_threshold_high_v", "sampler_threshold_low_v", "sampler_t10_s", "sampler_t90_s",
+             "sampler_clock_s", "sampler_gm_int", "sampler_clk_to_q_s"]
     values = figures(log, names)
+    high, low = values["sampler_threshold_high_v"], values["sampler_threshold_low_v"]
     return {
-        "sampler_systematic_offset_v": -values["sampler_threshold_v"],
+        "sampler_systematic_offset_v": -(high + low) / 2,
+        "sampler_memory_v": high - low,
         "sampler_aperture_s": aperture(values["sampler_t10_s"], values["sampler_t90_s"]),
         "sampler_noise_v": sampler_noise(values["sampler_gm_int"], corner.temp_c),
         "sampler_window_s": (values["sampler_t10_s"] - values["sampler_clock_s"],

@@ -89,7 +89,7 @@ def measure(corner, folder, rate_bps, channel):
 
     def front_chain():
         front = blocks.measure_front(corner, folder / "front", rate_bps)
-        limits = blocks.measure_limits(corner, folder / "limit", front["amp_gain"], front["buf_gain"])
+        limits = blocks.measure_limits(corner, folder / "limit")
         sampler = blocks.measure_sampler(corner, folder / "sampler", front["smp_cm_v"])
         dt_s, pulses = blocks.measure_pulses(corner, folder / "pulses", rate_bps, channel)
         return {**front, **limits, **sampler, "pulse_dt_s": dt_s, "pulses": pulses}
@@ -163,7 +163,8 @@ def parameters(found, corner, rate_bps):
         "div_delay_s": "timing.sp, ck0 rise to ck312, ck156 and ck78 rises at vdd/2",
         "sampler_offset_v": f"assumed: the specification's {OFFSET_LIMIT_V * 1e3:g} mV untrimmed limit, + on d0 "
                             f"and e0, - on d1 and e1, added to the input; sampler.sp measured "
-                            f"{found['sampler_systematic_offset_v'] * 1e3:.3g} mV without mismatch",
+                            f"{found['sampler_systematic_offset_v'] * 1e3:.3g} mV without mismatch, and a threshold "
+                            f"{found['sampler_memory_v'] * 1e3:.3g} mV higher after a high decision than after a low one",
         "sampler_noise_v": "estimate, 4 kT gamma / integral of the input pair's gm up to regeneration, gamma 1 "
                            "(sampler.sp), after Razavi's StrongARM analysis (IEEE SSC Magazine, 2015)",
         "sampler_aperture_s": f"sampler.sp, 10% to 90% of the sampling function over 0.8, from "
@@ -173,13 +174,14 @@ def parameters(found, corner, rate_bps):
         "amp_pole_hz": f"front.sp, half-power point above mid band; rx_amp peaks to "
                        f"{found['amp_gain_nyquist']:.3g} at the Nyquist frequency into the buffer",
         "amp_zero_hz": "front.sp, high-pass fit below a hundredth of mid band",
-        "amp_limit_v": f"limit.sp, L of L tanh(G x / L) at the small-signal G fitted to a pad sweep of +-0.6 V; "
-                       f"with G free the fit gives G = {found['amp_large_gain']:.3g}, because the buffer's input "
+        "amp_limit_v": f"limit.sp, L of L tanh(G x / L) fitted to a pad sweep of +-0.6 V, where G comes out "
+                       f"at {found['amp_large_gain']:.3g} against the small-signal gain, because the buffer's input "
                        f"impedance rises once it clips",
         "buf_gain": "front.sp, rx_buf gain at mid band with the four samplers and wire",
         "buf_pole_hz": f"front.sp, the cascade's pole up to four times the Nyquist frequency with the amplifier's "
                        f"divided out (rx_buf alone {found['buf_own_pole_hz'] / 1e9:.3g} GHz)",
-        "buf_limit_v": "limit.sp, L of L tanh(G x / L) at the small-signal G fitted to the buffer over the same sweep",
+        "buf_limit_v": f"limit.sp, L of L tanh(G x / L) fitted to the buffer over the same sweep "
+                       f"(G {found['buf_large_gain']:.3g})",
         "front_noise_v": "front.sp .noise at the sampler inputs, 1 kHz to 20 GHz, source resistors included",
         "pulse_dt_s": "a 32nd of a bit",
         "pulse_victim": "pulses.sp, bench channel and drivers, receiver front end at the pads",
@@ -244,7 +246,8 @@ BLOCK_FIGURES = [
     ("buf_pole_ghz", 1e-9, "buf_pole_hz"), ("buf_limit_mv", 1e3, "buf_limit_v"),
     ("amp_large_gain", 1, "amp_large_gain"), ("buf_large_gain", 1, "buf_large_gain"),
     ("chain_gain_625", 1, "chain_gain_nyquist"), ("front_noise_mv", 1e3, "front_noise_v"),
-    ("sampler_systematic_offset_mv", 1e3, "sampler_systematic_offset_v"), ("sampler_noise_mv", 1e3, "sampler_noise_v"),
+    ("sampler_systematic_offset_mv", 1e3, "sampler_systematic_offset_v"), ("sampler_memory_mv", 1e3, "sampler_memory_v"),
+    ("sampler_noise_mv", 1e3, "sampler_noise_v"),
     ("sampler_aperture_ps", 1e12, "sampler_aperture_s"), ("sampler_clk_to_q_ps", 1e12, "sampler_clk_to_q_s"),
     ("clk_tree_ps", 1e12, "clk_tree_s"), ("deser_delay_ns", 1e9, "deser_delay_s"),
     ("ring_start_ns", 1e9, "ring_start_s"), ("ring_settle_ps", 1e12, "ring_settle_s"),

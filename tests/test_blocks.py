@@ -98,10 +98,8 @@ def test_tanh_limit_known_answer():
     gain, limit = blocks.tanh_limit(x, y)
     assert limit == pytest.approx(1.6, rel=0.01)
     assert gain == pytest.approx(5.0, rel=0.01)
-    held, limit = blocks.tanh_limit(x, y, 5.0)
-    assert (held, limit) == (5.0, pytest.approx(1.6, rel=0.01))
-    _, halved = blocks.tanh_limit(x, 0.5 * y, 2.5)
-    assert halved == pytest.approx(0.8, rel=0.01)
+    gain, halved = blocks.tanh_limit(x, 0.5 * y)
+    assert (gain, halved) == (pytest.approx(2.5, rel=0.01), pytest.approx(0.8, rel=0.01))
 
 
 def test_tanh_limit_fails_on_a_straight_line_or_one_side():
@@ -292,3 +290,56 @@ def test_corner_from_the_environment(tmp_path):
         blocks.corner_from(environ={key: value for key, value in environ.items() if key != "SIGNOFF_TEMP"})
     with pytest.raises(blocks.BlockError):
         blocks.corner_from(environ={**environ, "SIGNOFF_VDD": "1.8V"})
+
+
+# ------------------------------------------------------------------------------
+# Receiver timing from synthetic waveforms
+# ------------------------------------------------------------------------------
+def square(phase):
+    """Rail-to-rail clock of 1.8 V rising where phase passes a whole number."""
+    return 0.9 + 0.9 * np.tanh(40 * np.sin(2 * np.pi * phase))
+
+
+def receiver_waves(quarters, tree=165e-12, divider=(100e-12, 250e-12, 360e-12), deser=3.07e-9):
+    step = 1e-12
+    time = np.arange(0, blocks.TIMING_STOP_S, step)
+    rate = np.where(time > blocks.TIMING_STEP_S,
+                    625e6 * (1 + 0.005 * (1 - np.exp(-(time - blocks.TIMING_STEP_S) / 0.5e-9))), 625e6)
+    phase = np.cumsum(rate) * step
+
+    def delayed(delay):
+        return np.interp(time - delay, time, phase)
+
+    envelope = np.clip((time - 1e-9) / 0.1e-9, 0, 1)
+    ring = envelope * np.sin(2 * np.pi * phase)
+    wave = {"v(xrx.p0)": 0.55 + 0.5 * ring, "v(xrx.p180)": 0.55 - 0.5 * ring,
+            "v(xrx.xring.vtop)": np.full(time.size, 1.1)}
+    for k, error in enumerate(quarters):
+        wave[f"v(xrx.ck{90 * k})"] = square(delayed(tree + error) - k / 4)
+    for name, delay, ratio in zip(("v(ck312)", "v(ck156)", "v(ck78)"), divider, (2, 4, 8)):
+        wave[name] = square(delayed(tree + delay) / ratio)
+    words = np.floor(delayed(tree + divider[1] + deser) / 4)
+    for index in range(16):
+        wave[f"v(q{index})"] = 1.8 * ((words * (index + 3) // 2) % 2)
+    return time, wave
+
+
+def test_timing_figures_known_answer():
+    quarters = [0.0, 3e-12, -2e-12, 1e-12]
+    time, wave = receiver_waves(quarters)
+    found = blocks.timing_figures(time, wave, 1.8)
+    assert found["clk_tree_s"] == pytest.approx(165e-12, abs=2e-12)
+    assert found["quad_error_s"] == pytest.approx(quarters, abs=0.5e-12)
+    assert found["div_delay_s"] == pytest.approx([100e-12, 250e-12, 360e-12], abs=2e-12)
+    assert found["deser_delay_s"] == pytest.approx(3.07e-9, abs=5e-12)
+    assert found["ring_settle_s"] == pytest.approx(0.5e-9, rel=0.15)
+    assert found["ring_step_ppm"] == pytest.approx(5000, rel=0.05)
+    assert found["ring_hz"] == pytest.approx(625e6, rel=1e-3)
+    assert found["ring_start_s"] < 0.2e-9
+
+
+def test_timing_figures_fail_on_a_missing_clock():
+    time, wave = receiver_waves([0.0, 0.0, 0.0, 0.0])
+    wave["v(xrx.ck90)"] = np.zeros(time.size)
+    with pytest.raises(blocks.BlockError):
+        blocks.timing_figures(time, wave, 1.8)

@@ -29,8 +29,8 @@ cpadn   pad_n   0       200f
 * ------------------------------------------------------------------------------
 * Front end
 * ------------------------------------------------------------------------------
-* The samplers are left off, because their gates take no current at these
-* rates.
+* The samplers are left off, because the sweep is slow enough that their gate
+* load does not shape the curves.
 xterm   pad_p   pad_n   rx_term
 xbias   iref    nbias   pbias   vgn     vgp     vdd     0       rx_bias
 xamp    pad_p   pad_n   amp_p   amp_n   vgn     vgp     nbias   pbias   vdd  0  rx_amp

@@ -6,6 +6,7 @@
 .include @NETLIST@
 
 .param vid   = 0
+.param vprev = 0.05
 .param vstep = 0
 .param tstep = 1.6n
 .param vamp  = 0
@@ -44,11 +45,13 @@ xpin270 ck270   vdd     0       phase_pin
 * ------------------------------------------------------------------------------
 * Inputs at the buffer's common mode
 * ------------------------------------------------------------------------------
-* vid is held throughout, vstep is added at tstep, and vamp alternates in sign
-* every 1.6 ns with edges midway between decisions. The sources have 50 ohm, so
+* vprev is held for the decision at 0.8 ns, then vid, with vstep added at tstep.
+* vamp alternates in sign every 1.6 ns with edges midway between decisions. The sources have 50 ohm, so
 * the aperture leaves out the buffer's pole, which the front-end response holds.
-vinp    inp_s   0       pwl(0 {@VCM@+vid/2} {tstep} {@VCM@+vid/2} {tstep+10p} {@VCM@+vid/2+vstep/2})
-vinn    inn_s   0       pwl(0 {@VCM@-vid/2} {tstep} {@VCM@-vid/2} {tstep+10p} {@VCM@-vid/2-vstep/2})
+vinp    inp_s   0       pwl(0 {@VCM@+vprev/2} 1.59n {@VCM@+vprev/2} 1.6n {@VCM@+vid/2}
++                       {tstep} {@VCM@+vid/2} {tstep+10p} {@VCM@+vid/2+vstep/2})
+vinn    inn_s   0       pwl(0 {@VCM@-vprev/2} 1.59n {@VCM@-vprev/2} 1.6n {@VCM@-vid/2}
++                       {tstep} {@VCM@-vid/2} {tstep+10p} {@VCM@-vid/2-vstep/2})
 valtp   inp     inp_a   pulse({-vamp/2} {vamp/2} 1.59n 20p 20p 1.58n 3.2n)
 valtn   inn     inn_a   pulse({vamp/2} {-vamp/2} 1.59n 20p 20p 1.58n 3.2n)
 rinp    inp_s   inp_a   50
@@ -77,58 +80,71 @@ set num_threads=1
 set noaskquit
 
 * ------------------------------------------------------------------------------
-* Offset, bisection on the held input
+* Threshold after a high and after a low decision, bisection on the input
 * ------------------------------------------------------------------------------
-* The decision of the second rise at 2.4 ns is read at 3.0 ns. Results live in
-* variables, because each tran opens a new plot.
+* The decision of the rise at 0.8 ns sets the history, and that of the rise at
+* 2.4 ns is read at 3.0 ns. Results live in variables, because each tran opens
+* a new plot.
 set ok = 1
-set lo = -0.025
-set hi = 0.025
-alterparam vid = $lo
-reset
-tran 20p 3n
-let vh = v(vdd)[0] / 2
+let vh = 0.9
 set vhalf = "$&vh"
-meas tran qlo find v(d0) at=3n
-if qlo > $vhalf
-  echo "error: decision high at -25 mV, offset outside the search span"
-  set ok = 0
-end
-destroy all
-alterparam vid = $hi
-reset
-tran 20p 3n
-meas tran qhi find v(d0) at=3n
-if qhi < $vhalf
-  echo "error: decision low at +25 mV, offset outside the search span"
-  set ok = 0
-end
-destroy all
-repeat 9
-  let mid = ($lo + $hi) / 2
-  set mid = "$&mid"
-  alterparam vid = $mid
+foreach before 0.05 -0.05
+  alterparam vprev = $before
+  set lo = -0.025
+  set hi = 0.025
+  alterparam vid = $lo
   reset
   tran 20p 3n
-  meas tran qmid find v(d0) at=3n
-  if qmid > $vhalf
-    set hi = $mid
-  else
-    set lo = $mid
+  let vh = v(vdd)[0] / 2
+  set vhalf = "$&vh"
+  meas tran qlo find v(d0) at=3n
+  if qlo > $vhalf
+    echo "error: decision high at -25 mV, threshold outside the search span"
+    set ok = 0
   end
   destroy all
+  alterparam vid = $hi
+  reset
+  tran 20p 3n
+  meas tran qhi find v(d0) at=3n
+  if qhi < $vhalf
+    echo "error: decision low at +25 mV, threshold outside the search span"
+    set ok = 0
+  end
+  destroy all
+  repeat 9
+    let mid = ($lo + $hi) / 2
+    set mid = "$&mid"
+    alterparam vid = $mid
+    reset
+    tran 20p 3n
+    meas tran qmid find v(d0) at=3n
+    if qmid > $vhalf
+      set hi = $mid
+    else
+      set lo = $mid
+    end
+    destroy all
+  end
+  let found = ($lo + $hi) / 2
+  if $before > 0
+    set after_high = "$&found"
+  else
+    set after_low = "$&found"
+  end
 end
-let threshold = ($lo + $hi) / 2
-set threshold = "$&threshold"
-let sampler_threshold_v = $threshold
-print sampler_threshold_v
+let sampler_threshold_high_v = $after_high
+let sampler_threshold_low_v = $after_low
+print sampler_threshold_high_v sampler_threshold_low_v
+set threshold = $after_high
+alterparam vprev = 0.05
 
 * ------------------------------------------------------------------------------
 * Sampling function, bisection on the time of a small step
 * ------------------------------------------------------------------------------
-* The input steps by 100 mV around the threshold. With a share a of the step
-* below the threshold before the step, the decision turns from high to low
-* where a share 1 - a of the sampling function lies before the step.
+* After a high decision, the input steps by 100 mV around that threshold. With
+* a share a of the step below the threshold before the step, the decision turns
+* from high to low where a share 1 - a of the sampling function lies before it.
 foreach share 0.9 0.1
   let below = $threshold - $share * 0.1
   set below = "$&below"
@@ -177,6 +193,7 @@ destroy all
 * ------------------------------------------------------------------------------
 * Clock to q, input alternating by 150 mV around the threshold
 * ------------------------------------------------------------------------------
+alterparam vprev = $threshold
 alterparam vamp = 0.15
 reset
 tran 20p 4.6n

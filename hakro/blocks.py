@@ -568,7 +568,9 @@ def read_wrdata(path, columns):
 # Front end
 # ------------------------------------------------------------------------------
 def measure_front(corner, folder, rate_bps):
-    log = run_deck(render("front.sp", corner_tokens(corner)), folder, "front")
+    wire = [f"cw_{node} {node} 0 {wire_load(node)}" for node in ("amp_p", "amp_n", "smp_p", "smp_n")]
+    tokens = {"HEADER": corner.header, "NETLIST": corner.netlist, "WIRE": "\n".join(wire)}
+    log = run_deck(render("front.sp", tokens), folder, "front")
     values = figures(log, ["smp_cm_v", "front_noise_v"])
     table = read_table(pathlib.Path(folder) / "front_ac.txt")
     for name in ("frequency", "pad_diff", "amp_diff", "smp_diff"):

@@ -296,30 +296,33 @@ def run(where, rate, channel, folder):
         emit("cpu_s", cpu_seconds() - start)
         return figures
 
-    # model runs
+    # model runs: training as in the transistor lane, with the far end on the reference
     binary = model_binary()
     runs = folder / "model"
     runs.mkdir(parents=True, exist_ok=True)
-    trained = run_model(binary, params, "train", {"ppm": 300}, runs)
-    if trained.get("lock") != 1:
+    trained = run_model(binary, params, "train", {"ppm": 0}, runs)
+    if trained["lock"] != 1:
         raise BenchError("the model did not lock in training")
     sweep = run_model(binary, params, "lock-sweep", {"ppm": 300}, runs)
-    rate_run = run_model(binary, params, "error-rate", {"ppm": 300}, runs)
+    estimate = run_model(binary, params, "error-rate", {"ppm": 300}, runs)
     band, fine = int(trained["band"]), int(trained["fine"])
     table = found["table"]
     model = {
         "lock_time_us": sweep["lock_time_us"],
         "unlocked_runs": sweep["unlocked_runs"],
-        "ber": rate_run["ber"],
-        "ber_bits": rate_run["ber_bits"],
+        "lock_lost_runs": sweep["lock_lost_runs"],
+        "ber": estimate["ber"],
+        "log10_ber": estimate["log10_ber"],
+        "ber_bits": estimate["ber_bits"],
         "band": band,
         "fine": fine,
-        "wander_uipp": rate_run["wander_uipp"],
-        "wander_sj_uipp": rate_run["wander_sj_uipp"],
-        "margin_mv": rate_run["margin_pad_mv"],
-        "eye_height_mv": rate_run["eye_smp_mv"],
-        "amp_eye_mv": rate_run["eye_amp_mv"],
-        "pad_eye_mv": rate_run["eye_pad_mv"],
+        "wander_uipp": estimate["wander_uipp"],
+        "wander_sj_uipp": estimate["wander_sj_uipp"],
+        "margin_mv": estimate["margin_pad_mv"],
+        "eye_height_mv": estimate["eye_smp_mv"],
+        "amp_eye_mv": estimate["eye_amp_mv"],
+        "pad_eye_mv": estimate["eye_pad_mv"],
+        "eye_height_worst_mv": estimate["eye_smp_mv_worst"],
         "ring_mhz_at_codes": table[band, fine] / 1e6,
         "step_mhz_at_codes": step_at(table, band, fine) / 1e6,
     }

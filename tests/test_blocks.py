@@ -262,9 +262,9 @@ def test_read_table_garbled_fails(name):
 
 
 def test_render_needs_every_token_and_no_other():
-    tokens = {"HEADER": "h.spice", "NETLIST": "c.spice", "ROOT": "/r"}
+    tokens = {"HEADER": "h.spice", "NETLIST": "c.spice", "WIRE": "cw_smp_p smp_p 0 25f"}
     text = blocks.render("front.sp", tokens)
-    assert ".include h.spice" in text and "@" not in text
+    assert ".include h.spice" in text and "cw_smp_p" in text and "@" not in text
     with pytest.raises(blocks.BlockError):
         blocks.render("front.sp", {"HEADER": "h.spice", "NETLIST": "c.spice"})
     with pytest.raises(blocks.BlockError):

@@ -1,17 +1,14 @@
-* HAKRO front end in the receiver, kit and cells from the sign-off header and netlist
+* HAKRO front end with the receiver's loads, kit and cells from the sign-off header and netlist
 * ==============================================================================
 * front.sp  front-end response, limit and noise in the receiver
 * ==============================================================================
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/cells/ring.sp
-.include @ROOT@/cells/hakro_rx.sp
 
 * ------------------------------------------------------------------------------
 * Supplies and reference
 * ------------------------------------------------------------------------------
 vdd     vdd     0       {vdd}
-vss     vss     0       0
 vbref   bref    0       {vdd}
 iref    bref    iref    50u
 
@@ -26,13 +23,30 @@ cpadp   pad_p   0       200f
 cpadn   pad_n   0       200f
 
 * ------------------------------------------------------------------------------
-* Receiver with the ring held off
+* Front end with the receiver's wire loads and four samplers
 * ------------------------------------------------------------------------------
-* Every code input is low through 1 kohm. The samplers keep the clock levels of
-* the stopped ring, two low and two high.
-rcode   code    0       1k
-xrx pad_p pad_n iref code code code code code code code code code code code code code code code code code
-+   q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 ck312 ck156 ck78 vdd vss hakro_rx
+* The sampler clocks are held, two low and two high, as a stopped ring leaves
+* them. Each q carries a deserialiser input and 5 fF of wire.
+xterm   pad_p   pad_n   rx_term
+xbias   iref    nbias   pbias   vgn     vgp     vdd     0       rx_bias
+xamp    pad_p   pad_n   amp_p   amp_n   vgn     vgp     nbias   pbias   vdd  0  rx_amp
+xbuf    amp_p   amp_n   smp_p   smp_n   vdd     0       rx_buf
+@WIRE@
+rcklo   cklo    0       200
+rckhi   vdd     ckhi    200
+.subckt deser_input d vdd vss
+xin     vss     d       vss     vss     sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xip     vdd     d       vdd     vdd     sky130_fd_pr__pfet_01v8  w=0.64  l=0.15  ad=0.1856 as=0.1856 pd=1.86  ps=1.86
+cwire   d       vss     5f
+.ends deser_input
+xs0     smp_p   smp_n   cklo    d0      d0b     vdd     0       sampler
+xs90    smp_p   smp_n   cklo    e0      e0b     vdd     0       sampler
+xs180   smp_p   smp_n   ckhi    d1      d1b     vdd     0       sampler
+xs270   smp_p   smp_n   ckhi    e1      e1b     vdd     0       sampler
+xld0    d0      vdd     0       deser_input
+xle0    e0      vdd     0       deser_input
+xld1    d1      vdd     0       deser_input
+xle1    e1      vdd     0       deser_input
 
 .control
 set num_threads=1
@@ -44,24 +58,22 @@ set wr_vecnames
 * Operating point
 * ------------------------------------------------------------------------------
 op
-let smp_cm_v = (v(xrx.smp_p) + v(xrx.smp_n)) / 2
-let smp_dc_v = v(xrx.smp_p) - v(xrx.smp_n)
-let amp_cm_v = (v(xrx.amp_p) + v(xrx.amp_n)) / 2
-print smp_cm_v smp_dc_v amp_cm_v
+let smp_cm_v = (v(smp_p) + v(smp_n)) / 2
+print smp_cm_v
 
 * ------------------------------------------------------------------------------
 * Response, pads to amplifier outputs to sampler inputs
 * ------------------------------------------------------------------------------
 ac dec 20 1k 20g
 let pad_diff = v(pad_p) - v(pad_n)
-let amp_diff = v(xrx.amp_p) - v(xrx.amp_n)
-let smp_diff = v(xrx.smp_p) - v(xrx.smp_n)
+let amp_diff = v(amp_p) - v(amp_n)
+let smp_diff = v(smp_p) - v(smp_n)
 wrdata front_ac.txt pad_diff amp_diff smp_diff
 
 * ------------------------------------------------------------------------------
 * Noise at the sampler inputs
 * ------------------------------------------------------------------------------
-noise v(xrx.smp_p, xrx.smp_n) vsrcp dec 10 1k 20g
+noise v(smp_p, smp_n) vsrcp dec 10 1k 20g
 setplot noise2
 let front_noise_v = onoise_total
 print front_noise_v

@@ -112,7 +112,7 @@ foreach before 0.05 -0.05
     set ok = 0
   end
   destroy all
-  repeat 9
+  repeat 8
     let mid = ($lo + $hi) / 2
     set mid = "$&mid"
     alterparam vid = $mid
@@ -152,7 +152,7 @@ foreach share 0.9 0.1
   alterparam vstep = 0.1
   set early = 1.9n
   set late = 2.65n
-  repeat 9
+  repeat 8
     let mid = ($early + $late) / 2
     set mid = "$&mid"
     alterparam tstep = $mid

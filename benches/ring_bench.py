@@ -3,6 +3,7 @@
 # ring_bench.py  ring cover, start, quadrature and step figures
 # ==============================================================================
 import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -23,6 +24,16 @@ STAGES = 4
 QUAD_BANDS = (0, 15, 31)
 QUAD_FROM_NS = 12.0
 
+# All band switches on, codes from kit inverters on vdd_logic, which steps from
+# vdd to 0.95 and 1.05 vdd, each held for a settle and a window.
+LOGIC_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+LOGIC_CODE = (31, 64)
+LOGIC_SCALES = (1.00, 0.95, 1.05)
+LOGIC_WINDOWS_NS = ((12.0, 20.0), (27.0, 35.0), (42.0, 50.0))
+LOGIC_SETTLE_NS = 7.0
+LOGIC_RAMP_NS = 1.0
+LOGIC_STEP_PS = 10
+
 
 def environment(*names):
     try:
@@ -32,17 +43,39 @@ def environment(*names):
 
 
 # ------------------------------------------------------------------------------
-# Band cover and fine step
+# Band cover, span and steps
 # ------------------------------------------------------------------------------
 def cover():
-    header, netlist, folder = environment("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-    percent, step, table, steps = ring_table.cover_and_step(header, netlist, Path(folder) / "ring_table")
-    for (band, fine), hz in sorted(table.items()):
-        print(f"# band {band:2d} fine {fine:3d}  {hz / 1e6:9.3f} MHz")
+    header, netlist, folder, vdd = environment("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    vdd = float(vdd)
+    folder = Path(folder)
+    table = ring_table.model_table(header, netlist, folder / "ring_table", vdd)
+    ranges = ring_table.table_ranges(table)
+    for band, (low, high) in sorted(ranges.items()):
+        print(f"# band {band:2d}  {low / 1e6:9.3f} to {high / 1e6:9.3f} MHz")
+    reaching = ring_table.reaching_bands(ranges)
+    if not reaching:
+        raise RingTableError("no band reaches 590 to 660 MHz")
+    step, span = ring_table.band_step(table, reaching)
+
+    # Fine steps are measured, not read from the table. In the schematic they
+    # change smoothly with the band, so the two end bands hold the largest.
+    ends = sorted({reaching[0], reaching[-1]})
+    fines = [fine for pair in ring_table.STEP_PAIRS for fine in pair]
+    codes = [(band, fine) for index, band in enumerate(ends) for fine in (fines if index % 2 == 0 else fines[::-1])]
+    steps = dict(zip(codes, ring_table.measure(codes, header, netlist, folder / "steps", vdd=vdd,
+                                               step_ps=ring_table.TABLE_STEP_PS)))
     for (band, fine), hz in sorted(steps.items()):
         print(f"# step run  band {band:2d} fine {fine:3d}  {hz / 1e6:9.3f} MHz")
-    print(f"cover_pct = {percent:.2f}")
-    print(f"fine_step_mhz = {step:.4f}")
+
+    print(f"# bands reaching 590 to 660 MHz: {reaching[0]} to {reaching[-1]}")
+    print(f"cover_pct = {ring_table.cover_pct(ranges):.2f}")
+    print(f"fine_step_mhz = {ring_table.largest_step(steps, ends) / 1e6:.4f}")
+    print(f"band_low_mhz = {table.min() / 1e6:.2f}")
+    print(f"band_high_mhz = {table.max() / 1e6:.2f}")
+    print(f"band_step_mhz = {step / 1e6:.3f}")
+    print(f"fine_range_mhz = {span / 1e6:.3f}")
+    print(f"band_step_ratio = {step / span:.4f}")
 
 
 # ------------------------------------------------------------------------------
@@ -102,8 +135,88 @@ def prop():
     print(f"prop_settle_ns = {max(up_ns, down_ns) * 1e9:.2f}")
 
 
+# ------------------------------------------------------------------------------
+# Logic supply
+# ------------------------------------------------------------------------------
+def logic_deck(header, netlist, wave_path, vdd):
+    """Ring whose codes come from kit inverters on vdd_logic, stepped to 0.95 and 1.05 vdd."""
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / LOGIC_CELLS
+    band, fine = LOGIC_CODE
+    bits = {f"band{bit}": (band >> bit) & 1 for bit in range(ring_table.BAND_BITS)}
+    bits.update({f"fine{bit}": (fine >> bit) & 1 for bit in range(ring_table.FINE_BITS)})
+    bits.update({"pup": 0, "pdn": 0, "kp1": 0, "kp0": 0})
+    points = [(0.0, 1.0)]
+    for (start, _), scale in zip(LOGIC_WINDOWS_NS[1:], LOGIC_SCALES[1:]):
+        edge = start - LOGIC_SETTLE_NS
+        points += [(edge, points[-1][1]), (edge + LOGIC_RAMP_NS, scale)]
+    supply = " ".join(f"{t * 1e-9:.6g} {scale * vdd:.6g}" for t, scale in points)
+    stop = LOGIC_WINDOWS_NS[-1][1] + 0.5
+    lines = [
+        "* ring frequency against the logic supply",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ring_table.ring_path()}",
+        f".include {kit}",
+        "",
+        f"vsup vdd 0 {vdd}",
+        f"vlogic vdd_logic 0 pwl({supply})",
+        f"vbref bref 0 {vdd}",
+        "iref bref iref 50u",
+        "xbias iref nbias pbias vgn vgp vdd 0 rx_bias",
+        f"ven en_src 0 pwl(0 {vdd} {ring_table.ENABLE_NS}n {vdd} {ring_table.ENABLE_NS + ring_table.EDGE_NS}n 0)",
+        "xen en_src 0 0 vdd_logic vdd_logic en sky130_fd_sc_hd__inv_1",
+    ]
+    for pin, level in bits.items():
+        source = "0" if level else "vdd_logic"
+        lines.append(f"xcode_{pin} {source} 0 0 vdd_logic vdd_logic {pin} sky130_fd_sc_hd__inv_1")
+    nodes = " ".join(f"p{phase}" for phase in ring_table.PHASES)
+    lines.append("xring en band4 band3 band2 band1 band0 fine6 fine5 fine4 fine3 fine2 fine1 fine0"
+                 f" pup pdn kp1 kp0 nbias {nodes} vdd 0 ring")
+    for phase in ring_table.PHASES:
+        lines.append(f"xbuf{phase} p{phase} ck{phase} vdd 0 clk_buf")
+        lines.append(f"xload{phase} ck{phase} vdd 0 clk_load")
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "save v(p0) v(p180)",
+        f"tran 5p {stop:.6g}n 0 {LOGIC_STEP_PS}p",
+        "let diff = v(p0) - v(p180)",
+        "set wr_singlescale",
+        f"wrdata {wave_path} diff",
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def logic():
+    header, netlist, folder, vdd = environment("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    vdd = float(vdd)
+    folder = Path(folder)
+    deck = folder / "ring_logic.sp"
+    wave = folder / "ring_logic.txt"
+    log = folder / "ring_logic.log"
+    if wave.exists():
+        wave.unlink()
+    deck.write_text(logic_deck(header, netlist, wave, vdd))
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT)
+    ring_table.check_run(done.returncode, log)
+
+    time, difference = ring_table.read_wave(wave)
+    opens = [start * 1e-9 for start, _ in LOGIC_WINDOWS_NS]
+    spans = [(stop - start) * 1e-9 for start, stop in LOGIC_WINDOWS_NS]
+    found = [ring_table.window_frequencies(time, difference, [low], span)[0] for low, span in zip(opens, spans)]
+    for scale, hz in zip(LOGIC_SCALES, found):
+        print(f"# vdd_logic {scale:.2f} vdd  {hz / 1e6:10.4f} MHz")
+    print(f"logic_supply_ppm = {ring_table.largest_change_ppm(found[0], found[1:]):.1f}")
+
+
 def main():
-    modes = {"cover": cover, "start": start, "quad": quad, "prop": prop}
+    modes = {"cover": cover, "start": start, "quad": quad, "prop": prop, "logic": logic}
     mode = sys.argv[1] if len(sys.argv) > 1 else "cover"
     if mode not in modes:
         print(f"ring_bench: unknown mode {mode}", file=sys.stderr)

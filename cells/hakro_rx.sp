@@ -46,17 +46,11 @@ xdiv   ck0 ck312 ck156 ck78 vdd vss clk_div
 * ------------------------------------------------------------------------------
 * Odd-phase dummy loads
 * ------------------------------------------------------------------------------
-* The 45, 135, 225 and 315 degree buffers see the gate area of one sampler
-* clock pin (6 um tail, four 0.5 um resets) and one deserialiser phase pin
-* (2.1/3.15 um), so every ring node carries the same buffer load.
-xdn45  vss ck45  vss vss sky130_fd_pr__nfet_01v8 w=8.1  l=0.15 ad=2.35 as=2.35 pd=16.78 ps=16.78
-xdp45  vdd ck45  vdd vdd sky130_fd_pr__pfet_01v8 w=5.15 l=0.15 ad=1.49 as=1.49 pd=10.88 ps=10.88
-xdn135 vss ck135 vss vss sky130_fd_pr__nfet_01v8 w=8.1  l=0.15 ad=2.35 as=2.35 pd=16.78 ps=16.78
-xdp135 vdd ck135 vdd vdd sky130_fd_pr__pfet_01v8 w=5.15 l=0.15 ad=1.49 as=1.49 pd=10.88 ps=10.88
-xdn225 vss ck225 vss vss sky130_fd_pr__nfet_01v8 w=8.1  l=0.15 ad=2.35 as=2.35 pd=16.78 ps=16.78
-xdp225 vdd ck225 vdd vdd sky130_fd_pr__pfet_01v8 w=5.15 l=0.15 ad=1.49 as=1.49 pd=10.88 ps=10.88
-xdn315 vss ck315 vss vss sky130_fd_pr__nfet_01v8 w=8.1  l=0.15 ad=2.35 as=2.35 pd=16.78 ps=16.78
-xdp315 vdd ck315 vdd vdd sky130_fd_pr__pfet_01v8 w=5.15 l=0.15 ad=1.49 as=1.49 pd=10.88 ps=10.88
+* the 45, 135, 225 and 315 degree buffers carry the load of a sampler phase
+xld45  ck45  vdd vss clk_load
+xld135 ck135 vdd vss clk_load
+xld225 ck225 vdd vss clk_load
+xld315 ck315 vdd vss clk_load
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
@@ -69,10 +63,6 @@ cw_ck0    ck0    vss 12f
 cw_ck90   ck90   vss 12f
 cw_ck180  ck180  vss 12f
 cw_ck270  ck270  vss 12f
-cw_ck45   ck45   vss 12f
-cw_ck135  ck135  vss 12f
-cw_ck225  ck225  vss 12f
-cw_ck315  ck315  vss 12f
 cw_d0     d0     vss 5f
 cw_e0     e0     vss 5f
 cw_d1     d1     vss 5f

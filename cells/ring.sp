@@ -14,16 +14,43 @@ Xst3  p225  p45   p90   p270  vtop  vss  ring_stage
 Xst4  p90   p270  p315  p135  vtop  vss  ring_stage
 
 * ------------------------------------------------------------------------------
+* Band code restored on vdd
+* ------------------------------------------------------------------------------
+* The band bits arrive on the logic supply. Two inverters on vdd give both
+* polarities to the transmission gates, so that the logic supply does not set
+* how far the switches conduct at the top of the swing.
+Xbin4  selb4  band4  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
+Xbip4  selb4  band4  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26
+Xbon4  sel4   selb4  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
+Xbop4  sel4   selb4  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26
+Xbin3  selb3  band3  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
+Xbip3  selb3  band3  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26
+Xbon3  sel3   selb3  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
+Xbop3  sel3   selb3  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26
+Xbin2  selb2  band2  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
+Xbip2  selb2  band2  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26
+Xbon2  sel2   selb2  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
+Xbop2  sel2   selb2  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26
+Xbin1  selb1  band1  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
+Xbip1  selb1  band1  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26
+Xbon1  sel1   selb1  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
+Xbop1  sel1   selb1  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26
+Xbin0  selb0  band0  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
+Xbip0  selb0  band0  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26
+Xbon0  sel0   selb0  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
+Xbop0  sel0   selb0  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26
+
+* ------------------------------------------------------------------------------
 * Bands, one on every node
 * ------------------------------------------------------------------------------
-Xb0    p0    band4 band3 band2 band1 band0 vss ring_band
-Xb45   p45   band4 band3 band2 band1 band0 vss ring_band
-Xb90   p90   band4 band3 band2 band1 band0 vss ring_band
-Xb135  p135  band4 band3 band2 band1 band0 vss ring_band
-Xb180  p180  band4 band3 band2 band1 band0 vss ring_band
-Xb225  p225  band4 band3 band2 band1 band0 vss ring_band
-Xb270  p270  band4 band3 band2 band1 band0 vss ring_band
-Xb315  p315  band4 band3 band2 band1 band0 vss ring_band
+Xb0     p0    sel4 sel3 sel2 sel1 sel0 selb4 selb3 selb2 selb1 selb0 vdd vss ring_band
+Xb45    p45   sel4 sel3 sel2 sel1 sel0 selb4 selb3 selb2 selb1 selb0 vdd vss ring_band
+Xb90    p90   sel4 sel3 sel2 sel1 sel0 selb4 selb3 selb2 selb1 selb0 vdd vss ring_band
+Xb135   p135  sel4 sel3 sel2 sel1 sel0 selb4 selb3 selb2 selb1 selb0 vdd vss ring_band
+Xb180   p180  sel4 sel3 sel2 sel1 sel0 selb4 selb3 selb2 selb1 selb0 vdd vss ring_band
+Xb225   p225  sel4 sel3 sel2 sel1 sel0 selb4 selb3 selb2 selb1 selb0 vdd vss ring_band
+Xb270   p270  sel4 sel3 sel2 sel1 sel0 selb4 selb3 selb2 selb1 selb0 vdd vss ring_band
+Xb315   p315  sel4 sel3 sel2 sel1 sel0 selb4 selb3 selb2 selb1 selb0 vdd vss ring_band
 
 * ------------------------------------------------------------------------------
 * Current DAC
@@ -39,20 +66,34 @@ Xdac  nbias fine6 fine5 fine4 fine3 fine2 fine1 fine0 pup pdn kp1 kp0 vtop vdd v
 * fight with stage 1, which would leave both outputs low.
 Xmeni  enb   en    vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
 Xmepi  enb   en    vdd   vdd   sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26
-Xmsn   p0    enb   vss   vss   sky130_fd_pr__nfet_01v8  w=4     l=0.15  ad=1.16   as=1.16   pd=8.58  ps=8.58
-Xmsp   p180  en    vdd   vdd   sky130_fd_pr__pfet_01v8  w=8     l=0.15  ad=2.32   as=2.32   pd=16.6  ps=16.6
+Xmsn   p0    enb   vss   vss   sky130_fd_pr__nfet_01v8  w=4.5   l=0.15  m=4  ad=1.31   as=1.31   pd=9.58   ps=9.58
+Xmsp   p180  en    vdd   vdd   sky130_fd_pr__pfet_01v8  w=9     l=0.15  m=4  ad=2.61   as=2.61   pd=18.6   ps=18.6
 
 * ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
-cw_p0    p0    vss  2f
-cw_p45   p45   vss  2f
-cw_p90   p90   vss  2f
-cw_p135  p135  vss  2f
-cw_p180  p180  vss  2f
-cw_p225  p225  vss  2f
-cw_p270  p270  vss  2f
-cw_p315  p315  vss  2f
-cw_vtop  vtop  vss  5f
+* about 40 um of route from each stage past its band bank to the next stage
+cw_p0    p0    vss  6f
+cw_p45   p45   vss  6f
+cw_p90   p90   vss  6f
+cw_p135  p135  vss  6f
+cw_p180  p180  vss  6f
+cw_p225  p225  vss  6f
+cw_p270  p270  vss  6f
+cw_p315  p315  vss  6f
+cw_vtop  vtop  vss  20f
 
 .ends ring
+
+* ==============================================================================
+* clk_load  one sampler clock pin and one deserialiser phase pin, with route
+* ==============================================================================
+* Gate area of the sampler's clock pin (6 um tail, four 0.5 um resets) and of
+* the deserialiser's phase inverter (2.1 / 3.15 um), with the 12 fF route of a
+* sampler clock. It loads the odd ring phases in the receiver and every phase in
+* the ring table, so it must follow those two pins.
+.subckt clk_load node vdd vss
+Xdn   vss  node  vss  vss  sky130_fd_pr__nfet_01v8  w=8.1   l=0.15  ad=2.35  as=2.35  pd=16.78  ps=16.78
+Xdp   vdd  node  vdd  vdd  sky130_fd_pr__pfet_01v8  w=5.15  l=0.15  ad=1.49  as=1.49  pd=10.88  ps=10.88
+cw    node vss  12f
+.ends clk_load

@@ -6,15 +6,15 @@
 * ------------------------------------------------------------------------------
 * Reference mirror
 * ------------------------------------------------------------------------------
-* two copies of the rx_bias reference device give 100 uA, shared by 112 units
-* of 0.89 uA, which sets the fine step near 0.35 MHz
-Xmsink  pref  nbias  vss  vss  sky130_fd_pr__nfet_01v8  w=5    l=0.5   m=2    ad=1.45   as=1.45   pd=10.6  ps=10.6
-Xmpref  pref  pref   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5   m=112  ad=0.145  as=0.145  pd=1.58  ps=1.58
+* seven copies of the rx_bias reference device give 350 uA, shared by 112
+* units of 3.1 uA
+Xmsink  pref  nbias  vss  vss  sky130_fd_pr__nfet_01v8  w=5    l=0.5   m=7    ad=1.45   as=1.45   pd=10.6  ps=10.6
+Xmpref  pref  pref   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.7  l=0.5   m=112  ad=0.493  as=0.493  pd=3.98  ps=3.98
 
 * ------------------------------------------------------------------------------
 * Base current
 * ------------------------------------------------------------------------------
-Xmbase  iout  pref   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5   m=1112 ad=0.145  as=0.145  pd=1.58  ps=1.58
+Xmbase  iout  pref   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.7  l=0.5   m=920  ad=0.493  as=0.493  pd=3.98  ps=3.98
 
 * ------------------------------------------------------------------------------
 * Code inverters
@@ -43,50 +43,50 @@ Xipk0   kpb0  kp0    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.244
 * ------------------------------------------------------------------------------
 * Integral bits
 * ------------------------------------------------------------------------------
-Xmf6    df6   pref   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5   m=64   ad=0.145  as=0.145  pd=1.58  ps=1.58
-Xsf6    iout  fb6    df6  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.15  m=64   ad=0.145  as=0.145  pd=1.58  ps=1.58
-Xmf5    df5   pref   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5   m=32   ad=0.145  as=0.145  pd=1.58  ps=1.58
-Xsf5    iout  fb5    df5  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.15  m=32   ad=0.145  as=0.145  pd=1.58  ps=1.58
-Xmf4    df4   pref   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5   m=16   ad=0.145  as=0.145  pd=1.58  ps=1.58
-Xsf4    iout  fb4    df4  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.15  m=16   ad=0.145  as=0.145  pd=1.58  ps=1.58
-Xmf3    df3   pref   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5   m=8    ad=0.145  as=0.145  pd=1.58  ps=1.58
-Xsf3    iout  fb3    df3  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.15  m=8    ad=0.145  as=0.145  pd=1.58  ps=1.58
-Xmf2    df2   pref   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5   m=4    ad=0.145  as=0.145  pd=1.58  ps=1.58
-Xsf2    iout  fb2    df2  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.15  m=4    ad=0.145  as=0.145  pd=1.58  ps=1.58
-Xmf1    df1   pref   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5   m=2    ad=0.145  as=0.145  pd=1.58  ps=1.58
-Xsf1    iout  fb1    df1  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.15  m=2    ad=0.145  as=0.145  pd=1.58  ps=1.58
-Xmf0    df0   pref   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5   m=1    ad=0.145  as=0.145  pd=1.58  ps=1.58
-Xsf0    iout  fb0    df0  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.15  m=1    ad=0.145  as=0.145  pd=1.58  ps=1.58
+Xmf6    df6   pref   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.7  l=0.5   m=64   ad=0.493  as=0.493  pd=3.98  ps=3.98
+Xsf6    iout  fb6    df6  vdd  sky130_fd_pr__pfet_01v8  w=1.7  l=0.15  m=64   ad=0.493  as=0.493  pd=3.98  ps=3.98
+Xmf5    df5   pref   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.7  l=0.5   m=32   ad=0.493  as=0.493  pd=3.98  ps=3.98
+Xsf5    iout  fb5    df5  vdd  sky130_fd_pr__pfet_01v8  w=1.7  l=0.15  m=32   ad=0.493  as=0.493  pd=3.98  ps=3.98
+Xmf4    df4   pref   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.7  l=0.5   m=16   ad=0.493  as=0.493  pd=3.98  ps=3.98
+Xsf4    iout  fb4    df4  vdd  sky130_fd_pr__pfet_01v8  w=1.7  l=0.15  m=16   ad=0.493  as=0.493  pd=3.98  ps=3.98
+Xmf3    df3   pref   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.7  l=0.5   m=8    ad=0.493  as=0.493  pd=3.98  ps=3.98
+Xsf3    iout  fb3    df3  vdd  sky130_fd_pr__pfet_01v8  w=1.7  l=0.15  m=8    ad=0.493  as=0.493  pd=3.98  ps=3.98
+Xmf2    df2   pref   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.7  l=0.5   m=4    ad=0.493  as=0.493  pd=3.98  ps=3.98
+Xsf2    iout  fb2    df2  vdd  sky130_fd_pr__pfet_01v8  w=1.7  l=0.15  m=4    ad=0.493  as=0.493  pd=3.98  ps=3.98
+Xmf1    df1   pref   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.7  l=0.5   m=2    ad=0.493  as=0.493  pd=3.98  ps=3.98
+Xsf1    iout  fb1    df1  vdd  sky130_fd_pr__pfet_01v8  w=1.7  l=0.15  m=2    ad=0.493  as=0.493  pd=3.98  ps=3.98
+Xmf0    df0   pref   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.7  l=0.5   m=1    ad=0.493  as=0.493  pd=3.98  ps=3.98
+Xsf0    iout  fb0    df0  vdd  sky130_fd_pr__pfet_01v8  w=1.7  l=0.15  m=1    ad=0.493  as=0.493  pd=3.98  ps=3.98
 
 * ------------------------------------------------------------------------------
 * Proportional segment, up
 * ------------------------------------------------------------------------------
-Xmu0    du0   pref   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5   m=1    ad=0.145  as=0.145  pd=1.58  ps=1.58
-Xsu0    iout  pupb   du0  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.15  m=1    ad=0.145  as=0.145  pd=1.58  ps=1.58
-Xmu1    du1   pref   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5   m=2    ad=0.145  as=0.145  pd=1.58  ps=1.58
-Xtu1    su1   kpb0   du1  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.15  m=2    ad=0.145  as=0.145  pd=1.58  ps=1.58
-Xsu1    iout  pupb   su1  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.15  m=2    ad=0.145  as=0.145  pd=1.58  ps=1.58
-Xmu2    du2   pref   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5   m=4    ad=0.145  as=0.145  pd=1.58  ps=1.58
-Xtu2    su2   kpb1   du2  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.15  m=4    ad=0.145  as=0.145  pd=1.58  ps=1.58
-Xsu2    iout  pupb   su2  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.15  m=4    ad=0.145  as=0.145  pd=1.58  ps=1.58
+Xmu0    du0   pref   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.7  l=0.5   m=1    ad=0.493  as=0.493  pd=3.98  ps=3.98
+Xsu0    iout  pupb   du0  vdd  sky130_fd_pr__pfet_01v8  w=1.7  l=0.15  m=1    ad=0.493  as=0.493  pd=3.98  ps=3.98
+Xmu1    du1   pref   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.7  l=0.5   m=2    ad=0.493  as=0.493  pd=3.98  ps=3.98
+Xtu1    su1   kpb0   du1  vdd  sky130_fd_pr__pfet_01v8  w=1.7  l=0.15  m=2    ad=0.493  as=0.493  pd=3.98  ps=3.98
+Xsu1    iout  pupb   su1  vdd  sky130_fd_pr__pfet_01v8  w=1.7  l=0.15  m=2    ad=0.493  as=0.493  pd=3.98  ps=3.98
+Xmu2    du2   pref   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.7  l=0.5   m=4    ad=0.493  as=0.493  pd=3.98  ps=3.98
+Xtu2    su2   kpb1   du2  vdd  sky130_fd_pr__pfet_01v8  w=1.7  l=0.15  m=4    ad=0.493  as=0.493  pd=3.98  ps=3.98
+Xsu2    iout  pupb   su2  vdd  sky130_fd_pr__pfet_01v8  w=1.7  l=0.15  m=4    ad=0.493  as=0.493  pd=3.98  ps=3.98
 
 * ------------------------------------------------------------------------------
 * Proportional segment, down
 * ------------------------------------------------------------------------------
 * pdn cuts the 1-unit group, and the 2 and 4 unit groups only with their kp bit
-Xmd0    dd0   pref   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5   m=1    ad=0.145  as=0.145  pd=1.58  ps=1.58
-Xsd0    iout  pdn    dd0  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.15  m=1    ad=0.145  as=0.145  pd=1.58  ps=1.58
-Xmd1    dd1   pref   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5   m=2    ad=0.145  as=0.145  pd=1.58  ps=1.58
-Xsd1    iout  pdn    dd1  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.15  m=2    ad=0.145  as=0.145  pd=1.58  ps=1.58
-Xtd1    iout  kp0    dd1  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.15  m=2    ad=0.145  as=0.145  pd=1.58  ps=1.58
-Xmd2    dd2   pref   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5   m=4    ad=0.145  as=0.145  pd=1.58  ps=1.58
-Xsd2    iout  pdn    dd2  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.15  m=4    ad=0.145  as=0.145  pd=1.58  ps=1.58
-Xtd2    iout  kp1    dd2  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.15  m=4    ad=0.145  as=0.145  pd=1.58  ps=1.58
+Xmd0    dd0   pref   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.7  l=0.5   m=1    ad=0.493  as=0.493  pd=3.98  ps=3.98
+Xsd0    iout  pdn    dd0  vdd  sky130_fd_pr__pfet_01v8  w=1.7  l=0.15  m=1    ad=0.493  as=0.493  pd=3.98  ps=3.98
+Xmd1    dd1   pref   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.7  l=0.5   m=2    ad=0.493  as=0.493  pd=3.98  ps=3.98
+Xsd1    iout  pdn    dd1  vdd  sky130_fd_pr__pfet_01v8  w=1.7  l=0.15  m=2    ad=0.493  as=0.493  pd=3.98  ps=3.98
+Xtd1    iout  kp0    dd1  vdd  sky130_fd_pr__pfet_01v8  w=1.7  l=0.15  m=2    ad=0.493  as=0.493  pd=3.98  ps=3.98
+Xmd2    dd2   pref   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.7  l=0.5   m=4    ad=0.493  as=0.493  pd=3.98  ps=3.98
+Xsd2    iout  pdn    dd2  vdd  sky130_fd_pr__pfet_01v8  w=1.7  l=0.15  m=4    ad=0.493  as=0.493  pd=3.98  ps=3.98
+Xtd2    iout  kp1    dd2  vdd  sky130_fd_pr__pfet_01v8  w=1.7  l=0.15  m=4    ad=0.493  as=0.493  pd=3.98  ps=3.98
 
 * ------------------------------------------------------------------------------
 * Supply decoupling
 * ------------------------------------------------------------------------------
-* 1.5 pF holds vtop steady within a cycle
-Xcdec   iout  vss    sky130_fd_pr__cap_mim_m3_1  w=27  l=27  m=1
+* 4.5 pF holds vtop steady within a cycle
+Xcdec   iout  vss    sky130_fd_pr__cap_mim_m3_1  w=27  l=27  m=3
 
 .ends ring_dac

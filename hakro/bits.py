@@ -5,6 +5,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from hakro.ring_table import rising_crossings
+
 WORD_BITS = 16
 DATA_BITS = 8
 
@@ -19,16 +21,6 @@ class Comparison:
 # ------------------------------------------------------------------------------
 # Sampling
 # ------------------------------------------------------------------------------
-def rising_crossings(time_s, clock_v, threshold_v):
-    """Times (s) at which clock_v rises through threshold_v, interpolated."""
-    time_s = np.asarray(time_s, dtype=float)
-    clock_v = np.asarray(clock_v, dtype=float)
-    after = np.flatnonzero((clock_v[:-1] < threshold_v) & (clock_v[1:] >= threshold_v)) + 1
-    before = after - 1
-    fraction = (threshold_v - clock_v[before]) / (clock_v[after] - clock_v[before])
-    return time_s[before] + fraction * (time_s[after] - time_s[before])
-
-
 def sample_words(time_s, ck156_v, q_v, threshold_v, offset_s):
     """Sample q0..q15 at offset_s after each rising ck156.
 

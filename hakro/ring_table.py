@@ -11,6 +11,7 @@ BAND_BITS = 5
 FINE_BITS = 7
 BAND_MAX = (1 << BAND_BITS) - 1
 FINE_MAX = (1 << FINE_BITS) - 1
+FINE_MID = 64
 
 COVER_LOW_HZ = 590e6
 COVER_HIGH_HZ = 660e6
@@ -18,16 +19,31 @@ COVER_HIGH_HZ = 660e6
 # fine codes whose steps are checked: the ends and the carry into the MSB
 STEP_PAIRS = ((0, 1), (63, 64), (126, 127))
 
+# Deck timing in ns. A change of the DAC current settles with the 4.5 pF on
+# vtop (about 1.8 ns a time constant), a band change at the same fine code in
+# a few ns, and the first code after enable is the slowest.
 ENABLE_NS = 1.0
 START_NS = 4.0
-SETTLE_NS = 6.0
-STEP_SETTLE_NS = 10.0
+FIRST_SETTLE_NS = 8.0
+FINE_SETTLE_NS = 12.0
+BAND_SETTLE_NS = 5.0
+FAR_BAND_SETTLE_NS = 8.0
 NEXT_SETTLE_NS = 2.0
-WINDOW_NS = 8.5
-STEP_WINDOW_NS = 6.0
+NEAR_BANDS = 4
+WINDOW_NS = 6.0
 EDGE_NS = 0.05
 MIN_CROSSINGS = 3
-MAX_STEP_PS = 20
+
+# Largest time step in ps. The ring runs slow by about 1.9 ppm times the square
+# of the largest step (1200 ppm at 25 ps, 50 ppm at 5 ps), so the table is
+# taken at 25 ps and scaled to 5 ps at two codes.
+TABLE_STEP_PS = 25
+EXACT_STEP_PS = 5
+
+# model table: grid of measured codes and the codes scaled to the fine step
+GRID_BANDS = (0, 4, 8, 12, 16, 20, 24, 28, 31)
+SHAPE_BANDS = (0, 16, 31)
+ANCHOR_HZ = (625e6, 750e6)
 
 PHASES = (0, 45, 90, 135, 180, 225, 270, 315)
 
@@ -40,6 +56,7 @@ class RingTableError(RuntimeError):
 # Crossings and periods
 # ------------------------------------------------------------------------------
 def rising_crossings(time, value, level=0.0):
+    """Times at which value rises through level, interpolated."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float) - level
     if time.ndim != 1 or time.shape != value.shape or time.size < 2:
@@ -53,10 +70,10 @@ def rising_crossings(time, value, level=0.0):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def period_from_crossings(crossings):
+def period_from_crossings(crossings, least=MIN_CROSSINGS):
     crossings = np.asarray(crossings, dtype=float)
-    if crossings.size < MIN_CROSSINGS:
-        raise RingTableError(f"{crossings.size} crossings, at least {MIN_CROSSINGS} needed")
+    if crossings.size < max(least, 2):
+        raise RingTableError(f"{crossings.size} crossings, at least {max(least, 2)} needed")
     if np.any(np.diff(crossings) <= 0.0):
         raise RingTableError("crossing times are not increasing")
 
@@ -66,7 +83,7 @@ def period_from_crossings(crossings):
     return float(slope)
 
 
-def window_frequencies(time, value, opens, window):
+def window_frequencies(time, value, opens, window, least=MIN_CROSSINGS):
     """Frequency in each window of the given length opening at the given times."""
     crossings = rising_crossings(time, value)
     if len(opens) and time[-1] < opens[-1] + window:
@@ -74,12 +91,12 @@ def window_frequencies(time, value, opens, window):
     frequencies = []
     for low in opens:
         inside = crossings[(crossings >= low) & (crossings <= low + window)]
-        frequencies.append(1.0 / period_from_crossings(inside))
+        frequencies.append(1.0 / period_from_crossings(inside, least))
     return frequencies
 
 
 # ------------------------------------------------------------------------------
-# Cover and step
+# Cover, span and steps
 # ------------------------------------------------------------------------------
 def band_ranges(table):
     """Frequency range of each band from {(band, fine): hz}."""
@@ -88,6 +105,12 @@ def band_ranges(table):
         low, high = ranges.get(band, (np.inf, -np.inf))
         ranges[band] = (min(low, hz), max(high, hz))
     return ranges
+
+
+def table_ranges(table):
+    """Frequency range of each band of a 32 x 128 table."""
+    table = checked_table(table)
+    return {band: (float(table[band].min()), float(table[band].max())) for band in range(BAND_MAX + 1)}
 
 
 def cover_pct(ranges, low=COVER_LOW_HZ, high=COVER_HIGH_HZ):
@@ -125,6 +148,37 @@ def largest_step(table, bands, pairs=STEP_PAIRS):
     return worst
 
 
+def band_step(table, bands):
+    """Largest band step between neighbouring bands of the list, and the smallest fine range, in Hz.
+
+    The band step of bands b and b + 1 is the larger of their differences at
+    fine 0 and at fine 127. The fine range of a band is its span from fine 0
+    to fine 127.
+    """
+    table = checked_table(table)
+    bands = sorted(bands)
+    if not bands:
+        raise RingTableError("no band reaches the cover interval")
+    pairs = [(band, band + 1) for band in bands if band + 1 in bands]
+    if not pairs:
+        raise RingTableError(f"bands {bands} hold no neighbouring pair")
+    step = max(abs(table[first, fine] - table[second, fine])
+               for first, second in pairs for fine in (0, FINE_MAX))
+    span = min(abs(table[band, FINE_MAX] - table[band, 0]) for band in bands)
+    if span <= 0.0:
+        raise RingTableError("a band has no fine range")
+    return float(step), float(span)
+
+
+def checked_table(table):
+    table = np.asarray(table, dtype=float)
+    if table.shape != (BAND_MAX + 1, FINE_MAX + 1):
+        raise RingTableError(f"table of shape {table.shape}, {(BAND_MAX + 1, FINE_MAX + 1)} expected")
+    if not np.all(np.isfinite(table)) or np.any(table <= 0.0):
+        raise RingTableError("table holds a non-finite or non-positive frequency")
+    return table
+
+
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
@@ -156,16 +210,28 @@ def schedule(settles, window):
     return starts, opens
 
 
-def clock_load(node):
-    """Gate area of a sampler clock pin and a deserialiser phase pin, with wire."""
-    return [
-        f"xldn_{node} 0 {node} 0 0 sky130_fd_pr__nfet_01v8 w=8.1 l=0.15 ad=2.35 as=2.35 pd=16.78 ps=16.78",
-        f"xldp_{node} vdd {node} vdd vdd sky130_fd_pr__pfet_01v8 w=5.15 l=0.15 ad=1.49 as=1.49 pd=10.88 ps=10.88",
-        f"cw_{node} {node} 0 12f",
-    ]
+def settle_times(codes):
+    """Settling before each window, from the size of the code change."""
+    settles = []
+    for index, (band, fine) in enumerate(codes):
+        if index == 0:
+            settles.append(FIRST_SETTLE_NS)
+            continue
+        # a carry such as 63 to 64 turns every current group over at once, and
+        # their drains kick the shared gate of the DAC for several ns
+        last_band, last_fine = codes[index - 1]
+        if abs(fine - last_fine) > 1 or bin(fine ^ last_fine).count("1") > 1:
+            settles.append(FINE_SETTLE_NS)
+        elif band != last_band:
+            far = abs(band - last_band) > NEAR_BANDS or fine != last_fine
+            settles.append(FAR_BAND_SETTLE_NS if far else BAND_SETTLE_NS)
+        else:
+            settles.append(NEXT_SETTLE_NS)
+    return settles
 
 
-def deck_text(codes, header, netlist, ring_path, wave_path, vdd, settles, window=WINDOW_NS):
+def deck_text(codes, header, netlist, ring_path, wave_path, vdd, settles, window=WINDOW_NS,
+              step_ps=TABLE_STEP_PS):
     starts, opens = schedule(settles, window)
     stop = opens[-1] + window + 0.5
     pins = [f"band{bit}" for bit in range(BAND_BITS - 1, -1, -1)]
@@ -199,14 +265,13 @@ def deck_text(codes, header, netlist, ring_path, wave_path, vdd, settles, window
     )
     for phase in PHASES:
         lines.append(f"xbuf{phase} p{phase} ck{phase} vdd 0 clk_buf")
-        lines += clock_load(f"ck{phase}")
+        lines.append(f"xload{phase} ck{phase} vdd 0 clk_load")
     lines += [
         "",
         ".control",
         "set num_threads=1",
         "save v(p0) v(p180)",
-        "option method=gear",
-        f"tran 5p {stop:.6g}n 0 {MAX_STEP_PS}p",
+        f"tran 5p {stop:.6g}n 0 {step_ps}p",
         "let diff = v(p0) - v(p180)",
         "set wr_singlescale",
         f"wrdata {wave_path} diff",
@@ -242,11 +307,11 @@ def read_wave(path):
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
-def _ring_path():
+def ring_path():
     return str(Path(__file__).resolve().parent.parent / "cells" / "ring.sp")
 
 
-def _start(codes, header, netlist, workdir, name, vdd, settles, window):
+def _start(codes, settles, header, netlist, workdir, name, vdd, window, step_ps):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     deck_path = workdir / f"{name}.sp"
@@ -254,166 +319,77 @@ def _start(codes, header, netlist, workdir, name, vdd, settles, window):
     log_path = workdir / f"{name}.log"
     if wave_path.exists():
         wave_path.unlink()
-    text, opens = deck_text(codes, header, netlist, _ring_path(), wave_path, vdd, settles, window)
+    text, opens = deck_text(codes, header, netlist, ring_path(), wave_path, vdd, settles, window, step_ps)
     deck_path.write_text(text)
     log = open(log_path, "w")
     process = subprocess.Popen(["ngspice", "-b", str(deck_path)], stdout=log, stderr=subprocess.STDOUT)
     return process, log, log_path, wave_path, opens, window
 
 
-def _finish(process, log, log_path, wave_path, opens, window):
+def _finish(process, log, log_path, wave_path, opens, window, least):
     code = process.wait()
     log.close()
+    check_run(code, log_path)
+    time, value = read_wave(wave_path)
+    return window_frequencies(time, value, [t * 1e-9 for t in opens], window * 1e-9, least)
+
+
+def check_run(code, log_path):
+    """Raise unless ngspice exited cleanly with no error line in its log."""
     text = Path(log_path).read_text(errors="replace")
     lines = [line.lstrip().lower() for line in text.splitlines()]
-    failed = code != 0 or any(line.startswith("error") or "timestep too small" in line for line in lines)
-    if failed:
+    if code != 0 or any(line.startswith("error") or "timestep too small" in line for line in lines):
         raise RingTableError(f"ngspice failed (exit {code}), see {log_path}")
-    time, value = read_wave(wave_path)
-    return window_frequencies(time, value, [t * 1e-9 for t in opens], window * 1e-9)
 
 
-def settle_times(codes, settle=SETTLE_NS):
-    """Long settling after a band change or a change of more than one fine bit.
-
-    A carry such as 63 to 64 turns seven current sources over at once, and
-    their drains kick the shared gate of the DAC for several nanoseconds.
-    """
-    settles = []
-    for index, (band, fine) in enumerate(codes):
-        near = False
-        if index > 0 and codes[index - 1][0] == band:
-            near = bin(codes[index - 1][1] ^ fine).count("1") == 1
-        settles.append(NEXT_SETTLE_NS if near else settle)
-    return settles
-
-
-def measure(codes, header, netlist, workdir, jobs=1, vdd=None, chunk=128, window=WINDOW_NS, settle=SETTLE_NS):
-    """Frequencies in Hz at the given (band, fine) codes, in order.
-
-    The window must hold two periods wherever it opens, so a short window
-    suits only codes known to run above about 560 MHz.
-    """
-    codes = [(int(band), int(fine)) for band, fine in codes]
-    if not codes:
-        return []
-    for band, fine in codes:
-        code_bits(band, BAND_BITS)
-        code_bits(fine, FINE_BITS)
-    if vdd is None:
-        vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+def run_sequences(sequences, header, netlist, workdir, vdd, jobs=1, window=WINDOW_NS, step_ps=TABLE_STEP_PS,
+                  least=MIN_CROSSINGS, name="ring"):
+    """Frequencies in Hz for each sequence of (band, fine) codes, one transient a sequence."""
     for path in (header, netlist):
         if not Path(path).is_file():
             raise RingTableError(f"missing input {path}")
+    for codes in sequences:
+        if not codes:
+            raise RingTableError("empty code sequence")
+        for band, fine in codes:
+            code_bits(band, BAND_BITS)
+            code_bits(fine, FINE_BITS)
 
-    count = max(max(1, jobs), -(-len(codes) // chunk))
-    size = -(-len(codes) // count)
-    pieces = [codes[i:i + size] for i in range(0, len(codes), size)]
-    results = [None] * len(pieces)
+    results = [None] * len(sequences)
     running = []
-    for index, piece in enumerate(pieces):
-        handle = _start(piece, header, netlist, workdir, f"ring_{index:03d}", vdd, settle_times(piece, settle), window)
+    for index, codes in enumerate(sequences):
+        codes = [(int(band), int(fine)) for band, fine in codes]
+        handle = _start(codes, settle_times(codes), header, netlist, workdir, f"{name}_{index:03d}", vdd, window,
+                        step_ps)
         running.append((index, handle))
         if len(running) >= max(1, jobs):
             done, handle = running.pop(0)
-            results[done] = _finish(*handle)
+            results[done] = _finish(*handle, least)
     for done, handle in running:
-        results[done] = _finish(*handle)
-    return [hz for piece in results for hz in piece]
+        results[done] = _finish(*handle, least)
+    return results
+
+
+def supply(vdd):
+    return float(os.environ.get("SIGNOFF_VDD", "1.8")) if vdd is None else float(vdd)
+
+
+def measure(codes, header, netlist, workdir, jobs=1, vdd=None, chunk=128, window=WINDOW_NS, step_ps=EXACT_STEP_PS):
+    """Frequencies in Hz at the given (band, fine) codes, in order."""
+    codes = [(int(band), int(fine)) for band, fine in codes]
+    if not codes:
+        return []
+    count = max(max(1, jobs), -(-len(codes) // chunk))
+    size = -(-len(codes) // count)
+    pieces = [codes[i:i + size] for i in range(0, len(codes), size)]
+    found = run_sequences(pieces, header, netlist, workdir, supply(vdd), jobs, window, step_ps)
+    return [hz for piece in found for hz in piece]
 
 
 def endpoint_table(header, netlist, workdir, jobs=1, vdd=None, bands=None):
     bands = range(BAND_MAX + 1) if bands is None else bands
     codes = [(band, fine) for band in bands for fine in (0, FINE_MAX)]
-    return dict(zip(codes, measure(codes, header, netlist, workdir, jobs, vdd)))
-
-
-def candidate_bands(coarse, low=COVER_LOW_HZ, high=COVER_HIGH_HZ):
-    """Bands that can reach low..high, from end frequencies of some bands.
-
-    Frequency falls as the band code rises, so a band whose lowest frequency
-    is above high rules out every band below it, and one whose highest is
-    under low rules out every band above it.
-    """
-    ranges = band_ranges(coarse)
-    first = max([b for b, (a, _) in ranges.items() if a > high], default=-1) + 1
-    last = min([b for b, (_, z) in ranges.items() if z < low], default=BAND_MAX + 1) - 1
-    return list(range(first, last + 1))
-
-
-def serpentine(bands, fines):
-    """Codes band by band, with fine codes rising and falling in turn to keep jumps small."""
-    codes = []
-    for index, band in enumerate(bands):
-        codes += [(band, fine) for fine in (fines if index % 2 == 0 else fines[::-1])]
-    return codes
-
-
-def predicted_bands(coarse, bracket, low=COVER_LOW_HZ, high=COVER_HIGH_HZ):
-    """Bands of the bracket expected to reach low..high.
-
-    The period is close to linear in the band code, so it is interpolated
-    between the coarse bands.
-    """
-    measured = sorted({band for band, _ in coarse})
-    periods = {fine: np.array([1.0 / coarse[(band, fine)] for band in measured]) for fine in (0, FINE_MAX)}
-    reach = []
-    for band in bracket:
-        slowest = 1.0 / np.interp(band, measured, periods[0])
-        fastest = 1.0 / np.interp(band, measured, periods[FINE_MAX])
-        if fastest >= low and slowest <= high:
-            reach.append(band)
-    return reach or list(bracket)
-
-
-def cover_and_step(header, netlist, workdir, jobs=1, vdd=None):
-    """Cover of 590..660 MHz in percent, largest checked fine step in MHz, and both tables."""
-    workdir = Path(workdir)
-    coarse_bands = sorted(set(range(0, BAND_MAX + 1, 8)) | {BAND_MAX})
-    coarse = endpoint_table(header, netlist, workdir / "coarse", jobs, vdd, coarse_bands)
-    bracket = candidate_bands(coarse)
-    if not bracket:
-        raise RingTableError("no band can reach 590 to 660 MHz")
-
-    # The expected bands at both codes of each checked step, each pair in one
-    # run with one window length. The next band out on each side is taken at
-    # its end nearest the cover, and a band found to reach is added in turn,
-    # so that no reaching band is left out.
-    fines = [fine for pair in STEP_PAIRS for fine in pair]
-    bands = predicted_bands(coarse, bracket)
-    todo = list(bands)
-    steps, bounds = {}, {}
-    for attempt in range(len(bracket) + 1):
-        checks = []
-        if bands[0] > bracket[0]:
-            checks.append((bands[0] - 1, 0))
-        if bands[-1] < bracket[-1]:
-            checks.append((bands[-1] + 1, FINE_MAX))
-        checks = [code for code in checks if code not in bounds]
-        codes = serpentine(todo, fines) + checks
-        found = measure(codes, header, netlist, workdir / f"steps_{attempt}", jobs, vdd,
-                        window=STEP_WINDOW_NS, settle=STEP_SETTLE_NS)
-        steps.update(zip(codes[:len(codes) - len(checks)], found))
-        bounds.update(zip(checks, found[len(codes) - len(checks):]))
-
-        todo = []
-        if bands[0] > bracket[0] and bounds[(bands[0] - 1, 0)] <= COVER_HIGH_HZ:
-            todo.append(bands[0] - 1)
-        if bands[-1] < bracket[-1] and bounds[(bands[-1] + 1, FINE_MAX)] >= COVER_LOW_HZ:
-            todo.append(bands[-1] + 1)
-        if not todo:
-            break
-        bands = sorted(set(bands) | set(todo))
-    else:
-        raise RingTableError("band search did not close")
-
-    ranges = band_ranges(steps)
-    reaching = reaching_bands(ranges)
-    if not reaching:
-        raise RingTableError("no band reaches 590 to 660 MHz")
-    table = dict(coarse)
-    table.update(bounds)
-    return cover_pct(ranges), largest_step(steps, reaching) / 1e6, table, steps
+    return dict(zip(codes, measure(codes, header, netlist, workdir, jobs, vdd, step_ps=TABLE_STEP_PS)))
 
 
 def find_code(target_hz, header, netlist, workdir, jobs=1, vdd=None, table=None):
@@ -435,6 +411,124 @@ def find_code(target_hz, header, netlist, workdir, jobs=1, vdd=None, table=None)
     found = measure([(band, fine) for fine in around], header, netlist, Path(workdir) / "find", jobs, vdd)
     best = min(range(len(around)), key=lambda i: abs(found[i] - target_hz))
     return band, around[best], found[best]
+
+
+# ------------------------------------------------------------------------------
+# Model table
+# ------------------------------------------------------------------------------
+def grid_sequences():
+    """Codes of the measured grid: fine 127 and the shape codes in one run, fine 0 in the other."""
+    high = [(band, FINE_MAX) for band in reversed(GRID_BANDS)]
+    high += [(band, FINE_MID) for band in SHAPE_BANDS]
+    low = [(band, 0) for band in GRID_BANDS]
+    return [high, low]
+
+
+def local_cubic(points, where):
+    """Value at where of the cubic through the four points nearest it, from {x: y}."""
+    if len(points) < 4:
+        raise RingTableError("a cubic needs four points")
+    nearest = sorted(sorted(points, key=lambda x: (abs(x - where), x))[:4])
+    total = 0.0
+    for x in nearest:
+        weight = 1.0
+        for other in nearest:
+            if other != x:
+                weight *= (where - other) / (x - other)
+        total += weight * points[x]
+    return total
+
+
+def table_from_grid(grid):
+    """32 x 128 table in Hz from the grid's frequencies, {(band, fine): hz}.
+
+    The period is smooth in the band code because every band unit is the same
+    capacitor and switch, so each band's ends come from a cubic through the
+    four nearest grid bands. Each band's fine curve is a quadratic in the fine
+    code through its ends, whose bow is taken at fine 64 on the shape bands and
+    is quadratic over the bands.
+    """
+    needed = [code for codes in grid_sequences() for code in codes]
+    missing = [code for code in needed if code not in grid]
+    if missing:
+        raise RingTableError(f"grid lacks codes {missing}")
+    if any(not np.isfinite(grid[code]) or grid[code] <= 0.0 for code in needed):
+        raise RingTableError("grid holds a non-finite or non-positive frequency")
+
+    bands = np.arange(BAND_MAX + 1)
+    ends = {}
+    for fine in (0, FINE_MAX):
+        periods = {band: 1.0 / grid[(band, fine)] for band in GRID_BANDS}
+        ends[fine] = np.array([1.0 / local_cubic(periods, band) for band in bands])
+
+    # bow of the fine curve above the straight line, as a share of the fine range
+    middle = FINE_MID * (FINE_MAX - FINE_MID) / FINE_MAX ** 2
+    bows = {}
+    for band in SHAPE_BANDS:
+        low, high = ends[0][band], ends[FINE_MAX][band]
+        share = (grid[(band, FINE_MID)] - low) / (high - low)
+        bows[band] = (share - FINE_MID / FINE_MAX) / middle
+    bow = np.polyval(np.polyfit(SHAPE_BANDS, [bows[band] for band in SHAPE_BANDS], len(SHAPE_BANDS) - 1), bands)
+
+    fine = np.arange(FINE_MAX + 1) / FINE_MAX
+    shape = fine[None, :] + bow[:, None] * fine[None, :] * (1.0 - fine[None, :])
+    return ends[0][:, None] + (ends[FINE_MAX] - ends[0])[:, None] * shape
+
+
+def nearest_code(table, target_hz):
+    """(band, fine) whose frequency is nearest the target, taken in the band whose range
+    has the target nearest its middle; an unreachable target gives the nearest end."""
+    table = checked_table(table)
+    low, high = table.min(axis=1), table.max(axis=1)
+    inside = np.nonzero((low <= target_hz) & (target_hz <= high))[0]
+    if inside.size:
+        band = int(min(inside, key=lambda b: abs(target_hz - 0.5 * (low[b] + high[b]))))
+    else:
+        band = int(np.argmin(np.minimum(abs(low - target_hz), abs(high - target_hz))))
+    return band, int(np.argmin(abs(table[band] - target_hz)))
+
+
+def step_correction(table, anchors):
+    """Table scaled by the ratio of exact to coarse frequency at the anchors.
+
+    anchors is a list of (coarse Hz, exact Hz). The ratio is taken as
+    1 + a + b f^2, since the time-step error grows with the square of
+    frequency, through two anchors at least 5% apart, or as a constant.
+    """
+    table = checked_table(table)
+    if not anchors:
+        raise RingTableError("no anchor to scale the table")
+    coarse = np.array([a for a, _ in anchors], dtype=float)
+    exact = np.array([b for _, b in anchors], dtype=float)
+    if not (np.all(np.isfinite(coarse)) and np.all(np.isfinite(exact))) or np.any(coarse <= 0) or np.any(exact <= 0):
+        raise RingTableError("anchor holds a non-finite or non-positive frequency")
+    ratio = exact / coarse
+    order = np.argsort(coarse)
+    low, high = order[0], order[-1]
+    if coarse[high] > 1.05 * coarse[low]:
+        slope = (ratio[high] - ratio[low]) / (coarse[high] ** 2 - coarse[low] ** 2)
+        return table * (ratio[low] + slope * (table ** 2 - coarse[low] ** 2))
+    return table * float(np.mean(ratio))
+
+
+def model_table(header, netlist, workdir, vdd, jobs=1):
+    """Ring frequency in Hz for every (band, fine) code at pup = pdn = 0, as a 32 x 128 array.
+
+    The netlist must hold ring_stage, ring_band, ring_dac, clk_buf and rx_bias.
+    The grid is taken with the coarse time step and the table is scaled to the
+    fine step at the codes nearest 625 and 750 MHz.
+    """
+    workdir = Path(workdir)
+    vdd = supply(vdd)
+    sequences = grid_sequences()
+    found = run_sequences(sequences, header, netlist, workdir / "grid", vdd, jobs, step_ps=TABLE_STEP_PS, least=2)
+    grid = {code: hz for codes, piece in zip(sequences, found) for code, hz in zip(codes, piece)}
+    coarse = table_from_grid(grid)
+
+    codes = sorted({nearest_code(coarse, hz) for hz in ANCHOR_HZ})
+    exact = run_sequences([[code] for code in codes], header, netlist, workdir / "anchor", vdd, jobs,
+                          step_ps=EXACT_STEP_PS)
+    return step_correction(coarse, [(coarse[code], hz[0]) for code, hz in zip(codes, exact)])
 
 
 # ------------------------------------------------------------------------------
@@ -550,3 +644,16 @@ def step_settling(crossings, edge, before, after, fraction=0.1):
     moving = (ends > edge) & (ends <= after[0]) & (np.abs(frequency - final) > fraction * abs(step))
     last = ends[moving].max() if np.any(moving) else edge
     return step, float(last - edge)
+
+
+# ------------------------------------------------------------------------------
+# Supply sensitivity
+# ------------------------------------------------------------------------------
+def largest_change_ppm(reference, others):
+    """Largest |f - reference| / reference over the others, in ppm."""
+    values = np.asarray(others, dtype=float)
+    if values.size == 0:
+        raise RingTableError("no frequency to compare")
+    if not (np.isfinite(reference) and reference > 0.0 and np.all(np.isfinite(values)) and np.all(values > 0.0)):
+        raise RingTableError("frequencies must be finite and positive")
+    return float(np.max(np.abs(values - reference)) / reference * 1e6)

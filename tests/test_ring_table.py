@@ -45,6 +45,14 @@ def test_too_few_crossings_fail():
         rt.period_from_crossings([1e-9, 2e-9])
 
 
+def test_two_crossings_give_one_period_when_allowed():
+    assert rt.period_from_crossings([1e-9, 2.6e-9], least=2) == pytest.approx(1.6e-9)
+    with pytest.raises(rt.RingTableError):
+        rt.period_from_crossings([1e-9, 2.6e-9])
+    with pytest.raises(rt.RingTableError):
+        rt.period_from_crossings([1e-9], least=1)
+
+
 def test_unordered_crossings_fail():
     with pytest.raises(rt.RingTableError):
         rt.period_from_crossings([1e-9, 3e-9, 2e-9, 4e-9])
@@ -101,16 +109,6 @@ def test_largest_step_missing_code_fails():
         rt.largest_step({(1, 0): 600e6}, [1], pairs=((0, 1),))
 
 
-def test_candidate_bands_bracket():
-    coarse = {
-        (0, 0): 800e6, (0, 127): 860e6,
-        (4, 0): 670e6, (4, 127): 720e6,
-        (8, 0): 610e6, (8, 127): 660e6,
-        (12, 0): 540e6, (12, 127): 585e6,
-    }
-    assert rt.candidate_bands(coarse) == list(range(5, 12))
-
-
 def test_reaching_bands():
     ranges = {0: (700e6, 750e6), 1: (650e6, 700e6), 2: (560e6, 600e6), 3: (500e6, 580e6)}
     assert rt.reaching_bands(ranges) == [1, 2]
@@ -119,36 +117,21 @@ def test_reaching_bands():
 # ------------------------------------------------------------------------------
 # Codes and inputs
 # ------------------------------------------------------------------------------
-def test_settle_short_only_after_one_fine_bit():
-    codes = [(3, 0), (3, 1), (3, 126), (3, 127), (4, 127), (4, 126), (4, 63), (4, 64)]
-    settle, short = 10.0, rt.NEXT_SETTLE_NS
-    expected = [settle, short, settle, short, settle, short, settle, settle]
-    assert rt.settle_times(codes, settle) == expected
+def test_settle_from_the_code_change():
+    codes = [(3, 0), (3, 1), (3, 63), (3, 64), (3, 65), (7, 65), (19, 65), (20, 62), (20, 62)]
+    expected = [rt.FIRST_SETTLE_NS, rt.NEXT_SETTLE_NS, rt.FINE_SETTLE_NS, rt.FINE_SETTLE_NS, rt.NEXT_SETTLE_NS,
+                rt.BAND_SETTLE_NS, rt.FAR_BAND_SETTLE_NS, rt.FINE_SETTLE_NS, rt.NEXT_SETTLE_NS]
+    assert rt.settle_times(codes) == expected
 
 
-def test_predicted_bands():
-    # period linear in band: 1/f from 1/800 MHz at band 0 to 1/480 MHz at band 32
-    coarse = {}
-    for band in (0, 8, 16, 24, 31):
-        for fine, scale in ((0, 1.0), (127, 1.08)):
-            coarse[(band, fine)] = scale / (1 / 800e6 + band * (1 / 480e6 - 1 / 800e6) / 32)
-    bracket = list(range(1, 31))
-    bands = rt.predicted_bands(coarse, bracket)
-    reach = [b for b in bracket
-             if 1.08 / (1 / 800e6 + b * (1 / 480e6 - 1 / 800e6) / 32) >= 590e6
-             and 1 / (1 / 800e6 + b * (1 / 480e6 - 1 / 800e6) / 32) <= 660e6]
-    assert bands == reach
+def test_settle_band_and_lsb_together_is_far():
+    assert rt.settle_times([(5, 10), (6, 11)]) == [rt.FIRST_SETTLE_NS, rt.FAR_BAND_SETTLE_NS]
 
 
 def test_schedule_opens_after_settle():
     starts, opens = rt.schedule([10.0, 2.0], 6.0)
     assert starts == [rt.START_NS, rt.START_NS + 16.0]
     assert opens == [rt.START_NS + 10.0, rt.START_NS + 18.0]
-
-
-def test_serpentine_keeps_pairs_adjacent():
-    codes = rt.serpentine([5, 6], [0, 1, 126, 127])
-    assert codes == [(5, 0), (5, 1), (5, 126), (5, 127), (6, 127), (6, 126), (6, 1), (6, 0)]
 
 
 def test_code_bits_msb_first():
@@ -177,6 +160,28 @@ def test_missing_wave_fails(tmp_path):
 def test_measure_without_header_fails(tmp_path):
     with pytest.raises(rt.RingTableError):
         rt.measure([(0, 0)], tmp_path / "absent.spice", tmp_path / "absent.spice", tmp_path)
+
+
+@pytest.mark.parametrize("code, text", [(0, "Error: unknown subckt clk_load\n"), (1, "done\n"),
+                                        (0, "doAnalyses: TRAN:  Timestep too small\n")])
+def test_failed_run_fails(tmp_path, code, text):
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: ring\n" + text)
+    with pytest.raises(rt.RingTableError):
+        rt.check_run(code, log)
+
+
+def test_clean_run_passes(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: ring\nNo error found\n")
+    rt.check_run(0, log)
+
+
+def test_empty_sequence_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    with pytest.raises(rt.RingTableError):
+        rt.run_sequences([[]], header, header, tmp_path, 1.8)
 
 
 # ------------------------------------------------------------------------------
@@ -274,39 +279,199 @@ def test_read_columns_wrong_width_fails(tmp_path):
 
 
 # ------------------------------------------------------------------------------
-# Band search with a stand-in for the simulator
+# Model table
 # ------------------------------------------------------------------------------
-def model_hz(band, fine):
-    # period linear in band, 0.4 MHz a fine code except 0.55 MHz across 63 to 64
-    base = 1.0 / (1 / 820e6 + band * (1 / 450e6 - 1 / 820e6) / 31)
-    return base + 0.4e6 * fine + (0.15e6 if fine >= 64 else 0.0)
+def smooth_hz(band, fine):
+    # period quadratic in band, fine curve bowed by a share that moves with band
+    period = 1.2e-9 + 0.027e-9 * band + 0.00025e-9 * band ** 2
+    low = 1.0 / period
+    share = fine / 127 + (-0.06 + 0.001 * band) * (fine / 127) * (1 - fine / 127)
+    return low * (1.0 + 0.085 * share)
 
 
-def test_cover_and_step_with_model(monkeypatch, tmp_path):
+def smooth_table():
+    return np.array([[smooth_hz(band, fine) for fine in range(128)] for band in range(32)])
+
+
+def grid_of(hz):
+    return {code: hz(*code) for codes in rt.grid_sequences() for code in codes}
+
+
+def test_grid_holds_ends_and_shape_codes():
+    codes = [code for codes in rt.grid_sequences() for code in codes]
+    assert {band for band, fine in codes if fine == 0} == set(rt.GRID_BANDS)
+    assert {band for band, fine in codes if fine == rt.FINE_MAX} == set(rt.GRID_BANDS)
+    assert {band for band, fine in codes if fine == rt.FINE_MID} == set(rt.SHAPE_BANDS)
+
+
+def test_local_cubic_is_exact_for_a_cubic():
+    points = {x: 2.0 - 0.5 * x + 0.1 * x ** 2 - 0.003 * x ** 3 for x in (0, 4, 8, 12, 16, 20)}
+    for where in (1, 5, 10, 19):
+        assert rt.local_cubic(points, where) == pytest.approx(2.0 - 0.5 * where + 0.1 * where ** 2
+                                                              - 0.003 * where ** 3, rel=1e-12)
+
+
+def test_local_cubic_needs_four_points():
+    with pytest.raises(rt.RingTableError):
+        rt.local_cubic({0: 1.0, 4: 2.0, 8: 3.0}, 2)
+
+
+def test_table_from_grid_recovers_a_smooth_ring():
+    table = rt.table_from_grid(grid_of(smooth_hz))
+    truth = smooth_table()
+    assert table.shape == (32, 128)
+    assert np.max(np.abs(table / truth - 1.0)) < 2e-5
+
+
+def test_table_from_grid_follows_the_bow():
+    # a straight fine curve would miss the middle by 6% of the fine range
+    table = rt.table_from_grid(grid_of(smooth_hz))
+    span = smooth_hz(16, 127) - smooth_hz(16, 0)
+    assert abs(table[16, 64] - smooth_hz(16, 64)) < 1e-3 * span
+
+
+def test_table_from_grid_missing_code_fails():
+    grid = grid_of(smooth_hz)
+    del grid[(rt.SHAPE_BANDS[1], rt.FINE_MID)]
+    with pytest.raises(rt.RingTableError):
+        rt.table_from_grid(grid)
+
+
+def test_table_from_grid_garbled_code_fails():
+    grid = grid_of(smooth_hz)
+    grid[(8, 0)] = float("nan")
+    with pytest.raises(rt.RingTableError):
+        rt.table_from_grid(grid)
+
+
+def test_nearest_code_known_answer():
+    table = smooth_table()
+    band, fine = rt.nearest_code(table, 625e6)
+    assert abs(table[band, fine] - 625e6) <= 0.5 * abs(table[band, fine + 1] - table[band, fine]) + 1.0
+    # the chosen band holds 625 MHz nearest its middle
+    middles = {b: 0.5 * (table[b, 0] + table[b, 127]) for b in range(32) if table[b, 0] <= 625e6 <= table[b, 127]}
+    assert band == min(middles, key=lambda b: abs(middles[b] - 625e6))
+
+
+def test_nearest_code_beyond_the_range_takes_the_end():
+    table = smooth_table()
+    assert rt.nearest_code(table, 2e9) == (0, 127)
+    assert rt.nearest_code(table, 1e8) == (31, 0)
+
+
+def test_step_correction_known_answer():
+    # coarse frequencies 1200 ppm low at 625 MHz, growing with f squared
+    table = smooth_table()
+    exact = table * (1.0 + 1200e-6 * (table / 625e6) ** 2)
+    coarse_a, coarse_b = table[12, 60], table[3, 50]
+    anchors = [(coarse_a, exact[12, 60]), (coarse_b, exact[3, 50])]
+    assert np.max(np.abs(rt.step_correction(table, anchors) / exact - 1.0)) < 1e-9
+    assert np.max(np.abs(rt.step_correction(table, anchors[::-1]) / exact - 1.0)) < 1e-9
+
+
+def test_step_correction_close_anchors_scale_evenly():
+    table = smooth_table()
+    anchors = [(625e6, 625.5e6), (626e6, 626.5e6 + 1.0)]
+    ratio = np.mean([625.5 / 625, (626.5e6 + 1.0) / 626e6])
+    assert np.allclose(rt.step_correction(table, anchors), table * ratio, rtol=1e-12)
+
+
+@pytest.mark.parametrize("anchors", [[], [(625e6, float("nan"))], [(0.0, 625e6)]])
+def test_step_correction_bad_anchor_fails(anchors):
+    with pytest.raises(rt.RingTableError):
+        rt.step_correction(smooth_table(), anchors)
+
+
+def test_checked_table_rejects_shape_and_values():
+    with pytest.raises(rt.RingTableError):
+        rt.checked_table(np.ones((32, 127)))
+    table = smooth_table()
+    table[3, 3] = -1.0
+    with pytest.raises(rt.RingTableError):
+        rt.checked_table(table)
+
+
+def test_model_table_with_a_stand_in_simulator(monkeypatch, tmp_path):
+    # the coarse runs read 1200 ppm low at 625 MHz, the exact runs read the truth
     asked = []
 
-    def fake_measure(codes, *args, **kwargs):
-        asked.extend(codes)
-        return [model_hz(band, fine) for band, fine in codes]
+    def fake_runs(sequences, header, netlist, workdir, vdd, jobs=1, window=rt.WINDOW_NS,
+                  step_ps=rt.TABLE_STEP_PS, least=rt.MIN_CROSSINGS, name="ring"):
+        asked.append((step_ps, [list(codes) for codes in sequences]))
+        low = 1.0 - (1200e-6 if step_ps == rt.TABLE_STEP_PS else 0.0)
+        return [[smooth_hz(*code) * (1.0 - (1.0 - low) * (smooth_hz(*code) / 625e6) ** 2) for code in codes]
+                for codes in sequences]
 
-    monkeypatch.setattr(rt, "measure", fake_measure)
-    cover, step, _, steps = rt.cover_and_step("header", "netlist", tmp_path)
-    assert cover == pytest.approx(100.0)
-    assert step == pytest.approx(0.55)
+    monkeypatch.setattr(rt, "run_sequences", fake_runs)
+    table = rt.model_table("header", "netlist", tmp_path, 1.8)
+    truth = smooth_table()
+    assert table.shape == (32, 128)
+    assert [step for step, _ in asked] == [rt.TABLE_STEP_PS, rt.EXACT_STEP_PS]
+    anchors = [code for codes in asked[1][1] for code in codes]
+    assert len(anchors) == 2
+    for code in anchors:
+        assert table[code] == pytest.approx(truth[code], rel=1e-9)
+    assert np.max(np.abs(table / truth - 1.0)) < 3e-5
 
-    # every reaching band is in the step table
-    reaching = [b for b in range(32) if model_hz(b, 127) >= 590e6 and model_hz(b, 0) <= 660e6]
-    assert {band for band, _ in steps} >= set(reaching)
+
+# ------------------------------------------------------------------------------
+# Band step and span
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("swap", [False, True])
+def test_band_step_takes_the_largest_pair(swap):
+    table = smooth_table()
+    bands = [10, 11, 12]
+    steps = [table[b, f] - table[b + 1, f] for b in (10, 11) for f in (0, 127)]
+    if swap:
+        table = table[::-1].copy()
+        bands = [31 - b for b in bands]
+    step, _ = rt.band_step(table, bands)
+    assert step == pytest.approx(max(steps))
 
 
-def test_cover_and_step_reports_a_gap(monkeypatch, tmp_path):
-    def gapped(band, fine):
-        # bands 0 to 31 at 10 MHz apart with a 5 MHz fine range leave gaps
-        return 800e6 - 10e6 * band + 5e6 * fine / 127
+@pytest.mark.parametrize("narrow", [10, 12])
+def test_band_step_takes_the_smallest_fine_range(narrow):
+    table = smooth_table()
+    table[narrow] = table[narrow, 0] + 0.5 * (table[narrow] - table[narrow, 0])
+    _, span = rt.band_step(table, [10, 11, 12])
+    assert span == pytest.approx(table[narrow, 127] - table[narrow, 0])
 
-    monkeypatch.setattr(rt, "measure", lambda codes, *a, **k: [gapped(b, f) for b, f in codes])
-    cover, _, _, _ = rt.cover_and_step("header", "netlist", tmp_path)
-    assert cover == pytest.approx(100 * 35 / 70, abs=1.0)
+
+def test_band_step_ratio_known_answer():
+    # bands 20 MHz apart with 50 MHz of fine range: 0.4
+    table = np.array([[900e6 - 20e6 * band + 50e6 * fine / 127 for fine in range(128)] for band in range(32)])
+    step, span = rt.band_step(table, [5, 6, 7])
+    assert step / span == pytest.approx(0.4)
+
+
+def test_band_step_without_neighbours_fails():
+    with pytest.raises(rt.RingTableError):
+        rt.band_step(smooth_table(), [4, 9])
+    with pytest.raises(rt.RingTableError):
+        rt.band_step(smooth_table(), [])
+
+
+def test_table_ranges():
+    ranges = rt.table_ranges(smooth_table())
+    assert ranges[0] == (smooth_hz(0, 0), smooth_hz(0, 127))
+    assert len(ranges) == 32
+
+
+# ------------------------------------------------------------------------------
+# Supply sensitivity
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("others", [[625.05e6, 624.9e6], [624.9e6, 625.05e6]])
+def test_largest_change_either_side(others):
+    assert rt.largest_change_ppm(625e6, others) == pytest.approx(160.0)
+
+
+def test_largest_change_garbled_input_fails():
+    with pytest.raises(rt.RingTableError):
+        rt.largest_change_ppm(625e6, [])
+    with pytest.raises(rt.RingTableError):
+        rt.largest_change_ppm(625e6, [float("nan")])
+    with pytest.raises(rt.RingTableError):
+        rt.largest_change_ppm(0.0, [625e6])
 
 
 # ------------------------------------------------------------------------------

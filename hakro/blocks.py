@@ -660,9 +660,9 @@ def timing_figures(time_s, wave, vdd, enable_s=1e-9):
     inside = (time_s >= low) & (time_s <= high)
     node = wave["v(xrx.p0)"]
     node_level = 0.5 * (np.max(node[inside]) + np.min(node[inside]))
-    ck0 = rising("v(xrx.ck0)", window=(low - 2e-9, high))
+    ck0 = rising("v(xrx.ck0)", window=(low - 2e-9, TIMING_STOP_S))
     period = float(np.median(np.diff(ck0)))
-    tree = edge_delays(rising("v(xrx.p0)", node_level), ck0[ck0 >= low], period / 2)
+    tree = edge_delays(rising("v(xrx.p0)", node_level), ck0[(ck0 >= low) & (ck0 <= high)], period / 2)
 
     # sampler clock quarters
     quarters = quarter_positions([rising(f"v(xrx.ck{phase})") for phase in (0, 90, 180, 270)])
@@ -675,6 +675,7 @@ def timing_figures(time_s, wave, vdd, enable_s=1e-9):
     changes = np.concatenate([crossings_both(time_s, wave[f"v(q{index})"], half) for index in range(16)])
     changes = changes[(changes >= low) & (changes <= TIMING_STOP_S)]
     deser = edge_delays(ck156, changes, 4 * period)
+    deser_ck0 = edge_delays(ck0, changes, period)
 
     # start and proportional step
     difference = wave["v(xrx.p0)"] - wave["v(xrx.p180)"]
@@ -689,6 +690,7 @@ def timing_figures(time_s, wave, vdd, enable_s=1e-9):
         "div_delay_s": divider,
         "deser_delay_s": float(np.mean(deser)),
         "deser_delay_spread_s": float(np.max(deser) - np.min(deser)),
+        "deser_ck0_delay_s": float(np.mean(deser_ck0)),
         "ring_start_s": start,
         "ring_settle_s": tau,
         "ring_step_ppm": step * 1e6,

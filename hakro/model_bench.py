@@ -41,28 +41,8 @@ def cpu_seconds():
 # Ring table
 # ------------------------------------------------------------------------------
 def ring_frequencies(corner, folder):
-    """32 x 128 ring frequencies at the corner, in Hz, with the method that made them."""
-    if hasattr(ring_table, "model_table"):
-        table = np.asarray(ring_table.model_table(corner.header, corner.netlist, folder, vdd=corner.vdd), dtype=float)
-        return table, "ring_table.model_table at the corner with the receiver's own loads"
-
-    # interim: fine ends of every fourth band, period straight in band and frequency in fine
-    bands = sorted(set(range(0, ring_table.BAND_MAX + 1, 4)) | {ring_table.BAND_MAX})
-    ends = ring_table.endpoint_table(corner.header, corner.netlist, folder, vdd=corner.vdd, bands=bands)
-    every = np.arange(ring_table.BAND_MAX + 1)
-    low = 1 / np.interp(every, bands, [1 / ends[(band, 0)] for band in bands])
-    high = 1 / np.interp(every, bands, [1 / ends[(band, ring_table.FINE_MAX)] for band in bands])
-    fine = np.arange(ring_table.FINE_MAX + 1) / ring_table.FINE_MAX
-    table = low[:, None] + fine[None, :] * (high - low)[:, None]
-    return table, ("interim: ring_table.endpoint_table at fine 0 and 127 of every fourth band, period straight "
-                   "in band and frequency straight in fine")
-
-
-def nearest_code(table, target_hz):
-    """(band, fine) whose table frequency is nearest the target."""
-    table = np.asarray(table, dtype=float)
-    index = int(np.argmin(np.abs(table - target_hz)))
-    return divmod(index, table.shape[1])
+    """32 x 128 ring frequencies at the corner, in Hz."""
+    return np.asarray(ring_table.model_table(corner.header, corner.netlist, folder, vdd=corner.vdd), dtype=float)
 
 
 def step_at(table, band, fine):
@@ -79,12 +59,12 @@ def measure(corner, folder, rate_bps, channel):
     folder = pathlib.Path(folder)
 
     def ring_chain():
-        table, method = ring_frequencies(corner, folder / "ring")
-        band, fine = nearest_code(table, rate_bps / 2)
+        table = ring_frequencies(corner, folder / "ring")
+        band, fine = ring_table.nearest_code(table, rate_bps / 2)
         timing = blocks.measure_timing(corner, folder / "timing", rate_bps, band, fine)
         noise = blocks.measure_dac_noise(corner, folder / "dac", fine, timing["ring_vtop_v"])
         temperature = blocks.measure_ring_temperature(corner, folder / "ring_temp", band, fine)
-        return {"table": table, "table_method": method, "start_band": band, "start_fine": fine,
+        return {"table": table, "start_band": band, "start_fine": fine,
                 **timing, **noise, **temperature}
 
     def front_chain():
@@ -144,7 +124,8 @@ def parameters(found, corner, rate_bps):
         "temp_c": "corner temperature",
         "vdd": "receiver supply at the corner",
         "ui_s": "bit period of the bench's rate, at which the pulses were taken",
-        "ring_table": f"{found['table_method']}, Hz at pup = pdn = 0",
+        "ring_table": "ring_table.model_table at the corner, ring with clk_buf and clk_load on every node, "
+                      "Hz at pup = pdn = 0",
         "prop_units": f"1 + 2 kp by the design of ring_dac; timing.sp measured {prop_measured:.2f} fine steps "
                       f"at kp = {TIMING_KP}",
         "ring_jitter_s": f"estimate, no periodic noise analysis here: ring_dac current noise "
@@ -250,6 +231,7 @@ BLOCK_FIGURES = [
     ("sampler_noise_mv", 1e3, "sampler_noise_v"),
     ("sampler_aperture_ps", 1e12, "sampler_aperture_s"), ("sampler_clk_to_q_ps", 1e12, "sampler_clk_to_q_s"),
     ("clk_tree_ps", 1e12, "clk_tree_s"), ("deser_delay_ns", 1e9, "deser_delay_s"),
+    ("deser_ck0_delay_ps", 1e12, "deser_ck0_delay_s"),
     ("ring_start_ns", 1e9, "ring_start_s"), ("ring_settle_ps", 1e12, "ring_settle_s"),
     ("ring_prop_step_ppm", 1, "ring_step_ppm"), ("ring_check_mhz", 1e-6, "ring_hz"),
     ("ring_vtop_v", 1, "ring_vtop_v"), ("ring_tc_ppm_per_c", 1e6, "ring_tc_per_c"),
@@ -319,6 +301,7 @@ def run(where, rate, channel, folder):
         "wander_uipp": estimate["wander_uipp"],
         "wander_sj_uipp": estimate["wander_sj_uipp"],
         "margin_mv": estimate["margin_pad_mv"],
+        "baseline_sigma_uv": estimate["wander_sigma_pad_uv"],
         "eye_height_mv": estimate["eye_smp_mv"],
         "amp_eye_mv": estimate["eye_amp_mv"],
         "pad_eye_mv": estimate["eye_pad_mv"],

@@ -332,6 +332,7 @@ def test_timing_figures_known_answer():
     assert found["quad_error_s"] == pytest.approx(quarters, abs=0.5e-12)
     assert found["div_delay_s"] == pytest.approx([100e-12, 250e-12, 360e-12], abs=2e-12)
     assert found["deser_delay_s"] == pytest.approx(3.07e-9, abs=5e-12)
+    assert found["deser_ck0_delay_s"] == pytest.approx(0.12e-9, abs=5e-12)
     assert found["ring_settle_s"] == pytest.approx(0.5e-9, rel=0.15)
     assert found["ring_step_ppm"] == pytest.approx(5000, rel=0.05)
     assert found["ring_hz"] == pytest.approx(625e6, rel=1e-3)

@@ -152,12 +152,13 @@ def test_read_refuses_a_bit_that_is_no_whole_number_of_steps(folder):
 # ------------------------------------------------------------------------------
 # Codes and model output
 # ------------------------------------------------------------------------------
-def test_nearest_code_and_step():
+def test_step_at_codes():
     _, _, table, _ = sample()
-    band, fine = model_bench.nearest_code(table, 625.2e6)
-    assert table[band, fine] == pytest.approx(625.2e6, abs=0.2e6)
+    table[3, 64:] += 0.2e6 * np.arange(64)
     assert model_bench.step_at(table, 3, 0) == pytest.approx(0.4e6)
-    assert model_bench.step_at(table, 3, 127) == pytest.approx(0.4e6)
+    assert model_bench.step_at(table, 3, 10) == pytest.approx(0.4e6)
+    assert model_bench.step_at(table, 3, 100) == pytest.approx(0.6e6)
+    assert model_bench.step_at(table, 3, 127) == pytest.approx(0.6e6)
 
 
 def fake_model(tmp_path, text, code=0):

@@ -18,15 +18,12 @@ xbias   iref    nbias   pbias   vgn     vgp     vdd     0       rx_bias
 * ------------------------------------------------------------------------------
 * Ring with a clock buffer on every node
 * ------------------------------------------------------------------------------
-* Each buffer carries the gate area of a sampler clock pin and a deserialiser
-* phase pin with 12 fF of wire, as the receiver's odd phases do.
+* Each buffer carries the load of a sampler phase, as in the receiver.
 xring   en band4 band3 band2 band1 band0 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 +       pup pdn kp1 kp0 nbias p0 p45 p90 p135 p180 p225 p270 p315 vdd 0 ring
 .subckt phase_load in vdd vss
 xbuf    in      out     vdd     vss     clk_buf
-xpn     vss     out     vss     vss     sky130_fd_pr__nfet_01v8  w=8.1   l=0.15  ad=2.35  as=2.35  pd=16.78  ps=16.78
-xpp     vdd     out     vdd     vdd     sky130_fd_pr__pfet_01v8  w=5.15  l=0.15  ad=1.49  as=1.49  pd=10.88  ps=10.88
-cwire   out     vss     12f
+xload   out     vdd     vss     clk_load
 .ends phase_load
 xl0     p0      vdd     0       phase_load
 xl45    p45     vdd     0       phase_load

@@ -29,7 +29,7 @@ TIMING_STEP_S = 19.5e-9      # proportional step on the ring in the timing deck
 TIMING_STOP_S = 27.5e-9
 TIMING_WINDOW_S = (6e-9, 19e-9)
 SETTLE_WINDOW_S = 8e-9
-SETTLE_BEFORE_S = 6e-9
+SETTLE_BEFORE_S = 7e-9
 TEMP_STEP_C = 5.0
 
 

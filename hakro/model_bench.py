@@ -267,6 +267,7 @@ def run(where, rate, channel, folder):
     victim = found["pulses"]["pulse_victim"]
     figures["pulse_peak_mv"] = float(np.max(victim)) * 1e3
     figures["fext_peak_mv"] = max(float(np.max(np.abs(found["pulses"][name]))) for name in ("pulse_fext1", "pulse_fext2")) * 1e3
+    figures["blocks_cpu_s"] = measured
     for name, value in figures.items():
         emit(name, value)
 
@@ -311,6 +312,5 @@ def run(where, rate, channel, folder):
     }
     for name, value in model.items():
         emit(name, value)
-    emit("blocks_cpu_s", measured)
     emit("cpu_s", cpu_seconds() - start)
     return {**figures, **model}

@@ -144,8 +144,8 @@ def parameters(found, corner, rate_bps):
         "div_delay_s": "timing.sp, ck0 rise to ck312, ck156 and ck78 rises at vdd/2",
         "sampler_offset_v": f"assumed: the specification's {OFFSET_LIMIT_V * 1e3:g} mV untrimmed limit, + on d0 "
                             f"and e0, - on d1 and e1, added to the input; sampler.sp measured "
-                            f"{found['sampler_systematic_offset_v'] * 1e3:.3g} mV without mismatch, and a threshold "
-                            f"{found['sampler_memory_v'] * 1e3:.3g} mV higher after a high decision than after a low one",
+                            f"{found['sampler_systematic_offset_v'] * 1e3:.3g} mV without mismatch, and the threshold after a "
+                            f"high decision less that after a low one is {found['sampler_memory_v'] * 1e3:.3g} mV",
         "sampler_noise_v": "estimate, 4 kT gamma / integral of the input pair's gm up to regeneration, gamma 1 "
                            "(sampler.sp), after Razavi's StrongARM analysis (IEEE SSC Magazine, 2015)",
         "sampler_aperture_s": f"sampler.sp, 10% to 90% of the sampling function over 0.8, from "

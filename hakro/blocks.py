@@ -25,12 +25,13 @@ BOXCAR_SHARE = 0.8           # share of a boxcar between its 10% and 90% points
 PULSE_STEPS_PER_UI = 32
 PULSE_UI = 12
 PULSE_LEAD_BITS = 3
-TIMING_STEP_S = 19.5e-9      # proportional step on the ring in the timing deck
-TIMING_STOP_S = 27.5e-9
-TIMING_WINDOW_S = (6e-9, 19e-9)
-SETTLE_WINDOW_S = 8e-9
+TIMING_STEP_S = 17.5e-9      # proportional step on the ring in the timing deck
+TIMING_STOP_S = 24e-9
+TIMING_WINDOW_S = (5e-9, 17e-9)
+SETTLE_WINDOW_S = 6.5e-9
 SETTLE_BEFORE_S = 7e-9
 TEMP_STEP_C = 5.0
+APERTURE_SPAN_S = (2.2e-9, 2.75e-9)   # step times searched around the sampler's clock rise at 2.4 ns
 
 
 class BlockError(RuntimeError):
@@ -604,12 +605,17 @@ def measure_limits(corner, folder, swing_v=0.6):
 def measure_sampler(corner, folder, common_mode_v):
     wire = [f"cw_smp_p inp 0 {wire_load('smp_p')}", f"cw_smp_n inn 0 {wire_load('smp_n')}"]
     tokens = {"HEADER": corner.header, "NETLIST": corner.netlist, "VCM": f"{common_mode_v:.6g}",
-              "WIRE": "\n".join(wire)}
+              "WIRE": "\n".join(wire), "EARLY": f"{APERTURE_SPAN_S[0]:g}", "LATE": f"{APERTURE_SPAN_S[1]:g}"}
     log = run_deck(render("sampler.sp", tokens), folder, "sampler")
     names = ["sampler_threshold_high_v", "sampler_threshold_low_v", "sampler_t10_s", "sampler_t90_s",
              "sampler_clock_s", "sampler_gm_int", "sampler_clk_to_q_s"]
     values = figures(log, names)
     high, low = values["sampler_threshold_high_v"], values["sampler_threshold_low_v"]
+    margin = 5e-12
+    if not (APERTURE_SPAN_S[0] + margin < values["sampler_t10_s"] < values["sampler_t90_s"]
+            < APERTURE_SPAN_S[1] - margin):
+        raise BlockError(f"the sampling function ({values['sampler_t10_s']:g} to {values['sampler_t90_s']:g} s) "
+                         f"is not inside the searched span {APERTURE_SPAN_S}")
     return {
         "sampler_systematic_offset_v": -(high + low) / 2,
         "sampler_memory_v": high - low,

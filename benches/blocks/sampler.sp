@@ -112,7 +112,7 @@ foreach before 0.05 -0.05
     set ok = 0
   end
   destroy all
-  repeat 8
+  repeat 7
     let mid = ($lo + $hi) / 2
     set mid = "$&mid"
     alterparam vid = $mid
@@ -150,8 +150,8 @@ foreach share 0.9 0.1
   set below = "$&below"
   alterparam vid = $below
   alterparam vstep = 0.1
-  set early = 1.9n
-  set late = 2.65n
+  set early = @EARLY@
+  set late = @LATE@
   repeat 8
     let mid = ($early + $late) / 2
     set mid = "$&mid"

@@ -126,9 +126,9 @@ def parameters(found, corner, rate_bps):
         "ui_s": "bit period of the bench's rate, at which the pulses were taken",
         "ring_table": "ring_table.model_table at the corner, ring with clk_buf and clk_load on every node, "
                       "Hz at pup = pdn = 0",
-        "prop_units": f"1 + 2 kp by the design of ring_dac; timing.sp measured {prop_measured:.2f} fine steps "
-                      f"at kp = {TIMING_KP}",
-        "ring_jitter_s": f"estimate, no periodic noise analysis here: ring_dac current noise "
+        "prop_units": f"1 + 2 kp by the design of ring_dac, where timing.sp measured {prop_measured:.2f} table "
+                      f"steps at kp = {TIMING_KP}",
+        "ring_jitter_s": f"estimate, since ngspice has no periodic noise analysis. The ring_dac current noise of "
                          f"{found['dac_noise_1mhz']:.3g} A/rtHz at 1 MHz (dac_noise.sp .noise) times "
                          f"{sensitivity:.3g} Hz/A gives sigma^2 = S_f/(2 f0^3) = ({dac * 1e12:.3g} ps)^2, and the "
                          f"stages' own bound 7.33 kT/(P f0) after Abidi (IEEE JSSC 41(8), 2006) adds "
@@ -137,15 +137,16 @@ def parameters(found, corner, rate_bps):
                          f"{corner.temp_c + blocks.TEMP_STEP_C:g} C",
         "ring_start_s": "timing.sp, enable edge to 80% of the final swing on p0 - p180, supply settled",
         "ring_settle_s": f"timing.sp, first-order fit to the ring phase after a pup edge at kp = {TIMING_KP} "
-                         f"({found['ring_step_ppm']:.0f} ppm); the step lands within a half period and "
+                         f"({found['ring_step_ppm']:.0f} ppm). The step lands within a half period and "
                          f"overshoots, so the fit is short",
         "clk_tree_s": "timing.sp, p0 at mid swing to the 0 degree sampler clock pin at vdd/2",
         "quad_error_s": "timing.sp, rising sampler clock pins against quarters of each ck0 cycle",
         "div_delay_s": "timing.sp, ck0 rise to ck312, ck156 and ck78 rises at vdd/2",
-        "sampler_offset_v": f"assumed: the specification's {OFFSET_LIMIT_V * 1e3:g} mV untrimmed limit, + on d0 "
-                            f"and e0, - on d1 and e1, added to the input; sampler.sp measured "
-                            f"{found['sampler_systematic_offset_v'] * 1e3:.3g} mV without mismatch, and the threshold after a "
-                            f"high decision less that after a low one is {found['sampler_memory_v'] * 1e3:.3g} mV",
+        "sampler_offset_v": f"assumed, the specification's {OFFSET_LIMIT_V * 1e3:g} mV untrimmed limit added to the "
+                            f"input, + on d0 and e0 and - on d1 and e1. sampler.sp measured "
+                            f"{found['sampler_systematic_offset_v'] * 1e3:.3g} mV without mismatch, and the threshold "
+                            f"after a high decision less that after a low one is "
+                            f"{found['sampler_memory_v'] * 1e3:.3g} mV",
         "sampler_noise_v": "estimate, 4 kT gamma / integral of the input pair's gm up to regeneration, gamma 1 "
                            "(sampler.sp), after Razavi's StrongARM analysis (IEEE SSC Magazine, 2015)",
         "sampler_aperture_s": f"sampler.sp, 10% to 90% of the sampling function over 0.8, from "
@@ -221,22 +222,37 @@ def run_model(binary, params_folder, command, options, log_folder):
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
+# printed name, scale, measured key
 BLOCK_FIGURES = [
-    ("amp_gain", 1, "amp_gain"), ("amp_gain_625", 1, "amp_gain_nyquist"), ("amp_zero_khz", 1e-3, "amp_zero_hz"),
-    ("amp_pole_ghz", 1e-9, "amp_pole_hz"), ("amp_limit_mv", 1e3, "amp_limit_v"), ("buf_gain", 1, "buf_gain"),
-    ("buf_pole_ghz", 1e-9, "buf_pole_hz"), ("buf_limit_mv", 1e3, "buf_limit_v"),
-    ("amp_large_gain", 1, "amp_large_gain"), ("buf_large_gain", 1, "buf_large_gain"),
-    ("chain_gain_625", 1, "chain_gain_nyquist"), ("front_noise_mv", 1e3, "front_noise_v"),
-    ("sampler_systematic_offset_mv", 1e3, "sampler_systematic_offset_v"), ("sampler_memory_mv", 1e3, "sampler_memory_v"),
-    ("sampler_noise_mv", 1e3, "sampler_noise_v"),
-    ("sampler_aperture_ps", 1e12, "sampler_aperture_s"), ("sampler_clk_to_q_ps", 1e12, "sampler_clk_to_q_s"),
-    ("clk_tree_ps", 1e12, "clk_tree_s"), ("deser_delay_ns", 1e9, "deser_delay_s"),
-    ("deser_ck0_delay_ps", 1e12, "deser_ck0_delay_s"),
-    ("ring_start_ns", 1e9, "ring_start_s"), ("ring_settle_ps", 1e12, "ring_settle_s"),
-    ("ring_prop_step_ppm", 1, "ring_step_ppm"), ("ring_check_mhz", 1e-6, "ring_hz"),
-    ("ring_vtop_v", 1, "ring_vtop_v"), ("ring_tc_ppm_per_c", 1e6, "ring_tc_per_c"),
-    ("dac_ma", 1e3, "dac_a"), ("dac_noise_pa_rthz_1mhz", 1e12, "dac_noise_1mhz"),
-    ("dac_noise_pa_rthz_10mhz", 1e12, "dac_noise_10mhz"),
+    ("amp_gain",                     1,     "amp_gain"),
+    ("amp_gain_625",                 1,     "amp_gain_nyquist"),
+    ("amp_zero_khz",                 1e-3,  "amp_zero_hz"),
+    ("amp_pole_ghz",                 1e-9,  "amp_pole_hz"),
+    ("amp_limit_mv",                 1e3,   "amp_limit_v"),
+    ("amp_large_gain",               1,     "amp_large_gain"),
+    ("buf_gain",                     1,     "buf_gain"),
+    ("buf_pole_ghz",                 1e-9,  "buf_pole_hz"),
+    ("buf_limit_mv",                 1e3,   "buf_limit_v"),
+    ("buf_large_gain",               1,     "buf_large_gain"),
+    ("chain_gain_625",               1,     "chain_gain_nyquist"),
+    ("front_noise_mv",               1e3,   "front_noise_v"),
+    ("sampler_systematic_offset_mv", 1e3,   "sampler_systematic_offset_v"),
+    ("sampler_memory_mv",            1e3,   "sampler_memory_v"),
+    ("sampler_noise_mv",             1e3,   "sampler_noise_v"),
+    ("sampler_aperture_ps",          1e12,  "sampler_aperture_s"),
+    ("sampler_clk_to_q_ps",          1e12,  "sampler_clk_to_q_s"),
+    ("clk_tree_ps",                  1e12,  "clk_tree_s"),
+    ("deser_delay_ns",               1e9,   "deser_delay_s"),
+    ("deser_ck0_delay_ps",           1e12,  "deser_ck0_delay_s"),
+    ("ring_start_ns",                1e9,   "ring_start_s"),
+    ("ring_settle_ps",               1e12,  "ring_settle_s"),
+    ("ring_prop_step_ppm",           1,     "ring_step_ppm"),
+    ("ring_check_mhz",               1e-6,  "ring_hz"),
+    ("ring_vtop_v",                  1,     "ring_vtop_v"),
+    ("ring_tc_ppm_per_c",            1e6,   "ring_tc_per_c"),
+    ("dac_ma",                       1e3,   "dac_a"),
+    ("dac_noise_pa_rthz_1mhz",       1e12,  "dac_noise_1mhz"),
+    ("dac_noise_pa_rthz_10mhz",      1e12,  "dac_noise_10mhz"),
 ]
 
 
@@ -266,7 +282,8 @@ def run(where, rate, channel, folder):
     figures["table_error_pct"] = (found["ring_hz"] / at_start - 1) * 100
     victim = found["pulses"]["pulse_victim"]
     figures["pulse_peak_mv"] = float(np.max(victim)) * 1e3
-    figures["fext_peak_mv"] = max(float(np.max(np.abs(found["pulses"][name]))) for name in ("pulse_fext1", "pulse_fext2")) * 1e3
+    crosstalk = [found["pulses"][name] for name in ("pulse_fext1", "pulse_fext2")]
+    figures["fext_peak_mv"] = max(float(np.max(np.abs(pulse))) for pulse in crosstalk) * 1e3
     figures["blocks_cpu_s"] = measured
     for name, value in figures.items():
         emit(name, value)

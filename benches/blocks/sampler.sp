@@ -83,8 +83,9 @@ set noaskquit
 * Threshold after a high and after a low decision, bisection on the input
 * ------------------------------------------------------------------------------
 * The decision of the rise at 0.8 ns sets the history, and that of the rise at
-* 2.4 ns is read at 3.0 ns. Results live in variables, because each tran opens
-* a new plot.
+* 2.4 ns is read at 3.9 ns, because near its threshold the latch can take more
+* than half a period to resolve at the slow corner. Results live in variables,
+* because each tran opens a new plot.
 set ok = 1
 let vh = 0.9
 set vhalf = "$&vh"
@@ -94,10 +95,10 @@ foreach before 0.05 -0.05
   set hi = 0.025
   alterparam vid = $lo
   reset
-  tran 20p 3n
+  tran 20p 3.9n
   let vh = v(vdd)[0] / 2
   set vhalf = "$&vh"
-  meas tran qlo find v(d0) at=3n
+  meas tran qlo find v(d0) at=3.9n
   if qlo > $vhalf
     echo "error: decision high at -25 mV, threshold outside the search span"
     set ok = 0
@@ -105,8 +106,8 @@ foreach before 0.05 -0.05
   destroy all
   alterparam vid = $hi
   reset
-  tran 20p 3n
-  meas tran qhi find v(d0) at=3n
+  tran 20p 3.9n
+  meas tran qhi find v(d0) at=3.9n
   if qhi < $vhalf
     echo "error: decision low at +25 mV, threshold outside the search span"
     set ok = 0
@@ -117,8 +118,8 @@ foreach before 0.05 -0.05
     set mid = "$&mid"
     alterparam vid = $mid
     reset
-    tran 20p 3n
-    meas tran qmid find v(d0) at=3n
+    tran 20p 3.9n
+    meas tran qmid find v(d0) at=3.9n
     if qmid > $vhalf
       set hi = $mid
     else
@@ -157,8 +158,8 @@ foreach share 0.9 0.1
     set mid = "$&mid"
     alterparam tstep = $mid
     reset
-    tran 20p 3n
-    meas tran qmid find v(d0) at=3n
+    tran 20p 3.9n
+    meas tran qmid find v(d0) at=3.9n
     if qmid > $vhalf
       set early = $mid
     else

@@ -29,7 +29,8 @@ class BenchError(RuntimeError):
 
 
 def emit(name, value):
-    print(f"{name} = {value:.6g}", flush=True)
+    # adding 0.0 turns a negative zero into 0
+    print(f"{name} = {value + 0.0:.6g}", flush=True)
 
 
 def cpu_seconds():

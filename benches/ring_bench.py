@@ -24,10 +24,11 @@ STAGES = 4
 QUAD_BANDS = (0, 15, 31)
 QUAD_FROM_NS = 12.0
 
-# All band switches on, codes from kit inverters on vdd_logic, which steps from
-# vdd to 0.95 and 1.05 vdd, each held for a settle and a window.
+# Every code input high except pup (all band switches on, fine 127, pdn with
+# kp = 3), from kit inverters on vdd_logic, which steps from vdd to 0.95 and
+# 1.05 vdd, each held for a settle and a window.
 LOGIC_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-LOGIC_CODE = (31, 64)
+LOGIC_CODE = (31, 127)
 LOGIC_SCALES = (1.00, 0.95, 1.05)
 LOGIC_WINDOWS_NS = ((12.0, 20.0), (27.0, 35.0), (42.0, 50.0))
 LOGIC_SETTLE_NS = 7.0
@@ -56,7 +57,7 @@ def cover():
     reaching = ring_table.reaching_bands(ranges)
     if not reaching:
         raise RingTableError("no band reaches 590 to 660 MHz")
-    step, span = ring_table.band_step(table, reaching)
+    step, span, ratio = ring_table.band_step(table, reaching)
 
     # Fine steps are measured, not read from the table. In the schematic they
     # change smoothly with the band, so the two end bands hold the largest.
@@ -64,7 +65,7 @@ def cover():
     fines = [fine for pair in ring_table.STEP_PAIRS for fine in pair]
     codes = [(band, fine) for index, band in enumerate(ends) for fine in (fines if index % 2 == 0 else fines[::-1])]
     steps = dict(zip(codes, ring_table.measure(codes, header, netlist, folder / "steps", vdd=vdd,
-                                               step_ps=ring_table.TABLE_STEP_PS)))
+                                               step_ps=ring_table.PAIR_STEP_PS)))
     for (band, fine), hz in sorted(steps.items()):
         print(f"# step run  band {band:2d} fine {fine:3d}  {hz / 1e6:9.3f} MHz")
 
@@ -75,7 +76,7 @@ def cover():
     print(f"band_high_mhz = {table.max() / 1e6:.2f}")
     print(f"band_step_mhz = {step / 1e6:.3f}")
     print(f"fine_range_mhz = {span / 1e6:.3f}")
-    print(f"band_step_ratio = {step / span:.4f}")
+    print(f"band_step_ratio = {ratio:.4f}")
 
 
 # ------------------------------------------------------------------------------
@@ -144,7 +145,7 @@ def logic_deck(header, netlist, wave_path, vdd):
     band, fine = LOGIC_CODE
     bits = {f"band{bit}": (band >> bit) & 1 for bit in range(ring_table.BAND_BITS)}
     bits.update({f"fine{bit}": (fine >> bit) & 1 for bit in range(ring_table.FINE_BITS)})
-    bits.update({"pup": 0, "pdn": 0, "kp1": 0, "kp0": 0})
+    bits.update({"pup": 0, "pdn": 1, "kp1": 1, "kp0": 1})
     points = [(0.0, 1.0)]
     for (start, _), scale in zip(LOGIC_WINDOWS_NS[1:], LOGIC_SCALES[1:]):
         edge = start - LOGIC_SETTLE_NS

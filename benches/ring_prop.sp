@@ -36,14 +36,14 @@ xb180  p180  c180  vdd  0  clk_buf
 xb225  p225  c225  vdd  0  clk_buf
 xb270  p270  c270  vdd  0  clk_buf
 xb315  p315  c315  vdd  0  clk_buf
-cl0    c0    0  25f
-cl45   c45   0  25f
-cl90   c90   0  25f
-cl135  c135  0  25f
-cl180  c180  0  25f
-cl225  c225  0  25f
-cl270  c270  0  25f
-cl315  c315  0  25f
+xl0    c0    vdd  0  clk_load
+xl45   c45   vdd  0  clk_load
+xl90   c90   vdd  0  clk_load
+xl135  c135  vdd  0  clk_load
+xl180  c180  vdd  0  clk_load
+xl225  c225  vdd  0  clk_load
+xl270  c270  vdd  0  clk_load
+xl315  c315  vdd  0  clk_load
 
 .control
 set num_threads=1

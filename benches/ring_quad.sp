@@ -32,7 +32,7 @@ xrc  en hi hi hi hi hi hi lo lo lo lo lo lo lo lo lo lo nbias
 +    c0 c45 c90 c135 c180 c225 c270 c315 vdd 0 ring
 
 * ------------------------------------------------------------------------------
-* Clock buffers, 25 fF each
+* Clock buffers, each loaded by a sampler phase
 * ------------------------------------------------------------------------------
 xba0    a0    ka0    vdd  0  clk_buf
 xba45   a45   ka45   vdd  0  clk_buf
@@ -58,30 +58,30 @@ xbc180  c180  kc180  vdd  0  clk_buf
 xbc225  c225  kc225  vdd  0  clk_buf
 xbc270  c270  kc270  vdd  0  clk_buf
 xbc315  c315  kc315  vdd  0  clk_buf
-cla0    ka0    0  25f
-cla45   ka45   0  25f
-cla90   ka90   0  25f
-cla135  ka135  0  25f
-cla180  ka180  0  25f
-cla225  ka225  0  25f
-cla270  ka270  0  25f
-cla315  ka315  0  25f
-clb0    kb0    0  25f
-clb45   kb45   0  25f
-clb90   kb90   0  25f
-clb135  kb135  0  25f
-clb180  kb180  0  25f
-clb225  kb225  0  25f
-clb270  kb270  0  25f
-clb315  kb315  0  25f
-clc0    kc0    0  25f
-clc45   kc45   0  25f
-clc90   kc90   0  25f
-clc135  kc135  0  25f
-clc180  kc180  0  25f
-clc225  kc225  0  25f
-clc270  kc270  0  25f
-clc315  kc315  0  25f
+xla0    ka0    vdd  0  clk_load
+xla45   ka45   vdd  0  clk_load
+xla90   ka90   vdd  0  clk_load
+xla135  ka135  vdd  0  clk_load
+xla180  ka180  vdd  0  clk_load
+xla225  ka225  vdd  0  clk_load
+xla270  ka270  vdd  0  clk_load
+xla315  ka315  vdd  0  clk_load
+xlb0    kb0    vddbb  0  clk_load
+xlb45   kb45   vddbb  0  clk_load
+xlb90   kb90   vddbb  0  clk_load
+xlb135  kb135  vddbb  0  clk_load
+xlb180  kb180  vddbb  0  clk_load
+xlb225  kb225  vddbb  0  clk_load
+xlb270  kb270  vddbb  0  clk_load
+xlb315  kb315  vddbb  0  clk_load
+xlc0    kc0    vdd  0  clk_load
+xlc45   kc45   vdd  0  clk_load
+xlc90   kc90   vdd  0  clk_load
+xlc135  kc135  vdd  0  clk_load
+xlc180  kc180  vdd  0  clk_load
+xlc225  kc225  vdd  0  clk_load
+xlc270  kc270  vdd  0  clk_load
+xlc315  kc315  vdd  0  clk_load
 
 .control
 set num_threads=1

@@ -59,7 +59,7 @@ xrb3  enb hib hib hib hib hib hib hib hib hib hib hib hib lob lob lob lob nbiasb
 +    b3_0 b3_45 b3_90 b3_135 b3_180 b3_225 b3_270 b3_315 vddb 0 ring
 
 * ------------------------------------------------------------------------------
-* Clock buffers, 25 fF each
+* Clock buffers, each loaded by a sampler phase
 * ------------------------------------------------------------------------------
 xba0_0    a0_0    ka0_0    vdda  0  clk_buf
 xba0_45   a0_45   ka0_45   vdda  0  clk_buf
@@ -125,70 +125,70 @@ xbb3_180  b3_180  kb3_180  vddb  0  clk_buf
 xbb3_225  b3_225  kb3_225  vddb  0  clk_buf
 xbb3_270  b3_270  kb3_270  vddb  0  clk_buf
 xbb3_315  b3_315  kb3_315  vddb  0  clk_buf
-cla0_0    ka0_0    0  25f
-cla0_45   ka0_45   0  25f
-cla0_90   ka0_90   0  25f
-cla0_135  ka0_135  0  25f
-cla0_180  ka0_180  0  25f
-cla0_225  ka0_225  0  25f
-cla0_270  ka0_270  0  25f
-cla0_315  ka0_315  0  25f
-cla1_0    ka1_0    0  25f
-cla1_45   ka1_45   0  25f
-cla1_90   ka1_90   0  25f
-cla1_135  ka1_135  0  25f
-cla1_180  ka1_180  0  25f
-cla1_225  ka1_225  0  25f
-cla1_270  ka1_270  0  25f
-cla1_315  ka1_315  0  25f
-cla2_0    ka2_0    0  25f
-cla2_45   ka2_45   0  25f
-cla2_90   ka2_90   0  25f
-cla2_135  ka2_135  0  25f
-cla2_180  ka2_180  0  25f
-cla2_225  ka2_225  0  25f
-cla2_270  ka2_270  0  25f
-cla2_315  ka2_315  0  25f
-cla3_0    ka3_0    0  25f
-cla3_45   ka3_45   0  25f
-cla3_90   ka3_90   0  25f
-cla3_135  ka3_135  0  25f
-cla3_180  ka3_180  0  25f
-cla3_225  ka3_225  0  25f
-cla3_270  ka3_270  0  25f
-cla3_315  ka3_315  0  25f
-clb0_0    kb0_0    0  25f
-clb0_45   kb0_45   0  25f
-clb0_90   kb0_90   0  25f
-clb0_135  kb0_135  0  25f
-clb0_180  kb0_180  0  25f
-clb0_225  kb0_225  0  25f
-clb0_270  kb0_270  0  25f
-clb0_315  kb0_315  0  25f
-clb1_0    kb1_0    0  25f
-clb1_45   kb1_45   0  25f
-clb1_90   kb1_90   0  25f
-clb1_135  kb1_135  0  25f
-clb1_180  kb1_180  0  25f
-clb1_225  kb1_225  0  25f
-clb1_270  kb1_270  0  25f
-clb1_315  kb1_315  0  25f
-clb2_0    kb2_0    0  25f
-clb2_45   kb2_45   0  25f
-clb2_90   kb2_90   0  25f
-clb2_135  kb2_135  0  25f
-clb2_180  kb2_180  0  25f
-clb2_225  kb2_225  0  25f
-clb2_270  kb2_270  0  25f
-clb2_315  kb2_315  0  25f
-clb3_0    kb3_0    0  25f
-clb3_45   kb3_45   0  25f
-clb3_90   kb3_90   0  25f
-clb3_135  kb3_135  0  25f
-clb3_180  kb3_180  0  25f
-clb3_225  kb3_225  0  25f
-clb3_270  kb3_270  0  25f
-clb3_315  kb3_315  0  25f
+xla0_0    ka0_0    vdda  0  clk_load
+xla0_45   ka0_45   vdda  0  clk_load
+xla0_90   ka0_90   vdda  0  clk_load
+xla0_135  ka0_135  vdda  0  clk_load
+xla0_180  ka0_180  vdda  0  clk_load
+xla0_225  ka0_225  vdda  0  clk_load
+xla0_270  ka0_270  vdda  0  clk_load
+xla0_315  ka0_315  vdda  0  clk_load
+xla1_0    ka1_0    vdda  0  clk_load
+xla1_45   ka1_45   vdda  0  clk_load
+xla1_90   ka1_90   vdda  0  clk_load
+xla1_135  ka1_135  vdda  0  clk_load
+xla1_180  ka1_180  vdda  0  clk_load
+xla1_225  ka1_225  vdda  0  clk_load
+xla1_270  ka1_270  vdda  0  clk_load
+xla1_315  ka1_315  vdda  0  clk_load
+xla2_0    ka2_0    vdda  0  clk_load
+xla2_45   ka2_45   vdda  0  clk_load
+xla2_90   ka2_90   vdda  0  clk_load
+xla2_135  ka2_135  vdda  0  clk_load
+xla2_180  ka2_180  vdda  0  clk_load
+xla2_225  ka2_225  vdda  0  clk_load
+xla2_270  ka2_270  vdda  0  clk_load
+xla2_315  ka2_315  vdda  0  clk_load
+xla3_0    ka3_0    vdda  0  clk_load
+xla3_45   ka3_45   vdda  0  clk_load
+xla3_90   ka3_90   vdda  0  clk_load
+xla3_135  ka3_135  vdda  0  clk_load
+xla3_180  ka3_180  vdda  0  clk_load
+xla3_225  ka3_225  vdda  0  clk_load
+xla3_270  ka3_270  vdda  0  clk_load
+xla3_315  ka3_315  vdda  0  clk_load
+xlb0_0    kb0_0    vddb  0  clk_load
+xlb0_45   kb0_45   vddb  0  clk_load
+xlb0_90   kb0_90   vddb  0  clk_load
+xlb0_135  kb0_135  vddb  0  clk_load
+xlb0_180  kb0_180  vddb  0  clk_load
+xlb0_225  kb0_225  vddb  0  clk_load
+xlb0_270  kb0_270  vddb  0  clk_load
+xlb0_315  kb0_315  vddb  0  clk_load
+xlb1_0    kb1_0    vddb  0  clk_load
+xlb1_45   kb1_45   vddb  0  clk_load
+xlb1_90   kb1_90   vddb  0  clk_load
+xlb1_135  kb1_135  vddb  0  clk_load
+xlb1_180  kb1_180  vddb  0  clk_load
+xlb1_225  kb1_225  vddb  0  clk_load
+xlb1_270  kb1_270  vddb  0  clk_load
+xlb1_315  kb1_315  vddb  0  clk_load
+xlb2_0    kb2_0    vddb  0  clk_load
+xlb2_45   kb2_45   vddb  0  clk_load
+xlb2_90   kb2_90   vddb  0  clk_load
+xlb2_135  kb2_135  vddb  0  clk_load
+xlb2_180  kb2_180  vddb  0  clk_load
+xlb2_225  kb2_225  vddb  0  clk_load
+xlb2_270  kb2_270  vddb  0  clk_load
+xlb2_315  kb2_315  vddb  0  clk_load
+xlb3_0    kb3_0    vddb  0  clk_load
+xlb3_45   kb3_45   vddb  0  clk_load
+xlb3_90   kb3_90   vddb  0  clk_load
+xlb3_135  kb3_135  vddb  0  clk_load
+xlb3_180  kb3_180  vddb  0  clk_load
+xlb3_225  kb3_225  vddb  0  clk_load
+xlb3_270  kb3_270  vddb  0  clk_load
+xlb3_315  kb3_315  vddb  0  clk_load
 
 .control
 set num_threads=1

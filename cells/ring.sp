@@ -63,11 +63,14 @@ Xdac  nbias fine6 fine5 fine4 fine3 fine2 fine1 fine0 pup pdn kp1 kp0 vtop vdd v
 * While en is low, stage 1 is held apart (p0 low, p180 high), so the ring leaves
 * the even common-mode latch in which the operating point can otherwise settle.
 * The pull-up is fed from vdd because vtop is current-limited and sags under the
-* fight with stage 1, which would leave both outputs low.
+* fight with stage 1, which would leave both outputs low. Its gate is en restored
+* on vdd, because en from a low logic supply leaks it at 125 C.
 Xmeni  enb   en    vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
 Xmepi  enb   en    vdd   vdd   sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26
+Xmern  enr   enb   vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
+Xmerp  enr   enb   vdd   vdd   sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26
 Xmsn   p0    enb   vss   vss   sky130_fd_pr__nfet_01v8  w=4.5   l=0.15  m=4  ad=1.31   as=1.31   pd=9.58   ps=9.58
-Xmsp   p180  en    vdd   vdd   sky130_fd_pr__pfet_01v8  w=9     l=0.15  m=4  ad=2.61   as=2.61   pd=18.6   ps=18.6
+Xmsp   p180  enr   vdd   vdd   sky130_fd_pr__pfet_01v8  w=9     l=0.15  m=4  ad=2.61   as=2.61   pd=18.6   ps=18.6
 
 * ------------------------------------------------------------------------------
 * Wire loads

@@ -6,15 +6,15 @@
 * ------------------------------------------------------------------------------
 * Reference mirror
 * ------------------------------------------------------------------------------
-* seven copies of the rx_bias reference device give 350 uA, shared by 112
-* units of 3.1 uA
+* seven copies of the rx_bias reference device give 350 uA, shared by 106
+* units of 3.3 uA
 Xmsink  pref  nbias  vss  vss  sky130_fd_pr__nfet_01v8  w=5    l=0.5   m=7    ad=1.45   as=1.45   pd=10.6  ps=10.6
-Xmpref  pref  pref   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.7  l=0.5   m=112  ad=0.493  as=0.493  pd=3.98  ps=3.98
+Xmpref  pref  pref   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.7  l=0.5   m=106  ad=0.493  as=0.493  pd=3.98  ps=3.98
 
 * ------------------------------------------------------------------------------
 * Base current
 * ------------------------------------------------------------------------------
-Xmbase  iout  pref   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.7  l=0.5   m=920  ad=0.493  as=0.493  pd=3.98  ps=3.98
+Xmbase  iout  pref   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.7  l=0.5   m=880  ad=0.493  as=0.493  pd=3.98  ps=3.98
 
 * ------------------------------------------------------------------------------
 * Code inverters
@@ -39,6 +39,16 @@ Xink1   kpb1  kp1    vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122
 Xipk1   kpb1  kp1    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26
 Xink0   kpb0  kp0    vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
 Xipk0   kpb0  kp0    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26
+* pdn and kp gate pMOS switches whose sources sit near vdd, so they are
+* restored on vdd as well, to keep a low logic supply from leaking them on
+Xinpd   pdnb  pdn    vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
+Xippd   pdnb  pdn    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26
+Xinpr   pdnr  pdnb   vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
+Xippr   pdnr  pdnb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26
+Xinkr1  kpr1  kpb1   vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
+Xipkr1  kpr1  kpb1   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26
+Xinkr0  kpr0  kpb0   vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
+Xipkr0  kpr0  kpb0   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26
 
 * ------------------------------------------------------------------------------
 * Integral bits
@@ -75,13 +85,13 @@ Xsu2    iout  pupb   su2  vdd  sky130_fd_pr__pfet_01v8  w=1.7  l=0.15  m=4    ad
 * ------------------------------------------------------------------------------
 * pdn cuts the 1-unit group, and the 2 and 4 unit groups only with their kp bit
 Xmd0    dd0   pref   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.7  l=0.5   m=1    ad=0.493  as=0.493  pd=3.98  ps=3.98
-Xsd0    iout  pdn    dd0  vdd  sky130_fd_pr__pfet_01v8  w=1.7  l=0.15  m=1    ad=0.493  as=0.493  pd=3.98  ps=3.98
+Xsd0    iout  pdnr   dd0  vdd  sky130_fd_pr__pfet_01v8  w=1.7  l=0.15  m=1    ad=0.493  as=0.493  pd=3.98  ps=3.98
 Xmd1    dd1   pref   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.7  l=0.5   m=2    ad=0.493  as=0.493  pd=3.98  ps=3.98
-Xsd1    iout  pdn    dd1  vdd  sky130_fd_pr__pfet_01v8  w=1.7  l=0.15  m=2    ad=0.493  as=0.493  pd=3.98  ps=3.98
-Xtd1    iout  kp0    dd1  vdd  sky130_fd_pr__pfet_01v8  w=1.7  l=0.15  m=2    ad=0.493  as=0.493  pd=3.98  ps=3.98
+Xsd1    iout  pdnr   dd1  vdd  sky130_fd_pr__pfet_01v8  w=1.7  l=0.15  m=2    ad=0.493  as=0.493  pd=3.98  ps=3.98
+Xtd1    iout  kpr0   dd1  vdd  sky130_fd_pr__pfet_01v8  w=1.7  l=0.15  m=2    ad=0.493  as=0.493  pd=3.98  ps=3.98
 Xmd2    dd2   pref   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.7  l=0.5   m=4    ad=0.493  as=0.493  pd=3.98  ps=3.98
-Xsd2    iout  pdn    dd2  vdd  sky130_fd_pr__pfet_01v8  w=1.7  l=0.15  m=4    ad=0.493  as=0.493  pd=3.98  ps=3.98
-Xtd2    iout  kp1    dd2  vdd  sky130_fd_pr__pfet_01v8  w=1.7  l=0.15  m=4    ad=0.493  as=0.493  pd=3.98  ps=3.98
+Xsd2    iout  pdnr   dd2  vdd  sky130_fd_pr__pfet_01v8  w=1.7  l=0.15  m=4    ad=0.493  as=0.493  pd=3.98  ps=3.98
+Xtd2    iout  kpr1   dd2  vdd  sky130_fd_pr__pfet_01v8  w=1.7  l=0.15  m=4    ad=0.493  as=0.493  pd=3.98  ps=3.98
 
 * ------------------------------------------------------------------------------
 * Supply decoupling

@@ -30,14 +30,17 @@ BAND_SETTLE_NS = 5.0
 FAR_BAND_SETTLE_NS = 8.0
 NEXT_SETTLE_NS = 2.0
 NEAR_BANDS = 4
-WINDOW_NS = 6.0
+WINDOW_NS = 5.5
 EDGE_NS = 0.05
 MIN_CROSSINGS = 3
 
 # Largest time step in ps. The ring runs slow by about 1.9 ppm times the square
-# of the largest step (1200 ppm at 25 ps, 50 ppm at 5 ps), so the table is
-# taken at 25 ps and scaled to 5 ps at two codes.
-TABLE_STEP_PS = 25
+# of the largest step (1200 ppm at 25 ps, 450 ppm at 15 ps, 50 ppm at 5 ps),
+# and the time-step control scatters codes by up to 100 ppm at 25 ps and
+# 10 ppm at 15 ps. The table is taken at 15 ps and scaled to 5 ps at two codes,
+# and fine steps, which differ by 0.1%, are taken at 10 ps.
+TABLE_STEP_PS = 15
+PAIR_STEP_PS = 10
 EXACT_STEP_PS = 5
 
 # model table: grid of measured codes and the codes scaled to the fine step
@@ -149,11 +152,11 @@ def largest_step(table, bands, pairs=STEP_PAIRS):
 
 
 def band_step(table, bands):
-    """Largest band step between neighbouring bands of the list, and the smallest fine range, in Hz.
+    """Worst neighbouring pair of the bands as (band step, fine range, ratio), in Hz.
 
-    The band step of bands b and b + 1 is the larger of their differences at
-    fine 0 and at fine 127. The fine range of a band is its span from fine 0
-    to fine 127.
+    The step of bands b and b + 1 is the larger of their differences at fine 0
+    and at fine 127, and it is taken against the smaller fine range of the two
+    (fine 0 to fine 127). The pair with the largest ratio is returned.
     """
     table = checked_table(table)
     bands = sorted(bands)
@@ -162,12 +165,15 @@ def band_step(table, bands):
     pairs = [(band, band + 1) for band in bands if band + 1 in bands]
     if not pairs:
         raise RingTableError(f"bands {bands} hold no neighbouring pair")
-    step = max(abs(table[first, fine] - table[second, fine])
-               for first, second in pairs for fine in (0, FINE_MAX))
-    span = min(abs(table[band, FINE_MAX] - table[band, 0]) for band in bands)
-    if span <= 0.0:
-        raise RingTableError("a band has no fine range")
-    return float(step), float(span)
+    worst = None
+    for first, second in pairs:
+        step = max(abs(table[first, fine] - table[second, fine]) for fine in (0, FINE_MAX))
+        span = min(abs(table[band, FINE_MAX] - table[band, 0]) for band in (first, second))
+        if span <= 0.0:
+            raise RingTableError(f"band {first} or {second} has no fine range")
+        if worst is None or step / span > worst[2]:
+            worst = (float(step), float(span), float(step / span))
+    return worst
 
 
 def checked_table(table):

@@ -417,31 +417,43 @@ def test_model_table_with_a_stand_in_simulator(monkeypatch, tmp_path):
 # ------------------------------------------------------------------------------
 # Band step and span
 # ------------------------------------------------------------------------------
-@pytest.mark.parametrize("swap", [False, True])
-def test_band_step_takes_the_largest_pair(swap):
-    table = smooth_table()
-    bands = [10, 11, 12]
-    steps = [table[b, f] - table[b + 1, f] for b in (10, 11) for f in (0, 127)]
-    if swap:
-        table = table[::-1].copy()
-        bands = [31 - b for b in bands]
-    step, _ = rt.band_step(table, bands)
-    assert step == pytest.approx(max(steps))
-
-
-@pytest.mark.parametrize("narrow", [10, 12])
-def test_band_step_takes_the_smallest_fine_range(narrow):
-    table = smooth_table()
-    table[narrow] = table[narrow, 0] + 0.5 * (table[narrow] - table[narrow, 0])
-    _, span = rt.band_step(table, [10, 11, 12])
-    assert span == pytest.approx(table[narrow, 127] - table[narrow, 0])
+def linear_table(steps, span=50e6):
+    """Bands falling by the given steps from 900 MHz, each with the same fine range."""
+    tops = 900e6 - np.concatenate(([0.0], np.cumsum(steps)))
+    return np.array([[top - span + span * fine / 127 for fine in range(128)] for top in tops])
 
 
 def test_band_step_ratio_known_answer():
     # bands 20 MHz apart with 50 MHz of fine range: 0.4
-    table = np.array([[900e6 - 20e6 * band + 50e6 * fine / 127 for fine in range(128)] for band in range(32)])
-    step, span = rt.band_step(table, [5, 6, 7])
-    assert step / span == pytest.approx(0.4)
+    step, span, ratio = rt.band_step(linear_table([20e6] * 31), [5, 6, 7])
+    assert (step, span) == (pytest.approx(20e6), pytest.approx(50e6))
+    assert ratio == pytest.approx(0.4)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_band_step_takes_the_worst_pair(swap):
+    steps = [15e6] * 31
+    steps[10 if swap else 11] = 18e6
+    _, _, ratio = rt.band_step(linear_table(steps), [10, 11, 12])
+    assert ratio == pytest.approx(18e6 / 50e6)
+
+
+@pytest.mark.parametrize("narrow", [10, 11])
+def test_band_step_takes_the_smaller_range_of_a_pair(narrow):
+    table = linear_table([15e6] * 31)
+    table[narrow] = table[narrow, 0] + 0.8 * (table[narrow] - table[narrow, 0])
+    step, span, ratio = rt.band_step(table, [10, 11])
+    assert span == pytest.approx(40e6)
+    # narrowing moves a top end by 10 MHz, which widens the step at fine 127 only below
+    assert step == pytest.approx(15e6 if narrow == 10 else 25e6)
+    assert ratio == pytest.approx(step / 40e6)
+
+
+def test_band_step_reads_either_code_end():
+    table = linear_table([15e6] * 31)
+    table[11, 0] -= 3e6
+    step, _, _ = rt.band_step(table, [10, 11])
+    assert step == pytest.approx(18e6)
 
 
 def test_band_step_without_neighbours_fails():

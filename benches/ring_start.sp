@@ -10,10 +10,26 @@ ring_start  start from the operating point and from a supply ramp
 vsa     vdda    0       {vdd}
 vsb     srcb    0       pwl(0 0 1n {vdd})
 rsb     srcb    vddb    0.5
-iefa    vdda    nbiasa  50u
-iefb    vddb    nbiasb  pwl(0 0 1n 50u)
-xmrefa  nbiasa  nbiasa  0  0  sky130_fd_pr__nfet_01v8  w=5  l=0.5  ad=1.45  as=1.45  pd=10.6  ps=10.6
-xmrefb  nbiasb  nbiasb  0  0  sky130_fd_pr__nfet_01v8  w=5  l=0.5  ad=1.45  as=1.45  pd=10.6  ps=10.6
+
+* ------------------------------------------------------------------------------
+* Bias: one rx_bias and 50 uA reference for each ring, as in the receiver
+* ------------------------------------------------------------------------------
+irefa0   vdda   irefa0   50u
+xbiasa0  irefa0   nbiasa0  pbiasa0  vgna0  vgpa0  vdda  0  rx_bias
+irefa1   vdda   irefa1   50u
+xbiasa1  irefa1   nbiasa1  pbiasa1  vgna1  vgpa1  vdda  0  rx_bias
+irefa2   vdda   irefa2   50u
+xbiasa2  irefa2   nbiasa2  pbiasa2  vgna2  vgpa2  vdda  0  rx_bias
+irefa3   vdda   irefa3   50u
+xbiasa3  irefa3   nbiasa3  pbiasa3  vgna3  vgpa3  vdda  0  rx_bias
+irefb0   vddb   irefb0   pwl(0 0 1n 50u)
+xbiasb0  irefb0   nbiasb0  pbiasb0  vgnb0  vgpb0  vddb  0  rx_bias
+irefb1   vddb   irefb1   pwl(0 0 1n 50u)
+xbiasb1  irefb1   nbiasb1  pbiasb1  vgnb1  vgpb1  vddb  0  rx_bias
+irefb2   vddb   irefb2   pwl(0 0 1n 50u)
+xbiasb2  irefb2   nbiasb2  pbiasb2  vgnb2  vgpb2  vddb  0  rx_bias
+irefb3   vddb   irefb3   pwl(0 0 1n 50u)
+xbiasb3  irefb3   nbiasb3  pbiasb3  vgnb3  vgpb3  vddb  0  rx_bias
 
 * ------------------------------------------------------------------------------
 * Enable edges at 2 ns (a) and 4 ns (b)
@@ -34,28 +50,28 @@ rlob    lob     0       1k
 * Rings: band 0 and 31, fine 0 and 127, on each supply
 * ------------------------------------------------------------------------------
 * band 0, fine 0
-xra0  ena loa loa loa loa loa loa loa loa loa loa loa loa loa loa loa loa nbiasa
+xra0  ena loa loa loa loa loa loa loa loa loa loa loa loa loa loa loa loa nbiasa0
 +    a0_0 a0_45 a0_90 a0_135 a0_180 a0_225 a0_270 a0_315 vdda 0 ring
 * band 0, fine 127
-xra1  ena loa loa loa loa loa hia hia hia hia hia hia hia loa loa loa loa nbiasa
+xra1  ena loa loa loa loa loa hia hia hia hia hia hia hia loa loa loa loa nbiasa1
 +    a1_0 a1_45 a1_90 a1_135 a1_180 a1_225 a1_270 a1_315 vdda 0 ring
 * band 31, fine 0
-xra2  ena hia hia hia hia hia loa loa loa loa loa loa loa loa loa loa loa nbiasa
+xra2  ena hia hia hia hia hia loa loa loa loa loa loa loa loa loa loa loa nbiasa2
 +    a2_0 a2_45 a2_90 a2_135 a2_180 a2_225 a2_270 a2_315 vdda 0 ring
 * band 31, fine 127
-xra3  ena hia hia hia hia hia hia hia hia hia hia hia hia loa loa loa loa nbiasa
+xra3  ena hia hia hia hia hia hia hia hia hia hia hia hia loa loa loa loa nbiasa3
 +    a3_0 a3_45 a3_90 a3_135 a3_180 a3_225 a3_270 a3_315 vdda 0 ring
 * band 0, fine 0
-xrb0  enb lob lob lob lob lob lob lob lob lob lob lob lob lob lob lob lob nbiasb
+xrb0  enb lob lob lob lob lob lob lob lob lob lob lob lob lob lob lob lob nbiasb0
 +    b0_0 b0_45 b0_90 b0_135 b0_180 b0_225 b0_270 b0_315 vddb 0 ring
 * band 0, fine 127
-xrb1  enb lob lob lob lob lob hib hib hib hib hib hib hib lob lob lob lob nbiasb
+xrb1  enb lob lob lob lob lob hib hib hib hib hib hib hib lob lob lob lob nbiasb1
 +    b1_0 b1_45 b1_90 b1_135 b1_180 b1_225 b1_270 b1_315 vddb 0 ring
 * band 31, fine 0
-xrb2  enb hib hib hib hib hib lob lob lob lob lob lob lob lob lob lob lob nbiasb
+xrb2  enb hib hib hib hib hib lob lob lob lob lob lob lob lob lob lob lob nbiasb2
 +    b2_0 b2_45 b2_90 b2_135 b2_180 b2_225 b2_270 b2_315 vddb 0 ring
 * band 31, fine 127
-xrb3  enb hib hib hib hib hib hib hib hib hib hib hib hib lob lob lob lob nbiasb
+xrb3  enb hib hib hib hib hib hib hib hib hib hib hib hib lob lob lob lob nbiasb3
 +    b3_0 b3_45 b3_90 b3_135 b3_180 b3_225 b3_270 b3_315 vddb 0 ring
 
 * ------------------------------------------------------------------------------

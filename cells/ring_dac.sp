@@ -6,10 +6,11 @@
 * ------------------------------------------------------------------------------
 * Reference mirror
 * ------------------------------------------------------------------------------
-* seven copies of the rx_bias reference device give 350 uA, shared by 106
-* units of 3.3 uA
-Xmsink  pref  nbias  vss  vss  sky130_fd_pr__nfet_01v8  w=5    l=0.5   m=7    ad=1.45   as=1.45   pd=10.6  ps=10.6
-Xmpref  pref  pref   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.7  l=0.5   m=106  ad=0.493  as=0.493  pd=3.98  ps=3.98
+* Ten copies of the rx_bias reference device give 500 uA, shared by 151 units
+* of 3.3 uA. The shared gate carries about 9 pF, and this current brings it
+* down within a few ns of a supply ramp.
+Xmsink  pref  nbias  vss  vss  sky130_fd_pr__nfet_01v8  w=5    l=0.5   m=10   ad=1.45   as=1.45   pd=10.6  ps=10.6
+Xmpref  pref  pref   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.7  l=0.5   m=151  ad=0.493  as=0.493  pd=3.98  ps=3.98
 
 * ------------------------------------------------------------------------------
 * Base current

@@ -46,8 +46,9 @@ xpin270 ck270   vdd     0       phase_pin
 * Inputs at the buffer's common mode
 * ------------------------------------------------------------------------------
 * vprev is held for the decision at 0.8 ns, then vid, with vstep added at tstep.
-* vamp alternates in sign every 1.6 ns with edges midway between decisions. The sources have 50 ohm, so
-* the aperture leaves out the buffer's pole, which the front-end response holds.
+* vamp alternates in sign every 1.6 ns with edges midway between decisions. The
+* sources have 50 ohm, so the aperture leaves out the buffer's pole, which the
+* front-end response already holds.
 vinp    inp_s   0       pwl(0 {@VCM@+vprev/2} 1.59n {@VCM@+vprev/2} 1.6n {@VCM@+vid/2}
 +                       {tstep} {@VCM@+vid/2} {tstep+10p} {@VCM@+vid/2+vstep/2})
 vinn    inn_s   0       pwl(0 {@VCM@-vprev/2} 1.59n {@VCM@-vprev/2} 1.6n {@VCM@-vid/2}

@@ -276,6 +276,10 @@ def main():
     args = parser.parse_args()
     where = corner()
     folder = where["dir"]
+    if args.mode == "model":
+        from hakro import model_bench
+        model_bench.run(where, args.rate, CHANNELS[args.crosstalk_db], folder)
+        return 0
 
     # block table
     vdd = where["vdd"]

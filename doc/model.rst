@@ -113,8 +113,10 @@ div_delay_s after the ck0 rise behind it. It has no reset and starts from a stat
 2.6 Deserialiser
 ----------------
 
-model_deser gives the word of the circuit's own order (Samplers, section 2). Its q changes deser_delay_s after a
-ck156 rise raised by ck0 rise n, to the d0, d1, e0 and e1 samples of ck0 cycles n - 2 to n + 1. An assertion
+model_deser gives the word of the circuit's own order (Samplers, section 2). When a ck156 rise is raised by ck0 rise
+n, q changes deser_delay_s after ck0 rise n + 2, to the d0, d1, e0 and e1 samples of ck0 cycles n - 2 to n + 1. The
+change follows ck0 because the deserialiser's last latches are clocked by the ring, so a slow band does not leave
+a sample untaken. An assertion
 requires every one of those samples to have been taken when q changes.
 
 3. Parameters
@@ -192,8 +194,8 @@ with a message. The names are listed in the table below with the design values o
      - aperture and setup budget of 0.05 UI (Architecture 3.2)
    * - deser_delay_s
      - 1
-     - 3.3 ns
-     - q hold after the ck156 rise (Samplers 4)
+     - 0.33 ns
+     - q change after ck0 rise n + 2 (Samplers 4)
    * - amp_gain, amp_pole_hz, amp_zero_hz, amp_limit_v
      - 1 each
      - 2.93, 1.5 GHz, 79.2 kHz, 0.45 V

@@ -114,7 +114,7 @@ def parameters(found, corner, rate_bps):
         "clk_tree_s": found["clk_tree_s"], "quad_error_s": found["quad_error_s"],
         "div_delay_s": found["div_delay_s"], "sampler_offset_v": offsets,
         "sampler_noise_v": found["sampler_noise_v"], "sampler_aperture_s": found["sampler_aperture_s"],
-        "deser_delay_s": found["deser_delay_s"],
+        "deser_delay_s": found["deser_ck0_delay_s"],
         "amp_gain": found["amp_gain"], "amp_pole_hz": found["amp_pole_hz"], "amp_zero_hz": found["amp_zero_hz"],
         "amp_limit_v": found["amp_limit_v"], "buf_gain": found["buf_gain"], "buf_pole_hz": found["buf_pole_hz"],
         "buf_limit_v": found["buf_limit_v"], "front_noise_v": found["front_noise_v"],
@@ -152,7 +152,7 @@ def parameters(found, corner, rate_bps):
                            "(sampler.sp), after Razavi's StrongARM analysis (IEEE SSC Magazine, 2015)",
         "sampler_aperture_s": f"sampler.sp, 10% to 90% of the sampling function over 0.8, from "
                               f"{window[0] * 1e12:.0f} to {window[1] * 1e12:.0f} ps after the clock pin",
-        "deser_delay_s": "timing.sp, mean of ck156 rise to each q change",
+        "deser_delay_s": "timing.sp, mean of the ck0 rise two cycles after the word's ck156 rise to each q change",
         "amp_gain": f"front.sp, pads to rx_amp outputs at {found['mid_hz'] / 1e6:.3g} MHz in the receiver",
         "amp_pole_hz": f"front.sp, half-power point above mid band; rx_amp peaks to "
                        f"{found['amp_gain_nyquist']:.3g} at the Nyquist frequency into the buffer",

@@ -44,7 +44,7 @@ SCALARS = [
     ("sampler_offset_v", "10e-3 -10e-3 10e-3 -10e-3", "offset sigma budget of 10 mV, Architecture 2"),
     ("sampler_noise_v", 1e-3, "StrongARM decision noise, design estimate"),
     ("sampler_aperture_s", 40e-12, "0.05 UI aperture and setup, Architecture 3.2"),
-    ("deser_delay_s", 3.3e-9, "q hold after the ck156 rise, Samplers 4"),
+    ("deser_delay_s", 0.33e-9, "q change after ck0 rise n+2, Samplers 4"),
     ("amp_gain", 2.93, "rx_amp gain at 625 MHz, Front End 3"),
     ("amp_pole_hz", 1.5e9, "design estimate"),
     ("amp_zero_hz", 79.2e3, "coupling corner, Front End 3"),

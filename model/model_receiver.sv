@@ -52,6 +52,8 @@ module model_receiver
     model_sampler #(.INDEX(3)) e1 (.seed(seed));
 
     model_deser deser (
+        .ck0    (ck0),
+        .cycle  (cycle),
         .ck156  (ck156),
         .origin (origin),
         .q      (q)

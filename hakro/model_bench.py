@@ -7,6 +7,7 @@ import pathlib
 import resource
 import shutil
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -297,21 +298,24 @@ def run(where, rate, channel, folder):
         emit("cpu_s", cpu_seconds() - start)
         return figures
 
-    # model runs: training as in the transistor lane, with the far end on the reference
+    # model runs: the lock sweep first, so that a ring that the logic cannot
+    # train still gives its lock time, then training as in the transistor lane
     binary = model_binary()
     runs = folder / "model"
     runs.mkdir(parents=True, exist_ok=True)
-    trained = run_model(binary, params, "train", {"ppm": 0}, runs)
-    if trained["lock"] != 1:
-        raise BenchError("the model did not lock in training")
     sweep = run_model(binary, params, "lock-sweep", {"ppm": 300}, runs)
+    for name in ("lock_time_us", "unlocked_runs", "lock_lost_runs", "handover_error_steps"):
+        emit(name, sweep[name])
+    trained = run_model(binary, params, "train", {"ppm": 0}, runs)
+    emit("trained_lock", trained["lock"])
+    if trained["lock"] != 1:
+        print("model: no lock in training, so no trained codes and no error-rate run", file=sys.stderr)
+        emit("cpu_s", cpu_seconds() - start)
+        return {**figures, **sweep, "trained_lock": 0}
     estimate = run_model(binary, params, "error-rate", {"ppm": 300}, runs)
     band, fine = int(trained["band"]), int(trained["fine"])
     table = found["table"]
     model = {
-        "lock_time_us": sweep["lock_time_us"],
-        "unlocked_runs": sweep["unlocked_runs"],
-        "lock_lost_runs": sweep["lock_lost_runs"],
         "ber": estimate["ber"],
         "log10_ber": estimate["log10_ber"],
         "ber_bits": estimate["ber_bits"],
@@ -331,4 +335,4 @@ def run(where, rate, channel, folder):
     for name, value in model.items():
         emit(name, value)
     emit("cpu_s", cpu_seconds() - start)
-    return {**figures, **model}
+    return {**figures, **sweep, **model}

@@ -532,7 +532,8 @@ def main():
     clock = Clock()
 
     if args.mode == "model":
-        table_codes(where, folder, settings)
+        from hakro import model_bench
+        model_bench.run(where, settings.rate, settings.channel, folder)
         return 0
 
     emit("aggressor_phase_ui", settings.aggressor_phase_ui)

@@ -145,6 +145,17 @@ def clock_skew(time_s, ck156_v, ck78_v, threshold_v):
     return float(np.min(slow - before))
 
 
+def edge_margin(changes_s, edges_s):
+    """Least distance from a change to the nearest clock edge."""
+    changes_s = np.asarray(changes_s, dtype=float)
+    edges_s = np.sort(np.asarray(edges_s, dtype=float))
+    if changes_s.size == 0 or edges_s.size == 0:
+        raise ValueError("no changes or no clock edges")
+    after = np.clip(np.searchsorted(edges_s, changes_s), 0, edges_s.size - 1)
+    before = np.clip(after - 1, 0, edges_s.size - 1)
+    return float(np.min(np.minimum(np.abs(changes_s - edges_s[after]), np.abs(changes_s - edges_s[before]))))
+
+
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
@@ -426,14 +437,20 @@ def measure(where, folder, victim, settings, codes, loop_path_s, model_eye_v=Non
     time_s, wave = raw.read_raw(folder / "lane.raw")
     vdd = where["vdd"]
 
-    # The RTL lets a ck78 rise see the ck156 votes from just before or just
-    # after the coincident ck156 rise, but the gates must have settled by then.
-    # Each bridge can place its event up to one time step late.
+    # The gates follow the RTL only where every input change and launching
+    # edge lies further from the capturing edge than their longest path, and
+    # each bridge can place its event up to one time step late. ck78 rises
+    # capture what ck156 rises launch, and ck156 falls take the votes from q.
     skew_s = clock_skew(time_s, wave["v(ck156)"], wave["v(ck78)"], vdd / 2)
+    falls = bits.rising_crossings(time_s, -wave["v(ck156)"], -vdd / 2)
+    changes = np.concatenate([bits.rising_crossings(time_s, sign * wave[f"v(q{index})"], sign * vdd / 2)
+                              for index in range(16) for sign in (1, -1)])
+    hold_s = edge_margin(changes[changes > RESET_S], falls[falls > RESET_S])
     emit("ck78_skew_ps", skew_s * 1e12)
+    emit("q_fall_margin_ps", hold_s * 1e12)
     emit("loop_path_ps", loop_path_s * 1e12)
-    if skew_s <= loop_path_s + MAX_STEP_S:
-        raise SystemExit("lane: ck78 rises before the loop gates settle from the ck156 rise")
+    if min(skew_s, hold_s) <= loop_path_s + MAX_STEP_S:
+        raise SystemExit("lane: a loop clock edge falls inside the gates' settling time, so they may not follow the RTL")
 
     # ring at the starting codes against the data rate
     ring_hz = frequency(time_s, wave["v(xrx.ck0)"], vdd / 2, CHECK_S)

@@ -290,6 +290,21 @@ def test_clock_skew_known_answer():
     assert lane.clock_skew(time_s, ck78, ck156, 0.9) == pytest.approx(6.25e-9, abs=2e-12)
 
 
+def test_edge_margin_known_answer():
+    edges = [3.2e-9, 9.6e-9, 16.0e-9]
+    assert lane.edge_margin([3.4e-9, 9.0e-9, 16.25e-9], edges) == pytest.approx(0.2e-9)
+    assert lane.edge_margin([3.1e-9, 9.0e-9], edges) == pytest.approx(0.1e-9)
+    assert lane.edge_margin([20e-9], edges) == pytest.approx(4e-9)
+    assert lane.edge_margin([1e-9], edges) == pytest.approx(2.2e-9)
+
+
+def test_edge_margin_needs_both():
+    with pytest.raises(ValueError):
+        lane.edge_margin([], [1e-9])
+    with pytest.raises(ValueError):
+        lane.edge_margin([1e-9], [])
+
+
 def test_clock_skew_needs_edges():
     time_s = np.arange(0, 100e-9, 1e-12)
     with pytest.raises(ValueError):

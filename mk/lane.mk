@@ -10,7 +10,7 @@ LANE_JOBS ?= 2
 # ------------------------------------------------------------------------------
 # Both aggressors late by 0, 0.25, 0.5 and 0.75 UI; errors, pad eye height and
 # sampler eye width go to build/lane/phase.csv.
-lane-phase: setup build
+lane-phase: setup
 	$(PYTHON) benches/lane_sweep.py phase --jobs $(LANE_JOBS)
 
 # ------------------------------------------------------------------------------
@@ -18,5 +18,5 @@ lane-phase: setup build
 # ------------------------------------------------------------------------------
 # The victim's tail is lowered until PRBS7 fails; build/lane/tail.csv holds each
 # run and the last lines give the least tail carried without error.
-lane-tail: setup build
+lane-tail: setup
 	$(PYTHON) benches/lane_sweep.py tail --jobs $(LANE_JOBS)

@@ -19,17 +19,18 @@ COVER_HIGH_HZ = 660e6
 # fine codes whose steps are checked: the ends and the carry into the MSB
 STEP_PAIRS = ((0, 1), (63, 64), (126, 127))
 
-# Deck timing in ns. A change of the DAC current settles with the 4.5 pF on
-# vtop (about 1.8 ns a time constant), a band change at the same fine code in
-# a few ns, and the first code after enable is the slowest.
+# Deck timing in ns. A code change disturbs vtop, which settles with its 4.5 pF
+# in about 1.8 ns a time constant, so a window opens about six time constants
+# after any change of more than one fine unit. Switching band capacitors on
+# draws charge from vtop and settles slower than switching them off.
 ENABLE_NS = 1.0
 START_NS = 4.0
 FIRST_SETTLE_NS = 8.0
 FINE_SETTLE_NS = 12.0
-BAND_SETTLE_NS = 5.0
-FAR_BAND_SETTLE_NS = 8.0
+BAND_SETTLE_NS = 9.0
+FAR_BAND_SETTLE_NS = 11.0
 NEXT_SETTLE_NS = 2.0
-NEAR_BANDS = 4
+NEAR_BANDS = 8
 WINDOW_NS = 5.5
 EDGE_NS = 0.05
 MIN_CROSSINGS = 3
@@ -44,7 +45,7 @@ PAIR_STEP_PS = 10
 EXACT_STEP_PS = 5
 
 # model table: grid of measured codes and the codes scaled to the fine step
-GRID_BANDS = (0, 4, 8, 12, 16, 20, 24, 28, 31)
+GRID_BANDS = (0, 5, 10, 16, 21, 26, 31)
 SHAPE_BANDS = (0, 16, 31)
 ANCHOR_HZ = (625e6, 750e6)
 
@@ -423,10 +424,13 @@ def find_code(target_hz, header, netlist, workdir, jobs=1, vdd=None, table=None)
 # Model table
 # ------------------------------------------------------------------------------
 def grid_sequences():
-    """Codes of the measured grid: fine 127 and the shape codes in one run, fine 0 in the other."""
+    """Codes of the measured grid: fine 127 and the shape codes in one run, fine 0 in the other.
+
+    Each run steps the band code down, so that capacitors are switched off.
+    """
     high = [(band, FINE_MAX) for band in reversed(GRID_BANDS)]
-    high += [(band, FINE_MID) for band in SHAPE_BANDS]
-    low = [(band, 0) for band in GRID_BANDS]
+    high += [(band, FINE_MID) for band in reversed(SHAPE_BANDS)]
+    low = [(band, 0) for band in reversed(GRID_BANDS)]
     return [high, low]
 
 

@@ -118,7 +118,7 @@ def test_reaching_bands():
 # Codes and inputs
 # ------------------------------------------------------------------------------
 def test_settle_from_the_code_change():
-    codes = [(3, 0), (3, 1), (3, 63), (3, 64), (3, 65), (7, 65), (19, 65), (20, 62), (20, 62)]
+    codes = [(3, 0), (3, 1), (3, 63), (3, 64), (3, 65), (11, 65), (20, 65), (20, 62), (20, 62)]
     expected = [rt.FIRST_SETTLE_NS, rt.NEXT_SETTLE_NS, rt.FINE_SETTLE_NS, rt.FINE_SETTLE_NS, rt.NEXT_SETTLE_NS,
                 rt.BAND_SETTLE_NS, rt.FAR_BAND_SETTLE_NS, rt.FINE_SETTLE_NS, rt.NEXT_SETTLE_NS]
     assert rt.settle_times(codes) == expected
@@ -339,7 +339,7 @@ def test_table_from_grid_missing_code_fails():
 
 def test_table_from_grid_garbled_code_fails():
     grid = grid_of(smooth_hz)
-    grid[(8, 0)] = float("nan")
+    grid[(rt.GRID_BANDS[2], 0)] = float("nan")
     with pytest.raises(rt.RingTableError):
         rt.table_from_grid(grid)
 

@@ -44,7 +44,7 @@ TABLE_STEP_PS = 15
 PAIR_STEP_PS = 10
 EXACT_STEP_PS = 5
 
-# model table: grid of measured codes and the codes scaled to the fine step
+# model table: measured grid, and the targets whose codes are taken again at 5 ps
 GRID_BANDS = (0, 5, 10, 16, 21, 26, 31)
 SHAPE_BANDS = (0, 16, 31)
 ANCHOR_HZ = (625e6, 750e6)
@@ -486,8 +486,10 @@ def table_from_grid(grid):
 
 
 def nearest_code(table, target_hz):
-    """(band, fine) whose frequency is nearest the target, taken in the band whose range
-    has the target nearest its middle; an unreachable target gives the nearest end."""
+    """(band, fine) nearest the target in the band whose range holds it nearest its middle.
+
+    A target beyond every band gives the nearest code of the nearest band.
+    """
     table = checked_table(table)
     low, high = table.min(axis=1), table.max(axis=1)
     inside = np.nonzero((low <= target_hz) & (target_hz <= high))[0]
@@ -525,8 +527,8 @@ def model_table(header, netlist, workdir, vdd, jobs=1):
     """Ring frequency in Hz for every (band, fine) code at pup = pdn = 0, as a 32 x 128 array.
 
     The netlist must hold ring_stage, ring_band, ring_dac, clk_buf and rx_bias.
-    The grid is taken with the coarse time step and the table is scaled to the
-    fine step at the codes nearest 625 and 750 MHz.
+    The grid is taken with a 15 ps time step, and the table is scaled to a 5 ps
+    step at its codes nearest 625 and 750 MHz.
     """
     workdir = Path(workdir)
     vdd = supply(vdd)

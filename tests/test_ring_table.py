@@ -444,7 +444,7 @@ def test_band_step_takes_the_smaller_range_of_a_pair(narrow):
     table[narrow] = table[narrow, 0] + 0.8 * (table[narrow] - table[narrow, 0])
     step, span, ratio = rt.band_step(table, [10, 11])
     assert span == pytest.approx(40e6)
-    # narrowing moves a top end by 10 MHz, which widens the step at fine 127 only below
+    # the narrowed band loses 10 MHz at its top, which widens the step at fine 127 when it is the lower band
     assert step == pytest.approx(15e6 if narrow == 10 else 25e6)
     assert ratio == pytest.approx(step / 40e6)
 

@@ -10,9 +10,9 @@ Ring Oscillator
 =========
 
 The ring gives the four sampling phases of the lane at 625 MHz. It consists of four ring_stage cells closed with a
-twist, eight ring_band cells (one on each ring node), one ring_dac that feeds the shared stage supply vtop, and a
-start device. Eight clk_buf cells restore the ring nodes to rail levels for the samplers, the deserialiser and the
-divider.
+twist, eight ring_band cells (one on each ring node, all on one code), one ring_dac that feeds the shared stage
+supply vtop, and a start device. Eight clk_buf cells restore the ring nodes to rail levels for the samplers, the
+deserialiser and the divider.
 
 Each ring_stage is a pair of inverters from vtop to vss with a pair of cross-coupled keepers at 40% of their
 size between outp and outn. Every stage inverts, and stage 1 takes its inputs from stage 4 crossed, so the loop
@@ -20,32 +20,43 @@ is odd for the differential mode and the ring oscillates with 45 degrees a stage
 stage 1 drives p0 and p180, stage 2 p225 and p45, stage 3 p90 and p270, and stage 4 p315 and p135. The pMOS devices
 are low-Vt so that vtop stays near 1.1 V at full current and the DAC keeps its headroom at the slow corner.
 
-The frequency is set by the current into vtop. ring_dac mirrors two copies of the rx_bias reference device
-(100 uA) into a pMOS diode of 112 units, so one unit carries about 0.89 uA. A fixed base of 1112 units feeds vtop
-directly. The integral code fine6..fine0 switches binary groups of 64 to 1 units onto vtop through pMOS drain
-switches. The proportional segment holds three groups of 1, 2 and 4 units for each direction. On pup the 1-unit
-group is added, and the 2-unit and 4-unit groups are added when kp0 and kp1 are high, so K = 1 + 2 kp units are
-added. On pdn the same K units are cut from the base. A 1.5 pF MIM capacitor on vtop holds the stage supply
-steady within a cycle.
+ring_band places five binary groups of 16, 8, 4, 2 and 1 MIM capacitors of 2 um x 2 um (about 9.5 fF each) on its
+node, each unit through its own transmission gate. A higher band code adds capacitance and lowers the frequency.
+2 um is the smallest side that the kit's Magic generator draws, so the drawn bank can match the schematic. The
+switches sit between the ring node and the capacitors, so an off capacitor floats behind reverse-biased junctions.
+At the top of the swing the nMOS of each gate is near cut-off from body effect, and its pMOS carries the capacitor
+there. The band bits arrive on the logic supply and are restored on vdd by two inverters a bit in ring.sp, which
+give both polarities to the gates.
 
-ring_band places five binary groups of 1 um x 1 um MIM capacitors (16, 8, 4, 2 and 1 units) on its node
-through nMOS switches driven by band4..band0. A higher band code therefore
-adds capacitance and lowers the frequency. The switches sit between the ring node and the capacitors. An off
-capacitor then floats behind a reverse-biased junction. With the switches to vss instead, the floating lower
-plates were pumped below ground by the ring swing and the frequency drifted by about 0.15 MHz over 100 ns, which
-was measured and then removed by this arrangement.
+The unit capacitor sets the size of the ring. A band step is the unit's share of the node capacitance, and near
+625 MHz it must stay within a third of the fine range (section 3.3 of the architecture), while the 31 steps must
+carry the bands from about 520 to 740 MHz at every corner. The stages are therefore about 4.4 times the size of
+the first lane's, and at band 0 each node carries as much as 350 to 420 fF of band capacitors would, depending
+on the corner.
+
+The frequency is set by the current into vtop. ring_dac mirrors ten copies of the rx_bias reference device
+(500 uA) into a pMOS diode of 151 units, so one unit carries 3.3 uA. A fixed base of 880 units feeds vtop directly.
+The integral code fine6..fine0 switches binary groups of 64 to 1 units onto vtop through pMOS drain switches, so
+the fine code spans about 14% of the current. The proportional segment holds three groups of 1, 2 and 4 units for
+each direction. On pup the 1-unit group is added, and the 2-unit and 4-unit groups are added when kp0 and kp1 are
+high, so K = 1 + 2 kp units are added. On pdn the same K units are cut from the base. Every code input, pdn and kp
+included, passes an inverter on vdd before it reaches a switch gate. A 4.5 pF MIM capacitor on vtop holds the stage
+supply steady within a cycle.
 
 While en is low, an nMOS pulls p0 to vss and a pMOS pulls p180 to vdd, so stage 1 is held apart and the ring
 cannot rest in the common-mode latch. The pull-up is fed from vdd because vtop is current-limited, and a pull-up
-from vtop lost the fight with stage 1 and left both outputs low.
+from vtop lost the fight with stage 1 and left both outputs low. Both start devices take en restored on vdd.
 
 clk_buf is two inverters on vdd. The first has a strong nMOS so that its threshold lies near the middle of the
-0 to 1.1 V ring swing.
+0 to 1.1 V ring swing. The subcircuit clk_load in ring.sp holds the gate area of one sampler clock pin and one
+deserialiser phase pin with 12 fF of route. It loads the odd phases in hakro_rx.sp and every phase in the ring
+benches and the frequency table, so it must follow those two pins.
 
 2. Ports
 ========
 
-The ring level (cells/ring.sp) has the ports listed in the table below. Code inputs are logic levels (0 or vdd).
+The ring level (cells/ring.sp) has the ports listed in the table below. Code inputs are logic levels (0 or
+vdd_logic).
 
 .. list-table::
    :header-rows: 1
@@ -79,6 +90,28 @@ The ring level (cells/ring.sp) has the ports listed in the table below. Code inp
      - supply
      - receiver supply
 
+The ring_band cell has the ports listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 64
+
+   * - Port
+     - Direction
+     - Function
+   * - node
+     - inout
+     - ring node
+   * - sel4..sel0
+     - in
+     - band bits on vdd, gates of the nMOS switches
+   * - selb4..selb0
+     - in
+     - inverted band bits on vdd, gates of the pMOS switches
+   * - vdd, vss
+     - supply
+     - pMOS well and capacitor bottom plates
+
 3. Sizes
 ========
 
@@ -95,80 +128,283 @@ parallel units.
      - Reason
    * - ring_stage
      - main inverter
-     - nMOS 8 / 0.15, pMOS lvt 16 / 0.35
-     - 625 MHz near 1.1 mA with vtop about 1.1 V
+     - nMOS 8.8 / 0.15, pMOS lvt 17.6 / 0.35, m 4
+     - node capacitance for a band step of 2% with a 9.5 fF unit
    * - ring_stage
      - keeper
-     - nMOS 3.2 / 0.15, pMOS lvt 6.4 / 0.35
+     - nMOS 3.52 / 0.15, pMOS lvt 7.04 / 0.35, m 4
      - 40% of the main inverter
    * - ring_band
-     - band MIM and switch
-     - 1 x 1, nMOS 0.5 / 0.15, m 1 to 16
-     - about 2.8 fF a unit, the smallest MIM
+     - band MIM
+     - 2 x 2, m 1 to 16
+     - smallest MIM the kit's generator draws
+   * - ring_band
+     - transmission gate
+     - nMOS 0.84 / 0.15, pMOS 0.84 / 0.15, one a unit
+     - a time constant near 15 ps with the unit at mid-swing, estimated
+   * - ring
+     - band bit inverters
+     - nMOS 0.42 / 0.15, pMOS 0.84 / 0.15, two a bit
+     - static levels on vdd
    * - ring_dac
      - reference sink
-     - nMOS 5 / 0.5, m 2
-     - two copies of the rx_bias reference, 100 uA
+     - nMOS 5 / 0.5, m 10
+     - ten copies of the rx_bias reference, 500 uA
    * - ring_dac
      - current units
-     - pMOS 0.5 / 0.5, m 112 (diode), 1112 (base), 64 to 1 (fine), 1 to 4 (proportional)
-     - 0.89 uA a unit for a fine step near 0.35 MHz
+     - pMOS 1.7 / 0.5, m 151 (diode), 880 (base), 64 to 1 (fine), 1 to 4 (proportional)
+     - 3.3 uA a unit
    * - ring_dac
      - drain switches
-     - pMOS 0.5 / 0.15, one a unit
-     - below 0.1 V drop at a unit current
+     - pMOS 1.7 / 0.15, one a unit
+     - small drop at a unit current
    * - ring_dac
      - vtop capacitor
-     - MIM 27 x 27
-     - 1.5 pF
+     - MIM 27 x 27, m 3
+     - 4.5 pF, inside the generator's 30 um
    * - ring
      - start devices
-     - nMOS 4 / 0.15, pMOS 8 / 0.15
+     - nMOS 4.5 / 0.15, pMOS 9 / 0.15, m 4
      - overpower stage 1 while en is low
    * - clk_buf
      - input inverter
-     - nMOS 4 / 0.15, pMOS 2.5 / 0.15
+     - nMOS 8 / 0.15, pMOS 5 / 0.15
      - threshold near the middle of the ring swing
    * - clk_buf
      - output inverter
-     - nMOS 5 / 0.15, pMOS 11 / 0.15
-     - edges below 60 ps into 25 fF
+     - nMOS 7 / 0.15, pMOS 18 / 0.15
+     - edges below 60 ps into clk_load
 
-Every transistor carries junction areas for one finger. The named wire loads in ring.sp are 2 fF on each ring
-node and 5 fF on vtop.
+Every transistor carries junction areas for one finger. The named wire loads in ring.sp are 6 fF on each ring
+node (about 40 um of route past the band bank) and 20 fF on vtop. Every capacitor is inside the 2 to 30 um range
+of the kit's MIM generator.
 
-4. Benches
+4. Frequency Table
+==================
+
+hakro/ring_table.py gives the frequency of every band and fine code at pup = pdn = 0 as a 32 x 128 table
+(model_table), which the model reads. The deck holds the ring with rx_bias for nbias and a clk_buf and clk_load on
+every node, and each code is held for a settling time and a window in one transient. The frequency is the slope of
+the rising crossings of p0 - p180 against their count.
+
+Because every band unit and every DAC unit is the same device, the table is smooth in both codes, and it is built
+from 24 codes. Bands 0, 5, 10, 16, 21, 26 and 31 are taken at fine 0 and 127, and bands 0, 16 and 31 at fine 64.
+Each band's ends are the reciprocal of a cubic in the period through the four nearest of those bands. Each band's
+fine curve is a quadratic in the fine code through its ends, with its bow at fine 64 quadratic over the bands.
+
+ngspice runs the ring slow by about 1.9 ppm times the square of the largest time step in ps, and above 10 ps its
+step control scatters neighbouring codes. The grid is therefore taken with a 15 ps step, and the codes of the table
+nearest 625 and 750 MHz are taken again with a 5 ps step, which is within about 50 ppm of a 2 ps step. The table is
+scaled by the ratio of the two, taken as 1 + a + b f^2 through both codes. Codes are stepped towards fewer
+capacitors, because switching capacitors on draws charge from vtop and settles slower. A window opens 9 ns after a
+band change and 12 ns after a change of more than one fine unit, about six time constants of vtop.
+
+The table was checked against codes measured on their own with a 5 ps step and 8 to 12 ns of settling, on the
+schematic. The next table gives the largest difference found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 36 20 20
+
+   * - Corner
+     - Codes measured
+     - Largest difference
+     - In fine steps
+   * - tt, 25 C
+     - 8 codes at 625 and 750 MHz in every band that holds them
+     - 22 ppm
+     - 0.03
+   * - tt, 25 C
+     - bands 1, 7, 13, 19, 25, 30 at fine 0, 40, 90, 127
+     - 27 ppm
+     - 0.04
+   * - ss, 125 C
+     - 4 codes at 625 MHz, 4 grid checks
+     - 40 ppm
+     - 0.05
+   * - ff, -40 C
+     - 8 codes at 625 and 750 MHz
+     - 4 ppm
+     - 0.01
+
+The whole receiver was run at tt on the same codes, with the channel, both aggressors and PRBS drivers, the
+codes from kit inverters on vdd_logic, and a 5 ps step. The table lists its ck0 frequency between 12 and 24 ns
+against the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 22 22 18 18
+
+   * - Code (band, fine)
+     - Receiver (MHz)
+     - Table (MHz)
+     - Difference (MHz)
+     - In fine steps
+   * - 11, 32
+     - 624.901
+     - 624.900
+     - +0.001
+     - 0.00
+   * - 12, 59
+     - 624.878
+     - 624.882
+     - -0.004
+     - -0.01
+   * - 13, 87
+     - 625.192
+     - 625.195
+     - -0.003
+     - -0.01
+   * - 3, 50
+     - 749.785
+     - 749.777
+     - +0.008
+     - +0.02
+
+The same receiver deck with a 25 ps step ran at 624.208 MHz on code 12, 59, 1070 ppm below its 5 ps figure. The
+first lane's table was taken with Gear integration and a 20 ps step, about 2000 ppm slow, which is the 1.24 MHz it
+lacked against the lane. The clock loads were not the cause: with equal steps the ring with clk_load came within
+0.02 MHz of the whole receiver.
+
+One table costs 190 to 205 CPU seconds a corner, measured with another simulation running beside it.
+
+5. Benches
 ==========
 
-Every bench feeds nbias from a 50 uA source into one nMOS of 5 / 0.5 (the rx_bias reference device), drives the
-codes through 1 kohm, and loads each ring node with a clk_buf and each clk_buf with 25 fF.
+Every bench loads each ring node with a clk_buf and each clk_buf with clk_load, and drives the codes through
+1 kohm or kit inverters. The table lists the benches.
 
-The command bench ring (benches/ring_bench.py with hakro/ring_table.py) steps the codes in one transient per
-table, one window per code, and fits the period to the rising crossings of p0 - p180 in the window. It first
-takes bands 0, 8, 16, 24 and 31 at fine 0 and 127. Frequency falls as the band code rises, so these bound the
-bands that can reach 590 to 660 MHz, and the period, which is close to linear in the band code, predicts which
-of them do. Those bands are then taken at fine 0, 1, 63, 64, 126 and 127. The next band out on each side is
-taken at its end nearest the cover, and a band found to reach is added in turn until both sides are out of
-range. The cover is the share of 590 to 660 MHz inside the union of the band ranges, and the step is the largest
-difference across 0 to 1, 63 to 64 and 126 to 127 in any band that reaches. A code after a band change or a
-multi-bit change settles 10 ns before its 6 ns window, and a single-bit step settles 2 ns. A carry such as 63 to
-64 turns seven current groups over at once, and their drains kick the shared DAC gate for several nanoseconds.
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
 
-The deck bench ring_start runs four rings (bands 0 and 31, fine 0 and 127) on a steady supply with en rising at
-2 ns, and four more on a supply ramped from 0 in 1 ns through 0.5 ohm with en rising at 4 ns. The start time of a
-stage is the time from the en edge until every later half cycle of outp - outn passes 80% of the stage's final
-swing. The deck bench ring_quad runs bands 0, 15 and 31 at fine 64 and measures the quarters between the rising
-edges of the 0, 90, 180 and 270 degree clk_buf outputs at vdd/2. Each error is scaled to a 1.6 ns period.
+   * - Bench
+     - Content
+   * - ring
+     - model_table, then the fine steps 0 to 1, 63 to 64 and 126 to 127 measured with a 10 ps step in the
+       lowest and highest band that reach 590 to 660 MHz. In the schematic the steps move smoothly with the band,
+       so those two bands hold the largest. It prints the cover of 590 to 660 MHz, the lowest and highest table
+       frequency, and the worst pair of neighbouring bands that reach: their band step (the larger difference at
+       fine 0 and 127), the smaller of their fine ranges, and the ratio of the two.
+   * - ring_logic
+     - band 31, fine 127, pdn with kp = 3, every code from a kit inverter on vdd_logic, with vdd_logic at vdd,
+       0.95 vdd and 1.05 vdd in turn. It prints the largest frequency change in ppm.
+   * - ring_start
+     - four rings (bands 0 and 31, fine 0 and 127) on a steady supply with en rising at 2 ns, and four more on a
+       supply ramped from 0 in 1 ns through 0.5 ohm with en rising at 4 ns, each ring with its own rx_bias and
+       50 uA reference. The start time of a stage is the time from the en edge until every later half cycle of
+       outp - outn passes 80% of the stage's final swing.
+   * - ring_quad
+     - bands 0, 15 and 31 at fine 64. The quarters between the rising edges of the 0, 90, 180 and 270 degree
+       clk_buf outputs are taken at vdd/2, and each error is scaled to a 1.6 ns period.
+   * - ring_prop
+     - band 15, fine 64 and kp = 1, pup raised at 30 ns and released at 60 ns. The settling time runs from the
+       code edge to the end of the last period more than 10% of the step away from the settled frequency.
 
-The deck bench ring_prop holds band 15, fine 64 and kp = 1, raises pup at 30 ns and releases it at 60 ns. The
-settling time is taken from the code edge to the end of the last period that is more than 10% of the step away
-from the settled frequency, and the worst of the two edges is printed.
+The logic supply bound of 100 ppm is a third of the 300 ppm offset that the loop must track, so a droop of the
+logic supply can take at most that share.
 
-5. Results at Typical
-=====================
+6. Results
+==========
 
-The table gives the figures printed at tt (1.80 V) by `signoff sim signoff/hakro_rx.toml BENCH --corner tt`, on
-the schematic with wire loads. The ring bench runs at -40 and 125 C, the others at 25 C.
+All figures below are from the schematic with wire loads. The table gives the ring bench at every corner and both
+temperature ends, as printed by `signoff sim signoff/hakro_rx.toml ring --corner CORNER`.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 12 12 12 12 14 12
+
+   * - Corner, temperature
+     - cover_pct
+     - fine_step_mhz
+     - band_low_mhz
+     - band_high_mhz
+     - band_step_mhz
+     - fine_range_mhz
+     - band_step_ratio
+   * - tt, -40 C
+     - 100
+     - 0.5266
+     - 462.53
+     - 906.11
+     - 13.717
+     - 62.425
+     - 0.2197
+   * - tt, 125 C
+     - 100
+     - 0.4738
+     - 409.01
+     - 767.28
+     - 14.348
+     - 55.434
+     - 0.2588
+   * - ss, -40 C
+     - 100
+     - 0.5115
+     - 427.45
+     - 849.30
+     - 14.704
+     - 60.450
+     - 0.2432
+   * - ss, 125 C
+     - 100
+     - 0.4730
+     - 371.42
+     - 744.43
+     - 16.506
+     - 55.091
+     - 0.2996
+   * - ff, -40 C
+     - 100
+     - 0.5271
+     - 522.22
+     - 976.03
+     - 11.771
+     - 62.619
+     - 0.1880
+   * - ff, 125 C
+     - 100
+     - 0.4801
+     - 442.43
+     - 773.27
+     - 12.678
+     - 57.208
+     - 0.2216
+   * - Limit
+     - 100 (specification)
+     - 0.6 (specification)
+     -
+     -
+     -
+     -
+     - 0.333
+
+The lowest band reaches down to 522 MHz at ff and -40 C, and the highest reaches up to 744 MHz at ss and
+125 C, so the design aim of 520 to 740 MHz is met at its upper end and missed by 0.4% at its lower end. These
+runs took 272 to 342 CPU seconds a temperature.
+
+The next table gives the logic supply bench, as printed by `signoff sim signoff/hakro_rx.toml ring_logic --corner
+CORNER`, against its limit of 100 ppm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Corner
+     - -40 C (ppm)
+     - 125 C (ppm)
+   * - tt
+     - 5.0
+     - 6.7
+   * - ss
+     - 1.3
+     - 4.9
+   * - ff
+     - 0.4
+     - 24.4
+
+The last table gives the benches held at the typical corner (tt, 1.80 V, 25 C), as printed by `signoff sim
+signoff/hakro_rx.toml BENCH --corner tt`.
 
 .. list-table::
    :header-rows: 1
@@ -178,94 +414,42 @@ the schematic with wire loads. The ring bench runs at -40 and 125 C, the others 
      - Bench
      - Value
      - Limit
-   * - cover_pct at -40 C and 125 C
-     - ring
-     - 100, 100
-     - 100 (specification)
-   * - fine_step_mhz at -40 C and 125 C
-     - ring
-     - 0.447, 0.422
-     - 0.6 (specification)
-   * - prop_step_ppm (kp = 1)
-     - ring_prop
-     - 1759 ppm
-     -
-   * - prop_settle_ns
-     - ring_prop
-     - 5.51 ns
-     - 12.8 ns
    * - ring_start_ns, worst
      - ring_start
-     - 9.43 ns
+     - 1.371 ns
      - 10 ns
-   * - ring_start_ns, steady supply only
-     - ring_start
-     - 1.10 ns
-     -
    * - quad_error_ps
      - ring_quad
-     - 3.54 ps
+     - 3.92 ps
      - 16 ps
    * - ring_ma (band 15, fine 64, with DAC)
      - ring_quad
-     - 1.12 mA
-     - 1.5 mA
+     - 3.53 mA
+     -
    * - clk_buf_ma (eight buffers)
      - ring_quad
-     - 0.61 mA
+     - 0.84 mA
      - 2.0 mA
    * - clk_rise_ps, clk_fall_ps
      - ring_quad
-     - 58.1 ps, 51.1 ps
+     - 58.0 ps, 47.6 ps
      - 60 ps
-
-The frequency spans are given in the next table, as printed by the same runs.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 24 24 22
-
-   * - Code
-     - -40 C
-     - 25 C
-     - 125 C
-   * - band 0, fine 0 to 127
-     - 927 to 992 MHz
+   * - prop_step_ppm (kp = 1)
+     - ring_prop
+     - 2176 ppm
      -
-     - 796 to 849 MHz
-   * - band 0, 15, 31 at fine 64
-     -
-     - 899, 639, 484 MHz
-     -
-   * - band 31, fine 0 to 127
-     - 487 to 530 MHz
-     -
-     - 431 to 467 MHz
-   * - bands reaching 590 to 660 MHz
-     - 15 to 24
-     -
-     - 8 to 16
+   * - prop_settle_ns
+     - ring_prop
+     - 3.39 ns
+     - 12.8 ns
 
-The worst start is on the supply ramp, where en rises 3 ns after the supply. The first half cycles after en then
-last 3 to 5 ns, because the DAC's pMOS diode gate carries about 3 pF and is pulled down by the 100 uA reference
-only, so the ring current takes about 8 ns to reach its final value. From a settled supply every stage holds its
-swing within 1.1 ns of en. A later en edge, or a faster start of the DAC gate, would widen the 0.6 ns margin.
+The ring draws 3.53 mA against the 1.5 mA of the first plan, because the drawable band unit needs the larger node
+capacitance. The proportional step of kp = 1 is 2176 ppm, because the fine step grew with the fine range that the
+band step needs.
 
-The quarter errors alternate in sign by about 3 ps. The start devices add drain capacitance on p0 and p180 only.
-
-The pup edge overshoots by about 0.5 MHz for 2 ns before it settles, because the switched drains kick the shared
-DAC gate. The overshoot is included in the settling time above.
-
-The ring bench has also been run at the slow corner (ss, 1.71 V, high resistor and capacitor corner). It printed
-cover_pct = 100 at both temperatures and fine_step_mhz = 0.447 at -40 C and 0.419 at 125 C. At 125 C the bands
-there span 766 to 816 MHz (band 0) and 403 to 438 MHz (band 31), and bands 6 to 14 were taken for the step.
-
-6. Open Items
+7. Open Items
 =============
 
-The ring bench has also been run at the fast corner (ff, 1.89 V, low resistor and capacitor corner). It printed
-cover_pct = 100 at both temperatures and fine_step_mhz = 0.449 at -40 C and 0.438 at 125 C. A ring run takes
-about 4 CPU minutes a temperature.
-
-The start, quadrature and proportional benches have been run at tt only, as their rows state. The DAC headroom
-has not been checked by a bench of its own.
+The start, quadrature and proportional benches have been run at tt only, as their rows state. The clock edges
+meet 60 ps at tt only, and the other corners have not been run. The DAC headroom has not been checked by a bench
+of its own. The ring is not drawn, so every figure here is from the schematic.

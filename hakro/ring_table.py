@@ -39,7 +39,7 @@ MIN_CROSSINGS = 3
 # of the largest step (1200 ppm at 25 ps, 450 ppm at 15 ps, 50 ppm at 5 ps),
 # and the time-step control scatters codes by up to 100 ppm at 25 ps and
 # 10 ppm at 15 ps. The table is taken at 15 ps and scaled to 5 ps at two codes,
-# and fine steps, which differ by 0.1%, are taken at 10 ps.
+# and fine steps, each about 800 ppm, are taken at 10 ps.
 TABLE_STEP_PS = 15
 PAIR_STEP_PS = 10
 EXACT_STEP_PS = 5

@@ -27,13 +27,16 @@ built yet" does not exist in the project today, and its finding is listed in sig
      - serious
      - Vote and proportional path on ck156 (8 UI), at most two ck156 cycles to the DAC's proportional segment
        (pup, pdn, kp). Integral path on ck78.
-     - tests/rtl/tb_loop_latency.sv counts the cycles from a forced vote to pup or pdn. The model run that prints
-       the sampling-phase wander at each corner is not built yet.
+     - tests/rtl/tb_loop_latency.sv counts the cycles from a forced vote to pup or pdn (0.5 ck156 cycle, votes
+       taken from the static word and registered on the ck156 fall). Bench model prints wander_uipp at each
+       corner, held at 0.08 UIpp by the project row model_wander, which is not met (signoff/pending).
    * - R2
      - Counting ck78 in refclk windows cannot resolve one fine step inside the lock budget.
      - serious
      - Full-rate frequency count. Each window long enough that one count is at most half its step.
-     - Not built yet (rx_freq_detect and the model belong to the logic).
+     - tests/rtl/tb_freq_detect.sv puts the ring at 8 x f_ref x (1 +- 560 ppm) and requires count errors of
+       opposite sign. The model's lock sweep from every band at +-300 ppm prints lock_time_us and
+       handover_error_steps.
    * - R3
      - The lane compares bits before the loop has locked.
      - serious
@@ -67,13 +70,15 @@ built yet" does not exist in the project today, and its finding is listed in sig
      - Multi-bit values and a stopped clock break the clock-domain crossings.
      - serious
      - Gray-coded counts, request and acknowledge snapshots, asynchronous assert and synchronous release of reset.
-     - tests/rtl/tb_reset.sv holds ck78 and ck156 still during reset. The synchroniser model with random capture
-       delay is not built yet (rx_regs and the crossings belong to the logic).
+     - tests/rtl/tb_reset.sv holds ck312, ck156 and ck78 still during reset of the whole rx_logic.
+       tests/rtl/tb_crossings.sv and every case of the logic bench run on model/rx_sync_random.sv, which delays
+       each bit's capture by a seeded zero or one cycle.
    * - R9
      - A reference that no band reaches is not flagged.
      - serious
      - A final count check sets the time-out flag. Lock never comes from vote balance alone.
-     - Not built yet (rx_band_search, rx_sequencer and the logic bench).
+     - The logic bench's unreachable cases (1.1 x the top band, 0.9 x the bottom band, 400 ppm past each end)
+       print unreachable_timeout_flag, held by the row logic_unreachable_timeout.
    * - R10
      - CI time left out the planted faults.
      - serious
@@ -104,27 +109,130 @@ the fix or the reason for none, and the test or run that covers it.
      - A count taken from captured ripple-divider levels and a Gray count that changes later can read 8N
        instead of 8N+8 at a wrap, an error of four fine steps in the last search window.
      - serious
-     - rx_freq_detect is to count with one Gray counter on ck312, with no captured levels and doubled windows,
-       and the model is to carry divider and clock-tree delays.
-     - Not built yet (listed in signoff/pending).
+     - rx_freq_detect counts ck312 in the ck312 domain behind a registered prescaler and hands the count to
+       refclk by request and acknowledge, with no captured divider levels. The model carries the divider's and
+       the clock tree's delays.
+     - tests/rtl/tb_freq_detect.sv sweeps the reference's phase across the counter's wraps. The logic bench
+       repeats it at eight reference phases across a ck312 period on the model.
    * - S2
      - After lock at −40 C a die warming to 125 C can run the fine code to an end, and nothing restarts the
        search.
      - serious
-     - In tracking, the sequencer is to clear lock and rerun the search when the fine code reaches an end or the
-       count leaves its tolerance, with a model case of drift after lock.
-     - Not built yet (listed in signoff/pending).
+     - In tracking, the sequencer clears lock and reruns the search when the fine code reaches an end or the
+       count leaves its tolerance.
+     - The logic bench's drift case warms the model's ring from -40 to 125 C after lock and requires lock again.
    * - S3
      - A 1 MHz coupling corner lets baseline wander on PRBS31 close the eye, which PRBS7 never shows.
      - serious
      - The coupling corner is 79 kHz at the typical corner and 62 kHz at the slow one. The error-rate estimate
        on PRBS31 statistics with wander belongs to the model.
-     - Bench amp prints corner_hz, held below 1 MHz by its own row. The PRBS31 estimate is not built yet.
+     - Bench amp prints corner_hz, held below 1 MHz by its own row. Bench model's error-rate run uses PRBS31
+       with the corner's measured coupling zero and prints baseline_sigma_uv.
    * - S4
      - A lane of about 450 bits waits for a lock indication from the count and checker that comes thousands of
        bits later.
      - serious
-     - The loop's acquisition length is 25 ck156 cycles (200 UI), set when the co-simulation image is built, and
-       the loop's tracking output is the lane's lock indication. The lane opens its compare window 32 bits after
-       it. The sequencer's own lock, checked on the model, is not built yet.
+     - The acquisition length is a register (LOOP.acq_length). The transistor lane runs 25 ck156 cycles (200 UI)
+       and takes the loop's tracking output as its lock indication. The sequencer's own lock, from the count and
+       the checker, is checked on the model.
      - Bench lane prints tracking_ns, lead_in_bits and bits_compared.
+
+3. Review of the First Lane
+===========================
+
+The landed first lane was read by one reviewer who had no part in it. Each finding below gives the failing case,
+its severity, the fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The eye height at the sampler inputs measures the buffer's clipping, so a pad eye of 11 mV would meet it.
+     - serious
+     - The locked row stays. The lane also measures the eye at the pads and the amplifier outputs, and the model
+       gives a voltage margin referred to the pads.
+     - The lane prints pad_eye_mv and amp_eye_mv, and the project row pad_eye_height holds the pad eye. Bench
+       model prints margin_mv and its eyes at the pads, the amplifier outputs and the sampler inputs.
+   * - L2
+     - The aggressors switch in step with the victim, so crosstalk never reaches the sampling instant.
+     - serious
+     - The model sweeps the aggressors' phase and takes the worst. The CI lanes keep the aligned phase, which is
+       the worst for the locked width row.
+     - The model's error-rate run sweeps eight phases. make lane-phase runs the slow-corner lane at 0,
+       0.25, 0.5 and 0.75 UI (results in the design notes).
+   * - L3
+     - The band switches take their gate drive from the logic supply.
+     - serious
+     - The band bits are restored onto vdd inside the ring, with a switch gate drive that holds at the top of the
+       ring's swing.
+     - The ring bench's logic-supply run at vdd_logic = vdd +- 5%, held by a project row.
+   * - L4
+     - The deserialiser's outputs are dynamic and unloaded in the lane.
+     - serious
+     - Static latches on every q, loaded by the logic's flop input and 15 fF of route in the lane and the
+       deserialiser bench.
+     - Bench deser at the typical corner with the loaded outputs, and every lane.
+   * - L5
+     - The band capacitor unit cannot be drawn by the kit's generator.
+     - serious
+     - A band bank of drawable MIM units, and every capacitor in cells/ within its generator's range (rx_amp's
+       coupling capacitors are two 22 um units each).
+     - The ring rows at every corner and both temperature ends on the new bank.
+   * - L6
+     - The co-simulated loop loses step with ngspice.
+     - serious
+     - The loop runs in XSPICE's own digital models, written from the RTL by Yosys at run time, which ngspice
+       rolls back with its steps. Every lane fails on any desynchronisation message.
+     - The slow-corner lane with the victim's tail at 1.5 mA runs to its end. make lane-tail lowers the
+       tail until PRBS7 fails (results in the design notes).
+
+4. Review of the Logic and Model Plan
+=====================================
+
+The logic, model and register sections of the plan were read by one fresh reviewer. Each finding below gives the
+failing case, its severity, the fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - A binary fine search with short windows cannot undo a wrong early decision.
+     - serious
+     - The fine code comes from a line through counts at codes 16 and 112, corrected once from a final-window
+       count by the measured step.
+     - The logic bench puts the target at and a few codes either side of every decision point, at +-300 ppm.
+   * - P2
+     - The ck312 domain stays unknown when the ring does not start.
+     - serious
+     - Every ring-derived domain takes a reset that asserts asynchronously and releases synchronously.
+     - tests/rtl/tb_reset.sv holds ck312, ck156 and ck78 still and fails on any unknown output.
+   * - P3
+     - A reference just past the range searches for ever without a flag.
+     - serious
+     - The final check fails at a fine end in an end band, and repeated searches without a lasting lock set the
+       flag.
+     - The logic bench's cases 400 ppm beyond each end of the range.
+   * - P4
+     - The CI budget was taken from a short deck.
+     - serious
+     - The lane runs with KLU and starts from trained codes, without the table and calibration runs.
+     - The design notes record each bench's CPU and wall time in the CI run.
+   * - P5
+     - The band overlap rule accepts banks the search cannot use.
+     - serious
+     - The band step near the target is at most a third of the fine range, and the search takes the nearer of the
+       two bands either side of the target.
+     - The ring bench prints the largest band step near the target against the fine range, held by a project
+       row.

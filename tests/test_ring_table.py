@@ -118,7 +118,7 @@ def test_reaching_bands():
 # Codes and inputs
 # ------------------------------------------------------------------------------
 def test_settle_from_the_code_change():
-    codes = [(3, 0), (3, 1), (3, 63), (3, 64), (3, 65), (7, 65), (19, 65), (20, 62), (20, 62)]
+    codes = [(3, 0), (3, 1), (3, 63), (3, 64), (3, 65), (11, 65), (20, 65), (20, 62), (20, 62)]
     expected = [rt.FIRST_SETTLE_NS, rt.NEXT_SETTLE_NS, rt.FINE_SETTLE_NS, rt.FINE_SETTLE_NS, rt.NEXT_SETTLE_NS,
                 rt.BAND_SETTLE_NS, rt.FAR_BAND_SETTLE_NS, rt.FINE_SETTLE_NS, rt.NEXT_SETTLE_NS]
     assert rt.settle_times(codes) == expected
@@ -339,7 +339,7 @@ def test_table_from_grid_missing_code_fails():
 
 def test_table_from_grid_garbled_code_fails():
     grid = grid_of(smooth_hz)
-    grid[(8, 0)] = float("nan")
+    grid[(rt.GRID_BANDS[2], 0)] = float("nan")
     with pytest.raises(rt.RingTableError):
         rt.table_from_grid(grid)
 
@@ -444,7 +444,7 @@ def test_band_step_takes_the_smaller_range_of_a_pair(narrow):
     table[narrow] = table[narrow, 0] + 0.8 * (table[narrow] - table[narrow, 0])
     step, span, ratio = rt.band_step(table, [10, 11])
     assert span == pytest.approx(40e6)
-    # narrowing moves a top end by 10 MHz, which widens the step at fine 127 only below
+    # the narrowed band loses 10 MHz at its top, which widens the step at fine 127 when it is the lower band
     assert step == pytest.approx(15e6 if narrow == 10 else 25e6)
     assert ratio == pytest.approx(step / 40e6)
 

@@ -35,9 +35,10 @@ ACQ_CYCLES    = 25              # ck156 cycles of acquisition (200 UI)
 SKIP_BITS     = 32              # compare window opens this many bits after tracking
 MIN_BITS      = 254
 EXTRA_BITS    = 280             # bits simulated after the window opens
-CALIBRATIONS  = 3               # short whole-receiver runs to scale the ring table
 TAIL_A        = 6e-3            # bench driver tail
-MAX_STEP_S    = 25e-12          # largest time step, also the bridges' timing error
+# A 25 ps step ran the ring about 380 ppm slow against the 5 ps table, and
+# 10 ps about 200 ppm, at no more CPU time over 100 ns of the typical deck.
+MAX_STEP_S    = 10e-12          # largest time step, also the bridges' timing error
 PRBS7_BITS    = 127
 # Channel instances: -26 dB is the channel as built. The -20 dB variant takes a
 # 50 mm package with stronger inductive lane coupling and thinner on-die loss,
@@ -72,7 +73,10 @@ class Settings:
 class StartCodes:
     band: int
     fine: int
-    step_hz: float           # ring frequency change of one fine step at these codes
+    table_hz: float          # the model's ring frequency at these codes
+    step_hz: float           # the model's fine step at these codes
+    eye_v: float = float("nan")      # the model's eye heights, sampler inputs
+    amp_eye_v: float = float("nan")  # and amplifier outputs, aggressors aligned
 
 
 @dataclass
@@ -331,60 +335,17 @@ def frequency(time_s, clock_v, threshold_v, window_s):
         raise SystemExit(f"lane: ring clock between {window_s[0]:g} and {window_s[1]:g} s: {error}") from None
 
 
-def fine_step(where, ring_dir, band, fine):
-    """Mean table step over the fine codes either side of the one chosen."""
-    low, high = max(fine - 1, 0), min(fine + 1, 127)
-    below, above = ring_table.measure([(band, low), (band, high)], where["header"], where["netlist"], ring_dir,
-                                      vdd=where["vdd"])
-    return abs(above - below) / (high - low)
-
-
-def table_codes(where, folder, settings):
-    """Band and fine nearest half the data rate in the ring table, with the table."""
-    ring_dir = folder / "ring"
-    table = ring_table.endpoint_table(where["header"], where["netlist"], ring_dir, vdd=where["vdd"])
-    band, fine, table_hz = ring_table.find_code(settings.rate / 2, where["header"], where["netlist"], ring_dir,
-                                                vdd=where["vdd"], table=table)
-    step_hz = fine_step(where, ring_dir, band, fine)
-    emit("start_band", band)
-    emit("start_fine", fine)
-    emit("table_mhz", table_hz / 1e6)
-    emit("table_step_mhz", step_hz / 1e6)
-    return table, StartCodes(band, fine, step_hz), table_hz
-
-
-def short_check(where, folder, codes, settings, attempt):
-    """Ring frequency of the whole receiver at one code, loop held in reset."""
-    deck, _ = write_deck(where, folder, codes, settings, CHECK_S[1], name=f"check{attempt}")
-    run_ngspice(deck, folder, f"check{attempt}.log")
-    time_s, wave = raw.read_raw(folder / f"check{attempt}.raw", ["v(xrx.ck0)"])
-    return frequency(time_s, wave["v(xrx.ck0)"], where["vdd"] / 2, CHECK_S)
-
-
-def pick_codes(where, folder, settings):
-    """Starting band and fine of the lane, with the fine step there.
-
-    The ring table lacks the receiver's own wiring and loads, so short runs
-    of the whole receiver scale it and the code is picked again.
-    """
-    target = settings.rate / 2
-    ring_dir = folder / "ring"
-    table, codes, table_hz = table_codes(where, folder, settings)
-    scale = 1.0
-    for attempt in range(CALIBRATIONS):
-        lane_hz = short_check(where, folder, codes, settings, attempt)
-        scale = lane_hz / table_hz
-        emit(f"calibration{attempt}_mhz", lane_hz / 1e6)
-        if abs(lane_hz - target) <= codes.step_hz:
-            break
-        band, fine, table_hz = ring_table.find_code(target / scale, where["header"], where["netlist"], ring_dir,
-                                                    vdd=where["vdd"], table=table)
-        codes = StartCodes(band, fine, fine_step(where, ring_dir, band, fine))
-    emit("lane_scale", scale)
-    emit("lane_band", codes.band)
-    emit("lane_fine", codes.fine)
-    emit("expected_mhz", scale * table_hz / 1e6)
-    return StartCodes(codes.band, codes.fine, scale * codes.step_hz)
+def trained_codes(where, folder, settings):
+    """Band and fine that the logic found on the model of this corner, with the model's figures there."""
+    from hakro import model_bench
+    try:
+        found = model_bench.run(where, settings.rate, settings.channel, folder / "model", prefix="model_")
+    except model_bench.BenchError as error:
+        raise SystemExit(f"lane: model bench: {error}") from None
+    if found.get("trained_lock") != 1:
+        raise SystemExit("lane: the logic did not lock on the model, so there are no trained codes")
+    return StartCodes(int(found["band"]), int(found["fine"]), found["ring_mhz_at_codes"] * 1e6,
+                      found["step_mhz_at_codes"] * 1e6, found["eye_height_mv"] * 1e-3, found["amp_eye_mv"] * 1e-3)
 
 
 # ------------------------------------------------------------------------------
@@ -431,8 +392,8 @@ def lane_eyes(time_s, wave, ui_s, span, victim):
     return eyes
 
 
-def measure(where, folder, victim, settings, codes, loop_path_s, model_eye_v=None, model_amp_eye_v=None):
-    """Figures of the lane run in folder; the model's eye heights (V) are optional."""
+def measure(where, folder, victim, settings, codes, loop_path_s):
+    """Figures of the lane run in folder."""
     ui_s = settings.ui_s
     time_s, wave = raw.read_raw(folder / "lane.raw")
     vdd = where["vdd"]
@@ -452,10 +413,10 @@ def measure(where, folder, victim, settings, codes, loop_path_s, model_eye_v=Non
     if min(skew_s, hold_s) <= loop_path_s + MAX_STEP_S:
         raise SystemExit("lane: a loop clock edge falls inside the gates' settling time, so they may not follow the RTL")
 
-    # ring at the starting codes against the data rate
+    # ring at the trained codes against the model's table there
     ring_hz = frequency(time_s, wave["v(xrx.ck0)"], vdd / 2, CHECK_S)
     emit("ring_check_mhz", ring_hz / 1e6)
-    emit("start_error_steps", abs(ring_hz - settings.rate / 2) / codes.step_hz)
+    emit("start_error_steps", abs(ring_hz - codes.table_hz) / codes.step_hz)
 
     # lock indication
     rises = bits.rising_crossings(time_s, wave["v(tracking)"], vdd / 2)
@@ -490,10 +451,11 @@ def measure(where, folder, victim, settings, codes, loop_path_s, model_eye_v=Non
     for place, prefix in (("pad", "pad_"), ("amp", "amp_"), ("smp", "")):
         emit(f"{prefix}eye_height_mv", eyes[place].height_v * 1e3)
         emit(f"{prefix}eye_width_ui", eyes[place].width_ui)
-    if model_eye_v is not None:
-        emit("eye_height_error_pct", eye_error_pct(model_eye_v, eyes["smp"].height_v))
-    if model_amp_eye_v is not None:
-        emit("amp_eye_height_error_pct", eye_error_pct(model_amp_eye_v, eyes["amp"].height_v))
+    # The model's eyes are taken with the aggressors aligned, so they are
+    # compared only on a lane that runs that way.
+    if settings.aggressor_phase_ui == 0:
+        emit("eye_height_error_pct", eye_error_pct(codes.eye_v, eyes["smp"].height_v))
+        emit("amp_eye_height_error_pct", eye_error_pct(codes.amp_eye_v, eyes["amp"].height_v))
 
     # coupling charge at the amplifier gates at the first compared bit
     pad = wave["v(pad_p)"] - wave["v(pad_n)"]
@@ -540,8 +502,6 @@ def main():
     parser.add_argument("--crosstalk-db", type=int, choices=sorted(CHANNELS), default=26)
     parser.add_argument("--aggressor-phase", type=float, help="both aggressors late by this many UI")
     parser.add_argument("--victim-tail-ma", type=float, help="victim driver tail in mA")
-    parser.add_argument("--model-eye-mv", type=float, help="the model's sampler-input eye height")
-    parser.add_argument("--model-amp-eye-mv", type=float, help="the model's amplifier-output eye height")
     args = parser.parse_args()
     settings = settings_from(args)
     where = corner()
@@ -561,8 +521,11 @@ def main():
     loop_path_s = build_loop(folder)
     clock.stop("loop", mark)
     mark = clock.start()
-    codes = pick_codes(where, folder, settings)
-    clock.stop("pick", mark)
+    codes = trained_codes(where, folder, settings)
+    clock.stop("model", mark)
+    for name, value in (("band", codes.band), ("fine", codes.fine), ("table_mhz", codes.table_hz / 1e6),
+                        ("table_step_mhz", codes.step_hz / 1e6)):
+        emit(f"start_{name}", value)
 
     # transistor lane
     mark = clock.start()
@@ -570,11 +533,9 @@ def main():
     log = run_ngspice(deck, folder, "lane.log")
     clock.stop("deck", mark)
     emit("time_points", time_points(log))
-    model_eye = None if args.model_eye_mv is None else args.model_eye_mv * 1e-3
-    model_amp_eye = None if args.model_amp_eye_mv is None else args.model_amp_eye_mv * 1e-3
-    measure(where, folder, victim, settings, codes, loop_path_s, model_eye, model_amp_eye)
+    measure(where, folder, victim, settings, codes, loop_path_s)
 
-    for step in ("loop", "pick", "deck"):
+    for step in ("loop", "model", "deck"):
         emit(f"cpu_{step}_s", clock.cpu_s[step])
         emit(f"wall_{step}_s", clock.wall_s[step])
     emit("cpu_s", sum(clock.cpu_s.values()))

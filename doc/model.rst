@@ -100,7 +100,9 @@ model_ring integrates the frequency
 
    f = T(band, fine + (pup - pdn) prop_units[kp]) (1 + ring_tc_per_c (T_die - temp_c))
 
-where T is the ring table, linear between fine codes and extended past 0 and 127 by the end step. After a code
+where T is the ring table, linear between fine codes and extended past 0 and 127 by the end step. prop_units
+carries its sign, so a proportional segment that slows the ring on pup is modelled as it is and the loop
+diverges. After a code
 change the frequency settles as f_t + (f_0 - f_t) exp(-s / ring_settle_s), and each quarter cycle is solved from
 that curve by Newton's method. Each quarter adds a Gaussian period error of ring_jitter_s / 2, so the period
 jitter is ring_jitter_s rms and the phase is a random walk. The sampler clock of phase j rises clk_tree_s plus

@@ -21,7 +21,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 # the full limit in one data sampler and the edge samplers pull apart.
 OFFSET_LIMIT_V = 35e-3
 OFFSET_SIGNS = (1, 1, -1, -1)
-PROP_UNITS = (1, 3, 5, 7)
+# proportional groups of ring_dac in units for kp = 0..3
+PROP_GROUPS = (1, 3, 5, 7)
 TIMING_KP = 3
 
 
@@ -110,7 +111,7 @@ def parameters(found, corner, rate_bps):
 
     values = {
         "corner": corner.name, "temp_c": corner.temp_c, "vdd": corner.vdd, "ui_s": 1 / rate_bps,
-        "prop_units": PROP_UNITS, "ring_jitter_s": total, "ring_tc_per_c": found["ring_tc_per_c"],
+        "prop_units": [prop_measured * units / PROP_GROUPS[TIMING_KP] for units in PROP_GROUPS], "ring_jitter_s": total, "ring_tc_per_c": found["ring_tc_per_c"],
         "ring_start_s": found["ring_start_s"], "ring_settle_s": found["ring_settle_s"],
         "clk_tree_s": found["clk_tree_s"], "quad_error_s": found["quad_error_s"],
         "div_delay_s": found["div_delay_s"], "sampler_offset_v": offsets,
@@ -128,8 +129,8 @@ def parameters(found, corner, rate_bps):
         "ui_s": "bit period of the bench's rate, at which the pulses were taken",
         "ring_table": "ring_table.model_table at the corner, ring with clk_buf and clk_load on every node, "
                       "Hz at pup = pdn = 0",
-        "prop_units": f"1 + 2 kp by the design of ring_dac, where timing.sp measured {prop_measured:.2f} table "
-                      f"steps at kp = {TIMING_KP}",
+        "prop_units": f"timing.sp measured {prop_measured:.3g} table steps, sign included, at kp = {TIMING_KP}, "
+                      f"shared over kp in the ratio 1 : 3 : 5 : 7 of ring_dac's groups",
         "ring_jitter_s": f"estimate, since ngspice has no periodic noise analysis. The ring_dac current noise of "
                          f"{found['dac_noise_1mhz']:.3g} A/rtHz at 1 MHz (dac_noise.sp .noise) times "
                          f"{sensitivity:.3g} Hz/A gives sigma^2 = S_f/(2 f0^3) = ({dac * 1e12:.3g} ps)^2, and the "
@@ -258,8 +259,15 @@ BLOCK_FIGURES = [
 ]
 
 
-def run(where, rate, channel, folder):
-    """Measure the blocks, write the parameter folder, run the model, and print every figure."""
+def run(where, rate, channel, folder, prefix=""):
+    """Measure the blocks, write the parameter folder, run the model, and print every figure.
+
+    prefix goes before every printed name, so that a bench that measures
+    figures of its own under the same names can print both.
+    """
+    def say(name, value):
+        emit(prefix + name, value)
+
     start = cpu_seconds()
     corner = blocks.corner_from(where)
     folder = pathlib.Path(folder)
@@ -288,14 +296,14 @@ def run(where, rate, channel, folder):
     figures["fext_peak_mv"] = max(float(np.max(np.abs(pulse))) for pulse in crosstalk) * 1e3
     figures["blocks_cpu_s"] = measured
     for name, value in figures.items():
-        emit(name, value)
+        say(name, value)
 
     # The make target typical-params takes the folder out here, before the model runs.
     copy = os.environ.get("HAKRO_PARAMS_OUT")
     if copy:
         shutil.rmtree(copy, ignore_errors=True)
         shutil.copytree(params, copy)
-        emit("cpu_s", cpu_seconds() - start)
+        say("cpu_s", cpu_seconds() - start)
         return figures
 
     # model runs: the lock sweep first, so that a ring that the logic cannot
@@ -305,12 +313,12 @@ def run(where, rate, channel, folder):
     runs.mkdir(parents=True, exist_ok=True)
     sweep = run_model(binary, params, "lock-sweep", {"ppm": 300}, runs)
     for name in ("lock_time_us", "unlocked_runs", "lock_lost_runs", "handover_error_steps"):
-        emit(name, sweep[name])
+        say(name, sweep[name])
     trained = run_model(binary, params, "train", {"ppm": 0}, runs)
-    emit("trained_lock", trained["lock"])
+    say("trained_lock", trained["lock"])
     if trained["lock"] != 1:
         print("model: no lock in training, so no trained codes and no error-rate run", file=sys.stderr)
-        emit("cpu_s", cpu_seconds() - start)
+        say("cpu_s", cpu_seconds() - start)
         return {**figures, **sweep, "trained_lock": 0}
     estimate = run_model(binary, params, "error-rate", {"ppm": 300}, runs)
     band, fine = int(trained["band"]), int(trained["fine"])
@@ -333,6 +341,6 @@ def run(where, rate, channel, folder):
         "step_mhz_at_codes": step_at(table, band, fine) / 1e6,
     }
     for name, value in model.items():
-        emit(name, value)
-    emit("cpu_s", cpu_seconds() - start)
+        say(name, value)
+    say("cpu_s", cpu_seconds() - start)
     return {**figures, **sweep, **model}

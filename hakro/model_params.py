@@ -43,7 +43,7 @@ ITEMS = {
 }
 
 # items that must be above zero
-POSITIVE = {"vdd", "ui_s", "prop_units", "ring_jitter_s", "ring_start_s", "clk_tree_s", "div_delay_s",
+POSITIVE = {"vdd", "ui_s", "ring_jitter_s", "ring_start_s", "clk_tree_s", "div_delay_s",
             "sampler_noise_v", "sampler_aperture_s", "deser_delay_s", "amp_gain", "amp_pole_hz", "amp_zero_hz",
             "amp_limit_v", "buf_gain", "buf_pole_hz", "buf_limit_v", "front_noise_v", "pulse_dt_s"}
 

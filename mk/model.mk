@@ -31,8 +31,11 @@ VERILATOR_FLAGS := --cc --exe --build --timing --top-module model_top -O3 --buil
 # Harness
 # ------------------------------------------------------------------------------
 # $(1) build folder, $(2) RTL files
+# Verilator's own make does not see the C objects change, so the old program
+# is removed first and always linked again.
 define model_build
 	@mkdir -p $(1)
+	@rm -f $(1)/hakro_model
 	$(foreach source,$(MODEL_C),$(CC) $(MODEL_CFLAGS) -c $(source) -o $(1)/$(notdir $(source:.c=.o)) &&) true
 	$(VERILATOR) $(VERILATOR_FLAGS) -Mdir $(abspath $(1))/obj $(MODEL_SV) $(2) \
 	    $(abspath $(MODEL_CXX)) $(abspath $(patsubst model/%.c,$(1)/%.o,$(MODEL_C))) \

@@ -216,8 +216,10 @@ static int command_train(int argc, char **argv)
         lane.run(options.number("hold-us") * 1e-6);
     train_read(&port, &after);
 
+    // A run that never locks counts as its whole limit, also when the
+    // time-out flag ended it sooner.
     emit("lock", result.locked);
-    emit("lock_time_us", result.lock_time_s * 1e6);
+    emit("lock_time_us", result.locked ? result.lock_time_s * 1e6 : options.number("limit-us"));
     emit("timeout", result.status.timeout);
     emit("timeout_step", result.status.timeout_step);
     emit("band", result.status.band);
@@ -284,7 +286,7 @@ static int command_lock_sweep(int argc, char **argv)
             } else {
                 unlocked++;
             }
-            double time_us = result.lock_time_s * 1e6;
+            double time_us = result.locked ? result.lock_time_s * 1e6 : options.number("limit-us");
             if (time_us > worst_us)
                 worst_us = time_us;
             if (result.handover && std::fabs(result.handover_error_steps) > worst_handover)

@@ -31,7 +31,7 @@ static const struct item_spec SPECS[] = {
     {"vdd",                NUMBER,   1, 1, 1.0, 2.2},
     {"ui_s",               NUMBER,   1, 1, 100e-12, 10e-9},
     {"ring_table",         FILENAME, 1, 1, 0, 0},
-    {"prop_units",         NUMBER,   4, 1, 0.1, 64},
+    {"prop_units",         NUMBER,   4, 1, -64, 64},
     {"ring_jitter_s",      NUMBER,   1, 1, 0, 20e-12},
     {"ring_tc_per_c",      NUMBER,   1, 1, -0.01, 0.01},
     {"ring_start_s",       NUMBER,   1, 1, 0, 1e-6},

@@ -160,7 +160,7 @@ def test_bad_settings_fail(monkeypatch, name, value):
 def deck_text(tmp_path, settings):
     where = {"header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice", "vdd": 1.8,
              "vdd_tx": 1.8, "name": "tt"}
-    deck, victim = lane.write_deck(where, tmp_path, lane.StartCodes(12, 64, 0.35e6), settings, 40e-9)
+    deck, victim = lane.write_deck(where, tmp_path, lane.StartCodes(12, 64, 625e6, 0.35e6), settings, 40e-9)
     return deck.read_text(), victim
 
 

@@ -343,4 +343,4 @@ def run(where, rate, channel, folder, prefix=""):
     for name, value in model.items():
         say(name, value)
     say("cpu_s", cpu_seconds() - start)
-    return {**figures, **sweep, **model}
+    return {**figures, **sweep, "trained_lock": 1, **model}

@@ -96,6 +96,108 @@ runs the whole receiver for 24 ns at the table's code, scales the table by the r
 code again. At the typical corner the second pick ran at 625.14 MHz (0.4 fine steps from half the data rate),
 and the loop locked with no error in 288 bits.
 
+1.13 Dynamic deserialiser outputs under the logic's load
+---------------------------------------------------------
+
+With each q loaded by a sky130_fd_sc_hd__dfrtp_1 D input and 15 fF of route, the first deserialiser gave 42 wrong
+bits in 14 words at the typical corner and 2.33 ns of hold. Its q was driven by a clocked inverter for about
+0.35 ns a word and floated otherwise, and two 0.64 um pMOS in series could not carry about 20 fF past half supply
+in that window. Each q now comes from a static latch driven by a static inverter, and the streams are inverted on
+entry so that the latch restores the right sense. A first static latch held its node with an always-on weak
+inverter, which the clocked inverter's series pMOS could lift only to 0.68 V (115 wrong bits), so the hold
+inverter is now clocked off during the load window. Bench deser gives 0 errors at tt, ss and ff.
+
+1.14 Band unit that the generator cannot draw
+---------------------------------------------
+
+The 1 um MIM band unit lies below the kit generator's 2 um, and rx_amp's 31 um coupling capacitors above its
+30 um. Each coupling capacitor is now two 22 um units (corner 78.4 kHz against 79.2 kHz). The 2 um band unit
+(about 9.5 fF) made one band step a large share of the first ring's node capacitance, so the stages were scaled
+by about 4.4, the ring current rose from 1.12 to 3.53 mA, and the DAC base was cut from 920 to 880 units to widen
+the fine range, which brought the band step to 0.30 of the fine range at ss and 125 C.
+
+1.15 Band switches on the logic supply
+--------------------------------------
+
+On the first lane's cells a 5% change of vdd_logic moved the ring by 34,000 ppm at band 31, because the nMOS
+band switches were gated from the logic supply and nearly cut off at the 1.1 V top of the swing. The band bits
+are now restored on vdd and each unit has a transmission gate. en, pdn and kp, which also gated devices straight
+from the logic supply (en moved the ring by 63.8 ppm at 125 C), are restored on vdd too.
+
+1.16 Ring table slow by the integrator, not by the loads
+--------------------------------------------------------
+
+The first table ran about 2000 ppm slow against the lane because of Gear integration at a 20 ps maximum step,
+not because of its clock loads. The table is now taken at 15 ps with trapezoidal integration and scaled at the
+codes nearest 625 and 750 MHz by runs at 5 ps, and it agrees with a whole-receiver deck within 0.02 fine steps
+at tt. The same receiver deck at the lane's former 25 ps maximum step ran 386 ppm slow at band 12, fine 59, and
+at 10 ps 198 ppm slow in the same CPU time over 100 ns, so the lane now runs at 10 ps. Grid points taken 5 ns
+after a band change read up to 290 ppm low at ss and 125 C while vtop recovered from the charge drawn by the
+capacitors, so the grid now steps towards fewer capacitors with 9 to 12 ns of settling.
+
+1.17 Ring start on a shared reference
+-------------------------------------
+
+The supply-ramp start took 10.57 ns, over the 10 ns row, because the start bench fed four rings from one 50 uA
+reference device. With an rx_bias for each ring the worst start is 1.37 ns.
+
+1.18 Decision register on the first ck156 rise
+----------------------------------------------
+
+With the votes taken straight from the static word, a register on the next ck156 rise leaves the majority
+2.70 ns at the slow corner, against about 4.8 ns that the synthesised tree needs. pup and pdn are now registered
+on the ck156 fall after that rise, which gives the tree 5.9 ns and gains half a cycle of the loop's delay instead
+of a whole one. Hold on q to pup then rests on the tree's least delay, which the logic flow must check.
+
+1.19 Sampling-phase wander above its row
+----------------------------------------
+
+On the model the data sampling phase in tracking wanders 0.131 UIpp without sinusoidal jitter on the design
+values, and 0.22 UIpp on the typical corner's measured folder, against the project's 0.08 UIpp. The limit cycle
+(2D + 1) x 8 x Kp with every term of D counted gives 0.066 UIpp, and the model sits about 0.06 UI above that for
+every delay and step tried, because the votes near the lock point are random and about 16% of half-words give no
+vote. Registering the decision half a cycle sooner (1.18), the four gains and thresholds that the DAC offers,
+the ring's supply settling, a vote only after two equal bits and a dead zone were each tried on the model and
+recorded with their figures in the phase loop's datasheet. None brings it to 0.08 UIpp, so the row stays open.
+
+1.20 Ring period jitter from the bias reference
+-----------------------------------------------
+
+The model bench's estimate of the ring's period jitter came to 4.2 to 5.8 ps rms against the 0.5 ps budget. At
+tt 80% of the DAC's current noise at 1 MHz was 1/f noise of rx_bias's 50 uA reference nMOS, multiplied by the
+DAC's reference sink and mirror. With it the model's wander under 0.3 UIpp of 1 MHz jitter was 0.24 to 0.32 UIpp
+against the row's 0.20.
+
+1.21 The model's word timing tripped its own assertion
+------------------------------------------------------
+
+The model changed q a fixed 3.3 ns after ck156, but in the circuit q changes a fixed delay after the second ck0
+rise that follows the capturing ck156 rise (about 0.33 to 0.57 ns). When the lock sweep started the ring at a slow
+band (371 MHz at ss), the last edge sample of the word had not been taken at 3.3 ns and the model stopped on its
+assertion. The model's q now follows ck0, and the model bench measures the delay from that ck0 rise.
+
+1.22 A lock sweep that never locked met its row
+-----------------------------------------------
+
+With the proportional step's sign taken from the receiver, a ring whose pup and pdn were swapped left all 64 runs
+of the model's lock sweep unlocked, yet the sweep printed a worst lock time of 52 us, because each run ended at
+the time-out flag and that time was taken as its lock time. A run that does not lock now counts as its whole
+limit, as the model's datasheet says, and the proportional step enters the model with its measured sign.
+
+1.23 A stale model program after a C change
+-------------------------------------------
+
+Verilator's own make did not link the harness again when only a C object of the training code changed, so a
+folder check that had been widened still failed on the old program. The harness is now removed before each build
+and always linked again.
+
+1.24 Test benches without a reset edge
+--------------------------------------
+
+With rst_n held low from its declaration, Icarus saw no falling edge at time zero, so the ring-domain registers,
+whose clocks were still stopped, stayed unknown and the closed-loop search bench never started. The benches now
+drive rst_n low after time zero, as the reset test does.
+
 2. Run Times
 ============
 

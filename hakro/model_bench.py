@@ -314,6 +314,10 @@ def run(where, rate, channel, folder, prefix=""):
     sweep = run_model(binary, params, "lock-sweep", {"ppm": 300}, runs)
     for name in ("lock_time_us", "unlocked_runs", "lock_lost_runs", "handover_error_steps"):
         say(name, sweep[name])
+    unreachable = run_model(binary, params, "bench", {"only": "unreachable"}, runs)
+    say("unreachable_cases", unreachable["cases"])
+    say("unreachable_failures", unreachable["failures"])
+    say("unreachable_timeout_flag", unreachable["unreachable_timeout_flag"])
     trained = run_model(binary, params, "train", {"ppm": 0}, runs)
     say("trained_lock", trained["lock"])
     if trained["lock"] != 1:

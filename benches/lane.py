@@ -331,26 +331,26 @@ def frequency(time_s, clock_v, threshold_v, window_s):
         raise SystemExit(f"lane: ring clock between {window_s[0]:g} and {window_s[1]:g} s: {error}") from None
 
 
-def fine_step(where, ring_dir, band, fine):
-    """Mean table step over the fine codes either side of the one chosen."""
-    low, high = max(fine - 1, 0), min(fine + 1, 127)
-    below, above = ring_table.measure([(band, low), (band, high)], where["header"], where["netlist"], ring_dir,
-                                      vdd=where["vdd"])
-    return abs(above - below) / (high - low)
+def fine_step(table, band, fine):
+    """Mean table step over the fine codes either side of the one given."""
+    table = np.asarray(table, dtype=float)
+    low, high = max(fine - 1, 0), min(fine + 1, table.shape[1] - 1)
+    return abs(table[band, high] - table[band, low]) / (high - low)
 
 
 def table_codes(where, folder, settings):
-    """Band and fine nearest half the data rate in the ring table, with the table."""
-    ring_dir = folder / "ring"
-    table = ring_table.endpoint_table(where["header"], where["netlist"], ring_dir, vdd=where["vdd"])
-    band, fine, table_hz = ring_table.find_code(settings.rate / 2, where["header"], where["netlist"], ring_dir,
-                                                vdd=where["vdd"], table=table)
-    step_hz = fine_step(where, ring_dir, band, fine)
+    """The model's ring table at the corner, and the code in it nearest half the data rate."""
+    try:
+        table = ring_table.model_table(where["header"], where["netlist"], folder / "ring", where["vdd"])
+    except ring_table.RingTableError as error:
+        raise SystemExit(f"lane: ring table: {error}") from None
+    band, fine = ring_table.nearest_code(table, settings.rate / 2)
+    codes = StartCodes(band, fine, fine_step(table, band, fine))
     emit("start_band", band)
     emit("start_fine", fine)
-    emit("table_mhz", table_hz / 1e6)
-    emit("table_step_mhz", step_hz / 1e6)
-    return table, StartCodes(band, fine, step_hz), table_hz
+    emit("table_mhz", table[band, fine] / 1e6)
+    emit("table_step_mhz", codes.step_hz / 1e6)
+    return table, codes
 
 
 def short_check(where, folder, codes, settings, attempt):
@@ -364,26 +364,25 @@ def short_check(where, folder, codes, settings, attempt):
 def pick_codes(where, folder, settings):
     """Starting band and fine of the lane, with the fine step there.
 
-    The ring table lacks the receiver's own wiring and loads, so short runs
-    of the whole receiver scale it and the code is picked again.
+    The ring table lacks the receiver's own wiring and loads and is taken at
+    a finer time step, so short runs of the whole receiver scale it and the
+    code is picked again.
     """
     target = settings.rate / 2
-    ring_dir = folder / "ring"
-    table, codes, table_hz = table_codes(where, folder, settings)
+    table, codes = table_codes(where, folder, settings)
     scale = 1.0
     for attempt in range(CALIBRATIONS):
         lane_hz = short_check(where, folder, codes, settings, attempt)
-        scale = lane_hz / table_hz
+        scale = lane_hz / table[codes.band, codes.fine]
         emit(f"calibration{attempt}_mhz", lane_hz / 1e6)
-        if abs(lane_hz - target) <= codes.step_hz:
+        if abs(lane_hz - target) <= scale * codes.step_hz:
             break
-        band, fine, table_hz = ring_table.find_code(target / scale, where["header"], where["netlist"], ring_dir,
-                                                    vdd=where["vdd"], table=table)
-        codes = StartCodes(band, fine, fine_step(where, ring_dir, band, fine))
+        band, fine = ring_table.nearest_code(table, target / scale)
+        codes = StartCodes(band, fine, fine_step(table, band, fine))
     emit("lane_scale", scale)
     emit("lane_band", codes.band)
     emit("lane_fine", codes.fine)
-    emit("expected_mhz", scale * table_hz / 1e6)
+    emit("expected_mhz", scale * table[codes.band, codes.fine] / 1e6)
     return StartCodes(codes.band, codes.fine, scale * codes.step_hz)
 
 

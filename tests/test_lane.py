@@ -36,6 +36,21 @@ def test_frequency_fails_without_edges():
         lane.frequency(time_s, np.zeros_like(time_s), 0.9, (5e-9, 35e-9))
 
 
+def test_fine_step_known_answer():
+    table = np.outer(np.ones(32), 600e6 + 0.35e6 * np.arange(128))
+    table[3] = 500e6 + 0.7e6 * np.arange(128)
+    assert lane.fine_step(table, 0, 64) == pytest.approx(0.35e6)
+    assert lane.fine_step(table, 3, 64) == pytest.approx(0.7e6)
+    # the ends take the one step inside the range
+    assert lane.fine_step(table, 3, 0) == pytest.approx(0.7e6)
+    assert lane.fine_step(table, 3, 127) == pytest.approx(0.7e6)
+
+
+def test_fine_step_is_a_magnitude():
+    table = np.outer(np.ones(32), 700e6 - 0.35e6 * np.arange(128))
+    assert lane.fine_step(table, 5, 10) == pytest.approx(0.35e6)
+
+
 def test_band_code_bits_in_order():
     lines = lane.code_lines("band", 0b00101, 5)
     level = {line.split()[0]: line.split()[1] for line in lines}

@@ -37,7 +37,7 @@ MIN_BITS      = 254
 EXTRA_BITS    = 280             # bits simulated after the window opens
 CALIBRATIONS  = 3               # short whole-receiver runs to scale the ring table
 TAIL_A        = 6e-3            # bench driver tail
-MAX_STEP_S    = 25e-12          # largest time step, also the bridges' timing error
+MAX_STEP_S    = 25e-12          # largest time step
 PRBS7_BITS    = 127
 # Channel instances: -26 dB is the channel as built. The -20 dB variant takes a
 # 50 mm package with stronger inductive lane coupling and thinner on-die loss,
@@ -134,15 +134,22 @@ def build_loop(folder):
     return (depth + 2) * gates.GATE_DELAY_S
 
 
-def clock_skew(time_s, ck156_v, ck78_v, threshold_v):
+def bridge_times(time_s, crossings_s):
+    """Time points at or after each crossing, where an adc_bridge posts its event."""
+    time_s = np.asarray(time_s, dtype=float)
+    index = np.searchsorted(time_s, np.asarray(crossings_s, dtype=float), side="left")
+    return time_s[index[index < time_s.size]]
+
+
+def clock_skew(fast_s, slow_s):
     """Least time from a ck156 rise to the ck78 rise that follows it."""
-    fast = bits.rising_crossings(time_s, ck156_v, threshold_v)
-    slow = bits.rising_crossings(time_s, ck78_v, threshold_v)
-    slow = slow[slow > fast[0]] if fast.size else slow
-    if fast.size < 2 or slow.size < 2:
+    fast_s = np.asarray(fast_s, dtype=float)
+    slow_s = np.asarray(slow_s, dtype=float)
+    slow_s = slow_s[slow_s > fast_s[0]] if fast_s.size else slow_s
+    if fast_s.size < 2 or slow_s.size < 2:
         raise ValueError("ck156 and ck78 need two rises each")
-    before = fast[np.searchsorted(fast, slow) - 1]
-    return float(np.min(slow - before))
+    before = fast_s[np.searchsorted(fast_s, slow_s) - 1]
+    return float(np.min(slow_s - before))
 
 
 def edge_margin(changes_s, edges_s):
@@ -437,18 +444,20 @@ def measure(where, folder, victim, settings, codes, loop_path_s, model_eye_v=Non
     vdd = where["vdd"]
 
     # The gates follow the RTL only where every input change and launching
-    # edge lies further from the capturing edge than their longest path, and
-    # each bridge can place its event up to one time step late. ck78 rises
-    # capture what ck156 rises launch, and ck156 falls take the votes from q.
-    skew_s = clock_skew(time_s, wave["v(ck156)"], wave["v(ck78)"], vdd / 2)
-    falls = bits.rising_crossings(time_s, -wave["v(ck156)"], -vdd / 2)
-    changes = np.concatenate([bits.rising_crossings(time_s, sign * wave[f"v(q{index})"], sign * vdd / 2)
-                              for index in range(16) for sign in (1, -1)])
-    hold_s = edge_margin(changes[changes > RESET_S], falls[falls > RESET_S])
+    # edge reaches them further from the capturing edge than their longest
+    # path. ck78 rises capture what ck156 rises launch, and ck156 falls take
+    # the votes from q. The bridges see each crossing at the next time point.
+    def seen(name, sign=1):
+        crossings = bits.rising_crossings(time_s, sign * wave[name], sign * vdd / 2)
+        return bridge_times(time_s, crossings[crossings > RESET_S])
+
+    skew_s = clock_skew(seen("v(ck156)"), seen("v(ck78)"))
+    changes = np.concatenate([seen(f"v(q{index})", sign) for index in range(16) for sign in (1, -1)])
+    hold_s = edge_margin(changes, seen("v(ck156)", -1))
     emit("ck78_skew_ps", skew_s * 1e12)
     emit("q_fall_margin_ps", hold_s * 1e12)
     emit("loop_path_ps", loop_path_s * 1e12)
-    if min(skew_s, hold_s) <= loop_path_s + MAX_STEP_S:
+    if min(skew_s, hold_s) <= loop_path_s:
         raise SystemExit("lane: a loop clock edge falls inside the gates' settling time, so they may not follow the RTL")
 
     # ring at the starting codes against the data rate

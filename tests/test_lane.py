@@ -296,13 +296,24 @@ def square(time_s, period_s, delay_s):
     return np.where(((time_s - delay_s) % period_s) < period_s / 2, 1.8, 0.0)
 
 
+def rises(time_s, wave):
+    return lane.bits.rising_crossings(time_s, wave, 0.9)
+
+
 def test_clock_skew_known_answer():
     time_s = np.arange(0, 100e-9, 1e-12)
-    ck156 = square(time_s, 6.4e-9, 1e-9)
-    ck78 = square(time_s, 12.8e-9, 1.15e-9)
-    assert lane.clock_skew(time_s, ck156, ck78, 0.9) == pytest.approx(150e-12, abs=2e-12)
+    ck156 = rises(time_s, square(time_s, 6.4e-9, 1e-9))
+    ck78 = rises(time_s, square(time_s, 12.8e-9, 1.15e-9))
+    assert lane.clock_skew(ck156, ck78) == pytest.approx(150e-12, abs=2e-12)
     # clocks swapped give the rest of the ck156 period
-    assert lane.clock_skew(time_s, ck78, ck156, 0.9) == pytest.approx(6.25e-9, abs=2e-12)
+    assert lane.clock_skew(ck78, ck156) == pytest.approx(6.25e-9, abs=2e-12)
+
+
+def test_bridge_sees_a_crossing_at_the_next_time_point():
+    time_s = np.array([0.0, 10e-12, 35e-12, 60e-12, 70e-12])
+    assert list(lane.bridge_times(time_s, [5e-12, 35e-12, 36e-12])) == [10e-12, 35e-12, 60e-12]
+    # a crossing after the last point is never seen
+    assert list(lane.bridge_times(time_s, [80e-12])) == []
 
 
 def test_edge_margin_known_answer():
@@ -323,7 +334,7 @@ def test_edge_margin_needs_both():
 def test_clock_skew_needs_edges():
     time_s = np.arange(0, 100e-9, 1e-12)
     with pytest.raises(ValueError):
-        lane.clock_skew(time_s, square(time_s, 6.4e-9, 1e-9), np.zeros_like(time_s), 0.9)
+        lane.clock_skew(rises(time_s, square(time_s, 6.4e-9, 1e-9)), [])
 
 
 # ------------------------------------------------------------------------------

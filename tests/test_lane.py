@@ -36,10 +36,6 @@ def test_frequency_fails_without_edges():
         lane.frequency(time_s, np.zeros_like(time_s), 0.9, (5e-9, 35e-9))
 
 
-
-
-
-
 def test_band_code_bits_in_order():
     lines = lane.code_lines("band", 0b00101, 5)
     level = {line.split()[0]: line.split()[1] for line in lines}

@@ -9,7 +9,7 @@
 .param first  = 1n
 .param skew78 = 150p
 .param vmid   = {vdd / 2}
-.param switch = 66n
+.param switch = 68.6n
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -90,11 +90,11 @@ cl_kp0 kp0 vss 10f
 set num_threads=1
 tran 5p 260n
 
-* The word switches at 66 ns, 1 ns after a ck156 rise, and is captured on
-* the next rise.
+* The word switches at 68.6 ns, 3.6 ns after a ck156 rise as the
+* deserialiser's word does, and the next rise is the capturing edge.
 let period = 6.4e-9
 let vmid   = v(vdd)[0] / 2
-meas tran t_capture  when v(ck156)=$&vmid rise=1 td=66n
+meas tran t_capture  when v(ck156)=$&vmid rise=1 td=68.6n
 meas tran t_pup      when v(pup)=$&vmid rise=1
 meas tran t_release  when v(rst)=$&vmid rise=1
 meas tran t_tracking when v(tracking)=$&vmid rise=1

@@ -198,6 +198,15 @@ With rst_n held low from its declaration, Icarus saw no falling edge at time zer
 whose clocks were still stopped, stayed unknown and the closed-loop search bench never started. The benches now
 drive rst_n low after time zero, as the reset test does.
 
+1.25 A planted logic slip stopped the logic bench
+-------------------------------------------------
+
+With the search's correction sign reversed, the Icarus search bench failed, make stopped at it, and the model
+bench that counts logic.failures never ran, so the sign-off run saw an error in place of a failed row. The logic
+bench now runs every Icarus bench, counts those that end in their own failure verdict (row logic_rtl_benches),
+runs the model bench after them, and stops with an error only where a bench ends without a verdict. The model
+bench counted 84 failures of 335 cases under the slip.
+
 2. Run Times
 ============
 

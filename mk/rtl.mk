@@ -37,10 +37,27 @@ rtl-test: $(RTL_BENCHES:%=$(RTL_BUILD)/%.vvp)
 	    $(VVP) -n $(RTL_BUILD)/$$bench.vvp || exit 1; \
 	done
 
-# Sign-off command bench: every testbench, built afresh in the run's own folder
+# Sign-off command bench: every testbench, built afresh in the run's own folder.
+# A testbench that ends in its own "<name> failed" is counted in
+# rtl_failed_benches and the model bench still runs, so that a slip in the
+# logic shows as a failed row; any other ending (a build error, a crash, a
+# missing verdict) stops the bench with an error.
 logic-bench:
 	@test -n "$(SIGNOFF_DIR)" || { echo "logic-bench: SIGNOFF_DIR is not set"; exit 1; }
-	@$(MAKE) -s -f mk/rtl.mk rtl-test RTL_BUILD=$(SIGNOFF_DIR)/rtl
+	@$(MAKE) -s -f mk/rtl.mk $(RTL_BENCHES:%=$(SIGNOFF_DIR)/rtl/%.vvp) RTL_BUILD=$(SIGNOFF_DIR)/rtl
+	@failed=0; \
+	for bench in $(RTL_BENCHES); do \
+	    echo "running $$bench"; \
+	    log=$(SIGNOFF_DIR)/rtl/$$bench.log; \
+	    if $(VVP) -n $(SIGNOFF_DIR)/rtl/$$bench.vvp > $$log 2>&1; then \
+	        cat $$log; \
+	    elif grep -q "$$bench failed" $$log; then \
+	        cat $$log; failed=$$((failed + 1)); \
+	    else \
+	        cat $$log; echo "logic-bench: $$bench ended without a verdict"; exit 1; \
+	    fi; \
+	done; \
+	echo "rtl_failed_benches = $$failed"
 	@$(MAKE) -s -f mk/model.mk model-logic-bench MODEL_BUILD=$(SIGNOFF_DIR)/model
 
 # ------------------------------------------------------------------------------

@@ -268,3 +268,13 @@ def test_smoke_deck_port_counts():
     assert len(vectors) == 2, line
     assert len(vectors[0].split()) == 26
     assert len(vectors[1].split()) == 12
+
+
+def test_logic_bench_stops_on_a_bench_without_verdict(tmp_path):
+    """A testbench that ends with no verdict of its own stops the sign-off bench with an error."""
+    result = subprocess.run(
+        ["make", "-s", "-f", "mk/rtl.mk", "logic-bench", f"SIGNOFF_DIR={tmp_path}", "VVP=false"],
+        cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "tb_bbpd ended without a verdict" in result.stdout
+    assert "rtl_failed_benches" not in result.stdout

@@ -207,6 +207,13 @@ bench now runs every Icarus bench, counts those that end in their own failure ve
 runs the model bench after them, and stops with an error only where a bench ends without a verdict. The model
 bench counted 84 failures of 335 cases under the slip.
 
+1.26 Lanes side by side shared one model build
+----------------------------------------------
+
+Four slow-corner lanes started together each built the model harness in build/model, which the build removes and
+links again every time, and three of them stopped on Verilator errors while another was building. The model bench
+now builds the harness in its own run folder, at about 60 CPU s a run.
+
 2. Run Times
 ============
 

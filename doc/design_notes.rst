@@ -214,6 +214,18 @@ Four slow-corner lanes started together each built the model harness in build/mo
 links again every time, and three of them stopped on Verilator errors while another was building. The model bench
 now builds the harness in its own run folder, at about 60 CPU s a run.
 
+1.27 The model's amplifier eye 20.5% low at the slow corner
+-----------------------------------------------------------
+
+The slow-corner lane's eye at the amplifier outputs was 715.9 mV and the model's 568.9 mV, 20.5% below it against
+the project's 20%. The model gave the amplifier output the single pole fitted for the cascade, but the buffer's
+input impedance rises with frequency, so the node itself rises from 2.54 at mid band to 3.31 at 625 MHz and 5.17 at
+2 GHz while the cascade to the samplers stays flat. The amplifier node now takes its own shelf and double pole,
+fitted to its response, and the cascade is unchanged. On the parameter folders of the same lanes the model's
+amplifier eye came to 579.8 mV at ss (19.0% low), 564.3 mV at tt (9.1%) and 464.5 mV at ff (5.7%), with the
+sampler eye unchanged. The rest is the gain the node gains when the buffer clips (the limit fit's large-signal
+gain is 3.21 at ss against 2.54), which the small-signal node leaves out, so the slow corner stays near its row.
+
 2. Run Times
 ============
 

@@ -77,6 +77,17 @@ the pads, at the amplifier output and at the buffer output. The limits then act 
 with G and L the gains and limits of the folder. Both poles come before either limit, which is exact while neither
 limits and keeps the sign of every decision.
 
+The buffer's input impedance rises with frequency, so the amplifier's own node peaks (at ss, 2.5 at mid band and
+5.2 at 2 GHz) while the cascade to the samplers stays flat. The cascade keeps the single amplifier pole above, and
+x_amp, which only the amplifier eye reads, takes its own response from the pads,
+
+   H_amp(s) = (1 + s/w_z) / (1 + s/w_p) / (1 + s/w_a)^2,   w_z <= w_p
+
+the shelf being applied as k x - (k - 1) x filtered by the pole w_p, with k = w_p / w_z. The bench model fits
+w_z, w_p and w_a to the node's log magnitude from mid band to four times the Nyquist frequency. The node's gain also
+rises once the buffer clips (the limit fit's large-signal G_a is 1.3 to 1.4 times the small-signal one), which the
+model leaves out, so the amplifier eye stays below the transistor lane's (section 9).
+
 The coupling zero removes the low-passed pad level w from the amplifier input. The corner lies far below the bit
 rate, so w moves once a bit as
 
@@ -202,6 +213,10 @@ with a message. The names are listed in the table below with the design values o
      - 1 each
      - 2.93, 1.5 GHz, 79.2 kHz, 0.45 V
      - gain and corner from Front End 3, pole and limit estimates
+   * - amp_load_zero_hz, amp_load_pole_hz, amp_node_pole_hz
+     - 1 each
+     - 1.5 GHz, 1.5 GHz, 3 GHz
+     - no shelf; the amplifier node's own response, read only by the amplifier eye (estimates)
    * - buf_gain, buf_pole_hz, buf_limit_v
      - 1 each
      - 4.71, 2 GHz, 1.52 V
@@ -513,4 +528,6 @@ Both poles act before both limits, so a limited waveform is filtered as if it we
 sign of every decision. The aperture is a centred average of the linear signal. The aggressors share the victim's
 sinusoidal jitter and are swept together. The far end's own random jitter is not simulated. The codes reach the
 ring at the clock pins, a tree delay after the ring node. The ring's temperature term is linear. The deserialiser
-has no timing of its own beyond deser_delay_s and the word order.
+has no timing of its own beyond deser_delay_s and the word order. The amplifier node's response is small-signal, so
+its eye leaves out the gain that the amplifier gains when the buffer clips; in the transistor lanes of the design
+notes (section 3) the model's amplifier eye came out 5.7% (ff), 9.1% (tt) and 19.0% (ss) below the lane's.

@@ -252,6 +252,37 @@ def falling_corner(freq_hz, response, gain, above_hz):
     return float(math.exp(math.log(freq_hz[low]) + fraction * math.log(freq_hz[high] / freq_hz[low])))
 
 
+def node_response_fit(freq_hz, response, gain, band_hz):
+    """Load shelf and roll-off of a node that peaks, fitted over band_hz.
+
+    |H| = G |1 + j f/fz| / |1 + j f/fp| / |1 + j f/fa|^2 with fz <= fp, fitted
+    on the log magnitude by a grid search over fz, fp / fz and fa, then a
+    finer grid around the best point. Returns (fz, fp, fa) in Hz.
+    """
+    freq_hz, magnitude = _check_response(freq_hz, response)
+    use = (freq_hz >= band_hz[0]) & (freq_hz <= band_hz[1])
+    if np.count_nonzero(use) < 8:
+        raise BlockError("fewer than eight points in the node fit band")
+    f = freq_hz[use]
+    target = np.log(magnitude[use] / gain)
+
+    def best(zeros, ratios, rolls):
+        shelf = (0.5 * np.log1p((f / zeros[:, None, None]) ** 2)
+                 - 0.5 * np.log1p((f / (zeros[:, None, None] * ratios[None, :, None])) ** 2))
+        roll = -np.log1p((f / rolls[:, None]) ** 2)
+        error = np.sum((shelf[:, :, None, :] + roll[None, None, :, :] - target) ** 2, axis=-1)
+        i, j, k = np.unravel_index(int(np.argmin(error)), error.shape)
+        return zeros[i], ratios[j], rolls[k]
+
+    low, high = band_hz[0] / 10, band_hz[1] * 10
+    zero, ratio, roll = best(np.geomspace(low, high, 41), np.geomspace(1, 30, 31), np.geomspace(low, high * 3, 41))
+    for span in (1.3, 1.03):
+        zero, ratio, roll = best(np.geomspace(zero / span, zero * span, 27),
+                                 np.geomspace(max(1.0, ratio / span), ratio * span, 27),
+                                 np.geomspace(roll / span, roll * span, 27))
+    return float(zero), float(zero * ratio), float(roll)
+
+
 def front_response(freq_hz, pad, amp, smp, rate_bps):
     """Fitted amplifier and buffer figures from one AC sweep of the receiver.
 
@@ -260,7 +291,9 @@ def front_response(freq_hz, pad, amp, smp, rate_bps):
     alone peaks while the cascade stays flat. A chain of two low-passes cannot
     hold both, so the amplifier gets its own half-power frequency and the
     buffer's pole is fitted to the cascade with the amplifier's pole divided
-    out. The buffer's gain is its own.
+    out. The buffer's gain is its own. The amplifier's own node, which only
+    the amplifier eye reads, gets a load shelf and a roll-off fitted from mid
+    band to four times the Nyquist frequency.
     """
     pad = np.asarray(pad, dtype=complex)
     if np.any(np.abs(pad) == 0):
@@ -279,8 +312,10 @@ def front_response(freq_hz, pad, amp, smp, rate_bps):
     # buffer gain, then the cascade's remaining pole
     buf_gain = gain_at(freq_hz, buf_h, mid)
     buf_pole = lowpass_pole(freq_hz, smp_h, amp_gain * buf_gain, (mid, 4 * nyquist), (amp_pole,))
+    load_zero, load_pole, node_pole = node_response_fit(freq_hz, amp_h, amp_gain, (mid, 4 * nyquist))
     return {
         "amp_gain": amp_gain, "amp_zero_hz": amp_zero, "amp_pole_hz": amp_pole,
+        "amp_load_zero_hz": load_zero, "amp_load_pole_hz": load_pole, "amp_node_pole_hz": node_pole,
         "buf_gain": buf_gain, "buf_pole_hz": buf_pole,
         "mid_hz": mid,
         "amp_gain_nyquist": gain_at(freq_hz, amp_h, nyquist),

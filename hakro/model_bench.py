@@ -118,6 +118,8 @@ def parameters(found, corner, rate_bps):
         "sampler_noise_v": found["sampler_noise_v"], "sampler_aperture_s": found["sampler_aperture_s"],
         "deser_delay_s": found["deser_ck0_delay_s"],
         "amp_gain": found["amp_gain"], "amp_pole_hz": found["amp_pole_hz"], "amp_zero_hz": found["amp_zero_hz"],
+        "amp_load_zero_hz": found["amp_load_zero_hz"], "amp_load_pole_hz": found["amp_load_pole_hz"],
+        "amp_node_pole_hz": found["amp_node_pole_hz"],
         "amp_limit_v": found["amp_limit_v"], "buf_gain": found["buf_gain"], "buf_pole_hz": found["buf_pole_hz"],
         "buf_limit_v": found["buf_limit_v"], "front_noise_v": found["front_noise_v"],
         "pulse_dt_s": found["pulse_dt_s"],
@@ -159,6 +161,12 @@ def parameters(found, corner, rate_bps):
         "amp_pole_hz": f"front.sp, half-power point above mid band; rx_amp peaks to "
                        f"{found['amp_gain_nyquist']:.3g} at the Nyquist frequency into the buffer",
         "amp_zero_hz": "front.sp, high-pass fit below a hundredth of mid band",
+        "amp_load_zero_hz": "front.sp, shelf zero of the amplifier's own node (the buffer's input impedance rises "
+                            "with frequency), fitted with amp_load_pole_hz and amp_node_pole_hz to the node's log "
+                            "magnitude from mid band to four times the Nyquist frequency; read only by the "
+                            "amplifier eye",
+        "amp_load_pole_hz": "front.sp, shelf pole of the amplifier's own node, same fit",
+        "amp_node_pole_hz": "front.sp, double pole of the amplifier's own node, same fit",
         "amp_limit_v": f"limit.sp, L of L tanh(G x / L) fitted to a pad sweep of +-0.6 V, where G comes out "
                        f"at {found['amp_large_gain']:.3g} against the small-signal gain, because the buffer's input "
                        f"impedance rises once it clips",
@@ -237,6 +245,9 @@ BLOCK_FIGURES = [
     ("amp_gain_625",                 1,     "amp_gain_nyquist"),
     ("amp_zero_khz",                 1e-3,  "amp_zero_hz"),
     ("amp_pole_ghz",                 1e-9,  "amp_pole_hz"),
+    ("amp_load_zero_ghz",            1e-9,  "amp_load_zero_hz"),
+    ("amp_load_pole_ghz",            1e-9,  "amp_load_pole_hz"),
+    ("amp_node_pole_ghz",            1e-9,  "amp_node_pole_hz"),
     ("amp_limit_mv",                 1e3,   "amp_limit_v"),
     ("amp_large_gain",               1,     "amp_large_gain"),
     ("buf_gain",                     1,     "buf_gain"),

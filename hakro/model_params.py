@@ -31,6 +31,9 @@ ITEMS = {
     "amp_gain":           1,
     "amp_pole_hz":        1,
     "amp_zero_hz":        1,
+    "amp_load_zero_hz":   1,
+    "amp_load_pole_hz":   1,
+    "amp_node_pole_hz":   1,
     "amp_limit_v":        1,
     "buf_gain":           1,
     "buf_pole_hz":        1,
@@ -45,6 +48,7 @@ ITEMS = {
 # items that must be above zero
 POSITIVE = {"vdd", "ui_s", "ring_jitter_s", "ring_start_s", "clk_tree_s", "div_delay_s",
             "sampler_noise_v", "sampler_aperture_s", "deser_delay_s", "amp_gain", "amp_pole_hz", "amp_zero_hz",
+            "amp_load_zero_hz", "amp_load_pole_hz", "amp_node_pole_hz",
             "amp_limit_v", "buf_gain", "buf_pole_hz", "buf_limit_v", "front_noise_v", "pulse_dt_s"}
 
 FILES = {"ring_table": "ring_table.txt", "pulse_victim": "pulse_victim.txt", "pulse_fext1": "pulse_fext1.txt",
@@ -124,6 +128,9 @@ def write(folder, values, sources, table, pulses, first_line):
         raise ParamsError(f"corner must be one word, got {corner!r}")
     table = _table(table)
     pulses = _pulses(pulses)
+    if "amp_load_zero_hz" in values and "amp_load_pole_hz" in values \
+            and not float(values["amp_load_zero_hz"]) <= float(values["amp_load_pole_hz"]):
+        raise ParamsError("amp_load_zero_hz must not lie above amp_load_pole_hz, the shelf only rises")
 
     rows = []
     for name, kind in ITEMS.items():

@@ -64,6 +64,22 @@ module model_channel
         end
     endfunction
 
+    // The amplifier's own node, read only by its eye. The buffer's input
+    // impedance rises with frequency, so the node peaks while the cascade stays
+    // flat: H = (1 + s/wz) / (1 + s/wp) / (1 + s/wa)^2 from the pads, where
+    // the shelf is k - (k - 1) wp / (s + wp) with k = wp / wz. The decision
+    // node serves as scratch before it is filled.
+    function automatic void amp_node(input int source);
+        real k;
+        k = params_value("amp_load_pole_hz", 0) / params_value("amp_load_zero_hz", 0);
+        assert (k >= 1.0) else model_fault("channel: the amplifier's load zero lies above its pole");
+        one_pole(source, NODE_PAD, NODE_DEC, params_value("amp_load_pole_hz", 0));
+        for (int i = 0; i < length; i++)
+            taps[source][NODE_AMP][i] = k * taps[source][NODE_PAD][i] - (k - 1.0) * taps[source][NODE_DEC][i];
+        one_pole(source, NODE_AMP, NODE_DEC, params_value("amp_node_pole_hz", 0));
+        one_pole(source, NODE_DEC, NODE_AMP, params_value("amp_node_pole_hz", 0));
+    endfunction
+
     function automatic real file_sample(input string name, input real at_s, input real file_dt_s, input int count);
         real position;
         int  k;
@@ -113,8 +129,10 @@ module model_channel
                     else model_fault($sformatf("channel: %s ends above 2%% of its peak", names[s]));
             for (int k = 0; k < length; k++)
                 taps[s][NODE_PAD][k] = file_sample(names[s], k * dt_s, file_dt_s, count);
+            // cascade to the buffer: the amplifier pole, then the buffer pole
             one_pole(s, NODE_PAD, NODE_AMP, params_value("amp_pole_hz", 0));
             one_pole(s, NODE_AMP, NODE_BUF, params_value("buf_pole_hz", 0));
+            amp_node(s);
             for (int k = 0; k < length; k++)
                 taps[s][NODE_DEC][k] = taps[s][NODE_BUF][k];
         end

@@ -68,6 +68,45 @@ def test_front_response_recovers_each_block():
     assert found["buf_pole_hz"] == pytest.approx(3e9, rel=0.05)
 
 
+def shelf_node(freq, gain, zero, pole, roll):
+    return gain * (1 + 1j * freq / zero) / (1 + 1j * freq / pole) / (1 + 1j * freq / roll) ** 2
+
+
+def test_node_fit_follows_a_peaking_node():
+    # the fitted magnitude must follow a known shelf and double roll-off
+    # within 4% from mid band to 2.5 GHz; a halved shelf would miss by 2
+    band = (3e7, 2.5e9)
+    response = shelf_node(FREQ, 2.5, 0.6e9, 3e9, 4e9)
+    zero, pole, roll = blocks.node_response_fit(FREQ, response, 2.5, band)
+    use = (FREQ >= band[0]) & (FREQ <= band[1])
+    fitted = np.abs(shelf_node(FREQ[use], 2.5, zero, pole, roll))
+    assert np.max(np.abs(fitted / np.abs(response[use]) - 1)) < 0.04
+    assert zero <= pole
+    assert abs(shelf_node(np.array([625e6]), 2.5, zero, pole, roll)[0]) == pytest.approx(
+        abs(shelf_node(np.array([625e6]), 2.5, 0.6e9, 3e9, 4e9)[0]), rel=0.04)
+
+
+def test_node_fit_of_a_flat_node_adds_no_peak():
+    # a node with no shelf must come out without one: the fit stays within
+    # 2% of the flat response and never rises above it by more than that
+    band = (3e7, 2.5e9)
+    response = shelf_node(FREQ, 2.75, 1e9, 1e9, 8e9)
+    zero, pole, roll = blocks.node_response_fit(FREQ, response, 2.75, band)
+    use = (FREQ >= band[0]) & (FREQ <= band[1])
+    fitted = np.abs(shelf_node(FREQ[use], 2.75, zero, pole, roll))
+    assert np.max(np.abs(fitted / np.abs(response[use]) - 1)) < 0.02
+
+
+def test_node_fit_with_bad_input_fails():
+    response = shelf_node(FREQ, 2.5, 0.6e9, 3e9, 4e9)
+    garbled = response.copy()
+    garbled[100] = np.nan
+    with pytest.raises(blocks.BlockError):
+        blocks.node_response_fit(FREQ, garbled, 2.5, (3e7, 2.5e9))
+    with pytest.raises(blocks.BlockError):
+        blocks.node_response_fit(FREQ, response, 2.5, (1e9, 1.1e9))
+
+
 def test_front_response_swapped_blocks_are_told_apart():
     pad = np.ones(FREQ.size, dtype=complex)
     amp = one_pole(FREQ, 5.0, 8e9) * high_pass(FREQ, 80e3)

@@ -20,6 +20,7 @@ def sample():
         "div_delay_s": [99e-12, 253e-12, 363e-12], "sampler_offset_v": [0.035, 0.035, -0.035, -0.035],
         "sampler_noise_v": 0.4e-3, "sampler_aperture_s": 117e-12, "deser_delay_s": 3.07e-9,
         "amp_gain": 2.75, "amp_pole_hz": 8.6e9, "amp_zero_hz": 79e3, "amp_limit_v": 1.28,
+        "amp_load_zero_hz": 0.9e9, "amp_load_pole_hz": 4.4e9, "amp_node_pole_hz": 4.4e9,
         "buf_gain": 5.0, "buf_pole_hz": 3.4e9, "buf_limit_v": 1.61, "front_noise_v": 2.3e-3,
         "pulse_dt_s": 25e-12,
     }
@@ -184,3 +185,10 @@ def test_model_failures_fail(tmp_path, text, code):
     binary = fake_model(tmp_path, text, code)
     with pytest.raises(model_bench.BenchError):
         model_bench.run_model(binary, tmp_path, "train", {}, tmp_path)
+
+
+def test_load_zero_above_its_pole_is_refused(tmp_path):
+    values, sources, table, pulses = sample()
+    values["amp_load_zero_hz"], values["amp_load_pole_hz"] = 4.4e9, 0.9e9
+    with pytest.raises(model_params.ParamsError):
+        model_params.write(tmp_path, values, sources, table, pulses, FIRST)

@@ -530,4 +530,4 @@ sinusoidal jitter and are swept together. The far end's own random jitter is not
 ring at the clock pins, a tree delay after the ring node. The ring's temperature term is linear. The deserialiser
 has no timing of its own beyond deser_delay_s and the word order. The amplifier node's response is small-signal, so
 its eye leaves out the gain that the amplifier gains when the buffer clips; in the transistor lanes of the design
-notes (section 3) the model's amplifier eye came out 5.7% (ff), 9.1% (tt) and 19.0% (ss) below the lane's.
+notes (1.27) the model's amplifier eye came out 5.7% (ff), 9.1% (tt) and 19.0% (ss) below the lane's.

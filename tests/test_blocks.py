@@ -72,15 +72,20 @@ def shelf_node(freq, gain, zero, pole, roll):
     return gain * (1 + 1j * freq / zero) / (1 + 1j * freq / pole) / (1 + 1j * freq / roll) ** 2
 
 
+def node_fit_miss(gain, zero, pole, roll, band=(3e7, 2.5e9)):
+    """Fitted figures of a known node and the fit's largest magnitude error over the band."""
+    response = shelf_node(FREQ, gain, zero, pole, roll)
+    found = blocks.node_response_fit(FREQ, response, gain, band)
+    use = (FREQ >= band[0]) & (FREQ <= band[1])
+    fitted = np.abs(shelf_node(FREQ[use], gain, *found))
+    return found, float(np.max(np.abs(fitted / np.abs(response[use]) - 1)))
+
+
 def test_node_fit_follows_a_peaking_node():
     # the fitted magnitude must follow a known shelf and double roll-off
     # within 4% from mid band to 2.5 GHz; a halved shelf would miss by 2
-    band = (3e7, 2.5e9)
-    response = shelf_node(FREQ, 2.5, 0.6e9, 3e9, 4e9)
-    zero, pole, roll = blocks.node_response_fit(FREQ, response, 2.5, band)
-    use = (FREQ >= band[0]) & (FREQ <= band[1])
-    fitted = np.abs(shelf_node(FREQ[use], 2.5, zero, pole, roll))
-    assert np.max(np.abs(fitted / np.abs(response[use]) - 1)) < 0.04
+    (zero, pole, roll), miss = node_fit_miss(2.5, 0.6e9, 3e9, 4e9)
+    assert miss < 0.04
     assert zero <= pole
     assert abs(shelf_node(np.array([625e6]), 2.5, zero, pole, roll)[0]) == pytest.approx(
         abs(shelf_node(np.array([625e6]), 2.5, 0.6e9, 3e9, 4e9)[0]), rel=0.04)
@@ -89,12 +94,8 @@ def test_node_fit_follows_a_peaking_node():
 def test_node_fit_of_a_flat_node_adds_no_peak():
     # a node with no shelf must come out without one: the fit stays within
     # 2% of the flat response and never rises above it by more than that
-    band = (3e7, 2.5e9)
-    response = shelf_node(FREQ, 2.75, 1e9, 1e9, 8e9)
-    zero, pole, roll = blocks.node_response_fit(FREQ, response, 2.75, band)
-    use = (FREQ >= band[0]) & (FREQ <= band[1])
-    fitted = np.abs(shelf_node(FREQ[use], 2.75, zero, pole, roll))
-    assert np.max(np.abs(fitted / np.abs(response[use]) - 1)) < 0.02
+    _, miss = node_fit_miss(2.75, 1e9, 1e9, 8e9)
+    assert miss < 0.02
 
 
 def test_node_fit_with_bad_input_fails():

@@ -83,7 +83,7 @@ def node_fit_miss(gain, zero, pole, roll, band=(3e7, 2.5e9)):
 
 def test_node_fit_follows_a_peaking_node():
     # the fitted magnitude must follow a known shelf and double roll-off
-    # within 4% from mid band to 2.5 GHz, where the shelf lifts it by up to 2.5 times
+    # within 4% from mid band to 2.5 GHz, where the shelf lifts it by up to 3.3 times
     (zero, pole, roll), miss = node_fit_miss(2.5, 0.6e9, 3e9, 4e9)
     assert miss < 0.04
     assert zero <= pole

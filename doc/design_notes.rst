@@ -226,6 +226,13 @@ amplifier eye came to 579.8 mV at ss (19.0% low), 564.3 mV at tt (9.1%) and 464.
 sampler eye unchanged. The rest is the gain the node gains when the buffer clips (the limit fit's large-signal
 gain is 3.21 at ss against 2.54), which the small-signal node leaves out, so the slow corner stays near its row.
 
+1.28 The 1.5 Gb/s lane's model folder could not be read back
+------------------------------------------------------------
+
+At 1.5 Gb/s the bit (666.67 ps) and its 32nd have endless decimals, and the parameter folder wrote six significant
+digits, so the bit read back as 32.00005 pulse steps and the folder check refused it. The folder now writes ten
+significant digits.
+
 2. Run Times
 ============
 

@@ -105,7 +105,7 @@ def _pulses(pulses):
 # Writing
 # ------------------------------------------------------------------------------
 def _format(values):
-    return " ".join(f"{value:.6g}" for value in values)
+    return " ".join(f"{value:.10g}" for value in values)
 
 
 def write(folder, values, sources, table, pulses, first_line):

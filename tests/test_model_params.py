@@ -192,3 +192,14 @@ def test_load_zero_above_its_pole_is_refused(tmp_path):
     values["amp_load_zero_hz"], values["amp_load_pole_hz"] = 4.4e9, 0.9e9
     with pytest.raises(model_params.ParamsError):
         model_params.write(tmp_path, values, sources, table, pulses, FIRST)
+
+
+def test_a_rate_whose_bit_is_no_round_number_reads_back(tmp_path):
+    # at 1.5 Gb/s the bit and its 32nd have endless decimals, and both must
+    # be written closely enough that the bit stays a whole number of steps
+    values, sources, table, pulses = sample()
+    values["ui_s"] = 1 / 1.5e9
+    values["pulse_dt_s"] = values["ui_s"] / 32
+    model_params.write(tmp_path, values, sources, table, pulses, FIRST)
+    found = model_params.read(tmp_path)
+    assert found["ui_s"] / found["pulse_dt_s"] == pytest.approx(32, rel=1e-9)

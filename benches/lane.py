@@ -460,11 +460,16 @@ def measure(where, folder, victim, settings, codes, loop_path_s):
     for place, prefix in (("pad", "pad_"), ("amp", "amp_"), ("smp", "")):
         emit(f"{prefix}eye_height_mv", eyes[place].height_v * 1e3)
         emit(f"{prefix}eye_width_ui", eyes[place].width_ui)
-    # The model's eyes are taken with the aggressors aligned, so they are
-    # compared only on a lane that runs that way.
-    if settings.aggressor_phase_ui == 0:
-        emit("eye_height_error_pct", eye_error_pct(codes.eye_v, eyes["smp"].height_v))
-        emit("amp_eye_height_error_pct", eye_error_pct(codes.amp_eye_v, eyes["amp"].height_v))
+    # The model's eyes are taken with the aggressors aligned and the victim's
+    # full tail, so they are compared only on a lane that runs that way. A
+    # shut eye leaves its error unprinted, so its row reads as not measured.
+    if settings.aggressor_phase_ui == 0 and settings.victim_tail_a == TAIL_A:
+        for name, model_v, place in (("eye_height_error_pct", codes.eye_v, "smp"),
+                                     ("amp_eye_height_error_pct", codes.amp_eye_v, "amp")):
+            if eyes[place].height_v > 0:
+                emit(name, eye_error_pct(model_v, eyes[place].height_v))
+            else:
+                print(f"lane: the {place} eye is shut, so {name} is not printed", file=sys.stderr)
 
     # coupling charge at the amplifier gates at the first compared bit
     pad = wave["v(pad_p)"] - wave["v(pad_n)"]

@@ -233,6 +233,14 @@ At 1.5 Gb/s the bit (666.67 ps) and its 32nd have endless decimals, and the para
 digits, so the bit read back as 32.00005 pulse steps and the folder check refused it. The folder now writes ten
 significant digits.
 
+1.29 A lane with a shut amplifier eye stopped before its last figures
+---------------------------------------------------------------------
+
+The victim-tail sweep's lanes at 0.047 and 0.023 mA printed their errors and eyes and then stopped, because the
+model's eye error cannot be taken on a shut eye, so the sweep could not finish its table. The lane now compares the
+model's eyes only on a lane with the victim's full tail, since the model's pulses are taken with it, and leaves the
+error of a shut eye unprinted, so that its row reads as not measured while the lane prints the rest.
+
 2. Run Times
 ============
 
@@ -266,3 +274,133 @@ That whole `signoff run` took 3247 s of wall time, and the lanes were its longes
 
 Each lane is about three times the plan's 15 CPU minutes for one chain. The cost is in device evaluation: about
 140 time points a nanosecond at 15 to 30 ms a point.
+
+3. Slow-corner Sweeps on Transistors
+====================================
+
+Both sweeps below ran the whole receiver on its schematic at ss (1.71 V, 125 C), each lane starting from the codes
+that the logic trained on the model at that corner, with PRBS7 on the victim and both aggressors on. They are
+make targets outside CI, run four lanes at a time beside other lanes, so their CPU times run high. Each lane
+compares 296 bits, so a run without error shows no error rate below a few parts in a thousand.
+
+3.1 Aggressor phase
+-------------------
+
+`make lane-phase` delays both aggressors by 0, 0.25, 0.5 and 0.75 UI against the victim (build/lane/phase.csv).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 16 16 16 14 12
+
+   * - Aggressor delay (UI)
+     - Errors
+     - Pad eye height (mV)
+     - Pad eye width (UI)
+     - Amplifier eye height (mV)
+     - Sampler eye height (mV)
+     - Sampler eye width (UI)
+   * - 0
+     - 0
+     - 229.1
+     - 0.875
+     - 715.9
+     - 2651
+     - 0.887
+   * - 0.25
+     - 0
+     - 228.7
+     - 0.997
+     - 709.0
+     - 2655
+     - 0.992
+   * - 0.5
+     - 0
+     - 224.2
+     - 0.996
+     - 715.5
+     - 2647
+     - 0.995
+   * - 0.75
+     - 0
+     - 217.2
+     - 0.985
+     - 711.2
+     - 2579
+     - 0.992
+
+The aligned aggressors give the narrowest eye, since their far-end pulses then fall on the victim's crossings, and
+0.75 UI gives the lowest pad and sampler eye heights, 5% below the aligned case. The eye width row, at 0.5 UI, lies
+nearer its limit than the height row at 150 mV, so the CI lanes keep the aligned phase. The model's error-rate
+estimate takes the worst of eight phases.
+
+3.2 Victim tail
+---------------
+
+`make lane-tail` halves the victim driver's tail current from 1.5 mA, against the 6 mA of the bench driver, until
+PRBS7 fails (build/lane/tail.csv). The pad eye is the voltage margin that the transistors carry.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 16 16 16 14 14
+
+   * - Victim tail (mA)
+     - Errors
+     - Pad eye height (mV)
+     - Pad eye width (UI)
+     - Amplifier eye height (mV)
+     - Sampler eye height (mV)
+     - Sampler eye width (UI)
+   * - 1.5
+     - 0
+     - 57.18
+     - 0.802
+     - 147.8
+     - 803.4
+     - 0.735
+   * - 0.75
+     - 0
+     - 28.47
+     - 0.690
+     - 71.07
+     - 403.8
+     - 0.667
+   * - 0.38
+     - 0
+     - 14.41
+     - 0.619
+     - 34.92
+     - 212.9
+     - 0.611
+   * - 0.19
+     - 0
+     - 7.149
+     - 0.556
+     - 16.16
+     - 99.51
+     - 0.568
+   * - 0.094
+     - 0
+     - 3.482
+     - 0.458
+     - 4.853
+     - 37.49
+     - 0.238
+   * - 0.047
+     - 68
+     - 1.569
+     - 0.154
+     - shut (-0.137)
+     - 5.090
+     - 0.071
+   * - 0.023
+     - 110
+     - 0.760
+     - 0.107
+     - shut (-2.82)
+     - shut (-1.13)
+     - 0
+
+The least tail carried without error is 0.094 mA, with a pad eye of 3.5 mV and 0.46 UI, against the 50 mV of the
+project's pad eye row; the first tail that fails is 0.047 mA. The two failing lanes printed their error counts and
+eyes and then stopped on the model comparison of a shut amplifier eye (1.29), so their CPU times are not given.
+The sweep's runs took 1882 to 2137 CPU s each, with eight lanes sharing the eight cores.

@@ -164,8 +164,8 @@ its severity, the fix and the test or run that covers it.
      - serious
      - The model sweeps the aggressors' phase and takes the worst. The CI lanes keep the aligned phase, which is
        the worst for the locked width row.
-     - The model's error-rate run sweeps eight phases. make lane-phase runs the slow-corner lane at 0,
-       0.25, 0.5 and 0.75 UI (results in the design notes).
+     - The model's error-rate run sweeps eight phases. make lane-phase ran the slow-corner lane at 0,
+       0.25, 0.5 and 0.75 UI, each without error in 296 bits (design notes, section 3.1).
    * - L3
      - The band switches take their gate drive from the logic supply.
      - serious
@@ -189,8 +189,9 @@ its severity, the fix and the test or run that covers it.
      - serious
      - The loop runs in XSPICE's own digital models, written from the RTL by Yosys at run time, which ngspice
        rolls back with its steps. Every lane fails on any desynchronisation message.
-     - The slow-corner lane with the victim's tail at 1.5 mA runs to its end. make lane-tail lowers the
-       tail until PRBS7 fails (results in the design notes).
+     - The slow-corner lane with the victim's tail at 1.5 mA runs to its end. make lane-tail lowered the
+       tail until PRBS7 failed: 0.094 mA ran without error in 296 bits with a pad eye of 3.5 mV, and 0.047 mA
+       failed (design notes, section 3.2).
 
 4. Review of the Logic and Model Plan
 =====================================

@@ -403,4 +403,4 @@ PRBS7 fails (build/lane/tail.csv). The pad eye is the voltage margin that the tr
 The least tail carried without error is 0.094 mA, with a pad eye of 3.5 mV and 0.46 UI, against the 50 mV of the
 project's pad eye row; the first tail that fails is 0.047 mA. The two failing lanes printed their error counts and
 eyes and then stopped on the model comparison of a shut amplifier eye (1.29), so their CPU times are not given.
-The sweep's runs took 1882 to 2137 CPU s each, with eight lanes sharing the eight cores.
+The sweep's runs took 1882 to 2137 CPU s each, with more lanes than cores running at times.

@@ -241,39 +241,81 @@ model's eye error cannot be taken on a shut eye, so the sweep could not finish i
 model's eyes only on a lane with the victim's full tail, since the model's pulses are taken with it, and leaves the
 error of a shut eye unprinted, so that its row reads as not measured while the lane prints the rest.
 
+1.30 The planted logic slip voided the logic bench
+-------------------------------------------------
+
+With the logic bench counting failed Icarus benches (1.25), the CI run's fault check still saw no value, because
+the failing search bench's log, printed whole, held its FATAL line, and the sign-off command takes a printed FATAL
+for a run that could not finish. The logic bench now keeps that line in the bench's own log and prints its own
+line for the failure verdict in its place.
+
 2. Run Times
 ============
 
-The table gives the CPU time that each lane printed (cpu_s, the children of the lane script: ring table,
-calibration runs and the lane) in the CI run of the first lane, with signoff running eight simulations at once.
-That whole `signoff run` took 3247 s of wall time, and the lanes were its longest chain. The ring bench took about
-4 CPU minutes a temperature on its own. The other benches were not timed one by one.
+2.1 Lanes in CI
+---------------
+
+The table gives the CPU and wall time that each lane printed in a CI run of revision a08a6d0, whose circuits,
+logic, model and benches are this revision's (`.ci/run` on a clean clone, with signoff running eight simulations at
+once on eight cores). cpu_s counts the children of the lane
+script: the model bench at the corner (its block decks, harness build, lock sweep, training and error-rate run)
+and the transistor deck. Each deck runs with KLU and a 10 ps maximum step, and compares 296 bits.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 40
+   :widths: 24 14 14 14 14 20
 
    * - Bench and corner
-     - CPU time (s)
-     - Note
+     - CPU, model (s)
+     - CPU, deck (s)
+     - CPU, all (s)
+     - Wall (s)
+     - First lane's CPU (s)
    * - lane, tt
+     - 534
+     - 1821
+     - 2356
+     - 2377
      - 2677
-     - 452 ns, about 600 MOSFETs, 25 ps maximum step
    * - lane, ss
+     - 523
+     - 1707
+     - 2231
+     - 2250
      - 2297
-     -
    * - lane, ff
+     - 624
+     - 2022
+     - 2647
+     - 2670
      - 3047
-     -
-   * - lane_1g5, tt
+   * - lane_1g5, tt (1.5 Gb/s)
+     - 527
+     - 1556
+     - 2085
+     - 2040
      - 2439
-     - 1.5 Gb/s, stretch
-   * - lane_xtalk20, tt
+   * - lane_xtalk20, tt (−20 dB crosstalk)
+     - 491
+     - 1718
+     - 2211
+     - 2154
      - 2685
-     - −20 dB crosstalk, stretch
 
-Each lane is about three times the plan's 15 CPU minutes for one chain. The cost is in device evaluation: about
-140 time points a nanosecond at 15 to 30 ms a point.
+In the same run the model bench took 480 to 598 CPU s a corner (355 to 472 s of it in its block decks), and the
+ring bench, the logic bench and the block benches ran beside the lanes; they were not timed one by one. The whole
+`signoff run` took 3498 s of wall time, and the chain of lanes was its longest part.
+
+2.2 Side by side
+----------------
+
+Run side by side on this machine at tt, the first lane's bench (ring table, calibration runs and a Sparse deck with
+the loop in d_cosim) took 3509 CPU s for 288 compared bits, and the lane with KLU, the loop in XSPICE's digital
+models and the table's codes took 2161 CPU s for 296 bits, 38% less, both with a 25 ps maximum step. The lane now
+also trains on the model and steps at 10 ps at most, and took 1969 CPU s at tt in a run outside CI. Only tt was run side
+by side. Against the first lane's CI run, the lanes of this CI run took 3% (ss) to 18% (−20 dB crosstalk) less CPU, short
+of the third that the plan asks for each lane, and each lane stays above the plan's 15 CPU minutes for one chain
+(signoff/pending). The model bench inside each lane costs 491 to 624 CPU s of it.
 
 3. Slow-corner Sweeps on Transistors
 ====================================

@@ -41,7 +41,9 @@ rtl-test: $(RTL_BENCHES:%=$(RTL_BUILD)/%.vvp)
 # A testbench that ends in its own "<name> failed" is counted in
 # rtl_failed_benches and the model bench still runs, so that a slip in the
 # logic shows as a failed row; any other ending (a build error, a crash, a
-# missing verdict) stops the bench with an error.
+# missing verdict) stops the bench with an error. The verdict's FATAL line is
+# kept in the bench's own log and left out of the printed one, since the
+# sign-off command takes a printed FATAL for a run that could not finish.
 logic-bench:
 	@test -n "$(SIGNOFF_DIR)" || { echo "logic-bench: SIGNOFF_DIR is not set"; exit 1; }
 	@$(MAKE) -s -f mk/rtl.mk $(RTL_BENCHES:%=$(SIGNOFF_DIR)/rtl/%.vvp) RTL_BUILD=$(SIGNOFF_DIR)/rtl
@@ -52,7 +54,8 @@ logic-bench:
 	    if $(VVP) -n $(SIGNOFF_DIR)/rtl/$$bench.vvp > $$log 2>&1; then \
 	        cat $$log; \
 	    elif grep -q "$$bench failed" $$log; then \
-	        cat $$log; failed=$$((failed + 1)); \
+	        grep -v "^FATAL: " $$log; echo "$$bench ended in its own failure verdict (whole log in $$log)"; \
+	        failed=$$((failed + 1)); \
 	    else \
 	        cat $$log; echo "logic-bench: $$bench ended without a verdict"; exit 1; \
 	    fi; \

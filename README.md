@@ -10,8 +10,11 @@ on Si ULSI" (section 2). A res_high_po resistor terminates the pads. A complemen
 from the pads by MIM capacitors and biased inside the IP, drives resistive-feedback inverters that lift the signal
 for four half-rate StrongARM samplers. Latch deserialisers gather the data and edge samples into a 16-bit word at
 156.25 MHz. A four-stage differential ring at 625 MHz, tuned by band capacitors on all eight nodes and a fine
-current DAC with a proportional segment, gives the sampling phases. A bang-bang phase detector and a
-second-order digital loop in SystemVerilog close the loop.
+current DAC with a proportional segment, gives the sampling phases. The logic, rx_logic in SystemVerilog, counts
+the ring against the reference clock, searches the band and fine codes, hands over to a bang-bang phase detector
+and second-order digital loop, and holds lock from the frequency count and a PRBS checker. A real-number model of
+the lane, with the logic's own RTL in Verilator, trains the codes at each corner and estimates the lock time and
+error rate.
 
 The block diagram shows the data path from the pads to the word.
 
@@ -28,38 +31,77 @@ The block diagram shows the data path from the pads to the word.
 
 ## 1. Results
 
-The table gives the specification's rows as last measured, on the schematic (hand-written SPICE with junction
-areas and estimated wire loads).
+The table gives the specification's rows, then the project's own rows, as measured in the CI run named below the
+table. Each figure says whether it comes from the schematic (hand-written SPICE with junction areas and estimated
+wire loads, simulated in ngspice) or from the real-number model running the logic's RTL. Nothing is measured on an
+extracted layout yet; the ring is not drawn (signoff/pending).
 
-| Row | Limit | Result | Corners | Run |
+| Row | Limit | Result | Source | Bench |
 |---|---|---|---|---|
-| 1. PRBS7 errors, both aggressors | 0 | 0 errors at tt, ss and ff, on the ring's schematic (the ring is not drawn yet) | tt, ss, ff | lane |
-| bits compared after lock | ≥ 254 | 288 (tt, ss), 296 (ff), after 258 to 266 bits of lead-in | tt, ss, ff | lane |
-| 2. eye height at the sampler inputs | ≥ 150 mV at ss | 2668 mV at ss (2639 at tt, 2311 at ff) | ss | lane |
-| 2. eye width at the sampler inputs | ≥ 0.5 UI at ss | 0.88 UI at ss | ss | lane |
-| 3. band cover of 590 to 660 MHz | 100% | 100% at −40 and 125 °C, on the ring's schematic | tt, ss, ff | ring |
-| 3. fine step | ≤ 0.6 MHz | 0.507 MHz worst (tt, −40 °C) | tt, ss, ff | ring |
-| 4. sampler offset, worst of 30 samples | ≤ 35 mV | 13.9 mV | tt | sampler |
-| 5. receiver energy | ≤ 24 pJ/bit | 5.69 pJ/bit | tt | lane |
-| 6. lock time and error-rate estimate | ≤ 60 µs, < 1e-12 | not built (the model does not exist yet) | | model |
-| 7. model against transistors, eye height | ≤ 20% | not built | | |
-| stretch: PRBS7 at 1.5 Gb/s | 0 | 0 errors in 296 bits | tt | lane_1g5 |
-| stretch: PRBS7 with −20 dB crosstalk | 0 | 0 errors in 296 bits | tt | lane_xtalk20 |
+| 1. PRBS7 errors, both aggressors | 0 | 0 errors at tt, ss and ff, each lane from the codes trained on the model | schematic | lane |
+| 1. bits compared after lock | ≥ 254 | 296 at each corner, after 258 or 259 bits of lead-in | schematic | lane |
+| 2. eye height at the sampler inputs | ≥ 150 mV at ss | 2651 mV at ss, the buffer's clipped swing (pad eye 229 mV) | schematic | lane |
+| 2. eye width at the sampler inputs | ≥ 0.5 UI at ss | 0.887 UI at ss | schematic | lane |
+| 3. band cover of 590 to 660 MHz | 100% | 100% at tt, ss and ff, −40 and 125 °C (the ring is not drawn yet) | schematic | ring |
+| 3. fine step | ≤ 0.6 MHz | 0.527 MHz worst (ff, −40 °C) | schematic | ring |
+| 4. sampler offset, worst of 30 samples | ≤ 35 mV | 12.2 mV | schematic | sampler |
+| 5. receiver energy | ≤ 24 pJ/bit at tt | 9.85 pJ/bit | schematic | lane |
+| 6. lock time, worst of 32 starting bands at ±300 ppm | ≤ 60 µs | 39.3 µs worst (ss), 0 of 64 runs unlocked at each corner | model, with blocks measured on the schematic at the corner | model |
+| 6. error-rate estimate | < 1e-12 | 7.3e-109 worst (ff), from about 10 000 decisions at the worst phase and offset | model, as above | model |
+| 7. model against transistors, sampler eye height | ≤ 20% | 14.4% worst (tt), 11.1% at ss, 10.6% at ff | model against the schematic lane | lane |
+| logic bench failures | 0 | 0 of 335 closed-loop cases | logic RTL around the model | logic |
+| logic time-out on an unreachable reference | 1 | 1 | logic RTL around the model | logic |
+| logic outputs unknown after reset | 0 | 0, with the clocks running and with ck312, ck156 and ck78 stopped | logic RTL in Icarus | logic |
+| logic flow slack and route violations | ≥ 0 ns, 0 | not built (signoff/pending) |  | flow |
+| stretch: PRBS7 at 1.5 Gb/s | 0 | 0 errors in 296 bits | schematic | lane_1g5 |
+| stretch: PRBS7 with −20 dB crosstalk | 0 | 0 errors in 296 bits | schematic | lane_xtalk20 |
+| project: lane start within the model's table | ≤ 1 fine step | 0.28 steps worst (tt) | schematic against the model | lane |
+| project: pad eye height | ≥ 50 mV | 183 mV worst (ff) | schematic | lane |
+| project: model against transistors, amplifier eye height | ≤ 20% | 19.0% worst (ss), 9.2% at tt, 5.7% at ff | model against the schematic lane | lane |
+| project: amplifier gate offset at the first compared bit | ≤ 5 mV | 0.046 mV worst | schematic | lane |
+| project: termination in the lane | 83 to 121 Ω | 84.3 Ω (ff) to 119.6 Ω (ss) | schematic | lane |
+| project: sampling-phase wander in tracking | ≤ 0.08 UIpp | 0.21 to 0.26 UIpp, not met (signoff/pending) | model | model |
+| project: wander under 0.3 UIpp of 1 MHz jitter | ≤ 0.20 UIpp | 0.23 to 0.28 UIpp, not met (signoff/pending) | model | model |
+| project: unreachable references on the corner's ring table | 1 | 1 at tt, ss and ff | model | model |
+| project: band step near the target against the fine range | ≤ 1/3 | 0.300 worst (ss, 125 °C) | schematic | ring |
+| project: ring frequency change for vdd_logic at ±5% | ≤ 100 ppm | 24.4 ppm worst (ff, 125 °C) | schematic | ring_logic |
+| project: Icarus logic benches failed | 0 | 0 of 9 | logic RTL in Icarus | logic |
 
-Every figure above comes from one run of `signoff run signoff/hakro_rx.toml` on a clean clone (the CI run of
-the first lane), bench by bench as the last column names, on the schematic in ngspice.
+Every figure above comes from one run of `.ci/run` on a clean clone of this revision, made on revision a08a6d0 with eight simulations at once (`signoff run` took 3498 s of wall time). Its spec check failed only on rows of signoff/pending, and its faults check failed because the logic bench printed the planted slip's FATAL line, which the sign-off command takes for a run that could not finish (design notes 1.30). The circuits, logic, model and benches of that revision are this one's; later commits changed how the logic bench prints a failed Icarus bench, the pending list and the documents. Each lane
+starts in acquisition from the band and fine codes that rx_logic found by training on the model at the same corner,
+so the ring's frequency at those codes is checked against the model's table (lane_start_frequency).
 
-The lane compares about 290 bits a corner, so it shows no error rate below a few parts in a thousand. The typical
-eye (doc/img/eye_tt.png) comes from `signoff sim signoff/hakro_rx.toml lane --corner tt` on the same circuit, and
-the channel's loss and crosstalk (doc/img/channel_loss.png) from `make channel-plot`.
+The lane compares 296 bits a corner, so it shows no error rate below a few parts in a thousand. The model's rate is
+an estimate: it records about 10 000 data decisions of PRBS31 at each of eight aggressor phases and at +300 and
+-300 ppm (160 000 in all) under 0.3 UIpp of 1 MHz sinusoidal jitter, takes the worst phase and offset (ber_bits
+gives the decisions behind it), and carries the Gaussian tails of the noise and jitter that
+doc/model.rst (section 4) lists with their sources: the ring's period jitter (an estimate from the DAC's current
+noise and the stages' own bound), the sampler's decision noise, the front end's noise, the sampler offsets at the
+specification's 35 mV, a 6.4 ps rms random jitter and the baseline wander of the coupling zero. Each parameter's
+source is written beside it in the parameter folder that the model bench writes at each corner.
+
+The training trace below shows the frequency count, band, fine code and sampling phase from reset to lock at
++300 ppm from band 0, and the bathtub the model's error-rate estimate against a shift of the sampling instant.
+Both come from `make model-plots`, on the model with the design values of tests/cases/model_typical, not on a
+corner's measured folder.
+
+![training trace](doc/img/training_tt.png)
+
+![bathtub](doc/img/bathtub_tt.png)
+
+The typical eye (doc/img/eye_tt.png) comes from `signoff sim signoff/hakro_rx.toml lane --corner tt` of the first
+lane, and the channel's loss and crosstalk (doc/img/channel_loss.png) from `make channel-plot`. The slow-corner
+sweeps of aggressor phase and victim tail, and each bench's CPU and wall time, are in doc/design_notes.rst
+(sections 2 and 3).
 
 ## 2. Set-up and use
 
 The project needs `signoff`, the sign-off command installed on the design machines (`signoff help`). Its last
 line is the verdict, and only SIGNOFF PASS is signed off. Every unmet row and every part not yet built stands in
 signoff/pending, and `signoff run` prints SIGNOFF OPEN while that list is not empty. ngspice 45 with XSPICE
-(d_cosim and the ivlng bridge), Icarus Verilog 13 and the SKY130 PDK under $PDK_ROOT are also needed. Python
-packages are pinned in requirements.txt.
+(its digital models, d_cosim and the ivlng bridge), Yosys with read_slang (it writes the lane's loop as XSPICE
+gates), Icarus Verilog 13, Verilator 5 and a C compiler for the model, and the SKY130 PDK under $PDK_ROOT are also
+needed. Python packages are pinned in requirements.txt.
 
 The two commands below do all the set-up they need. The first runs the transistor lane at the typical corner,
 and the second runs the tests.
@@ -69,7 +111,10 @@ make lane
 make test
 ```
 
-`make signoff` runs the whole sign-off, and `.ci/run` is what CI runs on every landing.
+`make lane` ends in success when the lane meets its rows, and names every row that it could not measure.
+`make signoff` runs the whole sign-off, and `.ci/run` is what CI runs on every landing. Outside CI,
+`make lane-phase` and `make lane-tail` run the slow-corner sweeps of aggressor phase and victim tail, and
+`make model-plots` draws the training trace and bathtub.
 
 ## 3. Repository
 
@@ -78,9 +123,11 @@ The table lists the folders.
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, ring.sp and the top level hakro_rx.sp |
-| rtl/ | loop logic in SystemVerilog |
-| benches/ | ngspice decks, the lane script and the bench channel and driver (benches/lib) |
-| hakro/ | Python measurement code (raw files, eye, bits, energy, ring table, channel S-parameters, PRBS) |
+| rtl/ | the receiver's logic in SystemVerilog: deserialiser, frequency count, band and fine search, sequencer, registers, PRBS checker, phase loop, top rx_logic |
+| model/ | real-number SystemVerilog models of the channel, front end, samplers, ring and deserialiser, the Verilator harness and the C training code (doc/model.rst) |
+| benches/ | ngspice decks, block decks for the model (benches/blocks), the lane script, its sweeps and the bench channel and driver (benches/lib) |
+| hakro/ | Python measurement code (raw files, eye, bits, energy, ring table, block fits, model parameter folder, channel S-parameters, PRBS) |
+| mk/ | make fragments for the RTL, model, lane sweeps and channel plot |
 | signoff/ | the sign-off configuration, its locked limits and the pending list |
 | tests/ | pytest tests, RTL testbenches, cases written here (tests/cases) |
-| doc/ | block notes, channel note, design review table and design notes |
+| doc/ | block notes, channel note, model document, design review table and design notes |

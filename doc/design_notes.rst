@@ -256,7 +256,7 @@ line for the failure verdict in its place.
 ---------------
 
 The table gives the CPU and wall time that each lane printed in a CI run of revision a08a6d0, whose circuits,
-logic, model and benches are this revision's (`.ci/run` on a clean clone, with signoff running eight simulations at
+logic, model and lanes are this revision's (`.ci/run` on a clean clone, with signoff running eight simulations at
 once on eight cores). cpu_s counts the children of the lane
 script: the model bench at the corner (its block decks, harness build, lock sweep, training and error-rate run)
 and the transistor deck. Each deck runs with KLU and a 10 ps maximum step, and compares 296 bits.

@@ -67,15 +67,20 @@ extracted layout yet; the ring is not drawn (signoff/pending).
 | project: ring frequency change for vdd_logic at ±5% | ≤ 100 ppm | 24.4 ppm worst (ff, 125 °C) | schematic | ring_logic |
 | project: Icarus logic benches failed | 0 | 0 of 9 | logic RTL in Icarus | logic |
 
-Every figure above comes from one run of `.ci/run` on a clean clone of this revision, made on revision a08a6d0 with eight simulations at once (`signoff run` took 3498 s of wall time). Its spec check failed only on rows of signoff/pending, and its faults check failed because the logic bench printed the planted slip's FATAL line, which the sign-off command takes for a run that could not finish (design notes 1.30). The circuits, logic, model and benches of that revision are this one's; later commits changed how the logic bench prints a failed Icarus bench, the pending list and the documents. Each lane
-starts in acquisition from the band and fine codes that rx_logic found by training on the model at the same corner,
-so the ring's frequency at those codes is checked against the model's table (lane_start_frequency).
+Every figure above comes from one run of `.ci/run` on a clean clone of revision a08a6d0, with eight simulations at
+once (`signoff run` took 3498 s of wall time). Its spec check failed only on rows of signoff/pending, and its
+faults check failed because the logic bench printed the planted slip's FATAL line, which the sign-off command takes
+for a run that could not finish (design notes 1.30). The circuits, logic, model and benches of that revision are
+this one's; later commits changed how the logic bench prints a failed Icarus bench, the pending list and the
+documents. Each lane starts in acquisition from the band and fine codes that rx_logic found by training on the
+model at the same corner, so the ring's frequency at those codes is checked against the model's table
+(lane_start_frequency).
 
 The lane compares 296 bits a corner, so it shows no error rate below a few parts in a thousand. The model's rate is
 an estimate: it records about 10 000 data decisions of PRBS31 at each of eight aggressor phases and at +300 and
 -300 ppm (160 000 in all) under 0.3 UIpp of 1 MHz sinusoidal jitter, takes the worst phase and offset (ber_bits
 gives the decisions behind it), and carries the Gaussian tails of the noise and jitter that
-doc/model.rst (section 4) lists with their sources: the ring's period jitter (an estimate from the DAC's current
+the Lane Model document (section 4) lists with their sources: the ring's period jitter (an estimate from the DAC's current
 noise and the stages' own bound), the sampler's decision noise, the front end's noise, the sampler offsets at the
 specification's 35 mV, a 6.4 ps rms random jitter and the baseline wander of the coupling zero. Each parameter's
 source is written beside it in the parameter folder that the model bench writes at each corner.
@@ -91,7 +96,7 @@ corner's measured folder.
 
 The typical eye (doc/img/eye_tt.png) comes from `signoff sim signoff/hakro_rx.toml lane --corner tt` of the first
 lane, and the channel's loss and crosstalk (doc/img/channel_loss.png) from `make channel-plot`. The slow-corner
-sweeps of aggressor phase and victim tail, and each bench's CPU and wall time, are in doc/design_notes.rst
+sweeps of aggressor phase and victim tail, and each bench's CPU and wall time, are in the design notes
 (sections 2 and 3).
 
 ## 2. Set-up and use
@@ -124,7 +129,7 @@ The table lists the folders.
 |---|---|
 | cells/ | one SPICE subcircuit a block, ring.sp and the top level hakro_rx.sp |
 | rtl/ | the receiver's logic in SystemVerilog: deserialiser, frequency count, band and fine search, sequencer, registers, PRBS checker, phase loop, top rx_logic |
-| model/ | real-number SystemVerilog models of the channel, front end, samplers, ring and deserialiser, the Verilator harness and the C training code (doc/model.rst) |
+| model/ | real-number SystemVerilog models of the channel, front end, samplers, ring and deserialiser, the Verilator harness and the C training code |
 | benches/ | ngspice decks, block decks for the model (benches/blocks), the lane script, its sweeps and the bench channel and driver (benches/lib) |
 | hakro/ | Python measurement code (raw files, eye, bits, energy, ring table, block fits, model parameter folder, channel S-parameters, PRBS) |
 | mk/ | make fragments for the RTL, model, lane sweeps and channel plot |

@@ -229,7 +229,8 @@ failing case, its severity, the fix and the test or run that covers it.
      - The CI budget was taken from a short deck.
      - serious
      - The lane runs with KLU and starts from trained codes, without the table and calibration runs.
-     - The design notes record each bench's CPU and wall time in the CI run.
+     - The design notes record each lane's CPU and wall time in the CI run, and the side-by-side run at tt
+       (38% less CPU). The third asked of every lane is not shown at the other lanes (signoff/pending).
    * - P5
      - The band overlap rule accepts banks the search cannot use.
      - serious

@@ -312,10 +312,10 @@ ring bench, the logic bench and the block benches ran beside the lanes; they wer
 Run side by side on this machine at tt, the first lane's bench (ring table, calibration runs and a Sparse deck with
 the loop in d_cosim) took 3509 CPU s for 288 compared bits, and the lane with KLU, the loop in XSPICE's digital
 models and the table's codes took 2161 CPU s for 296 bits, 38% less, both with a 25 ps maximum step. The lane now
-also trains on the model and steps at 10 ps at most, and took 1969 CPU s at tt in a run outside CI. Only tt was run side
-by side. Against the first lane's CI run, the lanes of this CI run took 3% (ss) to 18% (−20 dB crosstalk) less CPU, short
-of the third that the plan asks for each lane, and each lane stays above the plan's 15 CPU minutes for one chain
-(signoff/pending). The model bench inside each lane costs 491 to 624 CPU s of it.
+also trains on the model and steps at 10 ps at most, and took 1969 CPU s at tt in a run outside CI. Only tt was run
+side by side. Against the first lane's CI run, the lanes of this CI run took 3% (ss) to 18% (−20 dB crosstalk) less
+CPU, short of the third that the plan asks for each lane, and each lane stays above the plan's 15 CPU minutes for
+one chain (signoff/pending). The model bench inside each lane costs 491 to 624 CPU s of it.
 
 3. Slow-corner Sweeps on Transistors
 ====================================

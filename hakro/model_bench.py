@@ -1,6 +1,7 @@
 # ==============================================================================
 # model_bench.py  block figures, parameter folder and model runs
 # ==============================================================================
+import fcntl
 import math
 import os
 import pathlib
@@ -194,18 +195,21 @@ def write_folder(found, corner, rate_bps, target):
 # ------------------------------------------------------------------------------
 # Model runs
 # ------------------------------------------------------------------------------
-def model_binary(build_folder):
-    """The model harness, built by its make target in the run's own folder.
+def model_binary():
+    """The model harness in build/model, made by its own make target under a lock.
 
-    Lanes and model benches run side by side, and the harness is removed and
-    linked again on every build, so a shared build folder would let one run
-    delete the program that another is about to start."""
-    build_folder = pathlib.Path(build_folder).resolve()
-    built = subprocess.run(["make", "-s", "-f", "mk/model.mk", "model", f"MODEL_BUILD={build_folder}"],
-                           cwd=ROOT, capture_output=True, text=True)
+    Lanes and model benches start side by side, and a stale harness is removed
+    and linked again, so the make call is serialised. Once one run has built
+    it, make leaves it alone for the others."""
+    folder = ROOT / "build"
+    folder.mkdir(exist_ok=True)
+    with open(folder / "model.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        built = subprocess.run(["make", "-s", "-f", "mk/model.mk", "model"],
+                               cwd=ROOT, capture_output=True, text=True)
     if built.returncode != 0:
         raise BenchError(f"the model harness did not build:\n{built.stdout[-1500:]}{built.stderr[-1500:]}")
-    binary = build_folder / "hakro_model"
+    binary = folder / "model" / "hakro_model"
     if not binary.is_file():
         raise BenchError(f"no harness at {binary}")
     return binary
@@ -325,7 +329,7 @@ def run(where, rate, channel, folder, prefix=""):
 
     # model runs: the lock sweep first, so that a ring that the logic cannot
     # train still gives its lock time, then training as in the transistor lane
-    binary = model_binary(folder / "harness")
+    binary = model_binary()
     runs = folder / "model"
     runs.mkdir(parents=True, exist_ok=True)
     sweep = run_model(binary, params, "lock-sweep", {"ppm": 300}, runs)

@@ -233,7 +233,7 @@ def write_deck(where, folder, codes, settings, stop_s, name="lane"):
         f"* HAKRO receive lane at corner {where['name']}",
         f".include {where['header']}",
         f".include {where['netlist']}",
-        f".include {ROOT}/cells/ring.sp",
+        f".include {ROOT}/cells/clk_load.sp",
         f".include {ROOT}/cells/hakro_rx.sp",
         f".include {ROOT}/benches/lib/channel.sp",
         f".include {ROOT}/benches/lib/driver.sp",

@@ -156,7 +156,7 @@ def logic_deck(header, netlist, wave_path, vdd):
         "* ring frequency against the logic supply",
         f".include {header}",
         f".include {netlist}",
-        f".include {ring_table.ring_path()}",
+        f".include {ring_table.load_path()}",
         f".include {kit}",
         "",
         f"vsup vdd 0 {vdd}",

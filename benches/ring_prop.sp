@@ -2,7 +2,7 @@ ring_prop  proportional step settling at the ring
 * ==============================================================================
 * ring_prop.sp  proportional segment step and settling
 * ==============================================================================
-.include $ROOT/cells/ring.sp
+.include $ROOT/cells/clk_load.sp
 
 * ------------------------------------------------------------------------------
 * Supply, reference and enable

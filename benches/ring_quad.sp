@@ -2,7 +2,7 @@ ring_quad  sampler clock phase spacing
 * ==============================================================================
 * ring_quad.sp  sampler clock phase spacing
 * ==============================================================================
-.include $ROOT/cells/ring.sp
+.include $ROOT/cells/clk_load.sp
 
 * ------------------------------------------------------------------------------
 * Supply, reference and enable

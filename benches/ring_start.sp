@@ -2,7 +2,7 @@ ring_start  start from the operating point and from a supply ramp
 * ==============================================================================
 * ring_start.sp  ring start-up after enable
 * ==============================================================================
-.include $ROOT/cells/ring.sp
+.include $ROOT/cells/clk_load.sp
 
 * ------------------------------------------------------------------------------
 * Supplies: steady (a) and ramped from 0 in 1 ns (b)

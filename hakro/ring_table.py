@@ -237,7 +237,7 @@ def settle_times(codes):
     return settles
 
 
-def deck_text(codes, header, netlist, ring_path, wave_path, vdd, settles, window=WINDOW_NS,
+def deck_text(codes, header, netlist, load_path, wave_path, vdd, settles, window=WINDOW_NS,
               step_ps=TABLE_STEP_PS):
     starts, opens = schedule(settles, window)
     stop = opens[-1] + window + 0.5
@@ -249,7 +249,7 @@ def deck_text(codes, header, netlist, ring_path, wave_path, vdd, settles, window
         "* ring frequency table",
         f".include {header}",
         f".include {netlist}",
-        f".include {ring_path}",
+        f".include {load_path}",
         "",
         f"vsup vdd 0 {vdd}",
         f"vbref bref 0 {vdd}",
@@ -314,8 +314,8 @@ def read_wave(path):
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
-def ring_path():
-    return str(Path(__file__).resolve().parent.parent / "cells" / "ring.sp")
+def load_path():
+    return str(Path(__file__).resolve().parent.parent / "cells" / "clk_load.sp")
 
 
 def _start(codes, settles, header, netlist, workdir, name, vdd, window, step_ps):
@@ -326,7 +326,7 @@ def _start(codes, settles, header, netlist, workdir, name, vdd, window, step_ps)
     log_path = workdir / f"{name}.log"
     if wave_path.exists():
         wave_path.unlink()
-    text, opens = deck_text(codes, header, netlist, ring_path(), wave_path, vdd, settles, window, step_ps)
+    text, opens = deck_text(codes, header, netlist, load_path(), wave_path, vdd, settles, window, step_ps)
     deck_path.write_text(text)
     log = open(log_path, "w")
     process = subprocess.Popen(["ngspice", "-b", str(deck_path)], stdout=log, stderr=subprocess.STDOUT)
@@ -526,7 +526,7 @@ def step_correction(table, anchors):
 def model_table(header, netlist, workdir, vdd, jobs=1):
     """Ring frequency in Hz for every (band, fine) code at pup = pdn = 0, as a 32 x 128 array.
 
-    The netlist must hold ring_stage, ring_band, ring_dac, clk_buf and rx_bias.
+    The netlist must hold ring, clk_buf and rx_bias.
     The grid is taken with a 15 ps time step, and the table is scaled to a 5 ps
     step at its codes nearest 625 and 750 MHz.
     """

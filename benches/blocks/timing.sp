@@ -4,7 +4,7 @@
 * ==============================================================================
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/cells/ring.sp
+.include @ROOT@/cells/clk_load.sp
 .include @ROOT@/cells/hakro_rx.sp
 
 * ------------------------------------------------------------------------------

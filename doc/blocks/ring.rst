@@ -48,9 +48,12 @@ cannot rest in the common-mode latch. The pull-up is fed from vdd because vtop i
 from vtop lost the fight with stage 1 and left both outputs low. Both start devices take en restored on vdd.
 
 clk_buf is two inverters on vdd. The first has a strong nMOS so that its threshold lies near the middle of the
-0 to 1.1 V ring swing. The subcircuit clk_load in ring.sp holds the gate area of one sampler clock pin and one
-deserialiser phase pin with 12 fF of route. It loads the odd phases in hakro_rx.sp and every phase in the ring
-benches and the frequency table, so it must follow those two pins.
+0 to 1.1 V ring swing. The subcircuit clk_load (cells/clk_load.sp) holds the gate area of one sampler clock pin and
+one deserialiser phase pin with 12 fF of route. It loads the odd phases in hakro_rx.sp and every phase in the ring
+benches and the frequency table, so it must follow those two pins. It is a load model and not a drawn cell.
+
+The ring (cells/ring.sp) is a cell of the library, so the sign-off run supplies its netlist to every bench, with
+ring_stage, ring_band and ring_dac beneath it. The benches include clk_load.sp themselves.
 
 2. Ports
 ========

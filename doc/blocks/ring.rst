@@ -406,53 +406,232 @@ CORNER`, against its limit of 100 ppm.
      - 0.4
      - 24.4
 
-The last table gives the benches held at the typical corner (tt, 1.80 V, 25 C), as printed by `signoff sim
-signoff/hakro_rx.toml BENCH --corner tt`.
+The ring bench was run again at tt and both temperature ends after the ring became a library cell, and it printed
+the same figures.
+
+The next table gives the start-up and quadrature benches at every corner and both temperature ends, as printed by
+`signoff sim signoff/hakro_rx.toml BENCH --corner CORNER --at temp=TEMP` with BENCH ring_start or ring_quad. The
+rows at 25 C were run with temp=25. ring_start_ns is the worst of its eight rings. The ring_quad figures are for
+band 15 and fine 64, except quad_error_ps, which is the worst of bands 0, 15 and 31.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 18 16 32
+   :widths: 16 14 14 14 14 14 14
 
-   * - Figure
-     - Bench
-     - Value
-     - Limit
-   * - ring_start_ns, worst
-     - ring_start
-     - 1.371 ns
-     - 10 ns
-   * - quad_error_ps
-     - ring_quad
-     - 3.92 ps
-     - 16 ps
-   * - ring_ma (band 15, fine 64, with DAC)
-     - ring_quad
-     - 3.53 mA
+   * - Corner, temperature
+     - ring_start_ns
+     - quad_error_ps
+     - clk_rise_ps
+     - clk_fall_ps
+     - ring_ma
+     - clk_buf_ma
+   * - tt, -40 C
+     - 1.278
+     - 4.27
+     - 51.9
+     - 41.1
+     - 3.44
+     - 0.74
+   * - tt, 25 C
+     - 1.371
+     - 3.92
+     - 58.0
+     - 47.6
+     - 3.53
+     - 0.84
+   * - tt, 125 C
+     - 3.235
+     - 3.45
+     - 68.4
+     - 54.1
+     - 3.64
+     - 1.17
+   * - ss, -40 C
+     - 1.401
+     - 4.95
+     - 51.2
+     - 44.6
+     - 3.36
+     - 0.64
+   * - ss, 125 C
+     - 2.195
+     - 3.77
+     - 65.3
+     - 58.3
+     - 3.56
+     - 0.73
+   * - ff, -40 C
+     - 1.122
+     - 3.91
+     - 52.6
+     - 38.6
+     - 3.53
+     - 1.21
+   * - ff, 125 C
+     - 3.783
+     - 2.96
+     - 82.3
+     - 54.6
+     - 3.74
+     - 1.91
+   * - Limit
+     - 10
+     - 16
+     - 60 (architecture)
+     - 60 (architecture)
      -
-   * - clk_buf_ma (eight buffers)
-     - ring_quad
-     - 0.84 mA
-     - 2.0 mA
-   * - clk_rise_ps, clk_fall_ps
-     - ring_quad
-     - 58.0 ps, 47.6 ps
-     - 60 ps
-   * - prop_step_ppm (kp = 1)
-     - ring_prop
-     - 2176 ppm
+     - 2.0 (architecture)
+
+The 60 ps edge limit is taken from section 2 of the architecture and the 2.0 mA of the eight buffers from its
+section 3.4. Neither is a row of the specification. The edges miss 60 ps at 125 C, as section 8 describes.
+
+At 125 C the worst start is always a ring on the ramped supply, which needs 2.1 to 3.8 ns after enable against
+1.1 to 1.5 ns from the operating point. Every stage still holds its swing within the 10 ns limit.
+
+The proportional step bench runs at the temperature of each corner, as printed by `signoff sim
+signoff/hakro_rx.toml ring_prop --corner CORNER`. Its figures are listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Corner
+     - prop_step_ppm (kp = 1)
+     - prop_settle_ns
+   * - tt, 25 C
+     - 2176
+     - 3.39
+   * - ss, 125 C
+     - 2099
+     - 4.30
+   * - ff, -40 C
+     - 2181
+     - 3.87
+   * - Limit
      -
-   * - prop_settle_ns
-     - ring_prop
-     - 3.39 ns
-     - 12.8 ns
+     - 12.8
 
-The ring draws 3.53 mA against the 1.5 mA of the first plan, because the drawable band unit needs the larger node
-capacitance. The proportional step of kp = 1 is 2176 ppm, because the fine step grew with the fine range that the
-band step needs.
+The ring draws 3.4 to 3.7 mA against the 1.5 mA of the first plan, because the drawable band unit needs the larger
+node capacitance. The proportional step of kp = 1 is about 2100 to 2200 ppm, because the fine step grew with the
+fine range that the band step needs.
 
-7. Open Items
+7. Crossed Corners
+==================
+
+The crossed corners of benches/crossings.toml combine process, supply, temperature and RC in ways the locked
+corners do not. Each bench was run once at each of them at the corner's own temperature, as printed by `signoff
+sim benches/crossings.toml BENCH --corner CORNER --at temp=TEMP` (ring_prop without --at). All figures are from the
+schematic. The first table gives the start-up, quadrature and proportional step benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 16 16 18
+
+   * - Corner, temperature
+     - ring_start_ns
+     - quad_error_ps
+     - clk_rise_ps
+     - clk_fall_ps
+     - prop_settle_ns
+   * - ss_cold, -40 C
+     - 1.401
+     - 4.95
+     - 51.2
+     - 44.6
+     - 3.59
+   * - ff_hot_low, 125 C
+     - 3.855
+     - 2.75
+     - 77.7
+     - 57.7
+     - 4.71
+   * - ff_rc_high, -40 C
+     - 1.274
+     - 3.91
+     - 54.4
+     - 39.5
+     - 6.45
+   * - ss_rc_low, 125 C
+     - 2.325
+     - 3.76
+     - 64.2
+     - 56.8
+     - 3.51
+   * - ss_rc_low_cold, -40 C
+     - 1.251
+     - 4.94
+     - 50.9
+     - 43.7
+     - 3.99
+   * - Limit
+     - 10
+     - 16
+     - 60 (architecture)
+     - 60 (architecture)
+     - 12.8
+
+The next table gives the ring bench at the same corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 16 16 16 16
+
+   * - Corner, temperature
+     - cover_pct
+     - fine_step_mhz
+     - band_low_mhz
+     - band_high_mhz
+     - band_step_ratio
+   * - ss_cold, -40 C
+     - 100
+     - 0.5115
+     - 427.45
+     - 849.30
+     - 0.2432
+   * - ff_hot_low, 125 C
+     - 100
+     - 0.4897
+     - 436.15
+     - 760.65
+     - 0.2156
+   * - ff_rc_high, -40 C
+     - 100
+     - 0.5306
+     - 442.45
+     - 961.47
+     - 0.2609
+   * - ss_rc_low, 125 C
+     - 100
+     - 0.4618
+     - 430.62
+     - 756.96
+     - 0.2239
+   * - ss_rc_low_cold, -40 C
+     - 100
+     - 0.5018
+     - 493.12
+     - 861.27
+     - 0.1840
+   * - Limit
+     - 100 (specification)
+     - 0.6 (specification)
+     -
+     -
+     - 0.333
+
+Every row holds at every crossed corner. ss_cold is the ss corner at -40 C and printed the same figures. The
+proportional step settles slowest at ff_rc_high (6.45 ns, against 3.87 ns at ff), and the start from a supply
+ramp is slowest at ff_hot_low (3.855 ns). The cause of the slower settling at ff_rc_high has not been looked into.
+
+8. Open Items
 =============
 
-The start, quadrature and proportional benches have been run at tt only, as their rows state. The clock edges
-meet 60 ps at tt only, and the other corners have not been run. The DAC headroom has not been checked by a bench
-of its own. The ring is not drawn, so every figure here is from the schematic.
+The clock edges exceed the 60 ps of the architecture at 125 C. The rise at the clk_buf output is 65 ps at ss,
+68 ps at tt, 82 ps at ff and 78 ps at ff_hot_low. At ff and 125 C the ring swings from 0 to 0.97 V (vtop is about
+0.93 V) on a 1.89 V supply, so the input pMOS of clk_buf stays on against its nMOS. The first inverter then takes
+about 300 ps to pull its output from 1.7 V to 0.19 V, and the eight buffers draw 1.91 mA against the 2.0 mA
+budget. These figures are from the ff ring_quad deck run by hand with the ring node, vtop and the first inverter
+output saved. A clk_buf whose input stage follows the ring swing is needed, and it has not been designed.
+
+The DAC headroom has not been checked by a bench of its own. The ring is not drawn, so every figure here is from
+the schematic.

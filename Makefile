@@ -16,7 +16,7 @@ all: test
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-build: cosim model
+build: cosim model layout
 
 # ------------------------------------------------------------------------------
 # Tests

@@ -72,20 +72,6 @@ Xmerp  enr   enb   vdd   vdd   sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.244
 Xmsn   p0    enb   vss   vss   sky130_fd_pr__nfet_01v8  w=4.5   l=0.15  m=4  ad=1.31   as=1.31   pd=9.58   ps=9.58
 Xmsp   p180  enr   vdd   vdd   sky130_fd_pr__pfet_01v8  w=9     l=0.15  m=4  ad=2.61   as=2.61   pd=18.6   ps=18.6
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-* about 40 um of route from each stage past its band bank to the next stage
-cw_p0    p0    vss  6f
-cw_p45   p45   vss  6f
-cw_p90   p90   vss  6f
-cw_p135  p135  vss  6f
-cw_p180  p180  vss  6f
-cw_p225  p225  vss  6f
-cw_p270  p270  vss  6f
-cw_p315  p315  vss  6f
-cw_vtop  vtop  vss  20f
-
 .ends ring
 
 * ==============================================================================

@@ -35,6 +35,7 @@ set dac_base     880
 set unit            200
 set device_gap      1.4
 set track_pitch     1.0
+set node_pitch      2.0
 set track_width     0.4
 set strap_height    0.3
 set via_size        0.3
@@ -147,8 +148,9 @@ proc via1 {x y} {
 # ------------------------------------------------------------------------------
 # Transistor
 # ------------------------------------------------------------------------------
-# Draws one device at its left edge x and its top y, joins its fingers and
-# rows, and records its straps. Returns the bottom y of what it occupies.
+# Draws one device with its right edge at x and its top at y, joins its
+# fingers and rows, and records its straps. Returns the bottom y of what it
+# occupies.
 proc mos {parent type sizes drain gate source body x top} {
     global generated mos_rules device_gap
     lassign $sizes w l fingers rows
@@ -162,8 +164,8 @@ proc mos {parent type sizes drain gate source body x top} {
     set narrow [expr {$fingers == 1 && $w < 1.0}]
     set rise [expr {$narrow ? 1.6 : 0.0}]
 
-    # origin so that the cell's left edge sits at x and its top at top
-    set ox [expr {$x - $bx1}]
+    # right-aligned, so that no strap crosses more than its own device
+    set ox [expr {$x - $gx2 - 0.75}]
     set oy [expr {$top - $rise - $by2}]
     place $parent $name $ox $oy
     load $parent
@@ -234,6 +236,15 @@ proc mos {parent type sizes drain gate source body x top} {
                 continue
             }
             set yp [expr {$yc + $side * $pad_y}]
+
+            # Where the poly joins the two pad rows, the upper row is only
+            # tied together, wide enough for the metal 1 area rule.
+            if {$side == 1 && !$alternate} {
+                set reach [expr {max($pad_half, 0.25)}]
+                rect m1 [expr {$x0 - $reach}] [expr {$yp - 0.115}] \
+                        [expr {$x0 + ($fingers - 1) * $dx + $reach}] [expr {$yp + 0.115}]
+                continue
+            }
             rect m1 $xfirst [expr {$yp - 0.115}] [expr {$right + 0.18}] [expr {$yp + 0.115}]
             via1 $right $yp
             strap $gate $yp [expr {$right - 0.2}]
@@ -447,7 +458,7 @@ set top_cell ring
 load $top_cell -silent
 set cap_sheets {}
 
-set x 0.0
+set x 30.0
 set y 0.0
 set device_right 0.0
 
@@ -484,7 +495,7 @@ proc floorplan {} {
 # Nets whose spans are apart share a track. vss takes the last track, next
 # to the capacitor sheets that it joins.
 proc tracks {} {
-    global straps cap_straps device_right track_pitch track_x span
+    global straps cap_straps device_right track_pitch node_pitch track_x span
     foreach item [concat $straps $cap_straps] {
         lassign $item net y
         if {[info exists span($net)]} {
@@ -498,9 +509,19 @@ proc tracks {} {
         global span
         expr {[lindex $span($a) 1] < [lindex $span($b) 1] ? -1 : [lindex $span($a) 1] > [lindex $span($b) 1] ? 1 : [string compare $b $a]}
     }}} [array names span]]
+    # ring nodes first, on a wider pitch, to keep their straps short and
+    # their coupling low
+    set first [expr {$device_right + 1.0}]
+    set index 0
+    foreach net {p0 p45 p90 p135 p180 p225 p270 p315} {
+        set track_x($net) [expr {$first + $index * $node_pitch}]
+        incr index
+    }
+    set first [expr {$first + $index * $node_pitch}]
+
     set floors {}
     foreach net $order {
-        if {$net eq "vss"} {
+        if {$net eq "vss" || [info exists track_x($net)]} {
             continue
         }
         lassign $span($net) low high
@@ -519,9 +540,9 @@ proc tracks {} {
         } else {
             lset floors $chosen $low
         }
-        set track_x($net) [expr {$device_right + 1.0 + $chosen * $track_pitch}]
+        set track_x($net) [expr {$first + $chosen * $track_pitch}]
     }
-    set track_x(vss) [expr {$device_right + 1.0 + [llength $floors] * $track_pitch}]
+    set track_x(vss) [expr {$first + [llength $floors] * $track_pitch}]
     return $track_x(vss)
 }
 

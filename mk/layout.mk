@@ -7,7 +7,7 @@ LAYOUT_BUILD ?= build/layout
 
 .PHONY: layout
 
-layout: $(LAYOUT_BUILD)/ring.gds
+layout: $(LAYOUT_BUILD)/ring.gds $(LAYOUT_BUILD)/ring_merged.spice
 
 # Magic leaves a script error in its log and still exits with 0, so the rule
 # removes the old GDS first and fails when no new one was written.
@@ -18,3 +18,8 @@ $(LAYOUT_BUILD)/ring.gds: layout/ring.tcl
 		$(abspath layout/ring.tcl) > magic.log 2>&1 < /dev/null
 	@test -s $@ || { grep -i error $(LAYOUT_BUILD)/magic.log; echo "layout: no GDS written"; exit 1; }
 	@grep '^ring:' $(LAYOUT_BUILD)/magic.log
+
+# Parallel fingers of Magic's extraction joined, for simulation
+$(LAYOUT_BUILD)/ring_merged.spice: $(LAYOUT_BUILD)/ring.gds layout/merge_devices.py
+	$(SIGNOFF) extract signoff/hakro_ring.toml ring -D ring_netlist=
+	$(PYTHON) layout/merge_devices.py build/extracted/ring.spice $@

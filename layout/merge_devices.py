@@ -8,7 +8,6 @@ from pathlib import Path
 
 MOS_PINS = 4
 CAP_PINS = 2
-AREAS = (("ad", "as"), ("pd", "ps"))
 
 
 class MergeError(Exception):
@@ -70,7 +69,7 @@ def merge(lines):
                 drain, gate, source, body = nets
                 ends = tuple(sorted((drain, source)))
                 key = ("mos", model, ends, gate, body, params["w"], params["l"])
-                finger = {ends[0]: (params["ad"], params["pd"]), ends[1]: (params["as"], params["ps"])}
+                finger = {drain: (params["ad"], params["pd"]), source: (params["as"], params["ps"])}
                 if drain == source:
                     key = key + (name,)
                     finger = {drain: (params["ad"], params["pd"])}
@@ -90,7 +89,7 @@ def merge(lines):
     body_lines = []
     for key, members in groups.items():
         name, params, _ = members[0]
-        count = len(members) * int(params.get("m", "1"))
+        count = sum(int(member.get("m", "1")) for _, member, _ in members)
         if key[0] == "cap":
             _, model, nets, w, l = key
             body_lines.append(f"{name} {' '.join(nets)} {model} w={w} l={l} m={count}")

@@ -11,6 +11,9 @@ layout: $(LAYOUT_BUILD)/ring.gds $(LAYOUT_BUILD)/ring_merged.spice
 
 # Magic leaves a script error in its log and still exits with 0, so the rule
 # removes the old GDS first and fails when no new one was written.
+# ------------------------------------------------------------------------------
+# Layout and its merged extraction
+# ------------------------------------------------------------------------------
 $(LAYOUT_BUILD)/ring.gds: layout/ring.tcl
 	mkdir -p $(LAYOUT_BUILD)
 	rm -f $@
@@ -23,3 +26,13 @@ $(LAYOUT_BUILD)/ring.gds: layout/ring.tcl
 $(LAYOUT_BUILD)/ring_merged.spice: $(LAYOUT_BUILD)/ring.gds layout/merge_devices.py
 	$(SIGNOFF) extract signoff/hakro_ring.toml ring -D ring_netlist=
 	$(PYTHON) layout/merge_devices.py build/extracted/ring.spice $@
+
+# ------------------------------------------------------------------------------
+# Picture for the block document
+# ------------------------------------------------------------------------------
+PYTHON_EXE ?= python3
+
+.PHONY: layout-image
+
+layout-image: $(LAYOUT_BUILD)/ring.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py $(LAYOUT_BUILD)/ring.gds doc/img/ring_layout.png 1400 120

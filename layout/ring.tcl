@@ -40,6 +40,7 @@ set track_width     0.4
 set strap_height    0.3
 set via_size        0.3
 set cap_gap         3.0
+set contact_length  1.0
 set cap_strap_pitch 0.8
 
 snap internal
@@ -74,6 +75,15 @@ set mos_rules(sky130_fd_pr__pfet_01v8) {
 }
 set mos_rules(sky130_fd_pr__pfet_01v8_lvt) [string map {"gate_type pfet" "gate_type pfetlvt"} $mos_rules(sky130_fd_pr__pfet_01v8)]
 
+# Share of a finger's width under its diffusion contacts
+proc contact_cover {w} {
+    global contact_length
+    if {$w < $contact_length + 1.0} {
+        return 100
+    }
+    return [expr {100.0 * $contact_length / ($w - 0.12)}]
+}
+
 # One generated cell for every distinct device. Returns the cell name.
 proc mos_cell {type w l fingers rows} {
     global generated
@@ -84,6 +94,14 @@ proc mos_cell {type w l fingers rows} {
     }
     set params [dict merge [sky130::${type}_defaults] \
         [list w $w l $l nf $fingers m $rows viagb 100 viagt 0 viagl 0 viagr 0]]
+
+    # A wide finger is contacted over its middle only. Full-length contact
+    # strips coupled each ring node to the next stage's gate, and that
+    # coupling is doubled by the stage's gain.
+    set cover [contact_cover $w]
+    dict set params diffcov $cover
+    dict set params viasrc $cover
+    dict set params viadrn $cover
 
     # A single narrow finger has its gate contact below only, so that its
     # drain and source can rise above the guard ring to their straps.
@@ -152,7 +170,7 @@ proc via1 {x y} {
 # fingers and rows, and records its straps. Returns the bottom y of what it
 # occupies.
 proc mos {parent type sizes drain gate source body x top} {
-    global generated mos_rules device_gap
+    global generated mos_rules device_gap contact_length
     lassign $sizes w l fingers rows
     set name [mos_cell $type $w $l $fingers $rows]
     lassign $generated($name) bbox fixed params
@@ -214,8 +232,12 @@ proc mos {parent type sizes drain gate source body x top} {
             strap $drain [expr {$top_d - 0.18}] [expr {$xd - 0.2}]
             strap $source [expr {$top_s - 0.18}] [expr {$xs - 0.2}]
         } else {
-            set yd [expr {$yc + $w / 2.0 - 0.18}]
-            set ys [expr {$yc - $w / 2.0 + 0.18}]
+            set reach [expr {$w / 2.0}]
+            if {[contact_cover $w] < 100} {
+                set reach [expr {($contact_length + 0.12) / 2.0}]
+            }
+            set yd [expr {$yc + $reach - 0.18}]
+            set ys [expr {$yc - $reach + 0.18}]
             set k 0
             foreach xc $columns {
                 if {$k % 2 == 0} {

@@ -531,15 +531,17 @@ proc tracks {} {
         global span
         expr {[lindex $span($a) 1] < [lindex $span($b) 1] ? -1 : [lindex $span($a) 1] > [lindex $span($b) 1] ? 1 : [string compare $b $a]}
     }}} [array names span]]
-    # ring nodes first, on a wider pitch, to keep their straps short and
-    # their coupling low
+    # Ring nodes come first, on a wider pitch, to keep their straps short and
+    # their coupling low. Every track further out adds about 6 fF to its
+    # node, so the nodes whose tracks span three stages (p45, p225, p135,
+    # p315) take the nearest ones and the loads of all eight come closer.
     set first [expr {$device_right + 1.0}]
     set index 0
-    foreach net {p0 p45 p90 p135 p180 p225 p270 p315} {
+    foreach net {p45 p225 p135 p315 p0 p180 p90 p270} {
         set track_x($net) [expr {$first + $index * $node_pitch}]
         incr index
     }
-    set first [expr {$first + $index * $node_pitch}]
+    set first [expr {$first + $index * $node_pitch + 1.0}]
 
     set floors {}
     foreach net $order {

@@ -1,0 +1,184 @@
+.. ==============================================================================
+.. ring_layout.rst  drawn ring oscillator
+.. ==============================================================================
+
+======================
+Ring Oscillator Layout
+======================
+
+1. Design
+=========
+
+The ring (subcircuit ``ring`` with ring_stage, ring_band and ring_dac beneath it) is drawn flat in one Magic cell
+by layout/ring.tcl. Every transistor and capacitor comes from the kit's Magic generators (``sky130::`` procedures),
+one generated cell for each distinct size, and the script adds only straight wires, vias and port labels. The
+sizes are taken from a short table at the head of the script, so a change in the schematic is made there.
+
+Every finger keeps the schematic's w and l. A device of m units is drawn as one generated array of fingers and
+rows, and the DAC's mirror of 151 units as one array of 30 by 5 and a single finger. The extraction holds every
+finger as its own transistor, and LVS joins parallel fingers before it compares sizes.
+
+.. figure:: ../img/ring_layout.png
+   :width: 100%
+
+   The drawn ring turned a quarter left (the restore inverters at the left end, the DAC and its decoupling
+   capacitor at the right). Made by ``make layout-image`` from build/layout/ring.gds.
+
+2. Floorplan
+============
+
+The devices stand in one column, right-aligned, with a guard ring around each. To their right lies a field of
+vertical metal 3 tracks, one for each net, and right of the tracks stand the MIM capacitor blocks. From the top
+the column holds the band and enable restore inverters, the two start devices, then the stages in the order 1, 2,
+4 and 3, each followed by the band banks of the nodes it drives, and last the DAC. In that order no ring node
+spans more than two stages with their banks.
+
+Every terminal leaves its device on a horizontal metal 2 strap and meets its track through a via 2. Drain and
+source straps run over the device's own diffusion contacts, the drain strap in the upper part of each finger and
+the source strap in the lower part. A finger wider than 2 um is contacted over its middle 1 um only, because
+full-length contact strips coupled each ring node to the gates of the next stage, where the stage's gain doubles
+that coupling. Gate and body straps leave past the right side of the guard ring, the body
+from the metal 1 on its lower side. A single narrow finger (w below 1 um) has its gate contact below only, and
+its drain and source contacts rise above the guard ring to their straps. Because the devices are right-aligned,
+no strap crosses any device but its own.
+
+The eight ring nodes take the first tracks, on a 2 um pitch, nearest the devices. Each track further out adds
+about 6 fF to its node through the longer straps, so p45, p225, p135 and p315, whose tracks span three stages,
+take the nearest four, and p0, p180, p90 and p270 the next four. The other nets share tracks of 1 um pitch
+wherever their spans are apart, and vss takes the last track, next to the capacitors. Each capacitor
+column brings its upper plate out on metal 4 above the block, in a staircase so that no strap crosses a column
+further left, and its lower plates join a metal 4 bar below the block that ends on the vss track.
+
+3. Device Arrangement
+=====================
+
+The devices are drawn as the table below lists. Fingers times rows is the schematic's m.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 26 40
+
+   * - Group
+     - Device (w / l in um)
+     - Fingers x rows
+   * - Stage main pMOS (2 a stage)
+     - pfet_01v8_lvt 17.6 / 0.35
+     - 4 x 1
+   * - Stage keeper pMOS (2 a stage)
+     - pfet_01v8_lvt 7.04 / 0.35
+     - 4 x 1
+   * - Stage main nMOS (2 a stage)
+     - nfet_01v8 8.8 / 0.15
+     - 4 x 1
+   * - Stage keeper nMOS (2 a stage)
+     - nfet_01v8 3.52 / 0.15
+     - 4 x 1
+   * - Band switches (5 pairs a node)
+     - nfet_01v8 and pfet_01v8 0.84 / 0.15
+     - 16, 8, 4, 2, 1 x 1
+   * - Band capacitors (a node)
+     - cap_mim_m3_1 2 x 2
+     - columns of 8, 8, 8, 4, 2, 1 units
+   * - Restore and code inverters
+     - nfet_01v8 0.42 / 0.15, pfet_01v8 0.84 / 0.15
+     - 1 x 1
+   * - Start devices
+     - nfet_01v8 4.5 / 0.15, pfet_01v8 9 / 0.15
+     - 4 x 1
+   * - DAC reference sink
+     - nfet_01v8 5 / 0.5
+     - 10 x 1
+   * - DAC mirror diode
+     - pfet_01v8 1.7 / 0.5
+     - 30 x 5 and 1 x 1
+   * - DAC base
+     - pfet_01v8 1.7 / 0.5
+     - 22 x 40
+   * - DAC integral sources and switches
+     - pfet_01v8 1.7 / 0.5 and 1.7 / 0.15
+     - up to 32 fingers a row, 64 as 32 x 2
+   * - DAC proportional groups
+     - pfet_01v8 1.7 / 0.5 and 1.7 / 0.15
+     - 1, 2, 4 x 1
+   * - vtop decoupling
+     - cap_mim_m3_1 27 x 27
+     - a column of 3
+
+No array is wider than 32 fingers of 1.7 / 0.5 um, because the latch-up rule (LU.3) keeps every pMOS diffusion
+within 15 um of its guard ring.
+
+4. Results
+==========
+
+The checks and figures of the drawn ring are given in the table below, each with the run that gave it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 28 34
+
+   * - Item
+     - Result
+     - Run
+   * - DRC (KLayout deck and Magic full rules)
+     - no violation
+     - ``signoff run signoff/hakro_ring.toml``
+   * - LVS
+     - 240 devices and 28 ports match
+     - ``signoff run signoff/hakro_ring.toml``
+   * - Area (ring.area_um2)
+     - 132,370 um² (94.9 um x 1395 um)
+     - ``signoff run signoff/hakro_ring.toml``
+   * - Extracted wiring (ring.wiring_fF)
+     - 6494 fF
+     - ``signoff run signoff/hakro_ring.toml``
+
+The extracted wiring capacitance of each net class is given in the table below, from build/layout/ring_merged.spice
+as ``make layout`` writes it. A net's figure is the sum of all its capacitors, coupling included.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 12 42
+
+   * - Net class
+     - Nets
+     - Wiring capacitance a net (fF)
+   * - Ring nodes p0 to p315
+     - 8
+     - 109 to 134
+   * - Band capacitor upper plates
+     - 40
+     - 21 to 40
+   * - Band selects sel and selb
+     - 10
+     - 178 to 252
+   * - Band and enable inputs, restored enable
+     - 8
+     - 8 to 34
+   * - vtop
+     - 1
+     - 1330
+   * - DAC inputs and inner nets (pref the largest)
+     - 42
+     - 7 to 903
+   * - vdd and vss
+     - 2
+     - 2179 and 2644
+
+The ring nodes carry about 20 times the 6 fF that the schematic estimated for their route, and the ring runs
+slower on the extracted netlist (section 5).
+
+5. Simulation Netlist
+=====================
+
+Magic's extraction holds 2270 transistor fingers and capacitor units, and a 40 ns ring run on it took about 20
+times as long as on the schematic. make layout therefore joins every group of parallel fingers with equal nets, w and l into
+one device with m, with the junction areas kept on their own nets, and keeps every extracted capacitor
+(layout/merge_devices.py). The result, build/layout/ring_merged.spice, has the 240 devices of the schematic and is
+the netlist that both the ring configuration and the receiver's configuration simulate.
+
+6. Building
+===========
+
+``make layout`` runs Magic in batch on layout/ring.tcl, writes build/layout/ring.gds, asks ``signoff extract`` for
+Magic's extraction and merges it. A script error leaves no GDS, and the rule then fails. ``make layout-image``
+draws the picture of section 1.

@@ -167,7 +167,49 @@ as ``make layout`` writes it. A net's figure is the sum of all its capacitors, c
 The ring nodes carry about 20 times the 6 fF that the schematic estimated for their route, and the ring runs
 slower on the extracted netlist (section 5).
 
-5. Simulation Netlist
+5. Ring Frequency on the Extracted Netlist
+==========================================
+
+The band cover bench (``python3 benches/ring_bench.py cover``) gave the figures in the table below at the typical
+corner, on the extracted ring from ``signoff run signoff/hakro_ring.toml`` and on the schematic without its
+estimated wire loads from ``signoff sim signoff/hakro_rx.toml ring --corner tt`` before the layout key was set.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 17 17 17 19
+
+   * - Figure
+     - Schematic, -40 C
+     - Extracted, -40 C
+     - Schematic, 125 C
+     - Extracted, 125 C
+   * - Band 0 to 31 (MHz)
+     - 466.6 to 919.9
+     - 372.8 to 709.8
+     - 412.0 to 776.9
+     - 341.3 to 627.1
+   * - cover_pct (at least 100)
+     - 100
+     - 100
+     - 100
+     - 53.0
+   * - fine_step_mhz (at most 0.6)
+     - 0.524
+     - 0.935
+     - 0.480
+     - 0.821
+   * - band_step_ratio (at most 0.333)
+     - 0.222
+     - 0.381
+     - 0.262
+     - 0.385
+
+The highest band reaches only 627 MHz at 125 C, so the extracted ring misses the band cover there. The band step
+ratio grows because the bands that reach 590 to 660 MHz are now the first few, where a band step is largest, and
+the largest fine step exceeds its limit as well. The node wiring of section 4 is the cause. At the slow corner and 125 C the bench
+stopped without a figure, because a measuring window of the slowest bands held fewer than two crossings.
+
+6. Simulation Netlist
 =====================
 
 Magic's extraction holds 2270 transistor fingers and capacitor units, and a 40 ns ring run on it took about 20
@@ -176,7 +218,7 @@ one device with m, with the junction areas kept on their own nets, and keeps eve
 (layout/merge_devices.py). The result, build/layout/ring_merged.spice, has the 240 devices of the schematic and is
 the netlist that both the ring configuration and the receiver's configuration simulate.
 
-6. Building
+7. Building
 ===========
 
 ``make layout`` runs Magic in batch on layout/ring.tcl, writes build/layout/ring.gds, asks ``signoff extract`` for

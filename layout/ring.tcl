@@ -1,8 +1,6 @@
 # ==============================================================================
 # ring.tcl  ring oscillator layout from the kit's device generators
 # ==============================================================================
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ring.tcl
-# with RING_OUT set to the GDS to write.
 
 # ------------------------------------------------------------------------------
 # Device sizes (w, l, fingers, rows)
@@ -475,7 +473,7 @@ proc dac {parent x top} {
 # ------------------------------------------------------------------------------
 # Top to bottom: code and enable restore, start devices, stages with the band
 # banks of their outputs, then the DAC. Stages run 1, 2, 4, 3 so that no ring
-# node spans more than two stages.
+# node passes more than one other stage.
 set top_cell ring
 load $top_cell -silent
 set cap_sheets {}

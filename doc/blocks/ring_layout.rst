@@ -31,23 +31,23 @@ The devices stand in one column, right-aligned, with a guard ring around each. T
 vertical metal 3 tracks, one for each net, and right of the tracks stand the MIM capacitor blocks. From the top
 the column holds the band and enable restore inverters, the two start devices, then the stages in the order 1, 2,
 4 and 3, each followed by the band banks of the nodes it drives, and last the DAC. In that order no ring node
-spans more than two stages with their banks.
+passes more than one other stage on its way.
 
 Every terminal leaves its device on a horizontal metal 2 strap and meets its track through a via 2. Drain and
 source straps run over the device's own diffusion contacts, the drain strap in the upper part of each finger and
-the source strap in the lower part. A finger wider than 2 um is contacted over its middle 1 um only, because
+the source strap in the lower part. A finger of 2 um or wider is contacted over its middle 1 um only, because
 full-length contact strips coupled each ring node to the gates of the next stage, where the stage's gain doubles
-that coupling. Gate and body straps leave past the right side of the guard ring, the body
-from the metal 1 on its lower side. A single narrow finger (w below 1 um) has its gate contact below only, and
-its drain and source contacts rise above the guard ring to their straps. Because the devices are right-aligned,
-no strap crosses any device but its own.
+that coupling. Gate and body straps leave past the right side of the guard ring, the body from the metal 1 on
+its lower side. A single narrow finger (w below 1 um) has its gate contact below only, and its drain and source
+contacts rise above the guard ring to their straps. Because the devices are right-aligned, no strap crosses any
+device but its own.
 
 The eight ring nodes take the first tracks, on a 2 um pitch, nearest the devices. Each track further out adds
 about 6 fF to its node through the longer straps, so p45, p225, p135 and p315, whose tracks span three stages,
 take the nearest four, and p0, p180, p90 and p270 the next four. The other nets share tracks of 1 um pitch
-wherever their spans are apart, and vss takes the last track, next to the capacitors. Each capacitor
-column brings its upper plate out on metal 4 above the block, in a staircase so that no strap crosses a column
-further left, and its lower plates join a metal 4 bar below the block that ends on the vss track.
+wherever their spans are apart, and vss takes the last track, next to the capacitors. Each capacitor column
+brings its upper plate out on metal 4 above the block, in a staircase so that no strap crosses a column further
+left, and its lower plates join a metal 4 bar below the block that ends on the vss track.
 
 3. Device Arrangement
 =====================

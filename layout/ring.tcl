@@ -283,9 +283,9 @@ proc mos {parent type sizes drain gate source body x top} {
 # ------------------------------------------------------------------------------
 # Capacitor column
 # ------------------------------------------------------------------------------
-# A column of MIM units whose lower plates join the metal 3 sheet of their
-# block. The upper plates leave on metal 4 at strap_y. Returns the column's
-# bottom y.
+# A column of MIM units. The upper plates leave on metal 4 at strap_y, the
+# lower plates on metal 4 down to the block's bar at bar_y. Returns the
+# column's right edge.
 proc mim {parent w l units top_net x top strap_y bar_y} {
     global generated
     set name [cap_cell $w $l $units]
@@ -313,7 +313,7 @@ proc mim {parent w l units top_net x top strap_y bar_y} {
 # Capacitor block: columns side by side, upper-plate straps stacked above
 # them, and one metal 4 bar below them for the lower plates.
 proc cap_block {parent columns x top} {
-    global generated cap_strap_pitch cap_sheets
+    global generated cap_strap_pitch cap_bars
     set count [llength $columns]
     set cap_top [expr {$top - 0.6 - $count * $cap_strap_pitch}]
     set bar_y $cap_top
@@ -331,7 +331,7 @@ proc cap_block {parent columns x top} {
         set right [expr {$edge + 1.2}]
         incr index
     }
-    lappend cap_sheets [list $bar_y $right]
+    lappend cap_bars [list $bar_y $right]
     return $bar_y
 }
 
@@ -476,7 +476,7 @@ proc dac {parent x top} {
 # node passes more than one other stage.
 set top_cell ring
 load $top_cell -silent
-set cap_sheets {}
+set cap_bars {}
 
 set x 30.0
 set y 0.0
@@ -513,7 +513,7 @@ proc floorplan {} {
 # ------------------------------------------------------------------------------
 # One vertical metal 3 track for each net, over the span of its straps.
 # Nets whose spans are apart share a track. vss takes the last track, next
-# to the capacitor sheets that it joins.
+# to the capacitor bars that it joins.
 proc tracks {} {
     global straps cap_straps device_right track_pitch node_pitch track_x span
     foreach item [concat $straps $cap_straps] {
@@ -602,8 +602,8 @@ foreach job $cap_jobs {
     cap_block $top_cell $columns $cap_x $top
 }
 load $top_cell
-foreach sheet $cap_sheets {
-    lassign $sheet y x2
+foreach bar $cap_bars {
+    lassign $bar y x2
     rect m4 [expr {$vss_x - 0.2}] [expr {$y - 0.2}] [expr {$x2 - 1.2}] [expr {$y + 0.2}]
     square via3 $vss_x $y 0.4
 }

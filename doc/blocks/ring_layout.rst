@@ -206,8 +206,10 @@ estimated wire loads from ``signoff sim signoff/hakro_rx.toml ring --corner tt``
 
 The highest band reaches only 627 MHz at 125 C, so the extracted ring misses the band cover there. The band step
 ratio grows because the bands that reach 590 to 660 MHz are now the first few, where a band step is largest, and
-the largest fine step exceeds its limit as well. The node wiring of section 4 is the cause. At the slow corner and 125 C the bench
-stopped without a figure, because a measuring window of the slowest bands held fewer than two crossings.
+the largest fine step exceeds its limit as well. The node wiring of section 4 is the cause. At the slow corner and -40 C the bands reach
+352.4 to 662.7 MHz with a cover of 100%, a band step ratio of 0.372 and a largest fine step of 4.26 MHz. At the
+slow corner and 125 C the bench stopped without a figure, because a measuring window of the slowest bands held
+fewer than two crossings.
 
 6. Simulation Netlist
 =====================

@@ -208,8 +208,9 @@ The highest band reaches only 627 MHz at 125 C, so the extracted ring misses the
 ratio grows because the bands that reach 590 to 660 MHz are now the first few, where a band step is largest, and
 the largest fine step exceeds its limit as well. The node wiring of section 4 is the cause. At the slow corner and -40 C the bands reach
 352.4 to 662.7 MHz with a cover of 100%, a band step ratio of 0.372 and a largest fine step of 4.26 MHz. At the
-slow corner and 125 C the bench stopped without a figure, because a measuring window of the slowest bands held
-fewer than two crossings.
+fast corner the cover is 100% at -40 C and 63.2% at 125 C, where the bands reach 634.3 MHz at most. At the slow
+corner and 125 C the bench stopped without a figure, because a measuring window of the slowest bands held fewer
+than two crossings.
 
 6. Simulation Netlist
 =====================

@@ -6,24 +6,29 @@
 * ------------------------------------------------------------------------------
 * StrongARM stage
 * ------------------------------------------------------------------------------
-* tail, 6 um for clock to q under 250 ps
+* tail
 Xmtail     tail     clk      vss      vss  sky130_fd_pr__nfet_01v8     w=6     l=0.15  ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* input pair, lvt for overdrive at a 0.9 V common mode, 6 x 0.4 um for offset
-Xmin1      xp       inp      tail     vss  sky130_fd_pr__nfet_01v8_lvt w=6     l=0.4   ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xmin2      xn       inn      tail     vss  sky130_fd_pr__nfet_01v8_lvt w=6     l=0.4   ad=1.74 as=1.74 pd=12.58 ps=12.58
+* input pair, lvt for overdrive at a 0.9 V common mode
+Xmin1      xp       inp      tail     vss  sky130_fd_pr__nfet_01v8_lvt w=6     l=0.2   ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xmin2      xn       inn      tail     vss  sky130_fd_pr__nfet_01v8_lvt w=6     l=0.2   ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* regeneration, 2 x 0.3 um because minimum-length devices set most of the offset
-Xmcn1      on       op       xp       vss  sky130_fd_pr__nfet_01v8     w=2     l=0.3   ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xmcn2      op       on       xn       vss  sky130_fd_pr__nfet_01v8     w=2     l=0.3   ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xmcp1      on       op       vdd      vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.3   ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xmcp2      op       on       vdd      vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.3   ad=0.58 as=0.58 pd=4.58 ps=4.58
+* regeneration
+* Minimum length here and 0.2 um on the input pair keep clock to q under
+* 250 ps at the slow corner. With 0.3 and 0.4 um the offset sigma was 6 mV
+* rather than 8 mV, but clock to q took 310 ps there.
+Xmcn1      on       op       xp       vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xmcn2      op       on       xn       vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xmcp1      on       op       vdd      vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xmcp2      op       on       vdd      vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reset while clk is low
-Xmrs1      on       clk      vdd      vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xmrs2      op       clk      vdd      vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xmrs3      xp       clk      vdd      vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xmrs4      xn       clk      vdd      vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58
+* 0.8 um resets every node within the low phase at the slow corner. At 0.5 um
+* the threshold after a high decision sat 9 mV below the one after a low one.
+Xmrs1      on       clk      vdd      vdd  sky130_fd_pr__pfet_01v8     w=0.8   l=0.15  ad=0.232 as=0.232 pd=2.18 ps=2.18
+Xmrs2      op       clk      vdd      vdd  sky130_fd_pr__pfet_01v8     w=0.8   l=0.15  ad=0.232 as=0.232 pd=2.18 ps=2.18
+Xmrs3      xp       clk      vdd      vdd  sky130_fd_pr__pfet_01v8     w=0.8   l=0.15  ad=0.232 as=0.232 pd=2.18 ps=2.18
+Xmrs4      xn       clk      vdd      vdd  sky130_fd_pr__pfet_01v8     w=0.8   l=0.15  ad=0.232 as=0.232 pd=2.18 ps=2.18
 
 * ------------------------------------------------------------------------------
 * Output latch

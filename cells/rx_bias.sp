@@ -27,14 +27,15 @@ Xmptr      ptr      pbias    vdd      vdd  sky130_fd_pr__pfet_01v8  w=5     l=0.
 Xmgsrc     gsr      pbias    vdd      vdd  sky130_fd_pr__pfet_01v8  w=5     l=0.15  ad=1.45  as=1.45  pd=10.58  ps=10.58
 Xmgsrcc    vgn      vgp      gsr      gsr  sky130_fd_pr__pfet_01v8  w=4     l=0.15  ad=1.16  as=1.16  pd=8.58   ps=8.58
 Xmnrep     vgn      vgn      nrs      vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad=0.58  as=0.58  pd=4.58   ps=4.58
-* tail drop near 0.35 V
-Xrn        nrs      vss      vss      sky130_fd_pr__res_high_po  w=0.35  l=6.5
+* Tail drop near 0.4 V at typical. It falls to about 0.35 V with low resistors,
+* where the tails must still be 50 mV beyond vdsat at 125 C.
+Xrn        nrs      vss      vss      sky130_fd_pr__res_high_po  w=0.35  l=7.5
 
 * ------------------------------------------------------------------------------
 * vgp replica: pMOS pair device under a tail drop
 * ------------------------------------------------------------------------------
-* tail drop near 0.35 V
-Xrp        vdd      prs      vss      sky130_fd_pr__res_high_po  w=0.35  l=6.5
+* tail drop near 0.4 V
+Xrp        vdd      prs      vss      sky130_fd_pr__res_high_po  w=0.35  l=7.5
 Xmprep     vgp      vgp      prs      prs  sky130_fd_pr__pfet_01v8  w=4     l=0.15  ad=1.16  as=1.16  pd=8.58   ps=8.58
 Xmgsnk     vgp      nbias    vss      vss  sky130_fd_pr__nfet_01v8  w=5     l=0.5   ad=1.45  as=1.45  pd=10.58  ps=10.58
 

@@ -1,11 +1,11 @@
-* HAKRO front end, amplifier and buffer operating point and gain
+* HAKRO front end, amplifier and buffer operating point, gain and headroom
 * ==============================================================================
-* amp.sp  amplifier and buffer operating point and gain
+* amp.sp  amplifier and buffer operating point, gain and headroom
 * ==============================================================================
 
 .param cm   = 1.65
-.param diff = 0.15
-.param step = 0
+.param diff = 0
+.param swing = 0
 .param acn  = -1
 
 * ------------------------------------------------------------------------------
@@ -15,6 +15,7 @@ vamp       vdd_amp  0        {vdd}
 vbuf       vdd_buf  0        {vdd}
 vbias      vdd_bias 0        {vdd}
 vsmp       vdd_smp  0        {vdd}
+vtrip      vdd_trip 0        {vdd}
 iref       vdd_ref  iref     50u
 vref       vdd_ref  0        {vdd}
 
@@ -22,10 +23,12 @@ vref       vdd_ref  0        {vdd}
 * Far end: 50 ohm a side, pads with 200 fF of pad and ESD
 * ------------------------------------------------------------------------------
 * The sources swing twice the pad differential, which the line termination halves.
-vsrcp      src_p    stp_p    dc {cm+diff} ac 1
-vsrcn      src_n    stp_n    dc {cm-diff} ac {acn}
-vstepp     stp_p    0        pwl(0 0 1n 0 1.06n {step}  6n {step}  6.06n {-step})
-vstepn     stp_n    0        pwl(0 0 1n 0 1.06n {-step} 6n {-step} 6.06n {step})
+* The swing source is a square wave of the longest PRBS7 run (7 UI at 1.25 Gb/s)
+* with 50 ps edges. It starts at zero, so the coupling capacitors hold no offset.
+vsrcp      src_p    swp_p    dc {cm+diff} ac 1
+vsrcn      src_n    swp_n    dc {cm-diff} ac {acn}
+vswp       swp_p    0        pwl(0 0 1n 0 1.05n {swing} 6.6n {swing} 6.65n {-swing} 12.2n {-swing} 12.25n {swing}) r=1.05n
+vswn       swp_n    0        pwl(0 0 1n 0 1.05n {-swing} 6.6n {-swing} 6.65n {swing} 12.2n {swing} 12.25n {-swing}) r=1.05n
 rsrcp      src_p    pad_p    50
 rsrcn      src_n    pad_n    50
 cpadp      pad_p    0        200f
@@ -38,6 +41,10 @@ xterm      pad_p    pad_n    rx_term
 xbias      iref     nbias    pbias    vgn      vgp      vdd_bias 0        rx_bias
 xamp       pad_p    pad_n    amp_p    amp_n    vgn      vgp      nbias    pbias    vdd_amp  0  rx_amp
 xbuf       amp_p    amp_n    smp_p    smp_n    vdd_buf  0        rx_buf
+
+* Buffer trip point: a second buffer with every input tied to its outputs, so
+* no current flows in its feedback resistors.
+xtrip      trip     trip     trip     trip     vdd_trip 0        rx_buf
 
 * ------------------------------------------------------------------------------
 * Four samplers with their clocks parked low, and the wire to them
@@ -55,106 +62,50 @@ cwire_n    smp_n    0        20f
 set num_threads=1
 
 * ------------------------------------------------------------------------------
-* Operating point and gain at each pad common mode and sign
+* Operating point
 * ------------------------------------------------------------------------------
-set margin_worst = 1e3
-set amp_worst    = 1e3
-set chain_worst  = 1e3
-set buf_worst    = 1e3
-set amp_most     = 0
-set buf_most     = 0
-set bias_most    = 0
-foreach cmtag 156 165 174
-  foreach sign 1 -1
-    let cmval   = $cmtag / 100
-    let diffval = 0.15 * $sign
-    alterparam cm   = $&cmval
-    alterparam diff = $&diffval
-    reset
-    if $sign > 0
-      set tag = cm{$cmtag}_pos
-    else
-      set tag = cm{$cmtag}_neg
-    end
-
-    op
-    let margin = 1e3
-    foreach dev xmn1 xmn2 xmnt
-      let beyond = 1e3 * (abs(@m.xamp.{$dev}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xamp.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]))
-      if beyond < margin
-        let margin = beyond
-      end
-    end
-    foreach dev xmp1 xmp2 xmpt
-      let beyond = 1e3 * (abs(@m.xamp.{$dev}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xamp.{$dev}.msky130_fd_pr__pfet_01v8[vdsat]))
-      if beyond < margin
-        let margin = beyond
-      end
-    end
-    let margin_mv_{$tag} = margin
-    print margin_mv_{$tag}
-    set margin_now = "$&margin"
-    let amp_now  = -1e3 * vamp#branch
-    let buf_now  = -1e3 * vbuf#branch
-    let bias_now = -1e3 * vbias#branch
-    if amp_now > $amp_most
-      set amp_most = "$&amp_now"
-    end
-    if buf_now > $buf_most
-      set buf_most = "$&buf_now"
-    end
-    if bias_now > $bias_most
-      set bias_most = "$&bias_now"
-    end
-    set vgn_op  = "$&v(vgn)"
-    set vgp_op  = "$&v(vgp)"
-    set amp_cm  = "$&v(amp_p)"
-    set buf_cm  = "$&v(smp_p)"
-    set tail_n  = "$&@m.xamp.xmnt.msky130_fd_pr__nfet_01v8[id]"
-    set tail_p  = "$&@m.xamp.xmpt.msky130_fd_pr__pfet_01v8[id]"
-
-    ac lin 1 625meg 625meg
-    let pad_diff   = abs(v(pad_p) - v(pad_n))
-    let amp_diff   = abs(v(amp_p) - v(amp_n))
-    let smp_diff   = abs(v(smp_p) - v(smp_n))
-    let amp_gain_625_{$tag}   = amp_diff / pad_diff
-    let chain_gain_625_{$tag} = smp_diff / pad_diff
-    let buf_gain_625_{$tag}   = smp_diff / amp_diff
-    print amp_gain_625_{$tag} chain_gain_625_{$tag} buf_gain_625_{$tag}
-    let amp_gain   = amp_diff / pad_diff
-    let chain_gain = smp_diff / pad_diff
-    let buf_gain   = smp_diff / amp_diff
-    if $margin_now < $margin_worst
-      set margin_worst = "$margin_now"
-    end
-    if amp_gain < $amp_worst
-      set amp_worst = "$&amp_gain"
-    end
-    if chain_gain < $chain_worst
-      set chain_worst = "$&chain_gain"
-    end
-    if buf_gain < $buf_worst
-      set buf_worst = "$&buf_gain"
-    end
+* The gates are coupled from the pads, so neither the pad common mode nor a
+* static pad differential reaches them, and one operating point serves all.
+op
+let amp_ma   = -1e3 * vamp#branch
+let buf_ma   = -1e3 * vbuf#branch
+let bias_ma  = -1e3 * vbias#branch
+let vgn_v    = v(vgn)
+let vgp_v    = v(vgp)
+let amp_out_cm_v = v(amp_p)
+let buf_out_cm_v = v(smp_p)
+let trip_v   = v(trip)
+let amp_cm_offset_mv = 1e3 * (v(amp_p) - v(trip))
+let tail_n_ma = abs(1e3 * @m.xamp.xmnt.msky130_fd_pr__nfet_01v8[id])
+let tail_p_ma = abs(1e3 * @m.xamp.xmpt.msky130_fd_pr__pfet_01v8[id])
+let op_margin = 1e3
+foreach dev xmn1 xmn2 xmnt
+  let beyond = 1e3 * (abs(@m.xamp.{$dev}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xamp.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]))
+  if beyond < op_margin
+    let op_margin = beyond
   end
 end
+foreach dev xmp1 xmp2 xmpt
+  let beyond = 1e3 * (abs(@m.xamp.{$dev}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xamp.{$dev}.msky130_fd_pr__pfet_01v8[vdsat]))
+  if beyond < op_margin
+    let op_margin = beyond
+  end
+end
+let amp_op_margin_mv = op_margin
+print amp_ma buf_ma bias_ma vgn_v vgp_v amp_out_cm_v buf_out_cm_v trip_v amp_cm_offset_mv
+print tail_n_ma tail_p_ma amp_op_margin_mv
 
-let amp_margin_mv  = $margin_worst
-let amp_gain_625   = $amp_worst
-let chain_gain_625 = $chain_worst
-let buf_gain_625   = $buf_worst
-let amp_ma         = $amp_most
-let buf_ma         = $buf_most
-let bias_ma        = $bias_most
-print amp_margin_mv amp_gain_625 chain_gain_625 buf_gain_625 amp_ma buf_ma bias_ma
-
-let vgn_v        = $vgn_op
-let vgp_v        = $vgp_op
-let amp_out_cm_v = $amp_cm
-let buf_out_cm_v = $buf_cm
-let tail_n_ma    = abs(1e3 * $tail_n)
-let tail_p_ma    = abs(1e3 * $tail_p)
-print vgn_v vgp_v amp_out_cm_v buf_out_cm_v tail_n_ma tail_p_ma
+* ------------------------------------------------------------------------------
+* Gain at 625 MHz
+* ------------------------------------------------------------------------------
+ac lin 1 625meg 625meg
+let pad_diff   = abs(v(pad_p) - v(pad_n))
+let amp_diff   = abs(v(amp_p) - v(amp_n))
+let smp_diff   = abs(v(smp_p) - v(smp_n))
+let amp_gain_625   = amp_diff / pad_diff
+let chain_gain_625 = smp_diff / pad_diff
+let buf_gain_625   = smp_diff / amp_diff
+print amp_gain_625 chain_gain_625 buf_gain_625
 
 * ------------------------------------------------------------------------------
 * Coupling corner, half power below the 10 MHz gain
@@ -179,13 +130,10 @@ print pad_load_ff
 alterparam acn = -1
 
 * ------------------------------------------------------------------------------
-* Headroom while limiting
+* Headroom with the pads swinging +-150 mV
 * ------------------------------------------------------------------------------
-* The pads start balanced and then step to +150 mV and -150 mV, so the
-* coupling capacitors carry no offset and the gates see the full swing.
-alterparam cm   = 1.65
-alterparam diff = 0
-alterparam step = 0.15
+* Two cycles of the square wave settle the outputs, and the third is judged.
+alterparam swing = 0.15
 reset
 save v(pad_p) v(pad_n) v(amp_p) v(amp_n) v(smp_p) v(smp_n)
 foreach dev xmn1 xmn2 xmnt
@@ -194,27 +142,34 @@ end
 foreach dev xmp1 xmp2 xmpt
   save @m.xamp.{$dev}.msky130_fd_pr__pfet_01v8[vds] @m.xamp.{$dev}.msky130_fd_pr__pfet_01v8[vdsat]
 end
-tran 5p 11n
-let limit_margin = 1e3
+tran 5p 34.6n
+let judged = time ge 23.4e-9
+let margin = 1e3
 foreach dev xmn1 xmn2 xmnt
   let beyond = 1e3 * (abs(@m.xamp.{$dev}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xamp.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]))
-  let worst = vecmin(beyond)
-  if worst < limit_margin
-    let limit_margin = worst
+  let worst = vecmin(beyond + 1e6 * (1 - judged))
+  let margin_{$dev}_mv = worst
+  if worst < margin
+    let margin = worst
   end
 end
 foreach dev xmp1 xmp2 xmpt
   let beyond = 1e3 * (abs(@m.xamp.{$dev}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xamp.{$dev}.msky130_fd_pr__pfet_01v8[vdsat]))
-  let worst = vecmin(beyond)
-  if worst < limit_margin
-    let limit_margin = worst
+  let worst = vecmin(beyond + 1e6 * (1 - judged))
+  let margin_{$dev}_mv = worst
+  if worst < margin
+    let margin = worst
   end
 end
-let amp_limit_margin_mv = limit_margin
-print amp_limit_margin_mv
-let smp_diff = 1e3 * (v(smp_p) - v(smp_n))
-meas tran smp_high_mv avg smp_diff from=5n to=6n
-meas tran smp_low_mv  avg smp_diff from=10n to=11n
+let amp_margin_mv = margin
+print margin_xmn1_mv margin_xmn2_mv margin_xmnt_mv margin_xmp1_mv margin_xmp2_mv margin_xmpt_mv
+print amp_margin_mv
+let pad_swing = 1e3 * (v(pad_p) - v(pad_n))
+let smp_swing = 1e3 * (v(smp_p) - v(smp_n))
+meas tran pad_high_mv avg pad_swing from=27.9n to=28.9n
+meas tran pad_low_mv  avg pad_swing from=33.5n to=34.5n
+meas tran smp_high_mv avg smp_swing from=27.9n to=28.9n
+meas tran smp_low_mv  avg smp_swing from=33.5n to=34.5n
 .endc
 
 .end

@@ -4,7 +4,7 @@
 
 .param vid = 0
 .param vamp = 0
-.param vcm = 0.9
+.param vcm = 0.89
 
 * ------------------------------------------------------------------------------
 * Sources
@@ -16,8 +16,9 @@ vsmp  vsmp  0  {vdd}
 vclk  clks  0  pulse(0 {vdd} 0.4n 50p 50p 0.75n 1.6n)
 rclk  clks  clk  200
 
-* inputs at the buffer's common mode and output resistance. The square wave steps
-* between samples and is zero except in the clock-to-q run.
+* Inputs at the buffer's lowest output common mode over the corners (ss, 125 C)
+* and its output resistance. The square wave steps between samples and is zero
+* except in the clock-to-q run.
 vinp  inps  0  pulse({vcm+vid/2-vamp/2} {vcm+vid/2+vamp/2} 0 50p 50p 1.55n 3.2n)
 vinn  inns  0  pulse({vcm-vid/2+vamp/2} {vcm-vid/2-vamp/2} 0 50p 50p 1.55n 3.2n)
 rinp  inps  inp  1k

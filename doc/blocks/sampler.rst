@@ -15,9 +15,18 @@ Samplers, deserialiser and clock divider
 Each of the four samplers is a StrongARM latch clocked at 625 MHz. It resets
 while ``clk`` is low and decides on the rising edge, which is the sampling
 instant. The input pair is nfet_01v8_lvt, because the buffer holds the inputs
-at a common mode of about 0.9 V and the standard device has too little
-overdrive there to meet the clock-to-q budget. The regeneration devices are
-2 x 0.3 um. Minimum-length devices in that position gave most of the offset.
+at a common mode of 0.89 to 0.94 V and the standard device has too little
+overdrive there to meet the clock-to-q budget. The input pair is 0.2 um long
+and the regeneration devices are minimum length. With 0.4 um and 0.3 um the
+offset sigma was 6.0 mV rather than 8.1 mV, but clock to q reached 310 ps at
+the slow corner against the 250 ps budget.
+
+The reset devices are 0.8 um wide. At 0.5 um the internal nodes were not fully
+reset within the low phase at the slow corner, and the threshold after a high
+decision sat about 10 mV below the one after a low decision. Clock to q also
+depends on the input common mode, by about 1.2 ps a millivolt at the slow
+corner, so the testbench sets the inputs at the lowest buffer output common
+mode.
 
 The output latch drives ``q`` and ``qb`` from both StrongARM outputs and their
 inverses at the same time, and a weak long-channel inverter pair holds the
@@ -114,9 +123,9 @@ The sampler's sizes are listed below. Lengths are 0.15 um unless given.
 Device                      W / L (um)         Reason
 ==========================  =================  ===================================
 tail                        6                  clock to q
-input pair (lvt)            6 / 0.4            offset and overdrive at 0.9 V
-regeneration, n and p       2 / 0.3            offset
-reset pMOS                  0.5                precharge within the low phase
+input pair (lvt)            6 / 0.2            overdrive at 0.9 V, clock to q
+regeneration, n and p       2                  clock to q
+reset pMOS                  0.8                full reset within the low phase
 output inverters            0.64 n, 0.96 p     light load on the StrongARM nodes
 output drivers              1.5                clock to q into the deserialiser
 keepers                     0.42 / 0.5         weak enough to be overdriven
@@ -144,52 +153,45 @@ pMOS, and 0.84 / 1.26 um output inverters.
 4. Measured results
 ===================
 
-The results below were simulated on the schematic at the typical corner
-(1.8 V, 25 C) with estimated wire loads, in the runs
-``signoff sim signoff/hakro_rx.toml BENCH --corner tt`` with BENCH set to
-``sampler``, ``deser`` and ``div``. Each row names the testbench that printed
-it.
+The results below were simulated on the schematic with estimated wire loads, in
+the runs ``signoff sim signoff/hakro_rx.toml BENCH --corner CORNER`` with BENCH
+set to ``sampler``, ``deser`` and ``div`` and CORNER set to tt, ss and ff. The
+divider ran at -40 C and 125 C at each corner as well, and the other benches at
+each corner's own temperature. The mismatch samples are run at tt only.
 
-============================================  =====================  ==================
-Quantity                                      Value                  Testbench
-============================================  =====================  ==================
-sampler offset, worst of 30 mismatch samples  12.2 mV                benches/sampler.sp
-sampler offset, sigma of the 30 samples       6.0 mV                 benches/sampler.sp
-sampler offset, no mismatch                   0.03 mV                benches/sampler.sp
-clock to q, +-75 mV input                     246.6 ps               benches/sampler.sp
-sampler supply current                        73.0 uA                benches/sampler.sp
-deserialiser word errors (14 words)           0                      benches/deser.sp
-q setup to the ck156 rise                     2.82 ns                benches/deser.sp
-q hold after the ck156 rise                   3.47 ns                benches/deser.sp
-latest q change after the ck156 rise          3.58 ns                benches/deser.sp
-deserialiser supply current                   0.227 mA               benches/deser.sp
-divider start, five starting states           all divide by 2, 4, 8  benches/div.sp
-divider supply current                        0.026 mA               benches/div.sp
-============================================  =====================  ==================
+The sampler and deserialiser figures are listed in the next table.
 
-Clock to q ranged from 242.3 to 249.7 ps and the sampler current from 72.8 to
-73.3 uA over the 30 mismatch samples, so the slowest sample is within 0.3 ps of
-the 250 ps budget.
+================================  =========  =========  =========  ===========
+Quantity                          tt         ss         ff         Limit
+================================  =========  =========  =========  ===========
+sampler clock to q (ps)           183.7      233.4      150.6      250
+sampler supply current (uA)       64.40      64.85      64.58      75
+deserialiser word errors          0          0          0          0
+q setup to the ck156 rise (ns)    2.82       2.70       2.91       2.5
+q hold after the ck156 rise (ns)  3.47       3.55       3.42       2.5
+latest q change after ck156 (ns)  3.58       3.70       3.49       none
+deserialiser current (mA)         0.227      0.221      0.235      0.6
+================================  =========  =========  =========  ===========
 
-The deserialiser testbench was also run once at the slow and fast corners, on
-the schematic with ``--corner ss`` and ``--corner ff``. The rows are held at the
-typical corner only, and the table gives these runs for reference.
+Over the 30 mismatch samples at tt the worst offset was 17.0 mV and the sigma
+8.1 mV (limit 35 mV on each sample). Clock to q ranged from 179.6 to 187.2 ps
+and the supply current from 64.22 to 64.71 uA. Without mismatch the offset was
+0.03 mV.
 
-==============================  ==================  ==================
-Quantity                        ss (1.71 V, 125 C)  ff (1.89 V, -40 C)
-==============================  ==================  ==================
-word errors (14 words)          0                   0
-q setup to the ck156 rise       2.70 ns             2.91 ns
-q hold after the ck156 rise     3.55 ns             3.42 ns
-latest q change after ck156     3.70 ns             3.49 ns
-supply current                  0.221 mA            0.235 mA
-==============================  ==================  ==================
+The divider started from all five states and divided by 2, 4 and 8 at tt, ss
+and ff at -40 C and 125 C, and at tt and 25 C. Its current was 0.026 mA at tt,
+0.0256 mA at ss and 0.0267 mA at ff, and between 0.0239 and 0.0290 mA over all
+seven runs (limit 0.3 mA).
 
-The divider testbench divided correctly from all five starting states at the
-slow corner and drew 0.026 mA there, in an earlier run on the same divider.
+The threshold after a high decision less the one after a low decision
+(sampler_memory_mv of the model bench) was taken by hand with the model
+bench's sampler deck (benches/blocks/sampler.sp) at an input common mode of
+0.89 V on the schematic. It was -1.2 mV at tt, -0.4 mV at ss and -2.7 mV at
+ff, against -13.3 mV at ss with the earlier sizes in the same run. The model
+bench prints this figure at each corner from its own common mode.
 
 The sampler testbench drives ``clk`` through 200 ohm with 50 ps edges and the
-inputs through 1 kohm at 0.9 V. ``q`` is loaded by a replica of the
+inputs through 1 kohm at 0.89 V. ``q`` is loaded by a replica of the
 deserialiser's ``d0`` input, its input inverter and first clocked inverter with
 the master open as it is whenever ``d0`` changes, and by the top level's 5 fF
 of wire. The offset is found by bisection over +-60 mV in eleven steps, each

@@ -24,7 +24,7 @@ Xmcp2      op       on       vdd      vdd  sky130_fd_pr__pfet_01v8     w=2     l
 
 * reset while clk is low
 * 0.8 um resets every node within the low phase at the slow corner. At 0.5 um
-* the threshold after a high decision sat 9 mV below the one after a low one.
+* the threshold after a high decision sat 9 to 13 mV below that after a low one.
 Xmrs1      on       clk      vdd      vdd  sky130_fd_pr__pfet_01v8     w=0.8   l=0.15  ad=0.232 as=0.232 pd=2.18 ps=2.18
 Xmrs2      op       clk      vdd      vdd  sky130_fd_pr__pfet_01v8     w=0.8   l=0.15  ad=0.232 as=0.232 pd=2.18 ps=2.18
 Xmrs3      xp       clk      vdd      vdd  sky130_fd_pr__pfet_01v8     w=0.8   l=0.15  ad=0.232 as=0.232 pd=2.18 ps=2.18

@@ -23,7 +23,7 @@ the slow corner against the 250 ps budget.
 
 The reset devices are 0.8 um wide. At 0.5 um the internal nodes were not fully
 reset within the low phase at the slow corner, and the threshold after a high
-decision sat about 10 mV below the one after a low decision. Clock to q also
+decision sat 9 to 13 mV below the one after a low decision. Clock to q also
 depends on the input common mode, by about 1.2 ps a millivolt at the slow
 corner, so the testbench sets the inputs at the lowest buffer output common
 mode.

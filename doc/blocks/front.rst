@@ -31,17 +31,23 @@ No load in rx_amp sets the output common mode. The feedback inverters of rx_buf 
 switching threshold, so the amplifier outputs sit at that level. Any difference between the nMOS and pMOS tail
 currents must flow through the feedback resistors and moves the buffer outputs by half the difference times 3 kohm.
 The tails are therefore built from unit devices equal to the references in rx_bias, and each reference is cascoded
-so that its drain sits at the same voltage as its tail.
+so that its drain sits at the same voltage as its tail. The buffer's gain falls as its input moves off the trip
+point, so the offset of the amplifier outputs from the trip point is held by a row of its own (section 3).
 
 rx_bias sinks the 50 uA reference current through an nMOS unit cascoded by a pair replica on vgn, and the gate of
 that unit is nbias. A second nMOS unit pulls 50 uA from a cascoded pMOS unit, whose gate is pbias. Each tail in
 rx_amp is 20 units, so both carry 1 mA. vgn is the gate-source voltage of a 10:1 nMOS pair replica above a
-resistor drop of about 0.35 V, and vgp is the same for the pMOS pair below vdd. The tail drain voltages follow the
+resistor drop of about 0.4 V at typical, and vgp is the same for the pMOS pair below vdd. The drop falls to about
+0.35 V with low resistors, where the tails must still be 50 mV beyond vdsat at 125 C. The tail drain voltages follow the
 resistor drop rather than the supply. A res_xhigh_po resistor from vdd to vgn carries about 0.5 uA and starts the
 cell, because with vgn at ground every branch is off.
 
 rx_buf has one inverter per side with a 3 kohm res_high_po resistor from output to input. The inverter fed from
-inn drives outp, so the block does not invert. It drives the four samplers and their wire.
+inn drives outp, so the block does not invert. The pMOS devices are lvt. With standard devices the two thresholds
+add up to nearly the 1.71 V supply at ss and -40 C, where the inverters drew 58 uA and the buffer gain fell to 1.2.
+An lvt nMOS would also restore the gain, but it lowers the trip point by about 0.1 V, and the samplers take their
+common mode from the buffer outputs. With the lvt pMOS the buffer outputs sit between 0.89 and 0.94 V at tt, ss
+and ff. The buffer drives the four samplers and their wire.
 
 2. Sizes
 ========
@@ -95,12 +101,12 @@ parallel units.
      - one unit of each pair, 50 uA
    * - rx_bias
      - tail drop res_high_po, 2
-     - w 0.35, l 6.5
-     - about 0.35 V at 50 uA
+     - w 0.35, l 7.5
+     - about 0.4 V at 50 uA
    * - rx_buf
      - inverter
-     - nMOS 8 / 0.15, pMOS 16 / 0.15
-     - gain above 4 into the sampler load at 0.23 mA a side
+     - nMOS 8 / 0.15, pMOS lvt 16 / 0.35
+     - gain of 2.8 or more into the sampler load, 0.35 mA a side at typical
    * - rx_buf
      - feedback res_high_po
      - w 0.35, l 2
@@ -109,105 +115,262 @@ parallel units.
 Every transistor carries junction areas for one finger. The named wire loads are 35 fF on each amplifier gate
 (the MIM bottom plate is about 18 fF of it), 5 fF on each amplifier output and 10 fF on each buffer output.
 
-3. Results at Typical
-=====================
+
+3. Results
+==========
 
 The bench benches/amp.sp drives the pads from 50 ohm sources with 200 fF on each pad, and loads the buffer with
-four sampler cells (clocks held low) and 20 fF of wire on each side. It solves the operating point and the gain
-at 625 MHz at pad common modes of 1.56, 1.65 and 1.74 V, each with +150 mV and -150 mV of pad differential, and
-prints the worst case. The headroom is the smallest drain-source voltage beyond vdsat among the two pairs and two
-tails. The bench benches/term.sp reads the termination from its operating point. The table gives the figures
-that the schematic printed at tt (1.80 V, 25 C) in the runs ``signoff sim signoff/hakro_rx.toml amp --corner tt``
-and ``signoff sim signoff/hakro_rx.toml term --corner tt``.
+four sampler cells (clocks held low) and 20 fF of wire on each side. Because the gates are coupled from the pads,
+neither the pad common mode nor a static pad differential reaches them, and the bench solves one operating point.
+It prints the currents, the gain at 625 MHz and the coupling corner from that point. The buffer's trip point is
+read from a second rx_buf in the bench whose inputs are tied to its outputs, and the output offset is the
+amplifier output common mode less that trip point.
+
+The headroom is taken while the pads swing. The far end drives a square wave of +-150 mV at the pads in runs of
+7 UI, the longest run of PRBS7, with 50 ps edges, starting balanced so that the coupling capacitors hold no offset.
+The third cycle is judged, and the headroom is the smallest drain-source voltage beyond vdsat that either pair or
+either tail reaches in it. The headroom at the operating point is printed as well (amp_op_margin_mv).
+
+The next table gives the figures that the schematic printed in the runs ``signoff sim signoff/hakro_rx.toml amp
+--corner CORNER`` for tt, ss and ff. Each corner ran at its own temperature and at -40 C and 125 C. The gains,
+headroom and offset are judged at both temperature ends, and the coupling corner and currents at the corner's own
+temperature (tt 25 C, ss 125 C, ff -40 C).
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 26 9 9 9 9 9 9 9 11
 
    * - Figure
-     - Bench figure
-     - tt
+     - tt 25 C
+     - tt -40 C
+     - tt 125 C
+     - ss -40 C
+     - ss 125 C
+     - ff -40 C
+     - ff 125 C
      - Limit
-   * - termination (ohm)
-     - term.term_ohm
-     - 100.45
-     - 83 to 121
-   * - headroom beyond vdsat (mV)
-     - amp.amp_margin_mv
-     - 126.6
+   * - headroom while swinging (mV)
+     - -36.9
+     - 15.9
+     - -115.3
+     - -89.1
+     - -190.5
+     - 151.0
+     - -11.8
      - at least 50
+   * - headroom at the operating point (mV)
+     - 157.0
+     - 163.3
+     - 152.0
+     - 159.6
+     - 88.5
+     - 150.6
+     - 121.1
+     - none
    * - amplifier gain at 625 MHz
-     - amp.amp_gain_625
-     - 2.98
+     - 2.65
+     - 2.72
+     - 2.57
+     - 3.49
+     - 2.75
+     - 2.40
+     - 2.48
      - at least 2
    * - buffer gain at 625 MHz
-     - amp.buf_gain_625
-     - 4.62
+     - 5.55
+     - 6.04
+     - 5.07
+     - 4.88
+     - 5.13
+     - 5.82
+     - 4.37
      - at least 2
    * - pads to sampler inputs at 625 MHz
-     - amp.chain_gain_625
-     - 13.8
+     - 14.7
+     - 16.4
+     - 13.0
+     - 17.0
+     - 14.1
+     - 14.0
+     - 10.8
      - at least 3
-   * - coupling corner (Hz)
-     - amp.corner_hz
-     - 78.4 k
-     - at most 1 M
+   * - output offset from the trip point (mV)
+     - -2.6
+     - -5.6
+     - 2.5
+     - -6.7
+     - -0.8
+     - -3.3
+     - 9.9
+     - -140 to 140
+   * - coupling corner (kHz)
+     - 78.4
+     - 78.4
+     - 78.5
+     - 60.8
+     - 60.9
+     - 104.1
+     - 104.2
+     - at most 1000
    * - rx_amp supply (mA)
-     - amp.amp_ma
-     - 0.997
+     - 0.989
+     - 0.972
+     - 1.012
+     - 0.973
+     - 0.998
+     - 0.984
+     - 1.043
      - at most 2.5
    * - rx_buf supply (mA)
-     - amp.buf_ma
-     - 0.461
+     - 0.857
+     - 0.741
+     - 1.023
+     - 0.342
+     - 0.657
+     - 1.382
+     - 1.453
      - at most 2
    * - rx_bias supply, reference excluded (mA)
-     - amp.bias_ma
+     - 0.148
+     - 0.146
      - 0.149
+     - 0.140
+     - 0.143
+     - 0.149
+     - 0.154
      - at most 0.2
 
-The same bench also prints figures that hold no row. They are listed in the next table.
+The same bench prints figures that hold no row. At tt and 25 C vgn and vgp were 1.288 V and 0.430 V, the
+amplifier output common mode 0.910 V against a trip point of 0.913 V, the tails 1.001 mA and 0.989 mA, and the
+front-end capacitance on each pad 103 fF at 625 MHz. The sampler input differential settled at +1496 and -1497 mV
+in the swinging run.
+
+The offset limit comes from the buffer's gain curve. The amplifier's own row keeps its gain at 2 or more, so the
+chain keeps 3 while the buffer keeps 1.5. Equal currents were forced into both amplifier outputs in a separate
+operating-point and 625 MHz run of the same bench by hand. The buffer gain fell to 1.5 at -143 mV from the trip
+point at ss and 125 C and at +146 mV at tt and -40 C, the nearest of tt, ss and ff at both temperature ends. The row
+is set at +-140 mV.
+
+The bench benches/term.sp reads the termination from its operating point. It printed 100.45 ohm at tt, 119.62 ohm
+at ss and 84.32 ohm at ff (limit 83 to 121 ohm).
+
+4. Crossed Corners
+==================
+
+The crossed corners pair a process corner with the supply, temperature or passive corner of the other extreme.
+They are kept outside CI and are listed in the next table.
+
+==============  =======  =======  ======  ===================
+Corner          Process  vdd (V)  T (C)   Resistors, capacitors
+==============  =======  =======  ======  ===================
+ss_rc_low       ss       1.71     125     low
+ss_cold         ss       1.71     -40     high
+ff_hot_low      ff       1.71     125     low
+ff_rc_high      ff       1.89     -40     high
+ss_rc_low_cold  ss       1.71     -40     low
+==============  =======  =======  ======  ===================
+
+The next table gives the figures that the schematic printed in the runs ``signoff sim benches/crossings.toml BENCH
+--corner CORNER`` with BENCH set to ``term`` and ``amp``, the amplifier at the corner's own temperature.
 
 .. list-table::
    :header-rows: 1
-   :widths: 60 20 20
+   :widths: 30 12 12 12 12 12 10
 
    * - Figure
-     - Bench figure
-     - tt
-   * - vgn, vgp (V)
-     - vgn_v, vgp_v
-     - 1.244, 0.471
-   * - amplifier and buffer output common mode (V)
-     - amp_out_cm_v, buf_out_cm_v
-     - 0.837, 0.842
-   * - nMOS and pMOS tail currents (mA)
-     - tail_n_ma, tail_p_ma
-     - 1.000, 0.997
-   * - front-end capacitance on each pad at 625 MHz, common mode (fF)
-     - pad_load_ff
-     - 104
-   * - headroom while limiting, pads stepped to +150 and -150 mV (mV)
-     - amp_limit_margin_mv
-     - -5.3
-   * - sampler input differential after those steps (mV)
-     - smp_high_mv, smp_low_mv
-     - 1521, -1522
+     - ss_rc_low
+     - ss_cold
+     - ff_hot_low
+     - ff_rc_high
+     - ss_rc_low_cold
+     - Limit
+   * - termination (ohm)
+     - 90.20
+     - 111.35
+     - 90.54
+     - 111.77
+     - 84.00
+     - 83 to 121
+   * - headroom while swinging (mV)
+     - -106.0
+     - -89.1
+     - -85.8
+     - 61.1
+     - -5.2
+     - at least 50
+   * - headroom at the operating point (mV)
+     - 79.0
+     - 159.6
+     - 102.4
+     - 236.7
+     - 88.9
+     - none
+   * - amplifier gain at 625 MHz
+     - 2.55
+     - 3.49
+     - 2.51
+     - 2.70
+     - 3.19
+     - at least 2
+   * - buffer gain at 625 MHz
+     - 4.30
+     - 4.88
+     - 4.12
+     - 6.48
+     - 4.00
+     - at least 2
+   * - pads to sampler inputs at 625 MHz
+     - 11.0
+     - 17.0
+     - 10.3
+     - 17.5
+     - 12.8
+     - at least 3
+   * - output offset from the trip point (mV)
+     - -1.0
+     - -6.7
+     - 4.9
+     - -3.0
+     - -7.0
+     - -140 to 140
+   * - rx_amp supply (mA)
+     - 0.997
+     - 0.973
+     - 1.022
+     - 0.988
+     - 0.969
+     - at most 2.5
+   * - rx_buf supply (mA)
+     - 0.657
+     - 0.342
+     - 1.068
+     - 1.381
+     - 0.344
+     - at most 2
+   * - rx_bias supply, reference excluded (mA)
+     - 0.149
+     - 0.140
+     - 0.150
+     - 0.146
+     - 0.146
+     - at most 0.2
 
-The rows at the amplifier bench are held at tt only so far. The termination row holds at every corner, and term.sp
-printed 119.62 ohm at ss and 84.32 ohm at ff.
+Every row except the swinging headroom holds at the crossed corners. With low resistors at ss and 125 C, the
+corner that the tail bias was lengthened for, the tails kept 87 mV (nMOS) and 70 mV (pMOS) beyond vdsat in the
+swinging run, and every device was at least 79 mV beyond vdsat at the operating point.
 
-4. Limitations
+5. Limitations
 ==============
 
-The amplifier bench was run once at ss (1.71 V, 125 C) with ``signoff sim signoff/hakro_rx.toml amp --corner ss``
-on the schematic. It printed a headroom of 127.2 mV, gains of 2.95, 4.86 and 14.3, a corner of 60.9 kHz and supply
-currents of 1.001, 0.446 and 0.146 mA, so every row held there. The ff corner and both temperature ends have not
-been run on the amplifier.
+The headroom while swinging misses its 50 mV row at every corner and temperature except ff at -40 C. At the
+operating point every pair and tail is at least 88 mV beyond vdsat (ss, 125 C). Once the buffer limits, its input
+resistance rises towards the 3 kohm feedback resistor, and the amplifier outputs swing until the pair devices that
+carry the larger current reach triode. At ss and 125 C the pMOS pair went 190 mV and the nMOS pair 45 mV into
+triode in the judged cycle, while both tails kept more than 140 mV. A 1010 pattern of the same amplitude gave -36.5
+mV at tt, -190.5 mV at ss and 151.0 mV at ff, each at its own temperature, in a run of the same bench by hand, so
+the shorter runs of the lane's data do not help. Holding 50 mV needs an amplifier whose output swing stays near its
+small-signal value when the buffer limits, together with more room for the pMOS pair above the 0.89 V common mode
+that the samplers need. That change moves the lane's figures and has not been made.
 
-The headroom rows are taken from the operating point. While the pads swing the full 150 mV, the conducting input
-devices enter triode by 5.3 mV at tt and by 165 mV at ss, because the amplifier outputs swing widely once the
-buffer limits. This does not break a row, but recovery from long runs has not been measured.
-
-The vgn and vgp biases come out at 1.24 V and 0.47 V rather than the 1.0 V and 0.7 V first planned, because of
-the kit's pMOS threshold and the nMOS body effect. The sampler load is the sampler cell with its clock held low,
-so the input capacitance during evaluation is not included.
+The sampler load is the sampler cell with its clock held low, so the input capacitance during evaluation is not
+included.

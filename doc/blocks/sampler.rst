@@ -190,6 +190,25 @@ bench's sampler deck (benches/blocks/sampler.sp) at an input common mode of
 ff, against -13.3 mV at ss with the earlier sizes in the same run. The model
 bench prints this figure at each corner from its own common mode.
 
+The three testbenches were also run at the crossed corners of the front end
+(section 4 of the front-end document), in the runs ``signoff sim
+benches/crossings.toml BENCH --corner CORNER``, the divider at the corner's own
+temperature. Every row held there, and the figures are listed in the next
+table.
+
+================================  =========  =======  ==========  ==========  ==============
+Quantity                          ss_rc_low  ss_cold  ff_hot_low  ff_rc_high  ss_rc_low_cold
+================================  =========  =======  ==========  ==========  ==============
+sampler clock to q (ps)           233.4      234.1    172.1       150.6       234.1
+sampler supply current (uA)       64.85      60.97    63.74       64.58       60.97
+deserialiser word errors          0          0        0           0           0
+q setup to the ck156 rise (ns)    2.70       2.67     2.84        2.91        2.67
+q hold after the ck156 rise (ns)  3.55       3.57     3.45        3.42        3.57
+deserialiser current (mA)         0.221      0.210    0.225       0.235       0.210
+divider start                     1          1        1           1           1
+divider current (mA)              0.0256     0.0239   0.0259      0.0267      0.0239
+================================  =========  =======  ==========  ==========  ==============
+
 The sampler testbench drives ``clk`` through 200 ohm with 50 ps edges and the
 inputs through 1 kohm at 0.89 V. ``q`` is loaded by a replica of the
 deserialiser's ``d0`` input, its input inverter and first clocked inverter with

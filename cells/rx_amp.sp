@@ -36,20 +36,30 @@ cw_gpn     gpn      vss      35f
 * No load sets the output common mode here. The buffer's feedback inverters
 * hold it, and any difference between the two tails flows through their
 * feedback resistors, so both tails are unit copies of the rx_bias references.
-* 10 units of the vgn replica
-Xmn1       outn     gnp      tn       vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad=0.58  as=0.58  pd=4.58   ps=4.58   m=10
-Xmn2       outp     gnn      tn       vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad=0.58  as=0.58  pd=4.58   ps=4.58   m=10
+* 10 times the vgn replica
+Xmn1       outn     gnp      tn       vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad=0.58  as=0.58  pd=4.58   ps=4.58   m=40
+Xmn2       outp     gnn      tn       vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad=0.58  as=0.58  pd=4.58   ps=4.58   m=40
 * 20 units of the reference, 1 mA
 Xmnt       tn       nbias    vss      vss  sky130_fd_pr__nfet_01v8  w=5     l=0.5   ad=1.45  as=1.45  pd=10.58  ps=10.58  m=20
 
 * ------------------------------------------------------------------------------
 * pMOS pair
 * ------------------------------------------------------------------------------
-* 10 units of the vgp replica, each well on the common source to lower |Vt|
-Xmp1       outn     gpp      tp       tp   sky130_fd_pr__pfet_01v8  w=4     l=0.15  ad=1.16  as=1.16  pd=8.58   ps=8.58   m=10
-Xmp2       outp     gpn      tp       tp   sky130_fd_pr__pfet_01v8  w=4     l=0.15  ad=1.16  as=1.16  pd=8.58   ps=8.58   m=10
+* 10 times the vgp replica, each well on the common source to lower |Vt|
+Xmp1       outn     gpp      tp       tp   sky130_fd_pr__pfet_01v8  w=4     l=0.15  ad=1.16  as=1.16  pd=8.58   ps=8.58   m=40
+Xmp2       outp     gpn      tp       tp   sky130_fd_pr__pfet_01v8  w=4     l=0.15  ad=1.16  as=1.16  pd=8.58   ps=8.58   m=40
 * 20 units of the reference, 1 mA
-Xmpt       tp       pbias    vdd      vdd  sky130_fd_pr__pfet_01v8  w=5     l=0.15  ad=1.45  as=1.45  pd=10.58  ps=10.58  m=20
+Xmpt       tp       pbias    vdd      vdd  sky130_fd_pr__pfet_01v8  w=10    l=0.15  ad=2.9   as=2.9   pd=20.58  ps=20.58  m=20
+
+* ------------------------------------------------------------------------------
+* Output clamp
+* ------------------------------------------------------------------------------
+* Once the buffer limits, its input resistance rises towards the feedback
+* resistor and the tail current would drive the pairs into triode. These native
+* diodes take that current beyond the small-signal swing. Keep them small,
+* because their conductance at zero difference lowers the gain at ff and 125 C.
+Xmcp       outp     outp     outn     vss  sky130_fd_pr__nfet_03v3_nvt  w=4  l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
+Xmcn       outn     outn     outp     vss  sky130_fd_pr__nfet_03v3_nvt  w=4  l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * ------------------------------------------------------------------------------
 * Wire loads

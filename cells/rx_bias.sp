@@ -8,7 +8,7 @@
 * ------------------------------------------------------------------------------
 * The reference is cascoded by a pair replica on vgn, so its drain sits at the
 * same voltage as the amplifier tail and the 1:20 ratio holds.
-Xmncas     iref     vgn      ntr      vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad=0.58  as=0.58  pd=4.58   ps=4.58
+Xmncas     iref     vgn      ntr      vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad=0.58  as=0.58  pd=4.58   ps=4.58  m=4
 * filters the tail gates
 Xrnf       iref     nbias    vss      sky130_fd_pr__res_high_po  w=0.35  l=10
 Xmntr      ntr      nbias    vss      vss  sky130_fd_pr__nfet_01v8  w=5     l=0.5   ad=1.45  as=1.45  pd=10.58  ps=10.58
@@ -17,26 +17,26 @@ Xmntr      ntr      nbias    vss      vss  sky130_fd_pr__nfet_01v8  w=5     l=0.
 * pMOS tail reference
 * ------------------------------------------------------------------------------
 Xmpsink    psk      nbias    vss      vss  sky130_fd_pr__nfet_01v8  w=5     l=0.5   ad=1.45  as=1.45  pd=10.58  ps=10.58
-Xmpskc     pbias    vgn      psk      vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad=0.58  as=0.58  pd=4.58   ps=4.58
-Xmpcas     pbias    vgp      ptr      ptr  sky130_fd_pr__pfet_01v8  w=4     l=0.15  ad=1.16  as=1.16  pd=8.58   ps=8.58
-Xmptr      ptr      pbias    vdd      vdd  sky130_fd_pr__pfet_01v8  w=5     l=0.15  ad=1.45  as=1.45  pd=10.58  ps=10.58
+Xmpskc     pbias    vgn      psk      vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad=0.58  as=0.58  pd=4.58   ps=4.58  m=4
+Xmpcas     pbias    vgp      ptr      ptr  sky130_fd_pr__pfet_01v8  w=4     l=0.15  ad=1.16  as=1.16  pd=8.58   ps=8.58  m=4
+Xmptr      ptr      pbias    vdd      vdd  sky130_fd_pr__pfet_01v8  w=10    l=0.15  ad=2.9   as=2.9   pd=20.58  ps=20.58
 
 * ------------------------------------------------------------------------------
 * vgn replica: nMOS pair device over a tail drop
 * ------------------------------------------------------------------------------
-Xmgsrc     gsr      pbias    vdd      vdd  sky130_fd_pr__pfet_01v8  w=5     l=0.15  ad=1.45  as=1.45  pd=10.58  ps=10.58
-Xmgsrcc    vgn      vgp      gsr      gsr  sky130_fd_pr__pfet_01v8  w=4     l=0.15  ad=1.16  as=1.16  pd=8.58   ps=8.58
-Xmnrep     vgn      vgn      nrs      vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad=0.58  as=0.58  pd=4.58   ps=4.58
+Xmgsrc     gsr      pbias    vdd      vdd  sky130_fd_pr__pfet_01v8  w=10    l=0.15  ad=2.9   as=2.9   pd=20.58  ps=20.58
+Xmgsrcc    vgn      vgp      gsr      gsr  sky130_fd_pr__pfet_01v8  w=4     l=0.15  ad=1.16  as=1.16  pd=8.58   ps=8.58  m=4
+Xmnrep     vgn      vgn      nrs      vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad=0.58  as=0.58  pd=4.58   ps=4.58  m=4
 * Tail drop near 0.4 V at typical. It falls to about 0.35 V with low resistors,
 * where the tails must still be 50 mV beyond vdsat at 125 C.
-Xrn        nrs      vss      vss      sky130_fd_pr__res_high_po  w=0.35  l=7.5
+Xrn        nrs      vss      vss      sky130_fd_pr__res_high_po  w=0.35  l=6
 
 * ------------------------------------------------------------------------------
 * vgp replica: pMOS pair device under a tail drop
 * ------------------------------------------------------------------------------
 * tail drop near 0.4 V
-Xrp        vdd      prs      vss      sky130_fd_pr__res_high_po  w=0.35  l=7.5
-Xmprep     vgp      vgp      prs      prs  sky130_fd_pr__pfet_01v8  w=4     l=0.15  ad=1.16  as=1.16  pd=8.58   ps=8.58
+Xrp        vdd      prs      vss      sky130_fd_pr__res_high_po  w=0.35  l=4
+Xmprep     vgp      vgp      prs      prs  sky130_fd_pr__pfet_01v8  w=4     l=0.15  ad=1.16  as=1.16  pd=8.58   ps=8.58  m=4
 Xmgsnk     vgp      nbias    vss      vss  sky130_fd_pr__nfet_01v8  w=5     l=0.5   ad=1.45  as=1.45  pd=10.58  ps=10.58
 
 * ------------------------------------------------------------------------------

@@ -49,7 +49,7 @@ Xmnt       tn       nbias    vss      vss  sky130_fd_pr__nfet_01v8  w=5     l=0.
 Xmp1       outn     gpp      tp       tp   sky130_fd_pr__pfet_01v8  w=4     l=0.15  ad=1.16  as=1.16  pd=8.58   ps=8.58   m=40
 Xmp2       outp     gpn      tp       tp   sky130_fd_pr__pfet_01v8  w=4     l=0.15  ad=1.16  as=1.16  pd=8.58   ps=8.58   m=40
 * 20 units of the reference, 1 mA
-Xmpt       tp       pbias    vdd      vdd  sky130_fd_pr__pfet_01v8  w=10    l=0.15  ad=2.9   as=2.9   pd=20.58  ps=20.58  m=20
+Xmpt       tp       pbias    vdd      vdd  sky130_fd_pr__pfet_01v8  w=20    l=0.15  ad=5.8   as=5.8   pd=40.58  ps=40.58  m=20
 
 * ------------------------------------------------------------------------------
 * Output clamp

@@ -19,12 +19,12 @@ Xmntr      ntr      nbias    vss      vss  sky130_fd_pr__nfet_01v8  w=5     l=0.
 Xmpsink    psk      nbias    vss      vss  sky130_fd_pr__nfet_01v8  w=5     l=0.5   ad=1.45  as=1.45  pd=10.58  ps=10.58
 Xmpskc     pbias    vgn      psk      vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad=0.58  as=0.58  pd=4.58   ps=4.58  m=4
 Xmpcas     pbias    vgp      ptr      ptr  sky130_fd_pr__pfet_01v8  w=4     l=0.15  ad=1.16  as=1.16  pd=8.58   ps=8.58  m=4
-Xmptr      ptr      pbias    vdd      vdd  sky130_fd_pr__pfet_01v8  w=10    l=0.15  ad=2.9   as=2.9   pd=20.58  ps=20.58
+Xmptr      ptr      pbias    vdd      vdd  sky130_fd_pr__pfet_01v8  w=20    l=0.15  ad=5.8   as=5.8   pd=40.58  ps=40.58
 
 * ------------------------------------------------------------------------------
 * vgn replica: nMOS pair device over a tail drop
 * ------------------------------------------------------------------------------
-Xmgsrc     gsr      pbias    vdd      vdd  sky130_fd_pr__pfet_01v8  w=10    l=0.15  ad=2.9   as=2.9   pd=20.58  ps=20.58
+Xmgsrc     gsr      pbias    vdd      vdd  sky130_fd_pr__pfet_01v8  w=20    l=0.15  ad=5.8   as=5.8   pd=40.58  ps=40.58
 Xmgsrcc    vgn      vgp      gsr      gsr  sky130_fd_pr__pfet_01v8  w=4     l=0.15  ad=1.16  as=1.16  pd=8.58   ps=8.58  m=4
 Xmnrep     vgn      vgn      nrs      vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad=0.58  as=0.58  pd=4.58   ps=4.58  m=4
 * Tail drop near 0.4 V at typical. It falls to about 0.35 V with low resistors,

@@ -25,7 +25,16 @@ the pMOS pair, which sets the coupling corner near 80 kHz. The pad common mode (
 reaches the gates. The bottom plates face the gates, where their parasitic only loads the capacitive divider. Both
 pairs drive the same two outputs, so the pMOS tail current flows through the pMOS pair, the outputs and the nMOS
 pair into the nMOS tail, and the 1 mA is used twice. The wells of the pMOS pair are tied to its common source to
-remove the body effect, because the kit's pMOS already needs about 1 V of gate drive at this current density.
+remove the body effect, because the kit's pMOS already needs about 1 V of gate drive. Both pairs are 40 units
+wide, so that they run at a low current density and their vdsat leaves room for the signal swing.
+
+Two native nMOS diodes (nfet_03v3_nvt, 4 / 0.5) are connected in anti-parallel between the amplifier outputs.
+When the pads swing well beyond the buffer's linear range, the buffer limits and its input resistance rises
+towards the 3 kohm feedback resistor. Without the diodes, the whole tail current steered to one output then drives
+the outputs apart until the pair devices that carry it reach triode. The diodes take that current once the
+outputs are more than about 0.15 V from the common mode each, and hold the swing near its small-signal value. At
+zero difference their conductance is small but not negligible, and it lowers the gain at ff and 125 C, so they
+are kept to one 4 um device each.
 
 No load in rx_amp sets the output common mode. The feedback inverters of rx_buf hold their inputs near their own
 switching threshold, so the amplifier outputs sit at that level. Any difference between the nMOS and pMOS tail
@@ -36,10 +45,12 @@ point, so the offset of the amplifier outputs from the trip point is held by a r
 
 rx_bias sinks the 50 uA reference current through an nMOS unit cascoded by a pair replica on vgn, and the gate of
 that unit is nbias. A second nMOS unit pulls 50 uA from a cascoded pMOS unit, whose gate is pbias. Each tail in
-rx_amp is 20 units, so both carry 1 mA. vgn is the gate-source voltage of a 10:1 nMOS pair replica above a
-resistor drop of about 0.4 V at typical, and vgp is the same for the pMOS pair below vdd. The drop falls to about
-0.35 V with low resistors, where the tails must still be 50 mV beyond vdsat at 125 C. The tail drain voltages follow the
-resistor drop rather than the supply. A res_xhigh_po resistor from vdd to vgn carries about 0.5 uA and starts the
+rx_amp is 20 units, so both carry 1 mA. vgn is the gate-source voltage of a 10:1 nMOS pair replica (4 units at
+50 uA) above a resistor drop, and vgp is the same for the pMOS pair below vdd. The tail drain voltages follow the
+resistor drops rather than the supply. The nMOS drop is 0.34 V at typical and the pMOS drop 0.26 V, because the
+pMOS pair needs the larger share of the room above the 0.89 V output common mode. Over the resistor corners the
+drops range from 0.29 to 0.40 V (nMOS) and from 0.23 to 0.30 V (pMOS). The pMOS tail and its references are 20 um
+wide, so that the tail keeps 50 mV beyond vdsat at the low end. A res_xhigh_po resistor from vdd to vgn starts the
 cell, because with vgn at ground every branch is off.
 
 rx_buf has one inverter per side with a 3 kohm res_high_po resistor from output to input. The inverter fed from
@@ -77,32 +88,40 @@ parallel units.
      - 1 Mohm
    * - rx_amp
      - nMOS pair
-     - 2 / 0.15, m 10
-     - 10 copies of the vgn replica
+     - 2 / 0.15, m 40
+     - 10 copies of the vgn replica, low density for headroom
    * - rx_amp
      - nMOS tail
      - 5 / 0.5, m 20
      - 20 copies of the reference, 1 mA
    * - rx_amp
      - pMOS pair
-     - 4 / 0.15, m 10
-     - 10 copies of the vgp replica
+     - 4 / 0.15, m 40
+     - 10 copies of the vgp replica, low density for headroom
    * - rx_amp
      - pMOS tail
-     - 5 / 0.15, m 20
+     - 20 / 0.15, m 20
      - 20 copies of the reference, 1 mA
+   * - rx_amp
+     - output clamp nfet_03v3_nvt, 2
+     - 4 / 0.5
+     - holds the swing when the buffer limits, small enough for the gain at ff and 125 C
    * - rx_bias
      - references and sinks
-     - nMOS 5 / 0.5, pMOS 5 / 0.15
+     - nMOS 5 / 0.5, pMOS 20 / 0.15
      - one unit of each tail, 50 uA
    * - rx_bias
      - cascodes and replicas
-     - nMOS 2 / 0.15, pMOS 4 / 0.15
-     - one unit of each pair, 50 uA
+     - nMOS 2 / 0.15, m 4, pMOS 4 / 0.15, m 4
+     - a tenth of each pair device, 50 uA
    * - rx_bias
-     - tail drop res_high_po, 2
-     - w 0.35, l 7.5
-     - about 0.4 V at 50 uA
+     - nMOS tail drop res_high_po
+     - w 0.35, l 6
+     - 0.34 V at 50 uA
+   * - rx_bias
+     - pMOS tail drop res_high_po
+     - w 0.35, l 4
+     - 0.26 V at 50 uA
    * - rx_buf
      - inverter
      - nMOS 8 / 0.15, pMOS lvt 16 / 0.35
@@ -150,100 +169,101 @@ temperature (tt 25 C, ss 125 C, ff -40 C).
      - ff 125 C
      - Limit
    * - headroom while swinging (mV)
-     - -36.9
-     - 15.9
-     - -115.3
-     - -89.1
-     - -190.5
-     - 151.0
-     - -11.8
+     - 125.8
+     - 128.8
+     - 126.4
+     - 87.8
+     - 72.1
+     - 117.9
+     - 111.2
      - at least 50
    * - headroom at the operating point (mV)
-     - 157.0
-     - 163.3
-     - 152.0
-     - 159.6
-     - 88.5
-     - 150.6
-     - 121.1
+     - 121.7
+     - 122.9
+     - 123.8
+     - 132.2
+     - 135.0
+     - 116.9
+     - 110.4
      - none
    * - amplifier gain at 625 MHz
-     - 2.65
-     - 2.72
-     - 2.57
-     - 3.49
-     - 2.75
-     - 2.40
-     - 2.48
+     - 3.14
+     - 3.57
+     - 2.55
+     - 4.80
+     - 3.17
+     - 2.88
+     - 2.10
      - at least 2
    * - buffer gain at 625 MHz
-     - 5.55
-     - 6.04
-     - 5.07
+     - 5.56
+     - 6.05
+     - 5.10
      - 4.88
-     - 5.13
-     - 5.82
-     - 4.37
+     - 5.16
+     - 5.79
+     - 4.39
      - at least 2
    * - pads to sampler inputs at 625 MHz
-     - 14.7
-     - 16.4
+     - 17.4
+     - 21.6
      - 13.0
-     - 17.0
-     - 14.1
-     - 14.0
-     - 10.8
+     - 23.4
+     - 16.3
+     - 16.7
+     - 9.2
      - at least 3
    * - output offset from the trip point (mV)
-     - -2.6
-     - -5.6
-     - 2.5
-     - -6.7
-     - -0.8
-     - -3.3
-     - 9.9
+     - 0.9
+     - -4.8
+     - 8.9
+     - -6.3
+     - 2.8
+     - 0.9
+     - 24.1
      - -140 to 140
    * - coupling corner (kHz)
-     - 78.4
-     - 78.4
-     - 78.5
-     - 60.8
-     - 60.9
-     - 104.1
-     - 104.2
+     - 73.9
+     - 73.7
+     - 74.3
+     - 57.2
+     - 57.9
+     - 97.5
+     - 98.2
      - at most 1000
    * - rx_amp supply (mA)
-     - 0.989
-     - 0.972
+     - 1.006
+     - 0.976
+     - 1.039
+     - 0.974
      - 1.012
-     - 0.973
-     - 0.998
-     - 0.984
-     - 1.043
+     - 1.007
+     - 1.102
      - at most 2.5
    * - rx_buf supply (mA)
-     - 0.857
-     - 0.741
-     - 1.023
-     - 0.342
-     - 0.657
-     - 1.382
-     - 1.453
+     - 0.853
+     - 0.740
+     - 1.017
+     - 0.341
+     - 0.654
+     - 1.376
+     - 1.433
      - at most 2
    * - rx_bias supply, reference excluded (mA)
+     - 0.152
+     - 0.150
+     - 0.155
      - 0.148
-     - 0.146
-     - 0.149
-     - 0.140
-     - 0.143
-     - 0.149
-     - 0.154
+     - 0.152
+     - 0.153
+     - 0.161
      - at most 0.2
 
-The same bench prints figures that hold no row. At tt and 25 C vgn and vgp were 1.288 V and 0.430 V, the
-amplifier output common mode 0.910 V against a trip point of 0.913 V, the tails 1.001 mA and 0.989 mA, and the
-front-end capacitance on each pad 103 fF at 625 MHz. The sampler input differential settled at +1496 and -1497 mV
-in the swinging run.
+The same bench prints figures that hold no row. At tt and 25 C vgn and vgp were 1.128 V and 0.729 V, the
+amplifier output common mode 0.914 V against a trip point of 0.913 V, the tails 1.002 mA and 1.006 mA, and the
+front-end capacitance on each pad 185 fF at 625 MHz. The sampler input differential settled at +1456 and -1457 mV
+in the swinging run. The least headroom while swinging is at the nMOS pair at ss (72.8 mV at 125 C) and at the
+pMOS tail at tt and ff.
 
 The offset limit comes from the buffer's gain curve. The amplifier's own row keeps its gain at 2 or more, so the
 chain keeps 3 while the buffer keeps 1.5. Equal currents were forced into both amplifier outputs in a separate
@@ -292,85 +312,79 @@ The next table gives the figures that the schematic printed in the runs ``signof
      - 84.00
      - 83 to 121
    * - headroom while swinging (mV)
-     - -106.0
-     - -89.1
-     - -85.8
-     - 61.1
-     - -5.2
+     - 65.9
+     - 87.8
+     - 97.5
+     - 171.7
+     - 85.4
      - at least 50
    * - headroom at the operating point (mV)
-     - 79.0
-     - 159.6
-     - 102.4
-     - 236.7
-     - 88.9
+     - 64.2
+     - 132.2
+     - 95.9
+     - 172.2
+     - 78.6
      - none
    * - amplifier gain at 625 MHz
-     - 2.55
-     - 3.49
-     - 2.51
-     - 2.70
+     - 2.89
+     - 4.80
+     - 2.09
      - 3.19
+     - 4.35
      - at least 2
    * - buffer gain at 625 MHz
-     - 4.30
+     - 4.32
      - 4.88
-     - 4.12
-     - 6.48
-     - 4.00
+     - 4.16
+     - 6.44
+     - 4.01
      - at least 2
    * - pads to sampler inputs at 625 MHz
-     - 11.0
-     - 17.0
-     - 10.3
-     - 17.5
-     - 12.8
+     - 12.5
+     - 23.4
+     - 8.7
+     - 20.5
+     - 17.4
      - at least 3
    * - output offset from the trip point (mV)
-     - -1.0
+     - 2.8
+     - -6.3
+     - 17.4
+     - 1.9
      - -6.7
-     - 4.9
-     - -3.0
-     - -7.0
      - -140 to 140
    * - rx_amp supply (mA)
-     - 0.997
-     - 0.973
-     - 1.022
-     - 0.988
-     - 0.969
+     - 1.014
+     - 0.974
+     - 1.071
+     - 1.010
+     - 0.970
      - at most 2.5
    * - rx_buf supply (mA)
-     - 0.657
-     - 0.342
-     - 1.068
-     - 1.381
-     - 0.344
+     - 0.653
+     - 0.341
+     - 1.054
+     - 1.375
+     - 0.343
      - at most 2
    * - rx_bias supply, reference excluded (mA)
-     - 0.149
-     - 0.140
+     - 0.155
+     - 0.148
+     - 0.158
      - 0.150
-     - 0.146
-     - 0.146
+     - 0.150
      - at most 0.2
 
-Every row except the swinging headroom holds at the crossed corners. With low resistors at ss and 125 C, the
-corner that the tail bias was lengthened for, the tails kept 87 mV (nMOS) and 70 mV (pMOS) beyond vdsat in the
-swinging run, and every device was at least 79 mV beyond vdsat at the operating point.
+Every row holds at the crossed corners, and also at the other temperature end of each. The least headroom while
+swinging is 65.9 mV, at the nMOS tail with low resistors at ss and 125 C, where the tail drop is smallest. The
+least amplifier gain is 2.09, at ff_hot_low.
 
 5. Limitations
 ==============
 
-The headroom while swinging misses its 50 mV row at every corner and temperature except ff at -40 C. At the
-operating point every pair and tail is at least 88 mV beyond vdsat (ss, 125 C). Once the buffer limits, its input
-resistance rises towards the 3 kohm feedback resistor, and the amplifier outputs swing until the pair devices that
-carry the larger current reach triode. At ss and 125 C the pMOS pair went 190 mV and the nMOS pair 45 mV into
-triode in the judged cycle, while both tails kept more than 140 mV. A 1010 pattern of the same amplitude gave -36.5
-mV at tt, -190.5 mV at ss and 151.0 mV at ff, each at its own temperature, in a run of the same bench by hand, so
-the shorter runs of the lane's data do not help. Holding 50 mV needs an amplifier whose output swing stays near its
-small-signal value when the buffer limits, together with more room for the pMOS pair above the 0.89 V common mode
-that the samplers need. That change moves the lane's figures and has not been made.
+The output clamp conducts a little at zero difference, and more so at ff and 125 C, where the amplifier gain is
+2.10 against its limit of 2. A wider clamp would hold the swing closer but would take the gain below its row
+there. The wider pairs raised the front-end capacitance on each pad from 103 fF to 185 fF at tt.
 
 The sampler load is the sampler cell with its clock held low, so the input capacitance during evaluation is not
 included.

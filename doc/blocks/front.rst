@@ -31,10 +31,11 @@ wide, so that they run at a low current density and their vdsat leaves room for 
 Two native nMOS diodes (nfet_03v3_nvt, 4 / 0.5) are connected in anti-parallel between the amplifier outputs.
 When the pads swing well beyond the buffer's linear range, the buffer limits and its input resistance rises
 towards the 3 kohm feedback resistor. Without the diodes, the whole tail current steered to one output then drives
-the outputs apart until the pair devices that carry it reach triode. The diodes take part of that current. At
-ss and 125 C they hold the outputs 0.52 V apart in a long run, where the outputs went 0.82 V apart without them.
-The native devices conduct even at zero difference, and at ff and 125 C they lower the amplifier gain from 3.13 to
-2.10, so they are kept to one 4 um device each.
+the outputs apart until the pair devices that carry it reach triode. The diodes take part of that current, and
+at ss and 125 C they hold the outputs 0.52 V apart in a long run. In a run of the same bench by hand without the
+diodes, the outputs went 0.82 V apart there and the headroom was -71 mV. The native devices conduct even at zero
+difference. At ff and 125 C the same hand run gave an amplifier gain of 3.13 against 2.10 with the diodes, so they
+are kept to one 4 um device each.
 
 No load in rx_amp sets the output common mode. The feedback inverters of rx_buf hold their inputs near their own
 switching threshold, so the amplifier outputs sit at that level. Any difference between the nMOS and pMOS tail

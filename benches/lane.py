@@ -59,10 +59,22 @@ class Settings:
     crosstalk_db: int = 26
     aggressor_phase_ui: float = 0.0
     victim_tail_a: float = TAIL_A
+    data_delay_ui: float = 0.0
+    data_ppm: float = 0.0
 
     @property
     def ui_s(self):
         return 1.0 / self.rate
+
+    @property
+    def far_ui_s(self):
+        """Bit time of the far-end drivers, which run data_ppm fast of the reference."""
+        return self.ui_s / (1 + self.data_ppm * 1e-6)
+
+    @property
+    def data_s(self):
+        """Time at which the far end leaves its balanced start."""
+        return DATA_S + self.data_delay_ui * self.ui_s
 
     @property
     def channel(self):
@@ -223,11 +235,11 @@ PROBES = ["v(pad_p)", "v(pad_n)", "v(xrx.amp_p)", "v(xrx.amp_n)", "v(xrx.smp_p)"
 
 
 def write_deck(where, folder, codes, settings, stop_s, name="lane"):
-    ui_s = settings.ui_s
-    count = int(np.ceil((stop_s - DATA_S) / ui_s)) + 2
+    ui_s = settings.far_ui_s
+    count = int(np.ceil((stop_s - settings.data_s) / ui_s)) + 2
     victim = prbs.bits("prbs7", count)
     first, second = prbs.aggressor_bits(count)
-    aggressor_s = DATA_S + settings.aggressor_phase_ui * ui_s
+    aggressor_s = settings.data_s + settings.aggressor_phase_ui * ui_s
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     lines = [
         f"* HAKRO receive lane at corner {where['name']}",
@@ -254,7 +266,7 @@ def write_deck(where, folder, codes, settings, stop_s, name="lane"):
         "",
         "* far end, channel and aggressor terminations",
         *driver_lines("a1", first, ui_s, aggressor_s, "tx_a1p", "tx_a1n"),
-        *driver_lines("v", victim, ui_s, DATA_S, "tx_vp", "tx_vn", settings.victim_tail_a),
+        *driver_lines("v", victim, ui_s, settings.data_s, "tx_vp", "tx_vn", settings.victim_tail_a),
         *driver_lines("a2", second, ui_s, aggressor_s, "tx_a2p", "tx_a2n"),
         "xch tx_a1p tx_a1n tx_vp tx_vn tx_a2p tx_a2n far_a1p far_a1n pad_p pad_n far_a2p far_a2n channel " +
         " ".join(f"{key}={value}" for key, value in settings.channel.items()),
@@ -355,6 +367,51 @@ def trained_codes(where, folder, settings):
                       found["step_mhz_at_codes"] * 1e6, found["eye_height_mv"] * 1e-3, found["amp_eye_mv"] * 1e-3)
 
 
+# Figures of a model run that give the starting codes
+CODE_FIGURES = ("trained_lock", "band", "fine", "ring_mhz_at_codes", "step_mhz_at_codes", "eye_height_mv",
+                "amp_eye_mv")
+FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def corner_lines(header):
+    """Lines of a sign-off header that fix the models, temperature and supplies."""
+    keep = (".include", ".lib", ".temp", ".param vdd=", ".param vdd_tx=")
+    return sorted(line.strip() for line in header.splitlines() if line.strip().lower().startswith(keep))
+
+
+def codes_from_log(text):
+    """StartCodes from the figures that a model bench printed (command.log)."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if match and match.group(1) in CODE_FIGURES:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise ValueError(f"garbled figure line {line.strip()!r}") from None
+    missing = [name for name in CODE_FIGURES if name not in found]
+    if missing:
+        raise ValueError(f"the model run printed no {', '.join(missing)}")
+    if found["trained_lock"] != 1:
+        raise ValueError("the logic did not lock on the model, so there are no trained codes")
+    return StartCodes(int(found["band"]), int(found["fine"]), found["ring_mhz_at_codes"] * 1e6,
+                      found["step_mhz_at_codes"] * 1e6, found["eye_height_mv"] * 1e-3, found["amp_eye_mv"] * 1e-3)
+
+
+def reused_codes(where, run_folder):
+    """Starting codes of a model bench's run folder, which must be of this lane's corner."""
+    run_folder = pathlib.Path(run_folder)
+    try:
+        theirs = (run_folder / "header.spice").read_text()
+        ours = where["header"].read_text()
+        codes = codes_from_log((run_folder / "command.log").read_text(errors="replace"))
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"lane: codes from {run_folder}: {error}") from None
+    if corner_lines(theirs) != corner_lines(ours):
+        raise SystemExit(f"lane: the model run in {run_folder} is not of corner {where['name']}")
+    return codes
+
+
 # ------------------------------------------------------------------------------
 # Measurements
 # ------------------------------------------------------------------------------
@@ -388,14 +445,14 @@ def fine_codes(instants_s, time_s, fine_v, threshold_v):
     return ((levels > threshold_v) * weights[:, None]).sum(axis=0)
 
 
-def lane_eyes(time_s, wave, ui_s, span, victim):
-    """Eyes at the pads, the amplifier outputs and the sampler inputs."""
+def lane_eyes(time_s, wave, ui_s, span, victim, data_s=DATA_S):
+    """Eyes at the pads, the amplifier outputs and the sampler inputs, folded on the far end's bit time."""
     places = {"pad": ("v(pad_p)", "v(pad_n)"), "amp": ("v(xrx.amp_p)", "v(xrx.amp_n)"),
               "smp": ("v(xrx.smp_p)", "v(xrx.smp_n)")}
     eyes = {}
     for place, (positive, negative) in places.items():
         diff = wave[positive] - wave[negative]
-        eyes[place] = eye.measure_eye(time_s, diff, ui_s, span, victim, search_s=(DATA_S, DATA_S + 3e-9))
+        eyes[place] = eye.measure_eye(time_s, diff, ui_s, span, victim, search_s=(data_s, data_s + 3e-9))
     return eyes
 
 
@@ -440,7 +497,7 @@ def measure(where, folder, victim, settings, codes, loop_path_s):
     received = bits.unpack_data(words)
     bit_times = np.repeat(instants, 8)
     start = int(np.searchsorted(bit_times, window_s))
-    expected = int(round((instants[0] - DATA_S) / ui_s)) - 8
+    expected = int(round((instants[0] - settings.data_s) / ui_s)) - 8
     result = bits.compare_bits(received, victim, (start, received.size), MIN_BITS,
                                latencies=(-expected - 40, -expected + 40))
     emit("errors", result.errors)
@@ -456,7 +513,7 @@ def measure(where, folder, victim, settings, codes, loop_path_s):
 
     # eyes at pads, amplifier outputs and sampler inputs
     span = (window_s, time_s[-1] - ui_s)
-    eyes = lane_eyes(time_s, wave, ui_s, span, victim)
+    eyes = lane_eyes(time_s, wave, settings.far_ui_s, span, victim, settings.data_s)
     for place, prefix in (("pad", "pad_"), ("amp", "amp_"), ("smp", "")):
         emit(f"{prefix}eye_height_mv", eyes[place].height_v * 1e3)
         emit(f"{prefix}eye_width_ui", eyes[place].width_ui)
@@ -473,7 +530,8 @@ def measure(where, folder, victim, settings, codes, loop_path_s):
 
     # coupling charge at the amplifier gates at the first compared bit
     pad = wave["v(pad_p)"] - wave["v(pad_n)"]
-    offsets = [gate_offset(time_s, wave[f"v(xrx.xamp.{p})"] - wave[f"v(xrx.xamp.{n})"], pad, window_s, ui_s)
+    offsets = [gate_offset(time_s, wave[f"v(xrx.xamp.{p})"] - wave[f"v(xrx.xamp.{n})"], pad, window_s,
+                           settings.far_ui_s)
                for p, n in (("gnp", "gnn"), ("gpp", "gpn"))]
     emit("amp_gate_offset_mv", max(abs(offset) for offset in offsets) * 1e3)
 
@@ -497,15 +555,26 @@ def optional_env(name, scale=1.0):
 
 
 def settings_from(args):
-    phase = args.aggressor_phase if args.aggressor_phase is not None else optional_env("aggressor_phase")
-    tail_ma = args.victim_tail_ma if args.victim_tail_ma is not None else optional_env("victim_tail")
+    def given(value, name):
+        return value if value is not None else optional_env(name)
+
+    phase = given(args.aggressor_phase, "aggressor_phase")
+    tail_ma = given(args.victim_tail_ma, "victim_tail")
+    delay = given(args.data_delay, "data_delay")
+    ppm = given(args.data_ppm, "data_ppm")
     settings = Settings(rate=args.rate, crosstalk_db=args.crosstalk_db,
                         aggressor_phase_ui=0.0 if phase is None else phase,
-                        victim_tail_a=TAIL_A if tail_ma is None else tail_ma * 1e-3)
+                        victim_tail_a=TAIL_A if tail_ma is None else tail_ma * 1e-3,
+                        data_delay_ui=0.0 if delay is None else delay,
+                        data_ppm=0.0 if ppm is None else ppm)
     if not 0 <= settings.aggressor_phase_ui < 1:
         raise SystemExit(f"lane: aggressor phase {settings.aggressor_phase_ui} UI is outside 0 to 1")
     if not 0 < settings.victim_tail_a <= TAIL_A:
         raise SystemExit(f"lane: victim tail {settings.victim_tail_a * 1e3} mA is outside 0 to 6 mA")
+    if not 0 <= settings.data_delay_ui < 1:
+        raise SystemExit(f"lane: data delay {settings.data_delay_ui} UI is outside 0 to 1")
+    if not abs(settings.data_ppm) <= 5000:
+        raise SystemExit(f"lane: far-end rate offset {settings.data_ppm} ppm is outside +-5000 ppm")
     return settings
 
 
@@ -516,6 +585,10 @@ def main():
     parser.add_argument("--crosstalk-db", type=int, choices=sorted(CHANNELS), default=26)
     parser.add_argument("--aggressor-phase", type=float, help="both aggressors late by this many UI")
     parser.add_argument("--victim-tail-ma", type=float, help="victim driver tail in mA")
+    parser.add_argument("--data-delay", type=float, help="far-end data late by this many UI")
+    parser.add_argument("--data-ppm", type=float, help="far-end bit rate offset from the reference in ppm")
+    parser.add_argument("--codes-from", type=pathlib.Path,
+                        help="run folder of a model bench at this corner whose trained codes the lane starts from")
     args = parser.parse_args()
     settings = settings_from(args)
     where = corner()
@@ -529,13 +602,18 @@ def main():
 
     emit("aggressor_phase_ui", settings.aggressor_phase_ui)
     emit("victim_tail_ma", settings.victim_tail_a * 1e3)
+    emit("data_delay_ui", settings.data_delay_ui)
+    emit("data_ppm", settings.data_ppm)
 
     # loop netlist, then starting codes
     mark = clock.start()
     loop_path_s = build_loop(folder)
     clock.stop("loop", mark)
+    # Lanes that differ only in the far end's data can share one training,
+    # because the model trains with undelayed data at 0 ppm whatever the lane sets.
     mark = clock.start()
-    codes = trained_codes(where, folder, settings)
+    codes_from = args.codes_from or os.environ.get("HAKRO_LANE_CODES")
+    codes = reused_codes(where, codes_from) if codes_from else trained_codes(where, folder, settings)
     clock.stop("model", mark)
     for name, value in (("band", codes.band), ("fine", codes.fine), ("table_mhz", codes.table_hz / 1e6),
                         ("table_step_mhz", codes.step_hz / 1e6)):

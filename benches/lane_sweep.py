@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# lane_sweep.py  slow-corner lanes over aggressor phase and victim tail
+# lane_sweep.py  lanes over crosstalk, victim tail and far-end timing
 # ==============================================================================
 import argparse
 import csv
+import os
 import pathlib
 import re
 import shutil
@@ -16,6 +17,11 @@ RUNS = ROOT / "build" / "signoff" / "hakro_rx.sim.lane" / "spec" / "lane"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 PHASES_UI = (0, 0.25, 0.5, 0.75)
+DELAYS_UI = (0, 0.25, 0.5, 0.75)
+OFFSETS_PPM = (300, -300)
+DELAY_COLUMNS = ("data_delay_ui", "data_ppm", "errors", "bits_compared", "lead_in_bits", "tracking_ns",
+                 "start_error_steps", "fine_moved_steps", "pad_eye_height_mv", "pad_eye_width_ui",
+                 "eye_height_mv", "eye_width_ui", "cpu_s", "wall_s")
 # Victim tails in mA, each half the one before, from the 1.5 mA case down
 TAILS_MA = (1.5, 0.75, 0.38, 0.19, 0.094, 0.047, 0.023)
 COLUMNS = ("aggressor_phase_ui", "victim_tail_ma", "errors", "bits_compared", "lead_in_bits",
@@ -57,7 +63,8 @@ def run_batch(corner, name, values, jobs, signoff="signoff"):
 def keep(result, folder, label):
     """Copy a run's log out of the sign-off folder, which the next call empties."""
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(result["log"], folder / f"{label}.log")
+    if result["log"].is_file():
+        shutil.copy(result["log"], folder / f"{label}.log")
 
 
 def write_table(results, path):
@@ -74,6 +81,78 @@ def incomplete(results):
     return [str(result["log"]) for result in results if not result["complete"]]
 
 
+# ------------------------------------------------------------------------------
+# Far-end delay and rate
+# ------------------------------------------------------------------------------
+def failure(text):
+    """The last line of a lane log that says why it stopped, or a plain note."""
+    reasons = [line.strip() for line in text.splitlines()
+               if line.startswith(("lane:", "ValueError", "SystemExit", "RuntimeError")) or "Error:" in line]
+    return reasons[-1] if reasons else "stopped without a reason in its log"
+
+
+def delay_results(runs):
+    """One result for each lane run folder under runs, failed runs included."""
+    results = []
+    for folder in sorted(path for path in runs.iterdir() if path.is_dir()):
+        log = folder / "command.log"
+        text = log.read_text(errors="replace") if log.is_file() else ""
+        found = figures(text)
+        found["complete"] = "wall_s" in found
+        found["run"] = folder.name
+        found["reason"] = "" if found["complete"] else failure(text) if text else "no command.log"
+        found["log"] = log
+        results.append(found)
+    return results
+
+
+def write_delay_table(results, path):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(("run",) + DELAY_COLUMNS + ("result", "reason"))
+        for result in results:
+            verdict = "failed" if not result["complete"] else "errors" if result.get("errors", 1) > 0 else "clean"
+            writer.writerow([result["run"]] + [f"{result[name]:g}" if name in result else ""
+                                               for name in DELAY_COLUMNS] + [verdict, result["reason"]])
+    print(path.read_text(), end="")
+
+
+def train(out, signoff="signoff"):
+    """One model run at tt whose trained codes every delayed lane starts from."""
+    command = [signoff, "sim", CONFIG, "model", "--corner", "tt", "-j", "1", "--out", str(out)]
+    print("lane_sweep: " + " ".join(command), flush=True)
+    subprocess.run(command, cwd=ROOT)
+    folder = out / "spec" / "model" / "tt"
+    if not (folder / "command.log").is_file():
+        raise SystemExit(f"lane_sweep: the model run left no log in {folder}")
+    return folder
+
+
+def delay_sweep(args, signoff="signoff"):
+    codes = args.codes.resolve() if args.codes else train(args.out / "delay_model").resolve()
+    runs_out = args.out / "delay_runs"
+    command = [signoff, "sim", CONFIG, "lane", "--corner", "tt", "-j", str(args.jobs), "--out", str(runs_out),
+               "--at", "data_delay=" + ",".join(f"{value:g}" for value in DELAYS_UI),
+               "--at", "data_ppm=" + ",".join(f"{value:g}" for value in OFFSETS_PPM)]
+    print("lane_sweep: HAKRO_LANE_CODES=" + str(codes) + " " + " ".join(command), flush=True)
+    subprocess.run(command, cwd=ROOT, env=os.environ | {"HAKRO_LANE_CODES": str(codes)})
+
+    results = delay_results(runs_out / "spec" / "lane")
+    for result in results:
+        keep(result, args.out / "delay", result["run"])
+    write_delay_table(results, args.out / "delay.csv")
+    wanted = len(DELAYS_UI) * len(OFFSETS_PPM)
+    if len(results) != wanted:
+        raise SystemExit(f"lane_sweep: {len(results)} lane runs for {wanted} settings")
+    broken = incomplete(results)
+    if broken:
+        raise SystemExit(f"lane_sweep: runs that did not finish: {', '.join(broken)}")
+    return 0
+
+
+# ------------------------------------------------------------------------------
+# Aggressor phase and victim tail
+# ------------------------------------------------------------------------------
 def phase_sweep(args):
     results = run_batch("ss", "aggressor_phase", PHASES_UI, args.jobs)
     for result in results:
@@ -125,12 +204,15 @@ def least_tail(results):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("sweep", choices=["phase", "tail"])
+    parser.add_argument("sweep", choices=["phase", "tail", "delay"])
     parser.add_argument("--jobs", type=int, default=2, help="lanes at once")
     parser.add_argument("--out", type=pathlib.Path, default=ROOT / "build" / "lane")
+    parser.add_argument("--codes", type=pathlib.Path,
+                        help="model run folder at tt to take the delayed lanes' codes from, in place of a new training")
     args = parser.parse_args()
     args.out.mkdir(parents=True, exist_ok=True)
-    return phase_sweep(args) if args.sweep == "phase" else tail_sweep(args)
+    sweeps = {"phase": phase_sweep, "tail": tail_sweep, "delay": delay_sweep}
+    return sweeps[args.sweep](args)
 
 
 if __name__ == "__main__":

@@ -126,7 +126,8 @@ def test_time_points_garbled_fails(text):
 # Options and deck
 # ------------------------------------------------------------------------------
 def arguments(**values):
-    defaults = dict(rate=1.25e9, crosstalk_db=26, aggressor_phase=None, victim_tail_ma=None)
+    defaults = dict(rate=1.25e9, crosstalk_db=26, aggressor_phase=None, victim_tail_ma=None, data_delay=None,
+                    data_ppm=None)
     defaults.update(values)
     return type("Arguments", (), defaults)
 

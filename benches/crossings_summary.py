@@ -75,15 +75,20 @@ def run(bench, corner, out=OUT, signoff="signoff"):
 # ------------------------------------------------------------------------------
 # Reading
 # ------------------------------------------------------------------------------
-def log_figures(text):
-    """Figures of one log in the order printed; a name printed again keeps its last value."""
-    found = {}
+def log_figures(text, found=None):
+    """Every value of each figure in a log, by name in the order first printed."""
+    found = {} if found is None else found
     for line in text.splitlines():
         match = FIGURE.match(line)
         if match and NUMBER.fullmatch(match.group(2).rstrip(",")):
-            found.pop(match.group(1).lower(), None)
-            found[match.group(1).lower()] = match.group(2).rstrip(",")
+            found.setdefault(match.group(1).lower(), []).append(float(match.group(2).rstrip(",")))
     return found
+
+
+def shown(values):
+    """One value as printed, or the span of several as signoff sim prints it."""
+    low, high = min(values), max(values)
+    return f"{low:.5g}" if low == high else f"{low:.5g}..{high:.5g}"
 
 
 def run_figures(folder, bench):
@@ -93,8 +98,8 @@ def run_figures(folder, bench):
     for path in runs:
         for name in LOGS:
             if (path / name).is_file():
-                found.update(log_figures((path / name).read_text(errors="replace")))
-    return found
+                log_figures((path / name).read_text(errors="replace"), found)
+    return {name: shown(values) for name, values in found.items()}
 
 
 def read_output(text, bench):

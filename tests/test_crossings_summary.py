@@ -44,8 +44,14 @@ def test_corners_of_a_bad_configuration_fail(tmp_path, text):
         crossings.corners(path)
 
 
-def test_log_figures_keep_the_last_number():
-    assert crossings.log_figures(RUN_LOG) == {"term_ohm": "1.12e+02"}
+def test_log_figures_keep_every_number():
+    assert crossings.log_figures(RUN_LOG) == {"term_ohm": [111.34611387, 112.0]}
+
+
+def test_figures_shown_as_one_value_or_a_span():
+    assert crossings.shown([111.34611387]) == "111.35"
+    assert crossings.shown([3.2, -0.5, 1.0]) == "-0.5..3.2"
+    assert crossings.shown([-0.5, 3.2]) == "-0.5..3.2"
 
 
 def test_output_of_a_met_run():
@@ -89,7 +95,7 @@ def test_results_in_every_state(tmp_path):
     entries = [crossings.result(bench, "ss_cold", tmp_path) for bench in ("term", "amp", "ring_start", "div",
                                                                           "deser")]
     assert [crossings.verdict(entry) for entry in entries] == ["met", "missed", "failed", "failed", "failed"]
-    assert entries[0]["figures"] == {"term_ohm": "1.12e+02"}
+    assert entries[0]["figures"] == {"term_ohm": "111.35..112"}
     assert entries[4]["faults"] == ["not run, or stopped before it finished"]
 
     crossings.write_tables(entries, tmp_path)

@@ -211,8 +211,11 @@ bench counted 84 failures of 335 cases under the slip.
 ----------------------------------------------
 
 Four slow-corner lanes started together each built the model harness in build/model, which the build removes and
-links again every time, and three of them stopped on Verilator errors while another was building. The model bench
-now builds the harness in its own run folder, at about 60 CPU s a run.
+links again every time, and three of them stopped on Verilator errors while another was building. Each run then
+built the harness in its own folder, at about 60 CPU s a run and eight runs in CI. The model bench now calls the
+shared build in build/model under an exclusive file lock, so the first run builds it and make leaves it alone for
+the others. A typical-corner model bench alone (`signoff sim signoff/hakro_rx.toml model --corner tt` on a clone of
+the revision with the lock) took 268 CPU s, of which 233 s were the block decks.
 
 1.27 The model's amplifier eye 20.5% low at the slow corner
 -----------------------------------------------------------
@@ -248,6 +251,91 @@ With the logic bench counting failed Icarus benches (1.25), the CI run's fault c
 the failing search bench's log, printed whole, held its FATAL line, and the sign-off command takes a printed FATAL
 for a run that could not finish. The logic bench now keeps that line in the bench's own log and prints its own
 line for the failure verdict in its place.
+
+1.31 Sampler too slow at the slow corner
+----------------------------------------
+
+The sampler's clock to q was 310 to 318 ps at ss against its 250 ps row, because its 0.4 um input pair and 0.3 um
+regeneration devices had been chosen for offset. The pair is now 0.2 um long and the regeneration devices are at
+the minimum length, for 233.4 ps at ss, 183.7 ps at tt and 150.6 ps at ff (sampler bench, schematic). The
+offset's sigma rose from 6.0 to 8.1 mV, and the worst of 30 samples is 17.0 mV against 35 mV.
+
+1.32 Sampler memory from an incomplete reset
+--------------------------------------------
+
+At ss the threshold after a high decision sat 9 to 13 mV below the one after a low decision, because the 0.5 um
+reset devices did not bring the internal nodes fully back in the low phase. They are now 0.8 um wide, and the
+slow-corner lane's model bench read -0.39 mV.
+
+1.33 Buffer without gain at slow transistors and -40 C
+------------------------------------------------------
+
+At ss and -40 C (the crossed corners ss_cold and ss_rc_low_cold) the standard-threshold inverters of rx_buf drew
+58 to 60 uA and their gain fell to 1.22 and 0.85 against 2, because the two thresholds nearly add up to the 1.71 V
+supply. An lvt nMOS restored the gain but pulled the trip point 0.1 V down, and the sampler, which takes its common
+mode from the buffer, then needed 305 ps at ss. The inverters now have an lvt pMOS of 16 / 0.35 um, which gives a
+gain of 4.88 at ss and -40 C with the output common mode at 0.89 to 0.94 V. The buffer's current at tt rose from
+0.46 to 0.85 mA.
+
+1.34 Amplifier headroom while the signal swings
+-----------------------------------------------
+
+With the headroom taken over a +-150 mV pad swing in 7 UI runs, it missed its 50 mV by up to 190 mV (ss, 125 C).
+rx_amp has no load of its own, so a large input steers the whole tail current to one output, and once the buffer
+limits its input resistance rises towards the 3 kohm feedback resistor, so the outputs swing until the pair that
+carries the current is in triode. The pMOS pair also had only 88 mV to spare at ss and 125 C above the 0.89 V
+common mode. Two recorded attempts were made. The first put two anti-parallel native diodes (nfet_03v3_nvt, 4 /
+0.5 um) across the outputs, which hold them 0.52 V apart at ss and 125 C, made both pairs four times wider and
+shortened the tail-drop resistors. It held at the locked corners and missed at ss_rc_low (33.6 mV) and
+ss_rc_low_cold (47.9 mV) at the pMOS tail, whose drop shrinks with low resistors. The second also doubled the width
+of the pMOS tail and its references. The worst headroom is now 72.1 mV at ss and 125 C and 65.9 mV at ss_rc_low.
+The clamp conducts slightly at zero difference, which leaves the amplifier gain at ff and 125 C at 2.10 against 2,
+and the wider pairs raise the receiver's capacitance on each pad from 103 to 185 fF at tt.
+
+1.35 Tail headroom with low resistors
+-------------------------------------
+
+At ss, low resistors and 125 C the worst amplifier device was 53 mV beyond vdsat at the operating point, and the
+pMOS tail 45 mV under swing, because the tail-drop resistors of rx_bias set the tails' room and the low resistor
+corner shrinks it. The drops were rebalanced with the amplifier's fix (1.34).
+
+1.36 Ring nodes loaded by the drawn wiring
+------------------------------------------
+
+The schematic carried 6 fF of route on each ring node, and the drawn ring extracts 109 to 134 fF, over the long
+metal 3 tracks of a single device column, the straps and the contact strips. The extracted ring ran about 20%
+slow (tt and -40 C, bands 372.8 to 709.8 MHz against 466.6 to 919.9), so the top band reached only 627 MHz at tt
+and 125 C, the cover fell to 53% there and 63% at ff and 125 C, and the fine step (0.82 to 0.94 MHz) and band
+step ratio (0.38) missed. Contacting fingers of 2 um or wider over their middle 1 um only cut about 36 fF a node,
+and giving the nearest tracks to the four nodes with the longest spans brought the node loads from 77 to 156 fF
+to 109 to 134 fF. A two-sided column of half the height was tried and kept no better, because every shared net
+then needed a track on each side. RECENTER_RESULT
+
+1.37 Extracted ring too slow to simulate
+----------------------------------------
+
+Magic's extraction of the ring holds 2270 transistor fingers and capacitor units, and a 40 ns ring run took 391 s
+on it against 18 s on the schematic. make layout now joins parallel fingers with equal nets, w and l into one
+device with m, keeps the junction areas on their own nets and keeps every extracted capacitor, which brings the
+run to 24 to 36 s. The sign-off command checks that this netlist matches the schematic and keeps at least half of
+Magic's capacitance.
+
+1.38 Magic traps met in the ring script
+---------------------------------------
+
+The kit's MIM generator sets a fixed bounding box of one unit, and getcell places a cell by it, so capacitor blocks
+landed off their planned places until they were placed by that box. Metal 3 painted over a MIM unit replaces the
+capacitor layer on the same plane, and LVS lost units, so the lower plates are joined on metal 4 bars. A 40-finger
+pMOS array broke the latch-up rule LU.3 (diffusion 15.8 um from its guard ring), so no array is wider than 22 to
+32 fingers. A lone gate pad of the generator is below the metal 1 area rule, so the pads of a row are tied.
+
+1.39 Ring table on the drawn ring
+---------------------------------
+
+On the extracted ring the ring table read a false fine step after a move of more than eight bands, because the
+drawn ring still drifts about 1 MHz 11 ns after the move. Such moves now settle for 20 ns. The 5 ps time-step
+scaling was anchored on an interpolated code, which set the slow bands 2% high on the drawn ring, and it is now
+anchored on measured grid codes.
 
 2. Run Times
 ============

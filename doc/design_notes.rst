@@ -534,3 +534,138 @@ The least tail carried without error is 0.094 mA, with a pad eye of 3.5 mV and 0
 project's pad eye row; the first tail that fails is 0.047 mA. The two failing lanes printed their error counts and
 eyes and then stopped on the model comparison of a shut amplifier eye (1.29), so their CPU times are not given.
 The sweep's runs took 1882 to 2137 CPU s each, with more lanes than cores running at times.
+
+4. Review Runs
+==============
+
+4.1 Far-end data delay and rate
+-------------------------------
+
+`make lane-delay` runs the typical lane on its schematic with the far end's data (victim and both aggressors) late
+by 0, 0.25, 0.5 and 0.75 UI, each with the far end's bit rate 300 ppm above and below nominal. The eight lanes
+share one training on the model at tt (band 12, fine 59), which is valid because each lane's own training runs at
+nominal rate with undelayed data. The run recorded here was made on the revision before the sampler, buffer and
+amplifier changes of 1.31 to 1.35 and before the drawn ring, with three lanes at a time (build/lane/delay.csv).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 10 12 12 14 16 14
+
+   * - Delay (UI)
+     - Rate (ppm)
+     - Errors
+     - Bits compared
+     - Lead-in (bits)
+     - Tracking from (ns)
+     - Start error (fine steps)
+     - CPU (s)
+   * - 0
+     - -300
+     - 0
+     - 296
+     - 259
+     - 194.26
+     - 0.277
+     - 1619
+   * - 0
+     - +300
+     - 0
+     - 296
+     - 259
+     - 194.11
+     - 0.272
+     - 1584
+   * - 0.25
+     - -300
+     - 0
+     - 296
+     - 258
+     - 193.59
+     - 0.248
+     - 1838
+   * - 0.25
+     - +300
+     - 0
+     - 296
+     - 258
+     - 193.46
+     - 0.245
+     - 1644
+   * - 0.5
+     - -300
+     - 0
+     - 296
+     - 258
+     - 193.81
+     - 0.226
+     - 1768
+   * - 0.5
+     - +300
+     - 0
+     - 296
+     - 258
+     - 193.69
+     - 0.233
+     - 1757
+   * - 0.75
+     - -300
+     - 0
+     - 288
+     - 266
+     - 194.08
+     - 0.210
+     - 1704
+   * - 0.75
+     - +300
+     - 0
+     - 296
+     - 258
+     - 193.88
+     - 0.210
+     - 1677
+
+Every lane compared its bits without error and moved the fine code by at most one step. The pad eye was 205.8 mV
+and 0.876 UI in each. At 0.75 UI and -300 ppm the word alignment moved by one 8-bit word, so that lane compared 288
+bits after 266 of lead-in. The lane's switch to tracking comes after a fixed 25 ck156 cycles of acquisition, not
+from a detected phase lock, and the compared bits show that the loop had pulled in by then.
+
+4.2 Amplifier baseline
+----------------------
+
+Bench amp_step drives the pads through 50 ohm a side with a balanced start, a 150 mV step held for 400 bits and
+then 31 PRBS7 bits, into rx_term, rx_bias, rx_amp and rx_buf with four samplers. It reads the baseline at the
+amplifier gates at each bit centre and compares it with the model's coupling recursion at the measured zero. The
+table gives the figures of `signoff sim signoff/hakro_rx.toml amp_step` at each corner, on the schematic before the
+amplifier changes of 1.34 (the CI run gives them on the present amplifier).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 24 24 12 12
+
+   * - Corner
+     - Zero (kHz)
+     - Step end, transistors / model (mV)
+     - Run end, transistors / model (mV)
+     - Worst difference (mV)
+     - Difference (%)
+   * - tt
+     - 78.3
+     - 22.05 / 21.90
+     - 20.83 / 21.22
+     - 0.405
+     - 1.81
+   * - ss
+     - 60.8
+     - 19.05 / 18.81
+     - 17.98 / 18.29
+     - 0.326
+     - 1.69
+   * - ff
+     - 103.9
+     - 25.92 / 25.88
+     - 24.76 / 24.97
+     - 0.211
+     - 0.80
+
+The model's single coupling zero follows the gates' baseline within 2% of the largest shift, so it carries the
+coupling as the review asked.

@@ -43,29 +43,38 @@ built yet" does not exist in the project today, and its finding is listed in sig
      - The lane starts in acquisition from the table's codes and opens its compare window at the lock
        indication plus 32 bits. It measures the ring's frequency at the starting codes before the loop runs.
      - Bench lane prints lead_in_bits, bits_compared and start_error_steps, and the project's row
-       lane_start_frequency holds the start within one fine step. The delayed-data make target is not built yet.
+       lane_start_frequency holds the start within one fine step at tt, ss and ff. make lane-delay runs the
+       typical lane with the far end's data 0, 0.25, 0.5 and 0.75 UI late, each at +300 and -300 ppm, from one
+       training (design notes 4.1): 0 errors in 288 to 296 bits each.
    * - R4
      - The twisted ring can rest latched in its common-mode state.
      - serious
      - Start device in ring.sp pulls stage 1 apart while en is low. No bench sets ring initial conditions.
      - Bench ring_start at bands 0 and 31 and fine codes 0 and 127, from the operating point and from a
-       supply ramp (typical only so far).
+       supply ramp, at tt, ss and ff and at -40 and 125 C (rows ring_start_time and ring_start_pass), and once
+       at each crossed corner (design notes 4.3).
    * - R5
      - DC-coupled pairs have no headroom at a pad common mode of 1.74 V.
      - serious
      - Both pairs coupled by kit capacitors and biased from replicas in rx_bias.
-     - Bench amp at pad common modes of 1.56, 1.65 and 1.74 V with both signs of input (typical only so far).
+     - Bench amp at tt, ss and ff and at -40 and 125 C. The pad common mode and a DC sign do not reach the
+       coupled gates, so the bench solves one operating point and takes the headroom over a +-150 mV pad swing
+       in 7 UI runs (row amp_headroom, at least 50 mV), with the gains and the output offset from the buffer's
+       trip point (row amp_cm_offset). Once at each crossed corner (design notes 4.3).
    * - R6
      - The coupling capacitors start charged to the first bit.
      - serious
      - The bench driver starts balanced (3 mA and 3 mA) through the operating point.
-     - Every lane deck starts the drivers balanced. The slow-corner print of the gate offset and the
-       baseline-shift comparison with the model are not built yet.
+     - Every lane deck starts the drivers balanced, and the lane prints the differential at the amplifier
+       gates at the first compared bit at tt, ss and ff (row amp_gate_offset). Bench amp_step drives a step of
+       400 bits and a 31-bit PRBS run and compares the baseline shift at the gates with the model's coupling
+       zero at tt, ss and ff (row baseline_agreement, design notes 4.2).
    * - R7
      - Band capacitance on one node skews the quarters.
      - serious
      - One ring_band on each of the eight nodes, all on one code.
-     - Bench ring_quad at bands 0, 15 and 31 (typical only so far).
+     - Bench ring_quad at bands 0, 15 and 31 at tt, ss and ff and at -40 and 125 C (row ring_quad_error), on
+       the extracted ring, and once at each crossed corner.
    * - R8
      - Multi-bit values and a stopped clock break the clock-domain crossings.
      - serious

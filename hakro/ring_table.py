@@ -22,13 +22,15 @@ STEP_PAIRS = ((0, 1), (63, 64), (126, 127))
 # Deck timing in ns. A code change disturbs vtop, which settles with its 4.5 pF
 # in about 1.8 ns a time constant, so a window opens about six time constants
 # after any change of more than one fine unit. Switching band capacitors on
-# draws charge from vtop and settles slower than switching them off.
+# draws charge from vtop and settles slower than switching them off. On the
+# drawn ring a move of more than eight bands still settles with about 2.5 ns
+# after 11 ns, which read as a false 1.6 MHz fine step, so it is given 20 ns.
 ENABLE_NS = 1.0
 START_NS = 4.0
 FIRST_SETTLE_NS = 8.0
 FINE_SETTLE_NS = 12.0
 BAND_SETTLE_NS = 9.0
-FAR_BAND_SETTLE_NS = 11.0
+FAR_BAND_SETTLE_NS = 20.0
 NEXT_SETTLE_NS = 2.0
 NEAR_BANDS = 8
 WINDOW_NS = 5.5

@@ -502,6 +502,16 @@ def nearest_code(table, target_hz):
     return band, int(np.argmin(abs(table[band] - target_hz)))
 
 
+def nearest_measured(grid, target_hz):
+    """(band, fine) of the measured grid whose frequency lies nearest the target."""
+    if not grid:
+        raise RingTableError("no grid code to anchor the table")
+    values = list(grid.values())
+    if not all(np.isfinite(hz) and hz > 0 for hz in values):
+        raise RingTableError("grid holds a non-finite or non-positive frequency")
+    return min(grid, key=lambda code: abs(grid[code] - target_hz))
+
+
 def step_correction(table, anchors):
     """Table scaled by the ratio of exact to coarse frequency at the anchors.
 
@@ -539,10 +549,13 @@ def model_table(header, netlist, workdir, vdd, jobs=1):
     grid = {code: hz for codes, piece in zip(sequences, found) for code, hz in zip(codes, piece)}
     coarse = table_from_grid(grid)
 
-    codes = sorted({nearest_code(coarse, hz) for hz in ANCHOR_HZ})
+    # Anchors are measured grid codes. An anchor between grid bands compared the
+    # 5 ps run with the interpolated table, and on the drawn ring that took a 1%
+    # interpolation error for time-step error and scaled the slow bands 2% high.
+    codes = sorted({nearest_measured(grid, hz) for hz in ANCHOR_HZ})
     exact = run_sequences([[code] for code in codes], header, netlist, workdir / "anchor", vdd, jobs,
                           step_ps=EXACT_STEP_PS)
-    return step_correction(coarse, [(coarse[code], hz[0]) for code, hz in zip(codes, exact)])
+    return step_correction(coarse, [(grid[code], hz[0]) for code, hz in zip(codes, exact)])
 
 
 # ------------------------------------------------------------------------------

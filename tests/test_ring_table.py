@@ -512,3 +512,17 @@ def test_step_settling_without_step_fails():
     crossings = stepped_crossings(638e6, 638e6, 20e-9, 2e-9)
     with pytest.raises(rt.RingTableError):
         rt.step_settling(crossings, 20e-9, (10e-9, 20e-9), (40e-9, 60e-9))
+
+
+def test_nearest_measured_known_answer():
+    grid = {(0, 127): 713e6, (5, 64): 640e6, (10, 0): 560e6}
+    assert rt.nearest_measured(grid, 625e6) == (5, 64)
+    assert rt.nearest_measured(grid, 750e6) == (0, 127)
+    assert rt.nearest_measured(grid, 500e6) == (10, 0)
+
+
+def test_nearest_measured_rejects_empty_or_bad_grid():
+    with pytest.raises(rt.RingTableError):
+        rt.nearest_measured({}, 625e6)
+    with pytest.raises(rt.RingTableError):
+        rt.nearest_measured({(0, 0): float("nan"), (1, 0): 600e6}, 625e6)

@@ -24,6 +24,9 @@ def render(gds, png, width, height):
     view.select_cell(view_cell.cell_index(), 0)
     view.max_hier()
     view.set_config("background-color", "#ffffff")
+
+    # Port labels are hidden, because at this scale they run into one another.
+    view.set_config("text-visible", "false")
     view.zoom_fit()
     view.save_image(str(png), width, height)
     turned.unlink()

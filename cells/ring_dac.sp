@@ -15,7 +15,7 @@ Xmpref  pref  pref   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.7  l=0.5   m=151  ad
 * ------------------------------------------------------------------------------
 * Base current
 * ------------------------------------------------------------------------------
-Xmbase  iout  pref   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.7  l=0.5   m=880  ad=0.493  as=0.493  pd=3.98  ps=3.98
+Xmbase  iout  pref   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.7  l=0.5   m=1408 ad=0.493  as=0.493  pd=3.98  ps=3.98
 
 * ------------------------------------------------------------------------------
 * Code inverters

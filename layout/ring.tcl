@@ -23,7 +23,7 @@ set band_units   {16 8 4 2 1}
 set band_cap     {2 2}
 set decap        {27 27 3}
 set dac_mirror   151
-set dac_base     880
+set dac_base     1408
 
 # ------------------------------------------------------------------------------
 # Grid and spacing

@@ -93,7 +93,7 @@ The devices are drawn as the table below lists. Fingers times rows is the schema
      - 30 x 5 and 1 x 1
    * - DAC base
      - pfet_01v8 1.7 / 0.5
-     - 22 x 40
+     - 22 x 64
    * - DAC integral sources and switches
      - pfet_01v8 1.7 / 0.5 and 1.7 / 0.15
      - up to 32 fingers a row, 64 as 32 x 2
@@ -110,7 +110,8 @@ within 15 um of its guard ring.
 4. Results
 ==========
 
-The checks and figures of the drawn ring are given in the table below, each with the run that gave it.
+The checks and figures of the drawn ring with the DAC base of 1408 units are given in the table below, each with
+the run that gave it.
 
 .. list-table::
    :header-rows: 1
@@ -121,16 +122,16 @@ The checks and figures of the drawn ring are given in the table below, each with
      - Run
    * - DRC (KLayout deck and Magic full rules)
      - no violation
-     - ``signoff run signoff/hakro_ring.toml``
+     - ``signoff run signoff/hakro_ring.toml --only drc,lvs``
    * - LVS
      - 240 devices and 28 ports match
-     - ``signoff run signoff/hakro_ring.toml``
+     - ``signoff run signoff/hakro_ring.toml --only drc,lvs``
    * - Area (ring.area_um2)
-     - 132,370 um² (94.9 um x 1395 um)
-     - ``signoff run signoff/hakro_ring.toml``
+     - 138,930 um² (94.9 um x 1464 um)
+     - ``signoff run signoff/hakro_ring.toml --only drc,lvs``
    * - Extracted wiring (ring.wiring_fF)
-     - 6494 fF
-     - ``signoff run signoff/hakro_ring.toml``
+     - 7274 fF
+     - ``signoff run signoff/hakro_ring.toml --only pex``
 
 The extracted wiring capacitance of each net class is given in the table below, from build/layout/ring_merged.spice
 as ``make layout`` writes it. A net's figure is the sum of all its capacitors, coupling included.
@@ -144,7 +145,7 @@ as ``make layout`` writes it. A net's figure is the sum of all its capacitors, c
      - Wiring capacitance a net (fF)
    * - Ring nodes p0 to p315
      - 8
-     - 109 to 134
+     - 109 to 133
    * - Band capacitor upper plates
      - 40
      - 21 to 40
@@ -156,13 +157,13 @@ as ``make layout`` writes it. A net's figure is the sum of all its capacitors, c
      - 8 to 34
    * - vtop
      - 1
-     - 1330
+     - 1655
    * - DAC inputs and inner nets (pref the largest)
      - 42
-     - 7 to 903
+     - 7 to 1245
    * - vdd and vss
      - 2
-     - 2179 and 2644
+     - 2707 and 2835
 
 The ring nodes carry about 20 times the 6 fF that the schematic estimated for their route, and the ring runs
 slower on the extracted netlist (section 5).

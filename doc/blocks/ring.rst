@@ -35,9 +35,11 @@ the first lane's, and at band 0 each node carries as much as 350 to 420 fF of ba
 on the corner.
 
 The frequency is set by the current into vtop. ring_dac mirrors ten copies of the rx_bias reference device
-(500 uA) into a pMOS diode of 151 units, so one unit carries 3.3 uA. A fixed base of 880 units feeds vtop directly.
-The integral code fine6..fine0 switches binary groups of 64 to 1 units onto vtop through pMOS drain switches, so
-the fine code spans about 14% of the current. The proportional segment holds three groups of 1, 2 and 4 units for
+(500 uA) into a pMOS diode of 151 units, so one unit carries 3.3 uA. A fixed base of 1408 units feeds vtop
+directly. The base was 880 units while the ring nodes were estimated at 6 fF of wiring. The drawn nodes carry 109
+to 133 fF, and on the extracted ring 880 units left every band about 20% slow, so the base was raised. The
+integral code fine6..fine0 switches binary groups of 64 to 1 units onto vtop through pMOS drain switches, so the
+fine code spans about 8% of the current. The proportional segment holds three groups of 1, 2 and 4 units for
 each direction. On pup the 1-unit group is added, and the 2-unit and 4-unit groups are added when kp0 and kp1 are
 high, so K = 1 + 2 kp units are added. On pdn the same K units are cut from the base. Every code input, pdn and kp
 included, passes an inverter on vdd before it reaches a switch gate. A 4.5 pF MIM capacitor on vtop holds the stage
@@ -155,7 +157,7 @@ parallel units.
      - ten copies of the rx_bias reference, 500 uA
    * - ring_dac
      - current units
-     - pMOS 1.7 / 0.5, m 151 (diode), 880 (base), 64 to 1 (fine), 1 to 4 (proportional)
+     - pMOS 1.7 / 0.5, m 151 (diode), 1408 (base), 64 to 1 (fine), 1 to 4 (proportional)
      - 3.3 uA a unit
    * - ring_dac
      - drain switches
@@ -194,13 +196,18 @@ Because every band unit and every DAC unit is the same device, the table is smoo
 from 24 codes. Bands 0, 5, 10, 16, 21, 26 and 31 are taken at fine 0 and 127, and bands 0, 16 and 31 at fine 64.
 Each band's ends are the reciprocal of a cubic in the period through the four nearest of those bands. Each band's
 fine curve is a quadratic in the fine code through its ends, with its bow at fine 64 quadratic over the bands.
+On the extracted ring the band code is not binary (Ring Oscillator Layout, section 5), so the interpolated table
+does not hold there between grid bands, and the cover and band step figures of the extracted ring are not final.
 
 ngspice runs the ring slow by about 1.9 ppm times the square of the largest time step in ps, and above 10 ps its
-step control scatters neighbouring codes. The grid is therefore taken with a 15 ps step, and the codes of the table
+step control scatters neighbouring codes. The grid is therefore taken with a 15 ps step, and the grid codes
 nearest 625 and 750 MHz are taken again with a 5 ps step, which is within about 50 ppm of a 2 ps step. The table is
 scaled by the ratio of the two, taken as 1 + a + b f^2 through both codes. Codes are stepped towards fewer
 capacitors, because switching capacitors on draws charge from vtop and settles slower. A window opens 9 ns after a
-band change and 12 ns after a change of more than one fine unit, about six time constants of vtop.
+band change and 12 ns after a change of more than one fine unit, about six time constants of vtop. A move of more
+than eight bands waits 20 ns, because on the extracted ring it still drifted by about 1 MHz after 11 ns. An anchor
+must be a grid code. An anchor between grid bands compared the 5 ps run with the interpolated table, and on the
+extracted ring that took a 1.3% interpolation error for time-step error and scaled the slowest bands 2% high.
 
 The table was checked against codes measured on their own with a 5 ps step and 8 to 12 ns of settling, on the
 schematic. The next table gives the largest difference found.

@@ -213,6 +213,67 @@ fast corner the cover is 100% at -40 C and 63.2% at 125 C, where the bands reach
 corner and 125 C the bench stopped without a figure, because a measuring window of the slowest bands held fewer
 than two crossings.
 
+5.1 Band Weights
+----------------
+
+Each band bit switches its capacitors together with the wiring of their upper plates, from the switch in the
+device column to the capacitor block right of the tracks. That wiring is nearly the same for every bit, so the
+drawn bits are no longer binary. The table below gives the upper-plate wiring of each bit from
+build/layout/ring_merged.spice against the capacitors it switches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Band bit
+     - Capacitors (fF)
+     - Upper-plate wiring (fF)
+   * - 0
+     - 9.5
+     - 21.1 to 22.3
+   * - 1
+     - 19
+     - 25.7 to 26.9
+   * - 2
+     - 38
+     - 25.8 to 27.0
+   * - 3
+     - 76
+     - 29.7 to 30.8
+   * - 4
+     - 152
+     - 38.3 to 39.6
+
+The smallest band step is therefore about three times its design value, and the carries into bits 3 and 4 run
+the wrong way. The codes in the table below were measured on their own at fine 64, tt and -40 C with a 10 ps
+step on the extracted ring with a DAC base of 1122 units, by ``ring_table.measure`` on the run folder of
+``signoff sim signoff/hakro_rx.toml ring --corner tt --at temp=-40,125``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Band pair
+     - Frequencies (MHz)
+     - Step (MHz)
+   * - 0 to 1
+     - 788.834, 759.716
+     - -29.118
+   * - 3 to 4
+     - 724.179, 719.333
+     - -4.846
+   * - 7 to 8
+     - 668.054, 673.465
+     - +5.411
+   * - 15 to 16
+     - 584.575, 596.262
+     - +11.687
+
+The frequency table (Ring Oscillator, section 4) interpolates between bands 0, 5, 10, 16, 21, 26 and 31 and cannot
+show these steps, so the cover and band step figures of the extracted ring hold only at those bands. The band
+bank must be drawn so that each bit switches little wiring of its own (switches beside their capacitors) before
+those rows can be judged on the drawn ring.
+
 6. Simulation Netlist
 =====================
 

@@ -20,19 +20,22 @@ COVER_HIGH_HZ = 660e6
 STEP_PAIRS = ((0, 1), (63, 64), (126, 127))
 
 # Deck timing in ns. A code change disturbs vtop, which settles with its 4.5 pF
-# in about 1.8 ns a time constant, so a window opens about six time constants
-# after any change of more than one fine unit. Switching band capacitors on
+# in about 1.8 ns a time constant. Switching band capacitors on
 # draws charge from vtop and settles slower than switching them off. On the
-# drawn ring a move of more than eight bands still settles with about 2.5 ns
-# after 11 ns, which read as a false 1.6 MHz fine step, so it is given 20 ns.
+# drawn ring a move of eight bands read 38 MHz off after 9 ns at ss and -40 C,
+# and a move of twelve still drifted about 1 MHz after 11 ns, so a move of more
+# than four bands is given 20 ns.
+# A change of many fine units there kicks the DAC's shared gate, and the ring
+# creeps back by about 2 MHz over the next 15 ns, so those changes and the
+# start wait 30 ns before their window.
 ENABLE_NS = 1.0
 START_NS = 4.0
-FIRST_SETTLE_NS = 8.0
-FINE_SETTLE_NS = 12.0
+FIRST_SETTLE_NS = 30.0
+FINE_SETTLE_NS = 30.0
 BAND_SETTLE_NS = 9.0
 FAR_BAND_SETTLE_NS = 20.0
 NEXT_SETTLE_NS = 2.0
-NEAR_BANDS = 8
+NEAR_BANDS = 4
 WINDOW_NS = 5.5
 EDGE_NS = 0.05
 MIN_CROSSINGS = 3

@@ -118,7 +118,7 @@ def test_reaching_bands():
 # Codes and inputs
 # ------------------------------------------------------------------------------
 def test_settle_from_the_code_change():
-    codes = [(3, 0), (3, 1), (3, 63), (3, 64), (3, 65), (11, 65), (20, 65), (20, 62), (20, 62)]
+    codes = [(3, 0), (3, 1), (3, 63), (3, 64), (3, 65), (7, 65), (20, 65), (20, 62), (20, 62)]
     expected = [rt.FIRST_SETTLE_NS, rt.NEXT_SETTLE_NS, rt.FINE_SETTLE_NS, rt.FINE_SETTLE_NS, rt.NEXT_SETTLE_NS,
                 rt.BAND_SETTLE_NS, rt.FAR_BAND_SETTLE_NS, rt.FINE_SETTLE_NS, rt.NEXT_SETTLE_NS]
     assert rt.settle_times(codes) == expected

@@ -203,9 +203,11 @@ ngspice runs the ring slow by about 1.9 ppm times the square of the largest time
 step control scatters neighbouring codes. The grid is therefore taken with a 15 ps step, and the grid codes
 nearest 625 and 750 MHz are taken again with a 5 ps step, which is within about 50 ppm of a 2 ps step. The table is
 scaled by the ratio of the two, taken as 1 + a + b f^2 through both codes. Codes are stepped towards fewer
-capacitors, because switching capacitors on draws charge from vtop and settles slower. A window opens 9 ns after a
-band change and 12 ns after a change of more than one fine unit, about six time constants of vtop. A move of more
-than eight bands waits 20 ns, because on the extracted ring it still drifted by about 1 MHz after 11 ns. An anchor
+capacitors, because switching capacitors on draws charge from vtop and settles slower. A window opens 2 ns after a
+change of one fine unit, 9 ns after a move of up to four bands, 20 ns after a longer band move and 30 ns after the
+start or a change of more than one fine unit. The last two were 11 and 12 ns on the schematic. On the extracted
+ring a move of eight bands read 38 MHz off after 9 ns (ss, -40 C), and after a change of 62 fine units the ring
+crept by about 2 MHz over the next 15 ns while the shared DAC gate recovered. An anchor
 must be a grid code. An anchor between grid bands compared the 5 ps run with the interpolated table, and on the
 extracted ring that took a 1.3% interpolation error for time-step error and scaled the slowest bands 2% high.
 

@@ -205,7 +205,7 @@ nearest 625 and 750 MHz are taken again with a 5 ps step, which is within about 
 scaled by the ratio of the two, taken as 1 + a + b f^2 through both codes. Codes are stepped towards fewer
 capacitors, because switching capacitors on draws charge from vtop and settles slower. A window opens 2 ns after a
 change of one fine unit, 9 ns after a move of up to four bands, 20 ns after a longer band move and 30 ns after the
-start or a change of more than one fine unit. The last two were 11 and 12 ns on the schematic. On the extracted
+start or a change of more than one fine unit (11, 8 and 12 ns on the schematic). On the extracted
 ring a move of eight bands read 38 MHz off after 9 ns (ss, -40 C), and after a change of 62 fine units the ring
 crept by about 2 MHz over the next 15 ns while the shared DAC gate recovered. An anchor
 must be a grid code. An anchor between grid bands compared the 5 ps run with the interpolated table, and on the

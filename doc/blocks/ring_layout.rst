@@ -213,6 +213,64 @@ fast corner the cover is 100% at -40 C and 63.2% at 125 C, where the bands reach
 corner and 125 C the bench stopped without a figure, because a measuring window of the slowest bands held fewer
 than two crossings.
 
+The DAC base was then raised to re-centre the ring on its drawn load (Ring Oscillator, section 1). The ring
+bench gave the figures in the table below on the extracted ring, from ``signoff sim signoff/hakro_rx.toml ring
+--corner CORNER --at temp=-40,125``. The 1122-unit run used the table anchors and settling times of the schematic,
+and the 1408-unit runs used grid-code anchors with 20 ns after a move of more than eight bands. Both came before
+the settling times of the frequency table were lengthened, and the fine steps they show are settling errors (a
+jump of 38 MHz at ss and -40 C came from one band move read after 9 ns).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 12 14 22 20
+
+   * - DAC base
+     - Corner
+     - cover_pct
+     - fine_step_mhz
+     - Band 31 to 0 (MHz)
+     - band_step_ratio
+   * - 1122
+     - tt, -40 C
+     - 100
+     - 1.6195
+     - 447.47 to 816.42
+     - 0.2948
+   * - 1122
+     - tt, 125 C
+     - 100
+     - 0.8806
+     - 415.78 to 713.68
+     - 0.4161
+   * - 1408
+     - ss, -40 C
+     - 100
+     - 37.533
+     - 490.15 to 862.04
+     - 0.3565
+   * - 1408
+     - ss, 125 C
+     - 100
+     - 0.8401
+     - 425.41 to 775.69
+     - 0.3642
+   * - 1408
+     - ff, -40 C
+     - 100
+     - 0.8836
+     - 584.53 to 1004.0
+     - 0.2954
+   * - 1408
+     - ff, 125 C
+     - 100
+     - 0.8387
+     - 494.64 to 820.19
+     - 0.3684
+
+With 1408 units the bands that reach 590 to 660 MHz lie between bands 5 and 21 at every corner run, and the band
+cover holds there on the interpolated table. The band step ratio still exceeds 0.333 at three of the four, and
+section 5.1 gives the reason.
+
 5.1 Band Weights
 ----------------
 

@@ -267,8 +267,9 @@ jump of 38 MHz at ss and -40 C came from one band move read after 9 ns).
      - 494.64 to 820.19
      - 0.3684
 
-With 1408 units the bands that reach 590 to 660 MHz lie between bands 5 and 21 at every corner run, and the band
-cover holds there on the interpolated table. The band step ratio still exceeds 0.333 at three of the four, and
+With 1408 units the bands that reach 590 to 660 MHz run from 5 to 14 at ss and 125 C and from 22 to 31 at ff and
+-40 C, and the band cover holds on the interpolated table. Band 31 of the fast corner starts at 584.5 MHz, so the
+base cannot rise much further. The band step ratio still exceeds 0.333 at three of the four corners run, and
 section 5.1 gives the reason.
 
 5.1 Band Weights

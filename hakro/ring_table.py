@@ -20,17 +20,22 @@ COVER_HIGH_HZ = 660e6
 STEP_PAIRS = ((0, 1), (63, 64), (126, 127))
 
 # Deck timing in ns. A code change disturbs vtop, which settles with its 4.5 pF
-# in about 1.8 ns a time constant, so a window opens about six time constants
-# after any change of more than one fine unit. Switching band capacitors on
-# draws charge from vtop and settles slower than switching them off.
+# in about 1.8 ns a time constant. Switching band capacitors on
+# draws charge from vtop and settles slower than switching them off. On the
+# drawn ring a move of eight bands read 38 MHz off after 9 ns at ss and -40 C,
+# and a move of twelve still drifted about 1 MHz after 11 ns, so a move of more
+# than four bands is given 20 ns.
+# A change of many fine units there kicks the DAC's shared gate, and the ring
+# creeps back by about 2 MHz over the next 15 ns, so those changes and the
+# start wait 30 ns before their window.
 ENABLE_NS = 1.0
 START_NS = 4.0
-FIRST_SETTLE_NS = 8.0
-FINE_SETTLE_NS = 12.0
+FIRST_SETTLE_NS = 30.0
+FINE_SETTLE_NS = 30.0
 BAND_SETTLE_NS = 9.0
-FAR_BAND_SETTLE_NS = 11.0
+FAR_BAND_SETTLE_NS = 20.0
 NEXT_SETTLE_NS = 2.0
-NEAR_BANDS = 8
+NEAR_BANDS = 4
 WINDOW_NS = 5.5
 EDGE_NS = 0.05
 MIN_CROSSINGS = 3
@@ -500,6 +505,16 @@ def nearest_code(table, target_hz):
     return band, int(np.argmin(abs(table[band] - target_hz)))
 
 
+def nearest_measured(grid, target_hz):
+    """(band, fine) of the measured grid whose frequency lies nearest the target."""
+    if not grid:
+        raise RingTableError("no grid code to anchor the table")
+    values = list(grid.values())
+    if not all(np.isfinite(hz) and hz > 0 for hz in values):
+        raise RingTableError("grid holds a non-finite or non-positive frequency")
+    return min(grid, key=lambda code: abs(grid[code] - target_hz))
+
+
 def step_correction(table, anchors):
     """Table scaled by the ratio of exact to coarse frequency at the anchors.
 
@@ -537,10 +552,13 @@ def model_table(header, netlist, workdir, vdd, jobs=1):
     grid = {code: hz for codes, piece in zip(sequences, found) for code, hz in zip(codes, piece)}
     coarse = table_from_grid(grid)
 
-    codes = sorted({nearest_code(coarse, hz) for hz in ANCHOR_HZ})
+    # Anchors are measured grid codes. An anchor between grid bands compared the
+    # 5 ps run with the interpolated table, and on the drawn ring that took a 1%
+    # interpolation error for time-step error and scaled the slow bands 2% high.
+    codes = sorted({nearest_measured(grid, hz) for hz in ANCHOR_HZ})
     exact = run_sequences([[code] for code in codes], header, netlist, workdir / "anchor", vdd, jobs,
                           step_ps=EXACT_STEP_PS)
-    return step_correction(coarse, [(coarse[code], hz[0]) for code, hz in zip(codes, exact)])
+    return step_correction(coarse, [(grid[code], hz[0]) for code, hz in zip(codes, exact)])
 
 
 # ------------------------------------------------------------------------------

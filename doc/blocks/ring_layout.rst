@@ -93,7 +93,7 @@ The devices are drawn as the table below lists. Fingers times rows is the schema
      - 30 x 5 and 1 x 1
    * - DAC base
      - pfet_01v8 1.7 / 0.5
-     - 22 x 40
+     - 22 x 64
    * - DAC integral sources and switches
      - pfet_01v8 1.7 / 0.5 and 1.7 / 0.15
      - up to 32 fingers a row, 64 as 32 x 2
@@ -110,7 +110,8 @@ within 15 um of its guard ring.
 4. Results
 ==========
 
-The checks and figures of the drawn ring are given in the table below, each with the run that gave it.
+The checks and figures of the drawn ring with the DAC base of 1408 units are given in the table below, each with
+the run that gave it.
 
 .. list-table::
    :header-rows: 1
@@ -121,16 +122,16 @@ The checks and figures of the drawn ring are given in the table below, each with
      - Run
    * - DRC (KLayout deck and Magic full rules)
      - no violation
-     - ``signoff run signoff/hakro_ring.toml``
+     - ``signoff run signoff/hakro_ring.toml --only drc,lvs``
    * - LVS
      - 240 devices and 28 ports match
-     - ``signoff run signoff/hakro_ring.toml``
+     - ``signoff run signoff/hakro_ring.toml --only drc,lvs``
    * - Area (ring.area_um2)
-     - 132,370 um² (94.9 um x 1395 um)
-     - ``signoff run signoff/hakro_ring.toml``
+     - 138,930 um² (94.9 um x 1464 um)
+     - ``signoff run signoff/hakro_ring.toml --only drc,lvs``
    * - Extracted wiring (ring.wiring_fF)
-     - 6494 fF
-     - ``signoff run signoff/hakro_ring.toml``
+     - 7274 fF
+     - ``signoff run signoff/hakro_ring.toml --only pex``
 
 The extracted wiring capacitance of each net class is given in the table below, from build/layout/ring_merged.spice
 as ``make layout`` writes it. A net's figure is the sum of all its capacitors, coupling included.
@@ -144,7 +145,7 @@ as ``make layout`` writes it. A net's figure is the sum of all its capacitors, c
      - Wiring capacitance a net (fF)
    * - Ring nodes p0 to p315
      - 8
-     - 109 to 134
+     - 109 to 133
    * - Band capacitor upper plates
      - 40
      - 21 to 40
@@ -156,13 +157,13 @@ as ``make layout`` writes it. A net's figure is the sum of all its capacitors, c
      - 8 to 34
    * - vtop
      - 1
-     - 1330
+     - 1655
    * - DAC inputs and inner nets (pref the largest)
      - 42
-     - 7 to 903
+     - 7 to 1245
    * - vdd and vss
      - 2
-     - 2179 and 2644
+     - 2707 and 2835
 
 The ring nodes carry about 20 times the 6 fF that the schematic estimated for their route, and the ring runs
 slower on the extracted netlist (section 5).
@@ -211,6 +212,126 @@ the largest fine step exceeds its limit as well. The node wiring of section 4 is
 fast corner the cover is 100% at -40 C and 63.2% at 125 C, where the bands reach 634.3 MHz at most. At the slow
 corner and 125 C the bench stopped without a figure, because a measuring window of the slowest bands held fewer
 than two crossings.
+
+The DAC base was then raised to re-centre the ring on its drawn load (Ring Oscillator, section 1). The ring
+bench gave the figures in the table below on the extracted ring, from ``signoff sim signoff/hakro_rx.toml ring
+--corner CORNER --at temp=-40,125``. The 1122-unit run used the table anchors and settling times of the schematic,
+and the 1408-unit runs used grid-code anchors with 20 ns after a move of more than eight bands. Both came before
+the settling times of the frequency table were lengthened, and the fine steps they show are settling errors (a
+jump of 38 MHz at ss and -40 C came from one band move read after 9 ns).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 12 14 22 20
+
+   * - DAC base
+     - Corner
+     - cover_pct
+     - fine_step_mhz
+     - Band 31 to 0 (MHz)
+     - band_step_ratio
+   * - 1122
+     - tt, -40 C
+     - 100
+     - 1.6195
+     - 447.47 to 816.42
+     - 0.2948
+   * - 1122
+     - tt, 125 C
+     - 100
+     - 0.8806
+     - 415.78 to 713.68
+     - 0.4161
+   * - 1408
+     - ss, -40 C
+     - 100
+     - 37.533
+     - 490.15 to 862.04
+     - 0.3565
+   * - 1408
+     - ss, 125 C
+     - 100
+     - 0.8401
+     - 425.41 to 775.69
+     - 0.3642
+   * - 1408
+     - ff, -40 C
+     - 100
+     - 0.8836
+     - 584.53 to 1004.0
+     - 0.2954
+   * - 1408
+     - ff, 125 C
+     - 100
+     - 0.8387
+     - 494.64 to 820.19
+     - 0.3684
+
+With 1408 units the bands that reach 590 to 660 MHz run from 5 to 14 at ss and 125 C and from 22 to 31 at ff and
+-40 C, and the band cover holds on the interpolated table. Band 31 of the fast corner starts at 584.5 MHz, so the
+base cannot rise much further. The band step ratio still exceeds 0.333 at three of the four corners run, and
+section 5.1 gives the reason.
+
+5.1 Band Weights
+----------------
+
+Each band bit switches its capacitors together with the wiring of their upper plates, from the switch in the
+device column to the capacitor block right of the tracks. That wiring is nearly the same for every bit, so the
+drawn bits are no longer binary. The table below gives the upper-plate wiring of each bit from
+build/layout/ring_merged.spice against the capacitors it switches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Band bit
+     - Capacitors (fF)
+     - Upper-plate wiring (fF)
+   * - 0
+     - 9.5
+     - 21.1 to 22.3
+   * - 1
+     - 19
+     - 25.7 to 26.9
+   * - 2
+     - 38
+     - 25.8 to 27.0
+   * - 3
+     - 76
+     - 29.7 to 30.8
+   * - 4
+     - 152
+     - 38.3 to 39.6
+
+The smallest band step is therefore about three times its design value, and the carries into bits 3 and 4 run
+the wrong way. The codes in the table below were measured on their own at fine 64, tt and -40 C with a 10 ps
+step on the extracted ring with a DAC base of 1122 units, by ``ring_table.measure`` on the run folder of
+``signoff sim signoff/hakro_rx.toml ring --corner tt --at temp=-40,125``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Band pair
+     - Frequencies (MHz)
+     - Step (MHz)
+   * - 0 to 1
+     - 788.834, 759.716
+     - -29.118
+   * - 3 to 4
+     - 724.179, 719.333
+     - -4.846
+   * - 7 to 8
+     - 668.054, 673.465
+     - +5.411
+   * - 15 to 16
+     - 584.575, 596.262
+     - +11.687
+
+The frequency table (Ring Oscillator, section 4) interpolates between bands 0, 5, 10, 16, 21, 26 and 31 and cannot
+show these steps, so the cover and band step figures of the extracted ring hold only at those bands. The band
+bank must be drawn so that each bit switches little wiring of its own (switches beside their capacitors) before
+those rows can be judged on the drawn ring.
 
 6. Simulation Netlist
 =====================

@@ -309,7 +309,21 @@ and 125 C, the cover fell to 53% there and 63% at ff and 125 C, and the fine ste
 step ratio (0.38) missed. Contacting fingers of 2 um or wider over their middle 1 um only cut about 36 fF a node,
 and giving the nearest tracks to the four nodes with the longest spans brought the node loads from 77 to 156 fF
 to 109 to 134 fF. A two-sided column of half the height was tried and kept no better, because every shared net
-then needed a track on each side. RECENTER_RESULT
+then needed a track on each side.
+
+The DAC base was then raised to centre the bands on the drawn load, in three recorded attempts on the
+extracted ring (`signoff sim signoff/hakro_rx.toml ring --corner C --at temp=T`). At 1122 units the bands reached
+447 to 816 MHz at tt and -40 C, with a band step ratio of 0.42 at 125 C. At 1408 units (drawn as 22 by 64) the
+bands that reach 590 to 660 MHz run from band 5 (ss, 125 C) to band 31 (ff, -40 C), and the cover holds at the
+points run, but band 31 at ff and -40 C already starts at 584.5 MHz, so the base cannot rise further. The fine step
+(0.80 to 0.88 MHz against 0.6) and the band step ratio (0.30 to 0.42 against 0.333) still miss, because neither code
+is binary on the drawn ring. Each band bit switches 21 to 40 fF of upper-plate wiring with its 9.5 to 152 fF of
+capacitors, so the smallest band step is about three times its design value and the carries into bits 3 and 4 go
+the wrong way (tt, -40 C, fine 64: band 7 at 668.05 MHz and band 8 at 673.47 MHz). The DAC's single-bit steps read
+0.68 to 0.80 MHz after 30 ns of settling, against 0.244 MHz a unit on average and 0.24 to 0.28 MHz at the 63 to 64
+carry, and their cause is not yet found. The band bank must be redrawn with each switch beside its capacitors, and
+the DAC's bit nets checked the same way. With 1408 units the ring draws 5.0 to 5.3 mA at tt, and the proportional
+step fell from 2176 to 1345 ppm, because the proportional units are a smaller share of the current.
 
 1.37 Extracted ring too slow to simulate
 ----------------------------------------
@@ -332,8 +346,10 @@ pMOS array broke the latch-up rule LU.3 (diffusion 15.8 um from its guard ring),
 1.39 Ring table on the drawn ring
 ---------------------------------
 
-On the extracted ring the ring table read a false fine step after a move of more than eight bands, because the
-drawn ring still drifts about 1 MHz 11 ns after the move. Such moves now settle for 20 ns. The 5 ps time-step
+On the extracted ring the ring table read false fine steps after large code changes, because the drawn ring still
+drifts about 1 MHz 11 ns after a move of twelve bands, and one move of eight bands read 38 MHz off after 9 ns (ss,
+-40 C). The table now settles for 20 ns after a move of more than four bands and for 30 ns after the start or a
+change of more than one fine unit. The 5 ps time-step
 scaling was anchored on an interpolated code, which set the slow bands 2% high on the drawn ring, and it is now
 anchored on measured grid codes.
 

@@ -349,9 +349,20 @@ pMOS array broke the latch-up rule LU.3 (diffusion 15.8 um from its guard ring),
 On the extracted ring the ring table read false fine steps after large code changes, because the drawn ring still
 drifts about 1 MHz 11 ns after a move of twelve bands, and one move of eight bands read 38 MHz off after 9 ns (ss,
 -40 C). The table now settles for 20 ns after a move of more than four bands and for 30 ns after the start or a
-change of more than one fine unit. The 5 ps time-step
-scaling was anchored on an interpolated code, which set the slow bands 2% high on the drawn ring, and it is now
-anchored on measured grid codes.
+change of more than one fine unit. The 5 ps time-step scaling was anchored on an interpolated code, which set the
+slow bands 2% high on the drawn ring, and it is now anchored on measured grid codes.
+
+1.40 Training did not lock on the drawn ring
+--------------------------------------------
+
+In the CI run of revision 3ce3cda, the first with the drawn ring in the lane, the logic found its codes on the model
+at every corner (band 18 fine 74 at tt, band 9 fine 70 at ss, band 29 fine 72 at ff, each within 0.34 fine steps of
+the target at the hand-over) and then timed out in its lock step, with 64 of 64 lock-sweep runs unlocked. The
+training run printed model_decision_errors = 0, and the three lanes, with no trained codes, stopped. The parameter
+folders show the proportional step at kp = 3 as 10.8 to 12.1 table steps against 7.8 on the schematic ring, because
+the re-centred DAC has a smaller fine step in hertz and the drawn ring's step response is slower (settling fit 12.9
+ps against 6.3 ps). The cause of the time-out is not yet found. The lock step's count window and the loop gains
+against the new proportional step are the first suspects.
 
 2. Run Times
 ============
@@ -685,3 +696,119 @@ amplifier changes of 1.34 (the CI run gives them on the present amplifier).
 
 The model's single coupling zero follows the gates' baseline within 2% of the largest shift, so it carries the
 coupling as the review asked.
+
+4.3 Crossed corners
+-------------------
+
+benches/crossings.toml adds five corners that the specification's ranges allow beyond the locked ones, and
+`make crossings` runs each block bench once at each of them (build/crossings/summary.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 10 12 12 18
+
+   * - Corner
+     - Transistors
+     - Supply (V)
+     - Temperature (C)
+     - Resistors and capacitors
+     - Far-end supply (V)
+   * - ss_cold
+     - ss
+     - 1.71
+     - -40
+     - high
+     - 1.89
+   * - ff_hot_low
+     - ff
+     - 1.71
+     - 125
+     - low
+     - 1.89
+   * - ff_rc_high
+     - ff
+     - 1.89
+     - -40
+     - high
+     - 1.71
+   * - ss_rc_low
+     - ss
+     - 1.71
+     - 125
+     - low
+     - 1.89
+   * - ss_rc_low_cold
+     - ss
+     - 1.71
+     - -40
+     - low
+     - 1.89
+
+The first run, on the schematic before the changes of 1.31 to 1.35, missed four times. The buffer's gain fell to
+1.22 at ss_cold and 0.85 at ss_rc_low_cold (1.33), the sampler's clock to q was 300 to 310 ps at the three slow
+crossed corners (1.31), and the amplifier's headroom while swinging missed at four of the five (1.34). The
+amplifier's nMOS tail at ss_rc_low, estimated at about 10 mV beyond vdsat at the operating point, was 53 mV there
+for the worst device. After the changes every front row holds at every crossed corner, and the table gives the
+least margin of each, from `make crossings` on the revision that merged the drawn ring (schematic front blocks).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Row
+     - Limit
+     - Worst at a crossed corner
+     - Corner
+   * - term_resistance (ohm)
+     - 83 to 121
+     - 84.0
+     - ss_rc_low_cold
+   * - amp_headroom (mV)
+     - at least 50
+     - 65.9
+     - ss_rc_low
+   * - amp_gain
+     - at least 2
+     - 2.09
+     - ff_hot_low
+   * - buf_gain
+     - at least 2
+     - 4.01
+     - ss_rc_low_cold
+   * - front_gain
+     - at least 3
+     - 8.71
+     - ff_hot_low
+   * - amp_cm_offset (mV)
+     - within 140
+     - 17.4
+     - ff_hot_low
+   * - buf_current (mA)
+     - at most 2
+     - 1.38
+     - ff_rc_high
+   * - sampler_clk_to_q (ps)
+     - at most 250
+     - 234.1
+     - ss_cold
+   * - sampler_current (uA)
+     - at most 75
+     - 64.9
+     - ss_rc_low
+   * - deser_setup (ns)
+     - at least 2.5
+     - 2.67
+     - ss_cold
+   * - deser_word_errors
+     - 0
+     - 0
+     - every corner
+   * - div_start
+     - 1
+     - 1
+     - every corner
+
+The ring's benches (ring_prop, ring_quad, ring_start and the band cover) held every row at every crossed corner on
+the schematic ring with its estimated wire loads (Ring Oscillator, section 7). The clock buffer's rise was 78 ps
+at ff_hot_low against the architecture's 60 ps, which no row holds (signoff/pending, clk_buf_edges).
+RING_CROSSINGS

@@ -811,4 +811,8 @@ least margin of each, from `make crossings` on the revision that merged the draw
 The ring's benches (ring_prop, ring_quad, ring_start and the band cover) held every row at every crossed corner on
 the schematic ring with its estimated wire loads (Ring Oscillator, section 7). The clock buffer's rise was 78 ps
 at ff_hot_low against the architecture's 60 ps, which no row holds (signoff/pending, clk_buf_edges).
-RING_CROSSINGS
+On the drawn ring with the DAC base at 1408 units (revision 3ce3cda, `make crossings` runs of ring_prop, ring_quad
+and ring_start), the proportional step settled in 8.97 to 10.11 ns against 12.8, the quarters were within 3.34 to
+4.39 ps against 16, and the ring started in 1.93 ns at ss_cold and 6.07 ns at ff_hot_low against 10. ring_start at
+ff_rc_high, ss_rc_low and ss_rc_low_cold and the band cover bench were not run on the drawn ring at the crossed
+corners.

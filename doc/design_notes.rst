@@ -355,14 +355,16 @@ slow bands 2% high on the drawn ring, and it is now anchored on measured grid co
 1.40 Training did not lock on the drawn ring
 --------------------------------------------
 
-In the CI run of revision 3ce3cda, the first with the drawn ring in the lane, the logic found its codes on the model
-at every corner (band 18 fine 74 at tt, band 9 fine 70 at ss, band 29 fine 72 at ff, each within 0.34 fine steps of
-the target at the hand-over) and then timed out in its lock step, with 64 of 64 lock-sweep runs unlocked. The
-training run printed model_decision_errors = 0, and the three lanes, with no trained codes, stopped. The parameter
-folders show the proportional step at kp = 3 as 10.8 to 12.1 table steps against 7.8 on the schematic ring, because
-the re-centred DAC has a smaller fine step in hertz and the drawn ring's step response is slower (settling fit 12.9
-ps against 6.3 ps). The cause of the time-out is not yet found. The lock step's count window and the loop gains
-against the new proportional step are the first suspects.
+In the CI run of revision 3ce3cda, the first with the drawn ring in the lane, the logic found its codes on the
+model at every corner (band 18 fine 74 at tt, band 9 fine 70 at ss, band 29 fine 72 at ff, each within 0.34 fine
+steps of the target at the hand-over) and then timed out in its lock step, with 64 of 64 lock-sweep runs
+unlocked, so the three lanes had no trained codes and stopped. The re-centred ring's fine step is about 390 ppm
+against about 560 on the schematic ring, so the training code chose a final window of 2^11 reference cycles
+(26.2 us) in place of 2^10 to resolve half a step, and every search window doubled with it. The lock step's
+time-out stayed at 2048 reference cycles, shorter than the final window itself. The lock time-out now covers two
+final windows. Run by hand on the CI run's parameter folders with that change, the harness locked at tt, ss and
+ff, at 76.1 us against the 60 us row, with the hand-over at 49.9 us. The search windows must be shortened against
+the new fine step before the lock-time row can hold on the drawn ring.
 
 2. Run Times
 ============

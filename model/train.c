@@ -36,7 +36,7 @@ void train_defaults(struct train_settings *settings, double fine_step_ppm)
     settings->threshold_track = 32;
 
     // units of 16 refclk cycles; a step covers the final window and 256 more,
-    // and the lock step two final windows, its own count and the lock span
+    // and the lock step two final windows and 256 more
     settings->ring_start_timeout = 4;
     settings->step_timeout = ((1u << final_log2) + 256) / 16;
     settings->lock_timeout = ((2u << final_log2) + 256) / 16;

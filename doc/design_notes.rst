@@ -370,8 +370,8 @@ the new fine step before the lock-time row can hold on the drawn ring.
 ----------------------------------------------
 
 The same CI run (revision 3ce3cda) gave two more misses on the extracted ring. ring_logic_supply read 119.8 ppm
-at ss and 125 C against 100 (14.5 to 119.8 ppm over the six points), since the re-centred DAC's larger base leaves
-less room to its pMOS. The ring_start bench at tt and -40 C stopped in its script with "stage never holds its
+at ss and 125 C against 100 (14.5 to 119.8 ppm over the six points). The re-centred DAC's larger base current
+leaves its pMOS less room, which is the first suspect. The ring_start bench at tt and -40 C stopped in its script with "stage never holds its
 swing", while the other five points gave their start times. Neither was looked into further.
 
 2. Run Times

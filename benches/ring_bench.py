@@ -26,12 +26,16 @@ QUAD_FROM_NS = 12.0
 
 # Every code input high except pup (all band switches on, fine 127, pdn with
 # kp = 3), from kit inverters on vdd_logic, which steps from vdd to 0.95 and
-# 1.05 vdd, each held for a settle and a window.
+# 1.05 vdd, each held for a settle and a window. The first window opens as
+# late after enable as the ring table's first window: on the drawn ring a
+# window 11 ns after enable still caught the start-up drift, and the ring
+# read 119.8 ppm at ss and 125 C. Each supply step then has 12 ns, as a
+# one-unit fine change has.
 LOGIC_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 LOGIC_CODE = (31, 127)
 LOGIC_SCALES = (1.00, 0.95, 1.05)
-LOGIC_WINDOWS_NS = ((12.0, 20.0), (27.0, 35.0), (42.0, 50.0))
-LOGIC_SETTLE_NS = 7.0
+LOGIC_WINDOWS_NS = ((31.0, 39.0), (52.0, 60.0), (73.0, 81.0))
+LOGIC_SETTLE_NS = 12.0
 LOGIC_RAMP_NS = 1.0
 LOGIC_STEP_PS = 10
 

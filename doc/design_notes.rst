@@ -321,8 +321,8 @@ is binary on the drawn ring. Each band bit switches 21 to 40 fF of upper-plate w
 capacitors, so the smallest band step is about three times its design value and the carries into bits 3 and 4 go
 the wrong way (tt, -40 C, fine 64: band 7 at 668.05 MHz and band 8 at 673.47 MHz). The DAC's single-bit steps read
 0.68 to 0.80 MHz after 30 ns of settling, against 0.244 MHz a unit on average and 0.24 to 0.28 MHz at the 63 to 64
-carry, and their cause is not yet found. The band bank must be redrawn with each switch beside its capacitors, and
-the DAC's bit nets checked the same way. With 1408 units the ring draws 5.0 to 5.3 mA at tt, and the proportional
+carry; their cause was the table's settling (1.43). The band bank was redrawn with each switch beside its
+capacitors (1.42). With 1408 units the ring draws 5.0 to 5.3 mA at tt, and the proportional
 step fell from 2176 to 1345 ppm, because the proportional units are a smaller share of the current.
 
 1.37 Extracted ring too slow to simulate
@@ -373,6 +373,57 @@ The same CI run (revision 3ce3cda) gave two more misses on the extracted ring. r
 at ss and 125 C against 100 (14.5 to 119.8 ppm over the six points). The re-centred DAC's larger base current
 leaves its pMOS less room, which is the first suspect. The ring_start bench at tt and -40 C stopped in its script with "stage never holds its
 swing", while the other five points gave their start times. Neither was looked into further.
+
+1.42 Band banks beside their capacitors
+---------------------------------------
+
+The band switches stood in the device column and their capacitors right of the tracks, so each bit's upper plates
+carried 21 to 40 fF of wiring across the track field (1.36). The banks now stand right of the tracks: a local
+track for the node, reached by one strap, the ten switches with the smallest bit at the top, a local track for each
+bit's upper plates and then the capacitors (Ring Oscillator Layout, section 2). The upper-plate wiring is now 4.3,
+8.4, 14.0, 22.9 and 35.7 fF for bits 0 to 4, which grows with the bit, and the bits with their wiring stand at
+13.8, 27.4, 52, 99 and 188 fF, a radix of 1.9 to 2.0 in place of 1.6. The node loads are 102 to 125 fF. DRC and
+LVS held at the first run of the new script. On the extracted ring at tt the band step ratio is 0.236 at -40 C
+and 0.243 at 125 C (`signoff sim signoff/hakro_rx.toml ring --corner tt`, DAC base 1408 units). Band 31 then
+started at 549 MHz at tt and -40 C, 4% above the old drawing, so the base is now 1320 units.
+
+1.43 Fine step read while vtop still moved
+------------------------------------------
+
+The largest fine step read 0.79 to 0.97 MHz on the drawn ring (1.36). The frequency table gave a change of one fine
+unit 2 ns before its window. A run of fine 0, 1, 0, 3, 63 and 64 at band 17 (tt, -40 C, the CI run's extracted
+ring, 30 ns a code) shows why: one unit switched on kicks vtop with its drain node's charge, and the ring reads
+about 1.2 MHz fast 1 to 5 ns later, against a settled step of 0.32 MHz, then settles within 8 ns. The 63 to 64
+carry, read after 30 ns, gave 0.30 MHz. A change of one fine unit now waits 12 ns. The kick moves the sampling
+phase by under 0.01 UI. With fine units of 1.5 base units (Ring Oscillator, section 1) the fine step on the
+extracted ring at tt is 0.404 MHz at -40 C and 0.386 MHz at 125 C.
+
+1.44 Logic supply window in the start-up drift
+----------------------------------------------
+
+ring_logic_supply read 119.8 ppm at ss and 125 C on the drawn ring (1.41). Its reference window opened 11 ns
+after enable, while the drawn ring still drifted from its start, and the DAC was not the cause. The first window
+now opens 30 ns after enable, as the frequency table's does, and each supply step has 12 ns before its window. At
+ss the row reads 7.6 ppm at -40 C and 5.2 ppm at 125 C (`signoff sim signoff/hakro_rx.toml ring_logic --corner
+ss`).
+
+1.45 Start after a supply ramp
+------------------------------
+
+ring_start stopped at tt and -40 C with 'stage never holds its swing' (1.41). After the supply ramp the drawn
+ring's swing falls from about 1.7 V to 1.2 V over 18 to 22 ns while the DAC's shared gate settles, and the script
+took the largest peak of the last 5 ns as the swing, which the last half cycles no longer reached. The swing is
+now the peak of the last complete half cycle, so a swing that still grows stays a strict reference and one that
+falls from above counts from its first good half cycle. At tt the ring starts within 1.71 ns at -40 C and
+5.62 ns at 125 C (`signoff sim signoff/hakro_rx.toml ring_start --corner tt`, DAC base 1408 units).
+
+1.46 The planted polarity slip no longer reached the benches
+------------------------------------------------------------
+
+The planted slip ring_prop_polarity swapped pup and pdn where ring.sp takes its DAC. Since the benches simulate
+the drawn ring's extraction, ring.sp is only what LVS compares, so the slip no longer reached the model's timing
+deck. It now swaps them where the receiver's top level (hakro_rx.sp) connects the ring, which the timing deck and
+the lane simulate.
 
 2. Run Times
 ============

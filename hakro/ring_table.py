@@ -28,6 +28,12 @@ STEP_PAIRS = ((0, 1), (63, 64), (126, 127))
 # A change of many fine units there kicks the DAC's shared gate, and the ring
 # creeps back by about 2 MHz over the next 15 ns, so those changes and the
 # start wait 30 ns before their window.
+# A change of one fine unit switches one current group on or off, and the
+# charge of its drain node kicks vtop: on the drawn ring the ring reads about
+# 1.2 MHz fast 1 to 5 ns after fine 0 to 1 (tt, -40 C), against a settled step
+# of 0.32 MHz, and is within 0.01 MHz of it after 8 ns. The kick moves the
+# sampling phase by under 0.01 UI. A fine step is a settled step, so a change
+# of one fine unit waits 12 ns.
 ENABLE_NS = 1.0
 START_NS = 4.0
 FIRST_SETTLE_NS = 30.0
@@ -35,6 +41,7 @@ FINE_SETTLE_NS = 30.0
 BAND_SETTLE_NS = 9.0
 FAR_BAND_SETTLE_NS = 20.0
 NEXT_SETTLE_NS = 2.0
+UNIT_SETTLE_NS = 12.0
 NEAR_BANDS = 4
 WINDOW_NS = 5.5
 EDGE_NS = 0.05
@@ -237,6 +244,8 @@ def settle_times(codes):
         elif band != last_band:
             far = abs(band - last_band) > NEAR_BANDS or fine != last_fine
             settles.append(FAR_BAND_SETTLE_NS if far else BAND_SETTLE_NS)
+        elif fine != last_fine:
+            settles.append(UNIT_SETTLE_NS)
         else:
             settles.append(NEXT_SETTLE_NS)
     return settles
@@ -576,9 +585,12 @@ def sign_changes(time, value):
 def start_time(time, difference, enable, fraction=0.8, tail=5e-9):
     """Time from enable until every half cycle of |outp - outn| passes fraction of its swing.
 
-    The swing is the peak over the last tail seconds, where the stage must still
-    oscillate. The start is the moment the first of the good half cycles
-    reaches fraction of the swing.
+    The swing is the peak of the last complete half cycle, and the stage must
+    still oscillate over the last tail seconds. After a supply ramp the drawn
+    ring's swing still falls from about 1.7 to 1.2 V at 18 to 22 ns (tt, -40 C)
+    as the DAC's shared gate settles, so the largest peak of the tail is not
+    the swing that the stage holds. The start is the moment the first of the
+    good half cycles reaches fraction of the swing.
     """
     time = np.asarray(time, dtype=float)
     difference = np.asarray(difference, dtype=float)
@@ -592,8 +604,6 @@ def start_time(time, difference, enable, fraction=0.8, tail=5e-9):
     late = time >= time[-1] - tail
     if sign_changes(time[late], difference[late]).size < 3:
         raise RingTableError("stage does not oscillate at the end of the run")
-    swing = np.max(np.abs(difference[late]))
-    level = fraction * swing
 
     # complete half cycles only, so a run that ends just after a crossing counts
     after = time >= enable
@@ -602,6 +612,7 @@ def start_time(time, difference, enable, fraction=0.8, tail=5e-9):
     for start, stop in zip(edges[:-1], edges[1:]):
         inside = (time >= start) & (time <= stop)
         peaks.append(np.max(np.abs(difference[inside])) if np.any(inside) else 0.0)
+    level = fraction * peaks[-1]
     bad = [index for index, peak in enumerate(peaks) if peak < level]
     good = bad[-1] + 1 if bad else 0
     if good >= len(peaks):

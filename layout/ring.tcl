@@ -18,12 +18,14 @@ set size(switch)         {0.84  0.15}
 set size(dac_sink)       {5     0.5   10 1}
 set size(dac_unit)       {1.7   0.5}
 set size(dac_switch)     {1.7   0.15}
+set size(fine_unit)      {2.55  0.5}
+set size(fine_switch)    {2.55  0.15}
 
 set band_units   {16 8 4 2 1}
 set band_cap     {2 2}
 set decap        {27 27 3}
 set dac_mirror   151
-set dac_base     1408
+set dac_base     1320
 
 # ------------------------------------------------------------------------------
 # Grid and spacing
@@ -145,13 +147,14 @@ proc place {parent name x y} {
 # ------------------------------------------------------------------------------
 # Straps
 # ------------------------------------------------------------------------------
-# Every strap is a horizontal metal 2 run from x_from to its net's track.
+# Every strap is a horizontal metal 2 run from its vias, which lie between
+# x_low and x_high, to its net's track on either side.
 set straps {}
 set cap_straps {}
 
-proc strap {net y x_from} {
+proc strap {net y x_low x_high} {
     global straps
-    lappend straps [list $net $y $x_from]
+    lappend straps [list $net $y $x_low $x_high]
 }
 
 # Via 1 with its metal 1 landing, for a strap at y over x.
@@ -208,8 +211,10 @@ proc mos {parent type sizes drain gate source body x top} {
     set alternate [expr {$fingers > 1 && $l < 0.26}]
 
     set right [expr {$ox + $gx2 + 0.55}]
-    global device_right
-    set device_right [expr {max($device_right, $right + 0.5, $ox + $bx2)}]
+    global device_right field
+    if {$field eq "column"} {
+        set device_right [expr {max($device_right, $right + 0.5, $ox + $bx2)}]
+    }
     for {set row 0} {$row < $rows} {incr row} {
         set yc [expr {$y0 + $row * $dy}]
         set columns {}
@@ -227,8 +232,8 @@ proc mos {parent type sizes drain gate source body x top} {
             rect m1 [expr {$xs - 0.115}] $yc [expr {$xs + 0.115}] $top_s
             via1 $xd [expr {$top_d - 0.18}]
             via1 $xs [expr {$top_s - 0.18}]
-            strap $drain [expr {$top_d - 0.18}] [expr {$xd - 0.2}]
-            strap $source [expr {$top_s - 0.18}] [expr {$xs - 0.2}]
+            strap $drain [expr {$top_d - 0.18}] [expr {$xd - 0.2}] [expr {$xd + 0.2}]
+            strap $source [expr {$top_s - 0.18}] [expr {$xs - 0.2}] [expr {$xs + 0.2}]
         } else {
             set reach [expr {$w / 2.0}]
             if {[contact_cover $w] < 100} {
@@ -245,8 +250,9 @@ proc mos {parent type sizes drain gate source body x top} {
                 }
                 incr k
             }
-            strap $drain $yd [expr {[lindex $columns 0] - 0.2}]
-            strap $source $ys [expr {[lindex $columns 1] - 0.2}]
+            set last [expr {[lindex $columns end] + 0.2}]
+            strap $drain $yd [expr {[lindex $columns 0] - 0.2}] $last
+            strap $source $ys [expr {[lindex $columns 1] - 0.2}] $last
         }
 
         # gate pads above and below, joined and taken out past the ring
@@ -267,7 +273,7 @@ proc mos {parent type sizes drain gate source body x top} {
             }
             rect m1 $xfirst [expr {$yp - 0.115}] [expr {$right + 0.18}] [expr {$yp + 0.115}]
             via1 $right $yp
-            strap $gate $yp [expr {$right - 0.2}]
+            strap $gate $yp [expr {$right - 0.2}] [expr {$right + 0.2}]
         }
     }
 
@@ -275,7 +281,7 @@ proc mos {parent type sizes drain gate source body x top} {
     set yb [expr {$oy + $gy1}]
     rect m1 [expr {$ox + $gx1}] [expr {$yb - 0.15}] [expr {$right + 0.18}] [expr {$yb + 0.15}]
     via1 $right $yb
-    strap $body $yb [expr {$right - 0.2}]
+    strap $body $yb [expr {$right - 0.2}] [expr {$right + 0.2}]
 
     return [expr {$oy + $by1 - $device_gap}]
 }
@@ -339,7 +345,7 @@ proc cap_block {parent columns x top} {
 # device is down, so a block is planned first and drawn at the end.
 set cap_jobs {}
 
-proc cap_plan {columns top} {
+proc cap_plan {columns top {x {}}} {
     global generated cap_strap_pitch cap_jobs cap_straps
     set count [llength $columns]
     set cap_top [expr {$top - 0.6 - $count * $cap_strap_pitch}]
@@ -352,7 +358,7 @@ proc cap_plan {columns top} {
         lappend cap_straps [list $net [expr {$cap_top + 0.6 + $index * $cap_strap_pitch}]]
         incr index
     }
-    lappend cap_jobs [list $columns $top]
+    lappend cap_jobs [list $columns $top $x]
     return [expr {$bottom - 0.4}]
 }
 
@@ -385,16 +391,42 @@ proc stage {parent inp inn outp outn x top} {
     return $top
 }
 
+# A band bank stands right of the tracks: a local track for the node, the
+# switches, a local track for each bit's upper plates, then the capacitors.
+# Drawn in the column, each bit's upper plates crossed the tracks and carried
+# 21 to 40 fF of wiring with 9.5 to 152 fF of capacitors, so the band code was
+# no longer binary. Here the smallest bit's switch stands at the top, next to
+# the capacitors' straps, and each upper-plate track grows with its bit. The
+# node reaches the bank by one strap, so that its own load does not grow by
+# ten straps across the tracks.
 proc band {parent node x top} {
-    global nfet pfet size band_units band_cap
+    global nfet pfet size band_units band_cap field band_field_x track_x track_pitch generated cap_jobs
     lassign $size(switch) w l
     set start $top
-    set bit 4
+
+    # switch column, aligned on its right edge
+    set widest 0.0
+    foreach type [list $nfet $pfet] {
+        lassign $generated([mos_cell $type $w $l [lindex $band_units 0] 1]) bbox fixed
+        set widest [expr {max($widest, ([lindex $fixed 2] - [lindex $bbox 0]) / 200.0 + 0.75)}]
+    }
+    set node_x $band_field_x
+    set switch_x [expr {$node_x + 0.8 + $widest}]
+    set local ${node}_bank
+    set track_x($local) $node_x
+    set link [expr {$start - 0.4}]
+    strap $node $link [expr {$node_x - 0.2}] [expr {$node_x + 0.2}]
+    strap $local $link [expr {$node_x - 0.2}] [expr {$node_x + 0.2}]
+
+    set field band
+    set top [expr {$start - 1.0}]
     set columns {}
-    foreach units $band_units {
+    for {set bit 0} {$bit < [llength $band_units]} {incr bit} {
+        set units [lindex $band_units end-$bit]
         set net ${node}_top$bit
-        set top [mos $parent $nfet [list $w $l $units 1] $node sel$bit $net vss $x $top]
-        set top [mos $parent $pfet [list $w $l $units 1] $node selb$bit $net vdd $x $top]
+        set track_x($net) [expr {$switch_x + 1.0 + $bit * $track_pitch}]
+        set top [mos $parent $nfet [list $w $l $units 1] $local sel$bit $net vss $switch_x $top]
+        set top [mos $parent $pfet [list $w $l $units 1] $local selb$bit $net vdd $switch_x $top]
 
         # sixteen units stand as two columns of eight to keep the block low
         if {$units > 8} {
@@ -403,9 +435,10 @@ proc band {parent node x top} {
         } else {
             lappend columns [list {*}$band_cap $units $net]
         }
-        incr bit -1
     }
-    set low [cap_plan $columns $start]
+    set field column
+    set cap_x [expr {$switch_x + 1.0 + [llength $band_units] * $track_pitch + 1.5}]
+    set low [cap_plan $columns $start $cap_x]
     return [expr {min($top, $low - 1.0)}]
 }
 
@@ -414,6 +447,8 @@ proc dac {parent x top} {
     set start $top
     lassign $size(dac_unit) uw ul
     lassign $size(dac_switch) sw sl
+    lassign $size(fine_unit) fw fl
+    lassign $size(fine_switch) gw gl
 
     # code inverters, with pdn and kp restored twice
     foreach {out in} {fb6 fine6 fb5 fine5 fb4 fine4 fb3 fine3 fb2 fine2 fb1 fine1 fb0 fine0
@@ -438,28 +473,28 @@ proc dac {parent x top} {
         set units [expr {1 << $bit}]
         set fingers [expr {min($units, 32)}]
         set rows [expr {$units / $fingers}]
-        set top [mos $parent $pfet [list $uw $ul $fingers $rows] df$bit pref vdd vdd $x $top]
-        set top [mos $parent $pfet [list $sw $sl $fingers $rows] vtop fb$bit df$bit vdd $x $top]
+        set top [mos $parent $pfet [list $fw $fl $fingers $rows] df$bit pref vdd vdd $x $top]
+        set top [mos $parent $pfet [list $gw $gl $fingers $rows] vtop fb$bit df$bit vdd $x $top]
     }
 
     # proportional segment, up
-    set top [mos $parent $pfet [list $uw $ul 1 1] du0 pref vdd vdd $x $top]
-    set top [mos $parent $pfet [list $sw $sl 1 1] vtop pupb du0 vdd $x $top]
+    set top [mos $parent $pfet [list $fw $fl 1 1] du0 pref vdd vdd $x $top]
+    set top [mos $parent $pfet [list $gw $gl 1 1] vtop pupb du0 vdd $x $top]
     foreach {index units} {1 2 2 4} {
         set kp [expr {$index - 1}]
-        set top [mos $parent $pfet [list $uw $ul $units 1] du$index pref vdd vdd $x $top]
-        set top [mos $parent $pfet [list $sw $sl $units 1] su$index kpb$kp du$index vdd $x $top]
-        set top [mos $parent $pfet [list $sw $sl $units 1] vtop pupb su$index vdd $x $top]
+        set top [mos $parent $pfet [list $fw $fl $units 1] du$index pref vdd vdd $x $top]
+        set top [mos $parent $pfet [list $gw $gl $units 1] su$index kpb$kp du$index vdd $x $top]
+        set top [mos $parent $pfet [list $gw $gl $units 1] vtop pupb su$index vdd $x $top]
     }
 
     # proportional segment, down
-    set top [mos $parent $pfet [list $uw $ul 1 1] dd0 pref vdd vdd $x $top]
-    set top [mos $parent $pfet [list $sw $sl 1 1] vtop pdnr dd0 vdd $x $top]
+    set top [mos $parent $pfet [list $fw $fl 1 1] dd0 pref vdd vdd $x $top]
+    set top [mos $parent $pfet [list $gw $gl 1 1] vtop pdnr dd0 vdd $x $top]
     foreach {index units} {1 2 2 4} {
         set kp [expr {$index - 1}]
-        set top [mos $parent $pfet [list $uw $ul $units 1] dd$index pref vdd vdd $x $top]
-        set top [mos $parent $pfet [list $sw $sl $units 1] vtop pdnr dd$index vdd $x $top]
-        set top [mos $parent $pfet [list $sw $sl $units 1] vtop kpr$kp dd$index vdd $x $top]
+        set top [mos $parent $pfet [list $fw $fl $units 1] dd$index pref vdd vdd $x $top]
+        set top [mos $parent $pfet [list $gw $gl $units 1] vtop pdnr dd$index vdd $x $top]
+        set top [mos $parent $pfet [list $gw $gl $units 1] vtop kpr$kp dd$index vdd $x $top]
     }
 
     # supply decoupling
@@ -481,6 +516,11 @@ set cap_bars {}
 set x 30.0
 set y 0.0
 set device_right 0.0
+set field column
+
+# Left edge of the band banks, just right of the last track (vss), which the
+# build checks.
+set band_field_x 66.5
 
 proc floorplan {} {
     global top_cell x y nfet pfet size
@@ -573,9 +613,13 @@ proc route {parent} {
     load $parent
     set half [expr {$strap_height / 2.0}]
     foreach item $straps {
-        lassign $item net y x_from
+        lassign $item net y x_low x_high
         set x $track_x($net)
-        rect m2 $x_from [expr {$y - $half}] [expr {$x + 0.2}] [expr {$y + $half}]
+        if {$x > $x_low} {
+            rect m2 $x_low [expr {$y - $half}] [expr {$x + 0.2}] [expr {$y + $half}]
+        } else {
+            rect m2 [expr {$x - 0.2}] [expr {$y - $half}] $x_high [expr {$y + $half}]
+        }
         square via2 $x $y $via_size
     }
     foreach net [array names span] {
@@ -594,12 +638,19 @@ proc route {parent} {
 # ------------------------------------------------------------------------------
 floorplan
 set vss_x [tracks]
+puts "ring: vss track at $vss_x, band banks from $band_field_x"
+if {$vss_x + 1.0 > $band_field_x} {
+    error "band banks at $band_field_x overlap the tracks, which end at $vss_x"
+}
 route $top_cell
 
 set cap_x [expr {$vss_x + $cap_gap}]
 foreach job $cap_jobs {
-    lassign $job columns top
-    cap_block $top_cell $columns $cap_x $top
+    lassign $job columns top x
+    if {$x eq ""} {
+        set x $cap_x
+    }
+    cap_block $top_cell $columns $x $top
 }
 load $top_cell
 foreach bar $cap_bars {

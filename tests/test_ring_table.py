@@ -119,9 +119,15 @@ def test_reaching_bands():
 # ------------------------------------------------------------------------------
 def test_settle_from_the_code_change():
     codes = [(3, 0), (3, 1), (3, 63), (3, 64), (3, 65), (7, 65), (20, 65), (20, 62), (20, 62)]
-    expected = [rt.FIRST_SETTLE_NS, rt.NEXT_SETTLE_NS, rt.FINE_SETTLE_NS, rt.FINE_SETTLE_NS, rt.NEXT_SETTLE_NS,
+    expected = [rt.FIRST_SETTLE_NS, rt.UNIT_SETTLE_NS, rt.FINE_SETTLE_NS, rt.FINE_SETTLE_NS, rt.UNIT_SETTLE_NS,
                 rt.BAND_SETTLE_NS, rt.FAR_BAND_SETTLE_NS, rt.FINE_SETTLE_NS, rt.NEXT_SETTLE_NS]
     assert rt.settle_times(codes) == expected
+
+
+def test_settle_one_fine_unit_outlasts_the_vtop_kick():
+    # the drawn ring's kick after one fine unit decays within 8 ns
+    assert rt.settle_times([(3, 126), (3, 127), (3, 127)])[1:] == [rt.UNIT_SETTLE_NS, rt.NEXT_SETTLE_NS]
+    assert rt.UNIT_SETTLE_NS >= 8.0 > rt.NEXT_SETTLE_NS
 
 
 def test_settle_band_and_lsb_together_is_far():
@@ -199,6 +205,27 @@ def test_start_time_known_answer():
     time, value = growing_sine(4.8e-9)
     expected = 4.8e-9 + np.arcsin(0.8) / (2 * np.pi * 625e6)
     assert rt.start_time(time, value, 0.0) == pytest.approx(expected, abs=3e-12)
+
+
+def test_start_time_swing_falling_from_above():
+    # swing 1.5 from a crossing at 2.4 ns, falling to 1 by 12 ns: every half
+    # cycle holds 80% of the final swing from the first one on
+    time = np.arange(0.0, 20e-9, 1e-12)
+    value = np.sin(2 * np.pi * 625e6 * time)
+    envelope = np.where(time < 2.4e-9, 0.2, 1.0 + 0.5 * np.clip((12e-9 - time) / 9.6e-9, 0.0, 1.0))
+    expected = 2.4e-9 + np.arcsin(0.8 / 1.5) / (2 * np.pi * 625e6)
+    assert rt.start_time(time, envelope * value, 0.0) == pytest.approx(expected, abs=5e-12)
+
+
+def test_start_time_swing_still_growing_is_strict():
+    # swing 0.5 up to 4.8 ns, then growing from 0.7 to 1: the half cycles below
+    # 0.8 of the last one are not yet started
+    time = np.arange(0.0, 20e-9, 1e-12)
+    value = np.sin(2 * np.pi * 625e6 * time)
+    envelope = np.where(time < 4.8e-9, 0.5, 0.7 + 0.3 * np.clip((time - 4.8e-9) / 12e-9, 0.0, 1.0))
+    start = rt.start_time(time, envelope * value, 0.0)
+    # the envelope passes 0.8 at 8.8 ns, within the half cycle that follows
+    assert 8.8e-9 < start < 9.7e-9
 
 
 def test_start_time_counts_from_enable():

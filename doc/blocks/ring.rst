@@ -35,12 +35,14 @@ the first lane's, and at band 0 each node carries as much as 350 to 420 fF of ba
 on the corner.
 
 The frequency is set by the current into vtop. ring_dac mirrors ten copies of the rx_bias reference device
-(500 uA) into a pMOS diode of 151 units, so one unit carries 3.3 uA. A fixed base of 1408 units feeds vtop
-directly. The base was 880 units while the ring nodes were estimated at 6 fF of wiring. The drawn nodes carry 109
-to 133 fF, and on the extracted ring 880 units left every band about 20% slow, so the base was raised. The
-integral code fine6..fine0 switches binary groups of 64 to 1 units onto vtop through pMOS drain switches, so the
-fine code spans about 8% of the current. The proportional segment holds three groups of 1, 2 and 4 units for
-each direction. On pup the 1-unit group is added, and the 2-unit and 4-unit groups are added when kp0 and kp1 are
+(500 uA) into a pMOS diode of 151 units, so one unit carries 3.3 uA. A fixed base of 1320 units feeds vtop
+directly. The base was 880 units while the ring nodes were estimated at 6 fF of wiring. The drawn nodes carry 102
+to 125 fF, and on the extracted ring 880 units left every band about 20% slow, so the base was raised. A fine
+unit is 1.5 base units wide (5.0 uA). The integral code fine6..fine0 switches binary groups of 64 to 1 fine units
+onto vtop through pMOS drain switches, so the fine code spans about 13% of the current. With fine units of the
+base's size the fine code spanned 8%, the band step took up to 0.39 of the fine range on the drawn ring and the
+fine step fell to about 390 ppm, which doubled the training's count windows. The proportional segment holds three
+groups of 1, 2 and 4 fine units for each direction. On pup the 1-unit group is added, and the 2-unit and 4-unit groups are added when kp0 and kp1 are
 high, so K = 1 + 2 kp units are added. On pdn the same K units are cut from the base. Every code input, pdn and kp
 included, passes an inverter on vdd before it reaches a switch gate. A 4.5 pF MIM capacitor on vtop holds the stage
 supply steady within a cycle.
@@ -157,11 +159,11 @@ parallel units.
      - ten copies of the rx_bias reference, 500 uA
    * - ring_dac
      - current units
-     - pMOS 1.7 / 0.5, m 151 (diode), 1408 (base), 64 to 1 (fine), 1 to 4 (proportional)
-     - 3.3 uA a unit
+     - pMOS 1.7 / 0.5, m 151 (diode), 1320 (base); pMOS 2.55 / 0.5, m 64 to 1 (fine), 1 to 4 (proportional)
+     - 3.3 uA a base unit, 5.0 uA a fine unit
    * - ring_dac
      - drain switches
-     - pMOS 1.7 / 0.15, one a unit
+     - pMOS 2.55 / 0.15, one a fine unit
      - small drop at a unit current
    * - ring_dac
      - vtop capacitor
@@ -180,8 +182,8 @@ parallel units.
      - nMOS 7 / 0.15, pMOS 18 / 0.15
      - edges below 60 ps into clk_load
 
-Every transistor carries junction areas for one finger. The named wire loads in ring.sp are 6 fF on each ring
-node (about 40 um of route past the band bank) and 20 fF on vtop. Every capacitor is inside the 2 to 30 um range
+Every transistor carries junction areas for one finger. ring.sp carries no wire loads: the lane and ring benches
+simulate the drawn ring's extraction, and the schematic is what LVS compares it with. Every capacitor is inside the 2 to 30 um range
 of the kit's MIM generator.
 
 4. Frequency Table
@@ -196,16 +198,19 @@ Because every band unit and every DAC unit is the same device, the table is smoo
 from 24 codes. Bands 0, 5, 10, 16, 21, 26 and 31 are taken at fine 0 and 127, and bands 0, 16 and 31 at fine 64.
 Each band's ends are the reciprocal of a cubic in the period through the four nearest of those bands. Each band's
 fine curve is a quadratic in the fine code through its ends, with its bow at fine 64 quadratic over the bands.
-On the extracted ring the band code is not binary (Ring Oscillator Layout, section 5), so the interpolated table
-does not hold there between grid bands, and the cover and band step figures of the extracted ring are not final.
+On the extracted ring each band bit carries upper-plate wiring that grows with the bit, and the bits with their
+wiring run at a radix of 1.9 to 2.0 (Ring Oscillator Layout, section 4), so the table between grid bands is an
+interpolation of a code that is close to, not exactly, binary.
 
 ngspice runs the ring slow by about 1.9 ppm times the square of the largest time step in ps, and above 10 ps its
 step control scatters neighbouring codes. The grid is therefore taken with a 15 ps step, and the grid codes
 nearest 625 and 750 MHz are taken again with a 5 ps step, which is within about 50 ppm of a 2 ps step. The table is
 scaled by the ratio of the two, taken as 1 + a + b f^2 through both codes. Codes are stepped towards fewer
-capacitors, because switching capacitors on draws charge from vtop and settles slower. A window opens 2 ns after a
-change of one fine unit, 9 ns after a move of up to four bands, 20 ns after a longer band move and 30 ns after the
-start or a change of more than one fine unit (11, 8 and 12 ns on the schematic). On the extracted
+capacitors, because switching capacitors on draws charge from vtop and settles slower. A window opens 2 ns after
+a code is held, 12 ns after a change of one fine unit, 9 ns after a move of up to four bands, 20 ns after a longer band move and 30 ns after the
+start or a change of more than one fine unit (11, 8 and 12 ns on the schematic). On the extracted ring one fine
+unit switched on kicks vtop with the charge of its drain node, and the ring reads about 1.2 MHz fast for 1 to
+5 ns against a settled step of 0.32 MHz (tt, -40 C), so a fine step is read after 12 ns. On the extracted
 ring a move of eight bands read 38 MHz off after 9 ns (ss, -40 C), and after a change of 62 fine units the ring
 crept by about 2 MHz over the next 15 ns while the shared DAC gate recovered. An anchor
 must be a grid code. An anchor between grid bands compared the 5 ps run with the interpolated table, and on the
@@ -319,7 +324,9 @@ logic supply can take at most that share.
 6. Results
 ==========
 
-All figures below are from the schematic with wire loads. The table gives the ring bench at every corner and both
+All figures below are from the schematic ring before it was drawn, with estimated wire loads, a DAC base of 880
+units and fine units of the base's size. The extracted ring's figures are in Ring Oscillator Layout, section 5.
+The table gives the ring bench at every corner and both
 temperature ends, as printed by `signoff sim signoff/hakro_rx.toml ring --corner CORNER`.
 
 .. list-table::

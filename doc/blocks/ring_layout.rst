@@ -28,10 +28,19 @@ finger as its own transistor, and LVS joins parallel fingers before it compares 
 ============
 
 The devices stand in one column, right-aligned, with a guard ring around each. To their right lies a field of
-vertical metal 3 tracks, one for each net, and right of the tracks stand the MIM capacitor blocks. From the top
-the column holds the band and enable restore inverters, the two start devices, then the stages in the order 1, 2,
-4 and 3, each followed by the band banks of the nodes it drives, and last the DAC. In that order no ring node
-passes more than one other stage on its way.
+vertical metal 3 tracks, one for each net, and right of the tracks stand the band banks and the vtop capacitor.
+From the top the column holds the band and enable restore inverters, the two start devices, then the stages in
+the order 1, 2, 4 and 3, each followed by the band banks of the nodes it drives, and last the DAC. In that order
+no ring node passes more than one other stage on its way.
+
+A band bank stands right of the tracks, level with the gap that it leaves in the column. From the left it holds a
+local metal 3 track for its node, reached from the node's track by one strap, the ten switches of its five bits
+right-aligned with the smallest bit at the top, a local track for each bit's upper plates, and the capacitor
+columns with the smallest bit nearest. The switches' drains reach the node's local track, and their gates and
+bodies reach the sel, selb, vdd and vss tracks on the left. Each bit's upper-plate track runs from its switches up
+to the capacitor straps, so its wiring grows with the bit. When the switches stood in the column, every bit's upper
+plates crossed the whole track field, and each bit carried about the same 21 to 40 fF, which left the band code
+far from binary (design notes 1.42).
 
 Every terminal leaves its device on a horizontal metal 2 strap and meets its track through a via 2. Drain and
 source straps run over the device's own diffusion contacts, the drain strap in the upper part of each finger and
@@ -45,7 +54,7 @@ device but its own.
 The eight ring nodes take the first tracks, on a 2 um pitch, nearest the devices. Each track further out adds
 about 6 fF to its node through the longer straps, so p45, p225, p135 and p315, whose tracks span three stages,
 take the nearest four, and p0, p180, p90 and p270 the next four. The other nets share tracks of 1 um pitch
-wherever their spans are apart, and vss takes the last track, next to the capacitors. Each capacitor column
+wherever their spans are apart, and vss takes the last track, next to the band banks. Each capacitor column
 brings its upper plate out on metal 4 above the block, in a staircase so that no strap crosses a column further
 left, and its lower plates join a metal 4 bar below the block that ends on the vss track.
 
@@ -78,7 +87,7 @@ The devices are drawn as the table below lists. Fingers times rows is the schema
      - 16, 8, 4, 2, 1 x 1
    * - Band capacitors (a node)
      - cap_mim_m3_1 2 x 2
-     - columns of 8, 8, 8, 4, 2, 1 units
+     - columns of 1, 2, 4, 8, 8, 8 units
    * - Restore and code inverters
      - nfet_01v8 0.42 / 0.15, pfet_01v8 0.84 / 0.15
      - 1 x 1
@@ -93,12 +102,12 @@ The devices are drawn as the table below lists. Fingers times rows is the schema
      - 30 x 5 and 1 x 1
    * - DAC base
      - pfet_01v8 1.7 / 0.5
-     - 22 x 64
+     - 22 x 60
    * - DAC integral sources and switches
-     - pfet_01v8 1.7 / 0.5 and 1.7 / 0.15
+     - pfet_01v8 2.55 / 0.5 and 2.55 / 0.15
      - up to 32 fingers a row, 64 as 32 x 2
    * - DAC proportional groups
-     - pfet_01v8 1.7 / 0.5 and 1.7 / 0.15
+     - pfet_01v8 2.55 / 0.5 and 2.55 / 0.15
      - 1, 2, 4 x 1
    * - vtop decoupling
      - cap_mim_m3_1 27 x 27
@@ -110,8 +119,8 @@ within 15 um of its guard ring.
 4. Results
 ==========
 
-The checks and figures of the drawn ring with the DAC base of 1408 units are given in the table below, each with
-the run that gave it.
+The checks and figures of the drawn ring with the band banks beside their capacitors and the DAC base of 1320
+units are given in the table below, each with the run that gave it.
 
 .. list-table::
    :header-rows: 1
@@ -122,16 +131,16 @@ the run that gave it.
      - Run
    * - DRC (KLayout deck and Magic full rules)
      - no violation
-     - ``signoff run signoff/hakro_ring.toml --only drc,lvs``
+     - ``signoff run signoff/hakro_ring.toml --only drc,lvs,pex``
    * - LVS
      - 240 devices and 28 ports match
-     - ``signoff run signoff/hakro_ring.toml --only drc,lvs``
+     - ``signoff run signoff/hakro_ring.toml --only drc,lvs,pex``
    * - Area (ring.area_um2)
-     - 138,930 um² (94.9 um x 1464 um)
-     - ``signoff run signoff/hakro_ring.toml --only drc,lvs``
+     - 165,480 um² (111.2 um x 1488 um)
+     - ``signoff run signoff/hakro_ring.toml --only drc,lvs,pex``
    * - Extracted wiring (ring.wiring_fF)
-     - 7274 fF
-     - ``signoff run signoff/hakro_ring.toml --only pex``
+     - 6756 fF
+     - ``signoff run signoff/hakro_ring.toml --only drc,lvs,pex``
 
 The extracted wiring capacitance of each net class is given in the table below, from build/layout/ring_merged.spice
 as ``make layout`` writes it. A net's figure is the sum of all its capacitors, coupling included.
@@ -145,193 +154,94 @@ as ``make layout`` writes it. A net's figure is the sum of all its capacitors, c
      - Wiring capacitance a net (fF)
    * - Ring nodes p0 to p315
      - 8
-     - 109 to 133
-   * - Band capacitor upper plates
+     - 102 to 125
+   * - Band capacitor upper plates, bits 0 to 4
      - 40
-     - 21 to 40
+     - 4.3, 8.4, 14.0, 22.9 and 35.7 (the same on every node)
    * - Band selects sel and selb
      - 10
-     - 178 to 252
+     - 156 to 246
    * - Band and enable inputs, restored enable
      - 8
      - 8 to 34
    * - vtop
      - 1
-     - 1655
+     - 1566
    * - DAC inputs and inner nets (pref the largest)
-     - 42
-     - 7 to 1245
+     - 30
+     - 7 to 1163
    * - vdd and vss
      - 2
-     - 2707 and 2835
+     - 2655 and 2809
 
-The ring nodes carry about 20 times the 6 fF that the schematic estimated for their route, and the ring runs
-slower on the extracted netlist (section 5).
+With their wiring the five band bits stand at 13.8, 27.4, 52, 99 and 188 fF, a radix of 1.9 to 2.0. The carry into
+bit 4 is the largest error: bit 4 is 4.4 fF smaller than bits 0 to 3 together, so band 16 runs slightly faster
+than band 15. The ring nodes carry about 20 times the 6 fF that the schematic first estimated for their route,
+and the DAC's base was raised to carry them (Ring Oscillator, section 1).
 
 5. Ring Frequency on the Extracted Netlist
 ==========================================
 
-The band cover bench (``python3 benches/ring_bench.py cover``) gave the figures in the table below at the typical
-corner, on the extracted ring from ``signoff run signoff/hakro_ring.toml`` and on the schematic without its
-estimated wire loads from ``signoff sim signoff/hakro_rx.toml ring --corner tt`` before the layout key was set.
+The band cover bench (``python3 benches/ring_bench.py cover``) gave the figures in the table below on the extracted
+ring, from ``signoff sim signoff/hakro_rx.toml ring --corner CORNER``, which runs both temperature ends. The tt
+runs came before the DAC base went from 1408 to 1320 units; the ss and ff runs are of this drawing.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 17 17 17 19
+   :widths: 18 12 14 22 14 20
 
-   * - Figure
-     - Schematic, -40 C
-     - Extracted, -40 C
-     - Schematic, 125 C
-     - Extracted, 125 C
-   * - Band 0 to 31 (MHz)
-     - 466.6 to 919.9
-     - 372.8 to 709.8
-     - 412.0 to 776.9
-     - 341.3 to 627.1
-   * - cover_pct (at least 100)
-     - 100
-     - 100
-     - 100
-     - 53.0
-   * - fine_step_mhz (at most 0.6)
-     - 0.524
-     - 0.935
-     - 0.480
-     - 0.821
-   * - band_step_ratio (at most 0.333)
-     - 0.222
-     - 0.381
-     - 0.262
-     - 0.385
-
-The highest band reaches only 627 MHz at 125 C, so the extracted ring misses the band cover there. The band step
-ratio grows because the bands that reach 590 to 660 MHz are now the first few, where a band step is largest, and
-the largest fine step exceeds its limit as well. The node wiring of section 4 is the cause. At the slow corner and -40 C the bands reach
-352.4 to 662.7 MHz with a cover of 100%, a band step ratio of 0.372 and a largest fine step of 4.26 MHz. At the
-fast corner the cover is 100% at -40 C and 63.2% at 125 C, where the bands reach 634.3 MHz at most. At the slow
-corner and 125 C the bench stopped without a figure, because a measuring window of the slowest bands held fewer
-than two crossings.
-
-The DAC base was then raised to re-centre the ring on its drawn load (Ring Oscillator, section 1). The ring
-bench gave the figures in the table below on the extracted ring, from ``signoff sim signoff/hakro_rx.toml ring
---corner CORNER --at temp=-40,125``. The 1122-unit run used the table anchors and settling times of the schematic,
-and the 1408-unit runs used grid-code anchors with 20 ns after a move of more than eight bands. Both came before
-the settling times of the frequency table were lengthened, and the fine steps they show are settling errors (a
-jump of 38 MHz at ss and -40 C came from one band move read after 9 ns).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 16 16 12 14 22 20
-
-   * - DAC base
-     - Corner
+   * - Corner
      - cover_pct
      - fine_step_mhz
      - Band 31 to 0 (MHz)
      - band_step_ratio
-   * - 1122
-     - tt, -40 C
+     - Bands reaching 590 to 660 MHz
+   * - tt, -40 C (1408)
      - 100
-     - 1.6195
-     - 447.47 to 816.42
-     - 0.2948
-   * - 1122
-     - tt, 125 C
+     - 0.4035
+     - 549.45 to 954.68
+     - 0.2355
+     - 18 to 31
+   * - tt, 125 C (1408)
      - 100
-     - 0.8806
-     - 415.78 to 713.68
-     - 0.4161
-   * - 1408
-     - ss, -40 C
+     - 0.3857
+     - 481.77 to 825.97
+     - 0.2429
+     - 9 to 20
+   * - ss, -40 C
      - 100
-     - 37.533
-     - 490.15 to 862.04
-     - 0.3565
-   * - 1408
-     - ss, 125 C
+     - 0.4322
+     - 484.37 to 858.87
+     - 0.2277
+     - 11 to 22
+   * - ss, 125 C
      - 100
-     - 0.8401
-     - 425.41 to 775.69
-     - 0.3642
-   * - 1408
-     - ff, -40 C
+     - 0.4080
+     - 424.57 to 769.38
+     - 0.2857
+     - 4 to 14
+   * - ff, -40 C
      - 100
-     - 0.8836
-     - 584.53 to 1004.0
-     - 0.2954
-   * - 1408
-     - ff, 125 C
+     - 0.4346
+     - 584.93 to 995.47
+     - 0.1694
+     - 21 to 31
+   * - ff, 125 C
      - 100
-     - 0.8387
-     - 494.64 to 820.19
-     - 0.3684
+     - 0.4109
+     - 493.91 to 812.21
+     - 0.2151
+     - 8 to 21
+   * - Limit
+     - 100
+     - 0.6
+     -
+     - 0.333
+     -
 
-With 1408 units the bands that reach 590 to 660 MHz run from 5 to 14 at ss and 125 C and from 22 to 31 at ff and
--40 C, and the band cover holds on the interpolated table. Band 31 of the fast corner starts at 584.5 MHz, so the
-base cannot rise much further. The band step ratio still exceeds 0.333 at three of the four corners run, and
-section 5.1 gives the reason.
-
-5.1 Band Weights
-----------------
-
-Each band bit switches its capacitors together with the wiring of their upper plates, from the switch in the
-device column to the capacitor block right of the tracks. That wiring is nearly the same for every bit, so the
-drawn bits are no longer binary. The table below gives the upper-plate wiring of each bit from
-build/layout/ring_merged.spice against the capacitors it switches.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 40 40
-
-   * - Band bit
-     - Capacitors (fF)
-     - Upper-plate wiring (fF)
-   * - 0
-     - 9.5
-     - 21.1 to 22.3
-   * - 1
-     - 19
-     - 25.7 to 26.9
-   * - 2
-     - 38
-     - 25.8 to 27.0
-   * - 3
-     - 76
-     - 29.7 to 30.8
-   * - 4
-     - 152
-     - 38.3 to 39.6
-
-The smallest band step is therefore about three times its design value, and the carries into bits 3 and 4 run
-the wrong way. The codes in the table below were measured on their own at fine 64, tt and -40 C with a 10 ps
-step on the extracted ring with a DAC base of 1122 units, by ``ring_table.measure`` on the run folder of
-``signoff sim signoff/hakro_rx.toml ring --corner tt --at temp=-40,125``.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 35 35
-
-   * - Band pair
-     - Frequencies (MHz)
-     - Step (MHz)
-   * - 0 to 1
-     - 788.834, 759.716
-     - -29.118
-   * - 3 to 4
-     - 724.179, 719.333
-     - -4.846
-   * - 7 to 8
-     - 668.054, 673.465
-     - +5.411
-   * - 15 to 16
-     - 584.575, 596.262
-     - +11.687
-
-The frequency table (Ring Oscillator, section 4) interpolates between bands 0, 5, 10, 16, 21, 26 and 31 and cannot
-show these steps, so the cover and band step figures of the extracted ring hold only at those bands. The band
-bank must be drawn so that each bit switches little wiring of its own (switches beside their capacitors) before
-those rows can be judged on the drawn ring.
+Band 31 of the fast corner at -40 C starts at 584.9 MHz, 5 MHz below the band cover's lower end, so the base
+cannot rise further, and the slowest point (ss, 125 C) reaches 769.4 MHz at band 0. The table of the earlier
+drawing, with the band switches in the column, is in design notes 1.36.
 
 6. Simulation Netlist
 =====================

@@ -425,6 +425,19 @@ the drawn ring's extraction, ring.sp is only what LVS compares, so the slip no l
 deck. It now swaps them where the receiver's top level (hakro_rx.sp) connects the ring, which the timing deck and
 the lane simulate.
 
+1.47 Model table between grid bands
+-----------------------------------
+
+The frequency table measured bands 0, 5, 10, 16, 21, 26 and 31 and took the others from a cubic in the period,
+which assumed a binary band code. On the drawn ring the band bits run at a radix of 1.9 to 2.0 (1.42), and the
+ring bench's own step runs at bands between the grid read -1280 to +3976 ppm off the table (ss and ff, both
+temperature ends, 10 ps step against the 5 ps table, whose own difference is -110 to -245 ppm at grid bands).
+The typical lane (`signoff sim signoff/hakro_rx.toml lane --corner tt`) met prbs7_errors with 0 errors in 296
+bits from the codes trained on the model (band 17, fine 69), but its ring ran at 624.569 MHz against the table's
+625.173, 1.61 fine steps against the lane_start_frequency row's 1. The table now measures every band at both fine
+ends, and a band move that switches on more than bit 0's capacitors waits 20 ns, which about doubles the grid's
+run time.
+
 2. Run Times
 ============
 

@@ -56,8 +56,11 @@ TABLE_STEP_PS = 15
 PAIR_STEP_PS = 10
 EXACT_STEP_PS = 5
 
-# model table: measured grid, and the targets whose codes are taken again at 5 ps
-GRID_BANDS = (0, 5, 10, 16, 21, 26, 31)
+# model table: measured grid, and the targets whose codes are taken again at 5 ps.
+# Every band is measured at both fine ends. On the drawn ring the band bits run
+# at a radix of 1.9 to 2.0, and a grid of bands 0, 5, 10, 16, 21, 26 and 31
+# missed the bands between by up to 0.4% (ff, 125 C, band 8), six fine steps.
+GRID_BANDS = tuple(range(BAND_MAX + 1))
 SHAPE_BANDS = (0, 16, 31)
 ANCHOR_HZ = (625e6, 750e6)
 
@@ -242,7 +245,9 @@ def settle_times(codes):
         if abs(fine - last_fine) > 1 or bin(fine ^ last_fine).count("1") > 1:
             settles.append(FINE_SETTLE_NS)
         elif band != last_band:
-            far = abs(band - last_band) > NEAR_BANDS or fine != last_fine
+            # a move that switches on more than the smallest bit's capacitors
+            # draws charge from vtop
+            far = abs(band - last_band) > NEAR_BANDS or fine != last_fine or (band & ~last_band) > 1
             settles.append(FAR_BAND_SETTLE_NS if far else BAND_SETTLE_NS)
         elif fine != last_fine:
             settles.append(UNIT_SETTLE_NS)
@@ -466,9 +471,8 @@ def local_cubic(points, where):
 def table_from_grid(grid):
     """32 x 128 table in Hz from the grid's frequencies, {(band, fine): hz}.
 
-    The period is smooth in the band code because every band unit is the same
-    capacitor and switch, so each band's ends come from a cubic through the
-    four nearest grid bands. Each band's fine curve is a quadratic in the fine
+    Each band's ends come from a cubic in the period through the four nearest
+    grid bands, which is the measured value where the band is on the grid. Each band's fine curve is a quadratic in the fine
     code through its ends, whose bow is taken at fine 64 on the shape bands and
     is quadratic over the bands.
     """

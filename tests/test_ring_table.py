@@ -118,7 +118,7 @@ def test_reaching_bands():
 # Codes and inputs
 # ------------------------------------------------------------------------------
 def test_settle_from_the_code_change():
-    codes = [(3, 0), (3, 1), (3, 63), (3, 64), (3, 65), (7, 65), (20, 65), (20, 62), (20, 62)]
+    codes = [(3, 0), (3, 1), (3, 63), (3, 64), (3, 65), (1, 65), (20, 65), (20, 62), (20, 62)]
     expected = [rt.FIRST_SETTLE_NS, rt.UNIT_SETTLE_NS, rt.FINE_SETTLE_NS, rt.FINE_SETTLE_NS, rt.UNIT_SETTLE_NS,
                 rt.BAND_SETTLE_NS, rt.FAR_BAND_SETTLE_NS, rt.FINE_SETTLE_NS, rt.NEXT_SETTLE_NS]
     assert rt.settle_times(codes) == expected
@@ -128,6 +128,15 @@ def test_settle_one_fine_unit_outlasts_the_vtop_kick():
     # the drawn ring's kick after one fine unit decays within 8 ns
     assert rt.settle_times([(3, 126), (3, 127), (3, 127)])[1:] == [rt.UNIT_SETTLE_NS, rt.NEXT_SETTLE_NS]
     assert rt.UNIT_SETTLE_NS >= 8.0 > rt.NEXT_SETTLE_NS
+
+
+def test_settle_band_move_switching_capacitors_on_is_far():
+    # 16 to 15, 4 to 3 and 3 to 4 switch bits above bit 0 on; 5 to 4 and 3 to 2
+    # only switch off, and 2 to 1 switches bit 0 on
+    settles = rt.settle_times([(16, 0), (15, 0), (5, 0), (4, 0), (3, 0), (2, 0), (1, 0)])
+    assert settles[1:] == [rt.FAR_BAND_SETTLE_NS, rt.FAR_BAND_SETTLE_NS, rt.BAND_SETTLE_NS, rt.FAR_BAND_SETTLE_NS,
+                           rt.BAND_SETTLE_NS, rt.BAND_SETTLE_NS]
+    assert rt.settle_times([(3, 0), (4, 0)])[1] == rt.FAR_BAND_SETTLE_NS
 
 
 def test_settle_band_and_lsb_together_is_far():

@@ -194,20 +194,20 @@ hakro/ring_table.py gives the frequency of every band and fine code at pup = pdn
 every node, and each code is held for a settling time and a window in one transient. The frequency is the slope of
 the rising crossings of p0 - p180 against their count.
 
-Because every band unit and every DAC unit is the same device, the table is smooth in both codes, and it is built
-from 24 codes. Bands 0, 5, 10, 16, 21, 26 and 31 are taken at fine 0 and 127, and bands 0, 16 and 31 at fine 64.
-Each band's ends are the reciprocal of a cubic in the period through the four nearest of those bands. Each band's
+The table is built from 67 codes: every band at fine 0 and 127, and bands 0, 16 and 31 at fine 64. Each band's
 fine curve is a quadratic in the fine code through its ends, with its bow at fine 64 quadratic over the bands.
+The table first took bands 0, 5, 10, 16, 21, 26 and 31 only and interpolated the others by a cubic in the period.
 On the extracted ring each band bit carries upper-plate wiring that grows with the bit, and the bits with their
-wiring run at a radix of 1.9 to 2.0 (Ring Oscillator Layout, section 4), so the table between grid bands is an
-interpolation of a code that is close to, not exactly, binary.
+wiring run at a radix of 1.9 to 2.0 (Ring Oscillator Layout, section 4), so that interpolation missed the bands
+between by up to 0.4% (ff, 125 C, band 8), six fine steps.
 
 ngspice runs the ring slow by about 1.9 ppm times the square of the largest time step in ps, and above 10 ps its
 step control scatters neighbouring codes. The grid is therefore taken with a 15 ps step, and the grid codes
 nearest 625 and 750 MHz are taken again with a 5 ps step, which is within about 50 ppm of a 2 ps step. The table is
 scaled by the ratio of the two, taken as 1 + a + b f^2 through both codes. Codes are stepped towards fewer
 capacitors, because switching capacitors on draws charge from vtop and settles slower. A window opens 2 ns after
-a code is held, 12 ns after a change of one fine unit, 9 ns after a move of up to four bands, 20 ns after a longer band move and 30 ns after the
+a code is held, 12 ns after a change of one fine unit, 9 ns after a move of up to four bands, 20 ns after a longer band
+move or one that switches on more than bit 0's capacitors, and 30 ns after the
 start or a change of more than one fine unit (11, 8 and 12 ns on the schematic). On the extracted ring one fine
 unit switched on kicks vtop with the charge of its drain node, and the ring reads about 1.2 MHz fast for 1 to
 5 ns against a settled step of 0.32 MHz (tt, -40 C), so a fine step is read after 12 ns. On the extracted

@@ -436,7 +436,10 @@ The typical lane (`signoff sim signoff/hakro_rx.toml lane --corner tt`) met prbs
 bits from the codes trained on the model (band 17, fine 69), but its ring ran at 624.569 MHz against the table's
 625.173, 1.61 fine steps against the lane_start_frequency row's 1. The table now measures every band at both fine
 ends, and a band move that switches on more than bit 0's capacitors waits 20 ns, which about doubles the grid's
-run time.
+run time. With it the model at tt trained band 17, fine 70, where the table reads 625.037 MHz, and its table puts
+band 17, fine 69 at about 624.66 MHz, 0.09 MHz above what the lane above measured there
+(`signoff sim signoff/hakro_rx.toml model --corner tt`; the lane was not run again). At ss the ring bench on the
+new table gave a band step ratio of 0.246 at -40 C and 0.296 at 125 C against 0.333, with a cover of 100% at both.
 
 2. Run Times
 ============
@@ -887,6 +890,13 @@ the schematic ring with its estimated wire loads (Ring Oscillator, section 7). T
 at ff_hot_low against the architecture's 60 ps, which no row holds (signoff/pending, clk_buf_edges).
 On the drawn ring with the DAC base at 1408 units (revision 3ce3cda, `make crossings` runs of ring_prop, ring_quad
 and ring_start), the proportional step settled in 8.97 to 10.11 ns against 12.8, the quarters were within 3.34 to
-4.39 ps against 16, and the ring started in 1.93 ns at ss_cold and 6.07 ns at ff_hot_low against 10. ring_start at
-ff_rc_high, ss_rc_low and ss_rc_low_cold and the band cover bench were not run on the drawn ring at the crossed
-corners.
+4.39 ps against 16, and the ring started in 1.93 ns at ss_cold and 6.07 ns at ff_hot_low against 10.
+
+On the redrawn ring (band banks beside their capacitors, fine units of 1.5 base units, DAC base 1320 units,
+revision ded9551), ring_prop, ring_quad and ring_start ran at all five crossed corners and held every row: the
+proportional step (1745 to 1890 ppm) settled in 8.71 to 10.22 ns against 12.8, the quarters were within 3.16 to
+4.36 ps against 16, and the ring started within 1.52 to 5.92 ns against 10, the slowest at ff_hot_low. The
+band cover bench ran at ss_cold (cover 100%, fine step 0.4322 MHz, band step ratio 0.2277) and ff_hot_low
+(100%, 0.4108 MHz, 0.2152), with the frequency table of seven grid bands that 1.47 replaced. It was stopped at
+ff_rc_high, ss_rc_low and ss_rc_low_cold to leave the machine to the CI run, and was not run there. The clock
+buffer rose in 63.3 ps at ff_hot_low against the architecture's 60 ps (signoff/pending, clk_buf_edges).

@@ -184,7 +184,9 @@ and the DAC's base was raised to carry them (Ring Oscillator, section 1).
 
 The band cover bench (``python3 benches/ring_bench.py cover``) gave the figures in the table below on the extracted
 ring, from ``signoff sim signoff/hakro_rx.toml ring --corner CORNER``, which runs both temperature ends. The tt
-runs came before the DAC base went from 1408 to 1320 units; the ss and ff runs are of this drawing.
+runs came before the DAC base went from 1408 to 1320 units; the ss and ff runs are of this drawing. All six took
+the frequency table from seven grid bands. With every band measured (Ring Oscillator, section 4) the ss runs gave
+a band step ratio of 0.2462 at -40 C and 0.296 at 125 C, with the same cover and fine steps.
 
 .. list-table::
    :header-rows: 1

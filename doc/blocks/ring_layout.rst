@@ -183,10 +183,10 @@ and the DAC's base was raised to carry them (Ring Oscillator, section 1).
 ==========================================
 
 The band cover bench (``python3 benches/ring_bench.py cover``) gave the figures in the table below on the extracted
-ring, from ``signoff sim signoff/hakro_rx.toml ring --corner CORNER``, which runs both temperature ends. The tt
-runs came before the DAC base went from 1408 to 1320 units; the ss and ff runs are of this drawing. All six took
-the frequency table from seven grid bands. With every band measured (Ring Oscillator, section 4) the ss runs gave
-a band step ratio of 0.2462 at -40 C and 0.296 at 125 C, with the same cover and fine steps.
+ring alone, in the CI run of revision 0f941bf (``.ci/run`` on a clean clone, signoff/hakro_ring.toml, SIGNOFF
+PASS), with the frequency table of every band (Ring Oscillator, section 4). signoff/hakro_ring.toml holds the
+band cover as its row; the fine step and band step ratio are the receiver's rows, which its own configuration
+takes on the same netlist.
 
 .. list-table::
    :header-rows: 1
@@ -198,42 +198,42 @@ a band step ratio of 0.2462 at -40 C and 0.296 at 125 C, with the same cover and
      - Band 31 to 0 (MHz)
      - band_step_ratio
      - Bands reaching 590 to 660 MHz
-   * - tt, -40 C (1408)
+   * - tt, -40 C
      - 100
-     - 0.4035
-     - 549.45 to 954.68
-     - 0.2355
-     - 18 to 31
-   * - tt, 125 C (1408)
+     - 0.4301
+     - 526.01 to 921.74
+     - 0.2350
+     - 15 to 28
+   * - tt, 125 C
      - 100
-     - 0.3857
-     - 481.77 to 825.97
-     - 0.2429
-     - 9 to 20
+     - 0.4070
+     - 462.47 to 799.35
+     - 0.2656
+     - 7 to 18
    * - ss, -40 C
      - 100
      - 0.4322
-     - 484.37 to 858.87
-     - 0.2277
+     - 484.34 to 858.87
+     - 0.2462
      - 11 to 22
    * - ss, 125 C
      - 100
      - 0.4080
-     - 424.57 to 769.38
-     - 0.2857
+     - 424.55 to 769.30
+     - 0.2960
      - 4 to 14
    * - ff, -40 C
      - 100
      - 0.4346
-     - 584.93 to 995.47
-     - 0.1694
+     - 584.93 to 995.46
+     - 0.2005
      - 21 to 31
    * - ff, 125 C
      - 100
-     - 0.4109
-     - 493.91 to 812.21
-     - 0.2151
-     - 8 to 21
+     - 0.4005
+     - 493.93 to 812.19
+     - 0.2338
+     - 9 to 21
    * - Limit
      - 100
      - 0.6
@@ -241,9 +241,9 @@ a band step ratio of 0.2462 at -40 C and 0.296 at 125 C, with the same cover and
      - 0.333
      -
 
-Band 31 of the fast corner at -40 C starts at 584.9 MHz, 5 MHz below the band cover's lower end, so the base
-cannot rise further, and the slowest point (ss, 125 C) reaches 769.4 MHz at band 0. The table of the earlier
-drawing, with the band switches in the column, is in design notes 1.36.
+Band 31 of the fast corner at -40 C starts at 584.9 MHz, 5 MHz below the band cover's lower end, so the DAC base
+cannot rise further, and the slowest point (ss, 125 C) reaches 769.3 MHz at band 0. The figures of the earlier
+drawing, with the band switches in the column, are in design notes 1.36.
 
 6. Simulation Netlist
 =====================

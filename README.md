@@ -32,9 +32,12 @@ The block diagram shows the data path from the pads to the word.
 ## 1. Results
 
 The table gives the specification's rows, then the project's own rows, as measured in the CI run named below the
-table. Each figure says whether it comes from the schematic (hand-written SPICE with junction areas and estimated
-wire loads, simulated in ngspice) or from the real-number model running the logic's RTL. Nothing is measured on an
-extracted layout yet; the ring is not drawn (signoff/pending).
+table. Each figure says whether it comes from the schematic (hand-written SPICE with junction areas, simulated in
+ngspice), from the extracted layout or from the real-number model running the logic's RTL. The ring is drawn
+(layout/ring.tcl), and every bench that holds it simulates its extraction (wiring capacitance only, parallel
+fingers joined), so the lanes, the ring rows and the model's ring table stand on the extracted ring; the other
+blocks are schematics. The drawn ring has its own sign-off configuration (signoff/hakro_ring.toml: DRC, LVS and
+the band cover on the extracted ring alone).
 
 | Row | Limit | Result | Source | Bench |
 |---|---|---|---|---|
@@ -93,6 +96,10 @@ corner's measured folder.
 ![training trace](doc/img/training_tt.png)
 
 ![bathtub](doc/img/bathtub_tt.png)
+
+The drawn ring, turned a quarter left, comes from `make layout-image` (Ring Oscillator Layout document).
+
+![ring layout](doc/img/ring_layout.png)
 
 The typical eye (doc/img/eye_tt.png) comes from `signoff sim signoff/hakro_rx.toml lane --corner tt` of the first
 lane, and the channel's loss and crosstalk (doc/img/channel_loss.png) from `make channel-plot`. The slow-corner

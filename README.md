@@ -57,7 +57,7 @@ the band cover on the extracted ring alone).
 | logic outputs unknown after reset | 0 | 0, with the clocks running and with ck312, ck156 and ck78 stopped | logic RTL in Icarus | logic |
 | logic flow slack and route violations | ≥ 0 ns, 0 | not built (signoff/pending) |  | flow |
 | stretch: PRBS7 at 1.5 Gb/s | 0 | 0 errors in 296 bits | schematic front, extracted ring | lane_1g5 |
-| stretch: PRBS7 with −20 dB crosstalk | 0 | @@X20@@ | schematic front, extracted ring | lane_xtalk20 |
+| stretch: PRBS7 with −20 dB crosstalk | 0 | 0 errors in 296 bits | schematic front, extracted ring | lane_xtalk20 |
 | project: lane start within the model's table | ≤ 1 fine step | 0.28 steps worst (ss) | extracted ring against the model's table | lane |
 | project: pad eye height | ≥ 50 mV | 183 mV worst (ff) | schematic front, extracted ring | lane |
 | project: model against transistors, amplifier eye height | ≤ 20% | 10.1% worst (ff), 8.0% at ss, 2.6% at tt | model against the lane | lane |

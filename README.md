@@ -71,8 +71,8 @@ the band cover on the extracted ring alone).
 | project: Icarus logic benches failed | 0 | 0 of 9 | logic RTL in Icarus | logic |
 
 Every figure above comes from one run of `.ci/run` on a clean clone of revision 0f941bf, with eight simulations at
-once (`signoff run` took @@WALL@@ s of wall time for the receiver and 1420 s for the drawn ring, which ended in
-SIGNOFF PASS). @@VERDICT@@ Later commits changed only the documents. Each lane starts in acquisition from the band
+once (`signoff run` took 7106 s of wall time for the receiver and 1420 s for the drawn ring, which ended in
+SIGNOFF PASS). The receiver's run ended in SIGNOFF OPEN: its spec check passed 52 of 59 items and failed only on rows of signoff/pending (the five flow rows and the two wander rows), and its faults check caught all three planted slips. Later commits changed only the documents. Each lane starts in acquisition from the band
 and fine codes that rx_logic found by training on the model at the same corner, so the ring's frequency at those
 codes is checked against the model's table (lane_start_frequency).
 

@@ -316,6 +316,8 @@ def run(where, rate, channel, folder, prefix=""):
     crosstalk = [found["pulses"][name] for name in ("pulse_fext1", "pulse_fext2")]
     figures["fext_peak_mv"] = max(float(np.max(np.abs(pulse))) for pulse in crosstalk) * 1e3
     figures["blocks_cpu_s"] = measured
+    figures["ring_runs_cpu_s"] = ring_table.RUN_CPU_S["own"] + ring_table.RUN_CPU_S["kept"]
+    figures["ring_runs_kept_cpu_s"] = ring_table.RUN_CPU_S["kept"]
     for name, value in figures.items():
         say(name, value)
 

@@ -1,8 +1,12 @@
 # ==============================================================================
 # ring_table.py  ring frequency against band and fine code
 # ==============================================================================
+import fcntl
+import hashlib
+import json
 import os
 import subprocess
+import time as clock
 from pathlib import Path
 
 import numpy as np
@@ -62,6 +66,7 @@ EXACT_STEP_PS = 5
 # missed the bands between by up to 0.4% (ff, 125 C, band 8), six fine steps.
 GRID_BANDS = tuple(range(BAND_MAX + 1))
 SHAPE_BANDS = (0, 16, 31)
+SPLIT_BAND = 16
 ANCHOR_HZ = (625e6, 750e6)
 
 PHASES = (0, 45, 90, 135, 180, 225, 270, 315)
@@ -256,19 +261,16 @@ def settle_times(codes):
     return settles
 
 
-def deck_text(codes, header, netlist, load_path, wave_path, vdd, settles, window=WINDOW_NS,
-              step_ps=TABLE_STEP_PS):
+def deck_text(codes, includes, wave_path, vdd, settles, window=WINDOW_NS, step_ps=TABLE_STEP_PS):
     starts, opens = schedule(settles, window)
     stop = opens[-1] + window + 0.5
     pins = [f"band{bit}" for bit in range(BAND_BITS - 1, -1, -1)]
     pins += [f"fine{bit}" for bit in range(FINE_BITS - 1, -1, -1)]
     columns = [code_bits(band, BAND_BITS) + code_bits(fine, FINE_BITS) for band, fine in codes]
 
-    lines = [
-        "* ring frequency table",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {load_path}",
+    lines = ["* ring frequency table"]
+    lines += [f".include {path}" for path in includes]
+    lines += [
         "",
         f"vsup vdd 0 {vdd}",
         f"vbref bref 0 {vdd}",
@@ -333,11 +335,170 @@ def read_wave(path):
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
+ROOT = Path(__file__).resolve().parent.parent
+KEPT = ROOT / "build" / "ring_table"
+TABLE_CELLS = ("ring", "clk_buf", "rx_bias", "clk_load")
+POLL_S = 2.0
+
+# CPU seconds of the ngspice runs behind every table, split into runs made
+# here and runs read back from KEPT
+RUN_CPU_S = {"own": 0.0, "kept": 0.0}
+
+
 def load_path():
-    return str(Path(__file__).resolve().parent.parent / "cells" / "clk_load.sp")
+    return str(ROOT / "cells" / "clk_load.sp")
 
 
-def _start(codes, settles, header, netlist, workdir, name, vdd, window, step_ps):
+# ------------------------------------------------------------------------------
+# Closed netlist
+# ------------------------------------------------------------------------------
+def kit_file(path):
+    kit = os.environ.get("PDK_ROOT", "/opt/pdk")
+    return str(Path(path)).startswith(str(Path(kit)) + os.sep)
+
+
+def logical_lines(path, stack=()):
+    """Lines of a SPICE file with continuations joined, comments dropped and
+    the project's own includes expanded. Includes of the kit stay as lines."""
+    path = Path(path)
+    if not path.is_file():
+        raise RingTableError(f"missing input {path}")
+    if path.resolve() in stack:
+        raise RingTableError(f"{path} includes itself")
+    lines = []
+    for raw in path.read_text(errors="replace").splitlines():
+        text = raw.strip()
+        if not text or text.startswith("*"):
+            continue
+        if text.startswith("+"):
+            if not lines:
+                raise RingTableError(f"{path} opens with a continuation line")
+            lines[-1] += " " + text[1:].strip()
+            continue
+        lines.append(text)
+
+    expanded = []
+    for line in lines:
+        words = line.split(None, 1)
+        if words[0].lower() in (".include", ".inc") and len(words) == 2:
+            target = Path(words[1].strip().strip("'\""))
+            if not target.is_absolute():
+                target = path.parent / target
+            if not kit_file(target):
+                expanded += logical_lines(target, stack + (path.resolve(),))
+                continue
+        expanded.append(line)
+    return expanded
+
+
+def closed_netlist(paths, roots=TABLE_CELLS):
+    """Text of the given files cut down to the top-level lines and the
+    subcircuits that the roots reach, each defined once."""
+    top, bodies = [], {}
+    name, body = None, []
+    for path in paths:
+        for line in logical_lines(path):
+            word = line.split()[0].lower()
+            if word == ".subckt":
+                if name is not None:
+                    raise RingTableError(f"nested .subckt in {path}")
+                name, body = line.split()[1].lower(), [line]
+            elif word == ".ends":
+                if name is None:
+                    raise RingTableError(f".ends without .subckt in {path}")
+                body.append(".ends")
+                text = "\n".join(" ".join(part.split()) for part in body)
+                if name not in bodies:
+                    bodies[name] = text
+                elif bodies[name] != text:
+                    raise RingTableError(f"two different definitions of {name}")
+                name = None
+            elif name is not None:
+                body.append(line)
+            else:
+                top.append(" ".join(line.split()))
+        if name is not None:
+            raise RingTableError(f".subckt {name} has no .ends in {path}")
+
+    wanted, queue = set(), [root.lower() for root in roots]
+    while queue:
+        cell = queue.pop()
+        if cell in wanted:
+            continue
+        if cell not in bodies:
+            raise RingTableError(f"no subcircuit {cell}")
+        wanted.add(cell)
+        for line in bodies[cell].splitlines()[1:-1]:
+            if line[0].lower() == "x":
+                called = [word for word in line.split()[1:] if "=" not in word][-1].lower()
+                if called in bodies:
+                    queue.append(called)
+    return "\n".join(["* ring table netlist"] + top + [bodies[cell] for cell in sorted(wanted)]) + "\n"
+
+
+def digest(text):
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+def kept_cells(header, netlist):
+    """Closed netlist of the table's cells, written once under its digest."""
+    text = closed_netlist([header, netlist, load_path()])
+    path = KEPT / f"cells-{digest(text)[:20]}.spice"
+    if not path.is_file():
+        KEPT.mkdir(parents=True, exist_ok=True)
+        partial = path.with_suffix(f".{os.getpid()}")
+        partial.write_text(text)
+        partial.replace(path)
+    return path
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+# A run is kept under the digest of its deck, its netlist and this file, so a
+# bench that asks for the same run reads the frequencies back, and one that
+# asks while another makes it waits on its lock.
+def run_key(codes, settles, cells, vdd, window, step_ps, least):
+    text, _ = deck_text(codes, ["<cells>"], "<wave>", vdd, settles, window, step_ps)
+    source = Path(__file__).read_text()
+    return digest("\n".join([cells.read_text(), text, f"least {least}", source]))[:32]
+
+
+def take_lock(key):
+    """Open lock of a kept run, or None while another process holds it."""
+    KEPT.mkdir(parents=True, exist_ok=True)
+    handle = open(KEPT / f"run-{key}.lock", "w")
+    try:
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        handle.close()
+        return None
+    return handle
+
+
+def read_kept(key, count):
+    path = KEPT / f"run-{key}.json"
+    if not path.is_file():
+        return None
+    try:
+        kept = json.loads(path.read_text())
+        found = [float(hz) for hz in kept["frequencies"]]
+        cpu_s = float(kept["cpu_s"])
+    except (ValueError, KeyError, TypeError) as error:
+        raise RingTableError(f"unreadable kept run {path}: {error}") from None
+    if len(found) != count or not all(np.isfinite(hz) and hz > 0 for hz in found):
+        raise RingTableError(f"kept run {path} holds {len(found)} frequencies, {count} expected")
+    return found, cpu_s
+
+
+def write_kept(key, found, cpu_s, deck):
+    path = KEPT / f"run-{key}.json"
+    partial = path.with_suffix(f".{os.getpid()}")
+    partial.write_text(json.dumps({"frequencies": found, "cpu_s": cpu_s, "deck": str(deck)}))
+    partial.replace(path)
+
+
+def _start(codes, settles, cells, workdir, name, vdd, window, step_ps):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     deck_path = workdir / f"{name}.sp"
@@ -345,15 +506,24 @@ def _start(codes, settles, header, netlist, workdir, name, vdd, window, step_ps)
     log_path = workdir / f"{name}.log"
     if wave_path.exists():
         wave_path.unlink()
-    text, opens = deck_text(codes, header, netlist, load_path(), wave_path, vdd, settles, window, step_ps)
+    text, opens = deck_text(codes, [cells], wave_path, vdd, settles, window, step_ps)
     deck_path.write_text(text)
     log = open(log_path, "w")
     process = subprocess.Popen(["ngspice", "-b", str(deck_path)], stdout=log, stderr=subprocess.STDOUT)
-    return process, log, log_path, wave_path, opens, window
+    return process, log, log_path, wave_path, opens, window, deck_path
 
 
-def _finish(process, log, log_path, wave_path, opens, window, least):
-    code = process.wait()
+def _done(process, block):
+    """(exit code, CPU seconds) of a finished run, or None while it runs."""
+    pid, status, usage = os.wait4(process.pid, 0 if block else os.WNOHANG)
+    if pid == 0:
+        return None
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
+def _finish(ended, log, log_path, wave_path, opens, window, least):
+    code, _ = ended
     log.close()
     check_run(code, log_path)
     time, value = read_wave(wave_path)
@@ -381,18 +551,59 @@ def run_sequences(sequences, header, netlist, workdir, vdd, jobs=1, window=WINDO
             code_bits(band, BAND_BITS)
             code_bits(fine, FINE_BITS)
 
-    results = [None] * len(sequences)
-    running = []
+    cells = kept_cells(header, netlist)
+    plans = []
     for index, codes in enumerate(sequences):
         codes = [(int(band), int(fine)) for band, fine in codes]
-        handle = _start(codes, settle_times(codes), header, netlist, workdir, f"{name}_{index:03d}", vdd, window,
-                        step_ps)
-        running.append((index, handle))
-        if len(running) >= max(1, jobs):
-            done, handle = running.pop(0)
-            results[done] = _finish(*handle, least)
-    for done, handle in running:
-        results[done] = _finish(*handle, least)
+        settles = settle_times(codes)
+        plans.append((codes, settles, run_key(codes, settles, cells, vdd, window, step_ps, least)))
+
+    results = [None] * len(sequences)
+    waiting = list(range(len(sequences)))
+    running = []
+    try:
+        while waiting or running:
+            moved = False
+            for index in list(waiting):
+                if len(running) >= max(1, jobs):
+                    break
+                codes, settles, key = plans[index]
+                lock = take_lock(key)
+                if lock is None:
+                    continue
+                waiting.remove(index)
+                moved = True
+                kept = read_kept(key, len(codes))
+                if kept is not None:
+                    results[index] = kept[0]
+                    RUN_CPU_S["kept"] += kept[1]
+                    lock.close()
+                    continue
+                handle = _start(codes, settles, cells, workdir, f"{name}_{index:03d}", vdd, window, step_ps)
+                running.append((index, handle, lock))
+
+            # a run of ours ends whatever other processes hold, so block on it
+            # only when nothing else is waiting
+            for entry in list(running):
+                ended = _done(entry[1][0], block=not waiting and entry is running[0])
+                if ended is None:
+                    continue
+                index, (process, log, log_path, wave_path, opens, window_ns, deck), lock = entry
+                running.remove(entry)
+                found = _finish(ended, log, log_path, wave_path, opens, window_ns, least)
+                write_kept(plans[index][2], found, ended[1], deck)
+                RUN_CPU_S["own"] += ended[1]
+                results[index] = found
+                lock.close()
+                moved = True
+            if not moved:
+                clock.sleep(POLL_S)
+    finally:
+        for _, handle, lock in running:
+            handle[0].kill()
+            handle[0].wait()
+            handle[1].close()
+            lock.close()
     return results
 
 
@@ -443,14 +654,18 @@ def find_code(target_hz, header, netlist, workdir, jobs=1, vdd=None, table=None)
 # Model table
 # ------------------------------------------------------------------------------
 def grid_sequences():
-    """Codes of the measured grid: fine 127 and the shape codes in one run, fine 0 in the other.
+    """Codes of the measured grid in four runs: each fine end over the upper and the lower bands.
 
-    Each run steps the band code down, so that capacitors are switched off.
+    Each run steps the band code down, so that capacitors are switched off. The
+    shape codes close the second run.
     """
-    high = [(band, FINE_MAX) for band in reversed(GRID_BANDS)]
-    high += [(band, FINE_MID) for band in reversed(SHAPE_BANDS)]
-    low = [(band, 0) for band in reversed(GRID_BANDS)]
-    return [high, low]
+    upper = [band for band in reversed(GRID_BANDS) if band >= SPLIT_BAND]
+    lower = [band for band in reversed(GRID_BANDS) if band < SPLIT_BAND]
+    shape = [(band, FINE_MID) for band in reversed(SHAPE_BANDS)]
+    return [[(band, FINE_MAX) for band in upper],
+            [(band, FINE_MAX) for band in lower] + shape,
+            [(band, 0) for band in upper],
+            [(band, 0) for band in lower]]
 
 
 def local_cubic(points, where):
@@ -551,7 +766,7 @@ def step_correction(table, anchors):
     return table * float(np.mean(ratio))
 
 
-def model_table(header, netlist, workdir, vdd, jobs=1):
+def model_table(header, netlist, workdir, vdd, jobs=4):
     """Ring frequency in Hz for every (band, fine) code at pup = pdn = 0, as a 32 x 128 array.
 
     The netlist must hold ring, clk_buf and rx_bias.

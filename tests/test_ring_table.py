@@ -1,6 +1,8 @@
 # ==============================================================================
 # test_ring_table.py  ring table measurement functions
 # ==============================================================================
+import os
+
 import numpy as np
 import pytest
 
@@ -562,3 +564,136 @@ def test_nearest_measured_rejects_empty_or_bad_grid():
         rt.nearest_measured({}, 625e6)
     with pytest.raises(rt.RingTableError):
         rt.nearest_measured({(0, 0): float("nan"), (1, 0): 600e6}, 625e6)
+
+
+# ------------------------------------------------------------------------------
+# Closed netlist
+# ------------------------------------------------------------------------------
+CELLS = """* cells
+.subckt ring a b vdd vss
+xstage a b vdd vss ring_stage
++ w=1
+.ends
+.subckt ring_stage a b vdd vss
+m1 a b vss vss nfet w=1 l=1
+.ends
+.subckt rx_amp a b
+r1 a b 1k
+.ends
+"""
+
+
+def closed_inputs(tmp_path, extra=""):
+    (tmp_path / "load.sp").write_text(".subckt clk_load node vdd vss\nc1 node vss 1f\n.ends\n")
+    (tmp_path / "header.spice").write_text(
+        f".include {tmp_path / 'load.sp'}\n.include /opt/pdk/models.spice\n.temp 125\n")
+    (tmp_path / "cells.spice").write_text(CELLS + extra)
+    return [tmp_path / "header.spice", tmp_path / "cells.spice"]
+
+
+def test_closed_netlist_keeps_what_the_roots_reach(tmp_path):
+    text = rt.closed_netlist(closed_inputs(tmp_path), roots=("ring", "clk_load"))
+    assert ".subckt ring_stage a b vdd vss" in text
+    assert "xstage a b vdd vss ring_stage w=1" in text
+    assert "c1 node vss 1f" in text
+    assert "rx_amp" not in text
+    assert ".include /opt/pdk/models.spice" in text
+    assert ".temp 125" in text
+
+
+def test_closed_netlist_is_the_same_in_either_order(tmp_path):
+    paths = closed_inputs(tmp_path)
+    assert rt.closed_netlist(paths, ("ring", "clk_load")) == rt.closed_netlist(paths[::-1], ("ring", "clk_load"))
+
+
+def test_closed_netlist_takes_an_equal_second_definition(tmp_path):
+    paths = closed_inputs(tmp_path, ".subckt ring_stage a b vdd vss\nm1 a b  vss vss nfet w=1 l=1\n.ends\n")
+    assert rt.closed_netlist(paths, ("ring",)).count(".subckt ring_stage") == 1
+
+
+def test_closed_netlist_different_definitions_fail(tmp_path):
+    paths = closed_inputs(tmp_path, ".subckt ring_stage a b vdd vss\nm1 a b vss vss nfet w=2 l=1\n.ends\n")
+    with pytest.raises(rt.RingTableError):
+        rt.closed_netlist(paths, ("ring",))
+
+
+@pytest.mark.parametrize("extra", [".subckt open a\nr1 a 0 1\n", ".ends\n"])
+def test_closed_netlist_unbalanced_fails(tmp_path, extra):
+    with pytest.raises(rt.RingTableError):
+        rt.closed_netlist(closed_inputs(tmp_path, extra), ("ring",))
+
+
+def test_closed_netlist_missing_root_fails(tmp_path):
+    with pytest.raises(rt.RingTableError):
+        rt.closed_netlist(closed_inputs(tmp_path), ("ring", "clk_buf"))
+
+
+# ------------------------------------------------------------------------------
+# Kept runs
+# ------------------------------------------------------------------------------
+# A stand-in ngspice writes a 600 MHz wave for the deck's whole stop time and
+# counts its calls, so a kept run shows as a call that did not happen.
+FAKE_NGSPICE = """#!/usr/bin/env python3
+import re, sys
+from pathlib import Path
+deck = Path(sys.argv[-1]).read_text()
+stop = float(re.search(r"tran 5p ([0-9.e+-]+)n", deck).group(1)) * 1e-9
+wave = re.search(r"wrdata (\\S+) diff", deck).group(1)
+calls = Path(sys.argv[0]).parent / "calls"
+calls.write_text(str(int(calls.read_text()) + 1) if calls.exists() else "1")
+with open(wave, "w") as out:
+    step = 1e-11
+    for k in range(int(stop / step) + 1):
+        t = k * step
+        out.write(f"{t:.6e} {1 if (t * 600e6) % 1.0 < 0.5 else -1}\\n")
+print("No error found")
+"""
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    (tools / "ngspice").write_text(FAKE_NGSPICE)
+    (tools / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    monkeypatch.setattr(rt, "KEPT", tmp_path / "kept")
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.subckt ring a\nr1 a 0 1\n.ends\n.subckt clk_buf a\nr1 a 0 1\n.ends\n"
+                      ".subckt rx_bias a\nr1 a 0 1\n.ends\n")
+    return tools / "calls", header
+
+
+def test_kept_run_is_read_back(fake_ngspice, tmp_path):
+    calls, header = fake_ngspice
+    first = rt.run_sequences([[(3, 0)], [(4, 0)]], header, header, tmp_path / "one", 1.8, jobs=2, least=2)
+    assert calls.read_text() == "2"
+    assert first[0][0] == pytest.approx(600e6, rel=2e-3)
+    again = rt.run_sequences([[(4, 0)], [(5, 0)]], header, header, tmp_path / "two", 1.8, least=2)
+    assert calls.read_text() == "3"
+    assert again[0] == first[1]
+
+
+def test_kept_run_differs_by_supply(fake_ngspice, tmp_path):
+    calls, header = fake_ngspice
+    rt.run_sequences([[(3, 0)]], header, header, tmp_path / "one", 1.8, least=2)
+    rt.run_sequences([[(3, 0)]], header, header, tmp_path / "two", 1.71, least=2)
+    assert calls.read_text() == "2"
+
+
+def test_garbled_kept_run_fails(fake_ngspice, tmp_path):
+    _, header = fake_ngspice
+    rt.run_sequences([[(3, 0)]], header, header, tmp_path / "one", 1.8, least=2)
+    (kept,) = (tmp_path / "kept").glob("run-*.json")
+    kept.write_text('{"frequencies": [600e6, 1.0], "cpu_s": 1}')
+    with pytest.raises(rt.RingTableError):
+        rt.run_sequences([[(3, 0)]], header, header, tmp_path / "two", 1.8, least=2)
+
+
+def test_held_lock_is_not_taken_twice(tmp_path, monkeypatch):
+    monkeypatch.setattr(rt, "KEPT", tmp_path)
+    first = rt.take_lock("k")
+    assert first is not None
+    assert rt.take_lock("k") is None
+    first.close()
+    assert rt.take_lock("k") is not None

@@ -441,6 +441,25 @@ band 17, fine 69 at about 624.66 MHz, 0.09 MHz above what the lane above measure
 (`signoff sim signoff/hakro_rx.toml model --corner tt`; the lane was not run again). At ss the ring bench on the
 new table gave a band step ratio of 0.246 at -40 C and 0.296 at 125 C against 0.333, with a cover of 100% at both.
 
+1.48 Ring tables measured over and over in CI
+---------------------------------------------
+
+The CI run of revision 0df7e4a was stopped at the 120-minute limit on a landing. On a clean clone here the same
+run took 144 minutes, of which the receiver's `signoff run` took 7106 s and the drawn ring's 1373 s. Most of it
+was the ring table of 1.47, which the ring bench, the model bench and each lane measured again at their own
+corner, about twenty times in all at 1045 to 1400 CPU s each, for nine distinct corners and temperatures. Each
+table run is now kept in build/ring_table under the digest of its deck, the netlist it reads and the table code,
+and a later bench that asks for the same run reads its frequencies back. The netlist is cut down to the ring,
+clk_buf, rx_bias and clk_load before the digest is taken, so the same circuit gives the same digest whichever
+bench's netlist it came from, and two different definitions of one cell fail the run. A bench that asks for a
+run while another makes it waits on the run's lock. The grid is now taken in four runs of 16 to 19 codes, four
+at a time, where it was two runs of 32 and 35 codes one after the other. At tt the table took 935 CPU s and
+about 5 minutes of wall time, and the model bench gave the same trained codes as before (band 17, fine 70,
+table error 0.139% against 0.140%). Run again with the table kept, the model bench took 155 CPU s against 1108 s
+(`signoff sim signoff/hakro_rx.toml model --corner tt`, twice). The model bench prints ring_runs_cpu_s, the CPU
+time of every table run its figures rest on, and ring_runs_kept_cpu_s, the part of it read back. CI now signs
+off the receiver first, so that the drawn ring's configuration reads back the tables of the ring bench.
+
 2. Run Times
 ============
 

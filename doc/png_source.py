@@ -72,11 +72,11 @@ def write_source(path, text):
     path.write_bytes(b"".join(kept))
 
 
-def main():
+def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("png", type=pathlib.Path)
     parser.add_argument("text", nargs="?", help="text to store; without it the stored text is printed")
-    args = parser.parse_args()
+    args = parser.parse_args(argv)
     try:
         if args.text is None:
             text = read_source(args.png)

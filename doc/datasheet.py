@@ -22,6 +22,7 @@ NETLISTS = {"schematic", "layout", "configured"}
 STATUS = re.compile(r"(met|missed|not measured)(?: on the (?:schematic|layout|extracted layout|model))?"
                     r"( \(stretch\))?")
 LIMIT_PART = re.compile(r"at (least|most) (\S+)")
+LIST_MARK = re.compile(r"([-+*•]|\d+[.)]|[a-zA-Z#][.)]|\((\d+|[a-zA-Z#]|[ivxlcdm]+|[IVXLCDM]+)\))(\s|$)")
 
 # Benches whose figures do not come from simulated cells, by name. Every
 # other bench takes its source from its cell list and the [[cell]] entries.
@@ -338,7 +339,8 @@ def build_rows(config, table, values, revision, pending):
         rows.append({
             "name": spec["name"], "title": line["Row"], "limit": line["Limit"], "unit": unit,
             "spec": spec, "state": line["state"], "stretch": line["stretch"], "entries": entries,
-            "bench": bench, "bench_exists": bench in config["benches"], "source": source, "config": config["name"], "revision": revision,
+            "bench": bench, "bench_exists": bench in config["benches"], "source": source,
+            "config": config["name"], "revision": revision,
             "specification": spec["origin"].name.endswith(".limits.toml"),
             "pending": pending.get(key),
             "typical": [corner["name"] for corner in config["corners"] if corner.get("process") == "tt"],
@@ -396,7 +398,9 @@ def run_text(row):
 def escape(text):
     text = re.sub(r"([\\*`|])", r"\\\1", text)
     text = re.sub(r"_(?=\s|$|[,.;:)])", r"\\_", text)
-    if re.match(r"([-+*•]|\d+[.)]|[a-zA-Z#][.)]|\(\w+\))(\s|$)", text) or re.fullmatch(r"[^\w\s\\]+", text):
+    # A cell that starts like a list item or is all punctuation would not
+    # stay a paragraph.
+    if LIST_MARK.match(text) or re.fullmatch(r"[^\w\s\\]+", text):
         text = "\\" + text
     return text
 
@@ -435,12 +439,16 @@ def corner_title(corner):
     return f"{corner['name']} ({corner['vdd']:.2f} V, {corner['temp']:g} °C)"
 
 
+def title_lines(row):
+    return [row["title"]] if row["title"] == row["name"] else [row["title"], f"({row['name']})"]
+
+
 def rows_table(rows, config):
     corners = config["corners"]
     header = ["Row", "Limit"] + [corner_title(corner) for corner in corners] + ["Unit", "Run", "Source", "Status"]
     body = []
     for row in rows:
-        body.append([row["title"], row["limit"]] + [corner_lines(row, corner["name"]) for corner in corners]
+        body.append([title_lines(row), row["limit"]] + [corner_lines(row, corner["name"]) for corner in corners]
                     + [row["unit"] or "–", run_text(row), row["source"], status_text(row)])
     widths = [24, 9] + [10] * len(corners) + [6, 10, 10, 8]
     return list_table(header, body, widths)
@@ -453,9 +461,9 @@ def unmet_table(rows):
     body = []
     for row in unmet:
         reason = row["pending"] or "no entry in the pending list"
-        body.append([row["name"], status_text(row), reason])
+        body.append([title_lines(row), status_text(row), reason])
     return (paragraph("The rows that are not met are listed below with the reason that the pending list gives.")
-            + list_table(["Row", "Status", "Pending reason"], body, [20, 12, 68]))
+            + list_table(["Row", "Status", "Pending reason"], body, [30, 12, 58]))
 
 
 def sample_table(rows):
@@ -734,7 +742,7 @@ DIAGRAM = r"""
  pad_p ─┬─ rx_term ─┬─ rx_amp ─ rx_buf ─┬─ sampler d0 at 0°   ─┐
  pad_n ─┘  (100 Ω)  │  (n+p pairs)      ├─ sampler e0 at 90°  ─┤
                     │                   ├─ sampler d1 at 180° ─┼─ deser ─ q[15:0] ─ rx_logic ─ data[15:0]
- iref ─ rx_bias ────┘                   └─ sampler e1 at 270° ─┘  4 x 1:4   156.25 MHz            78.125 MHz
+ iref ─ rx_bias ────┘                   └─ sampler e1 at 270° ─┘          (156.25 MHz)         (78.125 MHz)
 
  ring (4 stages, band[4:0], fine[6:0], pup, pdn, kp) ─ clk_buf x8 ─ 0°, 90°, 180° and 270° sampler clocks
  0° phase ─ clk_div ─ ck312, ck156, ck78 ─ deser, rx_logic
@@ -790,18 +798,41 @@ def conditions_section(config, rows):
 
 
 def sources_section(configs, revision):
+    extracted = sorted({name for config in configs for name, cell in config["cells"].items() if "extracted" in cell})
     lines = paragraph(
         f"Every figure comes from one bench of a sign-off configuration in the run of revision {revision}. "
-        "A bench whose cell list holds the ring simulates the ring's extracted layout (capacitance only, "
-        "parallel fingers joined) in place of its schematic, with the other cells as schematics carrying "
-        "junction areas and estimated wire loads. The model bench measures the blocks at the corner and "
-        "gives its figures from the real-number model built on them. The table lists each bench with its "
-        "source.")
+        f"A bench whose cell list holds {' or '.join(extracted)} simulates its extracted layout in place of "
+        "its schematic, and the other cells are schematics carrying junction areas and estimated wire loads. "
+        "The model bench measures the blocks at the corner and gives its figures from the real-number model "
+        "built on those measurements. The table lists each bench with its source.")
     return lines + source_table(configs, revision)
 
 
 def rows_section(rows, config, title_text):
     return paragraph(title_text) + rows_table(rows, config)
+
+
+# figure of the model bench, log it is printed in, meaning
+MODEL_ASSUMPTIONS = [
+    ("ber_bits",         "command.log",                "bits of the model run behind the estimate"),
+    ("rj_ui",            "model/model_error-rate.log", "random jitter that the estimate assumes (UI rms)"),
+    ("ring_jitter_ps",   "command.log",                "ring period jitter from the DAC's current noise (ps rms)"),
+    ("front_noise_mv",   "command.log",                "front-end noise at the sampler inputs, .noise (mV rms)"),
+    ("sampler_noise_mv", "command.log",                "sampler input noise, estimate (mV rms)"),
+]
+
+
+def model_assumptions(run, corner):
+    body = []
+    for name, log, meaning in MODEL_ASSUMPTIONS:
+        path = run / "spec" / "model" / corner / log
+        found = read_figures(path)
+        if name not in found:
+            raise DatasheetError(f"{path}: no {name}")
+        body.append([meaning, figure(found[name]), name])
+    return (paragraph(f"The noise and jitter that the model assumes at {corner}, and the bits behind its "
+                      f"estimate, are listed below from the same model bench.")
+            + list_table(["Assumption", "Value", "Figure"], body, [60, 15, 25]))
 
 
 def lane_figures(rows, corner, names):
@@ -876,11 +907,12 @@ def write_sheet(runs, revision, output, pending_path, configs_given=None, missin
 
     lines += section("Eye at the Slow Corner")
     lines += paragraph("The lane bench carries PRBS7 through the channel with both aggressors running their own "
-                       "PRBS. Its figures at the slow corner (ss) are listed below. The eye is taken over the compared "
-                       "bits only, so it proves no error rate.")
+                       "PRBS. Its figures at the slow corner (ss) are listed below. The eye is measured over the "
+                       "compare window, which opens 32 bits after the lock indication and holds a few hundred "
+                       "bits, so it proves no error rate.")
     lines += lane_figures(receiver_rows, "ss", ["eye_height", "eye_width", "pad_eye_height", "prbs7_errors",
                                                 "prbs7_bits_compared", "model_eye_agreement"])
-    lines += image("eye_ss.png", "Eye at the sampler inputs at the slow corner, over the compared bits.",
+    lines += image("eye_ss.png", "Eye at the sampler inputs at the slow corner over the compare window.",
                    folder, missing_images)
 
     lines += section("Error Rate Estimate and Bathtub")
@@ -891,6 +923,7 @@ def write_sheet(runs, revision, output, pending_path, configs_given=None, missin
                        "at the slow corner (ss) are listed below.")
     lines += lane_figures(receiver_rows, "ss", ["error_rate_estimate", "model_wander", "model_wander_jitter",
                                                 "lock_time"])
+    lines += model_assumptions(pathlib.Path(runs[0]), "ss")
     lines += image("bathtub_ss.png", "Estimated error rate against a shift of the sampling instant at the "
                    "slow corner.", folder, missing_images)
 

@@ -51,8 +51,9 @@ def test_known_rows():
     body = datasheet.rows_table(rows, config)
     assert body[:4] == [".. list-table::", "   :header-rows: 1", "   :widths: 24 9 10 10 10 6 10 10 8", ""]
     assert body[6:9] == ["     - tt (1.80 V, 25 °C)", "     - ss (1.71 V, 125 °C)", "     - ff (1.89 V, -40 °C)"]
-    assert entry(body, "eye height at the sampler inputs") == [
-        "   * - eye height at the sampler inputs",
+    assert entry(body, "| eye height at the sampler inputs") == [
+        "   * - | eye height at the sampler inputs",
+        "       | (eye_height)",
         "     - at least 150",
         "     - not run",
         "     - 212.5",
@@ -62,8 +63,9 @@ def test_known_rows():
         "     - extracted ring and schematic",
         "     - met",
     ]
-    assert entry(body, "amplifier gain at 625 MHz") == [
-        "   * - amplifier gain at 625 MHz",
+    assert entry(body, "| amplifier gain at 625 MHz") == [
+        "   * - | amplifier gain at 625 MHz",
+        "       | (amp_gain)",
         "     - at least 2",
         "     - | 4.5 at -40 °C",
         "       | 3 at 125 °C",
@@ -122,8 +124,9 @@ def test_unmet_rows_give_their_reasons():
     body = datasheet.unmet_table(rows)
     assert entry(body, "flow_route_violations") == [
         "   * - flow_route_violations", "     - not measured", "     - the flow script is not built"]
-    assert entry(body, "model_wander") == [
-        "   * - model_wander", "     - missed", "     - no entry in the pending list"]
+    assert entry(body, "| sampling-phase wander in tracking") == [
+        "   * - | sampling-phase wander in tracking", "       | (model_wander)", "     - missed",
+        "     - no entry in the pending list"]
 
 
 # ------------------------------------------------------------------------------
@@ -253,6 +256,9 @@ def test_command_log_with_a_stray_line_fails(tmp_path):
     ("-40 °C", "-40 °C"),
     ("1. first", "\\1. first"),
     ("a|b*c", "a\\|b\\*c"),
+    ("(a) first", "\\(a) first"),
+    ("(ii) second", "\\(ii) second"),
+    ("(eye_height)", "(eye_height)"),
 ])
 def test_escape(text, escaped):
     assert datasheet.escape(text) == escaped

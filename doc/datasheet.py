@@ -234,13 +234,21 @@ def bench_source(config, name):
     return label, extracted, schematic
 
 
-def limit_text(spec):
-    parts = []
-    if "min" in spec:
-        parts.append(f"at least {spec['min']:g}")
-    if "max" in spec:
-        parts.append(f"at most {spec['max']:g}")
-    return ", ".join(parts)
+def check_netlists(config, run, rows):
+    """Hold the extracted cells of each bench's runs to the configuration's."""
+    for bench in sorted({row["bench"] for row in rows if row["entries"]}):
+        if bench not in config["benches"]:
+            continue
+        _, extracted, _ = bench_source(config, bench)
+        folders = sorted(path for path in (run / "spec" / bench).glob("*") if path.is_dir())
+        if not folders:
+            raise DatasheetError(f"{run / 'spec' / bench}: no run folders of bench {bench}")
+        for folder in folders:
+            text = read_text(folder / "cells.spice")
+            found = re.findall(r"^\* (\w+), extracted by ", text, re.M)
+            if sorted(found) != sorted(extracted):
+                raise DatasheetError(f"{folder / 'cells.spice'}: extracted cells {found or 'none'}, but the "
+                                     f"configuration gives {extracted or 'none'}")
 
 
 def parse_limit(text, where):
@@ -857,6 +865,8 @@ def write_sheet(runs, revision, output, pending_path, configs_given=None, missin
     pending = read_pending(pending_path)
     rows_by_config = [build_rows(config, table, values, revision, pending)
                       for config, (_, table, values) in zip(configs, tables)]
+    for config, (run, _, _), rows in zip(configs, tables, rows_by_config):
+        check_netlists(config, run, rows)
     receiver, receiver_rows = configs[0], rows_by_config[0]
     folder = pathlib.Path(output).parent / "img"
 

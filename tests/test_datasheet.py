@@ -119,6 +119,30 @@ def test_bench_without_cells_or_source_fails():
         datasheet.bench_source(config, "gone")
 
 
+def test_run_netlists_agree_with_the_configuration():
+    rows, config = rows_of()
+    datasheet.check_netlists(config, RUN, rows)
+
+
+@pytest.mark.parametrize("bench, old, new", [
+    ("lane/tt", "* ring, extracted by the project\n", ""),
+    ("amp/tt_temp_-40", "* rx_amp\n", "* rx_amp, extracted by the project\n"),
+])
+def test_run_netlist_against_the_configuration_fails(copy, bench, old, new):
+    path = copy / "runs" / "signoff" / "demo" / "spec" / bench / "cells.spice"
+    path.write_text(path.read_text().replace(old, new))
+    rows, config = rows_of(copy)
+    with pytest.raises(DatasheetError, match="extracted cells"):
+        datasheet.check_netlists(config, copy / "runs" / "signoff" / "demo", rows)
+
+
+def test_bench_without_run_folders_fails(copy):
+    shutil.rmtree(copy / "runs" / "signoff" / "demo" / "spec" / "sampler")
+    rows, config = rows_of(copy)
+    with pytest.raises(DatasheetError, match="no run folders of bench sampler"):
+        datasheet.check_netlists(config, copy / "runs" / "signoff" / "demo", rows)
+
+
 def test_unmet_rows_give_their_reasons():
     rows, _ = rows_of()
     body = datasheet.unmet_table(rows)

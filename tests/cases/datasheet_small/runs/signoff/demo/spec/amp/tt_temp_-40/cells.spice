@@ -1,0 +1,4 @@
+* The cells of bench amp
+* rx_amp
+.subckt rx_amp a b
+.ends

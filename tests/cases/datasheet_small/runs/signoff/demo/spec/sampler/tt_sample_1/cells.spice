@@ -1,0 +1,4 @@
+* The cells of bench sampler
+* sampler
+.subckt sampler a b
+.ends

@@ -87,17 +87,17 @@ def read_table(path):
         raise DatasheetError(f"{path}:2: not the header rule: {lines[1]!r}")
 
     rows = []
-    for number_, line in enumerate(lines[2:], start=3):
-        cells = table_cells(line, f"{path}:{number_}")
+    for line_number, line in enumerate(lines[2:], start=3):
+        cells = table_cells(line, f"{path}:{line_number}")
         if len(cells) != len(header):
-            raise DatasheetError(f"{path}:{number_}: {len(cells)} cells against {len(header)} columns")
+            raise DatasheetError(f"{path}:{line_number}: {len(cells)} cells against {len(header)} columns")
         row = dict(zip(header, cells))
         match = STATUS.fullmatch(row["Status"])
         if not match:
-            raise DatasheetError(f"{path}:{number_}: unknown status {row['Status']!r}")
+            raise DatasheetError(f"{path}:{line_number}: unknown status {row['Status']!r}")
         row["state"] = match.group(1)
         row["stretch"] = bool(match.group(2))
-        row["line"] = f"{path}:{number_}"
+        row["line"] = f"{path}:{line_number}"
         rows.append(row)
     if not rows:
         raise DatasheetError(f"{path}: the table has no rows")
@@ -140,24 +140,24 @@ def parse_where(text, where):
 def read_figures(path):
     """Lines 'name = number' of a bench's command.log."""
     found = {}
-    for number_, line in enumerate(read_text(path).splitlines(), start=1):
+    for line_number, line in enumerate(read_text(path).splitlines(), start=1):
         if not line.strip():
             continue
         match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
         if not match:
-            raise DatasheetError(f"{path}:{number_}: unparsed line {line!r}")
-        found[match.group(1)] = number(match.group(2), f"{path}:{number_}")
+            raise DatasheetError(f"{path}:{line_number}: unparsed line {line!r}")
+        found[match.group(1)] = number(match.group(2), f"{path}:{line_number}")
     return found
 
 
 def read_pending(path):
     entries = {}
-    for number_, line in enumerate(read_text(path).splitlines(), start=1):
+    for line_number, line in enumerate(read_text(path).splitlines(), start=1):
         if not line.strip():
             continue
         key, _, reason = line.strip().partition(" ")
         if not reason.strip():
-            raise DatasheetError(f"{path}:{number_}: pending entry {key!r} has no reason")
+            raise DatasheetError(f"{path}:{line_number}: pending entry {key!r} has no reason")
         entries[key] = reason.strip()
     return entries
 

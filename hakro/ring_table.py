@@ -668,28 +668,12 @@ def grid_sequences():
             [(band, 0) for band in lower]]
 
 
-def local_cubic(points, where):
-    """Value at where of the cubic through the four points nearest it, from {x: y}."""
-    if len(points) < 4:
-        raise RingTableError("a cubic needs four points")
-    nearest = sorted(sorted(points, key=lambda x: (abs(x - where), x))[:4])
-    total = 0.0
-    for x in nearest:
-        weight = 1.0
-        for other in nearest:
-            if other != x:
-                weight *= (where - other) / (x - other)
-        total += weight * points[x]
-    return total
-
-
 def table_from_grid(grid):
     """32 x 128 table in Hz from the grid's frequencies, {(band, fine): hz}.
 
-    Each band's ends come from a cubic in the period through the four nearest
-    grid bands, which is the measured value where the band is on the grid. Each band's fine curve is a quadratic in the fine
-    code through its ends, whose bow is taken at fine 64 on the shape bands and
-    is quadratic over the bands.
+    Each band's ends are measured. Each band's fine curve is a quadratic in
+    the fine code through its ends, whose bow is taken at fine 64 on the shape
+    bands and is quadratic over the bands.
     """
     needed = [code for codes in grid_sequences() for code in codes]
     missing = [code for code in needed if code not in grid]
@@ -699,10 +683,7 @@ def table_from_grid(grid):
         raise RingTableError("grid holds a non-finite or non-positive frequency")
 
     bands = np.arange(BAND_MAX + 1)
-    ends = {}
-    for fine in (0, FINE_MAX):
-        periods = {band: 1.0 / grid[(band, fine)] for band in GRID_BANDS}
-        ends[fine] = np.array([1.0 / local_cubic(periods, band) for band in bands])
+    ends = {fine: np.array([grid[(band, fine)] for band in bands], dtype=float) for fine in (0, FINE_MAX)}
 
     # bow of the fine curve above the straight line, as a share of the fine range
     middle = FINE_MID * (FINE_MAX - FINE_MID) / FINE_MAX ** 2

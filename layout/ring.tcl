@@ -399,8 +399,8 @@ proc stage {parent inp inn outp outn x top} {
 # the capacitors' straps, and each upper-plate track grows with its bit. The
 # node reaches the bank by one strap, so that its own load does not grow by
 # ten straps across the tracks.
-proc band {parent node x top} {
-    global nfet pfet size band_units band_cap field band_field_x track_x track_pitch generated cap_jobs
+proc band {parent node top} {
+    global nfet pfet size band_units band_cap field band_field_x track_x track_pitch generated
     lassign $size(switch) w l
     set start $top
 
@@ -542,7 +542,7 @@ proc floorplan {} {
     } {
         set y [stage $top_cell $inp $inn $outp $outn $x $y]
         foreach node $bands {
-            set y [band $top_cell $node $x $y]
+            set y [band $top_cell $node $y]
         }
     }
     set y [dac $top_cell $x $y]

@@ -342,18 +342,6 @@ def test_grid_holds_ends_and_shape_codes():
     assert {band for band, fine in codes if fine == rt.FINE_MID} == set(rt.SHAPE_BANDS)
 
 
-def test_local_cubic_is_exact_for_a_cubic():
-    points = {x: 2.0 - 0.5 * x + 0.1 * x ** 2 - 0.003 * x ** 3 for x in (0, 4, 8, 12, 16, 20)}
-    for where in (1, 5, 10, 19):
-        assert rt.local_cubic(points, where) == pytest.approx(2.0 - 0.5 * where + 0.1 * where ** 2
-                                                              - 0.003 * where ** 3, rel=1e-12)
-
-
-def test_local_cubic_needs_four_points():
-    with pytest.raises(rt.RingTableError):
-        rt.local_cubic({0: 1.0, 4: 2.0, 8: 3.0}, 2)
-
-
 def test_table_from_grid_recovers_a_smooth_ring():
     table = rt.table_from_grid(grid_of(smooth_hz))
     truth = smooth_table()

@@ -47,6 +47,8 @@ CHANNELS = {
     26: {},
     20: {"pkg_mm": 50, "kl_lane": 0.52, "kc_lane": 0.0, "die_r": 4.4},
 }
+# Longest package trace that signoff sim --at pkg_mm may set
+MAX_PKG_MM = 200
 
 # Lines of an ngspice log that void a lane. The last two mean that a
 # co-simulated loop lost step with the analog solver.
@@ -61,6 +63,7 @@ class Settings:
     victim_tail_a: float = TAIL_A
     data_delay_ui: float = 0.0
     data_ppm: float = 0.0
+    pkg_mm: float | None = None     # package trace; None keeps the channel's own length
 
     @property
     def ui_s(self):
@@ -78,7 +81,9 @@ class Settings:
 
     @property
     def channel(self):
-        return CHANNELS[self.crosstalk_db]
+        if self.pkg_mm is None:
+            return CHANNELS[self.crosstalk_db]
+        return {**CHANNELS[self.crosstalk_db], "pkg_mm": f"{self.pkg_mm:g}"}
 
 
 @dataclass(frozen=True)
@@ -566,7 +571,8 @@ def settings_from(args):
                         aggressor_phase_ui=0.0 if phase is None else phase,
                         victim_tail_a=TAIL_A if tail_ma is None else tail_ma * 1e-3,
                         data_delay_ui=0.0 if delay is None else delay,
-                        data_ppm=0.0 if ppm is None else ppm)
+                        data_ppm=0.0 if ppm is None else ppm,
+                        pkg_mm=optional_env("pkg_mm"))
     if not 0 <= settings.aggressor_phase_ui < 1:
         raise SystemExit(f"lane: aggressor phase {settings.aggressor_phase_ui} UI is outside 0 to 1")
     if not 0 < settings.victim_tail_a <= TAIL_A:
@@ -575,6 +581,11 @@ def settings_from(args):
         raise SystemExit(f"lane: data delay {settings.data_delay_ui} UI is outside 0 to 1")
     if not abs(settings.data_ppm) <= 5000:
         raise SystemExit(f"lane: far-end rate offset {settings.data_ppm} ppm is outside +-5000 ppm")
+    if settings.pkg_mm is not None:
+        if not 0 < settings.pkg_mm <= MAX_PKG_MM:
+            raise SystemExit(f"lane: package trace {settings.pkg_mm} mm is outside 0 to {MAX_PKG_MM} mm")
+        if "pkg_mm" in CHANNELS[settings.crosstalk_db]:
+            raise SystemExit(f"lane: the -{settings.crosstalk_db} dB channel sets its own package trace")
     return settings
 
 

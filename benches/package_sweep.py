@@ -230,11 +230,10 @@ def channel_loss(folder, pkg_mm):
     return channel_bench.figures(sparam.read_table(table))
 
 
-def model_at(corner, base, folder, pkg_mm, binary):
-    """Loss, pulses, training and error-rate estimate at one package length."""
+def model_at(corner, base, folder, pkg_mm, binary, result):
+    """Loss, pulses, training and error-rate estimate at one package length, filled into result."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    result = {"pkg_mm": pkg_mm}
     result["loss_db"], result["fext_db"] = channel_loss(folder / "channel", pkg_mm)
     dt_s, pulses = blocks.measure_pulses(corner, folder / "pulses", RATE_BPS, {"pkg_mm": f"{pkg_mm:g}"})
     params = length_params(base, folder / "params", dt_s, pulses, pkg_mm)
@@ -253,13 +252,8 @@ def model_at(corner, base, folder, pkg_mm, binary):
                   step_mhz_at_codes=model_bench.step_at(table, band, fine) / 1e6)
 
     bathtub = runs / "bathtub.txt"
-    try:
-        estimate = model_bench.run_model(binary, params, "error-rate",
-                                         {"ppm": PPM, "sj-uipp": SJ_UIPP, "sj-hz": SJ_HZ, "bathtub": bathtub},
-                                         runs)
-    except model_bench.BenchError as error:
-        result.update(passes=False, missed=[f"no error-rate estimate ({str(error).splitlines()[0]})"])
-        return result
+    estimate = model_bench.run_model(binary, params, "error-rate",
+                                     {"ppm": PPM, "sj-uipp": SJ_UIPP, "sj-hz": SJ_HZ, "bathtub": bathtub}, runs)
     for name, key in (("ber", "ber"), ("log10_ber", "log10_ber"), ("ber_bits", "ber_bits"),
                       ("eye_height_mv", "eye_smp_mv"), ("eye_height_worst_mv", "eye_smp_mv_worst"),
                       ("amp_eye_mv", "eye_amp_mv"), ("pad_eye_mv", "eye_pad_mv"), ("margin_mv", "margin_pad_mv"),
@@ -404,12 +398,22 @@ def write_doc(state, path=DOC):
         "A length passes when the model's eye height at the sampler inputs, the lower of the aligned and the worst "
         f"aggressor phase, is at least {EYE_LIMIT_MV:g} mV (the specification's row 2) and its estimated error "
         f"rate is below {BER_LIMIT:g} (row 6). The estimate is taken at +{PPM} and -{PPM} ppm under "
-        f"{SJ_UIPP:g} UIpp of {SJ_HZ / 1e6:g} MHz sinusoidal jitter, with {params['rj_ps']:.3g} ps rms of random "
+        f"{SJ_UIPP:g} UIpp of {SJ_HZ / 1e6:g} MHz sinusoidal jitter. The model also assumes "
+        f"{params['rj_ps']:.3g} ps rms of random jitter, {params['ring_jitter_ps']:.3g} ps rms of ring period "
         f"jitter, {params['sampler_noise_mv']:.3g} mV rms of sampler noise, {params['front_noise_mv']:.3g} mV "
-        f"rms of front-end noise and sampler offsets of {params['offset_mv']:g} mV. The model's eye width is the "
+        f"rms of front-end noise and sampler offsets of {params['offset_mv']:g} mV, the untrimmed limit, "
+        "against the eye. The model's eye width is the "
         f"opening of its bathtub below {BER_LIMIT:g}. The specification's 0.5 UI eye width applies to the "
         "transistor lane, so the model's width is reported and not judged.",
         "",
+    ]
+    again = next((item for item in results if item["pkg_mm"] == present and "eye_height_mv" in item), None)
+    base = state.get("model_run_figures", {})
+    if again is not None and base.get("eye_height_mv") is not None:
+        lines += [f"At {present:g} mm the sweep gives {again['eye_height_mv']:.1f} mV of sampler eye and an "
+                  f"estimate of {again['ber']:.3g}, against {base['eye_height_mv']:.1f} mV and "
+                  f"{base['ber']:.3g} from the model run whose blocks it reuses.", ""]
+    lines += [
         "2. Results",
         "==========",
         "",
@@ -419,7 +423,7 @@ def write_doc(state, path=DOC):
     ]
     rows = []
     for item in results:
-        rows.append([f"{item['pkg_mm']:g}", number(item["loss_db"], ".2f"), number(item["fext_db"], ".1f"),
+        rows.append([f"{item['pkg_mm']:g}", number(item.get("loss_db"), ".2f"), number(item.get("fext_db"), ".1f"),
                      number(item.get("eye_height_mv"), ".0f"), number(item.get("eye_height_worst_mv"), ".0f"),
                      number(item.get("eye_width_ui"), ".2f"), number(item.get("ber"), ".2g"),
                      "pass" if item["passes"] else "fail: " + "; ".join(item["missed"])])
@@ -454,7 +458,7 @@ def write_doc(state, path=DOC):
                      "margin does not run out within it.")
     else:
         lines.append(f"The model's eye stays open up to {longest:g} mm, {longest - present:g} mm beyond the "
-                     f"present trace, and closes at {first_failing['pkg_mm']:g} mm "
+                     f"present trace, and fails at {first_failing['pkg_mm']:g} mm "
                      f"({'; '.join(first_failing['missed'])}). The margin therefore runs out between "
                      f"{longest:g} and {first_failing['pkg_mm']:g} mm on the model at {CORNER}.")
     lines.append("")
@@ -465,6 +469,7 @@ def write_doc(state, path=DOC):
 def assumptions(params_folder, rj_ui):
     found = model_params.read(params_folder)
     return {"rj_ps": rj_ui * found["ui_s"] * 1e12,
+            "ring_jitter_ps": float(found["ring_jitter_s"]) * 1e12,
             "sampler_noise_mv": float(found["sampler_noise_v"]) * 1e3,
             "front_noise_mv": float(found["front_noise_v"]) * 1e3,
             "offset_mv": float(np.max(np.abs(found["sampler_offset_v"]))) * 1e3}
@@ -475,7 +480,8 @@ def assumptions(params_folder, rj_ui):
 # ------------------------------------------------------------------------------
 def sweep_model(args, state):
     base_run = args.model_run.resolve() if args.model_run else model_run(args.out / "model_run").resolve()
-    check_model_run(base_run)
+    found = check_model_run(base_run)
+    state["model_run_figures"] = {name: found.get(name) for name in ("eye_height_mv", "ber")}
     state["model_run"] = str(base_run.relative_to(ROOT) if base_run.is_relative_to(ROOT) else base_run)
     corner = corner_of(base_run)
     # decks run here, outside signoff sim, still need the run's .spiceinit
@@ -489,7 +495,13 @@ def sweep_model(args, state):
     for pkg_mm in lengths(state["present_mm"], args.step, args.max):
         say(f"model at pkg_mm = {pkg_mm:g}")
         folder = args.out / f"model_{pkg_mm:g}mm"
-        result = model_at(corner, base_run / "params", folder, pkg_mm, binary)
+        result = {"pkg_mm": pkg_mm}
+        # A length that the pulse bench or the harness cannot take ends the
+        # sweep as a failed length, with the reason in the table.
+        try:
+            model_at(corner, base_run / "params", folder, pkg_mm, binary, result)
+        except (blocks.BlockError, model_bench.BenchError, sparam.SimulationError) as error:
+            result.update(passes=False, missed=[f"not run on the model ({str(error).splitlines()[0]})"])
         if result.get("trained_lock") == 1:
             write_codes(result, corner, folder)
         state["results"].append(result)

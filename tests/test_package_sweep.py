@@ -248,7 +248,8 @@ def sweep_state():
 
     return {"present_mm": 30.0, "step_mm": 10.0, "max_mm": 200.0, "out": "build/package", "revision": "abc1234",
             "model_run": "build/package/model_run/spec/model/tt",
-            "params": {"rj_ps": 6.4, "sampler_noise_mv": 1.1, "front_noise_mv": 0.4, "offset_mv": 35.0},
+            "model_run_figures": {"eye_height_mv": 250.0, "ber": 1e-40},
+            "params": {"rj_ps": 6.4, "ring_jitter_ps": 1.0, "sampler_noise_mv": 1.1, "front_noise_mv": 0.4, "offset_mv": 35.0},
             "results": [result(40.0, 180.0, 1e-30), result(30.0, 250.0, 1e-40), result(50.0, 120.0, 1e-9)],
             "lanes": {"30": {"complete": True, "errors": 0.0, "bits_compared": 254.0, "eye_height_mv": 300.0,
                              "eye_width_ui": 0.7, "pad_eye_height_mv": 200.0, "run": "build/package/lane_30mm"},
@@ -262,5 +263,6 @@ def test_document_names_its_generator_and_the_margin(tmp_path):
     assert "abc1234" in text.splitlines()[0]
     assert "runs out between 40 and 50 mm" in text
     assert "0 in 254" in text and "not finished" in text
+    assert "250.0 mV and 1e-40 from the model run" in text
     rows = [line for line in text.splitlines() if line.startswith("   * - ") and line[7].isdigit()]
     assert [row.split()[-1] for row in rows[:3]] == ["30", "40", "50"]

@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import channel_bench  # noqa: E402
+from lane_sweep import figures  # noqa: E402
 from hakro import blocks, model_bench, model_params, sparam  # noqa: E402
 
 CONFIG = "signoff/hakro_rx.toml"
@@ -35,7 +36,6 @@ SJ_UIPP = 0.3
 SJ_HZ = 1e6
 PPM = 300
 
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 LANE_FIGURES = ("errors", "bits_compared", "eye_height_mv", "eye_width_ui", "pad_eye_height_mv",
                 "pad_eye_width_ui", "start_error_steps", "cpu_s")
 
@@ -159,19 +159,6 @@ def longest_passing(results):
             break
         longest = result["pkg_mm"]
     return longest
-
-
-def figures(text):
-    """Figures printed as 'name = number'; a garbled number fails."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise SweepError(f"garbled figure line {line.strip()!r}") from None
-    return found
 
 
 # ------------------------------------------------------------------------------

@@ -14,25 +14,12 @@ import channel_bench  # noqa: E402
 import lane  # noqa: E402
 import package_sweep  # noqa: E402
 from hakro import blocks, sparam  # noqa: E402
-
-
-def arguments(**values):
-    defaults = dict(rate=1.25e9, crosstalk_db=26, aggressor_phase=None, victim_tail_ma=None, data_delay=None,
-                    data_ppm=None)
-    defaults.update(values)
-    return type("Arguments", (), defaults)
+from test_lane import arguments, deck_text  # noqa: E402
 
 
 def clear(monkeypatch):
     for name in ("AGGRESSOR_PHASE", "VICTIM_TAIL", "DATA_DELAY", "DATA_PPM", "PKG_MM"):
         monkeypatch.delenv(f"SIGNOFF_{name}", raising=False)
-
-
-def lane_deck(tmp_path, settings):
-    where = {"header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice", "vdd": 1.8,
-             "vdd_tx": 1.8, "name": "tt"}
-    deck, _ = lane.write_deck(where, tmp_path, lane.StartCodes(12, 64, 625e6, 0.35e6), settings, 40e-9)
-    return deck.read_text()
 
 
 def channel_line(text):
@@ -48,8 +35,8 @@ def test_default_deck_is_unchanged(tmp_path, monkeypatch):
     clear(monkeypatch)
     settings = lane.settings_from(arguments())
     assert settings.pkg_mm is None
-    assert lane_deck(tmp_path, settings) == lane_deck(tmp_path, lane.Settings())
-    assert channel_line(lane_deck(tmp_path, settings)).endswith(" channel ")
+    assert deck_text(tmp_path, settings)[0] == deck_text(tmp_path, lane.Settings())[0]
+    assert channel_line(deck_text(tmp_path, settings)[0]).endswith(" channel ")
 
 
 def test_deck_carries_the_given_length(tmp_path, monkeypatch):
@@ -57,9 +44,9 @@ def test_deck_carries_the_given_length(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_PKG_MM", "60")
     settings = lane.settings_from(arguments())
     assert settings.pkg_mm == pytest.approx(60)
-    assert channel_line(lane_deck(tmp_path, settings)).endswith(" channel pkg_mm=60")
+    assert channel_line(deck_text(tmp_path, settings)[0]).endswith(" channel pkg_mm=60")
     monkeypatch.setenv("SIGNOFF_PKG_MM", "42.5")
-    assert channel_line(lane_deck(tmp_path, lane.settings_from(arguments()))).endswith(" pkg_mm=42.5")
+    assert channel_line(deck_text(tmp_path, lane.settings_from(arguments()))[0]).endswith(" pkg_mm=42.5")
 
 
 @pytest.mark.parametrize("value", ["sixty", "0", "-30", "250", "nan"])
@@ -214,12 +201,6 @@ def test_longest_passing_in_either_order(flags, longest):
     results = [{"pkg_mm": 30.0 + 10 * index, "passes": flag} for index, flag in enumerate(flags)]
     assert package_sweep.longest_passing(results) == longest
     assert package_sweep.longest_passing(results[::-1]) == longest
-
-
-def test_figures_fail_on_a_garbled_line():
-    assert package_sweep.figures("errors = 0\nnote\neye_height_mv = 212.5\n") == {"errors": 0, "eye_height_mv": 212.5}
-    with pytest.raises(package_sweep.SweepError):
-        package_sweep.figures("errors = none\n")
 
 
 def test_corner_of_a_run_folder(tmp_path):

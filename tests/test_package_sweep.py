@@ -225,7 +225,8 @@ def sweep_state():
     def result(pkg_mm, eye_mv, ber):
         passes, missed = package_sweep.verdict(eye_mv, ber)
         return {"pkg_mm": pkg_mm, "loss_db": 4.0, "fext_db": -26.0, "eye_height_mv": eye_mv,
-                "eye_height_worst_mv": eye_mv, "eye_width_ui": 0.6, "ber": ber, "passes": passes, "missed": missed}
+                "eye_height_worst_mv": eye_mv, "eye_width_ui": 0.6, "ber": ber, "ber_bits": 10003.0,
+                "pad_eye_mv": 200.0, "passes": passes, "missed": missed}
 
     return {"present_mm": 30.0, "step_mm": 10.0, "max_mm": 200.0, "out": "build/package", "revision": "abc1234",
             "model_run": "build/package/model_run/spec/model/tt",

@@ -435,11 +435,13 @@ def write_doc(state, path=DOC):
             if lane.get("complete"):
                 rows.append([f"{pkg_mm:g}", f"{lane['errors']:g} in {lane['bits_compared']:g}",
                              number(lane["eye_height_mv"], ".0f"), number(lane["eye_width_ui"], ".2f"),
-                             number(lane["pad_eye_height_mv"], ".0f"), lane["run"]])
+                             number(lane["pad_eye_height_mv"], ".0f"), number(lane.get("eye_height_error_pct"), ".1f"),
+                             lane["run"]])
             else:
-                rows.append([f"{pkg_mm:g}", "not finished", "", "", "", lane.get("reason", "")])
+                rows.append([f"{pkg_mm:g}", "not finished", "", "", "", "", lane.get("reason", "")])
         lines += table(["pkg_mm (mm)", "Errors in bits compared", "Sampler eye height (mV)",
-                        "Sampler eye width (UI)", "Pad eye height (mV)", "Run"], rows, [8, 14, 10, 10, 10, 40])
+                        "Sampler eye width (UI)", "Pad eye height (mV)", "Model sampler eye error (%)", "Run"],
+                       rows, [8, 12, 10, 10, 10, 10, 40])
         lines.append("")
     else:
         lines += ["The transistor lane was not run by this sweep.", ""]
@@ -455,6 +457,13 @@ def write_doc(state, path=DOC):
                      f"present trace, and fails at {first_failing['pkg_mm']:g} mm "
                      f"({'; '.join(first_failing['missed'])}). The margin therefore runs out between "
                      f"{longest:g} and {first_failing['pkg_mm']:g} mm on the model at {CORNER}.")
+    finished = [pkg_mm for pkg_mm, lane in sorted(lanes.items()) if lane.get("complete")]
+    if finished:
+        names = [f"{pkg_mm:g}" for pkg_mm in finished]
+        listed = names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+        lines += ["", f"The transistor lane ran at {listed} mm. Its few "
+                  "hundred compared bits prove no low error rate, so the length at which the margin runs out is "
+                  "the model's."]
     lines.append("")
     pathlib.Path(path).write_text("\n".join(lines))
     return path

@@ -244,7 +244,8 @@ def model_at(corner, base, folder, pkg_mm, binary, result):
     for name, key in (("ber", "ber"), ("log10_ber", "log10_ber"), ("ber_bits", "ber_bits"),
                       ("eye_height_mv", "eye_smp_mv"), ("eye_height_worst_mv", "eye_smp_mv_worst"),
                       ("amp_eye_mv", "eye_amp_mv"), ("pad_eye_mv", "eye_pad_mv"), ("margin_mv", "margin_pad_mv"),
-                      ("noise_pad_uv", "noise_pad_uv"), ("rj_ui", "rj_ui"), ("wander_uipp", "wander_uipp")):
+                      ("noise_pad_uv", "noise_pad_uv"), ("rj_ui", "rj_ui"), ("wander_uipp", "wander_uipp"),
+                      ("decision_errors", "model_decision_errors"), ("decisions", "ber_bits_all")):
         result[name] = estimate[key]
     result["eye_width_ui"] = bathtub_width(*read_bathtub(bathtub))
     eye_mv = min(result["eye_height_mv"], result["eye_height_worst_mv"])
@@ -411,7 +412,8 @@ def write_doc(state, path=DOC):
     ]
     if counts:
         lines.append(f"Each error-rate estimate is extrapolated from {min(counts):.0f} to {max(counts):.0f} "
-                     "decisions at its worst aggressor phase and offset.")
+                     "decisions at its worst aggressor phase and offset. The decision errors are the model's own "
+                     "wrong decisions over every phase and offset of the estimate, noise included.")
     lines.append("")
     rows = []
     for item in results:
@@ -419,10 +421,11 @@ def write_doc(state, path=DOC):
                      number(item.get("pad_eye_mv"), ".0f"),
                      number(item.get("eye_height_mv"), ".0f"), number(item.get("eye_height_worst_mv"), ".0f"),
                      number(item.get("eye_width_ui"), ".2f"), number(item.get("ber"), ".2g"),
+                     f"{item['decision_errors']:g} in {item['decisions']:g}" if "decisions" in item else "",
                      "pass" if item["passes"] else "fail: " + "; ".join(item["missed"])])
     lines += table(["pkg_mm (mm)", "Loss (dB)", "FEXT (dB)", "Pad eye height (mV)", "Sampler eye height (mV)",
-                    "Sampler eye height, worst phase (mV)", "Eye width (UI)", "BER estimate", "Result"], rows,
-                   [7, 7, 7, 9, 9, 11, 8, 9, 33])
+                    "Sampler eye height, worst phase (mV)", "Eye width (UI)", "BER estimate",
+                    "Decision errors", "Result"], rows, [7, 7, 7, 9, 9, 11, 8, 9, 10, 28])
     lines.append("")
 
     lines += ["3. Transistor Lane", "==================", ""]

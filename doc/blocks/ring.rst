@@ -51,17 +51,17 @@ While en is low, an nMOS pulls p0 to vss and a pMOS pulls p180 to vdd, so stage 
 cannot rest in the common-mode latch. The pull-up is fed from vdd because vtop is current-limited, and a pull-up
 from vtop lost the fight with stage 1 and left both outputs low. Both start devices take en restored on vdd.
 
-clk_buf is two inverters on vdd. A ring node swings from 0 V only to vtop, and at 125 C a standard input pMOS stays
-half on at the top of that swing, so the first inverter's output falls late and slowly against it. The input
-inverter therefore has a high-Vt pMOS (8 um), which is nearly off at the top of the swing, and a low-Vt nMOS (10
-um), which pulls its output down while the ring node is still rising. The pMOS is as wide as the falling clock edge
-needs. The output inverter (pMOS 18 um, nMOS 7 um) drives one clk_load. With a standard 5 um pMOS and an 8 um nMOS
-at the input, the rising edge took 63.6 ps at ff and 63.3 ps at ff_hot_low at 125 C, against the 60 ps of the
-architecture. With the present sizes the edges at tt, ss, ff and ff_hot_low, at -40 and 125 C, rise in 38.3 to 53.0
-ps and fall in 34.3 to 52.1 ps (ring_quad on the extracted ring, `signoff sim signoff/hakro_rx.toml ring_quad
---corner CORNER`, and benches/crossings.toml for ff_hot_low). The wider input gate slows the band ends by 0.8 to
-1.6% against the CI run of 0f941bf, and band 31 at ff and -40 C now starts at 578.9 MHz (band cover bench on the
-extracted ring).
+clk_buf is two inverters on vdd. A ring node swings from 0 V only to vtop, and at 125 C a standard input pMOS
+stays half on at the top of that swing, so the first inverter's output falls late and slowly against it. The
+input inverter therefore has a high-Vt pMOS (8 um), which is nearly off at the top of the swing, and a low-Vt
+nMOS (10 um), which pulls its output down while the ring node is still rising. The pMOS is as wide as the
+falling clock edge needs. The output inverter (pMOS 18 um, nMOS 7 um) drives one clk_load. With a standard 5 um
+pMOS and an 8 um nMOS at the input, the rising edge took 63.6 ps at ff and 63.3 ps at ff_hot_low at 125 C,
+against the 60 ps of the architecture. With the present sizes the edges at tt, ss, ff and ff_hot_low, at -40 and
+125 C, rise in 38.3 to 53.0 ps and fall in 34.3 to 52.1 ps (ring_quad on the extracted ring, `signoff sim
+signoff/hakro_rx.toml ring_quad --corner CORNER`, and benches/crossings.toml for ff_hot_low). The wider input
+gate slows the band ends by 0.8 to 1.6% against the CI run of 0f941bf, and band 31 at ff and -40 C now starts at
+578.9 MHz (band cover bench on the extracted ring).
 
 The subcircuit clk_load (cells/clk_load.sp) holds the gate area of one sampler clock pin and
 one deserialiser phase pin with 12 fF of route. It loads the odd phases in hakro_rx.sp and every phase in the ring

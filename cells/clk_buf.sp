@@ -6,9 +6,8 @@
 * ------------------------------------------------------------------------------
 * Input inverter
 * ------------------------------------------------------------------------------
-* The ring node rises only to vtop, about 1.06 to 1.17 V at 125 C on a supply of
-* up to 1.89 V. A standard pMOS here stays half on at the top of the swing, so mid
-* falls late and slowly against it and the crowbar current grows.
+* The ring node rises only to vtop, far below vdd at 125 C. A standard pMOS here
+* stays half on at the top of the swing, so mid falls late and slowly against it.
 * high Vt so that it is nearly off at the top of the ring swing, 8 um to lift mid in time
 Xmp1  mid  in   vdd  vdd  sky130_fd_pr__pfet_01v8_hvt  w=8    l=0.15  ad=2.32   as=2.32   pd=16.58  ps=16.58
 * low Vt and 10 um so that mid falls while the ring node is still rising

@@ -460,6 +460,33 @@ table error 0.139% against 0.140%). Run again with the table kept, the model ben
 time of every table run its figures rest on, and ring_runs_kept_cpu_s, the part of it read back. CI now signs
 off the receiver first, so that the drawn ring's configuration reads back the tables of the ring bench.
 
+1.49 Clock buffer edges at 125 C
+--------------------------------
+
+On the extracted ring the clk_buf outputs rose in 63.6 ps at ff and 125 C and 63.3 ps at ff_hot_low against the
+architecture's 60 ps, and in 56 to 57 ps at tt and ss. At 125 C a ring node tops out at vtop, 1.06 to 1.17 V, on
+a supply of up to 1.89 V, so the standard input pMOS stayed on at the top of the swing. The first inverter's
+output crossed half supply only when the node had fallen back to about 0.9 V, and the same pMOS drew crowbar
+current for half of each cycle. Three changes were run with ring_quad at every corner and both temperature ends,
+and at ff_hot_low (extracted ring, `signoff sim signoff/hakro_rx.toml ring_quad --corner CORNER --at temp=T`):
+
+- A low-Vt input nMOS of 12 um beside the 5 um standard pMOS brought every edge under 60 ps (53.0 ps rise at
+  ff_hot_low, 56.1 ps fall at ss and 125 C) but kept the half-on pMOS, and the eight buffers drew 1.98 mA at ff
+  and 125 C against 1.78 mA. It was dropped.
+- An input pMOS of 3 / 0.3 um fought the nMOS less, and the rise just met 60 ps (59.4 ps at ff_hot_low), but it
+  could no longer charge the output stage's 25 um of gate, and the fall took 67.5 to 89.2 ps at every point but
+  ff and -40 C. It was dropped.
+- An output pMOS of 24 um left the late first inverter as it was and loaded it more. The rise stayed at 62.3 ps
+  at ff and 125 C. It was dropped.
+
+The kept buffer has a high-Vt input pMOS of 8 um, which is nearly off at the top of the ring swing, and a low-Vt
+input nMOS of 10 um, which pulls the first inverter's output down while the node still rises. Its edges are 34.3
+to 53.0 ps at every corner, both temperature ends and ff_hot_low, the quarters are within 2.21 to 3.58 ps, and the
+eight buffers draw 0.81 mA at tt and 25 C against 2.0 mA. The input gate on each ring node grew from 13 to 18 um,
+and the band ends moved 0.8 to 1.6% lower (`signoff sim signoff/hakro_ring.toml ring`, ff at both ends and ss at
+both ends, cover 100% at each). Band 31 at ff and -40 C now starts at 578.9 MHz, 11.1 MHz below the cover, and
+the ring started in 1.67 ns at tt and -40 C and 5.07 ns at 125 C against 10.
+
 2. Run Times
 ============
 
@@ -918,4 +945,5 @@ proportional step (1745 to 1890 ppm) settled in 8.71 to 10.22 ns against 12.8, t
 band cover bench ran at ss_cold (cover 100%, fine step 0.4322 MHz, band step ratio 0.2277) and ff_hot_low
 (100%, 0.4108 MHz, 0.2152), with the frequency table of seven grid bands that 1.47 replaced. It was stopped at
 ff_rc_high, ss_rc_low and ss_rc_low_cold to leave the machine to the CI run, and was not run there. The clock
-buffer rose in 63.3 ps at ff_hot_low against the architecture's 60 ps (signoff/pending, clk_buf_edges).
+buffer rose in 63.3 ps at ff_hot_low against the architecture's 60 ps. With the clk_buf of 1.49 it rose in
+53.0 ps there and fell in 50.8 ps.

@@ -186,8 +186,8 @@ parallel units.
      - overpower stage 1 while en is low
    * - clk_buf
      - input inverter
-     - nMOS 8 / 0.15, pMOS 5 / 0.15
-     - threshold near the middle of the ring swing
+     - low-Vt nMOS 10 / 0.15, high-Vt pMOS 8 / 0.15
+     - pMOS nearly off at the top of the ring swing, which ends at vtop
    * - clk_buf
      - output inverter
      - nMOS 7 / 0.15, pMOS 18 / 0.15
@@ -510,7 +510,69 @@ band 15 and fine 64, except quad_error_ps, which is the worst of bands 0, 15 and
      - 2.0 (architecture)
 
 The 60 ps edge limit is taken from section 2 of the architecture and the 2.0 mA of the eight buffers from its
-section 3.4. Neither is a row of the specification. The edges miss 60 ps at 125 C, as section 8 describes.
+section 3.4. Neither is a row of the specification. The table above is from the schematic ring with the first
+clk_buf (standard input transistors), whose rise missed 60 ps at 125 C.
+
+The clk_buf of section 3 was then run on the extracted ring, as printed by `signoff sim signoff/hakro_rx.toml
+ring_quad --corner CORNER` and, for ff_hot_low (ff, 1.71 V), by `signoff sim benches/crossings.toml ring_quad
+--corner ff_hot_low`. The next table gives its edges, with the rise of the first clk_buf on the same extracted
+ring for comparison.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13
+
+   * - Corner, temperature
+     - clk_rise_ps
+     - clk_fall_ps
+     - quad_error_ps
+     - clk_buf_ma
+     - first clk_buf rise (ps)
+   * - tt, -40 C
+     - 38.3
+     - 36.2
+     - 3.07
+     - 0.81
+     - 44.7
+   * - tt, 125 C
+     - 50.5
+     - 48.4
+     - 2.72
+     - 0.96
+     - 57.1
+   * - ss, -40 C
+     - 43.8
+     - 41.8
+     - 3.58
+     - 0.72
+     - 46.8
+   * - ss, 125 C
+     - 50.0
+     - 52.1
+     - 2.93
+     - 0.72
+     - 56.1
+   * - ff, -40 C
+     - 38.8
+     - 34.3
+     - 2.62
+     - 0.98
+     - 45.6
+   * - ff, 125 C
+     - 52.1
+     - 48.1
+     - 2.34
+     - 1.55
+     - 63.6
+   * - ff_hot_low, 125 C
+     - 53.0
+     - 50.8
+     - 2.21
+     - 1.04
+     - 63.3
+
+The input gate width on each ring node grew from 13 to 18 um, which moved the band ends 0.8 to 1.6% lower on the
+extracted ring (section 5 of the ring layout document gives the cover).
 
 At 125 C the worst start is always a ring on the ramped supply, which needs 2.1 to 3.8 ns after enable against
 1.1 to 1.5 ns from the operating point. Every stage still holds its swing within the 10 ns limit.
@@ -653,12 +715,5 @@ ramp is slowest at ff_hot_low (3.855 ns). The cause of the slower settling at ff
 8. Open Items
 =============
 
-The clock edges exceed the 60 ps of the architecture at 125 C. The rise at the clk_buf output is 65 ps at ss,
-68 ps at tt, 82 ps at ff and 78 ps at ff_hot_low. At ff and 125 C the ring swings from 0 to 0.97 V (vtop is about
-0.93 V) on a 1.89 V supply, so the input pMOS of clk_buf stays on against its nMOS. The first inverter then takes
-about 300 ps to pull its output from 1.7 V to 0.19 V, and the eight buffers draw 1.91 mA against the 2.0 mA
-budget. These figures are from the ff ring_quad deck run by hand with the ring node, vtop and the first inverter
-output saved. A clk_buf whose input stage follows the ring swing is needed, and it has not been designed.
-
-The DAC headroom has not been checked by a bench of its own. The ring is not drawn, so every figure here is from
-the schematic.
+The DAC headroom has not been checked by a bench of its own. The figures of this document are from the schematic
+ring unless a table says otherwise. The drawn ring's own figures are in the ring layout document.

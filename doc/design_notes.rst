@@ -487,6 +487,26 @@ and the band ends moved 0.8 to 1.6% lower (`signoff sim signoff/hakro_ring.toml 
 both ends, cover 100% at each). Band 31 at ff and -40 C now starts at 578.9 MHz, 11.1 MHz below the cover, and
 the ring started in 1.67 ns at tt and -40 C and 5.07 ns at 125 C against 10.
 
+1.50 A filtered DAC reference, not taken
+----------------------------------------
+
+The ring's period jitter estimate of 1.20 comes mostly from the 1/f noise of rx_bias's reference nMOS, which the
+DAC's sink and mirror multiply about 95 times. nbias was taken from the reference gate through a low-pass of
+1 Mohm (res_high_po) and 7.2 pF (four cap_mim_m3_1 of 30 um square), with its corner near 22 kHz. In the DAC noise
+run of the model bench (schematic rx_bias and ring_dac) the noise at 1 MHz fell from 1.29 to 0.47 nA/rtHz at tt,
+and was 0.41 and 0.54 nA/rtHz at ss and ff. After a fast supply ramp the filter held nbias near ground for
+several microseconds and the ring did not start within the ring start bench's 22 ns, so a power-on timer
+(res_xhigh_po into 3.6 pF, 21 us at ff to more than 40 us at ss) had an lvt transmission gate short the filter
+until it passed. With it the ring start bench gave 2.58 to 7.32 ns over tt, ss and ff at both temperature ends
+against 10 (1.44 to 6.17 ns without the filter). Until the timer passes, the filter capacitor charges in the
+background and takes about 5% of the reference current, so every lane, which ends long before the timer,
+would run on a bias 5% away from its operating point. The model was not run with the filter. It was not taken,
+because it cannot bring the row within reach: without any sinusoidal jitter the model already wanders 0.20 to
+0.30 UIpp at the corners (1.19), at or above the 0.20 UIpp that the row allows with 0.3 UIpp of 1 MHz jitter, so
+the limit cycle of 1.19 and not the ring's jitter sets the row. The ring start figures come from
+``signoff sim signoff/hakro_rx.toml ring_start --corner CORNER`` on the extracted ring, with the filter cell in
+place, on a branch that was not merged.
+
 2. Run Times
 ============
 

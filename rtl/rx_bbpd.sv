@@ -16,29 +16,25 @@ module rx_bbpd (
     // ------------------------------------------------------------------------
     // q is not registered here, so the vote tree has the whole time from q's
     // change to the clk fall on which the loop filter samples the decision.
-    // d[7] and e[7] are taken on rises, two stages deep, so at that fall
-    // last_data and last_edge hold the previous word's bits.
-    logic held_data;
-    logic held_edge;
-    logic held_valid;
+    // d[7] and e[7] are taken on that same fall, before q changes, so the
+    // vote tree's paths all run a whole cycle from fall to fall. The valid
+    // flag takes two falls, so the word on q at release and the one after it
+    // cast no boundary vote.
     logic last_data;
     logic last_edge;
+    logic held_valid;
     logic last_valid;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            held_data  <= 1'b0;
-            held_edge  <= 1'b0;
-            held_valid <= 1'b0;
             last_data  <= 1'b0;
             last_edge  <= 1'b0;
+            held_valid <= 1'b0;
             last_valid <= 1'b0;
         end else begin
-            held_data  <= q[7];
-            held_edge  <= q[15];
+            last_data  <= q[7];
+            last_edge  <= q[15];
             held_valid <= 1'b1;
-            last_data  <= held_data;
-            last_edge  <= held_edge;
             last_valid <= held_valid;
         end
     end

@@ -301,6 +301,7 @@ module rx_logic (
     logic        in_sync;
     logic        run78;
     logic        run78_last;
+    logic        prbs31_78;
     logic        tracking78;
     logic        at_end;
 
@@ -318,11 +319,13 @@ module rx_logic (
         if (!rst78_n) begin
             run78      <= 1'b0;
             run78_last <= 1'b0;
+            prbs31_78  <= 1'b0;
             tracking78 <= 1'b0;
             at_end     <= 1'b0;
         end else begin
             run78      <= run156;
             run78_last <= run78;
+            prbs31_78  <= prbs31_156;
             tracking78 <= loop_tracking;
             if (!run78)
                 at_end <= 1'b0;
@@ -334,7 +337,7 @@ module rx_logic (
     rx_prbs prbs (
         .clk     (ck78),
         .rst_n   (rst78_n),
-        .prbs31  (prbs31_156),
+        .prbs31  (prbs31_78),
         .clear   (run78 && !run78_last),
         .data    (data),
         .pattern (pattern),

@@ -70,11 +70,21 @@ module rx_loop_filter (
     // Integral path (ck78)
     // ------------------------------------------------------------------------
     // ck78 is ck156 divided by two in the same ripple divider, so the two
-    // domains are treated as related clocks and timed together. Each ck78 rise
-    // reads the last two votes (pup, pdn and their copies one cycle older),
-    // which change on ck156 falls, half a cycle from any ck78 edge, so every
-    // vote is counted exactly once. tracking and the static inputs cross on
-    // ck156 rises, and the fixed skew decides only which cycle they land in.
+    // domains are treated as related clocks and timed together. The last two
+    // votes (pup, pdn and their copies one cycle older) change on ck156 falls
+    // and are summed on the rise after, and each ck78 rise takes that sum into
+    // votes, so every vote is counted exactly once. tracking and the static
+    // inputs cross on ck156 rises, and the fixed skew decides only which cycle
+    // they land in. Only registers meet across the crossing, so the
+    // accumulator's arithmetic has a whole ck78 cycle.
+    logic signed [2:0] vote_pair;
+
+    always_ff @(posedge ck156 or negedge rst156_n) begin
+        if (!rst156_n) vote_pair <= '0;
+        else           vote_pair <= 3'(pup) + 3'(pup_last) - 3'(pdn) - 3'(pdn_last);
+    end
+
+    logic signed [2:0] votes;
     logic signed [9:0] accumulator;
     logic signed [9:0] accumulator_next;
     logic signed [9:0] threshold;
@@ -83,32 +93,33 @@ module rx_loop_filter (
     logic              loaded;
 
     // A threshold of 0 would step on every rise, so it acts as 1
-    always_comb begin
-        threshold_code   = tracking ? threshold_track : threshold_acq;
-        threshold        = (threshold_code == 8'd0) ? 10'sd1 : 10'(threshold_code);
-        accumulator_next = accumulator
-                         + 10'(pup) + 10'(pup_last)
-                         - 10'(pdn) - 10'(pdn_last);
-    end
+    assign threshold_code   = tracking ? threshold_track : threshold_acq;
+    assign accumulator_next = accumulator + 10'(votes);
 
     always_ff @(posedge ck78 or negedge rst78_n) begin
         if (!rst78_n) begin
+            votes       <= '0;
+            threshold   <= 10'sd1;
             accumulator <= '0;
             fine_code   <= '0;
             loaded      <= 1'b0;
-        end else if (!loaded) begin
-            fine_code <= fine_init;
-            loaded    <= 1'b1;
-        end else if (accumulator_next >= threshold) begin
-            accumulator <= accumulator_next - threshold;
-            if (fine_code != 7'd127)
-                fine_code <= fine_code + 7'd1;
-        end else if (accumulator_next <= -threshold) begin
-            accumulator <= accumulator_next + threshold;
-            if (fine_code != 7'd0)
-                fine_code <= fine_code - 7'd1;
         end else begin
-            accumulator <= accumulator_next;
+            votes     <= vote_pair;
+            threshold <= (threshold_code == 8'd0) ? 10'sd1 : 10'(threshold_code);
+            if (!loaded) begin
+                fine_code <= fine_init;
+                loaded    <= 1'b1;
+            end else if (accumulator_next >= threshold) begin
+                accumulator <= accumulator_next - threshold;
+                if (fine_code != 7'd127)
+                    fine_code <= fine_code + 7'd1;
+            end else if (accumulator_next <= -threshold) begin
+                accumulator <= accumulator_next + threshold;
+                if (fine_code != 7'd0)
+                    fine_code <= fine_code - 7'd1;
+            end else begin
+                accumulator <= accumulator_next;
+            end
         end
     end
 

@@ -76,7 +76,7 @@ module rx_band_search #(
     typedef enum logic [3:0] {
         IDLE, SETTLING, MEASURING, DIVIDING,
         PROBE, BAND_TRIAL, BAND_ZERO, BAND_PICK, FINE_LOW_COUNT, FINE_HIGH_COUNT, ESTIMATE, LONG_COUNT,
-        CORRECT, CHECK
+        CORRECT, CHECK, SCALE
     } state_t;
 
     state_t      state;
@@ -96,7 +96,8 @@ module rx_band_search #(
     logic        anchor_high;
     logic        direction_up;
 
-    // Restoring divider, quotient rounded and held to 9 bits
+    // Restoring divider, quotient rounded and held to 9 bits. After the first
+    // trial, divisor holds the divisor shifted to the quotient bit in hand.
     logic [WIDE-1:0] remainder;
     logic [WIDE-1:0] divisor;
     logic [8:0]      quotient;
@@ -107,8 +108,24 @@ module rx_band_search #(
     logic [17:0] final_target;
     logic [4:0]  trial;
 
-    assign band_target  = scaled(target, final_log2, band_log2);
-    assign fine_target  = scaled(target, final_log2, fine_log2);
+    // The window targets and the long slope follow registers that hold still
+    // during a search, so they are registered to keep their shifts out of the
+    // count comparisons.
+    logic [WIDE-1:0] long_slope;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            band_target <= '0;
+            fine_target <= '0;
+            long_slope  <= '0;
+        end else begin
+            band_target <= scaled(target, final_log2, band_log2);
+            fine_target <= scaled(target, final_log2, fine_log2);
+            long_slope  <= (final_log2 > fine_log2) ? WIDE'(slope) << (final_log2 - fine_log2)
+                                                    : WIDE'(slope);
+        end
+    end
+
     assign final_target = 18'(target);
     assign trial        = result | bit_mask;
 
@@ -122,13 +139,9 @@ module rx_band_search #(
     assign near_high    = distance(fine_target, last_count) < distance(fine_target, low_count);
     assign anchor_count = near_high ? last_count : low_count;
 
-    // Counts across the span in the final window
-    logic [WIDE-1:0] long_slope;
-    logic [6:0]      corrected;
+    logic [6:0] corrected;
 
-    assign long_slope = (final_log2 > fine_log2) ? WIDE'(slope) << (final_log2 - fine_log2)
-                                                 : WIDE'(slope);
-    assign corrected  = offset(fine, direction_up, quotient);
+    assign corrected = offset(fine, direction_up, quotient);
 
     // ------------------------------------------------------------------------
     // Sequence
@@ -304,17 +317,24 @@ module rx_band_search #(
                 end
 
                 // Fine: straight line through two counts from the nearer of
-                // them, then one long count
+                // them, then one long count. The distance and the slope wait
+                // in remainder and divisor for SCALE.
                 FINE_HIGH_COUNT: begin
                     slope        <= line_slope;
                     anchor_high  <= near_high;
                     direction_up <= fine_target > anchor_count;
-                    remainder    <= WIDE'(SPAN) * WIDE'(distance(fine_target, anchor_count)) * 2
-                                  + WIDE'(line_slope);
-                    divisor      <= WIDE'(line_slope) * 2;
+                    remainder    <= WIDE'(distance(fine_target, anchor_count));
+                    divisor      <= WIDE'(line_slope);
+                    task_now     <= ESTIMATE;
+                    state        <= SCALE;
+                end
+
+                // Dividend and divisor of the rounded quotient
+                SCALE: begin
+                    remainder    <= WIDE'(SPAN) * WIDE'(remainder[18:0]) * 2 + divisor;
+                    divisor      <= divisor << 1;
                     quotient     <= '0;
                     quotient_bit <= 4'd9;
-                    task_now     <= ESTIMATE;
                     state        <= DIVIDING;
                 end
 
@@ -324,10 +344,12 @@ module rx_band_search #(
                             quotient <= '1;
                             state    <= task_now;
                         end
+                        divisor      <= divisor << 8;
                         quotient_bit <= 4'd8;
                     end else begin
-                        if (remainder >= (divisor << quotient_bit)) begin
-                            remainder <= remainder - (divisor << quotient_bit);
+                        divisor <= divisor >> 1;
+                        if (remainder >= divisor) begin
+                            remainder <= remainder - divisor;
                             quotient[quotient_bit] <= 1'b1;
                         end
                         if (quotient_bit == '0) state <= task_now;

@@ -92,18 +92,23 @@ module rx_freq_detect (
     // ------------------------------------------------------------------------
     // Counter (ck312)
     // ------------------------------------------------------------------------
-    // Three short stages with registered carries hold timing at 370 MHz. The
-    // first ck312 rise that sees the gate loads 1, and each later rise with
-    // the gate high adds 1. A stage's carry lands one cycle late, so the
-    // acknowledge waits three rises after the gate falls.
+    // Five stages of at most 4 bits with registered carries hold timing at
+    // the fastest band (498 MHz) at the slow corner. The first ck312 rise that
+    // sees the gate loads 1, and each later rise with the gate high adds 1. A
+    // stage's carry lands one cycle late, so the acknowledge waits five rises
+    // after the gate falls.
     logic       gate_seen;
     logic       gate_last;
-    logic [2:0] drain;
+    logic [4:0] drain;
     logic [3:0] low;
-    logic [5:0] middle;
-    logic [7:0] high;
+    logic [3:0] middle;
+    logic [3:0] high;
+    logic [3:0] upper;
+    logic [1:0] top;
     logic       carry_low;
     logic       carry_middle;
+    logic       carry_high;
+    logic       carry_upper;
 
     rx_sync gate_sync (
         .clk   (ck312),
@@ -119,34 +124,46 @@ module rx_freq_detect (
             low          <= '0;
             middle       <= '0;
             high         <= '0;
+            upper        <= '0;
+            top          <= '0;
             carry_low    <= 1'b0;
             carry_middle <= 1'b0;
+            carry_high   <= 1'b0;
+            carry_upper  <= 1'b0;
         end else begin
             gate_last <= gate_seen;
-            drain     <= {drain[1:0], gate_seen};
+            drain     <= {drain[3:0], gate_seen};
             if (gate_seen && !gate_last) begin
                 low          <= 4'd1;
                 middle       <= '0;
                 high         <= '0;
+                upper        <= '0;
+                top          <= '0;
                 carry_low    <= 1'b0;
                 carry_middle <= 1'b0;
+                carry_high   <= 1'b0;
+                carry_upper  <= 1'b0;
             end else begin
                 if (gate_seen) low <= low + 4'd1;
                 carry_low    <= gate_seen && (low == 4'hF);
-                if (carry_low) middle <= middle + 6'd1;
-                carry_middle <= carry_low && (middle == 6'h3F);
-                if (carry_middle) high <= high + 8'd1;
+                if (carry_low) middle <= middle + 4'd1;
+                carry_middle <= carry_low && (middle == 4'hF);
+                if (carry_middle) high <= high + 4'd1;
+                carry_high   <= carry_middle && (high == 4'hF);
+                if (carry_high) upper <= upper + 4'd1;
+                carry_upper  <= carry_high && (upper == 4'hF);
+                if (carry_upper) top <= top + 2'd1;
             end
         end
     end
 
     // Read in refclk only while the handshake holds it still
-    assign ring_count = {high, middle, low};
+    assign ring_count = {top, upper, high, middle, low};
 
     rx_sync acknowledge_sync (
         .clk   (refclk),
         .rst_n (rst_n),
-        .d     (drain[2]),
+        .d     (drain[4]),
         .q     (acknowledge_seen)
     );
 

@@ -137,7 +137,7 @@ module rx_band_search #(
 
     assign line_slope   = (last_count > low_count) ? last_count - low_count : 18'd1;
     assign near_high    = distance(fine_target, last_count) < distance(fine_target, low_count);
-    assign anchor_count = near_high ? last_count : low_count;
+    assign anchor_count = anchor_high ? last_count : low_count;
 
     logic [6:0] corrected;
 
@@ -317,13 +317,11 @@ module rx_band_search #(
                 end
 
                 // Fine: straight line through two counts from the nearer of
-                // them, then one long count. The distance and the slope wait
-                // in remainder and divisor for SCALE.
+                // them, then one long count. The slope waits in divisor for
+                // SCALE, which works from the chosen count.
                 FINE_HIGH_COUNT: begin
                     slope        <= line_slope;
                     anchor_high  <= near_high;
-                    direction_up <= fine_target > anchor_count;
-                    remainder    <= WIDE'(distance(fine_target, anchor_count));
                     divisor      <= WIDE'(line_slope);
                     task_now     <= ESTIMATE;
                     state        <= SCALE;
@@ -331,7 +329,8 @@ module rx_band_search #(
 
                 // Dividend and divisor of the rounded quotient
                 SCALE: begin
-                    remainder    <= WIDE'(SPAN) * WIDE'(remainder[18:0]) * 2 + divisor;
+                    direction_up <= fine_target > anchor_count;
+                    remainder    <= WIDE'(SPAN) * WIDE'(distance(fine_target, anchor_count)) * 2 + divisor;
                     divisor      <= divisor << 1;
                     quotient     <= '0;
                     quotient_bit <= 4'd9;

@@ -51,15 +51,17 @@ module rx_loop_filter (
     // ------------------------------------------------------------------------
     // Acquisition, then tracking (ck156)
     // ------------------------------------------------------------------------
+    // acq_count starts at 1, so it equals the cycles counted including the
+    // present one.
     logic [11:0] acq_count;
 
     always_ff @(posedge ck156 or negedge rst156_n) begin
         if (!rst156_n) begin
-            acq_count <= '0;
+            acq_count <= 12'd1;
             tracking  <= 1'b0;
         end else if (!tracking) begin
             acq_count <= acq_count + 12'd1;
-            if ({1'b0, acq_count} + 13'd1 >= {1'b0, acq_length})
+            if (acq_count >= acq_length)
                 tracking <= 1'b1;
         end
     end

@@ -83,10 +83,13 @@ module rx_prbs #(
     // Out of sync, each received bit is predicted from the received bits
     // before it. After SYNC_WORDS clean words the checker runs on from the
     // received history, so a later error is counted once, not three times.
+    // The next expected word is registered beside the newest 15 bits of the
+    // history it extends, so the error count starts from registers.
     logic [30:0] received;
     logic [30:0] received_next;
-    logic [30:0] expected;
+    logic [30:16] expected;
     logic [15:0] expected_word;
+    logic [15:0] in_sync_errors;
     logic [15:0] mismatch;
     logic [4:0]  word_errors;
     logic [2:0]  good_words;
@@ -94,16 +97,17 @@ module rx_prbs #(
     logic [COUNT_BITS:0] errors_sum;
 
     assign received_next = {data, received[30:16]};
-    assign expected_word = extend(expected, prbs31);
-    assign mismatch      = in_sync ? (data ^ expected_word) : (data ^ predict(received, data, prbs31));
-    assign word_errors   = ones(mismatch);
-    assign errors_sum    = {1'b0, errors} + (COUNT_BITS+1)'(word_errors);
+    assign in_sync_errors = data ^ expected_word;
+    assign mismatch       = in_sync ? in_sync_errors : (data ^ predict(received, data, prbs31));
+    assign word_errors    = ones(mismatch);
+    assign errors_sum     = {1'b0, errors} + (COUNT_BITS+1)'(ones(in_sync_errors));
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            received   <= '0;
-            expected   <= '0;
-            good_words <= '0;
+            received      <= '0;
+            expected      <= '0;
+            expected_word <= '0;
+            good_words    <= '0;
             bad_words  <= '0;
             in_sync    <= 1'b0;
         end else begin
@@ -112,15 +116,17 @@ module rx_prbs #(
                 if (mismatch != '0 || !live(received_next, prbs31)) begin
                     good_words <= '0;
                 end else if (good_words + 3'd1 >= 3'(SYNC_WORDS)) begin
-                    good_words <= '0;
-                    bad_words  <= '0;
-                    expected   <= received_next;
-                    in_sync    <= 1'b1;
+                    good_words    <= '0;
+                    bad_words     <= '0;
+                    expected      <= received_next[30:16];
+                    expected_word <= extend(received_next, prbs31);
+                    in_sync       <= 1'b1;
                 end else begin
                     good_words <= good_words + 3'd1;
                 end
             end else begin
-                expected <= {expected_word, expected[30:16]};
+                expected      <= expected_word[15:1];
+                expected_word <= extend({expected_word, expected}, prbs31);
                 if (word_errors <= 5'(BAD_BITS)) begin
                     bad_words <= '0;
                 end else if (bad_words + 3'd1 >= 3'(LOSS_WORDS)) begin

@@ -1,0 +1,109 @@
+# ==============================================================================
+# constraint.sdc  rx_logic timing at the ring's fastest band
+# ==============================================================================
+current_design rx_logic
+
+# ------------------------------------------------------------------------------
+# Ring clocks
+# ------------------------------------------------------------------------------
+# The datapath clocks follow the band during the search, so they are timed at
+# the extracted ring's fastest band at ff and -40 C (995.46 MHz).
+set ring_mhz     995.46
+set ck312_period [expr {2000.0 / $ring_mhz}]
+set ck156_period [expr {2.0 * $ck312_period}]
+set ck78_period  [expr {4.0 * $ck312_period}]
+
+create_clock -name ck312 -period $ck312_period [get_ports ck312]
+
+# Divided clocks: each stage of the ripple divider toggles on the rise of the
+# one before. Their source latencies are the stage delays of the divider at the
+# ff and ss corners (model bench), 128 to 198 ps to ck156 and 82 to 147 ps more
+# to ck78, so the skew between the domains spans both corners.
+create_generated_clock -name ck156 -source [get_ports ck312] -divide_by 2 [get_ports ck156]
+create_generated_clock -name ck78  -source [get_ports ck156] -divide_by 2 [get_ports ck78]
+set_clock_latency -source -early 0.128 [get_clocks ck156]
+set_clock_latency -source -late  0.198 [get_clocks ck156]
+set_clock_latency -source -early 0.210 [get_clocks ck78]
+set_clock_latency -source -late  0.345 [get_clocks ck78]
+
+# ------------------------------------------------------------------------------
+# Reference clock
+# ------------------------------------------------------------------------------
+set refclk_period 12.8
+create_clock -name refclk -period $refclk_period [get_ports refclk]
+
+# ------------------------------------------------------------------------------
+# Crossings between refclk and the ring clocks
+# ------------------------------------------------------------------------------
+# refclk is asynchronous to the ring. Every crossing passes rx_sync, a
+# request and acknowledge snapshot or the handshake that holds the count, so
+# each path only needs to arrive within one period of its target clock.
+set ring_clocks [get_clocks {ck312 ck156 ck78}]
+
+set_max_delay -ignore_clock_latency -from [get_clocks refclk] -to [get_clocks ck312] $ck312_period
+set_max_delay -ignore_clock_latency -from [get_clocks refclk] -to [get_clocks ck156] $ck156_period
+set_max_delay -ignore_clock_latency -from [get_clocks refclk] -to [get_clocks ck78]  $ck78_period
+set_max_delay -ignore_clock_latency -from $ring_clocks -to [get_clocks refclk] $refclk_period
+set_false_path -hold -from [get_clocks refclk] -to $ring_clocks
+set_false_path -hold -from $ring_clocks -to [get_clocks refclk]
+
+# ------------------------------------------------------------------------------
+# Inputs
+# ------------------------------------------------------------------------------
+set_input_transition 0.15 [all_inputs]
+
+# The deserialiser's word changes 0.22 to 0.50 ns after the ck156 fall
+set q_ports [get_ports {q[*]}]
+set_input_delay -clock ck156 -clock_fall -min 0.22 $q_ports
+set_input_delay -clock ck156 -clock_fall -max 0.50 $q_ports
+
+# Host port on refclk. A register read is combinational from addr to rdata,
+# so the host's own paths get a third of the period at each end.
+set host_budget [expr {$refclk_period / 3}]
+set host_ports  [get_ports {addr[*] wr wdata[*]}]
+set_input_delay -clock refclk -min 0.0 $host_ports
+set_input_delay -clock refclk -max $host_budget $host_ports
+
+# rst_n asserts at once and is released through rx_sync in every domain, so
+# like the crossings it is bounded by the shortest ring period.
+set_input_delay -clock refclk 0.0 [get_ports rst_n]
+set_max_delay -ignore_clock_latency -from [get_ports rst_n] $ck312_period
+set_false_path -hold -from [get_ports rst_n]
+
+# ------------------------------------------------------------------------------
+# Outputs
+# ------------------------------------------------------------------------------
+# The proportional codes (pup, pdn and kp) must reach their pins within
+# half a ck156 cycle of the edge that launched them, which leaves the other
+# half for the kit inverters in front of the ring's DAC.
+set_load 0.010 [all_outputs]
+
+set_output_delay -clock ck156 -clock_fall -min 0.0 [get_ports {pup pdn}]
+set_output_delay -clock ck156 -clock_fall -max [expr {$ck156_period / 2}] [get_ports {pup pdn}]
+
+set_output_delay -clock ck156 -min 0.0 [get_ports {kp[*]}]
+set_output_delay -clock ck156 -max [expr {$ck156_period / 2}] [get_ports {kp[*]}]
+
+# The integral code moves at most once a ck78 cycle and must settle within
+# it. It comes from the loop on ck78 or from the search on refclk, and the
+# latter reaches it through the crossing bound.
+set_output_delay -clock ck78 -min 0.0 [get_ports {fine[*]}]
+set_output_delay -clock ck78 -max 0.0 [get_ports {fine[*]}]
+
+# The search's codes settle for eight refclk cycles before each count
+set_output_delay -clock refclk -min 0.0 [get_ports {en band[*]}]
+set_output_delay -clock refclk -max [expr {$refclk_period / 2}] [get_ports {en band[*]}]
+
+# Words and the host's outputs
+set_output_delay -clock ck78 -min 0.0 [get_ports {data[*]}]
+set_output_delay -clock ck78 -max [expr {$ck78_period / 2}] [get_ports {data[*]}]
+
+set host_outputs [get_ports {rdata[*] lock timeout}]
+set_output_delay -clock refclk -min 0.0 $host_outputs
+set_output_delay -clock refclk -max $host_budget $host_outputs
+
+# ------------------------------------------------------------------------------
+# Derate
+# ------------------------------------------------------------------------------
+set_timing_derate -early 0.95
+set_timing_derate -late  1.05

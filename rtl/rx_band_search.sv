@@ -76,7 +76,7 @@ module rx_band_search #(
     typedef enum logic [3:0] {
         IDLE, SETTLING, MEASURING, DIVIDING,
         PROBE, BAND_TRIAL, BAND_ZERO, BAND_PICK, FINE_LOW_COUNT, FINE_HIGH_COUNT, ESTIMATE, LONG_COUNT,
-        CORRECT, CHECK, SCALE
+        CORRECT, CHECK, ANCHOR, SCALE
     } state_t;
 
     state_t      state;
@@ -317,20 +317,25 @@ module rx_band_search #(
                 end
 
                 // Fine: straight line through two counts from the nearer of
-                // them, then one long count. The slope waits in divisor for
-                // SCALE, which works from the chosen count.
+                // them, then one long count. The slope waits in divisor, and
+                // the distance from the chosen count in remainder, for SCALE.
                 FINE_HIGH_COUNT: begin
                     slope        <= line_slope;
                     anchor_high  <= near_high;
                     divisor      <= WIDE'(line_slope);
                     task_now     <= ESTIMATE;
+                    state        <= ANCHOR;
+                end
+
+                ANCHOR: begin
+                    direction_up <= fine_target > anchor_count;
+                    remainder    <= WIDE'(distance(fine_target, anchor_count));
                     state        <= SCALE;
                 end
 
                 // Dividend and divisor of the rounded quotient
                 SCALE: begin
-                    direction_up <= fine_target > anchor_count;
-                    remainder    <= WIDE'(SPAN) * WIDE'(distance(fine_target, anchor_count)) * 2 + divisor;
+                    remainder    <= WIDE'(SPAN) * WIDE'(remainder[18:0]) * 2 + divisor;
                     divisor      <= divisor << 1;
                     quotient     <= '0;
                     quotient_bit <= 4'd9;

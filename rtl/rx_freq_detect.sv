@@ -96,9 +96,13 @@ module rx_freq_detect (
     // the fastest band (498 MHz) at the slow corner. The first ck312 rise that
     // sees the gate loads 1, and each later rise with the gate high adds 1. A
     // stage's carry lands one cycle late, so the acknowledge waits five rises
-    // after the gate falls.
+    // after the gate falls. The load and count enables are registered, so
+    // they reach every stage with a whole cycle. Start and stop both move by
+    // that rise, which leaves the count unchanged.
     logic       gate_seen;
     logic       gate_last;
+    logic       loading;
+    logic       counting;
     logic [4:0] drain;
     logic [3:0] low;
     logic [3:0] middle;
@@ -120,6 +124,8 @@ module rx_freq_detect (
     always_ff @(posedge ck312 or negedge rst312_n) begin
         if (!rst312_n) begin
             gate_last    <= 1'b0;
+            loading      <= 1'b0;
+            counting     <= 1'b0;
             drain        <= '0;
             low          <= '0;
             middle       <= '0;
@@ -132,8 +138,10 @@ module rx_freq_detect (
             carry_upper  <= 1'b0;
         end else begin
             gate_last <= gate_seen;
-            drain     <= {drain[3:0], gate_seen};
-            if (gate_seen && !gate_last) begin
+            loading   <= gate_seen && !gate_last;
+            counting  <= gate_seen;
+            drain     <= {drain[3:0], counting};
+            if (loading) begin
                 low          <= 4'd1;
                 middle       <= '0;
                 high         <= '0;
@@ -144,8 +152,8 @@ module rx_freq_detect (
                 carry_high   <= 1'b0;
                 carry_upper  <= 1'b0;
             end else begin
-                if (gate_seen) low <= low + 4'd1;
-                carry_low    <= gate_seen && (low == 4'hF);
+                if (counting) low <= low + 4'd1;
+                carry_low    <= counting && (low == 4'hF);
                 if (carry_low) middle <= middle + 4'd1;
                 carry_middle <= carry_low && (middle == 4'hF);
                 if (carry_middle) high <= high + 4'd1;

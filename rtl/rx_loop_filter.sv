@@ -52,7 +52,9 @@ module rx_loop_filter (
     // Acquisition, then tracking (ck156)
     // ------------------------------------------------------------------------
     // acq_count starts at 1, so it equals the cycles counted including the
-    // present one.
+    // present one, and tracking starts where it equals acq_length. An equality
+    // holds timing at the fastest band where a magnitude comparison did not,
+    // and acq_length holds still while the loop runs.
     logic [11:0] acq_count;
 
     always_ff @(posedge ck156 or negedge rst156_n) begin
@@ -61,7 +63,7 @@ module rx_loop_filter (
             tracking  <= 1'b0;
         end else if (!tracking) begin
             acq_count <= acq_count + 12'd1;
-            if (acq_count >= acq_length)
+            if (acq_count == acq_length || acq_length == '0)
                 tracking <= 1'b1;
         end
     end

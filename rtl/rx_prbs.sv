@@ -47,12 +47,19 @@ module rx_prbs #(
         return long ? (history != '0) : (history[30:24] != '0);
     endfunction
 
+    // Summed as a balanced tree of pairs, quads and octets, since a running
+    // sum becomes one long chain
     function automatic logic [4:0] ones(input logic [15:0] word);
-        logic [4:0] count;
-        count = '0;
-        for (int i = 0; i < 16; i++)
-            count = count + 5'(word[i]);
-        return count;
+        logic [15:0] pairs;
+        logic [11:0] quads;
+        logic [7:0]  octets;
+        for (int i = 0; i < 8; i++)
+            pairs[2*i +: 2] = 2'(word[2*i]) + 2'(word[2*i+1]);
+        for (int i = 0; i < 4; i++)
+            quads[3*i +: 3] = 3'(pairs[4*i +: 2]) + 3'(pairs[4*i+2 +: 2]);
+        for (int i = 0; i < 2; i++)
+            octets[4*i +: 4] = 4'(quads[6*i +: 3]) + 4'(quads[6*i+3 +: 3]);
+        return 5'(octets[3:0]) + 5'(octets[7:4]);
     endfunction
 
     // ------------------------------------------------------------------------

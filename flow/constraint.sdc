@@ -78,21 +78,19 @@ set_false_path -hold -from [get_ports rst_n]
 # half for the kit inverters in front of the ring's DAC.
 set_load 0.010 [all_outputs]
 
-set_output_delay -clock ck156 -clock_fall -min 0.0 [get_ports {pup pdn}]
 set_output_delay -clock ck156 -clock_fall -max [expr {$ck156_period / 2}] [get_ports {pup pdn}]
-
-set_output_delay -clock ck156 -min 0.0 [get_ports {kp[*]}]
 set_output_delay -clock ck156 -max [expr {$ck156_period / 2}] [get_ports {kp[*]}]
 
 # The integral code moves at most once a ck78 cycle and must settle within
 # it. It comes from the loop on ck78 or from the search on refclk, and the
 # latter reaches it through the crossing bound.
-set_output_delay -clock ck78 -min 0.0 [get_ports {fine[*]}]
 set_output_delay -clock ck78 -max 0.0 [get_ports {fine[*]}]
 
 # The search's codes settle for eight refclk cycles before each count
-set_output_delay -clock refclk -min 0.0 [get_ports {en band[*]}]
 set_output_delay -clock refclk -max [expr {$refclk_period / 2}] [get_ports {en band[*]}]
+
+# The DAC holds no register, so the codes to the ring carry no hold check
+set_false_path -hold -to [get_ports {pup pdn kp[*] fine[*] en band[*]}]
 
 # Words and the host's outputs
 set_output_delay -clock ck78 -min 0.0 [get_ports {data[*]}]

@@ -67,19 +67,25 @@ module rx_bbpd (
     // ------------------------------------------------------------------------
     // Majority
     // ------------------------------------------------------------------------
-    logic [3:0] count_early;
-    logic [3:0] count_late;
+    // Each slot counts +1 late or -1 early, and the signed sum is taken as a
+    // balanced tree of pairs and quads. Its sign gives the decision, so the
+    // tree ends without a magnitude comparison.
+    logic signed [1:0] slot [8];
+    logic signed [2:0] pair [4];
+    logic signed [3:0] quad [2];
+    logic signed [4:0] balance;
 
     always_comb begin
-        count_early = '0;
-        count_late  = '0;
-        for (int i = 0; i < 8; i++) begin
-            count_early = count_early + 4'(vote_early[i]);
-            count_late  = count_late  + 4'(vote_late[i]);
-        end
+        for (int i = 0; i < 8; i++)
+            slot[i] = vote_late[i] ? 2'sd1 : (vote_early[i] ? -2'sd1 : 2'sd0);
+        for (int i = 0; i < 4; i++)
+            pair[i] = 3'(slot[2*i]) + 3'(slot[2*i+1]);
+        for (int i = 0; i < 2; i++)
+            quad[i] = 4'(pair[2*i]) + 4'(pair[2*i+1]);
+        balance = 5'(quad[0]) + 5'(quad[1]);
     end
 
-    assign early = count_early > count_late;
-    assign late  = count_late  > count_early;
+    assign early = balance < 0;
+    assign late  = balance > 0;
 
 endmodule

@@ -67,25 +67,26 @@ module rx_bbpd (
     // ------------------------------------------------------------------------
     // Majority
     // ------------------------------------------------------------------------
-    // Each slot counts +1 late or -1 early, and the signed sum is taken as a
-    // balanced tree of pairs and quads. Its sign gives the decision, so the
-    // tree ends without a magnitude comparison.
+    // Each slot counts +1 late or -1 early. Slots 1 to 7 come straight from
+    // q and are summed as a balanced tree. Slot 0 joins at the decision
+    // itself, because its boundary bits leave registers after the clock tree
+    // while q is at the port early in the cycle.
     logic signed [1:0] slot [8];
-    logic signed [2:0] pair [4];
+    logic signed [2:0] pair [3];
     logic signed [3:0] quad [2];
-    logic signed [4:0] balance;
+    logic signed [3:0] inner;
 
     always_comb begin
         for (int i = 0; i < 8; i++)
             slot[i] = vote_late[i] ? 2'sd1 : (vote_early[i] ? -2'sd1 : 2'sd0);
-        for (int i = 0; i < 4; i++)
-            pair[i] = 3'(slot[2*i]) + 3'(slot[2*i+1]);
-        for (int i = 0; i < 2; i++)
-            quad[i] = 4'(pair[2*i]) + 4'(pair[2*i+1]);
-        balance = 5'(quad[0]) + 5'(quad[1]);
+        for (int i = 0; i < 3; i++)
+            pair[i] = 3'(slot[2*i+1]) + 3'(slot[2*i+2]);
+        quad[0] = 4'(pair[0]) + 4'(pair[1]);
+        quad[1] = 4'(pair[2]) + 4'(slot[7]);
+        inner   = quad[0] + quad[1];
     end
 
-    assign early = balance < 0;
-    assign late  = balance > 0;
+    assign late  = (inner > 1) || (inner == 1 && !vote_early[0]) || (inner == 0 && vote_late[0]);
+    assign early = (inner < -1) || (inner == -1 && !vote_late[0]) || (inner == 0 && vote_early[0]);
 
 endmodule

@@ -93,12 +93,12 @@ module rx_freq_detect (
     // Counter (ck312)
     // ------------------------------------------------------------------------
     // Five stages of at most 4 bits with registered carries hold timing at
-    // the fastest band (498 MHz) at the slow corner. The first ck312 rise that
-    // sees the gate loads 1, and each later rise with the gate high adds 1. A
-    // stage's carry lands one cycle late, so the acknowledge waits five rises
-    // after the gate falls. The load and count enables are registered, so
-    // they reach every stage with a whole cycle. Start and stop both move by
-    // that rise, which leaves the count unchanged.
+    // the fastest band (498 MHz) at the slow corner. The load and count
+    // enables follow the synchronised gate by one rise, so they reach every
+    // stage with a whole cycle, and since start and stop both move by that
+    // rise the count is unchanged. The first rise that sees the count enable
+    // loads 1, and each later one adds 1. A stage's carry lands one cycle
+    // late, so the acknowledge waits five rises after the enable falls.
     logic       gate_seen;
     logic       gate_last;
     logic       loading;

@@ -1,0 +1,198 @@
+.. ==============================================================================
+.. logic_flow.rst  receive lane logic through the stock OpenROAD flow
+.. ==============================================================================
+
+======================
+Logic Place and Route
+======================
+
+1. Design
+=========
+
+The logic (rx_logic, rtl/*.sv) is taken from RTL to a routed layout on sky130hd by the kit's stock
+OpenROAD flow scripts, unchanged, in one run. ``make flow`` (mk/flow.mk) calls the flow's own makefile with
+flow/config.mk and flow/constraint.sdc and keeps every work folder under build/flow. Synthesis reads the
+SystemVerilog through the flow's slang front end. The flow repairs and times the design at the slow and the fast
+corner together, and a hook after its final report (flow/corner_timing.tcl) writes the worst path of each
+corner and check on the routed design with its extracted parasitics.
+
+The sign-off bench ``flow`` runs ``make -s -f mk/flow.mk flow-bench``, which empties the design's work folders,
+runs the flow and prints the figures that flow/figures.py reads from the flow's own reports. A missing report,
+an unreadable slack line or a failed flow stops the bench with an error.
+
+.. figure:: ../img/logic_routed.png
+   :width: 60%
+
+   The routed logic, metal and local interconnect only. Made by ``make flow-image`` from
+   build/flow/results/sky130hd/rx_logic/base/6_final.gds.
+
+2. Flow Settings
+================
+
+The settings of flow/config.mk are listed in the table below. Everything else is the platform's default.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Setting
+     - Value
+     - Reason
+   * - CORNERS
+     - slow fast
+     - ss_100C_1v60 and ff_n40C_1v95 Liberty of the kit, repaired and timed together
+   * - SYNTH_HDL_FRONTEND
+     - slang
+     - the RTL is SystemVerilog
+   * - LIB_FILES (synthesis only)
+     - ss_100C_1v60
+     - abc maps against the corner where the paths are long
+   * - SYNTH_ARGS, ADDER_MAP_FILE
+     - -noabc, empty
+     - the platform's adder cells and the stock abc pass give slow ripple chains
+   * - DONT_USE_CELLS (added)
+     - maj3, xor3, xnor3, mux4
+     - 0.7 to 1.2 ns each at the slow corner
+   * - CORE_UTILIZATION, CORE_ASPECT_RATIO, CORE_MARGIN
+     - 35 %, 1, 4 um
+     - a small square die that routes quickly
+   * - PLACE_DENSITY
+     - 0.55
+     -
+   * - SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN
+     - 0.05 ns, 0.10 ns
+     - repair beyond zero, so that routing keeps the slack
+   * - TNS_END_PERCENT
+     - 100
+     - every failing endpoint is repaired
+   * - OR_SEED, NUM_CORES
+     - 1, 2
+     - a fixed seed, and two cores beside the lane simulations
+   * - POST_FINAL_REPORT_TCL
+     - flow/corner_timing.tcl
+     - worst path of each corner and check
+
+3. Clocks
+=========
+
+The datapath clocks follow the band during the search, so every clock is timed at the extracted ring's
+fastest band at ff and -40 C, 995.46 MHz (ring bench, band_high_mhz, CI run of revision 0f941bf), at both
+corners. The ripple divider gives ck312, ck156 and ck78 from the ring's 0 degree phase, each stage toggling on
+the rise of the one before, so ck156 and ck78 are generated clocks of ck312 and are timed with it. Their source
+latencies are the divider's stage delays from the model bench of the same CI run (schematic), which span both
+corners. The clocks are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 16 54
+
+   * - Clock
+     - Period
+     - Source latency
+     - Source
+   * - ck312
+     - 2.009 ns
+     - 0
+     - ring / 2, 497.7 MHz
+   * - ck156
+     - 4.018 ns
+     - 0.128 to 0.198 ns
+     - ck312 / 2, one divider stage (ff 128 ps, ss 198 ps)
+   * - ck78
+     - 8.036 ns
+     - 0.210 to 0.345 ns
+     - ck156 / 2, one more stage (ff 82 ps, ss 147 ps)
+   * - refclk
+     - 12.8 ns
+     - 0
+     - the bench's 78.125 MHz reference, asynchronous to the ring
+
+4. Constraints
+==============
+
+The constraints of flow/constraint.sdc are listed in the table below. Every delay of a port counts from the clock
+at the port, before the logic's own clock tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 30 46
+
+   * - Ports or paths
+     - Constraint
+     - Reason
+   * - q[15:0]
+     - input delay 0.22 (min) to 0.50 ns (max) after the ck156 fall
+     - the deserialiser's output latches, so hold is checked on q to pup and pdn
+   * - addr, wr, wdata and rdata, lock, timeout
+     - 4.27 ns (a third of refclk) outside at each end
+     - a register read runs combinationally from addr to rdata
+   * - rst_n
+     - max delay 2.009 ns, no hold check
+     - asserts at once and is released by rx_sync in each domain
+   * - refclk to and from ck312, ck156 and ck78
+     - max delay of one target period, clock latency ignored, no hold check
+     - every crossing passes rx_sync, a request and acknowledge snapshot or the handshake of the count
+   * - pup, pdn
+     - output delay half a ck156 cycle after the fall
+     - the other half is left for the kit inverters in front of the ring's DAC
+   * - kp[1:0]
+     - output delay half a ck156 cycle
+     - the proportional gain, as pup and pdn
+   * - fine[6:0]
+     - settles within one ck78 cycle
+     - the integral code moves at most once a ck78 cycle
+   * - en, band[4:0]
+     - output delay half a refclk cycle
+     - the search waits eight refclk cycles before each count
+   * - pup, pdn, kp, fine, en, band
+     - no hold check
+     - the ring's DAC holds no register
+   * - data[15:0]
+     - output delay half a ck78 cycle
+     - the word to the host
+   * - every output, every input
+     - 10 fF load, 150 ps edges
+     - the loads and edges of the loop's own benches
+   * - all paths
+     - set_timing_derate -early 0.95 -late 1.05
+     - the 5 % derate of the sign-off timing
+
+5. Changes to the Logic for Timing
+==================================
+
+The first runs left paths that no repair could close at the fastest band at the slow corner. Each was removed
+by the RTL change in the table below, and every Icarus testbench of the logic passes after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - Module
+     - Path
+     - Change
+   * - rx_bbpd
+     - boundary bits on the ck156 rise into the vote tree, half a cycle before pup and pdn, and two running
+       counts compared at the end
+     - the boundary bits are taken on the ck156 fall, so the whole tree runs from fall to fall, and the votes
+       are summed as one balanced signed tree whose sign decides
+   * - rx_loop_filter
+     - pup and pdn on the fall into the ck78 accumulator, half a ck156 cycle
+     - the two votes are summed on the ck156 rise and taken into a ck78 register, with the threshold
+   * - rx_loop_filter
+     - acq_count plus one compared with acq_length
+     - acq_count starts at 1, and tracking starts where it equals acq_length (or at once for 0), since
+       acq_length holds still while the loop runs
+   * - rx_logic, rx_prbs
+     - prbs31 from ck156, the expected word and a running popcount into the error count
+     - prbs31 is retimed to ck78, the next expected word is registered, and the popcount is a balanced tree
+   * - rx_freq_detect
+     - 6 and 8 bit stages of the ck312 counter, and the load decoded from the synchroniser
+     - five stages of at most 4 bits and registered load and count enables, so the acknowledge waits six rises
+   * - rx_band_search
+     - window targets, the fine estimate and the divider's variable shift
+     - targets and long slope registered, the estimate spread over two more states, the divisor shifted in place
+
+6. Results
+==========
+
+RESULTS_PLACEHOLDER

@@ -7,8 +7,9 @@ current_design rx_logic
 # Ring clocks
 # ------------------------------------------------------------------------------
 # The datapath clocks follow the band during the search, so they are timed at
-# the extracted ring's fastest band at ff and -40 C (995.46 MHz).
-set ring_mhz     995.46
+# the extracted ring's fastest band at ff and -40 C (979.85 MHz, band_high_mhz
+# of signoff sim signoff/hakro_ring.toml ring --corner ff).
+set ring_mhz     979.85
 set ck312_period [expr {2000.0 / $ring_mhz}]
 set ck156_period [expr {2.0 * $ck312_period}]
 set ck78_period  [expr {4.0 * $ck312_period}]
@@ -56,6 +57,16 @@ set_input_transition 0.15 [all_inputs]
 set q_ports [get_ports {q[*]}]
 set_input_delay -clock ck156 -clock_fall -min 0.22 $q_ports
 set_input_delay -clock ck156 -clock_fall -max 0.50 $q_ports
+
+# Only the phase loop (rx_loop: phase detector and loop filter) takes q on the
+# ck156 fall, and it is held in reset until the search has ended. It runs only
+# on the trained codes, where the ring runs at half the data rate, 625 MHz
+# +-300 ppm, and the loop has lost the data long before the ring leaves the
+# specification's band cover of 590 to 660 MHz. Its vote tree from q to the
+# fall registers is therefore timed at the top of the cover, 660 MHz, one
+# ck156 period of 6.06 ns. Its hold check is the fall's own, as above.
+set track_mhz 660.0
+set_max_delay -from $q_ports -fall_to [get_clocks ck156] [expr {4000.0 / $track_mhz}]
 
 # Host port on refclk. A register read is combinational from addr to rdata,
 # so the host's own paths get a third of the period at each end.

@@ -76,7 +76,8 @@ The settings of flow/config.mk are listed in the table below. Everything else is
 =========
 
 The datapath clocks follow the band during the search, so every clock is timed at the extracted ring's
-fastest band at ff and -40 C, 995.46 MHz (ring bench, band_high_mhz, CI run of revision 0f941bf), at both
+fastest band at ff and -40 C, 979.85 MHz (ring bench, band_high_mhz, ``signoff sim signoff/hakro_ring.toml ring
+--corner ff`` on the extracted ring with the high-Vt clk_buf input), at both
 corners. The ripple divider gives ck312, ck156 and ck78 from the ring's 0 degree phase, each stage toggling on
 the rise of the one before, so ck156 and ck78 are generated clocks of ck312 and are timed with it. Their source
 latencies are the divider's stage delays from the model bench of the same CI run (schematic), which span both
@@ -91,15 +92,15 @@ corners. The clocks are listed in the table below.
      - Source latency
      - Source
    * - ck312
-     - 2.009 ns
+     - 2.041 ns
      - 0
-     - ring / 2, 497.7 MHz
+     - ring / 2, 489.9 MHz
    * - ck156
-     - 4.018 ns
+     - 4.082 ns
      - 0.128 to 0.198 ns
      - ck312 / 2, one divider stage (ff 128 ps, ss 198 ps)
    * - ck78
-     - 8.036 ns
+     - 8.164 ns
      - 0.210 to 0.345 ns
      - ck156 / 2, one more stage (ff 82 ps, ss 147 ps)
    * - refclk
@@ -123,11 +124,16 @@ at the port, before the logic's own clock tree.
    * - q[15:0]
      - input delay 0.22 (min) to 0.50 ns (max) after the ck156 fall
      - the deserialiser's output latches, so hold is checked on q to pup and pdn
+   * - q[15:0] to the ck156 fall registers
+     - max delay 6.06 ns, one ck156 period at a 660 MHz ring
+     - only the phase loop takes q on the fall, and it is held in reset until the search has ended; it runs
+       on the trained codes, with the ring at 625 MHz +-300 ppm, and has lost the data long before the ring
+       leaves the specification's band cover of 590 to 660 MHz, so its vote tree is timed at the cover's top
    * - addr, wr, wdata and rdata, lock, timeout
      - 4.27 ns (a third of refclk) outside at each end
      - a register read runs combinationally from addr to rdata
    * - rst_n
-     - max delay 2.009 ns, no hold check
+     - max delay 2.041 ns, no hold check
      - asserts at once and is released by rx_sync in each domain
    * - refclk to and from ck312, ck156 and ck78
      - max delay of one target period, clock latency ignored, no hold check
@@ -177,7 +183,13 @@ by the RTL change in the table below, and every Icarus testbench of the logic pa
        are summed as one balanced signed tree whose sign decides
    * - rx_loop_filter
      - pup and pdn on the fall into the ck78 accumulator, half a ck156 cycle
-     - the two votes are summed on the ck156 rise and taken into a ck78 register, with the threshold
+     - the two votes are copied as four bits on the ck156 rise, and their sum has the whole ck156 cycle to the
+       ck78 register; the cycles in which each vote counts are unchanged
+   * - rx_loop_filter
+     - the accumulator's sum, then its compares with the threshold, then the fine code's step, in one ck78
+       cycle
+     - the accumulator after a step up and after a step down are each one three-input sum, whose signs decide
+       the step; the same steps as before, in the same cycles
    * - rx_loop_filter
      - acq_count plus one compared with acq_length
      - acq_count starts at 1, and tracking starts where it equals acq_length (or at once for 0), since

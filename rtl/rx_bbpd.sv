@@ -16,29 +16,25 @@ module rx_bbpd (
     // ------------------------------------------------------------------------
     // q is not registered here, so the vote tree has the whole time from q's
     // change to the clk fall on which the loop filter samples the decision.
-    // d[7] and e[7] are taken on rises, two stages deep, so at that fall
-    // last_data and last_edge hold the previous word's bits.
-    logic held_data;
-    logic held_edge;
-    logic held_valid;
+    // d[7] and e[7] are taken on that same fall, before q changes, so the
+    // vote tree's paths all run a whole cycle from fall to fall. The valid
+    // flag takes two falls, so the word on q at release and the one after it
+    // cast no boundary vote.
     logic last_data;
     logic last_edge;
+    logic held_valid;
     logic last_valid;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            held_data  <= 1'b0;
-            held_edge  <= 1'b0;
-            held_valid <= 1'b0;
             last_data  <= 1'b0;
             last_edge  <= 1'b0;
+            held_valid <= 1'b0;
             last_valid <= 1'b0;
         end else begin
-            held_data  <= q[7];
-            held_edge  <= q[15];
+            last_data  <= q[7];
+            last_edge  <= q[15];
             held_valid <= 1'b1;
-            last_data  <= held_data;
-            last_edge  <= held_edge;
             last_valid <= held_valid;
         end
     end
@@ -71,19 +67,26 @@ module rx_bbpd (
     // ------------------------------------------------------------------------
     // Majority
     // ------------------------------------------------------------------------
-    logic [3:0] count_early;
-    logic [3:0] count_late;
+    // Each slot counts +1 late or -1 early. Slots 1 to 7 come straight from
+    // q and are summed as a balanced tree. Slot 0 joins at the decision
+    // itself, because its boundary bits leave registers after the clock tree
+    // while q is at the port early in the cycle.
+    logic signed [1:0] slot [8];
+    logic signed [2:0] pair [3];
+    logic signed [3:0] quad [2];
+    logic signed [3:0] inner;
 
     always_comb begin
-        count_early = '0;
-        count_late  = '0;
-        for (int i = 0; i < 8; i++) begin
-            count_early = count_early + 4'(vote_early[i]);
-            count_late  = count_late  + 4'(vote_late[i]);
-        end
+        for (int i = 0; i < 8; i++)
+            slot[i] = vote_late[i] ? 2'sd1 : (vote_early[i] ? -2'sd1 : 2'sd0);
+        for (int i = 0; i < 3; i++)
+            pair[i] = 3'(slot[2*i+1]) + 3'(slot[2*i+2]);
+        quad[0] = 4'(pair[0]) + 4'(pair[1]);
+        quad[1] = 4'(pair[2]) + 4'(slot[7]);
+        inner   = quad[0] + quad[1];
     end
 
-    assign early = count_early > count_late;
-    assign late  = count_late  > count_early;
+    assign late  = (inner > 1) || (inner == 1 && !vote_early[0]) || (inner == 0 && vote_late[0]);
+    assign early = (inner < -1) || (inner == -1 && !vote_late[0]) || (inner == 0 && vote_early[0]);
 
 endmodule

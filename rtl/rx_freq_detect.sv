@@ -92,18 +92,27 @@ module rx_freq_detect (
     // ------------------------------------------------------------------------
     // Counter (ck312)
     // ------------------------------------------------------------------------
-    // Three short stages with registered carries hold timing at 370 MHz. The
-    // first ck312 rise that sees the gate loads 1, and each later rise with
-    // the gate high adds 1. A stage's carry lands one cycle late, so the
-    // acknowledge waits three rises after the gate falls.
+    // Five stages of at most 4 bits with registered carries hold timing at
+    // the fastest band (498 MHz) at the slow corner. The load and count
+    // enables follow the synchronised gate by one rise, so they reach every
+    // stage with a whole cycle, and since start and stop both move by that
+    // rise the count is unchanged. The first rise that sees the count enable
+    // loads 1, and each later one adds 1. A stage's carry lands one cycle
+    // late, so the acknowledge waits five rises after the enable falls.
     logic       gate_seen;
     logic       gate_last;
-    logic [2:0] drain;
+    logic       loading;
+    logic       counting;
+    logic [4:0] drain;
     logic [3:0] low;
-    logic [5:0] middle;
-    logic [7:0] high;
+    logic [3:0] middle;
+    logic [3:0] high;
+    logic [3:0] upper;
+    logic [1:0] top;
     logic       carry_low;
     logic       carry_middle;
+    logic       carry_high;
+    logic       carry_upper;
 
     rx_sync gate_sync (
         .clk   (ck312),
@@ -115,38 +124,54 @@ module rx_freq_detect (
     always_ff @(posedge ck312 or negedge rst312_n) begin
         if (!rst312_n) begin
             gate_last    <= 1'b0;
+            loading      <= 1'b0;
+            counting     <= 1'b0;
             drain        <= '0;
             low          <= '0;
             middle       <= '0;
             high         <= '0;
+            upper        <= '0;
+            top          <= '0;
             carry_low    <= 1'b0;
             carry_middle <= 1'b0;
+            carry_high   <= 1'b0;
+            carry_upper  <= 1'b0;
         end else begin
             gate_last <= gate_seen;
-            drain     <= {drain[1:0], gate_seen};
-            if (gate_seen && !gate_last) begin
+            loading   <= gate_seen && !gate_last;
+            counting  <= gate_seen;
+            drain     <= {drain[3:0], counting};
+            if (loading) begin
                 low          <= 4'd1;
                 middle       <= '0;
                 high         <= '0;
+                upper        <= '0;
+                top          <= '0;
                 carry_low    <= 1'b0;
                 carry_middle <= 1'b0;
+                carry_high   <= 1'b0;
+                carry_upper  <= 1'b0;
             end else begin
-                if (gate_seen) low <= low + 4'd1;
-                carry_low    <= gate_seen && (low == 4'hF);
-                if (carry_low) middle <= middle + 6'd1;
-                carry_middle <= carry_low && (middle == 6'h3F);
-                if (carry_middle) high <= high + 8'd1;
+                if (counting) low <= low + 4'd1;
+                carry_low    <= counting && (low == 4'hF);
+                if (carry_low) middle <= middle + 4'd1;
+                carry_middle <= carry_low && (middle == 4'hF);
+                if (carry_middle) high <= high + 4'd1;
+                carry_high   <= carry_middle && (high == 4'hF);
+                if (carry_high) upper <= upper + 4'd1;
+                carry_upper  <= carry_high && (upper == 4'hF);
+                if (carry_upper) top <= top + 2'd1;
             end
         end
     end
 
     // Read in refclk only while the handshake holds it still
-    assign ring_count = {high, middle, low};
+    assign ring_count = {top, upper, high, middle, low};
 
     rx_sync acknowledge_sync (
         .clk   (refclk),
         .rst_n (rst_n),
-        .d     (drain[2]),
+        .d     (drain[4]),
         .q     (acknowledge_seen)
     );
 

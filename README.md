@@ -109,8 +109,9 @@ The project needs `signoff`, the sign-off command installed on the design machin
 line is the verdict, and only SIGNOFF PASS is signed off. Every unmet row and every part not yet built stands in
 signoff/pending, and `signoff run` prints SIGNOFF OPEN while that list is not empty. ngspice 45 with XSPICE
 (its digital models, d_cosim and the ivlng bridge), Yosys with read_slang (it writes the lane's loop as XSPICE
-gates), Icarus Verilog 13, Verilator 5 and a C compiler for the model, Magic for the ring's layout, and the
-SKY130 PDK under $PDK_ROOT are also needed. Python packages are pinned in requirements.txt.
+gates), Icarus Verilog 13, Verilator 5 and a C compiler for the model, Magic for the ring's layout, OpenROAD with
+the stock OpenROAD flow scripts in $FLOW_HOME for the logic's place and route, and the SKY130 PDK under $PDK_ROOT
+are also needed. Python packages are pinned in requirements.txt.
 
 The two commands below do all the set-up they need. The first runs the transistor lane at the typical corner,
 and the second runs the tests.
@@ -126,7 +127,12 @@ ring in Magic and writes its merged extraction (it is part of `make build`). Out
 `make lane-tail` run the slow-corner sweeps of aggressor phase and victim tail, `make lane-delay` runs the typical
 lane with the far end's data delayed and its rate at +300 and -300 ppm, `make crossings` runs each block bench
 once at the crossed corners of benches/crossings.toml, `make layout-image` draws the layout picture and
-`make model-plots` draws the training trace and bathtub.
+`make model-plots` draws the training trace and bathtub. `make package-sweep` runs the model over package trace
+lengths and the typical lane at the present and the longest passing length (Package Trace Sweep document).
+`make flow` takes the logic through the stock OpenROAD flow and `make flow-image`
+draws the routed logic. `make datasheet RX_RUN=... RING_RUN=... REVISION=...` writes doc/datasheet.rst from the
+`signoff run` folders of the two configurations, and `make eye-plot-ss bathtub-plot-ss SS_RUN=...` draws its
+slow-corner eye and bathtub from the receiver's run.
 
 ## 3. Repository
 
@@ -135,12 +141,13 @@ The table lists the folders.
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, the ring (drawn) with its stage, band and DAC, the clock-pin load that benches include (clk_load.sp) and the top level hakro_rx.sp |
+| flow/ | the logic's settings and constraints for the stock OpenROAD flow, its corner report, figure reader and picture renderer |
 | layout/ | the ring's Magic script from the kit's device generators, the merge of its extraction's parallel fingers and the layout picture's renderer |
 | rtl/ | the receiver's logic in SystemVerilog: deserialiser, frequency count, band and fine search, sequencer, registers, PRBS checker, phase loop, top rx_logic |
 | model/ | real-number SystemVerilog models of the channel, front end, samplers, ring and deserialiser, the Verilator harness and the C training code |
 | benches/ | ngspice decks, block decks for the model (benches/blocks), the lane script, its sweeps, the bench channel and driver (benches/lib) and the crossed-corner configuration with its table script |
 | hakro/ | Python measurement code (raw files, eye, bits, energy, ring table, block fits, model parameter folder, channel S-parameters, PRBS) |
-| mk/ | make fragments for the RTL, model, layout, lane sweeps, crossed corners and channel plot |
+| mk/ | make fragments for the RTL, model, layout, logic flow, lane sweeps, package sweep, crossed corners, plots and datasheet |
 | signoff/ | the receiver's sign-off configuration (kind models) and its parts, the drawn ring's (kind analog), the locked limits and the pending list |
 | tests/ | pytest tests, RTL testbenches, cases written here (tests/cases) |
-| doc/ | block notes, channel note, model document, design review table and design notes |
+| doc/ | datasheet and its generator, block notes, channel note, model document, package sweep, design review table and design notes |

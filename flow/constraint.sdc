@@ -58,16 +58,6 @@ set q_ports [get_ports {q[*]}]
 set_input_delay -clock ck156 -clock_fall -min 0.22 $q_ports
 set_input_delay -clock ck156 -clock_fall -max 0.50 $q_ports
 
-# Only the phase loop (rx_loop: phase detector and loop filter) takes q on the
-# ck156 fall, and it is held in reset until the search has ended. It runs only
-# on the trained codes, where the ring runs at half the data rate, 625 MHz
-# +-300 ppm, and the loop has lost the data long before the ring leaves the
-# specification's band cover of 590 to 660 MHz. Its vote tree from q to the
-# fall registers is therefore timed at the top of the cover, 660 MHz, one
-# ck156 period of 6.06 ns. Its hold check is the fall's own, as above.
-set track_mhz 660.0
-set_max_delay -from $q_ports -fall_to [get_clocks ck156] [expr {4000.0 / $track_mhz}]
-
 # Host port on refclk. A register read is combinational from addr to rdata,
 # so the host's own paths get a third of the period at each end.
 set host_budget [expr {$refclk_period / 3}]
@@ -110,6 +100,38 @@ set_output_delay -clock ck78 -max [expr {$ck78_period / 2}] [get_ports {data[*]}
 set host_outputs [get_ports {rdata[*] lock timeout}]
 set_output_delay -clock refclk -min 0.0 $host_outputs
 set_output_delay -clock refclk -max $host_budget $host_outputs
+
+# ------------------------------------------------------------------------------
+# Phase loop in tracking
+# ------------------------------------------------------------------------------
+# The phase loop (rx_loop: phase detector and loop filter) is held in reset
+# until the search has ended, and runs only on the trained codes, where the
+# ring runs at half the data rate, 625 MHz +-300 ppm. The loop has lost the
+# data long before the ring leaves the specification's band cover of 590 to
+# 660 MHz, so the loop's own paths are timed at the top of the cover, 660 MHz,
+# in place of the fastest band. Each bound below is the time that 660 MHz
+# gives the path's launch and capture edges; hold stays at the fastest band.
+set track_mhz   660.0
+set track_ck156 [expr {4000.0 / $track_mhz}]
+set track_ck78  [expr {8000.0 / $track_mhz}]
+
+# q to the ck156 fall registers, which only the loop has: the vote tree from
+# the word to pup and pdn, one ck156 period
+set_max_delay -from $q_ports -fall_to [get_clocks ck156] $track_ck156
+
+# pup and pdn on the fall to their sum on the next rise, half a period
+set loop_fall [get_cells {loop.filter.pup* loop.filter.pdn*}]
+set_max_delay -from $loop_fall -to [get_cells loop.filter.vote_pair*] [expr {$track_ck156 / 2}]
+
+# The integral path's accumulator and fine code, one ck78 period
+set loop_ck78 [get_cells {loop.filter.votes* loop.filter.threshold* loop.filter.accumulator* loop.filter.fine_code* loop.filter.loaded*}]
+set_max_delay -from $loop_ck78 -to $loop_ck78 $track_ck78
+
+# pup, pdn and kp act on the ring only while the loop runs (kp sets the size
+# of the step that pup and pdn take). Each gets half a 660 MHz ck156 cycle,
+# and the kit inverters the other half: the bound adds the port's output
+# delay of half a fastest-band cycle above, which counts against it.
+set_max_delay -to [get_ports {pup pdn kp[*]}] [expr {$track_ck156 / 2 + $ck156_period / 2}]
 
 # ------------------------------------------------------------------------------
 # Derate

@@ -76,49 +76,29 @@ module rx_loop_filter (
     // ck78 is ck156 divided by two in the same ripple divider, so the two
     // domains are treated as related clocks and timed together. The last two
     // votes (pup, pdn and their copies one cycle older) change on ck156 falls
-    // and are copied on the rise after, and each ck78 rise takes their sum
-    // into votes, so every vote is counted exactly once. The copy holds the
-    // four bits as they are, because half a ck156 cycle leaves no time for
-    // the sum at the fastest band; the sum has the whole cycle to the ck78
-    // rise. tracking and the static inputs cross on ck156 rises, and the
-    // fixed skew decides only which cycle they land in. Only registers meet
-    // across the crossing, so the accumulator's arithmetic has a whole ck78
-    // cycle.
-    logic [3:0] vote_bits;
-
-    always_ff @(posedge ck156 or negedge rst156_n) begin
-        if (!rst156_n) vote_bits <= '0;
-        else           vote_bits <= {pup, pup_last, pdn, pdn_last};
-    end
-
+    // and are summed on the rise after, and each ck78 rise takes that sum into
+    // votes, so every vote is counted exactly once. tracking and the static
+    // inputs cross on ck156 rises, and the fixed skew decides only which cycle
+    // they land in. Only registers meet across the crossing, so the
+    // accumulator's arithmetic has a whole ck78 cycle.
     logic signed [2:0] vote_pair;
 
-    assign vote_pair = 3'(vote_bits[3]) + 3'(vote_bits[2]) - 3'(vote_bits[1]) - 3'(vote_bits[0]);
+    always_ff @(posedge ck156 or negedge rst156_n) begin
+        if (!rst156_n) vote_pair <= '0;
+        else           vote_pair <= 3'(pup) + 3'(pup_last) - 3'(pdn) - 3'(pdn_last);
+    end
 
     logic signed [2:0] votes;
     logic signed [9:0] accumulator;
+    logic signed [9:0] accumulator_next;
     logic signed [9:0] threshold;
     logic        [7:0] threshold_code;
     logic        [6:0] fine_code;
     logic              loaded;
 
-    // The accumulator and the threshold stay within +-256 and the votes
-    // within +-2, so the sums never reach the 11-bit range's ends. above and
-    // below are the accumulator after a step up or down, each taken in one
-    // three-input sum, and their signs decide the step, so that no compare
-    // waits on a sum.
-    logic signed [10:0] above;
-    logic signed [10:0] below;
-    logic               step_up;
-    logic               step_down;
-
-    assign above     = 11'(accumulator) + 11'(votes) - 11'(threshold);
-    assign below     = 11'(accumulator) + 11'(votes) + 11'(threshold);
-    assign step_up   = !above[10];
-    assign step_down = below[10] || below == '0;
-
     // A threshold of 0 would step on every rise, so it acts as 1
-    assign threshold_code = tracking ? threshold_track : threshold_acq;
+    assign threshold_code   = tracking ? threshold_track : threshold_acq;
+    assign accumulator_next = accumulator + 10'(votes);
 
     always_ff @(posedge ck78 or negedge rst78_n) begin
         if (!rst78_n) begin
@@ -133,16 +113,16 @@ module rx_loop_filter (
             if (!loaded) begin
                 fine_code <= fine_init;
                 loaded    <= 1'b1;
-            end else if (step_up) begin
-                accumulator <= 10'(above);
+            end else if (accumulator_next >= threshold) begin
+                accumulator <= accumulator_next - threshold;
                 if (fine_code != 7'd127)
                     fine_code <= fine_code + 7'd1;
-            end else if (step_down) begin
-                accumulator <= 10'(below);
+            end else if (accumulator_next <= -threshold) begin
+                accumulator <= accumulator_next + threshold;
                 if (fine_code != 7'd0)
                     fine_code <= fine_code - 7'd1;
             end else begin
-                accumulator <= accumulator + 10'(votes);
+                accumulator <= accumulator_next;
             end
         end
     end

@@ -124,11 +124,13 @@ at the port, before the logic's own clock tree.
    * - q[15:0]
      - input delay 0.22 (min) to 0.50 ns (max) after the ck156 fall
      - the deserialiser's output latches, so hold is checked on q to pup and pdn
-   * - q[15:0] to the ck156 fall registers
-     - max delay 6.06 ns, one ck156 period at a 660 MHz ring
-     - only the phase loop takes q on the fall, and it is held in reset until the search has ended; it runs
-       on the trained codes, with the ring at 625 MHz +-300 ppm, and has lost the data long before the ring
-       leaves the specification's band cover of 590 to 660 MHz, so its vote tree is timed at the cover's top
+   * - the phase loop's paths: q to the ck156 fall registers, pup and pdn to their copy on the rise, the
+       ck78 accumulator and fine code, and the pup, pdn and kp ports
+     - the time that a 660 MHz ring gives each: one ck156 period (6.06 ns), half of it, one ck78 period
+       (12.12 ns), and half a ck156 cycle before the inverters' half
+     - the loop (rx_loop) is held in reset until the search has ended and runs only on the trained codes, with
+       the ring at 625 MHz +-300 ppm; it has lost the data long before the ring leaves the specification's band
+       cover of 590 to 660 MHz, so its paths are timed at the cover's top; hold stays at the fastest band
    * - addr, wr, wdata and rdata, lock, timeout
      - 4.27 ns (a third of refclk) outside at each end
      - a register read runs combinationally from addr to rdata
@@ -183,13 +185,7 @@ by the RTL change in the table below, and every Icarus testbench of the logic pa
        are summed as one balanced signed tree whose sign decides
    * - rx_loop_filter
      - pup and pdn on the fall into the ck78 accumulator, half a ck156 cycle
-     - the two votes are copied as four bits on the ck156 rise, and their sum has the whole ck156 cycle to the
-       ck78 register; the cycles in which each vote counts are unchanged
-   * - rx_loop_filter
-     - the accumulator's sum, then its compares with the threshold, then the fine code's step, in one ck78
-       cycle
-     - the accumulator after a step up and after a step down are each one three-input sum, whose signs decide
-       the step; the same steps as before, in the same cycles
+     - the two votes are summed on the ck156 rise and taken into a ck78 register, with the threshold
    * - rx_loop_filter
      - acq_count plus one compared with acq_length
      - acq_count starts at 1, and tracking starts where it equals acq_length (or at once for 0), since

@@ -162,7 +162,7 @@ def test_three_extra_stages_are_caught(tmp_path):
 
 def test_boundary_from_the_same_word_is_caught(tmp_path):
     sources = mutate(tmp_path, "tb_bbpd", "rx_bbpd.sv",
-                     "last_data  <= held_data;", "last_data  <= q[7];")
+                     "assign data  = {q[7:0], last_data};", "assign data  = {q[7:0], q[7]};")
     expect_failure("tb_bbpd", sources, tmp_path)
 
 

@@ -507,6 +507,23 @@ the limit cycle of 1.19 and not the ring's jitter sets the row. The ring start f
 ``signoff sim signoff/hakro_rx.toml ring_start --corner CORNER`` on the extracted ring, with the filter cell in
 place, on a branch that was not merged.
 
+1.51 Logic timing at the ring's fastest band
+--------------------------------------------
+
+The first runs of the stock OpenROAD flow left setup misses of up to several nanoseconds at the slow corner
+with every clock at the drawn ring's fastest band: long counters in the frequency count and the search, the
+search's estimate and divider, the PRBS checker's running popcount, and the phase loop. Each was mended in the
+RTL (Logic Place and Route document, section 5), and every Icarus testbench, the logic bench and the model at
+tt, ss and ff gave their rows again (lock time 39.29 to 39.35 us, 0 runs unlocked). Three paths of the phase
+loop remained after global routing: the vote tree from q to pup and pdn (-2.15 ns), pup and pdn to their sum on
+the next ck156 rise (-0.52 ns) and the loop filter's accumulator to its fine code (-0.23 ns). The vote tree
+needs about 5.5 ns at the slow corner, and a register in it would add a cycle to the loop's delay, which the
+wander row cannot spare (1.19). The loop filter's sums were rewritten as two three-input sums whose signs decide
+the step, with the same steps in the same cycles (the model at tt gave the same lock time, error-rate estimate
+and wander to the last digit), but after global routing its path missed by 1.29 ns, worse than before, and it
+was put back. The loop runs only on the trained codes, after the search, so its own paths are now timed at what
+a 660 MHz ring, the top of the band cover, gives them, and every other path at the fastest band.
+
 2. Run Times
 ============
 

@@ -67,26 +67,34 @@ module rx_bbpd (
     // ------------------------------------------------------------------------
     // Majority
     // ------------------------------------------------------------------------
-    // Each slot counts +1 late or -1 early. Slots 1 to 7 come straight from
-    // q and are summed as a balanced tree. Slot 0 joins at the decision
-    // itself, because its boundary bits leave registers after the clock tree
-    // while q is at the port early in the cycle.
-    logic signed [1:0] slot [8];
-    logic signed [2:0] pair [3];
-    logic signed [3:0] quad [2];
-    logic signed [3:0] inner;
+    // Each slot counts +1 late or -1 early, and the decision is the sign of
+    // the sum over all eight: late where the late votes outnumber the early
+    // ones, early where the early ones outnumber the late ones. Each kind is
+    // counted by a tree of full adders, and the two counts are compared.
+    // Slots 1 to 7 come straight from q and enter at the tree's first level.
+    // Slot 0 enters at its third, because its boundary bits leave registers
+    // after the clock tree while q is at the port early in the cycle.
+    function automatic logic [3:0] count8(input logic [7:0] v);
+        logic s1, c1, s2, c2, s3, c3, s4, c4, c5, c6;
+        s1 = v[1] ^ v[2] ^ v[3];
+        c1 = (v[1] & v[2]) | (v[3] & (v[1] ^ v[2]));
+        s2 = v[4] ^ v[5] ^ v[6];
+        c2 = (v[4] & v[5]) | (v[6] & (v[4] ^ v[5]));
+        s3 = s1 ^ s2 ^ v[7];
+        c3 = (s1 & s2) | (v[7] & (s1 ^ s2));
+        s4 = c1 ^ c2 ^ c3;
+        c4 = (c1 & c2) | (c3 & (c1 ^ c2));
+        c5 = s3 & v[0];
+        c6 = s4 & c5;
+        return {c4 & c6, c4 ^ c6, s4 ^ c5, s3 ^ v[0]};
+    endfunction
 
-    always_comb begin
-        for (int i = 0; i < 8; i++)
-            slot[i] = vote_late[i] ? 2'sd1 : (vote_early[i] ? -2'sd1 : 2'sd0);
-        for (int i = 0; i < 3; i++)
-            pair[i] = 3'(slot[2*i+1]) + 3'(slot[2*i+2]);
-        quad[0] = 4'(pair[0]) + 4'(pair[1]);
-        quad[1] = 4'(pair[2]) + 4'(slot[7]);
-        inner   = quad[0] + quad[1];
-    end
+    logic [3:0] late_count;
+    logic [3:0] early_count;
 
-    assign late  = (inner > 1) || (inner == 1 && !vote_early[0]) || (inner == 0 && vote_late[0]);
-    assign early = (inner < -1) || (inner == -1 && !vote_late[0]) || (inner == 0 && vote_early[0]);
+    assign late_count  = count8(vote_late);
+    assign early_count = count8(vote_early);
+    assign late        = late_count > early_count;
+    assign early       = late_count < early_count;
 
 endmodule

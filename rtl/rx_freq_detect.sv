@@ -99,12 +99,17 @@ module rx_freq_detect (
     // rise the count is unchanged. The first rise that sees the count enable
     // loads 1, and each later one adds 1. A stage's carry lands one cycle
     // late, so the acknowledge waits five rises after the enable falls.
+    // low_flip is always the complement of low[0] and drives nothing but the
+    // two bit-0 toggles, so that the lowest bit's own loop starts from a
+    // lightly loaded register: at the fastest band low[0] itself, which
+    // also feeds the carry, the stage's sum and the count, was too slow.
     logic       gate_seen;
     logic       gate_last;
     logic       loading;
     logic       counting;
     logic [4:0] drain;
     logic [3:0] low;
+    logic       low_flip;
     logic [3:0] middle;
     logic [3:0] high;
     logic [3:0] upper;
@@ -128,6 +133,7 @@ module rx_freq_detect (
             counting     <= 1'b0;
             drain        <= '0;
             low          <= '0;
+            low_flip     <= 1'b1;
             middle       <= '0;
             high         <= '0;
             upper        <= '0;
@@ -143,6 +149,7 @@ module rx_freq_detect (
             drain     <= {drain[3:0], counting};
             if (loading) begin
                 low          <= 4'd1;
+                low_flip     <= 1'b0;
                 middle       <= '0;
                 high         <= '0;
                 upper        <= '0;
@@ -152,7 +159,11 @@ module rx_freq_detect (
                 carry_high   <= 1'b0;
                 carry_upper  <= 1'b0;
             end else begin
-                if (counting) low <= low + 4'd1;
+                if (counting) begin
+                    low[3:1] <= low[3:1] + 3'(low[0]);
+                    low[0]   <= low_flip;
+                    low_flip <= !low_flip;
+                end
                 carry_low    <= counting && (low == 4'hF);
                 if (carry_low) middle <= middle + 4'd1;
                 carry_middle <= carry_low && (middle == 4'hF);

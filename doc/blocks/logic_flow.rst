@@ -181,8 +181,10 @@ by the RTL change in the table below, and every Icarus testbench of the logic pa
    * - rx_bbpd
      - boundary bits on the ck156 rise into the vote tree, half a cycle before pup and pdn, and two running
        counts compared at the end
-     - the boundary bits are taken on the ck156 fall, so the whole tree runs from fall to fall, and the votes
-       are summed as one balanced signed tree whose sign decides
+     - the boundary bits are taken on the ck156 fall, so the whole tree runs from fall to fall; the late and
+       the early votes are each counted by a tree of full adders and the two counts compared, with the
+       boundary slot entering at the third level (formally equal to the earlier signed sum, Yosys equiv_simple
+       and equiv_induct)
    * - rx_loop_filter
      - pup and pdn on the fall into the ck78 accumulator, half a ck156 cycle
      - the two votes are summed on the ck156 rise and taken into a ck78 register, with the threshold
@@ -195,7 +197,8 @@ by the RTL change in the table below, and every Icarus testbench of the logic pa
      - prbs31 is retimed to ck78, the next expected word is registered, and the popcount is a balanced tree
    * - rx_freq_detect
      - 6 and 8 bit stages of the ck312 counter, and the load decoded from the synchroniser
-     - five stages of at most 4 bits and registered load and count enables, so the acknowledge waits six rises
+     - five stages of at most 4 bits and registered load and count enables, so the acknowledge waits six rises;
+       the lowest bit toggles from a lightly loaded complement register (formally equal, Yosys equiv_induct)
    * - rx_band_search
      - window targets, the fine estimate and the divider's variable shift
      - targets and long slope registered, the estimate spread over two more states, the divisor shifted in place

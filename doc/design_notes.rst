@@ -522,7 +522,12 @@ wander row cannot spare (1.19). The loop filter's sums were rewritten as two thr
 the step, with the same steps in the same cycles (the model at tt gave the same lock time, error-rate estimate
 and wander to the last digit), but after global routing its path missed by 1.29 ns, worse than before, and it
 was put back. The loop runs only on the trained codes, after the search, so its own paths are now timed at what
-a 660 MHz ring, the top of the band cover, gives them, and every other path at the fastest band.
+a 660 MHz ring, the top of the band cover, gives them, and every other path at the fastest band. With those
+bounds, two runs of the flow ended global routing 0.064 ns short on the lowest bit of the ring count and 0.435 ns
+short on the vote tree, the synthesised tree differing between the runs. The lowest count bit now toggles from a
+lightly loaded complement register, and the vote tree counts the late and the early votes with full adders and
+compares the counts; each is formally equal to its form before (Yosys equiv_induct and equiv_simple, run by hand
+against the previous revision), and the model at tt again gave the same figures.
 
 2. Run Times
 ============

@@ -527,7 +527,14 @@ bounds, two runs of the flow ended global routing 0.064 ns short on the lowest b
 short on the vote tree, the synthesised tree differing between the runs. The lowest count bit now toggles from a
 lightly loaded complement register, and the vote tree counts the late and the early votes with full adders and
 compares the counts; each is formally equal to its form before (Yosys equiv_induct and equiv_simple, run by hand
-against the previous revision), and the model at tt again gave the same figures.
+against the previous revision), and the model at tt again gave the same figures. Four runs of the flow on this
+logic then ended global routing short at the slow corner: -0.111 ns on the vote tree with the settings of the
+Logic Place and Route document, -0.083 ns on the PRBS error count with a setup repair margin of 0.15 ns,
+-0.096 ns on the vote tree with a placement density of 0.65, and -0.082 ns on the vote tree with a setup repair
+margin of 0.30 ns. In each the repair had put a delay buffer of about 0.76 ns (slow corner) on q's inputs for
+hold, since q changes 0.22 ns after the ck156 fall at the port while the logic's own clock tree delays the fall
+by about 0.8 ns, and the detailed router needed more than half an hour on two cores. The five flow rows stay in
+signoff/pending with these figures.
 
 2. Run Times
 ============

@@ -20,11 +20,8 @@ The sign-off bench ``flow`` runs ``make -s -f mk/flow.mk flow-bench``, which emp
 runs the flow and prints the figures that flow/figures.py reads from the flow's own reports. A missing report,
 an unreadable slack line or a failed flow stops the bench with an error.
 
-.. figure:: ../img/logic_routed.png
-   :width: 60%
-
-   The routed logic, metal and local interconnect only. Made by ``make flow-image`` from
-   build/flow/results/sky130hd/rx_logic/base/6_final.gds.
+``make flow-image`` draws the routed logic, metal and local interconnect only, from
+build/flow/results/sky130hd/rx_logic/base/6_final.gds, into doc/img/logic_routed.png.
 
 2. Flow Settings
 ================
@@ -206,4 +203,33 @@ by the RTL change in the table below, and every Icarus testbench of the logic pa
 6. Results
 ==========
 
-RESULTS_PLACEHOLDER
+The flow does not yet meet the slow corner's setup. Four runs on the present logic, each from an empty work
+folder on two cores, ended global routing with the worst setup slack at the slow corner listed in the table
+below (the flow's own repair log, ``5_1_grt.log``). The detailed router then needed more than half an hour, so
+the sign-off bench, with its 60-minute limit, may not reach the flow's final reports in CI. The five flow rows
+stay in signoff/pending (design notes 1.51).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Settings
+     - Worst setup slack, slow (ns)
+     - Endpoint
+   * - as in section 2
+     - -0.111
+     - loop.filter.pup
+   * - setup repair margin 0.15 ns
+     - -0.083
+     - prbs.errors[14]
+   * - placement density 0.65
+     - -0.096
+     - loop.filter.pup
+   * - setup repair margin 0.30 ns
+     - -0.082
+     - loop.filter.pdn
+
+In every run the repair put a delay buffer of about 0.76 ns (slow corner) on q's inputs, because q changes
+0.22 ns after the ck156 fall at the port while the logic's clock tree delays the fall by about 0.8 ns, and hold
+on q to the fall registers rests on the vote tree's least delay. That buffer stands in the vote tree's setup
+path too.

@@ -533,8 +533,10 @@ Logic Place and Route document, -0.083 ns on the PRBS error count with a setup r
 -0.096 ns on the vote tree with a placement density of 0.65, and -0.082 ns on the vote tree with a setup repair
 margin of 0.30 ns. In each the repair had put a delay buffer of about 0.76 ns (slow corner) on q's inputs for
 hold, since q changes 0.22 ns after the ck156 fall at the port while the logic's own clock tree delays the fall
-by about 0.8 ns, and the detailed router needed more than half an hour on two cores. The five flow rows stay in
-signoff/pending with these figures.
+by about 0.8 ns, and the detailed router needed more than half an hour on two cores. The first of them, with
+the committed settings, ran to the end in 65 minutes and gave -0.098 ns of setup slack at the slow corner, with
+every other flow row met (Logic Place and Route document, section 6). The five flow rows stay in
+signoff/pending with these figures, and the flow now routes on four cores.
 
 2. Run Times
 ============

@@ -62,4 +62,4 @@ export POST_FINAL_REPORT_TCL = $(DESIGN_DIR)/corner_timing.tcl
 # Run
 # ------------------------------------------------------------------------------
 export OR_SEED   = 1
-export NUM_CORES = 2
+export NUM_CORES = 4

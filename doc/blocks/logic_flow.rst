@@ -20,8 +20,11 @@ The sign-off bench ``flow`` runs ``make -s -f mk/flow.mk flow-bench``, which emp
 runs the flow and prints the figures that flow/figures.py reads from the flow's own reports. A missing report,
 an unreadable slack line or a failed flow stops the bench with an error.
 
-``make flow-image`` draws the routed logic, metal and local interconnect only, from
-build/flow/results/sky130hd/rx_logic/base/6_final.gds, into doc/img/logic_routed.png.
+.. figure:: ../img/logic_routed.png
+   :width: 60%
+
+   The routed logic, metal and local interconnect only, from the run of section 6. Made by
+   ``make flow-image`` from build/flow/results/sky130hd/rx_logic/base/6_final.gds.
 
 2. Flow Settings
 ================
@@ -63,8 +66,8 @@ The settings of flow/config.mk are listed in the table below. Everything else is
      - 100
      - every failing endpoint is repaired
    * - OR_SEED, NUM_CORES
-     - 1, 2
-     - a fixed seed, and two cores beside the lane simulations
+     - 1, 4
+     - a fixed seed, and four cores, since one run took 65 minutes on two, most of it in the detailed router
    * - POST_FINAL_REPORT_TCL
      - flow/corner_timing.tcl
      - worst path of each corner and check
@@ -203,11 +206,38 @@ by the RTL change in the table below, and every Icarus testbench of the logic pa
 6. Results
 ==========
 
-The flow does not yet meet the slow corner's setup. Four runs on the present logic, each from an empty work
-folder on two cores, ended global routing with the worst setup slack at the slow corner listed in the table
-below (the flow's own repair log, ``5_1_grt.log``). The detailed router then needed more than half an hour, so
-the sign-off bench, with its 60-minute limit, may not reach the flow's final reports in CI. The five flow rows
-stay in signoff/pending (design notes 1.51).
+The flow does not yet meet the slow corner's setup. One run with the settings of section 2 on two cores
+(``make -s -f mk/flow.mk flow-bench`` from an empty work folder, 65 minutes) printed the figures below from its
+own reports after routing with extracted parasitics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Figure
+     - Value
+     - Row
+   * - flow.setup_slack_slow_ns
+     - -0.098
+     - at least 0, missed
+   * - flow.hold_slack_slow_ns
+     - 0.233
+     - at least 0
+   * - flow.setup_slack_fast_ns
+     - 1.367
+     - at least 0
+   * - flow.hold_slack_fast_ns
+     - 0.127
+     - at least 0
+   * - flow.route_violations
+     - 0
+     - at most 0
+   * - q to the ck156 fall registers, hold slack, slow and fast
+     - 0.739, 0.334
+     -
+
+Four runs on the present logic ended global routing with the worst setup slack at the slow corner in the
+table below (the flow's own repair log, ``5_1_grt.log``); the first is the run above.
 
 .. list-table::
    :header-rows: 1
@@ -232,4 +262,4 @@ stay in signoff/pending (design notes 1.51).
 In every run the repair put a delay buffer of about 0.76 ns (slow corner) on q's inputs, because q changes
 0.22 ns after the ck156 fall at the port while the logic's clock tree delays the fall by about 0.8 ns, and hold
 on q to the fall registers rests on the vote tree's least delay. That buffer stands in the vote tree's setup
-path too.
+path too. The five flow rows stay in signoff/pending (design notes 1.51).

@@ -55,7 +55,7 @@ the band cover on the extracted ring alone).
 | logic bench failures | 0 | 0 of 335 closed-loop cases | logic RTL around the model | logic |
 | logic time-out on an unreachable reference | 1 | 1 | logic RTL around the model | logic |
 | logic outputs unknown after reset | 0 | 0, with the clocks running and with ck312, ck156 and ck78 stopped | logic RTL in Icarus | logic |
-| logic flow slack and route violations | ≥ 0 ns, 0 | not built (signoff/pending) |  | flow |
+| logic flow slack and route violations | ≥ 0 ns, 0 | slow-corner setup −0.098 ns, not met (signoff/pending); hold 0.233 and 0.127 ns, fast setup 1.367 ns, 0 violations, in one run by hand (Logic Place and Route document) | routed logic, stock OpenROAD flow on sky130hd | flow |
 | stretch: PRBS7 at 1.5 Gb/s | 0 | 0 errors in 296 bits | schematic front, extracted ring | lane_1g5 |
 | stretch: PRBS7 with −20 dB crosstalk | 0 | 0 errors in 296 bits | schematic front, extracted ring | lane_xtalk20 |
 | project: lane start within the model's table | ≤ 1 fine step | 0.28 steps worst (ss) | extracted ring against the model's table | lane |

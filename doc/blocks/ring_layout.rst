@@ -183,7 +183,7 @@ and the DAC's base was raised to carry them (Ring Oscillator, section 1).
 ==========================================
 
 The band cover bench (``python3 benches/ring_bench.py cover``) gave the figures in the table below on the extracted
-ring alone, in the CI run of revision 0f941bf (``.ci/run`` on a clean clone, signoff/hakro_ring.toml, SIGNOFF
+ring alone, in the CI run of revision 6139bb9 (``.ci/run`` on a clean clone, signoff/hakro_ring.toml, SIGNOFF
 PASS), with the frequency table of every band (Ring Oscillator, section 4). signoff/hakro_ring.toml holds the
 band cover as its row; the fine step and band step ratio are the receiver's rows, which its own configuration
 takes on the same netlist.
@@ -200,40 +200,40 @@ takes on the same netlist.
      - Bands reaching 590 to 660 MHz
    * - tt, -40 C
      - 100
-     - 0.4301
-     - 526.01 to 921.74
-     - 0.2350
-     - 15 to 28
+     - 0.4228
+     - 521.25 to 909.25
+     - 0.2328
+     - 15 to 27
    * - tt, 125 C
      - 100
-     - 0.4070
-     - 462.47 to 799.35
-     - 0.2656
-     - 7 to 18
+     - 0.4071
+     - 458.39 to 788.79
+     - 0.2625
+     - 6 to 17
    * - ss, -40 C
      - 100
-     - 0.4322
-     - 484.34 to 858.87
-     - 0.2462
-     - 11 to 22
+     - 0.4349
+     - 480.54 to 848.12
+     - 0.2428
+     - 10 to 21
    * - ss, 125 C
      - 100
-     - 0.4080
-     - 424.55 to 769.30
-     - 0.2960
-     - 4 to 14
+     - 0.4059
+     - 421.28 to 760.10
+     - 0.2925
+     - 4 to 13
    * - ff, -40 C
      - 100
-     - 0.4346
-     - 584.93 to 995.46
-     - 0.2005
-     - 21 to 31
+     - 0.4328
+     - 578.88 to 979.69
+     - 0.2039
+     - 20 to 31
    * - ff, 125 C
      - 100
-     - 0.4005
-     - 493.93 to 812.19
-     - 0.2338
-     - 9 to 21
+     - 0.4030
+     - 489.04 to 800.41
+     - 0.2435
+     - 8 to 20
    * - Limit
      - 100
      - 0.6
@@ -241,8 +241,8 @@ takes on the same netlist.
      - 0.333
      -
 
-Band 31 of the fast corner at -40 C starts at 584.9 MHz, 5 MHz below the band cover's lower end, so the DAC base
-cannot rise further, and the slowest point (ss, 125 C) reaches 769.3 MHz at band 0. The figures of the earlier
+Band 31 of the fast corner at -40 C starts at 578.9 MHz, 11.1 MHz below the band cover's lower end, so the DAC base
+cannot rise further, and the slowest point (ss, 125 C) reaches 760.1 MHz at band 0. The figures of the earlier
 drawing, with the band switches in the column, are in design notes 1.36.
 
 6. Simulation Netlist

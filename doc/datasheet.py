@@ -4,6 +4,7 @@
 # ==============================================================================
 import argparse
 import csv
+import fnmatch
 import math
 import pathlib
 import re
@@ -160,6 +161,103 @@ def read_pending(path):
             raise DatasheetError(f"{path}:{line_number}: pending entry {key!r} has no reason")
         entries[key] = reason.strip()
     return entries
+
+
+def pending_reason(pending, key):
+    """Reason of the pending row that covers KEY: its own, or one with * in it."""
+    if key in pending:
+        return pending[key]
+    for pattern, reason in pending.items():
+        if "*" in pattern and fnmatch.fnmatchcase(key, pattern):
+            return reason
+    return None
+
+
+# ------------------------------------------------------------------------------
+# Package trace sweep
+# ------------------------------------------------------------------------------
+def list_table_rows(text, heading_title, where):
+    """Body rows of the first list-table under HEADING_TITLE in a reST text."""
+    lines = text.splitlines()
+    try:
+        start = next(i for i, line in enumerate(lines[:-1])
+                     if line.strip() == heading_title and set(lines[i + 1].strip()) == {"="})
+    except StopIteration:
+        raise DatasheetError(f"{where}: no section {heading_title!r}") from None
+    rows, row, in_table = [], None, False
+    for line in lines[start + 2:]:
+        # A table's cells are indented, so the first line at the margin after
+        # it (text or the next heading) ends it.
+        if in_table and row is not None and line and not line.startswith(" "):
+            break
+        if line.startswith(".. list-table::"):
+            if in_table:
+                break
+            in_table = True
+            continue
+        if not in_table:
+            continue
+        if line.startswith("   * - "):
+            row = [line[7:].strip()]
+            rows.append(row)
+        elif line.startswith("     - ") and row is not None:
+            row.append(line[7:].strip())
+        elif line.strip() and not line.startswith("   :") and row is not None:
+            row[-1] += " " + line.strip()
+    if len(rows) < 2:
+        raise DatasheetError(f"{where}: section {heading_title!r} holds no table rows")
+    header, body = rows[0], rows[1:]
+    if any(len(cells) != len(header) for cells in body):
+        raise DatasheetError(f"{where}: a row of {heading_title!r} has not {len(header)} cells")
+    return [dict(zip(header, cells)) for cells in body]
+
+
+def package_summary(path):
+    """Model lengths that pass and fail, and the lane's errors, from the sweep document."""
+    text = read_text(path)
+    first = text.splitlines()[0] if text else ""
+    match = re.search(r"runs at revision (\w+)", first)
+    if not match:
+        raise DatasheetError(f"{path}: the first line names no revision of its runs")
+    model = list_table_rows(text, "2. Results", path)
+    lane = list_table_rows(text, "3. Transistor Lane", path)
+    for row in model + lane:
+        if "pkg_mm (mm)" not in row:
+            raise DatasheetError(f"{path}: a table has no pkg_mm column")
+    passed = [number(row["pkg_mm (mm)"], path) for row in model if row.get("Result") == "pass"]
+    failed = [row for row in model if row.get("Result", "").startswith("fail")]
+    return {"revision": match.group(1), "model": model, "passed": passed, "failed": failed, "lane": lane}
+
+
+def package_section(path):
+    summary = package_summary(path)
+    if summary["passed"]:
+        text = (f"The model at tt passes from {summary['passed'][0]:g} to {summary['passed'][-1]:g} mm of package "
+                f"trace")
+    else:
+        text = "The model at tt passes at no package length"
+    if summary["failed"]:
+        first = summary["failed"][0]
+        text += (f", and the margin runs out at {number(first['pkg_mm (mm)'], path):g} mm "
+                 f"({first['Result']})")
+    text += (". The package trace is 30 mm as built. The figures below come from make package-sweep at "
+             f"revision {summary['revision']} (Package Length Sweep document): the model at every length, and "
+             "the typical transistor lane, with the extracted ring, at the lengths named. The lane's few hundred "
+             "bits prove no error rate.")
+    body = [[row["pkg_mm (mm)"], row.get("Pad eye height (mV)", "–"),
+             row.get("Sampler eye height, worst phase (mV)", "–"), row.get("Eye width (UI)", "–"),
+             row.get("BER estimate", "–"), row.get("Result", "–")] for row in summary["model"]]
+    lines = paragraph(text)
+    lines += list_table(["pkg_mm (mm)", "Pad eye height, model (mV)", "Sampler eye height, worst phase, model (mV)",
+                         "Eye width, model (UI)", "Error rate estimate, model", "Result"],
+                        body, [10, 14, 18, 12, 14, 32])
+    lane_body = [[row["pkg_mm (mm)"], row.get("Errors in bits compared", "–"),
+                  row.get("Sampler eye height (mV)", "–"), row.get("Sampler eye width (UI)", "–"),
+                  row.get("Pad eye height (mV)", "–")] for row in summary["lane"]]
+    lines += list_table(["pkg_mm (mm)", "Lane errors in bits compared", "Sampler eye height, lane (mV)",
+                         "Sampler eye width, lane (UI)", "Pad eye height, lane (mV)"],
+                        lane_body, [12, 22, 22, 22, 22])
+    return lines
 
 
 # ------------------------------------------------------------------------------
@@ -350,7 +448,7 @@ def build_rows(config, table, values, revision, pending):
             "bench": bench, "bench_exists": bench in config["benches"], "source": source,
             "config": config["name"], "revision": revision,
             "specification": spec["origin"].name.endswith(".limits.toml"),
-            "pending": pending.get(key),
+            "pending": pending_reason(pending, key),
             "typical": [corner["name"] for corner in config["corners"] if corner.get("process") == "tt"],
         })
     missing = [spec["name"] for spec in config["specs"] if spec["name"] not in seen]
@@ -711,7 +809,8 @@ def energy_section(rows, config, run):
 # Pictures
 # ------------------------------------------------------------------------------
 # A picture made from a sign-off run keeps that run in its own Source text
-# (make eye-plot-ss, make bathtub-plot-ss). The others come from no run.
+# (make eye-plot-ss, make bathtub-plot-ss, and for the routed logic png_source.py by hand after make
+# flow-image). The others come from no run.
 IMAGES = {
     "channel_loss.png": "Made by make channel-plot from the bench channel's own RLGC model, which no corner "
                         "or run changes.",
@@ -719,7 +818,7 @@ IMAGES = {
                         "(tests/cases/model_typical), not from a sign-off run.",
     "ring_layout.png":  "Made by make layout-image from the drawn layout of the ring (build/layout/ring.gds), "
                         "not from a simulation.",
-    "logic_routed.png": "The picture does not record the flow run that made it.",
+    "logic_routed.png": None,
     "eye_ss.png":       None,
     "bathtub_ss.png":   None,
 }
@@ -851,7 +950,8 @@ def lane_figures(rows, corner, names):
     return list_table(["Figure", "Value", "Unit", "Limit", "Run", "Source"], body, [40, 10, 8, 14, 14, 14])
 
 
-def write_sheet(runs, revision, output, pending_path, configs_given=None, missing_images=()):
+def write_sheet(runs, revision, output, pending_path, configs_given=None, missing_images=(),
+                package_path=ROOT / "doc" / "package_sweep.rst"):
     configs, tables = [], []
     for index, run in enumerate(runs):
         run = pathlib.Path(run)
@@ -914,6 +1014,9 @@ def write_sheet(runs, revision, output, pending_path, configs_given=None, missin
     lines += lane_figures(receiver_rows, "tt", ["channel_loss_625", "channel_fext_625"])
     lines += image("channel_loss.png", "Victim insertion loss and far-end crosstalk of one aggressor pair "
                    "against frequency.", folder, missing_images)
+
+    lines += section("Package Trace Length")
+    lines += package_section(package_path)
 
     lines += section("Eye at the Slow Corner")
     lines += paragraph("The lane bench carries PRBS7 through the channel with both aggressors running their own "

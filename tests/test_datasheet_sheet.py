@@ -33,6 +33,7 @@ def project(tmp_path):
         tiny_png(images / name)
     png_source.write_source(images / "eye_ss.png", "lane bench of hakro_rx at ss in the run of revision abc1234")
     png_source.write_source(images / "bathtub_ss.png", "model at ss in the run of revision abc1234")
+    png_source.write_source(images / "logic_routed.png", "routed GDS of the flow run of revision abc1234")
     return tmp_path
 
 
@@ -51,8 +52,8 @@ def test_whole_sheet(project):
     titles = [line for line, rule in zip(lines, lines[1:]) if rule and set(rule) == {"="} and line[:1].isdigit()]
     assert titles == ["1. Design", "2. Ports", "3. Operating Conditions", "4. Sources of the Figures",
                       "5. Specification Rows", "6. Project Rows", "7. Rows of hakro_ring", "8. Unmet Rows",
-                      "9. Channel", "10. Eye at the Slow Corner", "11. Error Rate Estimate and Bathtub",
-                      "12. Training", "13. Energy by Block", "14. Layout"]
+                      "9. Channel", "10. Package Trace Length", "11. Eye at the Slow Corner",
+                      "12. Error Rate Estimate and Bathtub", "13. Training", "14. Energy by Block", "15. Layout"]
     text = "\n".join(lines)
     assert "     - the loop's limit cycle is too wide" in text
     assert "     - no entry in the pending list" in text

@@ -74,8 +74,8 @@ Every figure above comes from one run of `.ci/run` on a clean clone of revision 
 once (73 minutes in all: `signoff run` took 4220 s of wall time for the receiver and 48 s for the drawn ring, which
 read back the receiver's ring tables and ended in SIGNOFF PASS). The receiver's run ended in SIGNOFF OPEN: its spec
 check passed 56 of 59 items and failed only on rows of signoff/pending (the flow's slow-corner setup and the two
-wander rows), and its faults check caught all three planted slips. Later commits changed only the documents and
-the pending list's reasons. Each lane starts in acquisition from the band
+wander rows), and its faults check caught all three planted slips. Later commits changed only the documents, the
+datasheet generator with its tests, and the pending list's reasons. Each lane starts in acquisition from the band
 and fine codes that rx_logic found by training on the model at the same corner, so the ring's frequency at those
 codes is checked against the model's table (lane_start_frequency).
 

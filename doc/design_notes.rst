@@ -458,7 +458,11 @@ about 5 minutes of wall time, and the model bench gave the same trained codes as
 table error 0.139% against 0.140%). Run again with the table kept, the model bench took 155 CPU s against 1108 s
 (`signoff sim signoff/hakro_rx.toml model --corner tt`, twice). The model bench prints ring_runs_cpu_s, the CPU
 time of every table run its figures rest on, and ring_runs_kept_cpu_s, the part of it read back. CI now signs
-off the receiver first, so that the drawn ring's configuration reads back the tables of the ring bench.
+off the receiver first, so that the drawn ring's configuration reads back the tables of the ring bench. The CI
+run of revision 6139bb9 then took 73 minutes on a clean clone: 4220 s for the receiver's `signoff run`, in which
+the logic flow ran beside the lanes, and 48 s for the drawn ring's. Each ring point was measured once (1021 to
+1251 CPU s at the model's corners) and read back by the other benches; the lanes took 1469 to 1875 CPU s each, and
+the typical lane 2793 CPU s with the typical table that it measured first.
 
 1.49 Clock buffer edges at 125 C
 --------------------------------

@@ -115,9 +115,9 @@ def route_violations(path):
 # ------------------------------------------------------------------------------
 # Flow folder
 # ------------------------------------------------------------------------------
-def flow_figures(work, variant=VARIANT):
+def flow_figures(work):
     work = pathlib.Path(work)
-    tail = pathlib.Path(PLATFORM) / DESIGN / variant
+    tail = pathlib.Path(PLATFORM) / DESIGN / VARIANT
     figures = corner_slacks(work / "reports" / tail / TIMING_REPORT)
     figures["route_violations"] = route_violations(work / "logs" / tail / ROUTE_METRICS)
     return figures
@@ -126,10 +126,9 @@ def flow_figures(work, variant=VARIANT):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="print the routed logic's figures")
     parser.add_argument("work", help="the flow's WORK_HOME")
-    parser.add_argument("--variant", default=VARIANT, help="the flow's FLOW_VARIANT")
     args = parser.parse_args(argv)
     try:
-        figures = flow_figures(args.work, args.variant)
+        figures = flow_figures(args.work)
     except FlowReportError as error:
         print(f"flow figures: {error}", file=sys.stderr)
         return 1

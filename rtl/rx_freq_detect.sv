@@ -93,7 +93,7 @@ module rx_freq_detect (
     // Counter (ck312)
     // ------------------------------------------------------------------------
     // Five stages of at most 4 bits with registered carries hold timing at
-    // the fastest band (498 MHz) at the slow corner. The load and count
+    // the fastest band (490 MHz) at the slow corner. The load and count
     // enables follow the synchronised gate by one rise, so they reach every
     // stage with a whole cycle, and since start and stop both move by that
     // rise the count is unchanged. The first rise that sees the count enable

@@ -24,7 +24,12 @@ module rx_freq_detect (
     // a four-phase handshake. The count is read once the acknowledge has been
     // seen high and then low again, when the ck312 side has stopped and
     // drained its carries. A cancelled window is flushed the same way, so the
-    // next one never reads a stale acknowledge.
+    // next one never reads a stale acknowledge. The flush waits FLUSH_CYCLES
+    // first, long enough for an acknowledge that is still on its way: after
+    // the gate rises it takes 3 rises to the count enable and 19 more to the
+    // acknowledge, 108 ns at the slowest ring of the count bench (ck312 at
+    // 2.6 refclk), and refclk's synchroniser adds two cycles, 14 in all.
+    localparam logic [15:0] FLUSH_CYCLES = 16'd16;
     typedef enum logic [1:0] {IDLE, GATE, DRAIN, FLUSH} window_state_t;
 
     window_state_t state;
@@ -50,7 +55,7 @@ module rx_freq_detect (
         end else if (cancel && state != IDLE && state != FLUSH) begin
             state     <= FLUSH;
             gate      <= 1'b0;
-            remaining <= 16'd7;
+            remaining <= FLUSH_CYCLES - 16'd1;
             done      <= 1'b0;
         end else begin
             done <= 1'b0;
@@ -92,32 +97,27 @@ module rx_freq_detect (
     // ------------------------------------------------------------------------
     // Counter (ck312)
     // ------------------------------------------------------------------------
-    // Five stages of at most 4 bits with registered carries hold timing at
-    // the fastest band (490 MHz) at the slow corner. The load and count
-    // enables follow the synchronised gate by one rise, so they reach every
-    // stage with a whole cycle, and since start and stop both move by that
-    // rise the count is unchanged. The first rise that sees the count enable
-    // loads 1, and each later one adds 1. A stage's carry lands one cycle
-    // late, so the acknowledge waits five rises after the enable falls.
-    // low_flip is always the complement of low[0] and drives nothing but the
-    // two bit-0 toggles, so that the lowest bit's own loop starts from a
-    // lightly loaded register: at the fastest band low[0] itself, which
-    // also feeds the carry, the stage's sum and the count, was too slow.
-    logic       gate_seen;
-    logic       gate_last;
-    logic       loading;
-    logic       counting;
-    logic [4:0] drain;
-    logic [3:0] low;
-    logic       low_flip;
-    logic [3:0] middle;
-    logic [3:0] high;
-    logic [3:0] upper;
-    logic [1:0] top;
-    logic       carry_low;
-    logic       carry_middle;
-    logic       carry_high;
-    logic       carry_upper;
+    // A carry-save counter: each bit has its own registered carry, so that no
+    // ck312 path holds more than an exclusive or and the load, which holds
+    // timing at the fastest band (490 MHz) at the slow corner. sum and carry
+    // together hold the count, sum + carry, and each rise moves every carry
+    // one bit up. The load and count enables follow the synchronised gate by
+    // one rise, so they reach every bit with a whole cycle, and since start
+    // and stop both move by that rise the count is unchanged. The first rise
+    // that sees the count enable clears the sum and puts 1 into the lowest
+    // carry, and each later one puts in another 1. A carry reaches the top
+    // bit 17 rises after it enters, so the acknowledge, the count enable
+    // delayed, falls 19 rises after the enable falls: one rise after the
+    // last carry has landed, when sum alone is the count.
+    localparam int WIDTH = 18;
+
+    logic             gate_seen;
+    logic             gate_last;
+    logic             loading;
+    logic             counting;
+    logic [WIDTH:0]   drain;
+    logic [WIDTH-1:0] sum;
+    logic [WIDTH-1:0] carry;
 
     rx_sync gate_sync (
         .clk   (ck312),
@@ -126,63 +126,40 @@ module rx_freq_detect (
         .q     (gate_seen)
     );
 
+    // The lowest carry is the count enable of the rise before, as is the
+    // first drain bit
+    assign carry[0] = drain[0];
+
     always_ff @(posedge ck312 or negedge rst312_n) begin
         if (!rst312_n) begin
-            gate_last    <= 1'b0;
-            loading      <= 1'b0;
-            counting     <= 1'b0;
-            drain        <= '0;
-            low          <= '0;
-            low_flip     <= 1'b1;
-            middle       <= '0;
-            high         <= '0;
-            upper        <= '0;
-            top          <= '0;
-            carry_low    <= 1'b0;
-            carry_middle <= 1'b0;
-            carry_high   <= 1'b0;
-            carry_upper  <= 1'b0;
+            gate_last        <= 1'b0;
+            loading          <= 1'b0;
+            counting         <= 1'b0;
+            drain            <= '0;
+            sum              <= '0;
+            carry[WIDTH-1:1] <= '0;
         end else begin
             gate_last <= gate_seen;
             loading   <= gate_seen && !gate_last;
             counting  <= gate_seen;
-            drain     <= {drain[3:0], counting};
+            drain     <= {drain[WIDTH-1:0], counting};
             if (loading) begin
-                low          <= 4'd1;
-                low_flip     <= 1'b0;
-                middle       <= '0;
-                high         <= '0;
-                upper        <= '0;
-                top          <= '0;
-                carry_low    <= 1'b0;
-                carry_middle <= 1'b0;
-                carry_high   <= 1'b0;
-                carry_upper  <= 1'b0;
+                sum              <= '0;
+                carry[WIDTH-1:1] <= '0;
             end else begin
-                if (counting) begin
-                    low[3:1] <= low[3:1] + 3'(low[0]);
-                    low[0]   <= low_flip;
-                    low_flip <= !low_flip;
-                end
-                carry_low    <= counting && (low == 4'hF);
-                if (carry_low) middle <= middle + 4'd1;
-                carry_middle <= carry_low && (middle == 4'hF);
-                if (carry_middle) high <= high + 4'd1;
-                carry_high   <= carry_middle && (high == 4'hF);
-                if (carry_high) upper <= upper + 4'd1;
-                carry_upper  <= carry_high && (upper == 4'hF);
-                if (carry_upper) top <= top + 2'd1;
+                sum              <= sum ^ carry;
+                carry[WIDTH-1:1] <= sum[WIDTH-2:0] & carry[WIDTH-2:0];
             end
         end
     end
 
     // Read in refclk only while the handshake holds it still
-    assign ring_count = {top, upper, high, middle, low};
+    assign ring_count = sum;
 
     rx_sync acknowledge_sync (
         .clk   (refclk),
         .rst_n (rst_n),
-        .d     (drain[4]),
+        .d     (drain[WIDTH]),
         .q     (acknowledge_seen)
     );
 

@@ -542,6 +542,33 @@ the committed settings, ran to the end in 65 minutes and gave -0.098 ns of setup
 every other flow row met (Logic Place and Route document, section 6). The five flow rows stay in
 signoff/pending with these figures, and the flow now routes on four cores.
 
+1.52 The ring count's lowest bits at the slow corner
+---------------------------------------------------
+
+The -0.098 ns of 1.51 lay on the ring count's bit 1 (frequency.low[1]), in the run by hand and in the CI run of
+revision 6139bb9, not on the vote tree that led the repair log after global routing; bit 2 missed by 0.035 ns and
+the rest of the count met by 0.03 to 0.2 ns (OpenSTA on the CI run's 6_final.odb and 6_final.spef). Yosys had
+merged the count enable with the gate's last value, both being the synchronised gate one rise late, and the one
+register fed the load decode, every bit of the lowest stage, its carry and the drain. The path ran from that
+register (0.91 ns from the clock to q at the slow corner) through a repair buffer (0.33 ns), a nand of the
+enable and bit 0, an exclusive or and the load (0.59 ns), into a 2.04 ns cycle with 0.28 ns of setup. Each
+stage of at most 4 bits had the same shape, a loaded carry register through an and, an exclusive or and the
+load, so the middle stages held only 0.08 to 0.2 ns.
+
+The counter is now a carry-save counter of 18 bits: each bit has its own registered carry, the count is the sum
+bits plus the carries, and every rise adds the sum and carry bits of each place and moves the carry one place up.
+No ck312 path has more than an exclusive or and the load, and no carry drives more than two bits. A carry takes
+up to 17 rises to reach the top bit, so the acknowledge is the count enable delayed 19 rises against 5, and a
+cancelled window's flush waits 16 refclk cycles against 8, enough for an acknowledge still on its way at the count
+bench's slowest ring (2.6 refclk). Every Icarus testbench passed (tb_freq_detect 123 cases, among them the
+reference's phase swept at counts that end on powers of two, windows 2^0 to 2^15, a cancel and a stopped ring);
+the search bench's lock with the default registers moved from 39.3 to 39.8 us. The model gave lock times of
+39.82, 39.84 and 39.78 us at tt, ss and ff with 0 runs unlocked, and the typical lane met every row with 0 errors
+in 296 bits (`signoff sim signoff/hakro_rx.toml model` at each corner and `lane --corner tt`, extracted ring,
+revision edcafc5). The flow with the settings of the Logic Place and Route document then met all five rows: setup
+0.145 ns and hold 0.247 ns at the slow corner, setup 1.215 ns and hold 0.096 ns at the fast corner, and 0 router
+violations, with no ck312 path under 0.376 ns (Logic Place and Route document, section 6).
+
 2. Run Times
 ============
 

@@ -118,10 +118,10 @@ the fix or the reason for none, and the test or run that covers it.
      - A count taken from captured ripple-divider levels and a Gray count that changes later can read 8N
        instead of 8N+8 at a wrap, an error of four fine steps in the last search window.
      - serious
-     - rx_freq_detect counts ck312 in the ck312 domain behind a registered prescaler and hands the count to
+     - rx_freq_detect counts ck312 in the ck312 domain in a carry-save counter and hands the count to
        refclk by request and acknowledge, with no captured divider levels. The model carries the divider's and
        the clock tree's delays.
-     - tests/rtl/tb_freq_detect.sv sweeps the reference's phase across the counter's wraps. The logic bench
+     - tests/rtl/tb_freq_detect.sv sweeps the reference's phase at counts that end on powers of two. The logic bench
        repeats it at eight reference phases across a ck312 period on the model.
    * - S2
      - After lock at −40 C a die warming to 125 C can run the fine code to an end, and nothing restarts the

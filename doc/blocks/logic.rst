@@ -398,12 +398,13 @@ at the reset values, against the 1280 set. A time-out register of 0 expires at o
 
 rx_freq_detect counts ck312 cycles against refclk with no captured divider levels. On refclk a gate is held high
 for exactly 2^n cycles. The gate crosses into ck312 through rx_sync, and the first ck312 rise that sees it loads 1
-into the counter, after which each rise with the gate high adds 1. The counter has a 4-bit prescaler and 6-bit and
-8-bit stages, each advanced by a registered carry from the one below, so no ck312 path holds more than a 6-bit
-increment. The gate is the request of a four-phase handshake whose acknowledge is the synchronised gate, delayed
-three more ck312 cycles until the carries have landed. Once refclk has seen the acknowledge rise and fall, it reads
-the 18-bit count, which is then held still. A window can be cancelled, and the next one waits until the
-acknowledge has fallen.
+into the counter, after which each rise with the gate high adds 1. The counter is a carry-save counter of 18 bits:
+each bit has its own registered carry, the count is the sum bits plus the carries, and each rise moves every carry
+one bit up, so no ck312 path holds more than an exclusive or and the load. The gate is the request of a four-phase
+handshake whose acknowledge is the count enable, delayed 19 ck312 rises so that the last carry has reached the top
+bit and the sum bits alone are the count. Once refclk has seen the acknowledge rise and fall, it reads the 18-bit
+count, which is then held still. A window can be cancelled; the flush waits 16 refclk cycles, long enough for an
+acknowledge still on its way at the count bench's slowest ring, and the next window waits until it has fallen.
 
 Both ends of a window pass through the same synchroniser, so the count error is less than one count from the
 quantisation of the two ends. A metastable capture that settles a cycle late at one end adds at most one more, so
@@ -605,7 +606,7 @@ delay. The results are listed in the table below.
      - Result
    * - tb_freq_detect
      - ring at 8 x refclk x (1 +- 560 ppm), reference phase swept over a ck312 period at counts that end on
-       the prescaler's wraps, windows 2^0 to 2^15, cancel, stopped ring
+       powers of two, where a carry runs through many bits, windows 2^0 to 2^15, cancel, stopped ring
      - 4098 and 4094 against 4096 in 2^10, every error below 1 count
    * - tb_crossings
      - rx_sync model with a random extra capture cycle (seed 20251), snapshots across 63 to 64, 0x7F to 0x80

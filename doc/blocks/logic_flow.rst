@@ -198,8 +198,8 @@ by the RTL change in the table below, and every Icarus testbench of the logic pa
      - prbs31 is retimed to ck78, the next expected word is registered, and the popcount is a balanced tree
    * - rx_freq_detect
      - 6 and 8 bit stages of the ck312 counter, and the load decoded from the synchroniser
-     - five stages of at most 4 bits and registered load and count enables, so the acknowledge waits six rises;
-       the lowest bit toggles from a lightly loaded complement register (formally equal, Yosys equiv_induct)
+     - a carry-save counter, each bit with its own registered carry, and registered load and count enables, so
+       the acknowledge waits 19 rises and the flush 16 refclk cycles
    * - rx_band_search
      - window targets, the fine estimate and the divider's variable shift
      - targets and long slope registered, the estimate spread over two more states, the divisor shifted in place
@@ -207,10 +207,9 @@ by the RTL change in the table below, and every Icarus testbench of the logic pa
 6. Results
 ==========
 
-The flow does not yet meet the slow corner's setup. One run with the settings of section 2 on two cores
-(``make -s -f mk/flow.mk flow-bench`` from an empty work folder, 65 minutes) printed the figures below from its
-own reports after routing with extracted parasitics. The CI run of revision 6139bb9 (``.ci/run`` on a clean
-clone, the flow on four cores) printed the same five figures.
+The flow meets every row. One run with the settings of section 2 on four cores (``make -f mk/flow.mk flow`` on
+the logic of revision edcafc5 from an empty work folder, 35 minutes beside other runs, then flow/figures.py on
+its reports) gave the figures below after routing with extracted parasitics.
 
 .. list-table::
    :header-rows: 1
@@ -220,26 +219,33 @@ clone, the flow on four cores) printed the same five figures.
      - Value
      - Row
    * - flow.setup_slack_slow_ns
-     - -0.098
-     - at least 0, missed
+     - 0.145
+     - at least 0
    * - flow.hold_slack_slow_ns
-     - 0.233
+     - 0.247
      - at least 0
    * - flow.setup_slack_fast_ns
-     - 1.367
+     - 1.215
      - at least 0
    * - flow.hold_slack_fast_ns
-     - 0.127
+     - 0.096
      - at least 0
    * - flow.route_violations
      - 0
      - at most 0
    * - q to the ck156 fall registers, hold slack, slow and fast
-     - 0.739, 0.334
+     - 0.649, 0.316
      -
 
-Four runs on the present logic ended global routing with the worst setup slack at the slow corner in the
-table below (the flow's own repair log, ``5_1_grt.log``); the first is the run above.
+The worst setup path at the slow corner is the vote tree, from the boundary bit last_edge to pup (0.145 ns),
+then the kp outputs (0.18 ns), the fine code and the register read (0.19 ns) and the loop filter's ck78 registers
+(0.27 ns). No ck312 path has less than 0.376 ns, where the ring count held the worst paths of the earlier runs
+below.
+
+Earlier runs, on the logic before the ring count became a carry-save counter, missed setup at the slow
+corner. Four of them ended global routing with the worst setup slack in the table below (the flow's own repair
+log, ``5_1_grt.log``); the first, with the settings of section 2, ran to the end and gave -0.098 ns on the ring
+count's bit 1, as did the CI run of revision 6139bb9.
 
 .. list-table::
    :header-rows: 1
@@ -261,7 +267,12 @@ table below (the flow's own repair log, ``5_1_grt.log``); the first is the run a
      - -0.082
      - loop.filter.pdn
 
-In every run the repair put a delay buffer of about 0.76 ns (slow corner) on q's inputs, because q changes
-0.22 ns after the ck156 fall at the port while the logic's clock tree delays the fall by about 0.8 ns, and hold
-on q to the fall registers rests on the vote tree's least delay. That buffer stands in the vote tree's setup
-path too. The five flow rows stay in signoff/pending (design notes 1.51).
+The slack after global routing is an estimate that the extracted parasitics move both ways: in the run of
+revision 6139bb9 the vote tree went from -0.111 ns to 0.17 ns, and the ring count, which global routing did not
+flag, ended at -0.098 ns. The ring count's lowest bits took the count enable from a register that Yosys had
+merged with the gate's last value and that fed eight loads through a repair buffer, then a nand, an exclusive
+or and the load: 0.91 ns from the clock to q, 0.33 ns of buffer and 0.59 ns of gates in a 2.04 ns cycle (design
+notes 1.52). In every run the repair puts a delay buffer of about 0.76 ns (slow corner) on q's inputs, because q
+changes 0.22 ns after the ck156 fall at the port while the logic's clock tree delays the fall by about 0.8 ns,
+and hold on q to the fall registers rests on the vote tree's least delay; that buffer stands in the vote tree's
+setup path too, and the vote tree still meets setup with it.

@@ -128,7 +128,8 @@ module tb_freq_detect;
         check("-560 ppm counts below 4096", result < 4096);
 
         // reference phase swept across a ck312 period, counts ending on
-        // the prescaler's wraps (16, 1024 and 4096 are wraps of its stages)
+        // powers of two (16, 1024 and 4096), where a carry runs through many
+        // bits
         for (int k = 0; k < 24; k++) begin
             ratio = 4.0;
             shift = REF_PERIOD / 4.0 / 24.0 * 1.37;

@@ -214,7 +214,8 @@ def test_threshold_register_ignored_is_caught(tmp_path):
 
 def test_count_one_short_is_caught(tmp_path):
     sources = mutate(tmp_path, "tb_freq_detect", "rx_freq_detect.sv",
-                     "low          <= 4'd1;", "low          <= 4'd0;")
+                     "drain     <= {drain[WIDTH-1:0], counting};",
+                     "drain     <= {drain[WIDTH-1:0], counting && !loading};")
     expect_failure("tb_freq_detect", sources, tmp_path)
 
 

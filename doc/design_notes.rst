@@ -567,7 +567,9 @@ the search bench's lock with the default registers moved from 39.3 to 39.8 us. T
 in 296 bits (`signoff sim signoff/hakro_rx.toml model` at each corner and `lane --corner tt`, extracted ring,
 revision edcafc5). The flow with the settings of the Logic Place and Route document then met all five rows: setup
 0.145 ns and hold 0.247 ns at the slow corner, setup 1.215 ns and hold 0.096 ns at the fast corner, and 0 router
-violations, with no ck312 path under 0.376 ns (Logic Place and Route document, section 6).
+violations, with no ck312 path under 0.376 ns (Logic Place and Route document, section 6). The CI run of
+revision 3be6a07 printed the same five flow figures and the same model figures, and its spec check failed only on
+the two wander rows.
 
 2. Run Times
 ============
@@ -636,6 +638,61 @@ also trains on the model and steps at 10 ps at most, and took 1969 CPU s at tt i
 side by side. Against the first lane's CI run, the lanes of this CI run took 3% (ss) to 18% (−20 dB crosstalk) less
 CPU, short of the third that the plan asks for each lane, and each lane stays above the plan's 15 CPU minutes for
 one chain (signoff/pending). The model bench inside each lane costs 491 to 624 CPU s of it.
+
+2.3 Lanes in the CI run of revision 3be6a07
+-------------------------------------------
+
+The table gives what each lane printed in the CI run of revision 3be6a07 (`.ci/run` on a clean clone, eight
+simulations at once; the logic flow ran beside the lanes on four threads). The model part is the model bench at
+the corner inside the lane script; every ring table was measured once, by the typical lane and by the model
+benches at ss and ff, and read back by the others (1.48). The last column is the lane's CPU time against the
+first lane's CI run in 2.1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 14 14 14 20
+
+   * - Bench and corner
+     - CPU, model (s)
+     - CPU, deck (s)
+     - CPU, all (s)
+     - Wall (s)
+     - Against the first lane
+   * - lane, tt
+     - 1248 (1080 of it the ring table)
+     - 1571
+     - 2820
+     - 2874
+     - 35.0% less without the table
+   * - lane, ss
+     - 158
+     - 1413
+     - 1572
+     - 2664
+     - 31.5% less
+   * - lane, ff
+     - 198
+     - 1756
+     - 1955
+     - 3238
+     - 35.8% less
+   * - lane_1g5, tt (1.5 Gb/s)
+     - 151
+     - 1441
+     - 1594
+     - 1881
+     - 34.6% less
+   * - lane_xtalk20, tt (−20 dB crosstalk)
+     - 145
+     - 1643
+     - 1789
+     - 2152
+     - 33.4% less
+
+The model benches took 158, 144 and 194 CPU s of their own at tt, ss and ff, beside ring tables of 1080, 1041
+and 1254 CPU s. The receiver's `signoff run` took 4337 s of wall time and the drawn ring's 54 s, and the whole
+run 76 minutes. The lanes' decks stay at 1413 to 1756 CPU s, above the plan's 15 CPU minutes for a whole chain,
+and the ss lane falls 31.5% against the first lane's, short of a third (signoff/pending).
 
 3. Slow-corner Sweeps on Transistors
 ====================================

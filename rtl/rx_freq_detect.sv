@@ -27,8 +27,9 @@ module rx_freq_detect (
     // next one never reads a stale acknowledge. The flush waits FLUSH_CYCLES
     // first, long enough for an acknowledge that is still on its way: after
     // the gate rises it takes 3 rises to the count enable and 19 more to the
-    // acknowledge, 108 ns at the slowest ring of the count bench (ck312 at
-    // 2.6 refclk), and refclk's synchroniser adds two cycles, 14 in all.
+    // acknowledge, 108 ns or 8.5 refclk cycles at the slowest ring of the
+    // count bench (ck312 at 2.6 refclk), and refclk's synchroniser adds two
+    // cycles, about 11 in all.
     localparam logic [15:0] FLUSH_CYCLES = 16'd16;
     typedef enum logic [1:0] {IDLE, GATE, DRAIN, FLUSH} window_state_t;
 

@@ -510,8 +510,9 @@ reads a stale loop status. The PRBS error count is cleared at each hand-over.
 ============
 
 The lock time is budgeted in the table below for the reset values on a 78.125 MHz reference. Each window adds
-8 refclk cycles of settling and about 5 of handshake. Acquisition (625 ck156 cycles, 4.0 us) and the lock-detect
-span (256 refclk cycles, 3.3 us) both run inside the final count's window.
+8 refclk cycles of settling and about 9 of handshake, most of it the count's 19-rise acknowledge. Acquisition
+(625 ck156 cycles, 4.0 us) and the lock-detect span (256 refclk cycles, 3.3 us) both run inside the final
+count's window.
 
 .. list-table::
    :header-rows: 1
@@ -524,22 +525,23 @@ span (256 refclk cycles, 3.3 us) both run inside the final count's window.
      - 4 + 8 + handshake
      - 0.3 us
    * - band search
-     - 5 x (64 + 13), 6 x when band 0 is counted
-     - 5.2 us (6.2 us)
+     - 5 x (64 + 17), 6 x when band 0 is counted
+     - 5.4 us (6.5 us)
    * - fine search and correction
-     - 2 x (256 + 13) + 1024 + 13 + two divisions
-     - 20.6 us
+     - 2 x (256 + 17) + 1024 + 17 + two divisions
+     - 20.8 us
    * - final count, acquisition and lock detection
-     - 1024 + 9
-     - 13.2 us
+     - 1024 + 13
+     - 13.3 us
    * - total from the start write
      -
-     - 39.3 us (40.3 us)
+     - 39.8 us (40.8 us)
 
-The total is 39.3 us against the 60 us of the specification and the 45 us aimed at in the plan, which gave 4 us to
+The total is 39.8 us against the 60 us of the specification and the 45 us aimed at in the plan, which gave 4 us to
 acquisition and 6 us to lock detection in sequence. Lock detection is shorter here because the lock-detect span is
 3.3 us and runs within the final count. Lock comes later than this only when the checker loses sync after the
-acquisition or a count fails. The closed-loop testbench measured 39.2 us on its behavioural ring.
+acquisition or a count fails. The search testbench (tb_search) measured 39.8 us with the default registers on
+its behavioural ring.
 
 9. Crossings and Resets
 =======================

@@ -77,8 +77,8 @@ The settings of flow/config.mk are listed in the table below. Everything else is
 
 The datapath clocks follow the band during the search, so every clock is timed at the extracted ring's
 fastest band at ff and -40 C, 979.85 MHz (ring bench, band_high_mhz, ``signoff sim signoff/hakro_ring.toml ring
---corner ff`` on the extracted ring with the high-Vt clk_buf input; 979.69 MHz in the CI run of revision
-6139bb9, so the clocks are 0.02% faster than that run's ring), at both
+--corner ff`` on the extracted ring with the high-Vt clk_buf input; 979.69 MHz in the CI runs of revisions
+6139bb9 and 3be6a07, so the clocks are 0.02% faster than those runs' ring), at both
 corners. The ripple divider gives ck312, ck156 and ck78 from the ring's 0 degree phase, each stage toggling on
 the rise of the one before, so ck156 and ck78 are generated clocks of ck312 and are timed with it. Their source
 latencies are the divider's stage delays from the model bench of the same CI run (schematic), which span both
@@ -209,7 +209,8 @@ by the RTL change in the table below, and every Icarus testbench of the logic pa
 
 The flow meets every row. One run with the settings of section 2 on four cores (``make -f mk/flow.mk flow`` on
 the logic of revision edcafc5 from an empty work folder, 35 minutes beside other runs, then flow/figures.py on
-its reports) gave the figures below after routing with extracted parasitics.
+its reports) gave the figures below after routing with extracted parasitics. The CI run of revision 3be6a07
+(``.ci/run`` on a clean clone, the sign-off bench ``flow``) printed the same five figures.
 
 .. list-table::
    :header-rows: 1

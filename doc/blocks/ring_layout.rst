@@ -183,7 +183,7 @@ and the DAC's base was raised to carry them (Ring Oscillator, section 1).
 ==========================================
 
 The band cover bench (``python3 benches/ring_bench.py cover``) gave the figures in the table below on the extracted
-ring alone, in the CI run of revision 6139bb9 (``.ci/run`` on a clean clone, signoff/hakro_ring.toml, SIGNOFF
+ring alone, in the CI run of revision 3be6a07 (``.ci/run`` on a clean clone, signoff/hakro_ring.toml, SIGNOFF
 PASS), with the frequency table of every band (Ring Oscillator, section 4). signoff/hakro_ring.toml holds the
 band cover as its row; the fine step and band step ratio are the receiver's rows, which its own configuration
 takes on the same netlist.

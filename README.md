@@ -48,34 +48,34 @@ the band cover on the extracted ring alone).
 | 3. band cover of 590 to 660 MHz | 100% | 100% at tt, ss and ff, −40 and 125 °C | extracted ring | ring |
 | 3. fine step | ≤ 0.6 MHz | 0.4349 MHz worst (ss, −40 °C) | extracted ring | ring |
 | 4. sampler offset, worst of 30 samples | ≤ 35 mV | 16.96 mV | schematic | sampler |
-| 5. receiver energy | ≤ 24 pJ/bit at tt | 12.32 pJ/bit | schematic front, extracted ring | lane |
-| 6. lock time, worst of 32 starting bands at ±300 ppm | ≤ 60 µs | 39.35 µs worst (ss), 0 of 64 runs unlocked at each corner | model, with blocks measured at the corner and the extracted ring's table | model |
-| 6. error-rate estimate | < 1e-12 | 2.6e-135 worst (ff), from about 10 000 decisions at the worst phase and offset | model, as above | model |
-| 7. model against transistors, sampler eye height | ≤ 20% | 2.62% worst (ss), 2.48% at tt, 1.28% at ff | model against the lane | lane |
+| 5. receiver energy | ≤ 24 pJ/bit at tt | 12.33 pJ/bit | schematic front, extracted ring | lane |
+| 6. lock time, worst of 32 starting bands at ±300 ppm | ≤ 60 µs | 39.84 µs worst (ss), 0 of 64 runs unlocked at each corner | model, with blocks measured at the corner and the extracted ring's table | model |
+| 6. error-rate estimate | < 1e-12 | 1.3e-143 worst (ff), from about 10 000 decisions at the worst phase and offset | model, as above | model |
+| 7. model against transistors, sampler eye height | ≤ 20% | 2.83% worst (tt), 2.62% at ss, 1.28% at ff | model against the lane | lane |
 | logic bench failures | 0 | 0 of 335 closed-loop cases | logic RTL around the model | logic |
 | logic time-out on an unreachable reference | 1 | 1 | logic RTL around the model | logic |
 | logic outputs unknown after reset | 0 | 0, with the clocks running and with ck312, ck156 and ck78 stopped | logic RTL in Icarus | logic |
-| logic flow slack and route violations | ≥ 0 ns, 0 | slow-corner setup −0.098 ns, not met (signoff/pending); slow and fast hold 0.233 and 0.127 ns, fast setup 1.367 ns, 0 router violations | routed logic, stock OpenROAD flow on sky130hd | flow |
+| logic flow slack and route violations | ≥ 0 ns, 0 | setup 0.145 ns and hold 0.247 ns at the slow corner, setup 1.215 ns and hold 0.096 ns at the fast corner, 0 router violations | routed logic, stock OpenROAD flow on sky130hd | flow |
 | stretch: PRBS7 at 1.5 Gb/s | 0 | 0 errors in 296 bits | schematic front, extracted ring | lane_1g5 |
 | stretch: PRBS7 with −20 dB crosstalk | 0 | 0 errors in 296 bits | schematic front, extracted ring | lane_xtalk20 |
 | project: lane start within the model's table | ≤ 1 fine step | 0.32 steps worst (ff) | extracted ring against the model's table | lane |
 | project: pad eye height | ≥ 50 mV | 183 mV worst (ff) | schematic front, extracted ring | lane |
-| project: model against transistors, amplifier eye height | ≤ 20% | 10.2% worst (ff), 8.1% at ss, 2.4% at tt | model against the lane | lane |
+| project: model against transistors, amplifier eye height | ≤ 20% | 10.2% worst (ff), 8.1% at ss, 2.6% at tt | model against the lane | lane |
 | project: amplifier gate offset at the first compared bit | ≤ 5 mV | 0.092 mV worst | schematic front, extracted ring | lane |
 | project: termination in the lane | 83 to 121 Ω | 84.3 Ω (ff) to 119.6 Ω (ss) | schematic | lane |
-| project: sampling-phase wander in tracking | ≤ 0.08 UIpp | 0.22 to 0.29 UIpp, not met (signoff/pending) | model | model |
-| project: wander under 0.3 UIpp of 1 MHz jitter | ≤ 0.20 UIpp | 0.24 to 0.32 UIpp, not met (signoff/pending) | model | model |
+| project: sampling-phase wander in tracking | ≤ 0.08 UIpp | 0.21 to 0.25 UIpp, not met (signoff/pending) | model | model |
+| project: wander under 0.3 UIpp of 1 MHz jitter | ≤ 0.20 UIpp | 0.23 to 0.30 UIpp, not met (signoff/pending) | model | model |
 | project: unreachable references on the corner's ring table | 1 | 1 at tt, ss and ff | model | model |
 | project: band step near the target against the fine range | ≤ 1/3 | 0.293 worst (ss, 125 °C) | extracted ring | ring |
 | project: ring frequency change for vdd_logic at ±5% | ≤ 100 ppm | 24.1 ppm worst (ff, 125 °C) | extracted ring | ring_logic |
 | project: Icarus logic benches failed | 0 | 0 of 9 | logic RTL in Icarus | logic |
 
-Every figure above comes from one run of `.ci/run` on a clean clone of revision 6139bb9, with eight simulations at
-once (73 minutes in all: `signoff run` took 4220 s of wall time for the receiver and 48 s for the drawn ring, which
+Every figure above comes from one run of `.ci/run` on a clean clone of revision 3be6a07, with eight simulations at
+once (76 minutes in all: `signoff run` took 4337 s of wall time for the receiver and 54 s for the drawn ring, which
 read back the receiver's ring tables and ended in SIGNOFF PASS). The receiver's run ended in SIGNOFF OPEN: its spec
-check passed 56 of 59 items and failed only on rows of signoff/pending (the flow's slow-corner setup and the two
-wander rows), and its faults check caught all three planted slips. Later commits changed only the documents, the
-datasheet generator with its tests, and the pending list's reasons. Each lane starts in acquisition from the band
+check passed 57 of 59 items and failed only on the two wander rows, which stand in signoff/pending, and its faults
+check caught all three planted slips. Later commits changed only the documents, the plots, the pending list's
+reasons and a comment in rtl/rx_freq_detect.sv. Each lane starts in acquisition from the band
 and fine codes that rx_logic found by training on the model at the same corner, so the ring's frequency at those
 codes is checked against the model's table (lane_start_frequency).
 

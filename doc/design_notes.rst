@@ -694,6 +694,66 @@ and 1254 CPU s. The receiver's `signoff run` took 4337 s of wall time and the dr
 run 76 minutes. The lanes' decks stay at 1413 to 1756 CPU s, above the plan's 15 CPU minutes for a whole chain,
 and the ss lane falls 31.5% against the first lane's, short of a third (signoff/pending).
 
+2.4 Where the run-time rows stand
+---------------------------------
+
+Three rows of signoff/pending hold the plan's run-time budgets: lane_cpu_time (15 CPU minutes for a chain),
+lane_cpu_cut (each lane a third less than the first lane's, side by side) and model_bench_cost (6 CPU minutes
+for the model bench). The attempts on them so far are KLU in place of Sparse 1.3 and the loop as XSPICE gates
+in place of d_cosim (2.2), the one shared model build (1.26), and the kept ring tables (1.48).
+
+Alone on the machine, the ss lane of revision 28a675e (the logic of 3be6a07;
+`signoff sim signoff/hakro_rx.toml lane --corner ss -j 1`, ring table read back) took 1448 CPU s: 162 s of model
+bench and 1285 s of deck. The deck took 57 645 time points over 452.8 ns with 207 908 Newton iterations, 22.3 ms
+of CPU a point (24.5 ms in the CI run of 3be6a07, beside seven other runs), or 127 points a nanosecond. The
+10 ps maximum step hardly sets that count: the points are 7.9 ps apart on average, and a receiver deck took the
+same CPU time over 100 ns at 25 ps as at 10 ps (1.12), since the ring's and the samplers' edges hold the step
+down. A lane of the fewest bits the bench allows (200 UI of acquisition, 32 bits after the lock indication and
+254 compared, about 500 bits or 400 ns) then needs about 50 000 points, 1100 CPU s of deck at the idle cost,
+above the 900 s of a whole chain before the model bench's 130 to 200 s. The chain fits
+only if the cost of a time point falls by about a third on the same circuit. No attempt has shown a way to do
+that.
+
+The first lane's bench (revision 611fc2a: a ring table, calibration runs and a Sparse deck with the loop in
+d_cosim) and the present lane (revision 28a675e, ring tables read back) were run side by side, eight runs at
+once, each `signoff sim signoff/hakro_rx.toml BENCH --corner C -j 1`. The first lane's ff, 1.5 Gb/s and crosstalk
+runs ended after the present ones, so they ran their last minutes on a lighter load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 18 16 18
+
+   * - Bench and corner
+     - First lane (CPU s, bits)
+     - Present lane (CPU s, bits)
+     - Less
+     - Present, with its table
+   * - lane, ss
+     - 2307, 288
+     - 1647, 296
+     - 28.6%
+     - 2668
+   * - lane, ff
+     - 3117, 296
+     - 2039, 296
+     - 34.6%
+     - 3290
+   * - lane_1g5, tt
+     - 2470, 296
+     - 1711, 296
+     - 30.7%
+     - 2806
+   * - lane_xtalk20, tt
+     - 2671, 296
+     - 1917, 296
+     - 28.2%
+     - 3012
+
+With the typical lane of 2.2 (38% less, at tt, before the training was added), only ff and tt fall by a third,
+so lane_cpu_cut stays open with these figures. The ring table that each present lane reads back was measured
+once for all the benches at its corner; counted with it, each present lane costs more than the first lane's.
+A lane that compares 254 bits in place of 296 would take about 8% less deck time; it was not run.
+
 3. Slow-corner Sweeps on Transistors
 ====================================
 

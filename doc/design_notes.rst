@@ -547,7 +547,7 @@ signoff/pending with these figures, and the flow now routes on four cores.
 
 The -0.098 ns of 1.51 lay on the ring count's bit 1 (frequency.low[1]), in the run by hand and in the CI run of
 revision 6139bb9, not on the vote tree that led the repair log after global routing; bit 2 missed by 0.035 ns and
-the rest of the count met by 0.03 to 0.2 ns (OpenSTA on the CI run's 6_final.odb and 6_final.spef). Yosys had
+the rest of the count met by 0.03 to 0.22 ns (OpenSTA on the CI run's 6_final.odb and 6_final.spef). Yosys had
 merged the count enable with the gate's last value, both being the synchronised gate one rise late, and the one
 register fed the load decode, every bit of the lowest stage, its carry and the drain. The path ran from that
 register (0.91 ns from the clock to q at the slow corner) through a repair buffer (0.33 ns), a nand of the

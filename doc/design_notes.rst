@@ -539,8 +539,8 @@ margin of 0.30 ns. In each the repair had put a delay buffer of about 0.76 ns (s
 hold, since q changes 0.22 ns after the ck156 fall at the port while the logic's own clock tree delays the fall
 by about 0.8 ns, and the detailed router needed more than half an hour on two cores. The first of them, with
 the committed settings, ran to the end in 65 minutes and gave -0.098 ns of setup slack at the slow corner, with
-every other flow row met (Logic Place and Route document, section 6). The five flow rows stay in
-signoff/pending with these figures, and the flow now routes on four cores.
+every other flow row met. The five flow rows stood in signoff/pending with these figures until the change of
+1.52, and the flow now routes on four cores.
 
 1.52 The ring count's lowest bits at the slow corner
 ---------------------------------------------------

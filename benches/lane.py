@@ -10,7 +10,7 @@ import resource
 import subprocess
 import sys
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches" / "cosim"))
 
 import gates  # noqa: E402
-from hakro import bits, energy, eye, prbs, pwl, raw, ring_table  # noqa: E402
+from hakro import bits, energy, eye, model_params, prbs, pwl, raw, ring_table  # noqa: E402
 
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 LOOP_TOP = "lane_loop"
@@ -29,12 +29,26 @@ LOOP_TOP = "lane_loop"
 # ------------------------------------------------------------------------------
 EN_S          = 1e-9            # ring enable edge
 DATA_S        = 2e-9            # far end leaves its balanced start
-CHECK_S       = (12e-9, 24e-9)  # ring frequency check, loop held in reset
-RESET_S       = 24e-9           # loop reset release
-ACQ_CYCLES    = 25              # ck156 cycles of acquisition (200 UI)
-SKIP_BITS     = 32              # compare window opens this many bits after tracking
+CHECK_S       = (12e-9, 24e-9)  # ring frequency check in the start deck, loop held in reset
+RESET_S       = 4e-9            # loop reset release in the lane deck
+SYNC_CYCLES   = 2               # ck156 rises in the reset synchroniser
+ACQ_CYCLES    = 12              # ck156 cycles of acquisition (96 UI)
+WINDOW_CYCLE  = 13              # compare window opens
+COMPARE_WORDS = 32              # ck156 words simulated after the window opens
+# The pull-in moves the ck156 rises by up to half a UI and a start code one
+# step off by 0.2 ns more over the deck, beside the 50 ps word sample.
+STOP_MARGIN_S = 1.2e-9
 MIN_BITS      = 254
-EXTRA_BITS    = 280             # bits simulated after the window opens
+KP_ACQ        = 3
+KP_TRACK      = 1
+# The start deck corrects the trained fine code to the one nearest the
+# ring's target, which leaves the integral path nothing to pull in at the
+# far end's nominal rate. Keeping the acquisition threshold of 8 instead let
+# the votes of the phase pull-in step fine the wrong way (58 to 57 at tt),
+# and at 32 the loop then needs 64 to 213 cycles to step back, twice the
+# lane's budget. The acquisition threshold is therefore 32 as well.
+THRESHOLD_ACQ   = 32
+THRESHOLD_TRACK = 32
 TAIL_A        = 6e-3            # bench driver tail
 # A 25 ps step ran the ring about 380 ppm slow against the 5 ps table, and
 # 10 ps about 200 ppm, at no more CPU time over 100 ns of the typical deck.
@@ -49,6 +63,7 @@ CHANNELS = {
 }
 # Longest package trace that signoff sim --at pkg_mm may set
 MAX_PKG_MM = 200
+MAX_FINE_OFFSET = 4
 
 # Lines of an ngspice log that void a lane. The last two mean that a
 # co-simulated loop lost step with the analog solver.
@@ -64,6 +79,7 @@ class Settings:
     data_delay_ui: float = 0.0
     data_ppm: float = 0.0
     pkg_mm: float | None = None     # package trace; None keeps the channel's own length
+    fine_offset: int = 0            # start this many fine codes from the trained code
 
     @property
     def ui_s(self):
@@ -140,6 +156,12 @@ def loop_sources():
     return sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "benches" / "cosim" / "lane_loop.sv"]
 
 
+def loop_parameters():
+    """Parameters of the wrapper, which ties the host's registers."""
+    return {"ACQ_CYCLES": ACQ_CYCLES, "WINDOW_CYCLE": WINDOW_CYCLE, "KP_ACQ": KP_ACQ, "KP_TRACK": KP_TRACK,
+            "THRESHOLD_ACQ": THRESHOLD_ACQ, "THRESHOLD_TRACK": THRESHOLD_TRACK}
+
+
 def build_loop(folder):
     """The loop RTL synthesised to XSPICE gates and flops in the run folder.
 
@@ -148,7 +170,7 @@ def build_loop(folder):
     Returns the delay of the netlist's longest path, flop included.
     """
     try:
-        gates.write_subckt(loop_sources(), LOOP_TOP, folder, {"ACQ_CYCLES": ACQ_CYCLES}, name="lane_loop")
+        gates.write_subckt(loop_sources(), LOOP_TOP, folder, loop_parameters(), name="lane_loop")
         depth = gates.longest_path(folder / f"{LOOP_TOP}.json", LOOP_TOP)
     except gates.GateError as error:
         raise SystemExit(f"lane: loop netlist: {error}") from None
@@ -220,10 +242,10 @@ def loop_lines(fine_init):
         ".model tie_high d_pullup",
         ".model tie_low d_pulldown",
         "xloop " + " ".join(digital_in + ties),
-        "+ " + " ".join(f"d_{name}" for name in outs) + " d_tracking lane_loop",
+        "+ " + " ".join(f"d_{name}" for name in outs) + " d_tracking d_window lane_loop",
         "aout [" + " ".join(f"d_{name}" for name in outs) + "] [" +
         " ".join(f"{name}_bar" for name in outs) + "] to_inverted",
-        "atrack [d_tracking] [tracking] to_analog",
+        "atrack [d_tracking d_window] [tracking window] to_analog",
         ".model to_inverted dac_bridge out_low={vdd} out_high=0 t_rise=20p t_fall=20p",
         ".model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p",
     ]
@@ -235,11 +257,16 @@ def loop_lines(fine_init):
 
 PROBES = ["v(pad_p)", "v(pad_n)", "v(xrx.amp_p)", "v(xrx.amp_n)", "v(xrx.smp_p)", "v(xrx.smp_n)",
           "v(xrx.xamp.gnp)", "v(xrx.xamp.gnn)", "v(xrx.xamp.gpp)", "v(xrx.xamp.gpn)",
-          "v(xrx.ck0)", "v(ck156)", "v(ck78)", "v(tracking)", "v(pup)", "v(pdn)", "i(vdd)", "i(vterm)"] + \
+          "v(xrx.ck0)", "v(ck156)", "v(ck78)", "v(rst)", "v(tracking)", "v(window)", "v(pup)", "v(pdn)",
+          "i(vdd)", "i(vterm)"] + \
          [f"v(q{index})" for index in range(16)] + [f"v(fine{index})" for index in range(7)]
 
 
-def write_deck(where, folder, codes, settings, stop_s, name="lane"):
+START_PROBES = ["v(xrx.ck0)", "v(ck156)"]
+
+
+def write_deck(where, folder, codes, settings, stop_s, name="lane", reset_s=RESET_S, probes=PROBES):
+    """The whole lane from the given codes; reset_s None holds the loop in reset."""
     ui_s = settings.far_ui_s
     count = int(np.ceil((stop_s - settings.data_s) / ui_s)) + 2
     victim = prbs.bits("prbs7", count)
@@ -290,7 +317,8 @@ def write_deck(where, folder, codes, settings, stop_s, name="lane"):
         *code_lines("band", codes.band, 5),
         f"ven en_src 0 pwl(0 {where['vdd']} {EN_S} {where['vdd']} {EN_S + 50e-12} 0)",
         "xen en_src vss vss vdd_logic vdd_logic en sky130_fd_sc_hd__inv_1",
-        f"vrst rst_src 0 pwl(0 0 {RESET_S} 0 {RESET_S + 60e-12} {where['vdd']})",
+        f"vrst rst_src 0 pwl(0 0 {reset_s} 0 {reset_s + 60e-12} {where['vdd']})" if reset_s is not None else
+        "vrst rst_src 0 0",
         "rrst rst_src rst 200",
         "",
         "* loop RTL as XSPICE gates",
@@ -302,7 +330,7 @@ def write_deck(where, folder, codes, settings, stop_s, name="lane"):
         "set num_threads=1",
         "set xtrtol=2",
         "set filetype=binary",
-        "save " + " ".join(PROBES),
+        "save " + " ".join(probes),
         f"tran 5p {stop_s:.4g} 0 {MAX_STEP_S * 1e12:g}p",
         f"write {name}.raw",
         "rusage traniter tranpoints time",
@@ -316,8 +344,13 @@ def write_deck(where, folder, codes, settings, stop_s, name="lane"):
 
 
 def stop_time(settings):
-    ui_s = settings.ui_s
-    return RESET_S + (ACQ_CYCLES + 3) * 8 * ui_s + (SKIP_BITS + EXTRA_BITS) * ui_s
+    """End of the lane deck, just after the last word of the window.
+
+    The first ck156 rise after the release comes within a cycle, and the
+    window opens on rise SYNC_CYCLES + WINDOW_CYCLE after it.
+    """
+    cycles = SYNC_CYCLES + WINDOW_CYCLE + COMPARE_WORDS - 1
+    return RESET_S + cycles * 8 * settings.ui_s + STOP_MARGIN_S
 
 
 # ------------------------------------------------------------------------------
@@ -372,49 +405,32 @@ def trained_codes(where, folder, settings):
                       found["step_mhz_at_codes"] * 1e6, found["eye_height_mv"] * 1e-3, found["amp_eye_mv"] * 1e-3)
 
 
-# Figures of a model run that give the starting codes
-CODE_FIGURES = ("trained_lock", "band", "fine", "ring_mhz_at_codes", "step_mhz_at_codes", "eye_height_mv",
-                "amp_eye_mv")
-FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
+def start_check(where, folder, codes, settings):
+    """Ring frequency at the starting codes in the whole lane with the loop held in reset, and the deck's points."""
+    deck, _ = write_deck(where, folder, codes, settings, CHECK_S[1], name="start", reset_s=None,
+                         probes=START_PROBES)
+    log = run_ngspice(deck, folder, "start.log")
+    time_s, wave = raw.read_raw(folder / "start.raw")
+    return frequency(time_s, wave["v(xrx.ck0)"], where["vdd"] / 2, CHECK_S), time_points(log)
 
 
-def corner_lines(header):
-    """Lines of a sign-off header that fix the models, temperature and supplies."""
-    keep = (".include", ".lib", ".temp", ".param vdd=", ".param vdd_tx=")
-    return sorted(line.strip() for line in header.splitlines() if line.strip().lower().startswith(keep))
+def corrected_fine(table_row_hz, fine, ring_hz, target_hz):
+    """The fine code nearest target_hz, taking the ring as measured at fine and the table's differences from it."""
+    table_row_hz = np.asarray(table_row_hz, dtype=float)
+    if not (np.all(np.isfinite(table_row_hz)) and np.isfinite(ring_hz) and ring_hz > 0):
+        raise ValueError("the table row and the measured ring frequency must be finite")
+    predicted = ring_hz + table_row_hz - table_row_hz[fine]
+    return int(np.argmin(np.abs(predicted - target_hz)))
 
 
-def codes_from_log(text):
-    """StartCodes from the figures that a model bench printed (command.log)."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line.strip())
-        if match and match.group(1) in CODE_FIGURES:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise ValueError(f"garbled figure line {line.strip()!r}") from None
-    missing = [name for name in CODE_FIGURES if name not in found]
-    if missing:
-        raise ValueError(f"the model run printed no {', '.join(missing)}")
-    if found["trained_lock"] != 1:
-        raise ValueError("the logic did not lock on the model, so there are no trained codes")
-    return StartCodes(int(found["band"]), int(found["fine"]), found["ring_mhz_at_codes"] * 1e6,
-                      found["step_mhz_at_codes"] * 1e6, found["eye_height_mv"] * 1e-3, found["amp_eye_mv"] * 1e-3)
-
-
-def reused_codes(where, run_folder):
-    """Starting codes of a model bench's run folder, which must be of this lane's corner."""
-    run_folder = pathlib.Path(run_folder)
-    try:
-        theirs = (run_folder / "header.spice").read_text()
-        ours = where["header"].read_text()
-        codes = codes_from_log((run_folder / "command.log").read_text(errors="replace"))
-    except (OSError, ValueError) as error:
-        raise SystemExit(f"lane: codes from {run_folder}: {error}") from None
-    if corner_lines(theirs) != corner_lines(ours):
-        raise SystemExit(f"lane: the model run in {run_folder} is not of corner {where['name']}")
-    return codes
+def offset_codes(codes, offset, table_hz):
+    """The trained codes with fine moved by offset, and the model's table at the new code."""
+    fine = codes.fine + offset
+    if not 0 <= fine < table_hz.shape[1]:
+        raise SystemExit(f"lane: fine {codes.fine} {offset:+d} is outside the ring's codes")
+    low, high = max(fine - 1, 0), min(fine + 1, table_hz.shape[1] - 1)
+    step_hz = abs(table_hz[codes.band, high] - table_hz[codes.band, low]) / (high - low)
+    return replace(codes, fine=fine, table_hz=float(table_hz[codes.band, fine]), step_hz=float(step_hz))
 
 
 # ------------------------------------------------------------------------------
@@ -461,8 +477,87 @@ def lane_eyes(time_s, wave, ui_s, span, victim, data_s=DATA_S):
     return eyes
 
 
-def measure(where, folder, victim, settings, codes, loop_path_s):
-    """Figures of the lane run in folder."""
+def wrapper_cycle(rises_s, release_s, at_s):
+    """ck156 cycle of the last rise at or before at_s, as the wrapper counts it.
+
+    The reset synchroniser takes the first SYNC_CYCLES rises after the
+    release, and the rise after them ends cycle 1.
+    """
+    rises_s = np.asarray(rises_s, dtype=float)
+    count = int(np.count_nonzero((rises_s > release_s) & (rises_s <= at_s)))
+    if count <= SYNC_CYCLES:
+        raise ValueError(f"{count} ck156 rises between the reset release and {at_s:g} s")
+    return count - SYNC_CYCLES
+
+
+def cycle_votes(instants_s, time_s, pup_v, pdn_v, threshold_v):
+    """Proportional vote held at each instant: +1 for pup, -1 for pdn, 0 for neither."""
+    pup = np.interp(instants_s, time_s, pup_v) > threshold_v
+    pdn = np.interp(instants_s, time_s, pdn_v) > threshold_v
+    if np.any(pup & pdn):
+        raise ValueError("pup and pdn are both asserted")
+    return pup.astype(int) - pdn.astype(int)
+
+
+@dataclass(frozen=True)
+class Balance:
+    net_votes: int
+    allowed_votes: float
+    fine_spread: int
+
+    @property
+    def balanced(self):
+        return abs(self.net_votes) <= self.allowed_votes and self.fine_spread <= 1
+
+
+def balance(votes, fine, prop_steps):
+    """Whether the loop had balanced when the compare window opened, from the window's votes and fine codes.
+
+    At the tracking threshold fine moves at most one code over the window,
+    so its votes show the state at the opening. The mean vote times
+    prop_steps (one vote's step in fine steps) must be within one fine step,
+    which holds with fine at either code around the far end's rate, and
+    fine may move by one code. A phase pull-in still running at the opening
+    adds its one-sided votes.
+    """
+    votes, fine = np.asarray(votes), np.asarray(fine)
+    if votes.size == 0 or fine.size == 0:
+        raise ValueError(f"{votes.size} votes and {fine.size} fine codes in the window")
+    if not (np.isfinite(prop_steps) and prop_steps > 0):
+        raise ValueError(f"proportional step {prop_steps} is not a positive number of fine steps")
+    if not np.all(np.isin(votes, (-1, 0, 1))):
+        raise ValueError("votes must be -1, 0 or 1")
+    return Balance(int(votes.sum()), votes.size / prop_steps, int(fine.max() - fine.min()))
+
+
+def clock_wander(rises_s, data_s, ui_s, span_s):
+    """Peak-to-peak wander (UI) of clock rises against the bit grid data_s + k * ui_s, and the rises used.
+
+    Each rise in span_s gives one offset from the grid. The offsets are
+    unwrapped, so a constant delay drops out and a clock that drifts a bit
+    away shows a whole UI.
+    """
+    rises_s = np.asarray(rises_s, dtype=float)
+    if not (np.isfinite(ui_s) and ui_s > 0):
+        raise ValueError(f"bit time {ui_s} is not positive")
+    rises_s = rises_s[(rises_s >= span_s[0]) & (rises_s <= span_s[1])]
+    if rises_s.size < 3:
+        raise ValueError(f"{rises_s.size} clock rises between {span_s[0]:g} and {span_s[1]:g} s, 3 or more needed")
+    grid = (rises_s - data_s) / ui_s
+    offset = np.unwrap(2 * np.pi * (grid - np.floor(grid))) / (2 * np.pi)
+    return float(np.ptp(offset)), int(rises_s.size)
+
+
+def wander_agreement(model_uipp, lane_uipp):
+    """|model - lane| over the larger of 25% of the lane's wander and 0.02 UIpp."""
+    for name, value in (("model", model_uipp), ("lane", lane_uipp)):
+        if not (np.isfinite(value) and value >= 0):
+            raise ValueError(f"the {name}'s wander {value} is not a peak-to-peak figure")
+    return abs(model_uipp - lane_uipp) / max(0.25 * lane_uipp, 0.02)
+
+
+def measure(where, folder, victim, settings, codes, loop_path_s, prop_steps):
+    """Figures of the lane run in folder; the compare window, the lane's wander and the balance."""
     ui_s = settings.ui_s
     time_s, wave = raw.read_raw(folder / "lane.raw")
     vdd = where["vdd"]
@@ -484,17 +579,20 @@ def measure(where, folder, victim, settings, codes, loop_path_s):
     if min(skew_s, hold_s) <= loop_path_s:
         raise SystemExit("lane: a loop clock edge falls inside the gates' settling time, so they may not follow the RTL")
 
-    # ring at the trained codes against the model's table there
-    ring_hz = frequency(time_s, wave["v(xrx.ck0)"], vdd / 2, CHECK_S)
-    emit("ring_check_mhz", ring_hz / 1e6)
-    emit("start_error_steps", abs(ring_hz - codes.table_hz) / codes.step_hz)
-
-    # lock indication
-    rises = bits.rising_crossings(time_s, wave["v(tracking)"], vdd / 2)
-    if rises.size == 0:
+    # tracking and window, timed by the gates' own outputs
+    tracking = bits.rising_crossings(time_s, wave["v(tracking)"], vdd / 2)
+    opened = bits.rising_crossings(time_s, wave["v(window)"], vdd / 2)
+    if tracking.size == 0:
         raise SystemExit("lane: the loop never switched to tracking")
-    window_s = rises[0] + SKIP_BITS * ui_s
-    emit("tracking_ns", rises[0] * 1e9)
+    if opened.size == 0:
+        raise SystemExit("lane: the compare window never opened")
+    window_s = opened[0]
+    release = seen("v(rst)")
+    if release.size == 0:
+        raise SystemExit("lane: the loop reset was never released")
+    emit("tracking_ns", tracking[0] * 1e9)
+    emit("window_ns", window_s * 1e9)
+    emit("window_cycle", wrapper_cycle(seen("v(ck156)"), release[0], window_s))
 
     # bits
     q = np.array([wave[f"v(q{index})"] for index in range(16)])
@@ -509,12 +607,29 @@ def measure(where, folder, victim, settings, codes, loop_path_s):
     emit("bits_compared", result.bits_compared)
     emit("lead_in_bits", start - result.latency)
 
-    # fine code movement from the starting code, read half a word after each
-    # ck156 rise, well away from the ck78 rise that changes it
+    # Fine codes are read half a word after each ck156 rise, away from the
+    # ck78 rise that changes them, and the votes at each rise, half a cycle
+    # after the fall that sets them.
+    lines = [wave[f"v(fine{index})"] for index in range(7)]
     middles = instants + 4 * ui_s
-    fine = fine_codes(middles[middles < time_s[-1]], time_s, [wave[f"v(fine{index})"] for index in range(7)],
-                      vdd / 2)
+    fine = fine_codes(middles[middles < time_s[-1]], time_s, lines, vdd / 2)
     emit("fine_moved_steps", int(np.abs(fine - codes.fine).max()))
+    rises = bits.rising_crossings(time_s, wave["v(ck156)"], vdd / 2)
+    inside = rises[(rises > window_s) & (rises <= instants[-1])]
+    votes = cycle_votes(inside, time_s, wave["v(pup)"], wave["v(pdn)"], vdd / 2)
+    found = balance(votes, fine_codes(inside[:-1] + 4 * ui_s, time_s, lines, vdd / 2), prop_steps)
+    emit("window_net_votes", found.net_votes)
+    emit("window_allowed_votes", found.allowed_votes)
+    emit("window_fine_spread", found.fine_spread)
+    emit("window_pup_cycles", int(np.count_nonzero(votes > 0)))
+    emit("window_pdn_cycles", int(np.count_nonzero(votes < 0)))
+
+    # sampling clock against the far end's bit grid over the compared bits
+    close_s = float(instants[-1])
+    wander_uipp, edges = clock_wander(bits.rising_crossings(time_s, wave["v(xrx.ck0)"], vdd / 2),
+                                      settings.data_s, settings.far_ui_s, (window_s, close_s))
+    emit("wander_uipp", wander_uipp)
+    emit("wander_edges", edges)
 
     # eyes at pads, amplifier outputs and sampler inputs
     span = (window_s, time_s[-1] - ui_s)
@@ -543,6 +658,7 @@ def measure(where, folder, victim, settings, codes, loop_path_s):
     # energy and termination
     emit("energy_pj_per_bit", energy.energy_per_bit_pj(time_s, wave["i(vdd)"], vdd, settings.rate, span))
     emit("term_ohm", 0.1 / abs(float(np.mean(wave["i(vterm)"][:10]))))
+    return {"window_s": (float(window_s), close_s), "wander_uipp": wander_uipp, "balance": found}
 
 
 # ------------------------------------------------------------------------------
@@ -567,12 +683,16 @@ def settings_from(args):
     tail_ma = given(args.victim_tail_ma, "victim_tail")
     delay = given(args.data_delay, "data_delay")
     ppm = given(args.data_ppm, "data_ppm")
+    offset = given(args.fine_offset, "fine_offset")
+    if offset is not None and offset != round(offset):
+        raise SystemExit(f"lane: fine offset {offset} is not a whole number of codes")
     settings = Settings(rate=args.rate, crosstalk_db=args.crosstalk_db,
                         aggressor_phase_ui=0.0 if phase is None else phase,
                         victim_tail_a=TAIL_A if tail_ma is None else tail_ma * 1e-3,
                         data_delay_ui=0.0 if delay is None else delay,
                         data_ppm=0.0 if ppm is None else ppm,
-                        pkg_mm=optional_env("pkg_mm"))
+                        pkg_mm=optional_env("pkg_mm"),
+                        fine_offset=0 if offset is None else int(round(offset)))
     if not 0 <= settings.aggressor_phase_ui < 1:
         raise SystemExit(f"lane: aggressor phase {settings.aggressor_phase_ui} UI is outside 0 to 1")
     if not 0 < settings.victim_tail_a <= TAIL_A:
@@ -581,12 +701,41 @@ def settings_from(args):
         raise SystemExit(f"lane: data delay {settings.data_delay_ui} UI is outside 0 to 1")
     if not abs(settings.data_ppm) <= 5000:
         raise SystemExit(f"lane: far-end rate offset {settings.data_ppm} ppm is outside +-5000 ppm")
+    if not abs(settings.fine_offset) <= MAX_FINE_OFFSET:
+        raise SystemExit(f"lane: fine offset {settings.fine_offset} is outside +-{MAX_FINE_OFFSET} codes")
     if settings.pkg_mm is not None:
         if not 0 < settings.pkg_mm <= MAX_PKG_MM:
             raise SystemExit(f"lane: package trace {settings.pkg_mm} mm is outside 0 to {MAX_PKG_MM} mm")
         if "pkg_mm" in CHANNELS[settings.crosstalk_db]:
             raise SystemExit(f"lane: the -{settings.crosstalk_db} dB channel sets its own package trace")
     return settings
+
+
+def timeline(settings, window_s):
+    """The lane's schedule as the model's wander run takes it; rate_bps is the far end's bit rate.
+
+    The integral threshold is the same in acquisition and tracking, so it
+    changes at no cycle of its own.
+    """
+    return {"rate_bps": 1.0 / settings.far_ui_s, "enable_s": EN_S, "reset_s": RESET_S, "data_s": settings.data_s,
+            "acq_cycles": ACQ_CYCLES, "switch_cycle": None, "kp_acq": KP_ACQ, "kp_track": KP_TRACK,
+            "threshold_acq": THRESHOLD_ACQ, "threshold_track": THRESHOLD_TRACK, "window_s": tuple(window_s)}
+
+
+def model_wander(params, folder, codes, settings, window_s):
+    """The model's wander over the lane's own schedule, from the parameter folder of the lane's training."""
+    from hakro import model_bench
+    if not hasattr(model_bench, "lane_wander"):
+        raise SystemExit("lane: hakro.model_bench has no lane_wander, so the model's wander cannot be taken")
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        found = model_bench.lane_wander(params, folder, codes.band, codes.fine, timeline(settings, window_s))
+    except model_bench.BenchError as error:
+        raise SystemExit(f"lane: model wander: {error}") from None
+    try:
+        return float(found["wander_uipp"]), int(found["edges"])
+    except (KeyError, TypeError, ValueError):
+        raise SystemExit(f"lane: the model's wander run returned {found!r}") from None
 
 
 def main():
@@ -598,8 +747,7 @@ def main():
     parser.add_argument("--victim-tail-ma", type=float, help="victim driver tail in mA")
     parser.add_argument("--data-delay", type=float, help="far-end data late by this many UI")
     parser.add_argument("--data-ppm", type=float, help="far-end bit rate offset from the reference in ppm")
-    parser.add_argument("--codes-from", type=pathlib.Path,
-                        help="run folder of a model bench at this corner whose trained codes the lane starts from")
+    parser.add_argument("--fine-offset", type=float, help="start this many fine codes from the trained code")
     args = parser.parse_args()
     settings = settings_from(args)
     where = corner()
@@ -615,34 +763,75 @@ def main():
     emit("victim_tail_ma", settings.victim_tail_a * 1e3)
     emit("data_delay_ui", settings.data_delay_ui)
     emit("data_ppm", settings.data_ppm)
+    emit("fine_offset", settings.fine_offset)
 
-    # loop netlist, then starting codes
+    # loop netlist, then training on the model at this corner
     mark = clock.start()
     loop_path_s = build_loop(folder)
     clock.stop("loop", mark)
-    # Lanes that differ only in the far end's data can share one training,
-    # because the model trains with undelayed data at 0 ppm whatever the lane sets.
     mark = clock.start()
-    codes_from = args.codes_from or os.environ.get("HAKRO_LANE_CODES")
-    codes = reused_codes(where, codes_from) if codes_from else trained_codes(where, folder, settings)
+    trained = trained_codes(where, folder, settings)
     clock.stop("model", mark)
-    for name, value in (("band", codes.band), ("fine", codes.fine), ("table_mhz", codes.table_hz / 1e6),
-                        ("table_step_mhz", codes.step_hz / 1e6)):
+    params = folder / "model" / "params"
+    try:
+        found = model_params.read(params)
+    except model_params.ParamsError as error:
+        raise SystemExit(f"lane: the training's parameter folder: {error}") from None
+    table = found["ring_table"]
+    prop_steps = float(found["prop_units"][KP_TRACK])
+    started = offset_codes(trained, settings.fine_offset, table)
+    emit("trained_fine", trained.fine)
+    for name, value in (("band", started.band), ("fine", started.fine), ("table_mhz", started.table_hz / 1e6),
+                        ("table_step_mhz", started.step_hz / 1e6)):
         emit(f"start_{name}", value)
+
+    # ring at the starting codes, then the fine code nearest the ring's target
+    mark = clock.start()
+    ring_hz, start_points = start_check(where, folder, started, settings)
+    clock.stop("start", mark)
+    emit("ring_check_mhz", ring_hz / 1e6)
+    emit("start_error_steps", abs(ring_hz - started.table_hz) / started.step_hz)
+    fine = corrected_fine(table[started.band], started.fine, ring_hz, settings.rate / 2)
+    codes = offset_codes(trained, fine - trained.fine, table)
+    emit("fine_correction", codes.fine - started.fine)
+    emit("lane_fine", codes.fine)
 
     # transistor lane
     mark = clock.start()
     deck, victim = write_deck(where, folder, codes, settings, stop_time(settings))
     log = run_ngspice(deck, folder, "lane.log")
     clock.stop("deck", mark)
-    emit("time_points", time_points(log))
-    measure(where, folder, victim, settings, codes, loop_path_s)
+    lane_points = time_points(log)
+    emit("start_time_points", start_points)
+    emit("lane_time_points", lane_points)
+    emit("time_points", start_points + lane_points)
+    lane = measure(where, folder, victim, settings, codes, loop_path_s, prop_steps)
 
-    for step in ("loop", "model", "deck"):
+    # the model's wander over the same schedule and bits
+    mark = clock.start()
+    try:
+        model_uipp, edges = model_wander(params, folder / "model_wander", codes, settings, lane["window_s"])
+        emit("model_wander_uipp", model_uipp)
+        emit("model_wander_edges", edges)
+        emit("wander_agreement", wander_agreement(model_uipp, lane["wander_uipp"]))
+        failed = []
+    except SystemExit as error:
+        failed = [str(error)]
+    clock.stop("wander", mark)
+
+    for step in ("loop", "model", "start", "deck", "wander"):
         emit(f"cpu_{step}_s", clock.cpu_s[step])
         emit(f"wall_{step}_s", clock.wall_s[step])
     emit("cpu_s", sum(clock.cpu_s.values()))
     emit("wall_s", sum(clock.wall_s.values()))
+
+    found = lane["balance"]
+    if not found.balanced:
+        failed.insert(0, f"lane: the loop had not balanced when the window opened at cycle {WINDOW_CYCLE}: "
+                         f"{found.net_votes:+d} net votes in the window against {found.allowed_votes:.3g} allowed, "
+                         f"fine spread {found.fine_spread}")
+    if failed:
+        raise SystemExit("\n".join(failed))
     return 0
 
 

@@ -4,7 +4,6 @@
 # ==============================================================================
 import argparse
 import csv
-import os
 import pathlib
 import re
 import shutil
@@ -19,9 +18,15 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$")
 PHASES_UI = (0, 0.25, 0.5, 0.75)
 DELAYS_UI = (0, 0.25, 0.5, 0.75)
 OFFSETS_PPM = (300, -300)
-DELAY_COLUMNS = ("data_delay_ui", "data_ppm", "errors", "bits_compared", "lead_in_bits", "tracking_ns",
-                 "start_error_steps", "fine_moved_steps", "pad_eye_height_mv", "pad_eye_width_ui",
-                 "eye_height_mv", "eye_width_ui", "cpu_s", "wall_s")
+DELAY_COLUMNS = ("data_delay_ui", "data_ppm", "errors", "bits_compared", "lead_in_bits", "window_cycle",
+                 "window_net_votes", "window_allowed_votes", "window_fine_spread", "start_error_steps",
+                 "fine_moved_steps", "wander_uipp", "pad_eye_height_mv", "pad_eye_width_ui", "eye_height_mv",
+                 "eye_width_ui", "time_points", "cpu_deck_s", "cpu_s", "wall_s")
+FINE_OFFSETS = (-1, 1)
+FINE_COLUMNS = ("fine_offset", "trained_fine", "start_fine", "fine_correction", "lane_fine", "errors",
+                "bits_compared", "lead_in_bits", "window_cycle", "window_net_votes", "window_allowed_votes",
+                "window_fine_spread", "start_error_steps", "fine_moved_steps", "wander_uipp", "time_points",
+                "cpu_deck_s", "cpu_s")
 # Victim tails in mA, each half the one before, from the 1.5 mA case down
 TAILS_MA = (1.5, 0.75, 0.38, 0.19, 0.094, 0.047, 0.023)
 COLUMNS = ("aggressor_phase_ui", "victim_tail_ma", "errors", "bits_compared", "lead_in_bits",
@@ -98,7 +103,9 @@ def delay_results(runs):
         log = folder / "command.log"
         text = log.read_text(errors="replace") if log.is_file() else ""
         found = figures(text)
-        found["complete"] = "wall_s" in found
+        # A lane that fails a check after its last figure ends its log with the reason.
+        lines = [line for line in text.splitlines() if line.strip()]
+        found["complete"] = "wall_s" in found and not lines[-1].startswith("lane:")
         found["run"] = folder.name
         found["reason"] = "" if found["complete"] else failure(text) if text else "no command.log"
         found["log"] = log
@@ -106,48 +113,51 @@ def delay_results(runs):
     return results
 
 
-def write_delay_table(results, path):
+def write_delay_table(results, path, columns=DELAY_COLUMNS):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(("run",) + DELAY_COLUMNS + ("result", "reason"))
+        writer.writerow(("run",) + columns + ("result", "reason"))
         for result in results:
             verdict = "failed" if not result["complete"] else "errors" if result.get("errors", 1) > 0 else "clean"
             writer.writerow([result["run"]] + [f"{result[name]:g}" if name in result else ""
-                                               for name in DELAY_COLUMNS] + [verdict, result["reason"]])
+                                               for name in columns] + [verdict, result["reason"]])
     print(path.read_text(), end="")
 
 
-def train(out, signoff="signoff"):
-    """One model run at tt whose trained codes every delayed lane starts from."""
-    command = [signoff, "sim", CONFIG, "model", "--corner", "tt", "-j", "1", "--out", str(out)]
-    print("lane_sweep: " + " ".join(command), flush=True)
-    subprocess.run(command, cwd=ROOT)
-    folder = out / "spec" / "model" / "tt"
-    if not (folder / "command.log").is_file():
-        raise SystemExit(f"lane_sweep: the model run left no log in {folder}")
-    return folder
-
-
 def delay_sweep(args, signoff="signoff"):
-    codes = args.codes.resolve() if args.codes else train(args.out / "delay_model").resolve()
     runs_out = args.out / "delay_runs"
     command = [signoff, "sim", CONFIG, "lane", "--corner", "tt", "-j", str(args.jobs), "--out", str(runs_out),
                "--at", "data_delay=" + ",".join(f"{value:g}" for value in DELAYS_UI),
                "--at", "data_ppm=" + ",".join(f"{value:g}" for value in OFFSETS_PPM)]
-    print("lane_sweep: HAKRO_LANE_CODES=" + str(codes) + " " + " ".join(command), flush=True)
-    subprocess.run(command, cwd=ROOT, env=os.environ | {"HAKRO_LANE_CODES": str(codes)})
+    print("lane_sweep: " + " ".join(command), flush=True)
+    subprocess.run(command, cwd=ROOT)
+    return finish(runs_out, args.out, "delay", DELAY_COLUMNS, len(DELAYS_UI) * len(OFFSETS_PPM))
 
+
+def finish(runs_out, out, name, columns, wanted):
+    """Table of every run under runs_out, failed ones included; fails if any did not finish."""
     results = delay_results(runs_out / "spec" / "lane")
     for result in results:
-        keep(result, args.out / "delay", result["run"])
-    write_delay_table(results, args.out / "delay.csv")
-    wanted = len(DELAYS_UI) * len(OFFSETS_PPM)
+        keep(result, out / name, result["run"])
+    write_delay_table(results, out / f"{name}.csv", columns)
     if len(results) != wanted:
         raise SystemExit(f"lane_sweep: {len(results)} lane runs for {wanted} settings")
     broken = incomplete(results)
     if broken:
         raise SystemExit(f"lane_sweep: runs that did not finish: {', '.join(broken)}")
     return 0
+
+
+# ------------------------------------------------------------------------------
+# Starting fine code
+# ------------------------------------------------------------------------------
+def fine_sweep(args, signoff="signoff"):
+    runs_out = args.out / "fine_runs"
+    command = [signoff, "sim", CONFIG, "lane", "--corner", "tt", "-j", str(args.jobs), "--out", str(runs_out),
+               "--at", "fine_offset=" + ",".join(f"{value:d}" for value in FINE_OFFSETS)]
+    print("lane_sweep: " + " ".join(command), flush=True)
+    subprocess.run(command, cwd=ROOT)
+    return finish(runs_out, args.out, "fine", FINE_COLUMNS, len(FINE_OFFSETS))
 
 
 # ------------------------------------------------------------------------------
@@ -204,14 +214,12 @@ def least_tail(results):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("sweep", choices=["phase", "tail", "delay"])
+    parser.add_argument("sweep", choices=["phase", "tail", "delay", "fine"])
     parser.add_argument("--jobs", type=int, default=2, help="lanes at once")
     parser.add_argument("--out", type=pathlib.Path, default=ROOT / "build" / "lane")
-    parser.add_argument("--codes", type=pathlib.Path,
-                        help="model run folder at tt to take the delayed lanes' codes from, in place of a new training")
     args = parser.parse_args()
     args.out.mkdir(parents=True, exist_ok=True)
-    sweeps = {"phase": phase_sweep, "tail": tail_sweep, "delay": delay_sweep}
+    sweeps = {"phase": phase_sweep, "tail": tail_sweep, "delay": delay_sweep, "fine": fine_sweep}
     return sweeps[args.sweep](args)
 
 

@@ -253,22 +253,6 @@ def model_at(corner, base, folder, pkg_mm, binary, result):
     return result
 
 
-def write_codes(result, corner, folder):
-    """The figures that lane.py --codes-from reads, beside the corner's header.
-
-    lane.py takes the trained codes from a model run folder's header.spice
-    and command.log, so each length's folder carries both.
-    """
-    folder = pathlib.Path(folder)
-    shutil.copy(corner.header, folder / "header.spice")
-    names = ("trained_lock", "band", "fine", "ring_mhz_at_codes", "step_mhz_at_codes")
-    lines = [f"{name} = {result[name]:.6g}" for name in names]
-    lines.append(f"eye_height_mv = {result['eye_height_mv']:.6g}")
-    lines.append(f"amp_eye_mv = {result['amp_eye_mv']:.6g}")
-    (folder / "command.log").write_text("\n".join(lines) + "\n")
-    return folder
-
-
 # ------------------------------------------------------------------------------
 # Runs through signoff
 # ------------------------------------------------------------------------------
@@ -313,17 +297,16 @@ def lane_result(out):
     return found
 
 
-def run_lanes(plan, out, present_mm, signoff="signoff"):
-    """Lanes side by side, each from the codes of its length."""
+def run_lanes(lengths_mm, out, present_mm, signoff="signoff"):
+    """Lanes side by side, each trained on the model at its own length."""
     started = []
-    for pkg_mm, codes in plan:
+    for pkg_mm in lengths_mm:
         folder = out / f"lane_{pkg_mm:g}mm"
         shutil.rmtree(folder, ignore_errors=True)
         command = lane_command(folder, pkg_mm, present_mm, signoff)
-        say(f"HAKRO_LANE_CODES={codes} " + " ".join(command))
+        say(" ".join(command))
         log = open(out / f"lane_{pkg_mm:g}mm.log", "w")
-        process = subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT,
-                                   env=os.environ | {"HAKRO_LANE_CODES": str(codes)})
+        process = subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
         started.append((pkg_mm, folder, process, log))
     results = {}
     for pkg_mm, folder, process, log in started:
@@ -431,8 +414,8 @@ def write_doc(state, path=DOC):
     lines += ["3. Transistor Lane", "==================", ""]
     if lanes:
         lines += [f"The transistor lane at {CORNER}, with the extracted ring, was run at the lengths in the table. "
-                  "It starts from the codes that the logic found on the model at the same length. The front end is "
-                  "schematic. The eyes are folded over the compared bits.", ""]
+                  "Each lane trains the logic on the model at its own length and starts from the codes found there. "
+                  "The front end is schematic. The eyes are folded over the compared bits.", ""]
         rows = []
         for pkg_mm, lane in sorted(lanes.items()):
             if lane.get("complete"):
@@ -508,8 +491,6 @@ def sweep_model(args, state):
             model_at(corner, base_run / "params", folder, pkg_mm, binary, result)
         except (blocks.BlockError, model_bench.BenchError, sparam.SimulationError) as error:
             result.update(passes=False, missed=[f"not run on the model ({str(error).splitlines()[0]})"])
-        if result.get("trained_lock") == 1:
-            write_codes(result, corner, folder)
         state["results"].append(result)
         for name in ("loss_db", "eye_height_mv", "eye_height_worst_mv", "eye_width_ui", "ber"):
             if name in result:
@@ -552,9 +533,9 @@ def main():
         if not (args.no_lanes or args.doc_only):
             longest = longest_passing(state["results"])
             present = state["present_mm"]
-            plan = [(present, ROOT / state["model_run"])]
+            plan = [present]
             if longest is not None and longest != present:
-                plan.append((longest, args.out / f"model_{longest:g}mm"))
+                plan.append(longest)
             state["lane_revision"] = revision()
             lanes = run_lanes(plan, args.out, present)
             state["lanes"] = {f"{key:g}": value for key, value in lanes.items()}

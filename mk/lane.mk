@@ -3,7 +3,7 @@
 # ==============================================================================
 LANE_JOBS ?= 2
 
-.PHONY: lane-phase lane-tail lane-delay
+.PHONY: lane-phase lane-tail lane-delay lane-fine
 
 # ------------------------------------------------------------------------------
 # Aggressor phase
@@ -25,10 +25,17 @@ lane-tail: setup
 # Far-end delay and rate
 # ------------------------------------------------------------------------------
 # The typical lane with the far end's data late by 0, 0.25, 0.5 and 0.75 UI,
-# each at +300 and -300 ppm, all eight from one training on the model at tt.
-# The table goes to build/lane/delay.csv. LANE_CODES names an earlier model run
-# folder at tt to skip the training.
+# each at +300 and -300 ppm. Each lane trains on the model at tt on its own.
+# The table goes to build/lane/delay.csv.
 LANE_DELAY_JOBS ?= 3
 
 lane-delay: setup build
-	$(PYTHON) benches/lane_sweep.py delay --jobs $(LANE_DELAY_JOBS) $(if $(LANE_CODES),--codes $(LANE_CODES))
+	$(PYTHON) benches/lane_sweep.py delay --jobs $(LANE_DELAY_JOBS)
+
+# ------------------------------------------------------------------------------
+# Starting fine code
+# ------------------------------------------------------------------------------
+# The typical lane started one fine code below and one above its trained code.
+# Errors, bits, the window's cycle and time points go to build/lane/fine.csv.
+lane-fine: setup build
+	$(PYTHON) benches/lane_sweep.py fine --jobs $(LANE_JOBS)

@@ -73,8 +73,8 @@ def sample_times_ns():
 def run_rtl(folder, rows):
     iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
     assert iverilog and vvp, "iverilog or vvp is not on PATH"
-    lines = ["`timescale 1ns / 1ps", "module tb;", "logic [25:0] in_vector;", "logic [11:0] out_vector;",
-             "lane_loop #(.ACQ_CYCLES(25)) dut (.in_vector(in_vector), .out_vector(out_vector));",
+    lines = ["`timescale 1ns / 1ps", "module tb;", "logic [25:0] in_vector;", "logic [12:0] out_vector;",
+             "lane_loop #(.ACQ_CYCLES(25), .WINDOW_CYCLE(60)) dut (.in_vector(in_vector), .out_vector(out_vector));",
              "initial begin"]
     last = 0.0
     for when, word in rows:
@@ -102,8 +102,8 @@ def run_gates(folder, subckt, rows):
     (folder / "stimulus.txt").write_text("".join(
         f"{when * 1e-9:.6e} " + " ".join(f"{bit}s" for bit in word) + "\n" for when, word in rows))
     inputs = " ".join(f"i{index}" for index in reversed(range(26)))
-    outputs = " ".join(f"o{index}" for index in reversed(range(12)))
-    analog = " ".join(f"a{index}" for index in reversed(range(12)))
+    outputs = " ".join(f"o{index}" for index in reversed(range(13)))
+    analog = " ".join(f"a{index}" for index in reversed(range(13)))
     stop_ns = sample_times_ns()[-1] + 1
     deck = "\n".join([
         "* loop gates against the RTL",
@@ -136,7 +136,7 @@ def run_gates(folder, subckt, rows):
 @pytest.fixture(scope="module")
 def synthesised(tmp_path_factory):
     folder = tmp_path_factory.mktemp("gates")
-    subckt = gates.write_subckt(SOURCES, "lane_loop", folder, {"ACQ_CYCLES": 25})
+    subckt = gates.write_subckt(SOURCES, "lane_loop", folder, {"ACQ_CYCLES": 25, "WINDOW_CYCLE": 60})
     rows = vectors(stimulus())
     return folder, subckt, rows, run_rtl(folder, rows)
 
@@ -153,12 +153,13 @@ def test_gates_follow_the_rtl(synthesised):
 
 
 def test_stimulus_moves_fine_both_ways(synthesised):
-    # fine is out_vector[7:1]; the late words must raise it and the early ones lower it
+    # fine is out_vector[8:2]; the late words must raise it and the early ones lower it
     _, _, _, expected = synthesised
     fine = [int(word[4:11], 2) for word in expected]
     assert max(fine) >= FINE_INIT + 3
     assert fine[175] < max(fine[:110])
-    assert "1" in {word[-1] for word in expected} and "0" in {word[-1] for word in expected}
+    for bit in (-2, -1):
+        assert "1" in {word[bit] for word in expected} and "0" in {word[bit] for word in expected}
 
 
 def test_swapped_gate_is_caught(synthesised, tmp_path):

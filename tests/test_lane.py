@@ -58,10 +58,10 @@ def test_loop_pins_follow_the_vectors():
     start = next(index for index, line in enumerate(lines) if line.startswith("xloop"))
     pins = lines[start].split()[1:] + lines[start + 1].split()[1:]
     assert pins[-1] == "lane_loop"
-    assert len(pins) - 1 == 26 + 12
+    assert len(pins) - 1 == 26 + 13
     assert pins[:4] == ["d_ck156", "d_ck78", "d_rst", "d_q15"]
     assert pins[26:30] == ["d_pup", "d_pdn", "d_kp1", "d_kp0"]
-    assert pins[-2] == "d_tracking"
+    assert pins[-3:-1] == ["d_tracking", "d_window"]
 
 
 def test_bus_is_msb_first():
@@ -127,7 +127,7 @@ def test_time_points_garbled_fails(text):
 # ------------------------------------------------------------------------------
 def arguments(**values):
     defaults = dict(rate=1.25e9, crosstalk_db=26, aggressor_phase=None, victim_tail_ma=None, data_delay=None,
-                    data_ppm=None)
+                    data_ppm=None, fine_offset=None)
     defaults.update(values)
     return type("Arguments", (), defaults)
 

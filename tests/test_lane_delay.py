@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_lane_delay.py  far-end delay, rate offset and shared codes
+# test_lane_delay.py  far-end delay and rate offset
 # ==============================================================================
 import csv
 import sys
@@ -12,26 +12,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 import lane  # noqa: E402
 import lane_sweep  # noqa: E402
 from hakro import pwl  # noqa: E402
-
-MODEL_LOG = """lock_time_us = 21.4
-trained_lock = 1
-band = 14
-fine = 71
-ring_mhz_at_codes = 624.912
-step_mhz_at_codes = 0.351
-eye_height_mv = 2410.5
-amp_eye_mv = 402.25
-cpu_s = 455
-"""
-
-HEADER = """* tt
-.param MC_MM_SWITCH=0
-.include /opt/pdk/sky130A/libs.tech/combined/corners/tt.spice
-.option seed=1
-.temp 25
-.param vdd=1.8
-.param vdd_tx=1.8
-"""
 
 
 # ------------------------------------------------------------------------------
@@ -72,7 +52,7 @@ def test_deck_drives_the_delayed_offset_victim(tmp_path):
 def test_settings_refuse_out_of_range_timing(monkeypatch):
     for name in ("SIGNOFF_DATA_DELAY", "SIGNOFF_DATA_PPM", "SIGNOFF_AGGRESSOR_PHASE", "SIGNOFF_VICTIM_TAIL"):
         monkeypatch.delenv(name, raising=False)
-    base = dict(rate=1.25e9, crosstalk_db=26, aggressor_phase=None, victim_tail_ma=None)
+    base = dict(rate=1.25e9, crosstalk_db=26, aggressor_phase=None, victim_tail_ma=None, fine_offset=None)
     args = type("Args", (), base | {"data_delay": 0.25, "data_ppm": -300})
     settings = lane.settings_from(args)
     assert (settings.data_delay_ui, settings.data_ppm) == (0.25, -300)
@@ -85,7 +65,7 @@ def test_settings_take_the_sweep_values_from_signoff(monkeypatch):
     monkeypatch.setenv("SIGNOFF_DATA_DELAY", "0.75")
     monkeypatch.setenv("SIGNOFF_DATA_PPM", "-300")
     args = type("Args", (), dict(rate=1.25e9, crosstalk_db=26, aggressor_phase=None, victim_tail_ma=None,
-                                 data_delay=None, data_ppm=None))
+                                 data_delay=None, data_ppm=None, fine_offset=None))
     settings = lane.settings_from(args)
     assert (settings.data_delay_ui, settings.data_ppm) == (0.75, -300)
     monkeypatch.setenv("SIGNOFF_DATA_PPM", "fast")
@@ -94,62 +74,10 @@ def test_settings_take_the_sweep_values_from_signoff(monkeypatch):
 
 
 # ------------------------------------------------------------------------------
-# Shared codes
-# ------------------------------------------------------------------------------
-def test_codes_from_a_model_log():
-    codes = lane.codes_from_log(MODEL_LOG)
-    assert (codes.band, codes.fine) == (14, 71)
-    assert codes.table_hz == pytest.approx(624.912e6)
-    assert codes.step_hz == pytest.approx(0.351e6)
-    assert (codes.eye_v, codes.amp_eye_v) == (pytest.approx(2.4105), pytest.approx(0.40225))
-
-
-@pytest.mark.parametrize("text", [
-    MODEL_LOG.replace("fine = 71\n", ""),
-    MODEL_LOG.replace("trained_lock = 1", "trained_lock = 0"),
-    MODEL_LOG.replace("band = 14", "band = fourteen"),
-    "",
-])
-def test_codes_from_a_bad_model_log_fail(text):
-    with pytest.raises(ValueError):
-        lane.codes_from_log(text)
-
-
-def model_folder(tmp_path, header, log=MODEL_LOG):
-    folder = tmp_path / "model"
-    folder.mkdir()
-    (folder / "header.spice").write_text(header)
-    (folder / "command.log").write_text(log)
-    ours = tmp_path / "ours.spice"
-    ours.write_text(HEADER.replace("* tt", "* tt data_delay=0.5 data_ppm=300"))
-    return folder, {"name": "tt", "header": ours}
-
-
-def test_reused_codes_of_the_same_corner(tmp_path):
-    folder, where = model_folder(tmp_path, HEADER)
-    assert lane.reused_codes(where, folder).fine == 71
-
-
-@pytest.mark.parametrize("change", [(".temp 25", ".temp 125"), ("tt.spice", "ss.spice"),
-                                    (".param vdd_tx=1.8", ".param vdd_tx=1.89")])
-def test_reused_codes_of_another_corner_fail(tmp_path, change):
-    folder, where = model_folder(tmp_path, HEADER.replace(*change))
-    with pytest.raises(SystemExit):
-        lane.reused_codes(where, folder)
-
-
-def test_reused_codes_without_a_log_fail(tmp_path):
-    folder, where = model_folder(tmp_path, HEADER)
-    (folder / "command.log").unlink()
-    with pytest.raises(SystemExit):
-        lane.reused_codes(where, folder)
-
-
-# ------------------------------------------------------------------------------
 # Delay sweep table
 # ------------------------------------------------------------------------------
-CLEAN = "data_delay_ui = 0.25\ndata_ppm = 300\nerrors = 0\nbits_compared = 296\nlead_in_bits = 262\n" \
-        "tracking_ns = 188.4\npad_eye_height_mv = 61.5\nwall_s = 2100\n"
+CLEAN = "data_delay_ui = 0.25\ndata_ppm = 300\nerrors = 0\nbits_compared = 256\nlead_in_bits = 182\n" \
+        "window_cycle = 22\npad_eye_height_mv = 61.5\nwall_s = 2100\n"
 LATE = "data_delay_ui = 0.5\ndata_ppm = -300\nstart_band = 14\nTraceback (most recent call last):\n" \
        "ValueError: only 120 bits available to compare, 254 required\n"
 

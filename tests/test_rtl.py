@@ -268,7 +268,7 @@ def test_smoke_deck_port_counts():
     vectors = re.findall(r"\[([^\]]*)\]", line)
     assert len(vectors) == 2, line
     assert len(vectors[0].split()) == 26
-    assert len(vectors[1].split()) == 12
+    assert len(vectors[1].split()) == 13
 
 
 def test_logic_bench_stops_on_a_bench_without_verdict(tmp_path):

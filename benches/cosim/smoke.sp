@@ -58,7 +58,7 @@ aloop [d_ck156 d_ck78 d_rst
 +      d_qhi d_qsw d_qhi d_qsw d_qhi d_qsw d_qhi d_qsw
 +      d_one d_zero d_zero d_zero d_zero d_zero d_zero]
 +     [d_pup d_pdn d_kp1 d_kp0
-+      d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0 d_tracking] loop
++      d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0 d_tracking d_window] loop
 .model loop d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/lane_loop.vvp"] delay=10p
 
 * ------------------------------------------------------------------------------

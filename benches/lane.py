@@ -27,33 +27,39 @@ LOOP_TOP = "lane_loop"
 # ------------------------------------------------------------------------------
 # Timeline
 # ------------------------------------------------------------------------------
-EN_S          = 1e-9            # ring enable edge
-DATA_S        = 2e-9            # far end leaves its balanced start
-CHECK_S       = (12e-9, 24e-9)  # ring frequency check in the start deck, loop held in reset
-RESET_S       = 4e-9            # loop reset release in the lane deck
-SYNC_CYCLES   = 2               # ck156 rises in the reset synchroniser
-ACQ_CYCLES    = 12              # ck156 cycles of acquisition (96 UI)
-WINDOW_CYCLE  = 13              # compare window opens
-COMPARE_WORDS = 32              # ck156 words simulated after the window opens
+EN_S            = 1e-9            # ring enable edge
+# The far end starts 0.85 ns after the enable, which leaves the sampling
+# clock 0.14 to 0.30 UI before its lock point at release in every CI lane.
+# Started from 2 ns, the -20 dB lane began 0.35 UI away, close enough to the
+# loop's unstable point for mixed votes to hold it there for ten cycles.
+DATA_S          = 1.85e-9         # far end leaves its balanced start
+CHECK_S         = (12e-9, 24e-9)  # ring frequency check in the start deck, loop held in reset
+RESET_S         = 4e-9            # loop reset release in the lane deck
+SYNC_CYCLES     = 2               # ck156 rises in the reset synchroniser
+COMPARE_WORDS   = 32              # ck156 words simulated after the window opens
+MIN_BITS        = 254
+# The window opens as early as 50 000 time points allow at ff, which runs
+# 152 points a ns against 139 at tt, and acquisition ends a cycle before.
+WINDOW_CYCLE    = 13
+MAX_WINDOW_CYCLE = 200
 # The pull-in moves the ck156 rises by up to half a UI and a start code one
 # step off by 0.2 ns more over the deck, beside the 50 ps word sample.
-STOP_MARGIN_S = 1.2e-9
-MIN_BITS      = 254
-KP_ACQ        = 3
-KP_TRACK      = 1
+STOP_MARGIN_S   = 1.2e-9
 # The start deck corrects the trained fine code to the one nearest the
 # ring's target, which leaves the integral path nothing to pull in at the
 # far end's nominal rate. Keeping the acquisition threshold of 8 instead let
 # the votes of the phase pull-in step fine the wrong way (58 to 57 at tt),
 # and at 32 the loop then needs 64 to 213 cycles to step back, twice the
-# lane's budget. The acquisition threshold is therefore 32 as well.
+# lane's budget. Both thresholds are therefore 32.
+KP_ACQ          = 3
+KP_TRACK        = 1
 THRESHOLD_ACQ   = 32
 THRESHOLD_TRACK = 32
-TAIL_A        = 6e-3            # bench driver tail
+TAIL_A          = 6e-3            # bench driver tail
 # A 25 ps step ran the ring about 380 ppm slow against the 5 ps table, and
 # 10 ps about 200 ppm, at no more CPU time over 100 ns of the typical deck.
-MAX_STEP_S    = 10e-12          # largest time step
-PRBS7_BITS    = 127
+MAX_STEP_S      = 10e-12          # largest time step
+PRBS7_BITS      = 127
 # Channel instances: -26 dB is the channel as built. The -20 dB variant takes a
 # 50 mm package with stronger inductive lane coupling and thinner on-die loss,
 # which keeps the victim at 3.95 dB and gives -19.99 dB of FEXT at 625 MHz.
@@ -80,6 +86,11 @@ class Settings:
     data_ppm: float = 0.0
     pkg_mm: float | None = None     # package trace; None keeps the channel's own length
     fine_offset: int = 0            # start this many fine codes from the trained code
+    window_cycle: int = WINDOW_CYCLE
+
+    @property
+    def acq_cycles(self):
+        return self.window_cycle - 1
 
     @property
     def ui_s(self):
@@ -156,13 +167,13 @@ def loop_sources():
     return sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "benches" / "cosim" / "lane_loop.sv"]
 
 
-def loop_parameters():
+def loop_parameters(settings):
     """Parameters of the wrapper, which ties the host's registers."""
-    return {"ACQ_CYCLES": ACQ_CYCLES, "WINDOW_CYCLE": WINDOW_CYCLE, "KP_ACQ": KP_ACQ, "KP_TRACK": KP_TRACK,
-            "THRESHOLD_ACQ": THRESHOLD_ACQ, "THRESHOLD_TRACK": THRESHOLD_TRACK}
+    return {"ACQ_CYCLES": settings.acq_cycles, "WINDOW_CYCLE": settings.window_cycle, "KP_ACQ": KP_ACQ,
+            "KP_TRACK": KP_TRACK, "THRESHOLD_ACQ": THRESHOLD_ACQ, "THRESHOLD_TRACK": THRESHOLD_TRACK}
 
 
-def build_loop(folder):
+def build_loop(folder, settings):
     """The loop RTL synthesised to XSPICE gates and flops in the run folder.
 
     XSPICE's own digital models are backed up with a rejected analog step,
@@ -170,7 +181,7 @@ def build_loop(folder):
     Returns the delay of the netlist's longest path, flop included.
     """
     try:
-        gates.write_subckt(loop_sources(), LOOP_TOP, folder, loop_parameters(), name="lane_loop")
+        gates.write_subckt(loop_sources(), LOOP_TOP, folder, loop_parameters(settings), name="lane_loop")
         depth = gates.longest_path(folder / f"{LOOP_TOP}.json", LOOP_TOP)
     except gates.GateError as error:
         raise SystemExit(f"lane: loop netlist: {error}") from None
@@ -347,9 +358,9 @@ def stop_time(settings):
     """End of the lane deck, just after the last word of the window.
 
     The first ck156 rise after the release comes within a cycle, and the
-    window opens on rise SYNC_CYCLES + WINDOW_CYCLE after it.
+    window opens on rise SYNC_CYCLES + window_cycle after it.
     """
-    cycles = SYNC_CYCLES + WINDOW_CYCLE + COMPARE_WORDS - 1
+    cycles = SYNC_CYCLES + settings.window_cycle + COMPARE_WORDS - 1
     return RESET_S + cycles * 8 * settings.ui_s + STOP_MARGIN_S
 
 
@@ -684,15 +695,18 @@ def settings_from(args):
     delay = given(args.data_delay, "data_delay")
     ppm = given(args.data_ppm, "data_ppm")
     offset = given(args.fine_offset, "fine_offset")
-    if offset is not None and offset != round(offset):
-        raise SystemExit(f"lane: fine offset {offset} is not a whole number of codes")
+    window = given(args.window_cycle, "window_cycle")
+    for name, value in (("fine offset", offset), ("window cycle", window)):
+        if value is not None and value != round(value):
+            raise SystemExit(f"lane: {name} {value} is not a whole number")
     settings = Settings(rate=args.rate, crosstalk_db=args.crosstalk_db,
                         aggressor_phase_ui=0.0 if phase is None else phase,
                         victim_tail_a=TAIL_A if tail_ma is None else tail_ma * 1e-3,
                         data_delay_ui=0.0 if delay is None else delay,
                         data_ppm=0.0 if ppm is None else ppm,
                         pkg_mm=optional_env("pkg_mm"),
-                        fine_offset=0 if offset is None else int(round(offset)))
+                        fine_offset=0 if offset is None else int(round(offset)),
+                        window_cycle=WINDOW_CYCLE if window is None else int(round(window)))
     if not 0 <= settings.aggressor_phase_ui < 1:
         raise SystemExit(f"lane: aggressor phase {settings.aggressor_phase_ui} UI is outside 0 to 1")
     if not 0 < settings.victim_tail_a <= TAIL_A:
@@ -701,6 +715,8 @@ def settings_from(args):
         raise SystemExit(f"lane: data delay {settings.data_delay_ui} UI is outside 0 to 1")
     if not abs(settings.data_ppm) <= 5000:
         raise SystemExit(f"lane: far-end rate offset {settings.data_ppm} ppm is outside +-5000 ppm")
+    if not 2 <= settings.window_cycle <= MAX_WINDOW_CYCLE:
+        raise SystemExit(f"lane: window cycle {settings.window_cycle} is outside 2 to {MAX_WINDOW_CYCLE}")
     if not abs(settings.fine_offset) <= MAX_FINE_OFFSET:
         raise SystemExit(f"lane: fine offset {settings.fine_offset} is outside +-{MAX_FINE_OFFSET} codes")
     if settings.pkg_mm is not None:
@@ -718,7 +734,7 @@ def timeline(settings, window_s):
     changes at no cycle of its own.
     """
     return {"rate_bps": 1.0 / settings.far_ui_s, "enable_s": EN_S, "reset_s": RESET_S, "data_s": settings.data_s,
-            "acq_cycles": ACQ_CYCLES, "switch_cycle": None, "kp_acq": KP_ACQ, "kp_track": KP_TRACK,
+            "acq_cycles": settings.acq_cycles, "switch_cycle": None, "kp_acq": KP_ACQ, "kp_track": KP_TRACK,
             "threshold_acq": THRESHOLD_ACQ, "threshold_track": THRESHOLD_TRACK, "window_s": tuple(window_s)}
 
 
@@ -748,6 +764,7 @@ def main():
     parser.add_argument("--data-delay", type=float, help="far-end data late by this many UI")
     parser.add_argument("--data-ppm", type=float, help="far-end bit rate offset from the reference in ppm")
     parser.add_argument("--fine-offset", type=float, help="start this many fine codes from the trained code")
+    parser.add_argument("--window-cycle", type=float, help="ck156 cycle after the reset at which the window opens")
     args = parser.parse_args()
     settings = settings_from(args)
     where = corner()
@@ -767,7 +784,7 @@ def main():
 
     # loop netlist, then training on the model at this corner
     mark = clock.start()
-    loop_path_s = build_loop(folder)
+    loop_path_s = build_loop(folder, settings)
     clock.stop("loop", mark)
     mark = clock.start()
     trained = trained_codes(where, folder, settings)
@@ -827,7 +844,7 @@ def main():
 
     found = lane["balance"]
     if not found.balanced:
-        failed.insert(0, f"lane: the loop had not balanced when the window opened at cycle {WINDOW_CYCLE}: "
+        failed.insert(0, f"lane: the loop had not balanced when the window opened at cycle {settings.window_cycle}: "
                          f"{found.net_votes:+d} net votes in the window against {found.allowed_votes:.3g} allowed, "
                          f"fine spread {found.fine_spread}")
     if failed:

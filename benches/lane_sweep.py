@@ -18,6 +18,10 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$")
 PHASES_UI = (0, 0.25, 0.5, 0.75)
 DELAYS_UI = (0, 0.25, 0.5, 0.75)
 OFFSETS_PPM = (300, -300)
+# A start half a UI from the lock point can hold the loop for ten cycles on
+# mixed votes before its pull-in, so these lanes open the window later than
+# the CI lanes do.
+DELAY_WINDOW_CYCLE = 32
 DELAY_COLUMNS = ("data_delay_ui", "data_ppm", "errors", "bits_compared", "lead_in_bits", "window_cycle",
                  "window_net_votes", "window_allowed_votes", "window_fine_spread", "start_error_steps",
                  "fine_moved_steps", "wander_uipp", "pad_eye_height_mv", "pad_eye_width_ui", "eye_height_mv",
@@ -128,7 +132,8 @@ def delay_sweep(args, signoff="signoff"):
     runs_out = args.out / "delay_runs"
     command = [signoff, "sim", CONFIG, "lane", "--corner", "tt", "-j", str(args.jobs), "--out", str(runs_out),
                "--at", "data_delay=" + ",".join(f"{value:g}" for value in DELAYS_UI),
-               "--at", "data_ppm=" + ",".join(f"{value:g}" for value in OFFSETS_PPM)]
+               "--at", "data_ppm=" + ",".join(f"{value:g}" for value in OFFSETS_PPM),
+               "--at", f"window_cycle={DELAY_WINDOW_CYCLE}"]
     print("lane_sweep: " + " ".join(command), flush=True)
     subprocess.run(command, cwd=ROOT)
     return finish(runs_out, args.out, "delay", DELAY_COLUMNS, len(DELAYS_UI) * len(OFFSETS_PPM))

@@ -127,7 +127,7 @@ def test_time_points_garbled_fails(text):
 # ------------------------------------------------------------------------------
 def arguments(**values):
     defaults = dict(rate=1.25e9, crosstalk_db=26, aggressor_phase=None, victim_tail_ma=None, data_delay=None,
-                    data_ppm=None, fine_offset=None)
+                    data_ppm=None, fine_offset=None, window_cycle=None)
     defaults.update(values)
     return type("Arguments", (), defaults)
 

@@ -52,7 +52,8 @@ def test_deck_drives_the_delayed_offset_victim(tmp_path):
 def test_settings_refuse_out_of_range_timing(monkeypatch):
     for name in ("SIGNOFF_DATA_DELAY", "SIGNOFF_DATA_PPM", "SIGNOFF_AGGRESSOR_PHASE", "SIGNOFF_VICTIM_TAIL"):
         monkeypatch.delenv(name, raising=False)
-    base = dict(rate=1.25e9, crosstalk_db=26, aggressor_phase=None, victim_tail_ma=None, fine_offset=None)
+    base = dict(rate=1.25e9, crosstalk_db=26, aggressor_phase=None, victim_tail_ma=None, fine_offset=None,
+                window_cycle=None)
     args = type("Args", (), base | {"data_delay": 0.25, "data_ppm": -300})
     settings = lane.settings_from(args)
     assert (settings.data_delay_ui, settings.data_ppm) == (0.25, -300)
@@ -65,7 +66,7 @@ def test_settings_take_the_sweep_values_from_signoff(monkeypatch):
     monkeypatch.setenv("SIGNOFF_DATA_DELAY", "0.75")
     monkeypatch.setenv("SIGNOFF_DATA_PPM", "-300")
     args = type("Args", (), dict(rate=1.25e9, crosstalk_db=26, aggressor_phase=None, victim_tail_ma=None,
-                                 data_delay=None, data_ppm=None, fine_offset=None))
+                                 data_delay=None, data_ppm=None, fine_offset=None, window_cycle=None))
     settings = lane.settings_from(args)
     assert (settings.data_delay_ui, settings.data_ppm) == (0.75, -300)
     monkeypatch.setenv("SIGNOFF_DATA_PPM", "fast")

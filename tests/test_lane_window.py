@@ -40,19 +40,34 @@ def test_cycle_before_the_synchroniser_fails():
         lane.wrapper_cycle([], 0.5e-9, 20e-9)
 
 
-def test_deck_holds_every_compared_word():
-    # the window opens at the latest on rise SYNC + WINDOW after the release
-    settings = lane.Settings()
-    latest_s = lane.RESET_S + (lane.SYNC_CYCLES + lane.WINDOW_CYCLE) * PERIOD_S
+@pytest.mark.parametrize("window", [lane.WINDOW_CYCLE, 32])
+def test_deck_holds_every_compared_word(window):
+    # the window opens at the latest on rise SYNC + window after the release
+    settings = lane.Settings(window_cycle=window)
+    latest_s = lane.RESET_S + (lane.SYNC_CYCLES + window) * PERIOD_S
     last_word_s = latest_s + (lane.COMPARE_WORDS - 1) * PERIOD_S + 50e-12
     assert last_word_s < lane.stop_time(settings) < last_word_s + PERIOD_S / 2
     assert lane.COMPARE_WORDS * 8 >= lane.MIN_BITS
     # the 1.5 Gb/s lane's words are shorter, and so is its deck
-    assert lane.stop_time(lane.Settings(rate=1.5e9)) < lane.stop_time(settings)
+    assert lane.stop_time(lane.Settings(rate=1.5e9, window_cycle=window)) < lane.stop_time(settings)
 
 
-def test_window_follows_acquisition():
-    assert lane.ACQ_CYCLES < lane.WINDOW_CYCLE
+def test_acquisition_ends_a_cycle_before_the_window():
+    assert lane.Settings().acq_cycles == lane.WINDOW_CYCLE - 1
+    assert lane.Settings(window_cycle=32).acq_cycles == 31
+    assert lane.loop_parameters(lane.Settings(window_cycle=32))["WINDOW_CYCLE"] == 32
+
+
+def test_window_cycle_from_signoff_at(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_WINDOW_CYCLE", "32")
+    assert lane.settings_from(arguments()).window_cycle == 32
+
+
+@pytest.mark.parametrize("value", ["12.5", "1", "400", "late"])
+def test_bad_window_cycle_fails(monkeypatch, value):
+    monkeypatch.setenv("SIGNOFF_WINDOW_CYCLE", value)
+    with pytest.raises(SystemExit):
+        lane.settings_from(arguments())
 
 
 # ------------------------------------------------------------------------------
@@ -275,7 +290,7 @@ def test_model_wander_gets_the_lane_schedule(monkeypatch, tmp_path):
                              "kp_track", "threshold_acq", "threshold_track", "window_s"}
     assert timeline["rate_bps"] == pytest.approx(1.25e9 * 1.0003)
     assert timeline["data_s"] == pytest.approx(lane.DATA_S + 200e-12)
-    assert (timeline["acq_cycles"], timeline["switch_cycle"]) == (lane.ACQ_CYCLES, None)
+    assert (timeline["acq_cycles"], timeline["switch_cycle"]) == (lane.WINDOW_CYCLE - 1, None)
     assert (timeline["kp_acq"], timeline["kp_track"]) == (3, 1)
     assert (timeline["threshold_acq"], timeline["threshold_track"]) == (32, 32)
     assert timeline["reset_s"] == lane.RESET_S
@@ -320,7 +335,7 @@ def test_offset_past_the_end_fails():
 
 def arguments(**values):
     defaults = dict(rate=1.25e9, crosstalk_db=26, aggressor_phase=None, victim_tail_ma=None, data_delay=None,
-                    data_ppm=None, fine_offset=None)
+                    data_ppm=None, fine_offset=None, window_cycle=None)
     return type("Arguments", (), defaults | values)
 
 

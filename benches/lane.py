@@ -728,12 +728,13 @@ def settings_from(args):
 
 
 def timeline(settings, window_s):
-    """The lane's schedule as the model's wander run takes it; rate_bps is the far end's bit rate.
+    """The lane's schedule as the model's wander run takes it.
 
     The integral threshold is the same in acquisition and tracking, so it
-    changes at no cycle of its own.
+    changes at no cycle of its own. The model's far end runs at the nominal
+    rate, so its wander matches the lane's only at 0 ppm.
     """
-    return {"rate_bps": 1.0 / settings.far_ui_s, "enable_s": EN_S, "reset_s": RESET_S, "data_s": settings.data_s,
+    return {"rate_bps": settings.rate, "enable_s": EN_S, "reset_s": RESET_S, "data_s": settings.data_s,
             "acq_cycles": settings.acq_cycles, "switch_cycle": None, "kp_acq": KP_ACQ, "kp_track": KP_TRACK,
             "threshold_acq": THRESHOLD_ACQ, "threshold_track": THRESHOLD_TRACK, "window_s": tuple(window_s)}
 

@@ -288,7 +288,7 @@ def test_model_wander_gets_the_lane_schedule(monkeypatch, tmp_path):
     assert folder.is_dir()
     assert set(timeline) == {"rate_bps", "enable_s", "reset_s", "data_s", "acq_cycles", "switch_cycle", "kp_acq",
                              "kp_track", "threshold_acq", "threshold_track", "window_s"}
-    assert timeline["rate_bps"] == pytest.approx(1.25e9 * 1.0003)
+    assert timeline["rate_bps"] == 1.25e9
     assert timeline["data_s"] == pytest.approx(lane.DATA_S + 200e-12)
     assert (timeline["acq_cycles"], timeline["switch_cycle"]) == (lane.WINDOW_CYCLE - 1, None)
     assert (timeline["kp_acq"], timeline["kp_track"]) == (3, 1)

@@ -29,7 +29,7 @@ LOOP_TOP = "lane_loop"
 # ------------------------------------------------------------------------------
 EN_S            = 1e-9            # ring enable edge
 # The far end starts 0.85 ns after the enable, which leaves the sampling
-# clock 0.14 to 0.30 UI before its lock point at release in every CI lane.
+# clock 0.13 to 0.30 UI before its lock point at release in every CI lane.
 # Started from 2 ns, the -20 dB lane began 0.35 UI away, close enough to the
 # loop's unstable point for mixed votes to hold it there for ten cycles.
 DATA_S          = 1.85e-9         # far end leaves its balanced start

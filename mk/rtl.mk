@@ -15,7 +15,7 @@ LIBERTY     ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd_
 # Benches on the RTL as it is, and the crossing bench on the synchroniser
 # model with a random extra capture cycle in place of rtl/rx_sync.sv
 RTL_BENCHES := tb_bbpd tb_loop_latency tb_loop_filter tb_reset tb_freq_detect tb_prbs tb_regs \
-               tb_search tb_crossings
+               tb_search tb_track tb_crossings
 RTL_RANDOM  := $(filter-out rtl/rx_sync.sv,$(RTL_ALL)) tests/rtl/rx_sync_random.sv
 
 .PHONY: rtl-test rtl-lint rtl-synth logic-bench cosim

@@ -29,6 +29,7 @@ module rx_band_search #(
     input  logic [17:0] measure_count,
     output logic [4:0]  band,
     output logic [6:0]  fine,
+    output logic [6:0]  band_step,
     output logic        step,
     output logic [1:0]  phase,
     output logic        done,
@@ -73,10 +74,10 @@ module rx_band_search #(
     // ------------------------------------------------------------------------
     // State
     // ------------------------------------------------------------------------
-    typedef enum logic [3:0] {
+    typedef enum logic [4:0] {
         IDLE, SETTLING, MEASURING, DIVIDING,
-        PROBE, BAND_TRIAL, BAND_ZERO, BAND_PICK, FINE_LOW_COUNT, FINE_HIGH_COUNT, ESTIMATE, LONG_COUNT,
-        CORRECT, CHECK, ANCHOR, SCALE
+        PROBE, BAND_TRIAL, BAND_ZERO, BAND_PICK, FINE_LOW_COUNT, FINE_HIGH_COUNT, STEP_COUNT, STEP_DONE,
+        ESTIMATE, LONG_COUNT, CORRECT, CHECK, ANCHOR, SCALE
     } state_t;
 
     state_t      state;
@@ -92,6 +93,8 @@ module rx_band_search #(
     logic        fast_valid;
     logic        slow_valid;
     logic [17:0] low_count;
+    logic [17:0] high_count;
+    logic        step_up;
     logic [17:0] slope;
     logic        anchor_high;
     logic        direction_up;
@@ -130,14 +133,15 @@ module rx_band_search #(
     assign trial        = result | bit_mask;
 
     // Counts across the span in the fine window, never below 1, and the
-    // count nearer the target
+    // count nearer the target. The line is taken while last_count still holds
+    // the count at FINE_HIGH.
     logic [17:0] line_slope;
     logic        near_high;
     logic [17:0] anchor_count;
 
     assign line_slope   = (last_count > low_count) ? last_count - low_count : 18'd1;
     assign near_high    = distance(fine_target, last_count) < distance(fine_target, low_count);
-    assign anchor_count = anchor_high ? last_count : low_count;
+    assign anchor_count = anchor_high ? high_count : low_count;
 
     logic [6:0] corrected;
 
@@ -161,6 +165,8 @@ module rx_band_search #(
             fast_valid    <= 1'b0;
             slow_valid    <= 1'b0;
             low_count     <= '0;
+            high_count    <= '0;
+            step_up       <= 1'b0;
             slope         <= '0;
             anchor_high   <= 1'b0;
             direction_up  <= 1'b0;
@@ -170,6 +176,7 @@ module rx_band_search #(
             quotient_bit  <= '0;
             band          <= 5'd16;
             fine          <= 7'd64;
+            band_step     <= '0;
             measure_start <= 1'b0;
             measure_log2  <= '0;
             step          <= 1'b0;
@@ -205,11 +212,13 @@ module rx_band_search #(
                             phase       <= '0;
                         end
                         COMMAND_SEARCH: if (manual) begin
-                            band     <= manual_band;
-                            fine     <= manual_fine;
-                            task_now <= IDLE;
-                            phase    <= '0;
+                            band      <= manual_band;
+                            fine      <= manual_fine;
+                            band_step <= '0;
+                            task_now  <= IDLE;
+                            phase     <= '0;
                         end else begin
+                            band_step   <= '0;
                             result      <= '0;
                             bit_mask    <= 5'b10000;
                             fast_valid  <= 1'b0;
@@ -316,15 +325,36 @@ module rx_band_search #(
                     state        <= SETTLING;
                 end
 
-                // Fine: straight line through two counts from the nearer of
-                // them, then one long count. The slope waits in divisor, and
-                // the distance from the chosen count in remainder, for SCALE.
+                // Fine: straight line through the counts at FINE_LOW and
+                // FINE_HIGH, read from the nearer of them, then one long count
                 FINE_HIGH_COUNT: begin
                     slope        <= line_slope;
                     anchor_high  <= near_high;
-                    divisor      <= WIDE'(line_slope);
-                    task_now     <= ESTIMATE;
-                    state        <= ANCHOR;
+                    high_count   <= last_count;
+                    step_up      <= band != 5'd31;
+                    band         <= (band != 5'd31) ? band + 5'd1 : band - 5'd1;
+                    task_now     <= STEP_COUNT;
+                    settle_count <= 4'(SETTLE);
+                    state        <= SETTLING;
+                end
+
+                // Band step: the next band at FINE_HIGH. SCALE takes the slope
+                // from divisor and a distance in counts from remainder, here
+                // between the two bands, so the quotient is the band step in
+                // fine codes.
+                STEP_COUNT: begin
+                    band      <= step_up ? band - 5'd1 : band + 5'd1;
+                    remainder <= WIDE'(distance(high_count, last_count));
+                    divisor   <= WIDE'(slope);
+                    task_now  <= STEP_DONE;
+                    state     <= SCALE;
+                end
+
+                STEP_DONE: begin
+                    band_step <= (quotient > 9'd127) ? 7'd127 : quotient[6:0];
+                    divisor   <= WIDE'(slope);
+                    task_now  <= ESTIMATE;
+                    state     <= ANCHOR;
                 end
 
                 ANCHOR: begin

@@ -75,10 +75,14 @@ module rx_logic (
     logic [17:0] last_count;
     logic [3:0]  last_log2;
     logic [6:0]  fine_status;
+    logic [4:0]  band_status;
+    logic [6:0]  band_step;
 
     logic        status_active;
     logic        status_tracking;
     logic        status_at_end;
+    logic        status_voting;
+    logic [4:0]  status_band;
     logic [6:0]  status_fine;
     logic        status_in_sync;
     logic [15:0] status_errors;
@@ -115,10 +119,12 @@ module rx_logic (
         .lock               (lock),
         .timeout            (timeout),
         .timeout_step       (timeout_step),
-        .band               (band),
+        .band               (band_status),
         .fine               (fine_status),
         .searches           (searches),
         .tracking           (status_tracking),
+        .voting             (status_voting),
+        .band_step          (band_step),
         .count              (last_count),
         .count_log2         (last_log2),
         .errors             (status_errors),
@@ -135,6 +141,7 @@ module rx_logic (
     logic [1:0]  search_phase;
     logic        search_done;
     logic        search_pass;
+    logic [4:0]  search_band;
     logic [6:0]  search_fine;
     logic        run;
     logic        loop_drives_fine;
@@ -196,8 +203,9 @@ module rx_logic (
         .measure_busy  (measure_busy),
         .measure_done  (measure_done),
         .measure_count (measure_count),
-        .band          (band),
+        .band          (search_band),
         .fine          (search_fine),
+        .band_step     (band_step),
         .step          (search_step),
         .phase         (search_phase),
         .done          (search_done),
@@ -223,14 +231,17 @@ module rx_logic (
     // ------------------------------------------------------------------------
     // Loop settings to ck156
     // ------------------------------------------------------------------------
-    // run and fine_init travel in one snapshot, so the loop never starts on a
-    // stale code. The ck78 side reads these ck156 registers as a related clock.
-    localparam int SETTINGS_WIDTH = 41;
+    // run and the search's codes travel in one snapshot, so the loop never
+    // starts on a stale code. The ck78 side reads these ck156 registers as a
+    // related clock.
+    localparam int SETTINGS_WIDTH = 53;
 
     logic [SETTINGS_WIDTH-1:0] settings_ref;
     logic [SETTINGS_WIDTH-1:0] settings;
     logic                      run156;
     logic [6:0]                fine_init;
+    logic [4:0]                band_init;
+    logic [6:0]                band_step156;
     logic [11:0]               acq_length156;
     logic [1:0]                kp_acq156;
     logic [1:0]                kp_track156;
@@ -238,12 +249,12 @@ module rx_logic (
     logic [7:0]                threshold_track156;
     logic                      prbs31_156;
 
-    assign settings_ref = {run, search_fine, acq_length, kp_acq, kp_track,
+    assign settings_ref = {run, search_fine, search_band, band_step, acq_length, kp_acq, kp_track,
                            threshold_acq, threshold_track, prbs31};
 
     rx_snapshot #(
         .WIDTH (SETTINGS_WIDTH),
-        .RESET ({1'b0, 7'd64, 12'd625, 2'd3, 2'd1, 8'd8, 8'd32, 1'b0})
+        .RESET ({1'b0, 7'd64, 5'd16, 7'd0, 12'd625, 2'd3, 2'd1, 8'd8, 8'd32, 1'b0})
     ) settings_crossing (
         .source_clk   (refclk),
         .source_rst_n (ref_rst_n),
@@ -253,14 +264,16 @@ module rx_logic (
         .target_data  (settings)
     );
 
-    assign {run156, fine_init, acq_length156, kp_acq156, kp_track156,
+    assign {run156, fine_init, band_init, band_step156, acq_length156, kp_acq156, kp_track156,
             threshold_acq156, threshold_track156, prbs31_156} = settings;
 
     // ------------------------------------------------------------------------
     // Phase loop (ck156, ck78)
     // ------------------------------------------------------------------------
     logic [6:0] loop_fine;
+    logic [4:0] loop_band;
     logic       loop_tracking;
+    logic       loop_voted;
     logic       loop_rst_n;
 
     // A flop of its own, so that the reset net drives no data input
@@ -275,6 +288,8 @@ module rx_logic (
         .rst_n           (loop_rst_n),
         .q               (q),
         .fine_init       (fine_init),
+        .band_init       (band_init),
+        .band_step       (band_step156),
         .acq_length      (acq_length156),
         .kp_acq          (kp_acq156),
         .kp_track        (kp_track156),
@@ -284,13 +299,17 @@ module rx_logic (
         .pdn             (pdn),
         .kp              (kp),
         .fine            (loop_fine),
-        .tracking        (loop_tracking)
+        .band            (loop_band),
+        .tracking        (loop_tracking),
+        .voted           (loop_voted)
     );
 
-    // The ring's DAC takes the loop's code once the sequencer has seen the
-    // loop start from the same code, so the switch leaves fine unchanged.
+    // The ring takes the loop's codes once the sequencer has seen the loop
+    // start from the same codes, so the switch leaves them unchanged.
     assign fine        = loop_drives_fine ? loop_fine : search_fine;
+    assign band        = loop_drives_fine ? loop_band : search_band;
     assign fine_status = loop_drives_fine ? status_fine : search_fine;
+    assign band_status = loop_drives_fine ? status_band : search_band;
 
     // ------------------------------------------------------------------------
     // Words and PRBS checker (ck78)
@@ -345,23 +364,64 @@ module rx_logic (
         .in_sync (in_sync)
     );
 
-    // The edge word and the generator are kept for benches that probe them
+    // The generator is kept for benches that probe it. The last edge sample
+    // of a word lies against the next word and is left out of the activity.
     logic unused;
-    assign unused = ^{edges, pattern};
+    assign unused = ^{edges[15], pattern};
+
+    // ------------------------------------------------------------------------
+    // Line activity (ck78)
+    // ------------------------------------------------------------------------
+    // The line counts as active over a window of 1024 words when the phase
+    // detector voted in it and fewer than DISAGREE_LIMIT words held an edge
+    // sample that differs from the equal data bits either side. A stopped far
+    // end still shows its neighbours' crosstalk, and the samplers, each on its
+    // own offset, then toggle and vote. Live data leaves such an edge sample
+    // only where a bit is in error.
+    localparam logic [5:0] DISAGREE_LIMIT = 6'd32;
+
+    logic        disagree;
+    logic [9:0]  window_words;
+    logic        window_voted;
+    logic [5:0]  disagree_words;
+    logic        line_active;
+
+    assign disagree = |(~(data[14:0] ^ data[15:1]) & (edges[14:0] ^ data[14:0]));
+
+    always_ff @(posedge ck78 or negedge rst78_n) begin
+        if (!rst78_n) begin
+            window_words   <= '0;
+            window_voted   <= 1'b0;
+            disagree_words <= '0;
+            line_active    <= 1'b0;
+        end else begin
+            window_words <= window_words + 10'd1;
+            if (window_words == '1) begin
+                line_active    <= (window_voted || loop_voted)
+                                  && (disagree_words + 6'(disagree)) < DISAGREE_LIMIT;
+                window_voted   <= 1'b0;
+                disagree_words <= '0;
+            end else begin
+                window_voted <= window_voted || loop_voted;
+                if (disagree && disagree_words != DISAGREE_LIMIT)
+                    disagree_words <= disagree_words + 6'd1;
+            end
+        end
+    end
 
     // ------------------------------------------------------------------------
     // Status to refclk
     // ------------------------------------------------------------------------
-    localparam int STATUS_WIDTH = 27;
+    localparam int STATUS_WIDTH = 33;
 
     logic [STATUS_WIDTH-1:0] status78;
     logic [STATUS_WIDTH-1:0] status;
 
-    assign status78 = {run78, tracking78, at_end, loop_fine, in_sync, errors};
+    assign status78 = {run78, tracking78, at_end, line_active, loop_band, loop_fine, in_sync, errors};
 
     rx_snapshot #(
         .WIDTH (STATUS_WIDTH),
-        .RESET ({1'b0, 1'b0, 1'b0, 7'd64, 1'b0, 16'd0})
+        .RESET ({1'b0, 1'b0, 1'b0, 1'b0, 5'd16, 7'd64, 1'b0, 16'd0})
     ) status_crossing (
         .source_clk   (ck78),
         .source_rst_n (rst78_n),
@@ -371,7 +431,7 @@ module rx_logic (
         .target_data  (status)
     );
 
-    assign {status_active, status_tracking, status_at_end, status_fine,
+    assign {status_active, status_tracking, status_at_end, status_voting, status_band, status_fine,
             status_in_sync, status_errors} = status;
 
 endmodule

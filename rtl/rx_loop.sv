@@ -9,6 +9,8 @@ module rx_loop (
     input  logic        rst_n,
     input  logic [15:0] q,
     input  logic [6:0]  fine_init,
+    input  logic [4:0]  band_init,
+    input  logic [6:0]  band_step,
     input  logic [11:0] acq_length,
     input  logic [1:0]  kp_acq,
     input  logic [1:0]  kp_track,
@@ -18,7 +20,9 @@ module rx_loop (
     output logic        pdn,
     output logic [1:0]  kp,
     output logic [6:0]  fine,
-    output logic        tracking
+    output logic [4:0]  band,
+    output logic        tracking,
+    output logic        voted
 );
 
     // ------------------------------------------------------------------------
@@ -54,6 +58,8 @@ module rx_loop (
         .early           (early),
         .late            (late),
         .fine_init       (fine_init),
+        .band_init       (band_init),
+        .band_step       (band_step),
         .acq_length      (acq_length),
         .kp_acq          (kp_acq),
         .kp_track        (kp_track),
@@ -63,7 +69,9 @@ module rx_loop (
         .pdn             (pdn),
         .kp              (kp),
         .fine            (fine),
-        .tracking        (tracking)
+        .band            (band),
+        .tracking        (tracking),
+        .voted           (voted)
     );
 
 endmodule

@@ -11,6 +11,8 @@ module rx_loop_filter (
     input  logic        early,
     input  logic        late,
     input  logic [6:0]  fine_init,
+    input  logic [4:0]  band_init,
+    input  logic [6:0]  band_step,
     input  logic [11:0] acq_length,
     input  logic [1:0]  kp_acq,
     input  logic [1:0]  kp_track,
@@ -20,7 +22,9 @@ module rx_loop_filter (
     output logic        pdn,
     output logic [1:0]  kp,
     output logic [6:0]  fine,
-    output logic        tracking
+    output logic [4:0]  band,
+    output logic        tracking,
+    output logic        voted
 );
 
     // ------------------------------------------------------------------------
@@ -68,7 +72,9 @@ module rx_loop_filter (
         end
     end
 
-    assign kp = tracking ? kp_track : kp_acq;
+    logic boost;
+
+    assign kp = (tracking && !boost) ? kp_track : kp_acq;
 
     // ------------------------------------------------------------------------
     // Integral path (ck78)
@@ -82,10 +88,16 @@ module rx_loop_filter (
     // they land in. Only registers meet across the crossing, so the
     // accumulator's arithmetic has a whole ck78 cycle.
     logic signed [2:0] vote_pair;
+    logic              vote_seen;
 
     always_ff @(posedge ck156 or negedge rst156_n) begin
-        if (!rst156_n) vote_pair <= '0;
-        else           vote_pair <= 3'(pup) + 3'(pup_last) - 3'(pdn) - 3'(pdn_last);
+        if (!rst156_n) begin
+            vote_pair <= '0;
+            vote_seen <= 1'b0;
+        end else begin
+            vote_pair <= 3'(pup) + 3'(pup_last) - 3'(pdn) - 3'(pdn_last);
+            vote_seen <= pup | pup_last | pdn | pdn_last;
+        end
     end
 
     logic signed [2:0] votes;
@@ -97,8 +109,34 @@ module rx_loop_filter (
     logic              loaded;
 
     // A threshold of 0 would step on every rise, so it acts as 1
-    assign threshold_code   = tracking ? threshold_track : threshold_acq;
+    assign threshold_code   = (tracking && !boost) ? threshold_track : threshold_acq;
     assign accumulator_next = accumulator + 10'(votes);
+
+    // ------------------------------------------------------------------------
+    // Band moves in tracking (ck78)
+    // ------------------------------------------------------------------------
+    // A fine code near an end moves the band by one toward the side that
+    // frees fine, and moves fine back by the search's measured band step in
+    // the same ck78 cycle, so the ring's frequency changes only by the step's
+    // error. That error can be a few codes, more than the tracking gain holds,
+    // so the loop takes its acquisition gains for 64 ck78 cycles after a move
+    // and makes no other move meanwhile. A step outside STEP_LEAST to
+    // STEP_MOST is taken as not measured, and fine then runs on to its end.
+    localparam logic [6:0] MOVE_HIGH   = 7'd119;
+    localparam logic [6:0] MOVE_LOW    = 7'd8;
+    localparam logic [6:0] STEP_LEAST  = 7'd4;
+    localparam logic [6:0] STEP_MOST   = 7'd96;
+    localparam logic [5:0] MOVE_SETTLE = 6'd63;
+
+    logic [4:0] band_code;
+    logic [5:0] settle;
+    logic       step_known;
+    logic       move_faster;
+    logic       move_slower;
+
+    assign step_known  = band_step >= STEP_LEAST && band_step <= STEP_MOST;
+    assign move_faster = tracking && step_known && !boost && fine_code >= MOVE_HIGH && band_code != 5'd0;
+    assign move_slower = tracking && step_known && !boost && fine_code <= MOVE_LOW && band_code != 5'd31;
 
     always_ff @(posedge ck78 or negedge rst78_n) begin
         if (!rst78_n) begin
@@ -106,13 +144,28 @@ module rx_loop_filter (
             threshold   <= 10'sd1;
             accumulator <= '0;
             fine_code   <= '0;
+            band_code   <= '0;
+            settle      <= '0;
+            boost       <= 1'b0;
             loaded      <= 1'b0;
+            voted       <= 1'b0;
         end else begin
             votes     <= vote_pair;
+            voted     <= vote_seen;
             threshold <= (threshold_code == 8'd0) ? 10'sd1 : 10'(threshold_code);
+            if (settle != '0) settle <= settle - 6'd1;
+            else              boost  <= 1'b0;
+
             if (!loaded) begin
                 fine_code <= fine_init;
+                band_code <= band_init;
                 loaded    <= 1'b1;
+            end else if (move_faster || move_slower) begin
+                accumulator <= accumulator_next;
+                band_code   <= move_faster ? band_code - 5'd1 : band_code + 5'd1;
+                fine_code   <= move_faster ? fine_code - band_step : fine_code + band_step;
+                settle      <= MOVE_SETTLE;
+                boost       <= 1'b1;
             end else if (accumulator_next >= threshold) begin
                 accumulator <= accumulator_next - threshold;
                 if (fine_code != 7'd127)
@@ -127,8 +180,10 @@ module rx_loop_filter (
         end
     end
 
-    // fine_init is passed straight through until the first ck78 rise after
-    // reset, so the ring holds the trained code even while ck78 is stopped.
+    // fine_init and band_init are passed straight through until the first ck78
+    // rise after reset, so the ring holds the trained codes even while ck78 is
+    // stopped.
     assign fine = loaded ? fine_code : fine_init;
+    assign band = loaded ? band_code : band_init;
 
 endmodule

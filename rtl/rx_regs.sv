@@ -41,6 +41,8 @@ module rx_regs (
     input  logic [6:0]  fine,
     input  logic [3:0]  searches,
     input  logic        tracking,
+    input  logic        voting,
+    input  logic [6:0]  band_step,
     input  logic [17:0] count,
     input  logic [3:0]  count_log2,
     input  logic [15:0] errors,
@@ -134,8 +136,8 @@ module rx_regs (
             WINDOWS:  rdata = windows;
             LOOP:     rdata = loop_word;
             TIMEOUTS: rdata = timeouts;
-            STATUS:   rdata = {6'd0, tracking, searches, fine, band, timeout_step, timeout, lock, state};
-            COUNT:    rdata = {12'd0, count_log2, count_held};
+            STATUS:   rdata = {5'd0, voting, tracking, searches, fine, band, timeout_step, timeout, lock, state};
+            COUNT:    rdata = {5'd0, band_step, count_log2, count_held};
             ERRORS:   rdata = {15'd0, in_sync, errors};
             default:  rdata = '0;
         endcase

@@ -67,6 +67,7 @@ module rx_sequencer #(
     logic        start_last;
     logic        restarted;
     logic        final_passed;
+    logic        checked;
     logic [15:0] phase_timer;
     logic [15:0] step_timer;
     logic        step_running;
@@ -106,6 +107,7 @@ module rx_sequencer #(
             start_last       <= 1'b0;
             restarted        <= 1'b0;
             final_passed     <= 1'b0;
+            checked          <= 1'b0;
             phase_timer      <= '0;
             step_timer       <= '0;
             step_running     <= 1'b0;
@@ -158,6 +160,7 @@ module rx_sequencer #(
                         searches       <= '0;
                         since_lasting  <= '0;
                         restarted      <= 1'b0;
+                        checked        <= 1'b0;
                         phase_timer    <= '0;
                         search_go      <= 1'b1;
                         search_command <= COMMAND_PROBE;
@@ -217,7 +220,9 @@ module rx_sequencer #(
                         end
                     end
 
-                    // Acquisition and lock check, with the final count running
+                    // Acquisition and lock check, with the final count running.
+                    // Only the first lock after start waits for the checker, so
+                    // a search started from tracking locks on any data.
                     ACQUIRE, LOCK_CHECK: begin
                         if (loop_active) loop_drives_fine <= 1'b1;
                         if (loop_tracking && loop_drives_fine) state <= LOCK_CHECK;
@@ -240,8 +245,9 @@ module rx_sequencer #(
                             timeout          <= 1'b1;
                             timeout_step     <= STEP_FINAL;
                             state            <= STOPPED;
-                        end else if (state == LOCK_CHECK && final_passed && span == span_length) begin
+                        end else if (state == LOCK_CHECK && final_passed && (checked || span == span_length)) begin
                             lock           <= 1'b1;
+                            checked        <= 1'b1;
                             good_checks    <= '0;
                             search_go      <= 1'b1;
                             search_command <= COMMAND_CHECK;
@@ -258,7 +264,8 @@ module rx_sequencer #(
                         end
                     end
 
-                    // Tracking counts, back to back
+                    // Tracking counts, back to back. The data and the checker
+                    // play no part here.
                     TRACK: begin
                         if (search_done && search_pass) begin
                             search_go      <= 1'b1;
@@ -267,7 +274,7 @@ module rx_sequencer #(
                             if (good_checks + 2'd1 == 2'(LASTING_CHECKS)) since_lasting <= '0;
                         end
 
-                        if ((search_done && !search_pass) || fine_at_end || !prbs_in_sync) begin
+                        if ((search_done && !search_pass) || fine_at_end) begin
                             lock             <= 1'b0;
                             run              <= 1'b0;
                             loop_drives_fine <= 1'b0;

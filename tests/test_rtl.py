@@ -14,7 +14,7 @@ RTL = sorted(str(path.relative_to(ROOT)) for path in (ROOT / "rtl").glob("*.sv")
 LOOP = ["rtl/rx_sync.sv", "rtl/rx_bbpd.sv", "rtl/rx_loop_filter.sv", "rtl/rx_loop.sv"]
 RANDOM_SYNC = "tests/rtl/rx_sync_random.sv"
 BENCHES = ["tb_bbpd", "tb_loop_latency", "tb_loop_filter", "tb_reset", "tb_freq_detect", "tb_prbs",
-           "tb_regs", "tb_search", "tb_crossings"]
+           "tb_regs", "tb_search", "tb_track", "tb_crossings"]
 SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$", re.MULTILINE)
 LATENCY = re.compile(r"^loop_latency_ck156 = ([0-9.]+)$", re.MULTILINE)
 LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
@@ -207,8 +207,8 @@ def test_lost_accumulator_remainder_is_caught(tmp_path):
 
 def test_threshold_register_ignored_is_caught(tmp_path):
     sources = mutate(tmp_path, "tb_loop_filter", "rx_loop_filter.sv",
-                     "threshold_code   = tracking ? threshold_track : threshold_acq;",
-                     "threshold_code   = tracking ? 8'd32 : threshold_acq;")
+                     "threshold_code   = (tracking && !boost) ? threshold_track : threshold_acq;",
+                     "threshold_code   = (tracking && !boost) ? 8'd32 : threshold_acq;")
     expect_failure("tb_loop_filter", sources, tmp_path)
 
 
@@ -239,6 +239,22 @@ def test_missing_end_rule_is_caught(tmp_path):
                      "&& 1'b0);")
     result = expect_failure("tb_search", sources, tmp_path)
     assert "FAIL 400 ppm" in result.stdout, result.stdout
+
+
+def test_tracking_exit_on_checker_loss_is_caught(tmp_path):
+    sources = mutate(tmp_path, "tb_track", "rx_sequencer.sv",
+                     "if ((search_done && !search_pass) || fine_at_end) begin",
+                     "if ((search_done && !search_pass) || fine_at_end || !prbs_in_sync) begin")
+    result = expect_failure("tb_track", sources, tmp_path)
+    assert "FAIL random data: lock held in tracking" in result.stdout, result.stdout
+
+
+def test_activity_without_edge_check_is_caught(tmp_path):
+    sources = mutate(tmp_path, "tb_track", "rx_logic.sv",
+                     "&& (disagree_words + 6'(disagree)) < DISAGREE_LIMIT;",
+                     "&& disagree_words <= DISAGREE_LIMIT;")
+    result = expect_failure("tb_track", sources, tmp_path)
+    assert "FAIL crosstalk on a still line: activity clear" in result.stdout, result.stdout
 
 
 def test_snapshot_without_handshake_is_caught(tmp_path):

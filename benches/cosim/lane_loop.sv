@@ -11,7 +11,8 @@
 //               [0] tracking
 //
 // The acquisition length is a parameter because ivlng passes at most 32 bits
-// on a port. Gains and thresholds are tied to the lane's values.
+// on a port. Gains and thresholds are tied to the lane's values. The lane's
+// band is fixed in the deck, so a band step of 0 keeps the loop from moving it.
 
 module lane_loop #(
     parameter logic [7:0] ACQ_CYCLES = 8'd25
@@ -32,6 +33,8 @@ module lane_loop #(
         .rst_n           (in_vector[23]),
         .q               (in_vector[22:7]),
         .fine_init       (in_vector[6:0]),
+        .band_init       (5'd0),
+        .band_step       (7'd0),
         .acq_length      ({4'd0, ACQ_CYCLES}),
         .kp_acq          (2'd3),
         .kp_track        (2'd1),
@@ -41,7 +44,9 @@ module lane_loop #(
         .pdn             (pdn),
         .kp              (kp),
         .fine            (fine),
-        .tracking        (tracking)
+        .band            (),
+        .tracking        (tracking),
+        .voted           ()
     );
 
     assign out_vector = {pup, pdn, kp, fine, tracking};

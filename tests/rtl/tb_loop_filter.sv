@@ -34,6 +34,8 @@ module tb_loop_filter;
         .rst_n           (rst_n),
         .q               (q),
         .fine_init       (fine_init),
+        .band_init       (5'd16),
+        .band_step       (7'd0),
         .acq_length      (acq_length),
         .kp_acq          (kp_acq),
         .kp_track        (kp_track),
@@ -43,7 +45,9 @@ module tb_loop_filter;
         .pdn             (pdn),
         .kp              (kp),
         .fine            (fine),
-        .tracking        (tracking)
+        .band            (),
+        .tracking        (tracking),
+        .voted           ()
     );
 
     // ------------------------------------------------------------------------

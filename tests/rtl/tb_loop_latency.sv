@@ -32,6 +32,8 @@ module tb_loop_latency;
         .rst_n           (rst_n),
         .q               (q),
         .fine_init       (7'd64),
+        .band_init       (5'd16),
+        .band_step       (7'd0),
         .acq_length      (12'd25),
         .kp_acq          (2'd3),
         .kp_track        (2'd1),
@@ -41,7 +43,9 @@ module tb_loop_latency;
         .pdn             (pdn),
         .kp              (kp),
         .fine            (fine),
-        .tracking        (tracking)
+        .band            (),
+        .tracking        (tracking),
+        .voted           ()
     );
 
     // ------------------------------------------------------------------------

@@ -42,6 +42,8 @@ module tb_regs;
     logic [6:0]  fine         = '0;
     logic [3:0]  searches     = '0;
     logic        tracking     = 1'b0;
+    logic        voting       = 1'b0;
+    logic [6:0]  band_step    = '0;
     logic [17:0] count        = '0;
     logic [3:0]  count_log2   = '0;
     logic [15:0] errors       = '0;
@@ -179,13 +181,23 @@ module tb_regs;
         tracking = 1'b1;
         expect_word("STATUS tracking", 4'd5, (32'd1 << 25));
         tracking = 1'b0;
+        voting   = 1'b1;
+        expect_word("STATUS voting", 4'd5, (32'd1 << 26));
+        voting = 1'b0;
 
-        // COUNT, held at 0xFFFF above 16 bits
+        // COUNT, held at 0xFFFF above 16 bits, and the band step
         count      = 18'd4097;
         count_log2 = 4'd10;
         expect_word("COUNT", 4'd6, {12'd0, 4'd10, 16'd4097});
         count = 18'h1_2345;
         expect_word("COUNT held at 0xFFFF", 4'd6, {12'd0, 4'd10, 16'hFFFF});
+        count      = '0;
+        count_log2 = '0;
+        band_step  = 7'd127;
+        expect_word("COUNT band_step", 4'd6, (32'd127 << 20));
+        band_step = 7'd37;
+        count     = 18'd5;
+        expect_word("COUNT band_step beside the count", 4'd6, {5'd0, 7'd37, 4'd0, 16'd5});
 
         // ERRORS
         errors  = 16'h8001;

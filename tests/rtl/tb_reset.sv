@@ -6,6 +6,7 @@
 module tb_reset;
 
     localparam logic [6:0] FINE_START = 7'd93;
+    localparam logic [4:0] BAND_START = 5'd11;
 
     int passed  = 0;
     int failed  = 0;
@@ -42,7 +43,9 @@ module tb_reset;
     logic        pdn;
     logic [1:0]  kp;
     logic [6:0]  fine;
+    logic [4:0]  loop_band;
     logic        tracking;
+    logic        voted;
 
     rx_loop dut (
         .ck156           (ck156),
@@ -50,6 +53,8 @@ module tb_reset;
         .rst_n           (rst_n),
         .q               (q),
         .fine_init       (FINE_START),
+        .band_init       (BAND_START),
+        .band_step       (7'd20),
         .acq_length      (12'd25),
         .kp_acq          (2'd3),
         .kp_track        (2'd1),
@@ -59,7 +64,9 @@ module tb_reset;
         .pdn             (pdn),
         .kp              (kp),
         .fine            (fine),
-        .tracking        (tracking)
+        .band            (loop_band),
+        .tracking        (tracking),
+        .voted           (voted)
     );
 
     always #3.2 if (running) ck156 = ~ck156;
@@ -67,21 +74,22 @@ module tb_reset;
 
     task automatic loop_known(input string name);
         int count;
-        count = unknown_bits({52'd0, pup, pdn, kp, fine, tracking}, 12);
+        count = unknown_bits({46'd0, pup, pdn, kp, fine, loop_band, tracking, voted}, 18);
         unknown += count;
         if (count == 0) begin
             passed++;
         end else begin
             failed++;
-            $display("FAIL %s: %0d unknown (pup %b pdn %b kp %b fine %b tracking %b)",
-                     name, count, pup, pdn, kp, fine, tracking);
+            $display("FAIL %s: %0d unknown (pup %b pdn %b kp %b fine %b band %b tracking %b voted %b)",
+                     name, count, pup, pdn, kp, fine, loop_band, tracking, voted);
         end
     endtask
 
     task automatic loop_reset_values(input string name);
         loop_known(name);
         check({name, ": reset values"}, pup === 1'b0 && pdn === 1'b0 && kp === 2'd3
-                                        && fine === FINE_START && tracking === 1'b0);
+                                        && fine === FINE_START && loop_band === BAND_START
+                                        && tracking === 1'b0 && voted === 1'b0);
     endtask
 
     task automatic loop_sequence();

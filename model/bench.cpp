@@ -7,6 +7,7 @@
 #include <string>
 #include <vector>
 
+#include "Vmodel_top.h"
 #include "harness.h"
 #include "lane.h"
 #include "params.h"
@@ -17,6 +18,13 @@ const double LOCK_LIMIT_S = 200e-6;
 const double HOLD_S = 5e-6;
 const double HANDOVER_STEPS = 2.0;       // search error the logic's design allows
 const double COUNT_ERROR = 2.0;          // counts, both window ends
+const double TRAFFIC_S = 100e-6;         // each kind of traffic after lock
+const double SLOW_S = 1e-3;              // ring slowed by SLOW_PPM over this time
+const double SLOW_PPM = -50000.0;
+const double STILL_S = 100e-6;
+const double ACTIVITY_S = 30e-6;         // two windows of the activity bit and more
+const double COMPARED_S = 10e-6;         // decisions compared after the data returns
+const unsigned STATUS_VOTING = 1u << 26;
 
 int failures = 0;
 int cases = 0;
@@ -254,7 +262,8 @@ void phase_case(int index, int steps)
 // ------------------------------------------------------------------------------
 // Locked at -40 C, the die warms to 125 C over ramp_s. The ring moves by
 // ring_tc_per_c a kelvin at fixed codes, so the loop runs the fine code to an
-// end and the logic must search again and lock at the new temperature.
+// end again and again. The band moves in tracking, or a search from tracking,
+// must carry the lane to 125 C with lock at the end and no time-out.
 void drift_case(double ramp_s)
 {
     LaneSettings lane_settings = lane_at(0.0, 300.0);
@@ -267,21 +276,199 @@ void drift_case(double ramp_s)
         return;
     }
     unsigned drops = lane.lock_drops();
+    unsigned moves = 0;
     const int steps = 1000;
     for (int i = 1; i <= steps; i++) {
         lane.set_temperature(-40.0 + 165.0 * i / steps);
+        lane.clear_watched();
         lane.run(ramp_s / steps);
+        moves += lane.watched().band_moves;
     }
     double end_s = lane.now() + LOCK_LIMIT_S;
     while (!lane.top_lock() && !lane.top_timeout() && lane.now() < end_s)
         lane.run(1e-6);
     struct train_status status = read_status(lane);
     unsigned relocks = lane.lock_drops() - drops;
-    bool passed = status.lock && !status.timeout && relocks > 0;
+    bool passed = status.lock && !status.timeout;
     emit("drift_searches", status.searches);
+    emit("drift_band_moves", moves);
+    emit("drift_lock_drops", relocks);
     report("drift_m40_to_125", passed,
-           format("lock %g, timeout %g (step %g), lock lost %g times", status.lock, status.timeout,
-                  status.timeout_step, relocks));
+           format("lock %g, timeout %g (step %g), lock lost %g times, ", status.lock, status.timeout,
+                  status.timeout_step, relocks)
+               + format("band moves %g, searches %g", moves, status.searches));
+}
+
+// ------------------------------------------------------------------------------
+// Traffic after lock
+// ------------------------------------------------------------------------------
+// The lane locks on PRBS7 and the checker stays on PRBS7 while the far end
+// sends other data. Lock must hold with the loop running and no time-out,
+// and every data decision must be right.
+struct Link {
+    bool     held;          // lock never fell
+    bool     locked;        // lock high at the end
+    double   outage_us;
+    bool     running;       // the loop never stopped
+    bool     timeout;
+    unsigned band_moves;
+    double   phase_span_ui;
+    long     decision_errors;
+};
+
+Link watch_link(Lane &lane, double seconds, FarEnd mode)
+{
+    unsigned drops = lane.lock_drops();
+    long errors = lane.top().decision_errors;
+    lane.set_far_end(mode);
+    lane.clear_watched();
+    lane.run(seconds);
+    const Watched &seen = lane.watched();
+    Link link;
+    link.held = lane.lock_drops() == drops && lane.top_lock();
+    link.locked = lane.top_lock();
+    link.outage_us = seen.unlocked_s * 1e6;
+    link.running = seen.loop_stops == 0 && lane.top().loop_running;
+    link.timeout = lane.top_timeout();
+    link.band_moves = seen.band_moves;
+    link.phase_span_ui = seen.phase_seen ? seen.phase_high_ui - seen.phase_low_ui : INFINITY;
+    link.decision_errors = lane.top().decision_errors - errors;
+    return link;
+}
+
+void emit_link(const std::string &prefix, const Link &link, bool data = true)
+{
+    emit((prefix + "_lock_held").c_str(), link.held);
+    emit((prefix + "_outage_us").c_str(), link.outage_us);
+    emit((prefix + "_loop_running").c_str(), link.running);
+    emit((prefix + "_timeout").c_str(), link.timeout);
+    if (data)
+        emit((prefix + "_decision_errors").c_str(), (double)link.decision_errors);
+}
+
+std::string describe(const Link &link)
+{
+    return format("lock held %g, outage %g us, loop running %g, timeout %g", link.held, link.outage_us,
+                  link.running, link.timeout)
+         + format(", band moves %g, phase span %g UI, decision errors %g", link.band_moves, link.phase_span_ui,
+                  (double)link.decision_errors);
+}
+
+bool locked_on_prbs7(Lane &lane, const std::string &name)
+{
+    struct train_settings settings = default_settings();
+    Outcome outcome = lock_and_hold(lane, settings, 0.0, false);
+    if (!outcome.passed)
+        report(name, false, "no lock on PRBS7: " + outcome.reason);
+    return outcome.passed;
+}
+
+void traffic_cases()
+{
+    struct Kind {
+        const char *name;
+        FarEnd      mode;
+    };
+    const Kind kinds[] = {{"random", FarEnd::random}, {"idle", FarEnd::idle}, {"prbs31", FarEnd::prbs31}};
+
+    Lane lane(lane_at(0.0, 300.0));
+    if (!locked_on_prbs7(lane, "traffic"))
+        return;
+    double outage_us = 0.0;
+    double timeouts = 0.0;
+    double stops = 0.0;
+    for (const Kind &kind : kinds) {
+        Link link = watch_link(lane, TRAFFIC_S, kind.mode);
+        emit_link(std::string("traffic_") + kind.name, link);
+        outage_us = std::max(outage_us, link.outage_us);
+        timeouts += link.timeout;
+        stops += !link.running;
+        report(std::string("traffic_") + kind.name,
+               link.held && link.running && !link.timeout && link.decision_errors == 0, describe(link));
+    }
+    emit("traffic_outage_us", outage_us);
+    emit("traffic_timeouts", timeouts);
+    emit("traffic_loop_stops", stops);
+}
+
+// ------------------------------------------------------------------------------
+// Ring slowing under traffic
+// ------------------------------------------------------------------------------
+// The ring slows by 5% over 1 ms while the far end cycles through random
+// data, idle words and PRBS31, so the loop's fine code reaches an end band
+// step after band step. Each end must move the band and re-centre fine in
+// tracking, with lock held and every data decision right.
+void slow_case()
+{
+    const FarEnd cycle[] = {FarEnd::random, FarEnd::idle, FarEnd::prbs31};
+    Lane lane(lane_at(0.0, 300.0));
+    if (!locked_on_prbs7(lane, "slow_ring"))
+        return;
+    struct train_status before = read_status(lane);
+    const int steps = 1000;
+    Link total = {true, true, 0.0, true, false, 0, 0.0, 0};
+    double low_ui = INFINITY;
+    double high_ui = -INFINITY;
+    for (int i = 0; i < steps; i++) {
+        lane.set_ring_drift(SLOW_PPM * (i + 1) / steps);
+        Link link = watch_link(lane, SLOW_S / steps, cycle[(i * 10 / steps) % 3]);
+        total.held &= link.held;
+        total.outage_us += link.outage_us;
+        total.running &= link.running;
+        total.timeout |= link.timeout;
+        total.band_moves += link.band_moves;
+        total.decision_errors += link.decision_errors;
+        if (lane.watched().phase_seen) {
+            low_ui = std::min(low_ui, lane.watched().phase_low_ui);
+            high_ui = std::max(high_ui, lane.watched().phase_high_ui);
+        }
+    }
+    total.locked = lane.top_lock();
+    total.phase_span_ui = high_ui - low_ui;
+    struct train_status after = read_status(lane);
+
+    emit_link("slow", total);
+    emit("slow_band_moves", total.band_moves);
+    emit("slow_phase_span_ui", total.phase_span_ui);
+    emit("slow_band_step_codes", (lane.read(REG_COUNT) >> 20) & 0x7Fu);
+    emit("slow_searches", after.searches - (double)before.searches);
+    report("slow_ring", total.held && total.running && !total.timeout && total.band_moves > 0
+                        && total.decision_errors == 0,
+           describe(total) + format(", band %g to %g", before.band, after.band));
+}
+
+// ------------------------------------------------------------------------------
+// Far end held still
+// ------------------------------------------------------------------------------
+// After lock the far end stops, and the status must show the silent line:
+// the activity bit falls while lock, a frequency lock, stays. When the data
+// comes back the bit rises, and the loop takes the data again. The bit is
+// read only after two of its windows have passed in each state.
+void still_case()
+{
+    Lane lane(lane_at(0.0, 300.0));
+    if (!locked_on_prbs7(lane, "still"))
+        return;
+    lane.run(ACTIVITY_S);
+    bool voting_before = lane.read(REG_STATUS) & STATUS_VOTING;
+
+    Link still = watch_link(lane, STILL_S, FarEnd::still);
+    bool voting_still = lane.read(REG_STATUS) & STATUS_VOTING;
+
+    lane.set_far_end(FarEnd::prbs7);
+    lane.run(ACTIVITY_S);
+    bool voting_after = lane.read(REG_STATUS) & STATUS_VOTING;
+    Link resumed = watch_link(lane, COMPARED_S, FarEnd::prbs7);
+
+    emit_link("still", still, false);
+    emit("still_voting", voting_still);
+    emit("still_voting_after", voting_after);
+    emit("still_resumed_decision_errors", (double)resumed.decision_errors);
+    report("still", voting_before && !voting_still && voting_after && still.held && still.running
+                    && !still.timeout && resumed.held && resumed.decision_errors == 0,
+           format("voting %g, then %g still, then %g; ", voting_before, voting_still, voting_after)
+               + describe(still) + format(", decision errors after the data returned %g",
+                                          (double)resumed.decision_errors));
 }
 
 // ------------------------------------------------------------------------------
@@ -353,6 +540,15 @@ int command_bench(int argc, char **argv)
 
     if (wanted("drift"))
         drift_case(options.number("drift-us") * 1e-6);
+
+    if (wanted("traffic"))
+        traffic_cases();
+
+    if (wanted("slow"))
+        slow_case();
+
+    if (wanted("still"))
+        still_case();
 
     emit("cases", cases);
     emit("failures", failures);

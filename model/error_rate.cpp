@@ -34,15 +34,15 @@ struct OffsetResult {
     bool                         lock_held = false;
 };
 
-// Trains on PRBS31, measures the phase wander without jitter, then adds the
-// sinusoidal jitter and records every data decision's margins at each
-// aggressor phase.
+// Trains on PRBS7 and then tracks random data: measures the phase wander
+// without jitter, then adds the sinusoidal jitter and records every data
+// decision's margins at each aggressor phase.
 OffsetResult measure_offset(Lane &lane, const Options &options, double ppm, double rj_ui, int phases)
 {
     OffsetResult out;
     out.ppm = ppm;
     struct train_settings settings = default_settings();
-    settings.prbs31 = 1;
+    settings.prbs31 = 0;
     apply_settings(options, settings);
     RunResult result = train_lane(lane, settings, options.number("limit-us") * 1e-6, params_value("temp_c", 0), 0.0);
     if (!result.locked) {
@@ -53,6 +53,7 @@ OffsetResult measure_offset(Lane &lane, const Options &options, double ppm, doub
     struct host port = lane.host();
     struct train_status at_lock;
     train_read(&port, &at_lock);
+    lane.set_far_end(FarEnd::random);
 
     // wander without jitter
     lane.run(options.number("settle-us") * 1e-6);
@@ -154,7 +155,7 @@ int command_error_rate(int argc, char **argv)
         LaneSettings lane_settings;
         lane_settings.data_ppm = offsets[i];
         lane_settings.seed = (uint64_t)options.number("seed") + i;
-        lane_settings.prbs31 = true;
+        lane_settings.prbs31 = false;
         lane_settings.temp_c = params_value("temp_c", 0);
         recording().clear_decisions();
         // The old model goes first, because a new one of the same name would

@@ -32,10 +32,16 @@ void Recording::clear_decisions()
 }
 
 static uint64_t current_seed = 1;
+static int      current_mode = 0;
 
 extern "C" unsigned long long lane_seed()
 {
     return current_seed;
+}
+
+extern "C" int far_end_mode()
+{
+    return current_mode;
 }
 
 extern "C" void model_fault(const char *message)
@@ -97,6 +103,7 @@ Lane::Lane(const LaneSettings &settings)
     : context(new VerilatedContext), model(nullptr)
 {
     current_seed = settings.seed;
+    current_mode = 0;
     context->fatalOnError(false);
     context->fatalOnVpiError(false);
     model.reset(new Vmodel_top(context.get(), "lane"));
@@ -116,6 +123,7 @@ Lane::Lane(const LaneSettings &settings)
     top.aggressor1_ui    = settings.aggressor_ui;
     top.aggressor2_ui    = settings.aggressor_ui;
     top.temp_c           = settings.temp_c;
+    top.ring_drift_ppm   = 0.0;
     top.seed             = settings.seed;
     top.record           = 0;
     top.eval();
@@ -156,7 +164,30 @@ void Lane::watch()
         drops++;
     if (!last_lock && top.lock)
         rises++;
+
+    if (!last_lock)
+        seen.unlocked_s += now() - seen_s;
+    if (last_running && !top.loop_running)
+        seen.loop_stops++;
+    if (top.loop_running && top.band != last_band)
+        seen.band_moves++;
+    if (top.lock && last_lock) {
+        if (!seen.phase_seen || top.phase_ui < seen.phase_low_ui)
+            seen.phase_low_ui = top.phase_ui;
+        if (!seen.phase_seen || top.phase_ui > seen.phase_high_ui)
+            seen.phase_high_ui = top.phase_ui;
+        seen.phase_seen = true;
+    }
+    seen_s = now();
     last_lock = top.lock;
+    last_running = top.loop_running;
+    last_band = top.band;
+}
+
+void Lane::clear_watched()
+{
+    seen = Watched();
+    seen_s = now();
 }
 
 void Lane::arm_watch()
@@ -300,6 +331,24 @@ void Lane::set_aggressors(double ui)
 {
     model->aggressor1_ui = ui;
     model->aggressor2_ui = ui;
+    model->eval();
+}
+
+void Lane::set_far_end(FarEnd mode)
+{
+    switch (mode) {
+    case FarEnd::prbs7:  current_mode = 0; model->prbs31 = 0; break;
+    case FarEnd::prbs31: current_mode = 0; model->prbs31 = 1; break;
+    case FarEnd::random: current_mode = 1; break;
+    case FarEnd::idle:   current_mode = 2; break;
+    case FarEnd::still:  current_mode = 3; break;
+    }
+    model->eval();
+}
+
+void Lane::set_ring_drift(double ppm)
+{
+    model->ring_drift_ppm = ppm;
     model->eval();
 }
 

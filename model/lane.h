@@ -31,6 +31,19 @@ struct LaneSettings {
     bool     prbs31           = false;
 };
 
+// Victim data at the far end; the codes are model_far_end's modes
+enum class FarEnd { prbs7, prbs31, random, idle, still };
+
+// Link state seen at every model step since the last clear
+struct Watched {
+    double   unlocked_s    = 0.0;       // time with lock low
+    unsigned loop_stops    = 0;         // falls of the loop's run
+    unsigned band_moves    = 0;         // band changes with the loop driving the codes
+    double   phase_low_ui  = 0.0;       // data sampling phase range while locked
+    double   phase_high_ui = 0.0;
+    bool     phase_seen    = false;
+};
+
 // ------------------------------------------------------------------------------
 // Recorded decisions
 // ------------------------------------------------------------------------------
@@ -81,6 +94,8 @@ public:
     void set_temperature(double temp_c);
     void set_jitter(double uipp, double hz);
     void set_aggressors(double ui);
+    void set_far_end(FarEnd mode);
+    void set_ring_drift(double ppm);
     void trace_to(std::FILE *file, double interval_s);
     void eye_scan(double aggressor_ui);
 
@@ -94,6 +109,9 @@ public:
     unsigned lock_rises() const { return rises; }
     bool     top_lock() const;
     bool     top_timeout() const;
+
+    void           clear_watched();
+    const Watched &watched() const { return seen; }
 
 private:
     void step_to(uint64_t ticks);
@@ -114,6 +132,10 @@ private:
     bool        last_lock = false;
     unsigned    drops = 0;
     unsigned    rises = 0;
+    Watched     seen;
+    double      seen_s = 0.0;
+    bool        last_running = false;
+    unsigned    last_band = 0;
 };
 
 #endif

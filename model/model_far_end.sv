@@ -19,6 +19,17 @@ module model_far_end
     localparam int HISTORY      = 128;
     localparam int PATTERN_BITS = 4096;
 
+    // Victim data modes, set by the harness while the lane runs
+    import "DPI-C" function int far_end_mode();
+    import "DPI-C" function longint unsigned lane_seed();
+
+    localparam int MODE_PRBS   = 0;      // PRBS7 or PRBS31 as prbs31 selects
+    localparam int MODE_RANDOM = 1;      // seeded random bits
+    localparam int MODE_IDLE   = 2;      // IDLE_WORD repeated, oldest bit first
+    localparam int MODE_STILL  = 3;      // last level held
+
+    localparam logic [15:0] IDLE_WORD = 16'h00FF;
+
     real ui_s;
 
     // bit n of source s sits at [n % HISTORY]
@@ -31,6 +42,8 @@ module model_far_end
     logic [30:0] victim_state;
     logic [8:0]  aggressor1_state;
     logic [14:0] aggressor2_state;
+    longint unsigned random_state;
+    logic        held_bit;
 
     // fixed patterns of the transistor lane, for the eye scan
     logic        pattern [SOURCES][PATTERN_BITS];
@@ -42,6 +55,8 @@ module model_far_end
         victim_state     = '1;
         aggressor1_state = 9'h1FF;
         aggressor2_state = 15'h2A5B;
+        random_state     = seed_state(lane_seed(), 40);
+        held_bit         = 1'b0;
         fill_pattern(0, 7, 6, 'h7F);
         fill_pattern(1, 9, 5, 'h1FF);
         fill_pattern(2, 15, 14, 'h2A5B);
@@ -57,8 +72,19 @@ module model_far_end
         return out;
     endfunction
 
+    // The PRBS register runs in every mode, so PRBS data resumes from its own
+    // sequence after a change of mode.
     function automatic logic next_victim();
-        return prbs31 ? prbs_step(victim_state, 31, 28) : prbs_step(victim_state, 7, 6);
+        logic sequence_bit;
+        sequence_bit = prbs31 ? prbs_step(victim_state, 31, 28) : prbs_step(victim_state, 7, 6);
+        case (far_end_mode())
+            MODE_PRBS:   held_bit = sequence_bit;
+            MODE_RANDOM: held_bit = uniform(random_state) < 0.5;
+            MODE_IDLE:   held_bit = IDLE_WORD[int'(generated % 16)];
+            MODE_STILL:  ;
+            default:     model_fault("far end: unknown data mode");
+        endcase
+        return held_bit;
     endfunction
 
     function automatic logic next_aggressor(input int which);

@@ -11,6 +11,7 @@ module model_ring
     input  logic            pdn,
     input  logic [1:0]      kp,
     input  real             temp_c,
+    input  real             drift_ppm,   // bench's own shift of the whole table
     input  longint unsigned seed,
     output logic            ck0,         // sampler clock pins
     output logic            ck90,
@@ -35,7 +36,7 @@ module model_ring
     // ------------------------------------------------------------------------
     // Frequency from the codes
     // ------------------------------------------------------------------------
-    // f = table(band, fine + (pup - pdn) prop_units[kp]) (1 + tc (T - T_table)),
+    // f = table(band, fine + (pup - pdn) prop_units[kp]) (1 + tc (T - T_table)) (1 + drift),
     // linear between fine codes and extended by the end step past 0 and 127.
     function automatic real table_hz(input int code_band, input real code_fine);
         int  low;
@@ -49,7 +50,8 @@ module model_ring
         real code_fine;
         real hz;
         code_fine = real'(fine) + (real'(pup) - real'(pdn)) * prop_units[kp];
-        hz = table_hz(int'(band), code_fine) * (1.0 + tc_per_c * (temp_c - table_temp_c));
+        hz = table_hz(int'(band), code_fine) * (1.0 + tc_per_c * (temp_c - table_temp_c))
+             * (1.0 + drift_ppm * 1e-6);
         assert (hz > 0.0) else model_fault("ring: frequency not positive");
         return hz;
     endfunction

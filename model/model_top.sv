@@ -21,6 +21,7 @@ module model_top
     input  real             aggressor1_ui,
     input  real             aggressor2_ui,
     input  real             temp_c,
+    input  real             ring_drift_ppm,
     input  logic [63:0]     seed,
     input  logic [1:0]      record,
 
@@ -35,6 +36,7 @@ module model_top
     output logic            pdn,
     output logic [1:0]      kp,
     output logic [15:0]     data,
+    output logic            loop_running,
     output real             phase_ui,
     output real             ring_hz,
     output longint          cycle,
@@ -71,6 +73,7 @@ module model_top
         .pdn          (pdn),
         .kp           (kp),
         .temp_c       (temp_c),
+        .drift_ppm    (ring_drift_ppm),
         .seed         (seed),
         .ck0          (ck0),
         .ck90         (ck90),
@@ -140,5 +143,7 @@ module model_top
         .lock    (lock),
         .timeout (timeout)
     );
+
+    assign loop_running = logic_top.run;
 
 endmodule

@@ -53,9 +53,13 @@ set_false_path -hold -from $ring_clocks -to [get_clocks refclk]
 # ------------------------------------------------------------------------------
 set_input_transition 0.15 [all_inputs]
 
-# The deserialiser's word changes 0.22 to 0.50 ns after the ck156 fall
+# The deserialiser's word changes 0.13 to 0.50 ns after the ck156 fall. The
+# lanes saw the earliest change 164 ps after it (ff, q_fall_margin_ps), and
+# 34 ps are kept below that for the bridges, which place each crossing up to
+# one time step late, and for mismatch among the deserialiser's latches,
+# which no lane simulates.
 set q_ports [get_ports {q[*]}]
-set_input_delay -clock ck156 -clock_fall -min 0.22 $q_ports
+set_input_delay -clock ck156 -clock_fall -min 0.13 $q_ports
 set_input_delay -clock ck156 -clock_fall -max 0.50 $q_ports
 
 # Host port on refclk. A register read is combinational from addr to rdata,
@@ -84,11 +88,12 @@ set_output_delay -clock ck156 -max [expr {$ck156_period / 2}] [get_ports {kp[*]}
 
 # The integral code moves at most once a ck78 cycle and must settle within
 # it. It comes from the loop on ck78 or from the search on refclk, and the
-# latter reaches it through the crossing bound.
-set_output_delay -clock ck78 -max 0.0 [get_ports {fine[*]}]
+# latter reaches it through the crossing bound. In tracking the loop moves
+# band with fine, in the same ck78 cycle.
+set_output_delay -clock ck78 -max 0.0 [get_ports {fine[*] band[*]}]
 
 # The search's codes settle for eight refclk cycles before each count
-set_output_delay -clock refclk -max [expr {$refclk_period / 2}] [get_ports {en band[*]}]
+set_output_delay -clock refclk -max [expr {$refclk_period / 2}] -add_delay [get_ports {en band[*]}]
 
 # The DAC holds no register, so the codes to the ring carry no hold check
 set_false_path -hold -to [get_ports {pup pdn kp[*] fine[*] en band[*]}]
@@ -119,12 +124,14 @@ set track_ck78  [expr {8000.0 / $track_mhz}]
 # the word to pup and pdn, one ck156 period
 set_max_delay -from $q_ports -fall_to [get_clocks ck156] $track_ck156
 
-# pup and pdn on the fall to their sum on the next rise, half a period
+# pup and pdn on the fall to their sum and their activity on the next rise,
+# half a period
 set loop_fall [get_cells {loop.filter.pup* loop.filter.pdn*}]
-set_max_delay -from $loop_fall -to [get_cells loop.filter.vote_pair*] [expr {$track_ck156 / 2}]
+set_max_delay -from $loop_fall -to [get_cells {loop.filter.vote_pair* loop.filter.vote_seen*}] [expr {$track_ck156 / 2}]
 
-# The integral path's accumulator and fine code, one ck78 period
-set loop_ck78 [get_cells {loop.filter.votes* loop.filter.threshold* loop.filter.accumulator* loop.filter.fine_code* loop.filter.loaded*}]
+# The integral path's accumulator, fine code and band moves, one ck78 period
+set loop_ck78 [get_cells {loop.filter.votes* loop.filter.threshold* loop.filter.accumulator* loop.filter.fine_code*
+                          loop.filter.loaded* loop.filter.band_code* loop.filter.settle* loop.filter.boost*}]
 set_max_delay -from $loop_ck78 -to $loop_ck78 $track_ck78
 
 # pup, pdn and kp act on the ring only while the loop runs (kp sets the size

@@ -16,17 +16,24 @@ never starts still ends in the time-out flag and every register stays readable.
 
 A rise of CONTROL.start raises en with the band at start_band and the fine code at 64. A count of four reference
 cycles shows that the ring runs. The band search and the fine search then set the ring's codes from counts of
-ck312 cycles in windows of 2^n reference cycles. At 8 x refclk such a window holds 4 x 2^n cycles. When the search
-ends, its fine code is handed to rx_loop as fine_init, the loop is released, and the loop's integral code drives
-fine from then on. A final count, one final window long, runs while the loop acquires and while the PRBS checker
-proves the data. Lock is asserted when that count lies within the tolerance and the checker has stayed in sync with
-no new error for 2^lock_log2 reference cycles. Vote balance plays no part in it.
+ck312 cycles in windows of 2^n reference cycles. At 8 x refclk such a window holds 4 x 2^n cycles. The fine search
+also measures how many fine codes one band step is worth. When the search ends, its band and fine codes are handed
+to rx_loop as band_init and fine_init, the loop is released, and the loop drives both codes from then on. A final
+count, one final window long, runs while the loop acquires and, for the first lock after start, while the PRBS
+checker proves the data. The first lock is asserted when that count lies within the tolerance and the checker has
+stayed in sync with no new error for 2^lock_log2 reference cycles. After that the checker only counts errors and
+plays no part in lock or tracking, so the lane carries any data. Vote balance plays no part in lock.
 
-In tracking the counts continue back to back. Lock is cleared and the search runs again when a count leaves the
-tolerance, when the loop's fine code reaches 0 or 127, or when the checker falls out of sync. A lock that holds
-for two tracking counts is lasting. When more than CONTROL.repeats searches have been started without a lasting
-lock, the time-out flag is set instead. Every step has its own time-out, and STATUS.timeout_step names the step
-that set the flag.
+In tracking the counts continue back to back. A fine code near an end moves the band by one and re-centres fine by
+the measured band step, without leaving tracking (section 7). Lock is cleared and the search runs again only when
+a count leaves the tolerance or when the loop's fine code reaches 0 or 127, which happens when no band move is
+left. A search started from tracking takes lock from its final count and the loop reaching tracking gain, never
+from the checker. A lock that holds for two tracking counts is lasting. When more than CONTROL.repeats searches
+have been started without a lasting lock, the time-out flag is set instead. Every step has its own time-out, and
+STATUS.timeout_step names the step that set the flag.
+
+Lock is a frequency lock, and it stays high on a line that has stopped. STATUS.voting reports whether the phase
+detector votes on live data, so a silent line is seen beside lock (section 7).
 
 2. Modules
 ==========
@@ -64,13 +71,13 @@ table below.
      - Alexander votes from each half-word
    * - rx_loop_filter
      - ck156, ck78
-     - proportional path driving pup and pdn, integral path driving fine
+     - proportional path driving pup and pdn, integral path driving fine, band moves in tracking
    * - rx_deser8to16
      - ck156, ck78
      - half-words of 8 data and 8 edge bits to words of 16 and 16
    * - rx_prbs
      - ck78
-     - PRBS7 and PRBS31 generator, self-synchronising checker and error count
+     - PRBS7 and PRBS31 generator, self-synchronising checker and error count, needed for the first lock only
    * - rx_snapshot
      - any two
      - bus crossing by request and acknowledge
@@ -123,8 +130,8 @@ The ports of rx_logic are listed in the table below. Every signal is active high
      - ring enable
    * - band[4:0]
      - out
-     - refclk
-     - band code, a higher code slows the ring
+     - refclk, ck78
+     - search code, then the loop's band (a higher code slows the ring)
    * - fine[6:0]
      - out
      - refclk, ck78
@@ -325,6 +332,12 @@ WINDOWS.lock_log2 is an optional field beyond the fixed map, and a host that lea
      - 25
      - 0
      - loop in tracking gain
+   * -
+     -
+     - voting
+     - 26
+     - 0
+     - line active, set or cleared at the end of each window of 1024 words (section 7)
    * - 6
      - COUNT
      - count
@@ -337,6 +350,12 @@ WINDOWS.lock_log2 is an optional field beyond the fixed map, and a host that lea
      - 19:16
      - 0
      - that window's log2
+   * -
+     -
+     - band_step
+     - 26:20
+     - 0
+     - fine codes worth one band step, from the last search (0 in manual mode)
    * - 7
      - ERRORS
      - errors
@@ -381,10 +400,10 @@ at the reset values, against the 1280 set. A time-out register of 0 expires at o
      - loop released at the search's codes, final count running
    * - 6
      - lock check
-     - loop in tracking gain, lock-detect span running
+     - loop in tracking gain, lock-detect span running for the first lock after start
    * - 7
      - tracking
-     - lock asserted, counts back to back
+     - lock asserted, counts back to back, band moved by the loop
    * - 8
      - stopped
      - time-out flag set, loop held, codes held, until start is written 0 (the flag stays set until the next
@@ -420,8 +439,11 @@ end, the highest band counted fast and the lowest band counted slow bracket the 
 is nearer the target is taken. Band 0 is counted only when every trial was slow.
 
 The fine search counts the chosen band at fine codes 16 and 112 in fine windows. The slope of the line through the
-two counts is the measured step, and the first fine code is read off that line from the count nearer the target.
-One count in the final window at that code gives the error, and the code is corrected by the error divided by the
+two counts is the measured step. The next band up (band 30 when the chosen band is 31) is then counted at fine 112
+in a fine window, and the distance between the two counts at 112, scaled by the 96 codes between 16 and 112 over
+the slope, is the band step in fine codes, which the loop takes for its band moves (section 7). The divider of the
+correction rounds it, and COUNT.band_step shows it. The first fine code is read off the line from the count
+nearer the target. One count in the final window at that code gives the error, and the code is corrected by the error divided by the
 measured step, rounded to the nearest code. The final count under the loop confirms the result. The search fails
 at once when its last code is 0 or 127 in band 0 or 31, because the target may then lie beyond the range while
 still inside the tolerance.
@@ -447,6 +469,11 @@ is 1 / (4 x 2^n) of the frequency.
      - 2^8
      - 977 ppm, 1.74 steps
      - 96 steps give 55 counts, so the measured step is within 7%
+   * - band step
+     - 2^8
+     - 1.74 steps
+     - the distance of two counts, within 2 counts (3.5 codes) whatever the step, and within 4 counts (7 codes)
+       where window ends settle late in metastable captures; 16 codes near 625 MHz at tt
    * - first fine code
      - 2^8
      - 1.74 steps
@@ -466,7 +493,37 @@ bracketing pair still holds the target. A wrong first fine code is undone by the
 measured step, and the correction itself is checked by the final count. The final window's count is below half a
 fine step, as the last decision requires.
 
-7. Sequence
+7. Tracking
+===========
+
+In tracking, rx_loop_filter moves the band itself. When the integral code reaches 119 and the band is above 0, the
+band falls by one and fine falls by the measured band step. When fine reaches 8 and the band is below 31, the band
+rises by one and fine rises by the step. Both codes change on one ck78 edge, so the ring's frequency moves only by
+the step's error and the skew between the two codes' drivers. The step's error is a few codes (section 6), more
+than the tracking gain holds, so for 64 ck78 cycles (0.8 us) after a move the loop runs at kp_acq and
+threshold_acq and makes no further move. A step below 4 or above 96 codes is taken as not measured, and fine then
+runs on to its end, where the sequencer searches again. Manual mode gives a step of 0.
+
+The move was checked on the model at the design values (tests/cases/model_typical, logic bench case slow_ring,
+section 11): the ring slowed by 5% over 1 ms under traffic, the band moved three times with a measured step of 19
+codes against about 16, lock held and every data decision was right. In runs by hand on a copy of the logic with
+the measured step offset by a fixed amount, the same case made no decision error from -6 to +8 codes of offset.
+At -8 codes it slipped bits with lock held. With the tracking gains kept after a move it slipped bits at -4.
+
+The line activity (STATUS.voting) is formed in rx_logic over windows of 1024 words (13.1 us at 625 MHz). A word
+contradicts when an edge sample differs from the two equal data bits either side of it, which live data only
+gives where a bit is in error. At the end of each window the bit is set when the phase detector voted in the
+window and fewer than 32 of its words contradicted, and cleared otherwise, so it follows the line within two
+windows. The vote alone does not show a stopped far end, because the line still carries its neighbours'
+crosstalk and the samplers, each at its own offset, toggle and vote. In a run by hand on the model at the design
+values, with the words counted in its top level, 88% of the words voted and 84% contradicted on a still line,
+where PRBS7, random data and idle words gave no contradicting word in 3900 words each. A still line on which the two data samplers settle to opposite values reads as alternating
+data with no contradiction and shows as active. The model's offsets give no such case.
+
+Lock is not cleared on a silent line. The count stays within its tolerance while the loop holds its codes, and the
+loop takes the data again when it returns.
+
+8. Sequence
 ===========
 
 rx_sequencer steps through the states of section 4. Its time-outs and the codes they leave in
@@ -499,14 +556,18 @@ ring-start time-out.
      - a new search is needed after CONTROL.repeats searches without a lasting lock
 
 In manual mode the ring goes to manual_band and manual_fine after the ring start, and acquisition, the final count,
-the lock check and tracking follow as after a search. A search rerun in tracking returns to the manual codes.
+the lock check and tracking follow as after a search. A search rerun in tracking returns to the manual codes, and
+the band never moves.
 
-At the hand-over the sequencer raises run, which travels to ck156 with fine_init in one snapshot, so the loop
-starts from the search's code. The fine output switches to the loop's code only after the loop is seen running,
-when both codes are equal. A search rerun waits until the loop is seen stopped, so the next acquisition never
+Only the first lock after a rise of CONTROL.start waits for the checker's clean span. A search started from
+tracking locks when its final count passes and the loop has reached tracking gain, whatever the data.
+
+At the hand-over the sequencer raises run, which travels to ck156 with band_init, fine_init and band_step in one
+snapshot, so the loop starts from the search's codes. The band and fine outputs switch to the loop's codes only
+after the loop is seen running, when both pairs are equal. A search rerun waits until the loop is seen stopped, so the next acquisition never
 reads a stale loop status. The PRBS error count is cleared at each hand-over.
 
-8. Lock Time
+9. Lock Time
 ============
 
 The lock time is budgeted in the table below for the reset values on a 78.125 MHz reference. Each window adds
@@ -527,24 +588,24 @@ count's window.
    * - band search
      - 5 x (64 + 17), 6 x when band 0 is counted
      - 5.4 us (6.5 us)
-   * - fine search and correction
-     - 2 x (256 + 17) + 1024 + 17 + two divisions
-     - 20.8 us
+   * - fine search, band step and correction
+     - 3 x (256 + 17) + 1024 + 17 + three divisions
+     - 24.5 us
    * - final count, acquisition and lock detection
      - 1024 + 13
      - 13.3 us
    * - total from the start write
      -
-     - 39.8 us (40.8 us)
+     - 43.5 us (44.5 us)
 
-The total is 39.8 us against the 60 us of the specification and the 45 us aimed at in the plan, which gave 4 us to
+The total is 43.5 us against the 60 us of the specification and the 45 us aimed at in the plan, which gave 4 us to
 acquisition and 6 us to lock detection in sequence. Lock detection is shorter here because the lock-detect span is
-3.3 us and runs within the final count. Lock comes later than this only when the checker loses sync after the
-acquisition or a count fails. The search testbench (tb_search) measured 39.8 us with the default registers on
-its behavioural ring.
+3.3 us and runs within the final count. The band step's count adds 3.7 us. Lock comes later than this only when
+the checker loses sync after the acquisition or a count fails. The search testbench (tb_search) measured 43.5 us
+with the default registers on its behavioural ring.
 
-9. Crossings and Resets
-=======================
+10. Crossings and Resets
+========================
 
 Every crossing uses rx_sync, so a testbench can replace it with a model that takes a random extra capture cycle.
 No multi-bit value passes through rx_sync on its own. The crossings are listed in the table below.
@@ -567,7 +628,7 @@ No multi-bit value passes through rx_sync on its own. The crossings are listed i
      - rx_sync on the acknowledge, the count read while the handshake holds it
    * - refclk
      - ck156
-     - run, fine_init, acq_length, kp_acq, kp_track, thresholds, prbs31
+     - run, band_init, fine_init, band_step, acq_length, kp_acq, kp_track, thresholds, prbs31
      - rx_snapshot
    * - ck156
      - ck78
@@ -575,11 +636,11 @@ No multi-bit value passes through rx_sync on its own. The crossings are listed i
      - related clocks of one ripple divider, timed together
    * - ck78
      - refclk
-     - loop running, tracking, fine at an end, fine, in sync, error count
+     - loop running, tracking, fine at an end, line activity, band, fine, in sync, error count
      - rx_snapshot
 
-The error count can move by up to 16 in a word and the loop's fine code jumps when it loads fine_init, so neither
-is a Gray count and both cross by snapshot. rx_snapshot holds its word until the target's acknowledge has returned,
+The error count can move by up to 16 in a word and the loop's codes jump when they load or the band moves, so none
+of them is a Gray count and all cross by snapshot. rx_snapshot holds its word until the target's acknowledge has returned,
 so the word is still for at least two target cycles before it is captured. While the ring is stopped, refclk keeps
 the last status word that crossed.
 
@@ -592,7 +653,7 @@ For timing, ck312, ck156 and ck78 are clocks generated from the ring, and refclk
 first flop of each rx_sync, the snapshot words and the count word are asynchronous paths, each to be held within one
 period of its target clock.
 
-10. Results
+11. Results
 ===========
 
 The testbenches under tests/rtl run in Icarus (bench logic, `make -f mk/rtl.mk rtl-test`), and tests/test_rtl.py
@@ -624,7 +685,14 @@ delay. The results are listed in the table below.
    * - tb_search
      - rx_logic on a behavioural ring, reset values, seven offsets with short windows, PRBS31, manual, a count
        jump, fine at an end, repeats, references 400 ppm and 10% beyond the range, dead and stopping rings
-     - lock in 39.2 us, hand-over 0.14 fine steps (0.26 to 1.64 with 2^8 final windows)
+     - lock in 43.5 us, hand-over 0.14 fine steps (0.34 to 1.74 with 2^8 final windows)
+   * - tb_track
+     - rx_logic on a behavioural ring whose sampling phase follows the ring against the far end's rate: PRBS7
+       lock, then random data and idle words, a ring slowing by 30 MHz, a still line with and without
+       crosstalk blips, a count out of tolerance on random data, a first lock tried on random data
+     - band step 39 codes against 38.3, lock held in tracking on every kind of data, one band move with the
+       phase within 0.073 UI, relock on random data in 43.3 us, first lock on random data ends in the lock
+       time-out
    * - tb_reset
      - rx_loop and rx_logic with every clock, the ring clocks only, or none running
      - reset_unknown_outputs = 0
@@ -633,7 +701,33 @@ delay. The results are listed in the table below.
      - clean
    * - synthesis
      - Yosys read_slang, sky130_fd_sc_hd tt 1.80 V
-     - 874 flip-flops, 55665 um2
+     - 1114 flip-flops, 65774 um2
+
+The logic bench (``signoff sim signoff/hakro_rx.toml logic --corner tt``) also closes the logic around the
+real-number model at the design values, with every rx_sync replaced by a model that adds a random capture cycle.
+Its cases for tracking on any data lock on PRBS7 at +300 ppm and keep the checker on PRBS7. Their figures from the
+run of revision 336b74a are listed in the table below, and all 340 cases of the bench passed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 36 30
+
+   * - Case
+     - Conditions
+     - Result
+   * - traffic
+     - 100 us each of random data, idle words (0x00FF) and PRBS31
+     - lock held, no outage, loop running, no time-out, no decision error
+   * - slow_ring
+     - ring slowed by 5% over 1 ms, the far end changing between those three every 100 us
+     - three band moves, lock held, no outage, no search, no decision error, sampling phase within 0.25 UIpp
+   * - still
+     - far end held still for 100 us, its neighbours still sending, then PRBS7 again
+     - STATUS.voting 1, 0 while still, 1 again; lock held, no time-out, no decision error once the data is back
+   * - drift_m40_to_125
+     - die warmed from -40 to 125 C over 1 ms
+     - 13 band moves, lock never lost, one search
 
 The lock time and hand-over error on the real-number model, at each corner and at +-300 ppm, belong to the model's
-bench. The logic has not yet been through the OpenROAD flow, so no timing at the slow or fast corner is claimed.
+bench. The logic's timing at the slow and fast corners is given in the Logic Place and Route document.
+

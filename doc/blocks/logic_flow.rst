@@ -123,10 +123,12 @@ at the port, before the logic's own clock tree.
      - Constraint
      - Reason
    * - q[15:0]
-     - input delay 0.22 (min) to 0.50 ns (max) after the ck156 fall
-     - the deserialiser's output latches, so hold is checked on q to pup and pdn
-   * - the phase loop's paths: q to the ck156 fall registers, pup and pdn to their copy on the rise, the
-       ck78 accumulator and fine code, and the pup, pdn and kp ports
+     - input delay 0.13 (min) to 0.50 ns (max) after the ck156 fall
+     - the deserialiser's output latches, so hold is checked on q to pup and pdn; the lanes' earliest change
+       is 164 ps after the fall (ff, q_fall_margin_ps), and 34 ps are kept below it for the bridges, which place
+       each crossing up to one time step late, and for mismatch among the latches, which no lane simulates
+   * - the phase loop's paths: q to the ck156 fall registers, pup and pdn to their sum and activity on the
+       rise, the ck78 accumulator, fine code and band moves, and the pup, pdn and kp ports
      - the time that a 660 MHz ring gives each: one ck156 period (6.06 ns), half of it, one ck78 period
        (12.12 ns), and half a ck156 cycle before the inverters' half
      - the loop (rx_loop) is held in reset until the search has ended and runs only on the trained codes, with
@@ -147,9 +149,9 @@ at the port, before the logic's own clock tree.
    * - kp[1:0]
      - output delay half a ck156 cycle
      - the proportional gain, as pup and pdn
-   * - fine[6:0]
-     - settles within one ck78 cycle
-     - the integral code moves at most once a ck78 cycle
+   * - fine[6:0], band[4:0]
+     - settle within one ck78 cycle
+     - the integral code moves at most once a ck78 cycle, and the loop moves band with it in tracking
    * - en, band[4:0]
      - output delay half a refclk cycle
      - the search waits eight refclk cycles before each count

@@ -131,7 +131,8 @@ set_max_delay -from $loop_fall -to [get_cells {loop.filter.vote_pair* loop.filte
 
 # The integral path's accumulator, fine code and band moves, one ck78 period
 set loop_ck78 [get_cells {loop.filter.votes* loop.filter.threshold* loop.filter.accumulator* loop.filter.fine_code*
-                          loop.filter.loaded* loop.filter.band_code* loop.filter.settle* loop.filter.boost*}]
+                          loop.filter.loaded* loop.filter.band_code* loop.filter.settle* loop.filter.boost*
+                          loop.filter.step*}]
 set_max_delay -from $loop_ck78 -to $loop_ck78 $track_ck78
 
 # pup, pdn and kp act on the ring only while the loop runs (kp sets the size

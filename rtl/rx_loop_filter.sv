@@ -58,23 +58,32 @@ module rx_loop_filter (
     // acq_count starts at 1, so it equals the cycles counted including the
     // present one, and tracking starts where it equals acq_length. An equality
     // holds timing at the fastest band where a magnitude comparison did not,
-    // and acq_length holds still while the loop runs.
+    // and acq_length holds still while the loop runs. track_gain rises with
+    // tracking and falls while a band move settles (boost, on ck78). It is a
+    // register of its own so that kp leaves a single flop, as pup and pdn do.
     logic [11:0] acq_count;
+    logic        acq_done;
+    logic        track_gain;
+    logic        boost;
+
+    assign acq_done = acq_count == acq_length || acq_length == '0;
 
     always_ff @(posedge ck156 or negedge rst156_n) begin
         if (!rst156_n) begin
-            acq_count <= 12'd1;
-            tracking  <= 1'b0;
-        end else if (!tracking) begin
-            acq_count <= acq_count + 12'd1;
-            if (acq_count == acq_length || acq_length == '0)
-                tracking <= 1'b1;
+            acq_count  <= 12'd1;
+            tracking   <= 1'b0;
+            track_gain <= 1'b0;
+        end else begin
+            if (!tracking) begin
+                acq_count <= acq_count + 12'd1;
+                if (acq_done)
+                    tracking <= 1'b1;
+            end
+            track_gain <= (tracking || acq_done) && !boost;
         end
     end
 
-    logic boost;
-
-    assign kp = (tracking && !boost) ? kp_track : kp_acq;
+    assign kp = track_gain ? kp_track : kp_acq;
 
     // ------------------------------------------------------------------------
     // Integral path (ck78)
@@ -109,7 +118,7 @@ module rx_loop_filter (
     logic              loaded;
 
     // A threshold of 0 would step on every rise, so it acts as 1
-    assign threshold_code   = (tracking && !boost) ? threshold_track : threshold_acq;
+    assign threshold_code   = track_gain ? threshold_track : threshold_acq;
     assign accumulator_next = accumulator + 10'(votes);
 
     // ------------------------------------------------------------------------
@@ -122,6 +131,8 @@ module rx_loop_filter (
     // so the loop takes its acquisition gains for 64 ck78 cycles after a move
     // and makes no other move meanwhile. A step outside STEP_LEAST to
     // STEP_MOST is taken as not measured, and fine then runs on to its end.
+    // The step and tracking are retimed to ck78 first, so that the move's
+    // arithmetic starts from ck78 registers.
     localparam logic [6:0] MOVE_HIGH   = 7'd119;
     localparam logic [6:0] MOVE_LOW    = 7'd8;
     localparam logic [6:0] STEP_LEAST  = 7'd4;
@@ -130,29 +141,36 @@ module rx_loop_filter (
 
     logic [4:0] band_code;
     logic [5:0] settle;
+    logic [6:0] step;
     logic       step_known;
+    logic       step_tracking;
     logic       move_faster;
     logic       move_slower;
 
-    assign step_known  = band_step >= STEP_LEAST && band_step <= STEP_MOST;
-    assign move_faster = tracking && step_known && !boost && fine_code >= MOVE_HIGH && band_code != 5'd0;
-    assign move_slower = tracking && step_known && !boost && fine_code <= MOVE_LOW && band_code != 5'd31;
+    assign move_faster = step_tracking && step_known && !boost && fine_code >= MOVE_HIGH && band_code != 5'd0;
+    assign move_slower = step_tracking && step_known && !boost && fine_code <= MOVE_LOW && band_code != 5'd31;
 
     always_ff @(posedge ck78 or negedge rst78_n) begin
         if (!rst78_n) begin
-            votes       <= '0;
-            threshold   <= 10'sd1;
-            accumulator <= '0;
-            fine_code   <= '0;
-            band_code   <= '0;
-            settle      <= '0;
-            boost       <= 1'b0;
-            loaded      <= 1'b0;
-            voted       <= 1'b0;
+            votes         <= '0;
+            threshold     <= 10'sd1;
+            accumulator   <= '0;
+            fine_code     <= '0;
+            band_code     <= '0;
+            settle        <= '0;
+            boost         <= 1'b0;
+            step          <= '0;
+            step_known    <= 1'b0;
+            step_tracking <= 1'b0;
+            loaded        <= 1'b0;
+            voted         <= 1'b0;
         end else begin
-            votes     <= vote_pair;
-            voted     <= vote_seen;
-            threshold <= (threshold_code == 8'd0) ? 10'sd1 : 10'(threshold_code);
+            votes         <= vote_pair;
+            voted         <= vote_seen;
+            step          <= band_step;
+            step_known    <= band_step >= STEP_LEAST && band_step <= STEP_MOST;
+            step_tracking <= tracking;
+            threshold     <= (threshold_code == 8'd0) ? 10'sd1 : 10'(threshold_code);
             if (settle != '0) settle <= settle - 6'd1;
             else              boost  <= 1'b0;
 
@@ -163,7 +181,7 @@ module rx_loop_filter (
             end else if (move_faster || move_slower) begin
                 accumulator <= accumulator_next;
                 band_code   <= move_faster ? band_code - 5'd1 : band_code + 5'd1;
-                fine_code   <= move_faster ? fine_code - band_step : fine_code + band_step;
+                fine_code   <= move_faster ? fine_code - step : fine_code + step;
                 settle      <= MOVE_SETTLE;
                 boost       <= 1'b1;
             end else if (accumulator_next >= threshold) begin

@@ -207,8 +207,8 @@ def test_lost_accumulator_remainder_is_caught(tmp_path):
 
 def test_threshold_register_ignored_is_caught(tmp_path):
     sources = mutate(tmp_path, "tb_loop_filter", "rx_loop_filter.sv",
-                     "threshold_code   = (tracking && !boost) ? threshold_track : threshold_acq;",
-                     "threshold_code   = (tracking && !boost) ? 8'd32 : threshold_acq;")
+                     "threshold_code   = track_gain ? threshold_track : threshold_acq;",
+                     "threshold_code   = track_gain ? 8'd32 : threshold_acq;")
     expect_failure("tb_loop_filter", sources, tmp_path)
 
 

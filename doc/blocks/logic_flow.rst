@@ -205,14 +205,22 @@ by the RTL change in the table below, and every Icarus testbench of the logic pa
    * - rx_band_search
      - window targets, the fine estimate and the divider's variable shift
      - targets and long slope registered, the estimate spread over two more states, the divisor shifted in place
+   * - rx_loop_filter
+     - the band step from the settings snapshot (ck156) into the band move's arithmetic on ck78, half a ck78
+       cycle at the fastest band (-2.02 ns after clock tree synthesis), and the move's settling flag (ck78)
+       into kp (-1.00 ns)
+     - the band step and tracking are retimed to ck78 registers before the move, and kp leaves a ck156
+       register of its own (track_gain) that rises with tracking and falls while a move settles
 
 6. Results
 ==========
 
-The flow meets every row. One run with the settings of section 2 on four cores (``make -f mk/flow.mk flow`` on
-the logic of revision edcafc5 from an empty work folder, 35 minutes beside other runs, then flow/figures.py on
-its reports) gave the figures below after routing with extracted parasitics. The CI run of revision 3be6a07
-(``.ci/run`` on a clean clone, the sign-off bench ``flow``) printed the same five figures.
+The flow meets every row. One run with the settings of section 2 on four cores, on the logic of revision
+da4e238 from an empty work folder, gave the figures below after routing with extracted parasitics (flow/figures.py on
+its reports). It was run as the flow's own make targets in two steps, to clock tree synthesis and then on to the
+end in the same work folder, and took 38 minutes of wall time beside other runs on the machine (the flow's own
+stage times add up to 2225 s). The detailed router took 1542 s of it (about 50 CPU minutes on four threads),
+global routing with its repair 282 s and global placement 167 s.
 
 .. list-table::
    :header-rows: 1
@@ -222,28 +230,34 @@ its reports) gave the figures below after routing with extracted parasitics. The
      - Value
      - Row
    * - flow.setup_slack_slow_ns
-     - 0.145
+     - 0.112
      - at least 0
    * - flow.hold_slack_slow_ns
-     - 0.247
+     - 0.256
      - at least 0
    * - flow.setup_slack_fast_ns
-     - 1.215
+     - 1.177
      - at least 0
    * - flow.hold_slack_fast_ns
-     - 0.096
+     - 0.103
      - at least 0
    * - flow.route_violations
      - 0
      - at most 0
    * - q to the ck156 fall registers, hold slack, slow and fast
-     - 0.649, 0.316
+     - 0.479, 0.195
      -
 
-The worst setup path at the slow corner is the vote tree, from the boundary bit last_edge to pup (0.145 ns),
-then the kp outputs (0.18 ns), the fine code and the register read (0.19 ns) and the loop filter's ck78 registers
-(0.27 ns). No ck312 path has less than 0.376 ns, where the ring count held the worst paths of the earlier runs
-below.
+The worst setup path at the slow corner is the vote tree, from the boundary bit last_edge to pup (0.112 ns),
+then the register read (0.157 ns), the loop filter's ck78 registers (0.205 ns) and the ring count (0.391 ns).
+The vote tree lost 0.033 ns against the run of revision edcafc5 (0.145 ns), because q's earlier minimum input
+delay makes the hold repair put a longer delay gate on q (1.24 ns at the slow corner), which stands in the vote
+tree's setup path too.
+
+Of the stages, only the detailed router takes long. A lower CORE_UTILIZATION or PLACE_DENSITY would ease routing,
+and a cap on the detailed router's iterations would end it sooner; none of them changes what is timed, since the
+final timing at both corners is taken on the routed design whatever the settings, but each may cost slack, and a
+capped router may leave violations that fail the route row. None was tried.
 
 Earlier runs, on the logic before the ring count became a carry-save counter, missed setup at the slow
 corner. Four of them ended global routing with the worst setup slack in the table below (the flow's own repair
@@ -275,7 +289,8 @@ revision 6139bb9 the vote tree went from -0.111 ns to 0.17 ns, and the ring coun
 flag, ended at -0.098 ns. The ring count's lowest bits took the count enable from a register that Yosys had
 merged with the gate's last value and that fed eight loads through a repair buffer, then a nand, an exclusive
 or and the load: 0.91 ns from the clock to q, 0.33 ns of buffer and 0.59 ns of gates in a 2.04 ns cycle (design
-notes 1.52). In every run the repair puts a delay buffer of about 0.76 ns (slow corner) on q's inputs, because q
-changes 0.22 ns after the ck156 fall at the port while the logic's clock tree delays the fall by about 0.8 ns,
-and hold on q to the fall registers rests on the vote tree's least delay; that buffer stands in the vote tree's
-setup path too, and the vote tree still meets setup with it.
+notes 1.52). In every run the repair puts a delay gate on q's inputs, because q may change soon after the ck156
+fall at the port while the logic's clock tree delays the fall by about 0.8 ns, and hold on q to the fall
+registers rests on the vote tree's least delay. The gate stands in the vote tree's setup path too. It was about
+0.76 ns at the slow corner with q's minimum input delay at 0.22 ns, and is 1.24 ns with 0.13 ns, and the vote
+tree meets setup with it.

@@ -691,7 +691,7 @@ delay. The results are listed in the table below.
        lock, then random data and idle words, a ring slowing by 30 MHz, a still line with and without
        crosstalk blips, a count out of tolerance on random data, a first lock tried on random data
      - band step 39 codes against 38.3, lock held in tracking on every kind of data, one band move with the
-       phase within 0.073 UI, relock on random data in 43.3 us, first lock on random data ends in the lock
+       phase within 0.071 UI, relock on random data in 43.3 us, first lock on random data ends in the lock
        time-out
    * - tb_reset
      - rx_loop and rx_logic with every clock, the ring clocks only, or none running
@@ -706,7 +706,7 @@ delay. The results are listed in the table below.
 The logic bench (``signoff sim signoff/hakro_rx.toml logic --corner tt``) also closes the logic around the
 real-number model at the design values, with every rx_sync replaced by a model that adds a random capture cycle.
 Its cases for tracking on any data lock on PRBS7 at +300 ppm and keep the checker on PRBS7. Their figures from the
-run of revision 336b74a are listed in the table below, and all 340 cases of the bench passed.
+run of revision da4e238 are listed in the table below, and all 340 cases of the bench passed.
 
 .. list-table::
    :header-rows: 1
@@ -720,7 +720,8 @@ run of revision 336b74a are listed in the table below, and all 340 cases of the 
      - lock held, no outage, loop running, no time-out, no decision error
    * - slow_ring
      - ring slowed by 5% over 1 ms, the far end changing between those three every 100 us
-     - three band moves, lock held, no outage, no search, no decision error, sampling phase within 0.25 UIpp
+     - three band moves, lock held, no outage, no search, no decision error, sampling phase over a span of
+       0.253 UI
    * - still
      - far end held still for 100 us, its neighbours still sending, then PRBS7 again
      - STATUS.voting 1, 0 while still, 1 again; lock held, no time-out, no decision error once the data is back

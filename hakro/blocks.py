@@ -25,11 +25,19 @@ BOXCAR_SHARE = 0.8           # share of a boxcar between its 10% and 90% points
 PULSE_STEPS_PER_UI = 32
 PULSE_UI = 12
 PULSE_LEAD_BITS = 3
-TIMING_STEP_S = 17.5e-9      # proportional step on the ring in the timing deck
+PROP_ENABLE_S = 1e-9
+PROP_EDGE_S = 50e-12
+PROP_FIRST_S = 24e-9         # first kp block
+PROP_LEAD_S = 12e-9          # a kp change alone kicks the ring by up to 1.6%
+PROP_HOLD_S = 14e-9          # each proportional level
+PROP_SKIP_S = 4e-9           # each level fitted from here after its edge
+PROP_FIT_FROM_S = 12e-9
+PROP_TAUS_S = np.geomspace(0.2e-9, 20e-9, 160)
+# Against 10 ps at tt, a 20 ps step moved the steps by 1.3% at kp = 0 and
+# under 0.6% at the others, and the lags by under 2%, for 58% of the points.
+PROP_STEP_S = 20e-12         # largest time step
 TIMING_STOP_S = 24e-9
 TIMING_WINDOW_S = (5e-9, 17e-9)
-SETTLE_WINDOW_S = 6.5e-9
-SETTLE_BEFORE_S = 7e-9
 TEMP_STEP_C = 5.0
 APERTURE_SPAN_S = (2.2e-9, 2.75e-9)   # step times searched around the sampler's clock rise at 2.4 ns
 
@@ -458,47 +466,6 @@ def crossings_both(time_s, value, level=0.0):
     return time_s[index] + fraction * (time_s[index + 1] - time_s[index])
 
 
-def settle_constant(half_periods_s, edge_s, window_s):
-    """First-order time constant of the ring's response to a code edge.
-
-    half_periods_s holds the crossing times of one differential ring node in
-    both directions. Before the edge they set the starting frequency and the
-    offset between rising and falling crossings. After it, the phase error
-    against the starting frequency is fitted by
-    e(t) = c - s [(t - edge) - tau (1 - exp(-(t - edge) / tau))] over window_s,
-    with c, s and tau free. Returns tau and the relative step s.
-    """
-    times = np.asarray(half_periods_s, dtype=float)
-    if times.ndim != 1 or np.any(np.diff(times) <= 0):
-        raise BlockError("crossing times must rise")
-    before = times < edge_s
-    after = (times > edge_s) & (times <= edge_s + window_s)
-    if np.count_nonzero(before) < 8 or np.count_nonzero(after) < 8:
-        raise BlockError("too few crossings either side of the code edge")
-
-    # starting frequency and the rising to falling offset
-    count = np.arange(times.size)
-    odd = count % 2
-    design = np.column_stack([count[before], odd[before], np.ones(np.count_nonzero(before))])
-    (half, skew, start), *_ = np.linalg.lstsq(design, times[before], rcond=None)
-    error = times - (half * count + skew * odd + start)
-
-    # grid on tau, linear in c and s
-    elapsed = times[after] - edge_s
-    best = None
-    for tau in np.geomspace(1e-12, 20e-9, 400):
-        shape = elapsed - tau * (1 - np.exp(-elapsed / tau))
-        design = np.column_stack([np.ones(elapsed.size), shape])
-        solution, *_ = np.linalg.lstsq(design, error[after], rcond=None)
-        residual = float(np.sum((design @ solution - error[after]) ** 2))
-        if best is None or residual < best[0]:
-            best = (residual, float(tau), float(solution[1]))
-    _, tau, slope = best
-    if abs(slope) < 1e-6:
-        raise BlockError("the code edge did not move the ring")
-    return tau, -slope
-
-
 # ------------------------------------------------------------------------------
 # Ring jitter estimate
 # ------------------------------------------------------------------------------
@@ -604,8 +571,7 @@ def read_wrdata(path, columns):
 # Front end
 # ------------------------------------------------------------------------------
 def measure_front(corner, folder, rate_bps):
-    wire = [f"cw_{node} {node} 0 {wire_load(node)}" for node in ("amp_p", "amp_n", "smp_p", "smp_n")]
-    tokens = {"HEADER": corner.header, "NETLIST": corner.netlist, "WIRE": "\n".join(wire)}
+    tokens = {"HEADER": corner.header, "NETLIST": corner.netlist, "WIRE": front_wire()}
     log = run_deck(render("front.sp", tokens), folder, "front")
     values = figures(log, ["smp_cm_v", "front_noise_v"])
     table = read_table(pathlib.Path(folder) / "front_ac.txt")
@@ -617,8 +583,12 @@ def measure_front(corner, folder, rate_bps):
     return {**fitted, **values}
 
 
+def front_wire():
+    return "\n".join(f"cw_{node} {node} 0 {wire_load(node)}" for node in ("amp_p", "amp_n", "smp_p", "smp_n"))
+
+
 def measure_limits(corner, folder, swing_v=0.6):
-    tokens = {"HEADER": corner.header, "NETLIST": corner.netlist, "SWING": f"{swing_v:g}"}
+    tokens = {"HEADER": corner.header, "NETLIST": corner.netlist, "SWING": f"{swing_v:g}", "WIRE": front_wire()}
     run_deck(render("limit.sp", tokens), folder, "limit")
     table = read_table(pathlib.Path(folder) / "limit_tran.txt")
     for name in ("pad_diff", "amp_diff", "smp_diff"):
@@ -669,7 +639,7 @@ TIMING_PROBES = ["v(xrx.p0)", "v(xrx.p180)", "v(xrx.xring.vtop)", "v(xrx.ck0)", 
                  "v(xrx.ck270)", "v(ck312)", "v(ck156)", "v(ck78)"] + [f"v(q{index})" for index in range(16)]
 
 
-def timing_deck(corner, rate_bps, band, fine, kp=3):
+def timing_deck(corner, rate_bps, band, fine, kp=1):
     ui_s = 1 / rate_bps
     bits = prbs.bits("prbs7", int(TIMING_STOP_S / ui_s) + 2)
     points = pwl.nrz_points(bits, ui_s, start_s=2e-9)
@@ -679,9 +649,7 @@ def timing_deck(corner, rate_bps, band, fine, kp=3):
     codes.update({"kp1": (kp >> 1) & 1, "kp0": kp & 1})
     vdd = corner.vdd
     lines = code_sources(codes, vdd) + [
-        f"ven en_src 0 pwl(0 0 1n 0 1.05n {vdd:g})", "ren en_src en 1k",
-        f"vpup pup_src 0 pwl(0 0 {TIMING_STEP_S:g} 0 {TIMING_STEP_S + 50e-12:g} {vdd:g})", "rpup pup_src pup 1k",
-        "rpdn pdn 0 1k",
+        f"ven en_src 0 pwl(0 0 1n 0 1.05n {vdd:g})", "ren en_src en 1k", "rpup pup 0 1k", "rpdn pdn 0 1k",
     ]
     tokens = {**corner_tokens(corner), "DATA": "\n".join(data), "CODES": "\n".join(lines),
               "STOP": f"{TIMING_STOP_S:g}", "SAVE": " ".join(TIMING_PROBES)}
@@ -689,7 +657,7 @@ def timing_deck(corner, rate_bps, band, fine, kp=3):
 
 
 def timing_figures(time_s, wave, vdd, enable_s=1e-9):
-    """Clock tree, quarters, divider, deserialiser, start and step figures of one receiver run."""
+    """Clock tree, quarters, divider, deserialiser and start figures of one receiver run."""
     low, high = TIMING_WINDOW_S
     half = vdd / 2
 
@@ -718,12 +686,9 @@ def timing_figures(time_s, wave, vdd, enable_s=1e-9):
     deser = edge_delays(ck156, changes, 4 * period)
     deser_ck0 = edge_delays(ck0, changes, period)
 
-    # start and proportional step
+    # start
     difference = wave["v(xrx.p0)"] - wave["v(xrx.p180)"]
     start = ring_table.start_time(time_s, difference, enable_s)
-    halves = crossings_both(time_s, difference)
-    halves = halves[halves >= TIMING_STEP_S - SETTLE_BEFORE_S]
-    tau, step = settle_constant(halves, TIMING_STEP_S, SETTLE_WINDOW_S)
     top = wave["v(xrx.xring.vtop)"]
     return {
         "clk_tree_s": float(np.mean(tree)),
@@ -733,8 +698,6 @@ def timing_figures(time_s, wave, vdd, enable_s=1e-9):
         "deser_delay_spread_s": float(np.max(deser) - np.min(deser)),
         "deser_ck0_delay_s": float(np.mean(deser_ck0)),
         "ring_start_s": start,
-        "ring_settle_s": tau,
-        "ring_step_ppm": step * 1e6,
         "ring_hz": 1 / period,
         "ring_vtop_v": float(np.mean(top[inside])),
     }
@@ -744,6 +707,181 @@ def measure_timing(corner, folder, rate_bps, band, fine):
     run_deck(timing_deck(corner, rate_bps, band, fine), folder, "timing")
     time_s, wave = raw.read_raw(pathlib.Path(folder) / "timing.raw", [name.lower() for name in TIMING_PROBES])
     return timing_figures(time_s, wave, corner.vdd)
+
+
+# ------------------------------------------------------------------------------
+# Proportional steps
+# ------------------------------------------------------------------------------
+def ring_level_lines():
+    """The ring and clock buffer instances of the receiver's top level, one line each."""
+    joined = []
+    for line in (ROOT / "cells" / "hakro_rx.sp").read_text().splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line.strip())
+    found = [line for line in joined if line[:1].lower() == "x" and line.split()[-1] in ("ring", "clk_buf")]
+    kinds = [line.split()[-1] for line in found]
+    if kinds.count("ring") != 1 or kinds.count("clk_buf") != len(ring_table.PHASES):
+        raise BlockError(f"hakro_rx.sp holds {kinds.count('ring')} ring and {kinds.count('clk_buf')} clk_buf "
+                         f"instances, 1 and {len(ring_table.PHASES)} expected")
+    return found
+
+
+def prop_schedule():
+    """Code events (time, pup, pdn, kp) and the edges of the proportional deck.
+
+    Each kp from 0 to 3 gets a block: kp is set, and PROP_LEAD_S later pup
+    rises, pup falls as pdn rises, and pdn falls, each level held
+    PROP_HOLD_S. Edges are listed as (time, kp, kind) with kind "kp" (a kp
+    change alone), "up", "across" or "release".
+    """
+    events = [(0.0, 0, 0, 0)]
+    edges = []
+    time = PROP_FIRST_S
+    for kp in range(4):
+        events.append((time, 0, 0, kp))
+        if kp:
+            edges.append((time, kp, "kp"))
+        time += PROP_LEAD_S
+        for kind, pup, pdn in (("up", 1, 0), ("across", 0, 1), ("release", 0, 0)):
+            events.append((time, pup, pdn, kp))
+            edges.append((time, kp, kind))
+            time += PROP_HOLD_S
+    return events, edges, time
+
+
+def prop_deck(corner, band, fine):
+    events, _, stop_s = prop_schedule()
+    vdd = corner.vdd
+    lines = code_sources(ring_codes(band, fine), vdd)
+    lines += [f"ven en_src 0 pwl(0 0 {PROP_ENABLE_S:g} 0 {PROP_ENABLE_S + PROP_EDGE_S:g} {vdd:g})",
+              "ren en_src en 1k"]
+    pins = {"pup": lambda event: event[1], "pdn": lambda event: event[2],
+            "kp1": lambda event: (event[3] >> 1) & 1, "kp0": lambda event: event[3] & 1}
+    for pin, level in pins.items():
+        points = [(0.0, level(events[0]))]
+        for event in events[1:]:
+            if level(event) != points[-1][1]:
+                points += [(event[0], points[-1][1]), (event[0] + PROP_EDGE_S, level(event))]
+        text = " ".join(f"{t:.6g} {value * vdd:g}" for t, value in points)
+        lines += [f"v{pin} {pin}_src 0 pwl({text})", f"r{pin} {pin}_src {pin} 1k"]
+    tokens = {**corner_tokens(corner), "CODES": "\n".join(lines), "RING": "\n".join(ring_level_lines()),
+              "STOP": f"{stop_s:g}", "STEP": f"{PROP_STEP_S:g}"}
+    return render("prop.sp", tokens)
+
+
+def settling_fit(half_periods_s, edge_s, window_s, taus_s=None):
+    """Settled frequency and decaying tail of a ring after a code edge.
+
+    Over window_s (from, to), both after the edge, the half periods count as
+    n(t) = a + 2 f s - 2 k tau exp(-s / tau) + r odd, s = t - edge: the ring
+    runs at f once a tail k exp(-s / tau) has gone, and a is the count its
+    settled line gives at the edge. r is the offset between rising and falling
+    crossings. a, f, k and r are linear and tau is searched on a grid.
+    """
+    times = np.asarray(half_periods_s, dtype=float)
+    if times.ndim != 1 or np.any(np.diff(times) <= 0) or not np.all(np.isfinite(times)):
+        raise BlockError("crossing times must rise and be finite")
+    inside = np.flatnonzero((times >= window_s[0]) & (times <= window_s[1]))
+    if window_s[0] < edge_s or inside.size < 10:
+        raise BlockError(f"too few crossings after the edge at {edge_s:g} s")
+    count = inside.astype(float)
+    since = times[inside] - edge_s
+    odd = inside % 2
+    taus_s = np.geomspace(0.2e-9, 20e-9, 160) if taus_s is None else np.asarray(taus_s, dtype=float)
+    best = None
+    for tau in taus_s:
+        design = np.column_stack([np.ones(inside.size), 2 * since, -2 * tau * np.exp(-since / tau), odd])
+        solution, *_ = np.linalg.lstsq(design, count, rcond=None)
+        residual = float(np.sum((design @ solution - count) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, float(tau), solution)
+    residual, tau, (settled, frequency, tail, _) = best
+    return {"count": float(settled), "hz": float(frequency), "tail_hz": float(tail), "tau_s": tau,
+            "rms_s": math.sqrt(residual / inside.size) / (2 * frequency)}
+
+
+def prop_figures(time_s, difference):
+    """Up and down steps of each kp, the ring's response to them, and the 10% settling of kp = 1.
+
+    Each level is fitted from PROP_SKIP_S after its edge to the next edge. A
+    step's lag is how much later its settled line lies than an ideal step at
+    the edge would put it, negative where the ring overshoots. The model's
+    response, a jump of j times the step that settles with tau, leaves the
+    lag (1 - j) tau, so each kp's j follows from its edges' lag and tau.
+    """
+    _, edges, stop_s = prop_schedule()
+    halves = crossings_both(time_s, difference)
+    if halves.size == 0 or halves[-1] < stop_s - PROP_HOLD_S / 2:
+        raise BlockError("the ring stopped before the end of the proportional deck")
+    ends = [edge[0] for edge in edges[1:]] + [stop_s]
+    levels = [settling_fit(halves, edge[0], (edge[0] + PROP_SKIP_S, end), PROP_TAUS_S)
+              for edge, end in zip(edges, ends)]
+    first = settling_fit(halves, PROP_ENABLE_S, (PROP_FIT_FROM_S, edges[0][0]), PROP_TAUS_S)
+    rising = ring_table.rising_crossings(time_s, difference)
+    periods = np.diff(rising)
+
+    up, down, closure, jumps, lags, taus, settle = [], [], [], [], [], [], []
+    for kp in range(4):
+        rise = [index for index, edge in enumerate(edges) if edge[1:] == (kp, "up")][0]
+        low = levels[rise - 1]["hz"] if rise else first["hz"]
+        high, under, back = (levels[index]["hz"] for index in range(rise, rise + 3))
+        up.append((high - low) / low * 1e6)
+        down.append((low - under) / low * 1e6)
+        closure.append((back - low) / low * 1e6)
+
+        # lag of each edge against an ideal step, weighted by its step squared
+        lag, weight = 0.0, 0.0
+        for index in range(rise, rise + 3):
+            before = levels[index - 1] if index else first
+            start = edges[index - 1][0] if index else PROP_ENABLE_S
+            edge = edges[index][0]
+            level = levels[index]
+            change = level["hz"] - before["hz"]
+            if abs(change) < 1e-6 * before["hz"]:
+                raise BlockError(f"the {edges[index][2]} edge of kp = {kp} did not move the ring")
+            at_edge = before["count"] + 2 * before["hz"] * (edge - start)
+            lag += (level["count"] - at_edge) / (2 * (before["hz"] - level["hz"])) * change ** 2
+            weight += change ** 2
+            taus.append(level["tau_s"])
+
+            # 10% settling of the edges that switch one group, as ring_prop takes it
+            if kp == 1 and edges[index][2] != "across":
+                after = (rising[1:] > edge) & (rising[1:] <= ends[index])
+                moving = np.abs(1 / periods[after] - level["hz"]) > 0.1 * abs(change)
+                if moving[-1]:
+                    raise BlockError(f"the {edges[index][2]} edge of kp = 1 is not within 10% before the next")
+                settle.append(float(rising[1:][after][moving].max() - edge) if np.any(moving) else 0.0)
+        lags.append(lag / weight)
+
+    tau = float(np.median(taus))
+    return {"prop_up_ppm": up, "prop_down_ppm": down, "prop_closure_ppm": closure,
+            "prop_tau_s": tau, "prop_taus_s": taus, "prop_lag_s": lags,
+            "prop_jump": [1 - lag / tau for lag in lags],
+            "prop_fit_rms_s": max(level["rms_s"] for level in levels + [first]),
+            "prop_hz": first["hz"], "prop_settle10_s": max(settle)}
+
+
+def measure_prop(corner, folder, band, fine):
+    log = run_deck(prop_deck(corner, band, fine), folder, "prop")
+    data = read_wrdata(pathlib.Path(folder) / "prop.txt", 2)
+    found = prop_figures(data[:, 0], data[:, 1])
+    counts = run_counts(log)
+    found["prop_points"] = counts["points"]
+    found["prop_iterations"] = counts["iterations"]
+    return found
+
+
+def run_counts(log):
+    """Transient time points and Newton iterations from the rusage lines of a log."""
+    counts = {}
+    for key, label in (("points", "Transient timepoints"), ("iterations", "Transient iterations")):
+        found = re.findall(rf"^{label} = (\d+)$", log, re.MULTILINE)
+        if len(found) != 1:
+            raise BlockError(f"the log holds {len(found)} lines of {label}, one expected")
+        counts[key] = int(found[0])
+    return counts
 
 
 # ------------------------------------------------------------------------------

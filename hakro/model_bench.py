@@ -22,9 +22,6 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 # the full limit in one data sampler and the edge samplers pull apart.
 OFFSET_LIMIT_V = 35e-3
 OFFSET_SIGNS = (1, 1, -1, -1)
-# proportional groups of ring_dac in units for kp = 0..3
-PROP_GROUPS = (1, 3, 5, 7)
-TIMING_KP = 3
 
 
 class BenchError(RuntimeError):
@@ -34,6 +31,11 @@ class BenchError(RuntimeError):
 def emit(name, value):
     # adding 0.0 turns a negative zero into 0
     print(f"{name} = {value + 0.0:.6g}", flush=True)
+
+
+def cpu_children():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
 
 
 def cpu_seconds():
@@ -68,8 +70,11 @@ def measure(corner, folder, rate_bps, channel):
         timing = blocks.measure_timing(corner, folder / "timing", rate_bps, band, fine)
         noise = blocks.measure_dac_noise(corner, folder / "dac", fine, timing["ring_vtop_v"])
         temperature = blocks.measure_ring_temperature(corner, folder / "ring_temp", band, fine)
+        before = cpu_children()
+        prop = blocks.measure_prop(corner, folder / "prop", band, fine)
+        prop["prop_cpu_s"] = cpu_children() - before
         return {"table": table, "start_band": band, "start_fine": fine,
-                **timing, **noise, **temperature}
+                **timing, **noise, **temperature, **prop}
 
     def front_chain():
         front = blocks.measure_front(corner, folder / "front", rate_bps)
@@ -104,16 +109,16 @@ def parameters(found, corner, rate_bps):
     """Values and sources of every item of the parameter folder."""
     total, dac, stages, sensitivity = jitter(found, corner)
     band, fine = found["start_band"], found["start_fine"]
-    step_hz = step_at(found["table"], band, fine)
-    prop_measured = found["ring_step_ppm"] * 1e-6 * found["ring_hz"] / step_hz
+    units = prop_units(found)
     offsets = [sign * OFFSET_LIMIT_V for sign in OFFSET_SIGNS]
     here = f"at {corner.name} ({corner.vdd:g} V, {corner.temp_c:g} C)"
     window = found["sampler_window_s"]
 
     values = {
         "corner": corner.name, "temp_c": corner.temp_c, "vdd": corner.vdd, "ui_s": 1 / rate_bps,
-        "prop_units": [prop_measured * units / PROP_GROUPS[TIMING_KP] for units in PROP_GROUPS], "ring_jitter_s": total, "ring_tc_per_c": found["ring_tc_per_c"],
-        "ring_start_s": found["ring_start_s"], "ring_settle_s": found["ring_settle_s"],
+        "prop_units": units["up"], "prop_down_units": units["down"],
+        "ring_jitter_s": total, "ring_tc_per_c": found["ring_tc_per_c"],
+        "ring_start_s": found["ring_start_s"], "ring_settle_s": found["prop_tau_s"], "ring_jump": found["prop_jump"],
         "clk_tree_s": found["clk_tree_s"], "quad_error_s": found["quad_error_s"],
         "div_delay_s": found["div_delay_s"], "sampler_offset_v": offsets,
         "sampler_noise_v": found["sampler_noise_v"], "sampler_aperture_s": found["sampler_aperture_s"],
@@ -132,8 +137,11 @@ def parameters(found, corner, rate_bps):
         "ui_s": "bit period of the bench's rate, at which the pulses were taken",
         "ring_table": "ring_table.model_table at the corner, ring with clk_buf and clk_load on every node, "
                       "Hz at pup = pdn = 0",
-        "prop_units": f"timing.sp measured {prop_measured:.3g} table steps, sign included, at kp = {TIMING_KP}, "
-                      f"shared over kp in the ratio 1 : 3 : 5 : 7 of ring_dac's groups",
+        "prop_units": f"prop.sp, pup steps of {ppm_list(found['prop_up_ppm'])} ppm for kp 0 to 3, sign included, "
+                      f"at band {band} fine {fine} (the start code), each over the table's fine step there of "
+                      f"{units['step_hz'] / 1e3:.4g} kHz",
+        "prop_down_units": f"prop.sp, pdn steps of {ppm_list(found['prop_down_ppm'])} ppm for kp 0 to 3, sign "
+                           f"included, over the same fine step",
         "ring_jitter_s": f"estimate, since ngspice has no periodic noise analysis. The ring_dac current noise of "
                          f"{found['dac_noise_1mhz']:.3g} A/rtHz at 1 MHz (dac_noise.sp .noise) times "
                          f"{sensitivity:.3g} Hz/A gives sigma^2 = S_f/(2 f0^3) = ({dac * 1e12:.3g} ps)^2, and the "
@@ -142,9 +150,14 @@ def parameters(found, corner, rate_bps):
         "ring_tc_per_c": f"ring_temp.sp, band {band} fine {fine} at {corner.temp_c - blocks.TEMP_STEP_C:g} and "
                          f"{corner.temp_c + blocks.TEMP_STEP_C:g} C",
         "ring_start_s": "timing.sp, enable edge to 80% of the final swing on p0 - p180, supply settled",
-        "ring_settle_s": f"timing.sp, first-order fit to the ring phase after a pup edge at kp = {TIMING_KP} "
-                         f"({found['ring_step_ppm']:.0f} ppm). The step lands within a half period and "
-                         f"overshoots, so the fit is short",
+        "ring_settle_s": f"prop.sp, median time constant of the tails that follow the twelve pup and pdn "
+                         f"edges at kp 0 to 3, each fitted from {blocks.PROP_SKIP_S * 1e9:g} ns after its edge "
+                         f"(rms at most {found['prop_fit_rms_s'] * 1e12:.2g} ps); the kp = 1 steps are within 10% "
+                         f"after {found['prop_settle10_s'] * 1e9:.3g} ns",
+        "ring_jump": f"prop.sp, 1 - lag / ring_settle_s for kp 0 to 3, where the lag of each kp's three edges "
+                     f"({', '.join(f'{lag * 1e9:.3g}' for lag in found['prop_lag_s'])} ns, negative ahead) is how "
+                     f"much later their settled phase lies than an ideal step's; the ring overshoots every edge "
+                     f"and then settles",
         "clk_tree_s": "timing.sp, p0 at mid swing to the 0 degree sampler clock pin at vdd/2",
         "quad_error_s": "timing.sp, rising sampler clock pins against quarters of each ck0 cycle",
         "div_delay_s": "timing.sp, ck0 rise to ck312, ck156 and ck78 rises at vdd/2",
@@ -183,6 +196,20 @@ def parameters(found, corner, rate_bps):
         "pulse_fext2": "pulses.sp, aggressor 2 (a2p, a2n) to the victim pads",
     }
     return values, sources
+
+
+def prop_units(found):
+    """Measured pup and pdn steps in fine units of the table at the start code."""
+    table = found["table"]
+    band, fine = found["start_band"], found["start_fine"]
+    step_hz = step_at(table, band, fine)
+    scale = 1e-6 * table[band, fine] / step_hz
+    return {"up": [ppm * scale for ppm in found["prop_up_ppm"]],
+            "down": [ppm * scale for ppm in found["prop_down_ppm"]], "step_hz": step_hz}
+
+
+def ppm_list(values):
+    return ", ".join(f"{value:.0f}" for value in values)
 
 
 def write_folder(found, corner, rate_bps, target):
@@ -241,6 +268,93 @@ def run_model(binary, params_folder, command, options, log_folder):
 
 
 # ------------------------------------------------------------------------------
+# Wander against the far end's bit grid
+# ------------------------------------------------------------------------------
+def grid_wander(edges_s, grid_start_s, ui_s, window_s):
+    """Peak-to-peak position of clock edges against the bit grid grid_start + k ui, in UI.
+
+    Each edge's offset from its nearest grid point is followed from edge to
+    edge, so a slip of a whole UI counts as one. Returns the wander, the
+    number of edges in the window and their mean offset in UI, late positive.
+    """
+    edges = np.asarray(edges_s, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise BenchError("clock edges must be finite and rising")
+    if not (ui_s > 0 and math.isfinite(ui_s) and math.isfinite(grid_start_s)):
+        raise BenchError(f"no bit grid from a UI of {ui_s!r} s")
+    opens, closes = window_s
+    if not opens < closes:
+        raise BenchError(f"the wander window {window_s} is empty")
+    inside = edges[(edges >= opens) & (edges <= closes)]
+    if inside.size < 2:
+        raise BenchError(f"{inside.size} clock edges between {opens:g} and {closes:g} s, two or more needed")
+    if inside[0] - opens > 4 * ui_s or closes - inside[-1] > 4 * ui_s:
+        raise BenchError("the clock edges do not cover the wander window")
+    position = (inside - grid_start_s) / ui_s
+    offset = np.unwrap(2 * math.pi * (position - np.round(position))) / (2 * math.pi)
+    offset -= np.round(np.mean(offset))
+    return {"wander_uipp": float(np.max(offset) - np.min(offset)), "edges": int(inside.size),
+            "offset_ui": float(np.mean(offset))}
+
+
+def read_edges(path):
+    """Edge times of the harness's lane command, one a line after its comment."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BenchError(f"no edge file {path}")
+    values = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        text = line.split("#", 1)[0].strip()
+        if not text:
+            continue
+        try:
+            values.append(float(text))
+        except ValueError:
+            raise BenchError(f"{path}:{number}: {line!r} is not a time") from None
+    return np.asarray(values, dtype=float)
+
+
+TIMELINE_KEYS = ("rate_bps", "enable_s", "reset_s", "data_s", "acq_cycles", "switch_cycle", "kp_acq", "kp_track",
+                 "threshold_acq", "threshold_track", "window_s")
+
+
+def lane_wander(params_folder, log_folder, band, fine, timeline):
+    """Sampling-clock wander of the model's replica of the transistor lane.
+
+    The replica runs the lane's loop (rx_loop, gains and thresholds of the
+    timeline) on held codes from the lane's timeline, with the lane's PRBS7
+    and aggressors aligned at 0 ppm, no sinusoidal jitter and no noise. The
+    wander is that of the 0 degree data sampler's clock rises against the far
+    end's bit grid over the timeline's window.
+    """
+    missing = [key for key in TIMELINE_KEYS if key not in timeline]
+    if missing:
+        raise BenchError(f"the timeline lacks {', '.join(missing)}")
+    try:
+        values = model_params.read(params_folder)
+    except model_params.ParamsError as error:
+        raise BenchError(f"the parameter folder cannot be read: {error}") from None
+    rate = float(timeline["rate_bps"])
+    if not math.isclose(rate * values["ui_s"], 1.0, rel_tol=1e-6):
+        raise BenchError(f"the folder's UI of {values['ui_s']:g} s does not match {rate:g} b/s")
+    opens, closes = timeline["window_s"]
+    switch = timeline["switch_cycle"]
+    options = {"band": int(band), "fine": int(fine), "enable-ns": timeline["enable_s"] * 1e9,
+               "reset-ns": timeline["reset_s"] * 1e9, "data-ns": timeline["data_s"] * 1e9,
+               "acq-cycles": int(timeline["acq_cycles"]), "switch-cycle": 0 if switch is None else int(switch),
+               "kp-acq": int(timeline["kp_acq"]), "kp-track": int(timeline["kp_track"]),
+               "threshold-acq": int(timeline["threshold_acq"]), "threshold-track": int(timeline["threshold_track"]),
+               "stop-ns": closes * 1e9 + 10, "edges": "lane_edges.txt"}
+    if switch is not None and int(switch) < 1:
+        raise BenchError(f"switch_cycle must be None or at least 1, got {switch}")
+    log_folder = pathlib.Path(log_folder)
+    log_folder.mkdir(parents=True, exist_ok=True)
+    figures = run_model(model_binary(), pathlib.Path(params_folder).resolve(), "lane", options, log_folder)
+    found = grid_wander(read_edges(log_folder / "lane_edges.txt"), timeline["data_s"], 1.0 / rate, (opens, closes))
+    return {**found, "tracking_ns": figures["tracking_ns"], "fine_end": figures["fine_end"]}
+
+
+# ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
 # printed name, scale, measured key
@@ -269,8 +383,13 @@ BLOCK_FIGURES = [
     ("deser_delay_ns",               1e9,   "deser_delay_s"),
     ("deser_ck0_delay_ps",           1e12,  "deser_ck0_delay_s"),
     ("ring_start_ns",                1e9,   "ring_start_s"),
-    ("ring_settle_ps",               1e12,  "ring_settle_s"),
-    ("ring_prop_step_ppm",           1,     "ring_step_ppm"),
+    ("ring_settle_ns",               1e9,   "prop_tau_s"),
+    ("prop_settle_ns",               1e9,   "prop_settle10_s"),
+    ("prop_fit_rms_ps",              1e12,  "prop_fit_rms_s"),
+    ("prop_mhz",                     1e-6,  "prop_hz"),
+    ("prop_points",                  1,     "prop_points"),
+    ("prop_iterations",              1,     "prop_iterations"),
+    ("prop_cpu_s",                   1,     "prop_cpu_s"),
     ("ring_check_mhz",               1e-6,  "ring_hz"),
     ("ring_vtop_v",                  1,     "ring_vtop_v"),
     ("ring_tc_ppm_per_c",            1e6,   "ring_tc_per_c"),
@@ -305,6 +424,12 @@ def run(where, rate, channel, folder, prefix=""):
         figures[f"div_{name}_ps"] = found["div_delay_s"][index] * 1e12
     for index, phase in enumerate((0, 90, 180, 270)):
         figures[f"quad_{phase}_ps"] = found["quad_error_s"][index] * 1e12
+    for kp in range(4):
+        figures[f"prop_step_ppm_kp{kp}"] = found["prop_up_ppm"][kp]
+        figures[f"prop_down_ppm_kp{kp}"] = found["prop_down_ppm"][kp]
+        figures[f"prop_lag_ns_kp{kp}"] = found["prop_lag_s"][kp] * 1e9
+        figures[f"ring_jump_kp{kp}"] = found["prop_jump"][kp]
+    figures["prop_closure_ppm"] = max(found["prop_closure_ppm"], key=abs)
     total, dac, stages, _ = jitter(found, corner)
     figures.update({"ring_jitter_ps": total * 1e12, "ring_jitter_dac_ps": dac * 1e12,
                     "ring_jitter_stages_ps": stages * 1e12, "start_band": found["start_band"],
@@ -357,7 +482,10 @@ def run(where, rate, channel, folder, prefix=""):
         "band": band,
         "fine": fine,
         "wander_uipp": estimate["wander_uipp"],
+        "wander_bits": estimate["wander_bits"],
+        "wander_noise_uipp": estimate["wander_noise_uipp"],
         "wander_sj_uipp": estimate["wander_sj_uipp"],
+        "wander_sj_bits": estimate["wander_sj_bits"],
         "margin_mv": estimate["margin_pad_mv"],
         "baseline_sigma_uv": estimate["wander_sigma_pad_uv"],
         "eye_height_mv": estimate["eye_smp_mv"],

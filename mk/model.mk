@@ -10,7 +10,7 @@ MODEL_SEED   ?= 1
 
 MODEL_SV  := model/model_pkg.sv model/model_far_end.sv model/model_channel.sv model/model_front.sv \
              model/model_sampler.sv model/model_deser.sv model/model_receiver.sv model/model_ring.sv \
-             model/model_divider.sv model/model_refclk.sv model/model_top.sv
+             model/model_divider.sv model/model_refclk.sv model/model_lane_loop.sv model/model_top.sv
 MODEL_C   := model/params.c model/estimate.c model/train.c
 MODEL_CXX := model/lane.cpp model/harness.cpp model/error_rate.cpp model/bench.cpp
 MODEL_H   := $(wildcard model/*.h)

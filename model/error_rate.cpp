@@ -21,6 +21,8 @@ struct OffsetResult {
     double                       ppm = 0.0;
     double                       wander_uipp = NAN;
     long                         wander_bits = 0;
+    double                       wander_noise_uipp = NAN;
+    long                         wander_noise_bits = 0;
     double                       wander_sj_uipp = 0.0;
     double                       least_margin_v = 1e9;
     std::vector<double>          log10_ber;
@@ -34,43 +36,85 @@ struct OffsetResult {
     bool                         lock_held = false;
 };
 
-// Trains on PRBS31, measures the phase wander without jitter, then adds the
-// sinusoidal jitter and records every data decision's margins at each
-// aggressor phase.
-OffsetResult measure_offset(Lane &lane, const Options &options, double ppm, double rj_ui, int phases)
+// Keeps the folder's noise at zero while it lives, and restores it after.
+class NoiseOff {
+public:
+    NoiseOff()
+    {
+        for (int i = 0; i < COUNT; i++)
+            kept[i] = params_value(NAMES[i], 0);
+        silence_noise();
+    }
+    ~NoiseOff()
+    {
+        for (int i = 0; i < COUNT; i++)
+            params_set(NAMES[i], 0, kept[i]);
+    }
+
+private:
+    static constexpr int COUNT = 3;
+    static constexpr const char *NAMES[COUNT] = {"ring_jitter_s", "sampler_noise_v", "front_noise_v"};
+    double kept[COUNT];
+};
+
+bool train_tracking(Lane &lane, const Options &options, double ppm)
 {
-    OffsetResult out;
-    out.ppm = ppm;
     struct train_settings settings = default_settings();
     settings.prbs31 = 1;
     apply_settings(options, settings);
     RunResult result = train_lane(lane, settings, options.number("limit-us") * 1e-6, params_value("temp_c", 0), 0.0);
-    if (!result.locked) {
+    if (!result.locked)
         std::fprintf(stderr, "hakro_model: no lock at %+g ppm, so no error rate can be estimated\n", ppm);
-        return out;
-    }
-    unsigned drops = lane.lock_drops();
-    struct host port = lane.host();
-    struct train_status at_lock;
-    train_read(&port, &at_lock);
+    return result.locked;
+}
 
-    // wander without jitter
+// Phase of every data decision over --wander-us after --settle-us
+std::vector<double> tracking_phases(Lane &lane, const Options &options)
+{
     lane.run(options.number("settle-us") * 1e-6);
     recording().clear_decisions();
     lane.set_record(true, false);
     lane.run(options.number("wander-us") * 1e-6);
     lane.set_record(false, false);
-    out.wander_uipp = span(recording().phase_ui.data(), (long)recording().phase_ui.size());
-    out.wander_bits = (long)recording().phase_ui.size();
+    return recording().phase_ui;
+}
+
+// The wander without sinusoidal jitter and without any noise, on its own
+// trained lane.
+void measure_quiet(Lane &lane, const Options &options, double ppm, OffsetResult &out)
+{
+    if (!train_tracking(lane, options, ppm))
+        return;
+    std::vector<double> phases = tracking_phases(lane, options);
+    out.wander_uipp = span(phases.data(), (long)phases.size());
+    out.wander_bits = (long)phases.size();
     if (!options.text("phases-file").empty() && ppm > 0) {
         std::FILE *file = std::fopen(options.text("phases-file").c_str(), "w");
         if (!file)
             die(("cannot write " + options.text("phases-file")).c_str());
-        std::fprintf(file, "# phase_ui of each data decision in tracking at %+g ppm, no sinusoidal jitter\n", ppm);
-        for (double phase : recording().phase_ui)
+        std::fprintf(file, "# phase_ui of each data decision in tracking at %+g ppm, no sinusoidal jitter, "
+                     "no noise\n", ppm);
+        for (double phase : phases)
             std::fprintf(file, "%.5f\n", phase);
         std::fclose(file);
     }
+}
+
+// Trains on PRBS31, measures the phase wander with the folder's noise and no
+// sinusoidal jitter, then adds the sinusoidal jitter and records every data
+// decision's margins at each aggressor phase.
+void measure_offset(Lane &lane, const Options &options, double rj_ui, int phases, OffsetResult &out)
+{
+    if (!train_tracking(lane, options, out.ppm))
+        return;
+    unsigned drops = lane.lock_drops();
+    struct host port = lane.host();
+    struct train_status at_lock;
+    train_read(&port, &at_lock);
+
+    std::vector<double> noisy = tracking_phases(lane, options);
+    out.wander_noise_uipp = span(noisy.data(), (long)noisy.size());
+    out.wander_noise_bits = (long)noisy.size();
 
     // aggressor phases under sinusoidal jitter
     lane.set_jitter(options.number("sj-uipp"), options.number("sj-hz"));
@@ -105,7 +149,6 @@ OffsetResult measure_offset(Lane &lane, const Options &options, double ppm, doub
     train_read(&port, &status);
     out.prbs_errors = status.errors - at_lock.errors;
     out.lock_held = status.lock && lane.lock_drops() == drops;
-    return out;
 }
 
 // ------------------------------------------------------------------------------
@@ -156,20 +199,32 @@ int command_error_rate(int argc, char **argv)
         lane_settings.seed = (uint64_t)options.number("seed") + i;
         lane_settings.prbs31 = true;
         lane_settings.temp_c = params_value("temp_c", 0);
-        recording().clear_decisions();
+        OffsetResult result;
+        result.ppm = offsets[i];
+
         // The old model goes first, because a new one of the same name would
         // lose its scopes when the old one is deleted.
-        last.reset();
+        {
+            NoiseOff quiet;
+            recording().clear_decisions();
+            last.reset();
+            last.reset(new Lane(lane_settings));
+            measure_quiet(*last, options, offsets[i], result);
+            simulated_s += last->now();
+            last.reset();
+        }
+        recording().clear_decisions();
         last.reset(new Lane(lane_settings));
-        results.push_back(measure_offset(*last, options, offsets[i], rj_ui, phases));
+        measure_offset(*last, options, rj_ui, phases, result);
         simulated_s += last->now();
+        results.push_back(result);
     }
 
     // worst offset and phase
     bool usable = true;
     std::vector<double> worst_of_offset;
     for (const OffsetResult &result : results) {
-        usable &= result.worst >= 0;
+        usable &= result.worst >= 0 && std::isfinite(result.wander_uipp) && std::isfinite(result.wander_noise_uipp);
         worst_of_offset.push_back(result.worst >= 0 ? result.log10_ber[result.worst] : NAN);
     }
     emit("lock", usable);
@@ -184,6 +239,7 @@ int command_error_rate(int argc, char **argv)
     double worst_ui = (double)bad.worst / phases;
 
     double wander = 0.0;
+    double wander_noise = 0.0;
     double wander_sj = 0.0;
     double margin_v = 1e9;
     long bits = 0;
@@ -192,6 +248,7 @@ int command_error_rate(int argc, char **argv)
     bool held = true;
     for (const OffsetResult &result : results) {
         wander = std::fmax(wander, result.wander_uipp);
+        wander_noise = std::fmax(wander_noise, result.wander_noise_uipp);
         wander_sj = std::fmax(wander_sj, result.wander_sj_uipp);
         margin_v = std::fmin(margin_v, result.least_margin_v);
         bits += result.bits;
@@ -208,6 +265,8 @@ int command_error_rate(int argc, char **argv)
     emit("worst_aggressor_ui", worst_ui);
     emit("wander_uipp", wander);
     emit("wander_bits", (double)results[0].wander_bits);
+    emit("wander_noise_uipp", wander_noise);
+    emit("wander_noise_bits", (double)results[0].wander_noise_bits);
     emit("wander_sj_uipp", wander_sj);
     emit("wander_sj_bits", (double)bits / phases / results.size());
     emit("margin_pad_mv", margin_v * 1e3);

@@ -315,6 +315,106 @@ static int command_lock_sweep(int argc, char **argv)
 }
 
 // ------------------------------------------------------------------------------
+// Noise
+// ------------------------------------------------------------------------------
+// Sets every simulated noise of the folder to zero: the ring's period jitter,
+// the samplers' decision noise and the front end's noise.
+void silence_noise()
+{
+    if (params_set("ring_jitter_s", 0, 0.0) || params_set("sampler_noise_v", 0, 0.0)
+        || params_set("front_noise_v", 0, 0.0))
+        die("cannot set the folder's noise to zero");
+}
+
+// ------------------------------------------------------------------------------
+// Transistor lane replica
+// ------------------------------------------------------------------------------
+// The lane's loop on the lane's held codes and timeline, with the lane's PRBS7
+// and aggressors aligned at 0 ppm. The transistors add no noise in a
+// transient run, and the lane's samplers carry only a few mV of systematic
+// offset, so noise and offsets are set to zero. Every ck0 rise goes to the
+// edges file.
+static int command_lane(int argc, char **argv)
+{
+    Options options(argc, argv, 3, {{"band", ""}, {"fine", ""}, {"enable-ns", "1"}, {"reset-ns", "24"},
+                                    {"data-ns", "2"}, {"acq-cycles", "25"}, {"switch-cycle", "0"},
+                                    {"kp-acq", "3"}, {"kp-track", "1"}, {"threshold-acq", "8"},
+                                    {"threshold-track", "32"}, {"stop-ns", ""}, {"edges", ""}, {"seed", "1"}});
+    for (const char *name : {"band", "fine", "stop-ns", "edges"})
+        if (options.text(name).empty())
+            die((std::string("lane needs --") + name).c_str());
+    double enable_s = options.number("enable-ns") * 1e-9;
+    double reset_s = options.number("reset-ns") * 1e-9;
+    double stop_s = options.number("stop-ns") * 1e-9;
+    if (!(0.0 <= enable_s && enable_s <= reset_s && reset_s < stop_s))
+        die("lane needs 0 <= enable <= reset < stop");
+
+    LaneLoop loop;
+    struct Field {
+        const char *name;
+        unsigned   *value;
+        unsigned    most;
+    };
+    const Field fields[] = {
+        {"band", &loop.band, 31},           {"fine", &loop.fine, 127},
+        {"acq-cycles", &loop.acq_length, 4095}, {"switch-cycle", &loop.switch_cycle, 4095},
+        {"kp-acq", &loop.kp_acq, 3},        {"kp-track", &loop.kp_track, 3},
+        {"threshold-acq", &loop.threshold_acq, 255}, {"threshold-track", &loop.threshold_track, 255}};
+    for (const Field &field : fields) {
+        double value = options.number(field.name);
+        if (value < 0 || value > field.most || value != std::floor(value))
+            die((std::string("--") + field.name + " must be a whole number from 0 to "
+                 + std::to_string(field.most)).c_str());
+        *field.value = (unsigned)value;
+    }
+
+    silence_noise();
+    for (int index = 0; index < 4; index++)
+        if (params_set("sampler_offset_v", index, 0.0))
+            die("cannot set the sampler offsets to zero");
+
+    LaneSettings settings;
+    settings.temp_c = params_value("temp_c", 0);
+    settings.seed = (uint64_t)options.number("seed");
+    settings.data_start_s = options.number("data-ns") * 1e-9;
+    settings.lane_patterns = true;
+
+    recording().faults.clear();
+    std::vector<double> rises;
+    Lane lane(settings);
+    lane.lane_loop(loop);
+    lane.keep_ck0_rises(&rises);
+    lane.run(enable_s);
+    lane.lane_enable(true);
+    lane.run(reset_s - enable_s);
+    lane.lane_release(true);
+
+    // the first ck156 rise in tracking, to 1 ns
+    double tracking_s = NAN;
+    while (lane.now() < stop_s) {
+        lane.run(std::fmin(1e-9, stop_s - lane.now()));
+        if (std::isnan(tracking_s) && lane.lane_tracking())
+            tracking_s = lane.now();
+    }
+
+    std::FILE *file = std::fopen(options.text("edges").c_str(), "w");
+    if (!file)
+        die(("cannot write " + options.text("edges")).c_str());
+    std::fprintf(file, "# ck0 rise at the 0 degree sampler's clock pin, s: lane replica, band %u fine %u\n",
+                 loop.band, loop.fine);
+    for (double rise : rises)
+        std::fprintf(file, "%.15e\n", rise);
+    std::fclose(file);
+
+    emit("ck0_rises", (double)rises.size());
+    emit("tracking_ns", tracking_s * 1e9);
+    emit("fine_end", (double)lane.fine_code());
+    emit("sim_us", lane.now() * 1e6);
+    emit_faults();
+    return recording().faults.empty() ? 0 : 1;
+}
+
+// ------------------------------------------------------------------------------
 // Main
 // ------------------------------------------------------------------------------
 static void usage()
@@ -324,7 +424,9 @@ static void usage()
                  "  train       --ppm --ref-ppm --band --seed --prbs 7|31 --temp --limit-us --hold-us --trace FILE\n"
                  "  lock-sweep  --ppm --seed --limit-us --hold-us --runs FILE\n"
                  "  error-rate  --ppm --seed --phases --settle-us --record-us --wander-us --bathtub FILE\n"
-                 "  bench       --seed --cases FILE\n");
+                 "  bench       --seed --cases FILE\n"
+                 "  lane        --band --fine --enable-ns --reset-ns --data-ns --acq-cycles --switch-cycle --kp-acq\n"
+                 "              --kp-track --threshold-acq --threshold-track --stop-ns --edges FILE --seed\n");
 }
 
 int main(int argc, char **argv)
@@ -348,6 +450,8 @@ int main(int argc, char **argv)
         return command_error_rate(argc, argv);
     if (command == "bench")
         return command_bench(argc, argv);
+    if (command == "lane")
+        return command_lane(argc, argv);
     usage();
     return 2;
 }

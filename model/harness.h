@@ -13,6 +13,7 @@
 void emit(const char *name, double value);
 [[noreturn]] void die(const char *message);
 void emit_faults();
+void silence_noise();
 
 // ------------------------------------------------------------------------------
 // Options

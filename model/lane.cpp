@@ -32,10 +32,16 @@ void Recording::clear_decisions()
 }
 
 static uint64_t current_seed = 1;
+static bool     current_patterns = false;
 
 extern "C" unsigned long long lane_seed()
 {
     return current_seed;
+}
+
+extern "C" int far_end_patterns()
+{
+    return current_patterns ? 1 : 0;
 }
 
 extern "C" void model_fault(const char *message)
@@ -97,6 +103,7 @@ Lane::Lane(const LaneSettings &settings)
     : context(new VerilatedContext), model(nullptr)
 {
     current_seed = settings.seed;
+    current_patterns = settings.lane_patterns;
     context->fatalOnError(false);
     context->fatalOnVpiError(false);
     model.reset(new Vmodel_top(context.get(), "lane"));
@@ -118,6 +125,10 @@ Lane::Lane(const LaneSettings &settings)
     top.temp_c           = settings.temp_c;
     top.seed             = settings.seed;
     top.record           = 0;
+    top.data_start_s     = settings.data_start_s;
+    top.lane_mode        = 0;
+    top.lane_en          = 0;
+    top.lane_rst_n       = 0;
     top.eval();
 }
 
@@ -152,6 +163,9 @@ void Lane::watch()
         watch_band = top.band;
         watch_fine = top.fine;
     }
+    if (ck0_rises && top.cycle != last_cycle)
+        ck0_rises->push_back(now());
+    last_cycle = top.cycle;
     if (last_lock && !top.lock)
         drops++;
     if (!last_lock && top.lock)
@@ -270,6 +284,48 @@ struct host Lane::host()
 {
     struct host port = {this, host_write, host_read, host_wait, host_now};
     return port;
+}
+
+// ------------------------------------------------------------------------------
+// Transistor lane's loop
+// ------------------------------------------------------------------------------
+// rx_logic stays in reset while the lane's own loop drives the ring.
+void Lane::lane_loop(const LaneLoop &loop)
+{
+    Vmodel_top &top = *model;
+    top.rst_n                = 0;
+    top.lane_mode            = 1;
+    top.lane_band            = loop.band;
+    top.lane_fine            = loop.fine;
+    top.lane_acq_length      = loop.acq_length;
+    top.lane_switch_cycle    = loop.switch_cycle;
+    top.lane_kp_acq          = loop.kp_acq;
+    top.lane_kp_track        = loop.kp_track;
+    top.lane_threshold_acq   = loop.threshold_acq;
+    top.lane_threshold_track = loop.threshold_track;
+    top.eval();
+}
+
+void Lane::lane_enable(bool on)
+{
+    model->lane_en = on;
+    model->eval();
+}
+
+void Lane::lane_release(bool released)
+{
+    model->lane_rst_n = released;
+    model->eval();
+}
+
+bool Lane::lane_tracking() const
+{
+    return model->lane_tracking;
+}
+
+unsigned Lane::fine_code() const
+{
+    return model->fine;
 }
 
 // ------------------------------------------------------------------------------

@@ -29,6 +29,22 @@ struct LaneSettings {
     double   temp_c           = 25.0;
     uint64_t seed             = 1;
     bool     prbs31           = false;
+    double   data_start_s     = 0.0;
+    bool     lane_patterns    = false;   // the transistor lane's bits from their seeds
+};
+
+// ------------------------------------------------------------------------------
+// Transistor lane's loop on held codes
+// ------------------------------------------------------------------------------
+struct LaneLoop {
+    unsigned band            = 0;
+    unsigned fine            = 64;
+    unsigned acq_length      = 25;
+    unsigned switch_cycle    = 0;      // 0: thresholds change with tracking
+    unsigned kp_acq          = 3;
+    unsigned kp_track        = 1;
+    unsigned threshold_acq   = 8;
+    unsigned threshold_track = 32;
 };
 
 // ------------------------------------------------------------------------------
@@ -77,6 +93,13 @@ public:
     struct host host();
     Vmodel_top &top() { return *model; }
 
+    void lane_loop(const LaneLoop &loop);
+    void lane_enable(bool on);
+    void lane_release(bool released);
+    bool lane_tracking() const;
+    unsigned fine_code() const;
+    void keep_ck0_rises(std::vector<double> *rises) { ck0_rises = rises; }
+
     void set_record(bool phases, bool margins);
     void set_temperature(double temp_c);
     void set_jitter(double uipp, double hz);
@@ -114,6 +137,8 @@ private:
     bool        last_lock = false;
     unsigned    drops = 0;
     unsigned    rises = 0;
+    std::vector<double> *ck0_rises = nullptr;
+    long long   last_cycle = 0;
 };
 
 #endif

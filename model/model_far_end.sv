@@ -32,10 +32,14 @@ module model_far_end
     logic [8:0]  aggressor1_state;
     logic [14:0] aggressor2_state;
 
-    // fixed patterns of the transistor lane, for the eye scan
+    // fixed patterns of the transistor lane, for the eye scan and the lane replica
     logic        pattern [SOURCES][PATTERN_BITS];
+    logic        lane_patterns;
+
+    import "DPI-C" function int far_end_patterns();
 
     initial begin
+        lane_patterns    = far_end_patterns() != 0;
         ui_s             = params_value("ui_s", 0);
         generated        = 0;
         next_grid_s      = 0.0;
@@ -107,9 +111,15 @@ module model_far_end
             start_time[0][slot] = victim_s;
             start_time[1][slot] = victim_s + aggressor1_ui * ui_s;
             start_time[2][slot] = victim_s + aggressor2_ui * ui_s;
-            level[0][slot] = next_victim() ? 1.0 : -1.0;
-            level[1][slot] = next_aggressor(1) ? 1.0 : -1.0;
-            level[2][slot] = next_aggressor(2) ? 1.0 : -1.0;
+            if (lane_patterns) begin
+                assert (generated < PATTERN_BITS) else model_fault("far end: past the lane's patterns");
+                for (int s = 0; s < SOURCES; s++)
+                    level[s][slot] = pattern_level(s, int'(generated % PATTERN_BITS));
+            end else begin
+                level[0][slot] = next_victim() ? 1.0 : -1.0;
+                level[1][slot] = next_aggressor(1) ? 1.0 : -1.0;
+                level[2][slot] = next_aggressor(2) ? 1.0 : -1.0;
+            end
             assert (generated == 0 || victim_s > start_time[0][int'((generated - 1) % HISTORY)])
                 else model_fault("far end: bit starts out of order");
             generated   = generated + 1;

@@ -24,18 +24,20 @@ module model_ring
 
     real start_s;
     real settle_s;
+    real jump[4];
     real tree_s;
     real quarter_error_s[4];
     real jitter_s;
     real tc_per_c;
     real table_temp_c;
     real prop_units[4];
+    real prop_down_units[4];
     longint unsigned jitter_state;
 
     // ------------------------------------------------------------------------
     // Frequency from the codes
     // ------------------------------------------------------------------------
-    // f = table(band, fine + (pup - pdn) prop_units[kp]) (1 + tc (T - T_table)),
+    // f = table(band, fine + pup up[kp] - pdn down[kp]) (1 + tc (T - T_table)),
     // linear between fine codes and extended by the end step past 0 and 127.
     function automatic real table_hz(input int code_band, input real code_fine);
         int  low;
@@ -48,7 +50,7 @@ module model_ring
     function automatic real target_hz();
         real code_fine;
         real hz;
-        code_fine = real'(fine) + (real'(pup) - real'(pdn)) * prop_units[kp];
+        code_fine = real'(fine) + real'(pup) * prop_units[kp] - real'(pdn) * prop_down_units[kp];
         hz = table_hz(int'(band), code_fine) * (1.0 + tc_per_c * (temp_c - table_temp_c));
         assert (hz > 0.0) else model_fault("ring: frequency not positive");
         return hz;
@@ -57,10 +59,18 @@ module model_ring
     // ------------------------------------------------------------------------
     // Quarter period
     // ------------------------------------------------------------------------
-    // After a code change the frequency settles as
-    // f(s) = f_t + (f_0 - f_t) exp(-s / tau), so a quarter cycle ends where
+    // A code change moves the frequency at once by jump[kp] times the change
+    // of its target f_t, and from there it settles as
+    // f(s) = f_t + (f_0 - f_t) exp(-s / tau). A quarter cycle ends where
     // f_t s + (f_0 - f_t) tau (1 - exp(-s / tau)) = 1/4, found by Newton.
     real now_hz;
+    real goal_hz;
+
+    function automatic void follow(input real target);
+        if (settle_s > 0.0)
+            now_hz = now_hz + jump[kp] * (target - goal_hz);
+        goal_hz = target;
+    endfunction
 
     function automatic real quarter_s(input real goal_hz);
         real s;
@@ -99,6 +109,8 @@ module model_ring
         for (int i = 0; i < 4; i++) begin
             quarter_error_s[i] = params_value("quad_error_s", i);
             prop_units[i]      = params_value("prop_units", i);
+            prop_down_units[i] = params_value("prop_down_units", i);
+            jump[i]            = params_value("ring_jump", i);
         end
         jitter_state = seed_state(seed, 2);
 
@@ -111,6 +123,7 @@ module model_ring
             if (!en)
                 continue;
             now_hz  = target_hz();
+            goal_hz = now_hz;
             node_s  = now_s();
             quarter = 0;
             while (en) begin
@@ -125,7 +138,8 @@ module model_ring
                 endcase
 
                 assert (!(pup && pdn)) else model_fault("ring: pup and pdn both high");
-                step_s = quarter_s(target_hz()) + 0.5 * jitter_s * gaussian(jitter_state);
+                follow(target_hz());
+                step_s = quarter_s(goal_hz) + 0.5 * jitter_s * gaussian(jitter_state);
                 assert (step_s > 0.0) else model_fault("ring: quarter period not positive");
                 node_s       = node_s + step_s;
                 frequency_hz = now_hz;

@@ -23,6 +23,20 @@ module model_top
     input  real             temp_c,
     input  logic [63:0]     seed,
     input  logic [1:0]      record,
+    input  real             data_start_s,
+
+    // transistor lane replica: the lane's loop on held codes, rx_logic kept in reset
+    input  logic            lane_mode,
+    input  logic            lane_en,
+    input  logic            lane_rst_n,
+    input  logic [4:0]      lane_band,
+    input  logic [6:0]      lane_fine,
+    input  logic [11:0]     lane_acq_length,
+    input  logic [11:0]     lane_switch_cycle,
+    input  logic [1:0]      lane_kp_acq,
+    input  logic [1:0]      lane_kp_track,
+    input  logic [7:0]      lane_threshold_acq,
+    input  logic [7:0]      lane_threshold_track,
 
     // observation
     output logic            refclk,
@@ -39,7 +53,8 @@ module model_top
     output real             ring_hz,
     output longint          cycle,
     output longint          decisions,
-    output longint          decision_errors
+    output longint          decision_errors,
+    output logic            lane_tracking
 );
     timeunit 1ns;
     timeprecision 1fs;
@@ -107,7 +122,7 @@ module model_top
         .sj_hz           (sj_hz),
         .aggressor1_ui   (aggressor1_ui),
         .aggressor2_ui   (aggressor2_ui),
-        .start_s         (0.0),
+        .start_s         (data_start_s),
         .seed            (seed),
         .record          (record),
         .q               (q),
@@ -119,6 +134,13 @@ module model_top
     // ------------------------------------------------------------------------
     // Logic
     // ------------------------------------------------------------------------
+    logic       logic_en;
+    logic [4:0] logic_band;
+    logic [6:0] logic_fine;
+    logic       logic_pup;
+    logic       logic_pdn;
+    logic [1:0] logic_kp;
+
     rx_logic logic_top (
         .refclk  (refclk),
         .rst_n   (rst_n),
@@ -130,15 +152,50 @@ module model_top
         .wr      (wr),
         .wdata   (wdata),
         .rdata   (rdata),
-        .en      (en),
-        .band    (band),
-        .fine    (fine),
-        .pup     (pup),
-        .pdn     (pdn),
-        .kp      (kp),
+        .en      (logic_en),
+        .band    (logic_band),
+        .fine    (logic_fine),
+        .pup     (logic_pup),
+        .pdn     (logic_pdn),
+        .kp      (logic_kp),
         .data    (data),
         .lock    (lock),
         .timeout (timeout)
     );
+
+    // ------------------------------------------------------------------------
+    // Transistor lane's loop
+    // ------------------------------------------------------------------------
+    // Its clocks are gated off outside lane mode, so it costs nothing there.
+    logic       lane_pup;
+    logic       lane_pdn;
+    logic [1:0] lane_kp;
+    logic [6:0] lane_loop_fine;
+
+    model_lane_loop lane_loop (
+        .ck156           (ck156 & lane_mode),
+        .ck78            (ck78 & lane_mode),
+        .rst_n           (lane_rst_n),
+        .q               (q),
+        .fine_init       (lane_fine),
+        .acq_length      (lane_acq_length),
+        .switch_cycle    (lane_switch_cycle),
+        .kp_acq          (lane_kp_acq),
+        .kp_track        (lane_kp_track),
+        .threshold_acq   (lane_threshold_acq),
+        .threshold_track (lane_threshold_track),
+        .pup             (lane_pup),
+        .pdn             (lane_pdn),
+        .kp              (lane_kp),
+        .fine            (lane_loop_fine),
+        .tracking        (lane_tracking)
+    );
+
+    assign en   = lane_mode ? lane_en        : logic_en;
+    assign band = lane_mode ? lane_band      : logic_band;
+    assign fine = lane_mode ? lane_loop_fine : logic_fine;
+    assign pup  = lane_mode ? lane_pup       : logic_pup;
+    assign pdn  = lane_mode ? lane_pdn       : logic_pdn;
+    assign kp   = lane_mode ? lane_kp        : logic_kp;
 
 endmodule

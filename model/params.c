@@ -32,10 +32,12 @@ static const struct item_spec SPECS[] = {
     {"ui_s",               NUMBER,   1, 1, 100e-12, 10e-9},
     {"ring_table",         FILENAME, 1, 1, 0, 0},
     {"prop_units",         NUMBER,   4, 1, -64, 64},
+    {"prop_down_units",    NUMBER,   4, 1, -64, 64},
     {"ring_jitter_s",      NUMBER,   1, 1, 0, 20e-12},
     {"ring_tc_per_c",      NUMBER,   1, 1, -0.01, 0.01},
     {"ring_start_s",       NUMBER,   1, 1, 0, 1e-6},
     {"ring_settle_s",      NUMBER,   1, 1, 0, 1e-6},
+    {"ring_jump",          NUMBER,   4, 1, -50, 50},
     {"clk_tree_s",         NUMBER,   1, 1, 0, 5e-9},
     {"quad_error_s",       NUMBER,   4, 1, -100e-12, 100e-12},
     {"div_delay_s",        NUMBER,   3, 1, 0, 5e-9},
@@ -379,6 +381,18 @@ static const struct item *lookup(const char *name, int index)
         abort();
     }
     return &set.items[i];
+}
+
+// A command may set a value of a loaded folder before it builds a lane, for
+// example to run without noise. The value must lie in the item's range.
+int params_set(const char *name, int index, double value)
+{
+    int i = spec_index(name);
+    if (!set.loaded || i < 0 || SPECS[i].kind != NUMBER || !set.items[i].present || index < 0
+        || index >= SPECS[i].count || !isfinite(value) || value < SPECS[i].low || value > SPECS[i].high)
+        return -1;
+    set.items[i].value[index] = value;
+    return 0;
 }
 
 int params_count(const char *name)

@@ -17,6 +17,7 @@ int         params_load(const char *folder, char *error, size_t error_size);
 void        params_free(void);
 int         params_loaded(void);
 
+int         params_set(const char *name, int index, double value);
 int         params_count(const char *name);
 double      params_value(const char *name, int index);
 const char *params_text(const char *name);

@@ -200,33 +200,6 @@ def test_crossings_both_of_a_sine():
     assert np.diff(found) == pytest.approx(np.full(found.size - 1, 0.8e-9), abs=1e-14)
 
 
-def synthetic_halves(tau, step, edge=20e-9, frequency=670e6, stop=30e-9, skew=3e-12):
-    """Crossing times in both directions of a ring whose frequency steps at edge."""
-    time = np.arange(8e-9, stop, 1e-13)
-    elapsed = np.clip(time - edge, 0, None)
-    change = np.where(time > edge, step * (1 - np.exp(-elapsed / tau)), 0.0)
-    phase = np.cumsum(frequency * (1 + change)) * 1e-13 * 2
-    marks = np.arange(np.ceil(phase[0]), np.floor(phase[-1]))
-    crossings = np.interp(marks, phase, time)
-    return crossings + np.where(marks % 2 == 1, skew, 0.0)
-
-
-def test_settle_constant_known_answer():
-    for tau in (0.5e-9, 2e-9):
-        found, step = blocks.settle_constant(synthetic_halves(tau, 0.005), 20e-9, 8e-9)
-        assert found == pytest.approx(tau, rel=0.1)
-        assert step == pytest.approx(0.005, rel=0.05)
-    _, step = blocks.settle_constant(synthetic_halves(1e-9, -0.005), 20e-9, 8e-9)
-    assert step == pytest.approx(-0.005, rel=0.05)
-
-
-def test_settle_constant_needs_a_step_and_crossings():
-    with pytest.raises(blocks.BlockError):
-        blocks.settle_constant(synthetic_halves(1e-9, 0.0), 20e-9, 8e-9)
-    with pytest.raises(blocks.BlockError):
-        blocks.settle_constant(synthetic_halves(1e-9, 0.005)[:10], 20e-9, 8e-9)
-
-
 # ------------------------------------------------------------------------------
 # Ring jitter estimate
 # ------------------------------------------------------------------------------
@@ -333,6 +306,134 @@ def test_corner_from_the_environment(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Proportional steps from synthetic waveforms
+# ------------------------------------------------------------------------------
+UP_PPM = [610, 1830, 3050, 4270]
+DOWN_PPM = [590, 1770, 2950, 4130]
+
+
+def prop_wave(up_ppm, down_ppm, tau, jump=(0, 0, 0, 0), kick_ppm=0.0, frequency=620e6, step=2e-12,
+              stop_at=None):
+    """Ring difference voltage under the proportional deck's edges.
+
+    Each edge jumps by jump[kp] times its step and settles with tau, and each
+    kp change kicks the ring by kick_ppm, which settles too.
+    """
+    _, edges, stop = blocks.prop_schedule()
+    time = np.arange(0, stop + 1e-9, step)
+    rate = np.full(time.size, frequency)
+    for edge, kp, kind in edges:
+        since = np.clip(time - edge, 0, None)
+        decay = np.where(time > edge, np.exp(-since / tau), 0.0)
+        if kind == "kp":
+            rate += kick_ppm * 1e-6 * frequency * decay
+            continue
+        change = {"up": up_ppm[kp], "across": -up_ppm[kp] - down_ppm[kp], "release": down_ppm[kp]}[kind]
+        rate += change * 1e-6 * frequency * (np.where(time > edge, 1.0, 0.0) + (jump[kp] - 1) * decay)
+    difference = 0.5 * np.sin(2 * np.pi * np.cumsum(rate) * step)
+    if stop_at is not None:
+        difference[time > stop_at] = 0.1
+    return time, difference
+
+
+def test_prop_figures_known_answer():
+    time, difference = prop_wave(UP_PPM, DOWN_PPM, 2e-9, jump=(8, 3.5, 2.5, 2), kick_ppm=-16000)
+    found = blocks.prop_figures(time, difference)
+    assert found["prop_up_ppm"] == pytest.approx(UP_PPM, rel=0.005)
+    assert found["prop_down_ppm"] == pytest.approx(DOWN_PPM, rel=0.005)
+    assert found["prop_tau_s"] == pytest.approx(2e-9, rel=0.05)
+    assert found["prop_jump"] == pytest.approx([8, 3.5, 2.5, 2], rel=0.03)
+    assert found["prop_lag_s"] == pytest.approx([-14e-9, -5e-9, -3e-9, -2e-9], rel=0.05)
+    assert np.max(np.abs(found["prop_closure_ppm"])) < 10
+    assert found["prop_hz"] == pytest.approx(620e6, rel=1e-4)
+    # an overshoot of 2.5 steps decays to 10% of the step after tau ln 25, read to a period
+    assert found["prop_settle10_s"] == pytest.approx(2e-9 * math.log(25), abs=1.7e-9)
+
+
+def test_prop_figures_of_a_plain_lag():
+    time, difference = prop_wave(UP_PPM, DOWN_PPM, 3e-9)
+    found = blocks.prop_figures(time, difference)
+    assert found["prop_jump"] == pytest.approx([0, 0, 0, 0], abs=0.03)
+    assert found["prop_lag_s"] == pytest.approx([3e-9] * 4, rel=0.03)
+    assert found["prop_tau_s"] == pytest.approx(3e-9, rel=0.05)
+
+
+def test_prop_figures_keep_the_sign_and_tell_up_from_down():
+    time, difference = prop_wave([-value for value in UP_PPM], DOWN_PPM[::-1], 2e-9, jump=(2, 2, 2, 2))
+    found = blocks.prop_figures(time, difference)
+    assert found["prop_up_ppm"] == pytest.approx([-value for value in UP_PPM], rel=0.005)
+    assert found["prop_down_ppm"] == pytest.approx(DOWN_PPM[::-1], rel=0.005)
+
+
+def test_prop_figures_fail_on_a_stopped_ring():
+    time, difference = prop_wave(UP_PPM, DOWN_PPM, 2e-9, stop_at=150e-9)
+    with pytest.raises(blocks.BlockError):
+        blocks.prop_figures(time, difference)
+
+
+def test_prop_figures_fail_where_an_edge_moves_nothing():
+    time, difference = prop_wave([600, 0, 3000, 4200], DOWN_PPM, 2e-9)
+    with pytest.raises(blocks.BlockError):
+        blocks.prop_figures(time, difference)
+
+
+def test_settling_fit_known_answer_and_bad_crossings():
+    frequency, tau = 625e6, 1.5e-9
+    step = 1e-12
+    time = np.arange(0, 40e-9, step)
+    rate = frequency + np.where(time > 10e-9, 2e6 * (1 + 3 * np.exp(-(time - 10e-9) / tau)), 0.0)
+    halves = blocks.crossings_both(time, np.sin(2 * np.pi * np.cumsum(rate) * step))
+    found = blocks.settling_fit(halves, 10e-9, (14e-9, 40e-9))
+    assert found["hz"] == pytest.approx(627e6, rel=1e-6)
+    assert found["tau_s"] == pytest.approx(tau, rel=0.05)
+    assert found["tail_hz"] == pytest.approx(6e6, rel=0.05)
+    with pytest.raises(blocks.BlockError):
+        blocks.settling_fit(halves[::-1], 10e-9, (14e-9, 40e-9))
+    with pytest.raises(blocks.BlockError):
+        blocks.settling_fit(halves, 10e-9, (39e-9, 40e-9))
+    with pytest.raises(blocks.BlockError):
+        blocks.settling_fit(halves, 10e-9, (8e-9, 40e-9))
+
+
+def test_prop_schedule_runs_every_kp_up_across_and_release():
+    events, edges, stop = blocks.prop_schedule()
+    assert [(kp, kind) for _, kp, kind in edges] == [(kp, kind) for kp in range(4)
+                                                    for kind in (("kp",) if kp else ()) + ("up", "across", "release")]
+    assert all(later[0] - earlier[0] >= min(blocks.PROP_HOLD_S, blocks.PROP_LEAD_S) - 1e-15
+               for earlier, later in zip(edges, edges[1:]))
+    assert stop >= edges[-1][0] + blocks.PROP_HOLD_S
+    # kp only changes while pup and pdn are low
+    for earlier, later in zip(events, events[1:]):
+        if later[3] != earlier[3]:
+            assert earlier[1:3] == (0, 0) and later[1:3] == (0, 0)
+
+
+def test_ring_level_lines_follow_the_top_level(tmp_path, monkeypatch):
+    lines = blocks.ring_level_lines()
+    assert len(lines) == 9
+    ring = [line for line in lines if line.split()[-1] == "ring"][0]
+    assert " pup pdn kp1 kp0 nbias " in ring
+    (tmp_path / "cells").mkdir()
+    text = (blocks.ROOT / "cells" / "hakro_rx.sp").read_text()
+    (tmp_path / "cells" / "hakro_rx.sp").write_text(text.replace("+      pup pdn", "+      pdn pup"))
+    monkeypatch.setattr(blocks, "ROOT", tmp_path)
+    ring = [line for line in blocks.ring_level_lines() if line.split()[-1] == "ring"][0]
+    assert " pdn pup kp1 kp0 nbias " in ring
+    (tmp_path / "cells" / "hakro_rx.sp").write_text(text.replace("xcb90", "* xcb90"))
+    with pytest.raises(blocks.BlockError):
+        blocks.ring_level_lines()
+
+
+def test_run_counts_read_once_each():
+    log = "Transient timepoints = 20314\nTransient iterations = 51102\n"
+    assert blocks.run_counts(log) == {"points": 20314, "iterations": 51102}
+    with pytest.raises(blocks.BlockError):
+        blocks.run_counts("Transient iterations = 51102\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.run_counts(log + log)
+
+
+# ------------------------------------------------------------------------------
 # Receiver timing from synthetic waveforms
 # ------------------------------------------------------------------------------
 def square(phase):
@@ -343,9 +444,7 @@ def square(phase):
 def receiver_waves(quarters, tree=165e-12, divider=(100e-12, 250e-12, 360e-12), deser=3.07e-9):
     step = 1e-12
     time = np.arange(0, blocks.TIMING_STOP_S, step)
-    rate = np.where(time > blocks.TIMING_STEP_S,
-                    625e6 * (1 + 0.005 * (1 - np.exp(-(time - blocks.TIMING_STEP_S) / 0.5e-9))), 625e6)
-    phase = np.cumsum(rate) * step
+    phase = 625e6 * time
 
     def delayed(delay):
         return np.interp(time - delay, time, phase)
@@ -373,8 +472,6 @@ def test_timing_figures_known_answer():
     assert found["div_delay_s"] == pytest.approx([100e-12, 250e-12, 360e-12], abs=2e-12)
     assert found["deser_delay_s"] == pytest.approx(3.07e-9, abs=5e-12)
     assert found["deser_ck0_delay_s"] == pytest.approx(0.12e-9, abs=5e-12)
-    assert found["ring_settle_s"] == pytest.approx(0.5e-9, rel=0.15)
-    assert found["ring_step_ppm"] == pytest.approx(5000, rel=0.05)
     assert found["ring_hz"] == pytest.approx(625e6, rel=1e-3)
     assert found["ring_start_s"] < 0.2e-9
 

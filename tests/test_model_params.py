@@ -15,7 +15,8 @@ FIRST = "# Written by a test"
 def sample():
     values = {
         "corner": "tt", "temp_c": 25.0, "vdd": 1.8, "ui_s": 800e-12, "prop_units": [1, 3, 5, 7],
-        "ring_jitter_s": 2e-12, "ring_tc_per_c": -4.4e-4, "ring_start_s": 0.2e-9, "ring_settle_s": 5e-12,
+        "prop_down_units": [1.02, 3.05, 5.06, 7.04], "ring_jump": [8.0, 3.5, 2.6, 2.2],
+        "ring_jitter_s": 2e-12, "ring_tc_per_c": -4.4e-4, "ring_start_s": 0.2e-9, "ring_settle_s": 2e-9,
         "clk_tree_s": 165e-12, "quad_error_s": [0.0, -1.9e-12, 0.5e-12, -1.8e-12],
         "div_delay_s": [99e-12, 253e-12, 363e-12], "sampler_offset_v": [0.035, 0.035, -0.035, -0.035],
         "sampler_noise_v": 0.4e-3, "sampler_aperture_s": 117e-12, "deser_delay_s": 3.07e-9,

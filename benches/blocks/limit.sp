@@ -27,14 +27,30 @@ cpadp   pad_p   0       200f
 cpadn   pad_n   0       200f
 
 * ------------------------------------------------------------------------------
-* Front end
+* Front end with the receiver's wire loads and four samplers
 * ------------------------------------------------------------------------------
-* The samplers are left off, because the sweep is slow enough that their gate
-* load does not shape the curves.
+* The sampler clocks are held, two low and two high, as in front.sp. Each q
+* carries a deserialiser input and 5 fF of wire.
 xterm   pad_p   pad_n   rx_term
 xbias   iref    nbias   pbias   vgn     vgp     vdd     0       rx_bias
 xamp    pad_p   pad_n   amp_p   amp_n   vgn     vgp     nbias   pbias   vdd  0  rx_amp
 xbuf    amp_p   amp_n   smp_p   smp_n   vdd     0       rx_buf
+@WIRE@
+rcklo   cklo    0       200
+rckhi   vdd     ckhi    200
+.subckt deser_input d vdd vss
+xin     vss     d       vss     vss     sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xip     vdd     d       vdd     vdd     sky130_fd_pr__pfet_01v8  w=0.64  l=0.15  ad=0.1856 as=0.1856 pd=1.86  ps=1.86
+cwire   d       vss     5f
+.ends deser_input
+xs0     smp_p   smp_n   cklo    d0      d0b     vdd     0       sampler
+xs90    smp_p   smp_n   cklo    e0      e0b     vdd     0       sampler
+xs180   smp_p   smp_n   ckhi    d1      d1b     vdd     0       sampler
+xs270   smp_p   smp_n   ckhi    e1      e1b     vdd     0       sampler
+xld0    d0      vdd     0       deser_input
+xle0    e0      vdd     0       deser_input
+xld1    d1      vdd     0       deser_input
+xle1    e1      vdd     0       deser_input
 
 .control
 set num_threads=1

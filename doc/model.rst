@@ -109,13 +109,15 @@ by the chain's small-signal gain G_a G_b and added to x before the limits.
 
 model_ring integrates the frequency
 
-   f = T(band, fine + (pup - pdn) prop_units[kp]) (1 + ring_tc_per_c (T_die - temp_c))
+   f_t = T(band, fine + pup prop_units[kp] - pdn prop_down_units[kp]) (1 + ring_tc_per_c (T_die - temp_c))
 
-where T is the ring table, linear between fine codes and extended past 0 and 127 by the end step. prop_units
-carries its sign, so a proportional segment that slows the ring on pup is modelled as it is and the loop
-diverges. After a code
-change the frequency settles as f_t + (f_0 - f_t) exp(-s / ring_settle_s), and each quarter cycle is solved from
-that curve by Newton's method. Each quarter adds a Gaussian period error of ring_jitter_s / 2, so the period
+where T is the ring table, linear between fine codes and extended past 0 and 127 by the end step. Both unit
+counts carry their sign, so a proportional segment that slows the ring on pup is modelled as it is and the loop
+diverges. When a code changes f_t, the frequency moves at once by ring_jump[kp] times the change and then
+settles as f_t + (f_0 - f_t) exp(-s / ring_settle_s), and each quarter cycle is solved from that curve by
+Newton's method. A jump of 0 is a plain lag, and one above 1 is the overshoot that the ring shows on every pup
+and pdn edge (section 3). The jump of the present kp also acts on a fine code step, which the proportional deck
+does not measure. Each quarter adds a Gaussian period error of ring_jitter_s / 2, so the period
 jitter is ring_jitter_s rms and the phase is a random walk. The sampler clock of phase j rises clk_tree_s plus
 quad_error_s[j] after its ring node. The codes are read at each clock pin edge. The ring starts ring_start_s after
 en rises and stops when en falls. An assertion holds pup and pdn never both high.
@@ -161,10 +163,10 @@ with a message. The names are listed in the table below with the design values o
      - file
      - 520 to 740 MHz
      - period linear in band, 560 ppm a fine code (Architecture 3.3)
-   * - prop_units
-     - 4
+   * - prop_units, prop_down_units
+     - 4 each
      - 1, 3, 5, 7
-     - 1 + 2 kp (Ring Oscillator 1)
+     - 1 + 2 kp (Ring Oscillator 1), for pup and for pdn
    * - ring_jitter_s
      - 1
      - 0.5 ps
@@ -181,6 +183,10 @@ with a message. The names are listed in the table below with the design values o
      - 1
      - 2.4 ns
      - 5.51 ns to 10% of a proportional step (Ring Oscillator 5)
+   * - ring_jump
+     - 4
+     - 0, 0, 0, 0
+     - a plain lag at every kp, design value
    * - clk_tree_s
      - 1
      - 100 ps
@@ -237,6 +243,30 @@ with a message. The names are listed in the table below with the design values o
 model/design_params.py writes the design folder (``make model-params``), and its files say so in their first
 lines. These are design values and estimates, not simulations at a corner. The folder that the model bench uses at
 each corner is written from the block benches.
+
+3.1 Proportional Steps at a Corner
+----------------------------------
+
+The model bench takes prop_units, prop_down_units, ring_settle_s and ring_jump from its own ring deck,
+benches/blocks/prop.sp, at the model's start code (the code nearest half the bit rate, as the timing deck uses).
+The loop tracks near that code, and the step in ppm depends on the DAC's base current and the band's load, so the
+ring_prop bench's band 15 and fine 64 would describe another operating point. The deck holds the ring and its
+eight clock buffers as the receiver's top level instantiates them (the lines are copied from hakro_rx.sp, so a
+slip in how the top level wires pup, pdn or kp reaches the model), rx_bias, and a sampler clock pin load on every
+buffer. For each kp from 0 to 3 it sets kp, waits 12 ns, raises pup, moves from pup to pdn and drops pdn, each
+level held 14 ns. The largest time step is 20 ps.
+
+Each level is fitted from 4 ns after its edge to the next edge as a settled frequency with one decaying tail, on
+the ring's crossings in both directions. The settled levels give the up and down steps of each kp, and the tails
+give ring_settle_s as their median time constant. An edge's lag is how much later its settled phase lies than
+that of an ideal step at the edge. The ring overshoots every pup and pdn edge and then settles, so the lag is
+negative. The model's response (a jump of j times the step that settles with tau) leaves the lag (1 - j) tau, so
+each kp's ring_jump is 1 less its edges' lag over ring_settle_s, with the edges weighted by the square of their
+steps. The bench also prints the time at which the kp = 1 edges that switch one group are within 10% of their
+step (prop_settle_ns), as the ring_prop bench takes it, and the deck's time points, iterations and CPU time.
+
+A kp change alone, with pup and pdn low, kicks the ring by up to 1.6% for a few ns and moves no settled level.
+The model leaves that kick out, so the switch from acquisition to tracking carries no phase step in the model.
 
 4. Noise and Jitter
 ===================
@@ -315,12 +345,18 @@ in the table below.
      - --ppm (300), --seed (1), --phases aggressor phases (8), --settle-us (2), --record-us each phase (8),
        --wander-us (10), --sj-uipp (0.3), --sj-hz (1e6), --limit-us (200), --bathtub FILE, --phases-file FILE
      - lock, ber, log10_ber, ber_bits, ber_bits_all, worst_ppm, worst_aggressor_ui, wander_uipp, wander_bits,
-       wander_sj_uipp, wander_sj_bits, margin_pad_mv, margin_bits, noise_pad_uv, wander_sigma_pad_uv, rj_ui,
+       wander_noise_uipp, wander_noise_bits, wander_sj_uipp, wander_sj_bits, margin_pad_mv, margin_bits,
+       noise_pad_uv, wander_sigma_pad_uv, rj_ui,
        model_decision_errors, prbs_errors_after_lock, lock_held, eye_pad_mv, eye_amp_mv, eye_smp_mv and the same
        with _worst, eye_bits, sim_us, model_faults
    * - bench
      - --seed (1), --only group, --drift-us (1000), --verbose 0 or 1
      - one case_NAME = 1 or 0 a case, drift_searches, cases, failures, unreachable_timeout_flag
+   * - lane
+     - --band, --fine, --stop-ns (all three needed), --enable-ns (1), --reset-ns (24), --data-ns (2),
+       --acq-cycles (25), --switch-cycle (0), --kp-acq (3), --kp-track (1), --threshold-acq (8),
+       --threshold-track (32), --seed (1), --edges FILE (needed)
+     - ck0_rises, tracking_ns, fine_end, sim_us, model_faults
 
 train, lock-sweep and error-rate also take --kp-acq, --kp-track, --threshold-acq, --threshold-track, --acq-length
 and --tolerance, which replace the training code's register values.
@@ -335,10 +371,26 @@ fine step between two codes of the band whose code lies nearest fine 64, so that
 the hand-over error cannot be below half a step. A run that does not lock counts as its whole limit in
 lock_time_us, and after lock each run holds for --hold-us and counts in lock_lost_runs if lock falls.
 
-error-rate trains on PRBS31 at +ppm and again at -ppm. At each offset it measures the sampling phase of every data
-decision for --wander-us without sinusoidal jitter, then turns on the jitter and records every data decision for
---record-us at each aggressor phase k / phases UI, both aggressors together, after --settle-us of settling. Every
-figure is the worse of the two offsets, and the bathtub file belongs to the worst offset and phase.
+error-rate trains on PRBS31 at +ppm and again at -ppm. At each offset it first trains a lane with every simulated
+noise of section 4 at zero and measures the sampling phase of every data decision for --wander-us after
+--settle-us (wander_uipp). It then trains a second lane with the folder's noise, measures the same again
+(wander_noise_uipp), turns on the sinusoidal jitter and records every data decision for --record-us at each
+aggressor phase k / phases UI, both aggressors together, after --settle-us of settling. Every figure is the worse
+of the two offsets, and the bathtub file belongs to the worst offset and phase.
+
+lane is the model's replica of the transistor lane. rx_logic stays in reset, and the lane's own loop wrapper
+(model/model_lane_loop.sv around rx_loop) drives the ring from the held band and fine codes, as
+benches/cosim/lane_loop.sv does in ngspice. The ring is enabled at --enable-ns, the loop's reset is released at
+--reset-ns, and the far end leaves its balanced start at --data-ns with the lane's own PRBS7 and aggressor patterns
+from their seeds, aligned and at 0 ppm, with no sinusoidal jitter. The loop runs --acq-cycles ck156 cycles of
+acquisition. Both integral thresholds change from --threshold-acq to --threshold-track at --switch-cycle, counted
+as rx_loop_filter counts its acquisition cycles (the first ck156 rise after the loop's reset synchroniser releases
+is cycle 1), or with tracking when it is 0. The ring's jitter, the samplers' and front end's noise and the sampler
+offsets are set to zero, because ngspice adds no noise in a transient run and the lane's samplers hold no
+mismatch. The time of every ck0 rise at the 0 degree sampler's clock pin goes to the edges file, and
+hakro.model_bench.lane_wander reads it back and gives the peak-to-peak wander of those rises against the far
+end's bit grid (data start plus k UI) over a window, in UI, with the number of rises it spans. The divider starts
+from the state set by the seed, which need not be the transistor divider's.
 
 5.3 Training
 ------------
@@ -390,9 +442,12 @@ Gaussian tails carry what a run of some ten thousand bits cannot show. The resul
 those figures, and the number of decisions behind it is printed beside it (ber_bits). Rates below 1e-300 are
 printed as 1e-300, and log10_ber gives the exponent. The sums are kept as logarithms, so no term underflows.
 
-wander_uipp is the peak-to-peak sampling phase of the data decisions in tracking, measured from the victim pulse's
-peak at the decision node. It counts the whole delay from sample to DAC, because the deserialiser, the logic's
-registers and the ring's settling are all in the loop. margin_pad_mv is the smallest pad-referred margin at the
+wander_uipp is the peak-to-peak sampling phase of the data decisions in tracking without sinusoidal jitter and
+without noise, measured from the victim pulse's peak at the decision node. It is the loop's limit cycle over the
+whole delay from sample to DAC, because the deserialiser, the logic's registers and the ring's response are all
+in the loop, and it is the figure that the project's wander row holds. The timing budget of the Architecture
+(section 3.2) counts the random jitter apart from the limit cycle. wander_noise_uipp is the same with the
+folder's ring jitter, sampler noise and front-end noise, and wander_sj_uipp adds the sinusoidal jitter to that. margin_pad_mv is the smallest pad-referred margin at the
 loop's sampling instants, with the simulated wander and without noise, over every recorded decision.
 
 The eye heights follow the lane's eye measurement (hakro/eye.py): the lane's PRBS7 and aggressor patterns at the

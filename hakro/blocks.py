@@ -28,9 +28,12 @@ PULSE_LEAD_BITS = 3
 PROP_ENABLE_S = 1e-9
 PROP_EDGE_S = 50e-12
 PROP_FIRST_S = 24e-9         # first kp block
-PROP_LEAD_S = 12e-9          # a kp change alone kicks the ring by up to 1.6%
+# A kp change alone kicks the ring by up to 1.8% and, at ss, still reads
+# 0.17 MHz off 11 ns later, so it is given longer and fitted later.
+PROP_LEAD_S = 20e-9
 PROP_HOLD_S = 14e-9          # each proportional level
 PROP_SKIP_S = 4e-9           # each level fitted from here after its edge
+PROP_KP_SKIP_S = 8e-9
 PROP_FIT_FROM_S = 12e-9
 PROP_TAUS_S = np.geomspace(0.2e-9, 20e-9, 160)
 # Against 10 ps at tt, a 20 ps step moved the steps by 1.3% at kp = 0 and
@@ -816,8 +819,8 @@ def prop_figures(time_s, difference):
     if halves.size == 0 or halves[-1] < stop_s - PROP_HOLD_S / 2:
         raise BlockError("the ring stopped before the end of the proportional deck")
     ends = [edge[0] for edge in edges[1:]] + [stop_s]
-    levels = [settling_fit(halves, edge[0], (edge[0] + PROP_SKIP_S, end), PROP_TAUS_S)
-              for edge, end in zip(edges, ends)]
+    levels = [settling_fit(halves, edge[0], (edge[0] + (PROP_KP_SKIP_S if edge[2] == "kp" else PROP_SKIP_S), end),
+                           PROP_TAUS_S) for edge, end in zip(edges, ends)]
     first = settling_fit(halves, PROP_ENABLE_S, (PROP_FIT_FROM_S, edges[0][0]), PROP_TAUS_S)
     rising = ring_table.rising_crossings(time_s, difference)
     periods = np.diff(rising)

@@ -86,7 +86,7 @@ x_amp, which only the amplifier eye reads, takes its own response from the pads,
 the shelf being applied as k x - (k - 1) x filtered by the pole w_p, with k = w_p / w_z. The bench model fits
 w_z, w_p and w_a to the node's log magnitude from mid band to four times the Nyquist frequency. The node's gain also
 rises once the buffer clips (the limit fit's large-signal G_a is 1.3 to 1.4 times the small-signal one), which the
-model leaves out, so the amplifier eye stays below the transistor lane's (section 9).
+model leaves out, so the amplifier eye stays below the transistor lane's (section 10).
 
 The coupling zero removes the low-passed pad level w from the amplifier input. The corner lies far below the bit
 rate, so w moves once a bit as
@@ -116,7 +116,7 @@ counts carry their sign, so a proportional segment that slows the ring on pup is
 diverges. When a code changes f_t, the frequency moves at once by ring_jump[kp] times the change and then
 settles as f_t + (f_0 - f_t) exp(-s / ring_settle_s), and each quarter cycle is solved from that curve by
 Newton's method. A jump of 0 is a plain lag, and one above 1 is the overshoot that the ring shows on every pup
-and pdn edge (section 3). The jump of the present kp also acts on a fine code step, which the proportional deck
+and pdn edge (section 3.1). The jump of the present kp also acts on a fine code step, which the proportional deck
 does not measure. Each quarter adds a Gaussian period error of ring_jitter_s / 2, so the period
 jitter is ring_jitter_s rms and the phase is a random walk. The sampler clock of phase j rises clk_tree_s plus
 quad_error_s[j] after its ring node. The codes are read at each clock pin edge. The ring starts ring_start_s after
@@ -253,11 +253,12 @@ The loop tracks near that code, and the step in ppm depends on the DAC's base cu
 ring_prop bench's band 15 and fine 64 would describe another operating point. The deck holds the ring and its
 eight clock buffers as the receiver's top level instantiates them (the lines are copied from hakro_rx.sp, so a
 slip in how the top level wires pup, pdn or kp reaches the model), rx_bias, and a sampler clock pin load on every
-buffer. For each kp from 0 to 3 it sets kp, waits 12 ns, raises pup, moves from pup to pdn and drops pdn, each
-level held 14 ns. The largest time step is 20 ps.
+buffer. For each kp from 0 to 3 it sets kp, waits 20 ns, raises pup, moves from pup to pdn and drops pdn, each
+level held 14 ns. The largest time step is 20 ps, which moved the steps by under 1.3% and the lags by under 2%
+against 10 ps at tt.
 
-Each level is fitted from 4 ns after its edge to the next edge as a settled frequency with one decaying tail, on
-the ring's crossings in both directions. The settled levels give the up and down steps of each kp, and the tails
+Each level is fitted from 4 ns after its edge (8 ns after a kp change) to the next edge as a settled frequency
+with one decaying tail, on the ring's crossings in both directions. The settled levels give the up and down steps of each kp, and the tails
 give ring_settle_s as their median time constant. An edge's lag is how much later its settled phase lies than
 that of an ideal step at the edge. The ring overshoots every pup and pdn edge and then settles, so the lag is
 negative. The model's response (a jump of j times the step that settles with tau) leaves the lag (1 - j) tau, so
@@ -265,8 +266,9 @@ each kp's ring_jump is 1 less its edges' lag over ring_settle_s, with the edges 
 steps. The bench also prints the time at which the kp = 1 edges that switch one group are within 10% of their
 step (prop_settle_ns), as the ring_prop bench takes it, and the deck's time points, iterations and CPU time.
 
-A kp change alone, with pup and pdn low, kicks the ring by up to 1.6% for a few ns and moves no settled level.
-The model leaves that kick out, so the switch from acquisition to tracking carries no phase step in the model.
+A kp change alone, with pup and pdn low, kicks the ring by up to 1.8% (tt, kp 1 to 2) for a few ns and moves no
+settled level. The model leaves that kick out, so the switch from acquisition to tracking carries no phase step
+in the model.
 
 4. Noise and Jitter
 ===================
@@ -503,8 +505,8 @@ than a die warms, and moves the ring by about 14% at fixed codes.
 8. Results at the Design Values
 ===============================
 
-The table gives the figures printed on tests/cases/model_typical. Every figure is from the model, with the logic's
-RTL, none from a schematic.
+The table gives the figures printed on tests/cases/model_typical by lock-sweep, error-rate and bench at seed 1.
+Every figure is from the model, with the logic's RTL, none from a schematic.
 
 .. list-table::
    :header-rows: 1
@@ -514,44 +516,46 @@ RTL, none from a schematic.
      - Value
      - Command and bits behind it
    * - lock_time_us (worst of 64 runs)
-     - 39.25 us
+     - 39.80 us
      - lock-sweep, 0 runs unlocked, 0 losing lock
    * - handover_error_steps (worst)
      - 0.50
      - lock-sweep, reference half a step off a code
    * - ber (estimate)
-     - 5.3e-173
-     - error-rate, 9997 decisions at -300 ppm and aggressors at 0.5 UI, 160000 in all
-   * - wander_uipp, no sinusoidal jitter
-     - 0.148 UIpp
+     - 1.9e-170
+     - error-rate, 9997 decisions at -300 ppm and aggressors at 0.375 UI, 160001 in all
+   * - wander_uipp, no sinusoidal jitter, no noise
+     - 0.130 UIpp
+     - error-rate, 12504 decisions
+   * - wander_noise_uipp, no sinusoidal jitter
+     - 0.138 UIpp
      - error-rate, 12504 decisions
    * - wander_sj_uipp, 0.3 UIpp at 1 MHz
-     - 0.174 UIpp
+     - 0.167 UIpp
      - error-rate, 10000 decisions a phase
    * - margin_pad_mv
-     - 60.2 mV
-     - error-rate, 160000 decisions
+     - 60.8 mV
+     - error-rate, 160001 decisions
    * - pad-referred noise, wander rms
-     - 145 uV, 2.06 mV
+     - 162 uV, 2.06 mV
      -
    * - eye height, pads / amplifier / sampler inputs, aligned
-     - 206 / 504 / 1938 mV
+     - 206 / 513 / 1938 mV
      - error-rate, 2000 bits
    * - the same at the worst aggressor phase
-     - 190 / 458 / 1786 mV
+     - 199 / 489 / 1843 mV
      - error-rate, 2000 bits
    * - logic bench
      - 0 failures of 335, flag 1
      - bench
 
 doc/img/training_tt.png shows a training trace from band 0 at +300 ppm and doc/img/bathtub_tt.png the bathtub of
-the error-rate run, both made by ``make model-plots``. The lock sweep took 36 CPU s, the error-rate run 28 CPU s and
-the logic bench 3.6 CPU minutes after a build of about 1 CPU minute.
+the error-rate run, both made by ``make model-plots`` at an earlier revision. The lock sweep took 22 CPU s, the
+error-rate run 22 CPU s and the logic bench about 2 CPU minutes after a build of about 1 CPU minute.
 
-The sampling-phase wander of 0.148 UIpp exceeds the 0.08 UIpp of the project's row. With no noise and no ring
-jitter it is 0.145 UIpp, so it is the bang-bang limit cycle of the proportional path. The runs in the next table
-(error-rate with --phases 2) show how it moves. The runs marked as a copy changed the RTL or the folder in a scratch
-copy only.
+The wander of 0.130 UIpp without noise exceeds the 0.08 UIpp of the project's row. The runs in the next table
+(error-rate with --phases 2) were made at an earlier revision, when wander_uipp still held the folder's noise, and
+show how it moves. The runs marked as a copy changed the RTL or the folder in a scratch copy only.
 
 .. list-table::
    :header-rows: 1
@@ -576,8 +580,124 @@ copy only.
      - 0.099
      - 0.135
 
-9. Limitations
-==============
+9. Results at the Corners
+=========================
+
+The model bench (``signoff sim signoff/hakro_rx.toml model --corner CORNER``) measured the blocks at tt, ss and
+ff on the extracted ring, wrote each corner's folder and ran the model on it. The proportional deck gave the steps
+and response in the next table, beside the ring_prop bench (``signoff sim signoff/hakro_rx.toml ring_prop
+--corner CORNER``, band 15 fine 64, kp = 1 up), run apart at the same corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - start code (band, fine)
+     - 16, 59
+     - 8, 56
+     - 28, 63
+   * - pup step, kp = 0, 1, 2, 3 (ppm)
+     - 626, 1818, 3028, 4237
+     - 572, 1764, 2950, 4122
+     - 621, 1857, 3088, 4324
+   * - pdn step, kp = 0, 1, 2, 3 (ppm)
+     - 604, 1807, 3066, 4292
+     - 598, 1774, 2932, 4123
+     - 636, 1865, 3096, 4348
+   * - ring_prop, kp = 1 (ppm)
+     - 1826
+     - 1774
+     - 1813
+   * - ring_settle_s, the tails' time constant
+     - 2.03 ns
+     - 2.21 ns
+     - 1.71 ns
+   * - lag of the kp = 1 edges
+     - -4.99 ns
+     - -3.60 ns
+     - -5.82 ns
+   * - ring_jump, kp = 0, 1, 2, 3
+     - 7.75, 3.46, 2.50, 2.12
+     - 6.17, 2.62, 1.95, 1.65
+     - 10.40, 4.41, 3.24, 2.71
+   * - 10% settling of the kp = 1 edges (prop_settle_ns)
+     - 8.33 ns
+     - 9.08 ns
+     - 7.55 ns
+   * - ring_prop's 10% settling, kp = 1
+     - 9.17 ns
+     - 10.35 ns
+     - 7.80 ns
+   * - deck time points, Newton iterations
+     - 15982, 64359
+     - 13736, 56165
+     - 17326, 74057
+   * - deck CPU time
+     - 165 s
+     - 103 s
+     - 143 s
+
+The timing deck's fit that the folder used before (one kp = 3 pup edge 16.5 ns after enable, shared over kp as
+1 : 3 : 5 : 7) gave 6773 ppm at kp = 3 at tt, 2903 ppm for kp = 1, and a settling of 2.6 ps. The deck's CPU times
+were taken on a machine with six to seven runs at once on eight cores, where the ring_prop bench took 42 to 65
+CPU s for its 90 ns (5075 to 6922 saved points).
+
+The model's figures at the corners are listed in the next table, each from the bench at seed 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - wander_uipp, no noise (row 0.08 UIpp)
+     - 0.149
+     - 0.127
+     - 0.157
+   * - wander_noise_uipp, ring jitter estimate and noise
+     - 0.204
+     - 0.198
+     - 0.229
+   * - wander_sj_uipp, 0.3 UIpp at 1 MHz (row 0.20 UIpp)
+     - 0.242
+     - 0.213
+     - 0.320
+   * - ring_jitter_ps, estimate
+     - 4.91
+     - 4.04
+     - 5.77
+   * - lock_time_us, worst of 64
+     - 39.82
+     - 39.84
+     - 39.78
+   * - ber (estimate), decisions behind it
+     - 7.5e-258, 9997
+     - 9.6e-276, 9997
+     - 7.9e-141, 9997
+   * - model bench CPU time, ring table read back
+     - 308 s
+     - 241 s
+     - 318 s
+
+The ring tables of these runs were read back from build/ring_table, where the runs before them had measured them
+(880, 610 and 1185 CPU s). The wander rows stay unmet. Their analysis and the attempts to meet them are in the
+Phase Loop document (section 8.4).
+
+The lane command gives the replica of the transistor lane on the same folders, at the codes that training found
+(tt 16 and 58, ss 8 and 55, ff 28 and 63), with the lane's timeline (ring enabled at 1 ns, loop released at 24 ns,
+data from 2 ns, 25 cycles of acquisition). Over 256 ns of tracking from 230 ns (160 ck0 rises) its clock wanders
+0.091, 0.086 and 0.091 UIpp against the far end's bit grid, and over 2 us from 230 ns (1250 rises) 0.122, 0.110
+and 0.136 UIpp. The longer the window, the wider the wander, so the row's 10 us at +300 and -300 ppm reads more
+than a lane's 256 ns.
+
+10. Limitations
+===============
 
 Both poles act before both limits, so a limited waveform is filtered as if it were linear, and the limits keep the
 sign of every decision. The aperture is a centred average of the linear signal. The aggressors share the victim's

@@ -120,19 +120,31 @@ def failures(log):
 
 def run_deck(text, folder, name):
     """Write and run one deck in batch mode, and return its log."""
+    return run_deck_timed(text, folder, name)[0]
+
+
+def run_deck_timed(text, folder, name):
+    """Write and run one deck in batch mode, and return its log and its own CPU seconds.
+
+    The CPU time is that of this ngspice process alone, so runs of other
+    threads of the bench do not add to it.
+    """
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise BlockError("ngspice is not on PATH")
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(text)
-    done = subprocess.run([ngspice, "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
+    with open(folder / f"{name}.log", "w+") as out:
+        process = subprocess.Popen([ngspice, "-b", f"{name}.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        _, status, used = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        log = out.read()
     bad = failures(log)
-    if done.returncode != 0 or bad:
-        raise BlockError(f"ngspice failed on {folder / name}.sp (exit {done.returncode}): {' | '.join(bad[:3])}")
-    return log
+    if process.returncode != 0 or bad:
+        raise BlockError(f"ngspice failed on {folder / name}.sp (exit {process.returncode}): {' | '.join(bad[:3])}")
+    return log, used.ru_utime + used.ru_stime
 
 
 _FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
@@ -867,12 +879,13 @@ def prop_figures(time_s, difference):
 
 
 def measure_prop(corner, folder, band, fine):
-    log = run_deck(prop_deck(corner, band, fine), folder, "prop")
+    log, cpu_s = run_deck_timed(prop_deck(corner, band, fine), folder, "prop")
     data = read_wrdata(pathlib.Path(folder) / "prop.txt", 2)
     found = prop_figures(data[:, 0], data[:, 1])
     counts = run_counts(log)
     found["prop_points"] = counts["points"]
     found["prop_iterations"] = counts["iterations"]
+    found["prop_cpu_s"] = cpu_s
     return found
 
 

@@ -33,11 +33,6 @@ def emit(name, value):
     print(f"{name} = {value + 0.0:.6g}", flush=True)
 
 
-def cpu_children():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
-
-
 def cpu_seconds():
     return sum(used.ru_utime + used.ru_stime
                for used in (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
@@ -70,9 +65,7 @@ def measure(corner, folder, rate_bps, channel):
         timing = blocks.measure_timing(corner, folder / "timing", rate_bps, band, fine)
         noise = blocks.measure_dac_noise(corner, folder / "dac", fine, timing["ring_vtop_v"])
         temperature = blocks.measure_ring_temperature(corner, folder / "ring_temp", band, fine)
-        before = cpu_children()
         prop = blocks.measure_prop(corner, folder / "prop", band, fine)
-        prop["prop_cpu_s"] = cpu_children() - before
         return {"table": table, "start_band": band, "start_fine": fine,
                 **timing, **noise, **temperature, **prop}
 

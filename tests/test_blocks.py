@@ -424,6 +424,29 @@ def test_ring_level_lines_follow_the_top_level(tmp_path, monkeypatch):
         blocks.ring_level_lines()
 
 
+RC_DECK = """* RC step for the deck runner
+v1  in   0  pwl(0 0 1n 1)
+r1  in   out  1k
+c1  out  0    1p
+.control
+set num_threads=1
+tran 1p 5n 0 10p
+rusage traniter tranpoints
+quit
+.endc
+.end
+"""
+
+
+def test_run_deck_timed_gives_the_log_and_its_own_cpu(tmp_path):
+    log, cpu_s = blocks.run_deck_timed(RC_DECK, tmp_path, "rc")
+    assert blocks.run_counts(log)["points"] > 100
+    assert 0 <= cpu_s < 30
+    assert (tmp_path / "rc.log").read_text() == log
+    with pytest.raises(blocks.BlockError):
+        blocks.run_deck_timed(RC_DECK.replace("r1  in   out  1k", "r1  in   out  xyz"), tmp_path, "bad")
+
+
 def test_run_counts_read_once_each():
     log = "Transient timepoints = 20314\nTransient iterations = 51102\n"
     assert blocks.run_counts(log) == {"points": 20314, "iterations": 51102}

@@ -303,18 +303,25 @@ the model's design values (tests/cases/model_typical) and for the circuit at tt.
      - 0.10 ns
      - 0.14 ns
      - model quarter grid, cosim copy at tt
-   * - ring supply-node settling
+   * - the ring's response to a kp = 1 edge, as a lag
      - 2.40 ns
-     - 2.40 ns
-     - ring_settle_s (Ring Oscillator 5)
+     - -4.99 ns
+     - ring_settle_s (Ring Oscillator 5) for the model, prop_lag_ns_kp1 of the model bench at tt for the circuit
    * - D
      - 1.94 cycles
-     - 1.94 cycles
-     - 12.4 ns over 6.4 ns
+     - 0.79 cycles
+     - the sum over 6.4 ns
 
 With the decision on the second ck156 rise, as before this change, D was 2.44 cycles, and on the first rise it
 would be 1.44. At the tracking step of 3 fine steps (1680 ppm, 0.0134 UI a cycle) the limit cycle is 0.066 UIpp,
 against 0.079 and 0.052.
+
+The circuit's ring overshoots every pup and pdn edge and then settles with about 2 ns (Lane Model, section 3.1),
+so its settled phase leads that of an ideal step and the lag is negative. The overshoot acts as a phase kick at
+each edge, not as a faster loop. On the model bench's folder at tt (error-rate, seed 1) the wander without noise
+was 0.149 UIpp with the measured jump, 0.141 UIpp with a jump of 1 (an ideal step) and 0.135 UIpp with a plain lag
+of 2.03 ns (copies of the folder), so D with this term does not predict the wander. The circuit's D without the
+ring's term is 1.57 cycles.
 
 8.3 Sampling-Phase Wander
 -------------------------
@@ -419,3 +426,132 @@ UIpp, and 0.093 UIpp at 0 ppm (seed 1). A trace of the votes in a copy of the mo
 and late over about 0.06 UI around the lock point, and no vote in about 16% of half-words. The zero crossings of
 random data on the design pulse, through the amplifier and buffer poles, spread over 0.098 UIpp (computed apart
 from the model).
+
+8.4 Wander on the Corrected Model
+---------------------------------
+
+The model now takes each kp's pup and pdn steps, the ring's overshoot and its settling from its own proportional
+deck at each corner (Lane Model, section 3.1). The kp = 1 step is 1764 to 1857 ppm, within 2.4% of the ring_prop
+bench, where the folder before held 2554 to 3079 ppm. wander_uipp is now taken without noise, as the limit cycle
+of the Architecture's timing budget (section 3.2), and wander_noise_uipp gives the same with the ring's jitter
+estimate of 4.0 to 5.8 ps rms. The rows stay unmet on the bench's runs at the three corners, as the next table
+shows. Every figure is from the model with the logic's RTL and the corner's measured blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure (UIpp)
+     - tt
+     - ss
+     - ff
+   * - wander_uipp, no noise (row 0.08)
+     - 0.149
+     - 0.127
+     - 0.157
+   * - wander_noise_uipp
+     - 0.204
+     - 0.198
+     - 0.229
+   * - wander_sj_uipp (row 0.20)
+     - 0.242
+     - 0.213
+     - 0.320
+
+Three attempts were made on the corners' folders of those runs, each at seeds 1, 2 and 3 with the error-rate
+command's defaults (eight aggressor phases, 10 us of wander and 8 us a phase at +300 and -300 ppm). The next table
+gives the mean of the three seeds, with the worst in brackets where the row's limit lies between the two.
+
+1. Gains and thresholds that the DAC and the LOOP register offer: kp_track 0 to 3 with threshold_track 8 to 128
+   at tt, and the best of them at ss and ff.
+2. The filtered DAC reference of design notes 1.50, as ring_jitter_s with the DAC's part scaled by the filtered
+   noise at 1 MHz (0.47, 0.41 and 0.54 nA/rtHz at tt, ss and ff) over the corner's own (1.27, 1.10 and
+   1.45 nA/rtHz). The ring's jitter estimate falls to 1.8, 1.5 and 2.1 ps rms.
+3. A loop change the DAC allows: pup and pdn driven only in the half cycle after the ck156 fall that registers
+   them (a copy of rx_loop_filter.sv), which halves the mean step of every kp and moves its centroid 1.6 ns
+   sooner. As a model study of the next ring, kp = 1 was also scaled to 1000 and 1250 ppm in copies of the
+   folders.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Setting: wander_uipp, wander_sj_uipp
+     - tt
+     - ss
+     - ff
+   * - kp_track 1, threshold 32 (reset values)
+     - 0.143, 0.247
+     - 0.139, 0.218
+     - 0.159, 0.303
+   * - kp_track 0, threshold 16
+     - 0.101, 1.00
+     - 0.100, 1.00
+     - 0.110, 1.00
+   * - kp_track 0, threshold 128
+     - 0.066, 1.00
+     - 0.100, 1.00
+     - 0.112, 1.00
+   * - kp_track 1, threshold 128
+     - 0.141, 0.239
+     - 0.137, 0.208
+     - 0.150, 0.263
+   * - kp_track 2, threshold 32
+     - 0.197, 0.275
+     - 0.197, 0.249
+     - 0.212, 0.290
+   * - filtered reference, kp_track 0, threshold 128
+     - 0.066, 1.00
+     - 0.100, 0.455
+     - 0.112, 0.482
+   * - filtered reference, kp_track 1, threshold 32
+     - 0.143, 0.186
+     - 0.139, 0.175
+     - 0.159, 0.207
+   * - filtered reference, kp_track 1, threshold 128
+     - 0.141, 0.180
+     - 0.137, 0.169
+     - 0.150, 0.199 (0.216)
+   * - half-cycle pulses, kp_track 1
+     - 0.104, 1.00
+     - 0.097, 0.72
+     - 0.110, 1.00
+   * - half-cycle pulses, kp_track 1, filtered reference
+     - 0.104, 0.420
+     - 0.097, 0.325
+     - 0.110, 0.397
+   * - half-cycle pulses, kp_track 2
+     - 0.119, 0.275
+     - 0.116, 0.238
+     - 0.128, 0.345
+   * - half-cycle pulses, kp_track 2, filtered reference
+     - 0.119, 0.160
+     - 0.116, 0.161
+     - 0.128, 0.193 (0.202)
+   * - kp = 1 at 1000 ppm, filtered reference
+     - 0.103, 0.320
+     - 0.100, 0.198
+     - 0.110, 0.338
+   * - kp = 1 at 1250 ppm, filtered reference
+     - 0.117, 0.161
+     - 0.109, 0.164
+     - 0.125, 0.208
+
+The full sweep at tt (seed 1) gave wander_uipp from 0.064 to 0.130 at kp_track 0, 0.142 to 0.149 at 1, 0.192 to
+0.199 at 2 and 0.247 to 0.260 at 3. At kp_track 0 the loop slips bits under the jitter at every threshold
+(wander_sj_uipp 1.00, log10_ber about -1), so its one figure below the row, 0.064 to 0.067 UIpp at tt with
+threshold 128, comes with a lane that cannot carry jittered data, and at ss and ff the same setting gives 0.100
+and 0.112 UIpp.
+
+No usable setting brings wander_uipp to 0.08 UIpp. Where it falls to about 0.10 UIpp (a mean step of 600 to
+1000 ppm), the jitter row fails at tt and ff, because the loop then follows the 754 ppm slope of the 1 MHz
+jitter with too little to spare (wander_sj_uipp 0.32 to 1.00). With the step halved the limit cycle
+(2D + 1) 8 Kp should fall by half, but the wander falls only from 0.14 to 0.10 UIpp. The rest comes from the
+votes near the lock point, which the zero crossings of random data through the channel and the front end spread
+over about 0.1 UIpp (section 8.3), and from the longest excursion of 10 us at +300 and -300 ppm, against the
+replica's 0.09 UIpp over 256 ns (Lane Model, section 9). The jitter row is met at tt and ss on the filtered
+reference, at 0.16 to 0.19 UIpp on every seed, and at ff it reaches 0.199 on the mean but 0.216 at the worst
+seed. With half-cycle pulses at kp_track 2 on the filtered reference it reaches 0.16 to 0.19 UIpp on the mean
+and 0.202 at the worst ff seed, while wander_uipp is 0.116 to 0.128. Both rows therefore rest on the ring's
+redesign: the jitter row on a quieter DAC reference, and the wander row on more than the tracking step, which on
+the model cannot take the limit cycle with this detector and delay below about 0.10 UIpp.

@@ -25,20 +25,23 @@ BOXCAR_SHARE = 0.8           # share of a boxcar between its 10% and 90% points
 PULSE_STEPS_PER_UI = 32
 PULSE_UI = 12
 PULSE_LEAD_BITS = 3
+
+# proportional deck
 PROP_ENABLE_S = 1e-9
 PROP_EDGE_S = 50e-12
 PROP_FIRST_S = 24e-9         # first kp block
-# A kp change alone kicks the ring by up to 1.8% and, at ss, still reads
-# 0.17 MHz off 11 ns later, so it is given longer and fitted later.
-PROP_LEAD_S = 20e-9
 PROP_HOLD_S = 14e-9          # each proportional level
 PROP_SKIP_S = 4e-9           # each level fitted from here after its edge
-PROP_KP_SKIP_S = 8e-9
-PROP_FIT_FROM_S = 12e-9
+PROP_FIT_FROM_S = 12e-9      # level before the first block
 PROP_TAUS_S = np.geomspace(0.2e-9, 20e-9, 160)
+# A kp change alone kicks the ring by up to 1.8% and at ss still reads 0.17 MHz
+# off 11 ns later, so it is given longer and its level is fitted later.
+PROP_LEAD_S = 20e-9
+PROP_KP_SKIP_S = 8e-9
 # Against 10 ps at tt, a 20 ps step moved the steps by 1.3% at kp = 0 and
 # under 0.6% at the others, and the lags by under 2%, for 58% of the points.
 PROP_STEP_S = 20e-12         # largest time step
+
 TIMING_STOP_S = 24e-9
 TIMING_WINDOW_S = (5e-9, 17e-9)
 TEMP_STEP_C = 5.0
@@ -804,9 +807,8 @@ def settling_fit(half_periods_s, edge_s, window_s, taus_s=None):
     count = inside.astype(float)
     since = times[inside] - edge_s
     odd = inside % 2
-    taus_s = np.geomspace(0.2e-9, 20e-9, 160) if taus_s is None else np.asarray(taus_s, dtype=float)
     best = None
-    for tau in taus_s:
+    for tau in PROP_TAUS_S if taus_s is None else np.asarray(taus_s, dtype=float):
         design = np.column_stack([np.ones(inside.size), 2 * since, -2 * tau * np.exp(-since / tau), odd])
         solution, *_ = np.linalg.lstsq(design, count, rcond=None)
         residual = float(np.sum((design @ solution - count) ** 2))
@@ -831,13 +833,13 @@ def prop_figures(time_s, difference):
     if halves.size == 0 or halves[-1] < stop_s - PROP_HOLD_S / 2:
         raise BlockError("the ring stopped before the end of the proportional deck")
     ends = [edge[0] for edge in edges[1:]] + [stop_s]
-    levels = [settling_fit(halves, edge[0], (edge[0] + (PROP_KP_SKIP_S if edge[2] == "kp" else PROP_SKIP_S), end),
-                           PROP_TAUS_S) for edge, end in zip(edges, ends)]
-    first = settling_fit(halves, PROP_ENABLE_S, (PROP_FIT_FROM_S, edges[0][0]), PROP_TAUS_S)
+    levels = [settling_fit(halves, edge[0], (edge[0] + (PROP_KP_SKIP_S if edge[2] == "kp" else PROP_SKIP_S), end))
+              for edge, end in zip(edges, ends)]
+    first = settling_fit(halves, PROP_ENABLE_S, (PROP_FIT_FROM_S, edges[0][0]))
     rising = ring_table.rising_crossings(time_s, difference)
     periods = np.diff(rising)
 
-    up, down, closure, jumps, lags, taus, settle = [], [], [], [], [], [], []
+    up, down, closure, lags, taus, settle = [], [], [], [], [], []
     for kp in range(4):
         rise = [index for index, edge in enumerate(edges) if edge[1:] == (kp, "up")][0]
         low = levels[rise - 1]["hz"] if rise else first["hz"]
@@ -865,7 +867,7 @@ def prop_figures(time_s, difference):
             if kp == 1 and edges[index][2] != "across":
                 after = (rising[1:] > edge) & (rising[1:] <= ends[index])
                 moving = np.abs(1 / periods[after] - level["hz"]) > 0.1 * abs(change)
-                if moving[-1]:
+                if moving.size == 0 or moving[-1]:
                     raise BlockError(f"the {edges[index][2]} edge of kp = 1 is not within 10% before the next")
                 settle.append(float(rising[1:][after][moving].max() - edge) if np.any(moving) else 0.0)
         lags.append(lag / weight)

@@ -330,10 +330,9 @@ void silence_noise()
 // Transistor lane replica
 // ------------------------------------------------------------------------------
 // The lane's loop on the lane's held codes and timeline, with the lane's PRBS7
-// and aggressors aligned at 0 ppm. The transistors add no noise in a
-// transient run, and the lane's samplers carry only a few mV of systematic
-// offset, so noise and offsets are set to zero. Every ck0 rise goes to the
-// edges file.
+// and aggressors aligned at 0 ppm. ngspice adds no noise in a transient run
+// and the lane's samplers hold no mismatch, so noise and offsets are set to
+// zero. Every ck0 rise goes to the edges file.
 static int command_lane(int argc, char **argv)
 {
     Options options(argc, argv, 3, {{"band", ""}, {"fine", ""}, {"enable-ns", "1"}, {"reset-ns", "24"},

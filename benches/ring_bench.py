@@ -50,37 +50,90 @@ def environment(*names):
 # ------------------------------------------------------------------------------
 # Band cover, span and steps
 # ------------------------------------------------------------------------------
+def points(name, cost):
+    print(f"{name}_points = {cost.points}")
+    print(f"{name}_iterations = {cost.iterations}")
+    print(f"{name}_cpu_s = {cost.cpu_s:.1f}")
+
+
 def cover():
     header, netlist, folder, vdd = environment("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-    vdd = float(vdd)
-    folder = Path(folder)
-    table = ring_table.model_table(header, netlist, folder / "ring_table", vdd)
-    ranges = ring_table.table_ranges(table)
+    sweep = ring_table.band_sweep(header, netlist, Path(folder) / "ring_sweep", float(vdd))
+    ranges = ring_table.sweep_ranges(sweep)
+
+    # every figure below rests on these measured codes
+    for (band, fine), hz in sorted(sweep.locator.items()):
+        print(f"# band {band:2d} fine {fine:3d}  {hz / 1e6:9.3f} MHz  measured, locator")
     for band, (low, high) in sorted(ranges.items()):
-        print(f"# band {band:2d}  {low / 1e6:9.3f} to {high / 1e6:9.3f} MHz")
+        print(f"# band {band:2d}  {low / 1e6:9.3f} to {high / 1e6:9.3f} MHz  measured")
+    for (band, fine), hz in sorted(sweep.pairs.items()):
+        print(f"# band {band:2d} fine {fine:3d}  {hz / 1e6:9.3f} MHz  measured, paced window")
+    print(f"# band ends scaled by {sweep.scale:.6f} from the paced windows of band {sweep.fastest}")
+
     reaching = ring_table.reaching_bands(ranges)
     if not reaching:
         raise RingTableError("no band reaches 590 to 660 MHz")
-    step, span, ratio = ring_table.band_step(table, reaching)
+    step, span, ratio = ring_table.band_step(ring_table.sweep_table(sweep), reaching)
+    fine_step = ring_table.largest_step(sweep.pairs, [sweep.fastest])
+    fastest = max(reaching, key=lambda band: ranges[band][1])
+    if fastest != sweep.fastest:
+        print(f"# band {fastest} runs faster than band {sweep.fastest}, where the fine steps were taken")
 
-    # Fine steps are measured, not read from the table. In the schematic they
-    # change smoothly with the band, so the two end bands hold the largest.
-    ends = sorted({reaching[0], reaching[-1]})
-    fines = [fine for pair in ring_table.STEP_PAIRS for fine in pair]
-    codes = [(band, fine) for index, band in enumerate(ends) for fine in (fines if index % 2 == 0 else fines[::-1])]
-    steps = dict(zip(codes, ring_table.measure(codes, header, netlist, folder / "steps", vdd=vdd,
-                                               step_ps=ring_table.PAIR_STEP_PS)))
-    for (band, fine), hz in sorted(steps.items()):
-        print(f"# step run  band {band:2d} fine {fine:3d}  {hz / 1e6:9.3f} MHz")
-
-    print(f"# bands reaching 590 to 660 MHz: {reaching[0]} to {reaching[-1]}")
+    print(f"# bands reaching 590 to 660 MHz: {', '.join(str(band) for band in reaching)}")
     print(f"cover_pct = {ring_table.cover_pct(ranges):.2f}")
-    print(f"fine_step_mhz = {ring_table.largest_step(steps, ends) / 1e6:.4f}")
-    print(f"band_low_mhz = {table.min() / 1e6:.2f}")
-    print(f"band_high_mhz = {table.max() / 1e6:.2f}")
+    print(f"fine_step_mhz = {fine_step / 1e6:.4f}")
+    print(f"band_low_mhz = {sweep.locator[(ring_table.BAND_MAX, 0)] / 1e6:.2f}")
+    print(f"band_high_mhz = {sweep.locator[(0, ring_table.FINE_MAX)] / 1e6:.2f}")
     print(f"band_step_mhz = {step / 1e6:.3f}")
     print(f"fine_range_mhz = {span / 1e6:.3f}")
     print(f"band_step_ratio = {ratio:.4f}")
+    points("ring", sweep.cost)
+
+
+# ------------------------------------------------------------------------------
+# Law against measured codes
+# ------------------------------------------------------------------------------
+LAW_TARGET_HZ = 625e6
+LAW_BANDS = (0, 15, 16, ring_table.BAND_MAX)
+NEAR_CODES = 3
+
+
+def law(every_band):
+    """The model's table against codes measured in paced windows, in fine steps."""
+    header, netlist, folder, vdd = environment("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    folder, vdd = Path(folder), float(vdd)
+    result = ring_table.model_table(header, netlist, folder / "law", vdd, LAW_TARGET_HZ)
+    table = result.table
+    for line in result.lines():
+        print(line)
+
+    bands = range(ring_table.BAND_MAX + 1) if every_band else LAW_BANDS
+    ends = [(band, fine) for band in bands for fine in (0, ring_table.FINE_MAX)]
+    anchor_band, anchor_fine = result.anchor
+    near = [(anchor_band, fine) for fine in range(anchor_fine - NEAR_CODES, anchor_fine + NEAR_CODES + 1)
+            if 0 <= fine <= ring_table.FINE_MAX and (anchor_band, fine) != result.anchor]
+    holding = [band for band in range(ring_table.BAND_MAX + 1)
+               if table[band, 0] <= LAW_TARGET_HZ <= table[band, ring_table.FINE_MAX] and band != anchor_band]
+    others = [(band, int(np.argmin(abs(table[band] - LAW_TARGET_HZ)))) for band in holding]
+    codes = list(dict.fromkeys(ends + near + others))
+    found, cost = ring_table.measure(codes, header, netlist, folder / "reference", vdd, jobs=2)
+
+    errors = ring_table.table_errors(table, dict(zip(codes, found)))
+    for (band, fine), hz in zip(codes, found):
+        print(f"# band {band:2d} fine {fine:3d}  measured {hz / 1e6:9.3f}  law {table[band, fine] / 1e6:9.3f} MHz  "
+              f"{errors[(band, fine)]:+.3f} steps")
+
+    def worst(group):
+        return max(abs(errors[code]) for code in group)
+
+    print(f"law_worst_steps = {worst(codes):.3f}")
+    print(f"law_ends_steps = {worst(ends):.3f}")
+    print(f"law_near_steps = {worst(near):.3f}")
+    if others:
+        print(f"law_other_bands_steps = {worst(others):.3f}")
+    print(f"law_unit_ff_per_um2 = {result.law.unit * 1e15:.3f}")
+    points("table", result.cost)
+    points("reference", cost)
 
 
 # ------------------------------------------------------------------------------
@@ -221,7 +274,8 @@ def logic():
 
 
 def main():
-    modes = {"cover": cover, "start": start, "quad": quad, "prop": prop, "logic": logic}
+    modes = {"cover": cover, "start": start, "quad": quad, "prop": prop, "logic": logic,
+             "law": lambda: law(False), "law-full": lambda: law(True)}
     mode = sys.argv[1] if len(sys.argv) > 1 else "cover"
     if mode not in modes:
         print(f"ring_bench: unknown mode {mode}", file=sys.stderr)

@@ -44,9 +44,15 @@ def cpu_seconds():
 # ------------------------------------------------------------------------------
 # Ring table
 # ------------------------------------------------------------------------------
-def ring_frequencies(corner, folder):
-    """32 x 128 ring frequencies at the corner, in Hz."""
-    return np.asarray(ring_table.model_table(corner.header, corner.netlist, folder, vdd=corner.vdd), dtype=float)
+# tables measured by this process, for their cost and their codes
+RING_TABLES = []
+
+
+def ring_frequencies(corner, folder, target_hz=625e6):
+    """32 x 128 ring frequencies at the corner in Hz, exact at the code nearest the target."""
+    result = ring_table.model_table(corner.header, corner.netlist, folder, corner.vdd, target_hz)
+    RING_TABLES.append(result)
+    return np.asarray(result.table, dtype=float)
 
 
 def step_at(table, band, fine):
@@ -63,7 +69,7 @@ def measure(corner, folder, rate_bps, channel):
     folder = pathlib.Path(folder)
 
     def ring_chain():
-        table = ring_frequencies(corner, folder / "ring")
+        table = ring_frequencies(corner, folder / "ring", rate_bps / 2)
         band, fine = ring_table.nearest_code(table, rate_bps / 2)
         timing = blocks.measure_timing(corner, folder / "timing", rate_bps, band, fine)
         noise = blocks.measure_dac_noise(corner, folder / "dac", fine, timing["ring_vtop_v"])
@@ -316,8 +322,12 @@ def run(where, rate, channel, folder, prefix=""):
     crosstalk = [found["pulses"][name] for name in ("pulse_fext1", "pulse_fext2")]
     figures["fext_peak_mv"] = max(float(np.max(np.abs(pulse))) for pulse in crosstalk) * 1e3
     figures["blocks_cpu_s"] = measured
-    figures["ring_runs_cpu_s"] = ring_table.RUN_CPU_S["own"] + ring_table.RUN_CPU_S["kept"]
-    figures["ring_runs_kept_cpu_s"] = ring_table.RUN_CPU_S["kept"]
+    for result in RING_TABLES:
+        for line in result.lines():
+            print(line, flush=True)
+    figures["table_points"] = sum(result.cost.points for result in RING_TABLES)
+    figures["table_iterations"] = sum(result.cost.iterations for result in RING_TABLES)
+    figures["table_cpu_s"] = sum(result.cost.cpu_s for result in RING_TABLES)
     for name, value in figures.items():
         say(name, value)
 

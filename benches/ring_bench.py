@@ -74,11 +74,18 @@ def cover():
     if not reaching:
         raise RingTableError("no band reaches 590 to 660 MHz")
     step, span, ratio = ring_table.band_step(ring_table.sweep_table(sweep), reaching)
+    # The steps are read in the fastest band that the first run placed in the
+    # interval. The step follows the frequency at a fine code, so where the
+    # sweep finds a faster band that reaches, the largest step is scaled up by
+    # the ratio of their fine-127 ends. The relative step falls slightly with
+    # frequency, so the scaled figure errs high.
     fine_step = ring_table.largest_step(sweep.pairs, [sweep.fastest])
     fastest = max(reaching, key=lambda band: ranges[band][1])
-    if fastest != sweep.fastest:
-        print(f"# band {fastest} runs faster than band {sweep.fastest}, where the fine steps were taken")
-
+    if ranges[fastest][1] > ranges[sweep.fastest][1]:
+        ratio_up = ranges[fastest][1] / ranges[sweep.fastest][1]
+        fine_step *= ratio_up
+        print(f"# fine steps read in band {sweep.fastest}, scaled by {ratio_up:.5f} to band {fastest}, "
+              f"the fastest that reaches as measured")
     print(f"# bands reaching 590 to 660 MHz: {', '.join(str(band) for band in reaching)}")
     print(f"cover_pct = {ring_table.cover_pct(ranges):.2f}")
     print(f"fine_step_mhz = {fine_step / 1e6:.4f}")

@@ -94,11 +94,12 @@ LAW_STEP_LOW_HZ = 616e6
 
 # A window that must be exact is paced. A sine on an isolated capacitor, gated
 # on for that window alone, holds ngspice's steps near 4.5 ps (30 GHz) or
-# 7 ps (20 GHz) there, with none above 6.1 or 8.4 ps, at a fraction of the
-# time points of a whole run at such a step. Its nodes touch no net of the
-# ring. A paced window that took a larger step than its limit fails the run.
+# 7 ps (20 GHz) there, at a fraction of the time points of a whole run at such
+# a step. Its nodes touch no net of the ring. The largest step it leaves moves
+# with the corner (6.0 and 10.0 ps at ss and 125 C and at ff and 125 C), and a
+# paced window that took more than its limit fails the run.
 EXACT_PACE = (30e9, 7.0)
-PAIR_PACE = (20e9, 10.0)
+PAIR_PACE = (20e9, 12.0)
 PACE_LEAD_NS = 0.3
 
 

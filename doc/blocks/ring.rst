@@ -200,101 +200,153 @@ of the kit's MIM generator.
 4. Frequency Table
 ==================
 
-hakro/ring_table.py gives the frequency of every band and fine code at pup = pdn = 0 as a 32 x 128 table
-(model_table), which the model reads. The deck holds the ring with rx_bias for nbias and a clk_buf and clk_load on
-every node, and each code is held for a settling time and a window in one transient. The frequency is the slope of
-the rising crossings of p0 - p180 against their count.
+4.1 Measurement
+---------------
 
-The table is built from 67 codes: every band at fine 0 and 127, and bands 0, 16 and 31 at fine 64. Each band's
-fine curve is a quadratic in the fine code through its ends, with its bow at fine 64 quadratic over the bands.
-The table first took bands 0, 5, 10, 16, 21, 26 and 31 only and interpolated the others by a cubic in the period.
-On the extracted ring each band bit carries upper-plate wiring that grows with the bit, and the bits with their
-wiring run at a radix of 1.9 to 2.0 (Ring Oscillator Layout, section 4), so that interpolation missed the bands
-between by up to 0.4% (ff, 125 C, band 8), six fine steps.
+Every bench that needs the ring's frequency measures the codes it uses in its own run folder at its own corner,
+and no run is kept for another bench. The deck holds the ring with rx_bias for nbias and a clk_buf and clk_load on
+every node, and each code is held for a settling time and a window in one transient. The frequency of a window is
+the slope of the zero crossings of the four differential phases (p0 - p180 and the three pairs after it), rising
+and falling, averaged over every series that spans a period. Their crossings are an eighth of a period apart, so
+a window of 1.25 periods is enough. A window with no whole period, or whose series disagree by more than 0.2%, fails
+the run, as do a missing count of time points in the log and any ngspice error.
 
-ngspice runs the ring slow by about 1.9 ppm times the square of the largest time step in ps, and above 10 ps its
-step control scatters neighbouring codes. The grid is therefore taken with a 15 ps step, and the grid codes
-nearest 625 and 750 MHz are taken again with a 5 ps step, which is within about 50 ppm of a 2 ps step. The table is
-scaled by the ratio of the two, taken as 1 + a + b f^2 through both codes. Codes are stepped towards fewer
-capacitors, because switching capacitors on draws charge from vtop and settles slower. A window opens 2 ns after
-a code is held, 12 ns after a change of one fine unit, 9 ns after a move of up to four bands, 20 ns after a longer band
-move or one that switches on more than bit 0's capacitors, and 30 ns after the
-start or a change of more than one fine unit (11, 8 and 12 ns on the schematic). On the extracted ring one fine
-unit switched on kicks vtop with the charge of its drain node, and the ring reads about 1.2 MHz fast for 1 to
-5 ns against a settled step of 0.32 MHz (tt, -40 C), so a fine step is read after 12 ns. On the extracted
-ring a move of eight bands read 38 MHz off after 9 ns (ss, -40 C), and after a change of 62 fine units the ring
-crept by about 2 MHz over the next 15 ns while the shared DAC gate recovered. An anchor
-must be a grid code. An anchor between grid bands compared the 5 ps run with the interpolated table, and on the
-extracted ring that took a 1.3% interpolation error for time-step error and scaled the slowest bands 2% high.
+ngspice runs the ring slow by an amount set by its largest time step. At 15 ps that is about 450 ppm at 616 MHz,
+and from band to band it follows the square of the frequency within about 20 ppm. At 25 ps it is about 800 ppm
+with 150 ppm of scatter from code to code. A window that must be exact is paced: a sine on an isolated capacitor,
+gated on for that window alone, holds the steps near 4.5 ps (30 GHz) or 7 ps (20 GHz), and the run fails if a paced
+window took a step above 7 or 12 ps.
 
-The table was checked against codes measured on their own with a 5 ps step and 8 to 12 ns of settling, on the
-schematic. The next table gives the largest difference found.
+A code change acts on the drawn ring only after 3 to 5 ns, because the band bits reach their switches through the
+ring's restoring inverters and each sel line carries 156 to 246 fF. The ring then follows vtop, which settles in
+about 2.0 ns a time constant at tt and 2.1 to 2.4 ns at ss and 125 C. The settling before each window is set by the
+kind of change from per-period traces at ss and 125 C, where the ring settles slowest. The next table gives the
+times for codes that must read within about 50 ppm (law and fine-step codes) and within about 300 ppm (band sweep).
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 36 20 20
+   :widths: 52 24 24
 
-   * - Corner
-     - Codes measured
-     - Largest difference
-     - In fine steps
-   * - tt, 25 C
-     - 8 codes at 625 and 750 MHz in every band that holds them
-     - 22 ppm
-     - 0.03
-   * - tt, 25 C
-     - bands 1, 7, 13, 19, 25, 30 at fine 0, 40, 90, 127
-     - 27 ppm
-     - 0.04
-   * - ss, 125 C
-     - 4 codes at 625 MHz, 4 grid checks
-     - 40 ppm
-     - 0.05
-   * - ff, -40 C
-     - 8 codes at 625 and 750 MHz
-     - 4 ppm
-     - 0.01
+   * - Change
+     - 50 ppm (ns)
+     - 300 ppm (ns)
+   * - start after enable
+     - 19.0
+     - 14.0
+   * - one fine unit
+     - 13.0
+     - 10.0
+   * - more fine units or a carry
+     - 18.5
+     - 14.5
+   * - bands switched off below bit 3
+     - 15.0
+     - 12.0
+   * - bit 3 switched off
+     - 16.5
+     - 13.0
+   * - bit 4 switched off
+     - 19.0
+     - 15.5
+   * - one of bits 0 to 2 switched on
+     - 15.0
+     - 12.0
+   * - bit 3 or several bits switched on
+     - 21.0
+     - 16.0
+   * - bit 4 switched on
+     - 24.0
+     - 19.0
 
-The whole receiver was run at tt on the same codes, with the channel, both aggressors and PRBS drivers, the
-codes from kit inverters on vdd_logic, and a 5 ps step. The table lists its ck0 frequency between 12 and 24 ns
-against the table.
+A change of band and fine together takes the longer of the two and 2 ns more.
+
+4.2 Ring Law and Model Table
+----------------------------
+
+The model reads a 32 x 128 table at pup = pdn = 0 that comes from the ring's own law, fitted to seven measured codes
+and made exact at an anchor near the target (rate/2). The period follows the node capacitance over the DAC current.
+The band axis is F(b) = 1 / Q(C(b)), where Q is a cubic in the band's effective capacitance C(b) over its mean. The
+fine axis is a power of the DAC current whose exponent falls with the cube of F:
+
+    ln f(b, k) = ln F(b) + (a0 + a1 F(b)^3) ln(1 + u k),   u = 1.5 / 1320
+
+Here u is a fine unit over the DAC base. The fine code carries 14.4% of the current and moves the drawn ring by 7.4%
+(band 0) to 8.2% (band 31), so the exponent is fitted and is not 1. C(b) comes from the netlist. The upper plates of
+an enabled bit move with the node, and those of an off bit float and are seen through their couplings in series with
+their own ground. The band MIM area is counted at a fitted unit value, which also carries the switch's channel, the
+switches' capacitor-side diffusions at 1 fF/um2, and the extracted capacitors as they are. Fitted to every band at
+both fine ends on the extracted ring at tt, at ss and 125 C and at ff and -40 C, this law left 100 to 200 ppm. A line
+in C left 1%, a quadratic 800 to 1300 ppm, and a fine exponent linear in F 500 to 700 ppm. The unit value moved from
+10 to 17 fF a 2 um unit between those corners, so it is fitted at each.
+
+The law's codes are read in one run at a 15 ps step, in the order (31, 127), (28, 127), (20, 127), (20, 0), (4, 0),
+(0, 0), (0, 127). Every band move in it switches capacitors off only, and the fine code jumps twice. The anchor is the
+code nearest the target in a first law, raised by 450 ppm at 616 MHz for the 15 ps step. It is read in a second run,
+once at 15 ps and once in a paced window. The ratio of the two scales the law's codes by the square of their
+frequency, the law is fitted again with the anchor at five times the weight of a code, and the table is scaled to
+be exact at the anchor. The model bench prints every measured code, and every band's range as taken from the law.
+
+4.3 Band Sweep
+--------------
+
+The ring rows rest on measured codes only. A first run reads bands 31 and 16 at fine 0 and band 0 at fine 127 at
+25 ps, and a quadratic in C(b) with a fixed fine exponent of 0.56 places every band within 0.4 to 0.6%. Every band
+whose placed range meets 590 to 660 MHz widened by 0.8% is then read at both fine ends in one run at 25 ps. The
+fine-127 ends come first and end at the fastest of those bands, where fine 127 and 126, 64 and 63, and 1 and 0 are
+read in paced windows at about 7 ps, and the fine-0 ends follow. The fine step grows with frequency and shrinks
+towards fine 127 (0.436 MHz from fine 0 to 1 and 0.406 MHz from 126 to 127 in band 14 at tt and -40 C), so the
+fastest band holds the largest step. Where the sweep puts that band just outside the interval, as at tt and -40 C
+(band 14 from 660.33 MHz), the step read there is larger than any reaching band's, and where it finds a faster
+reaching band, the step is scaled up by the ratio of the two bands' fine-127 ends. The band ends are scaled by the
+ratio of the paced to the 25 ps readings of that band's ends. If any swept band end lies more than 0.8% from where the first run placed it, a band outside the
+sweep might reach the interval, and the bench fails.
+
+4.4 Cost
+--------
+
+The next table gives the time points, Newton iterations and CPU time of the runs, as printed by `signoff sim
+signoff/hakro_rx.toml ring --corner CORNER` (table_points of the model bench from `signoff sim signoff/hakro_rx.toml
+model --corner tt`), on the extracted ring, with another simulation running beside each.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 22 22 18 18
+   :widths: 28 24 24 24
 
-   * - Code (band, fine)
-     - Receiver (MHz)
-     - Table (MHz)
-     - Difference (MHz)
-     - In fine steps
-   * - 11, 32
-     - 624.901
-     - 624.900
-     - +0.001
-     - 0.00
-   * - 12, 59
-     - 624.878
-     - 624.882
-     - -0.004
-     - -0.01
-   * - 13, 87
-     - 625.192
-     - 625.195
-     - -0.003
-     - -0.01
-   * - 3, 50
-     - 749.785
-     - 749.777
-     - +0.008
-     - +0.02
+   * - Run
+     - Time points
+     - Iterations
+     - CPU (s)
+   * - ring sweep, tt, -40 C
+     - 32518
+     - 134472
+     - 261.1
+   * - ring sweep, tt, 125 C
+     - 27951
+     - 109849
+     - 211.8
+   * - ring sweep, ss, -40 C
+     - 31538
+     - 129197
+     - 249.3
+   * - ring sweep, ss, 125 C
+     - 24800
+     - 98873
+     - 196.6
+   * - ring sweep, ff, -40 C
+     - 29934
+     - 134484
+     - 298.5
+   * - ring sweep, ff, 125 C
+     - 31344
+     - 120532
+     - 180.8
+   * - Budget of the architecture
+     - 25000
+     -
+     -
 
-The same receiver deck with a 25 ps step ran at 624.208 MHz on code 12, 59, 1070 ppm below its 5 ps figure. The
-first lane's table was taken with Gear integration and a 20 ps step, about 2000 ppm slow, which is the 1.24 MHz it
-lacked against the lane. The clock loads were not the cause: with equal steps the ring with clk_load came within
-0.02 MHz of the whole receiver.
-
-One table costs 190 to 205 CPU seconds a corner, measured with another simulation running beside it.
+The sweep reads 24 to 28 band ends and six fine-step codes, and each code costs 14 to 19 ns of simulated ring on
+the drawn ring, so the sweep exceeds the architecture's budget of 25 000 time points at five of the six points.
 
 5. Benches
 ==========
@@ -309,11 +361,16 @@ Every bench loads each ring node with a clk_buf and each clk_buf with clk_load, 
    * - Bench
      - Content
    * - ring
-     - model_table, then the fine steps 0 to 1, 63 to 64 and 126 to 127 measured with a 10 ps step in the
-       lowest and highest band that reach 590 to 660 MHz. In the schematic the steps move smoothly with the band,
-       so those two bands hold the largest. It prints the cover of 590 to 660 MHz, the lowest and highest table
-       frequency, and the worst pair of neighbouring bands that reach: their band step (the larger difference at
-       fine 0 and 127), the smaller of their fine ranges, and the ratio of the two.
+     - the band sweep of section 4.3. It prints the cover of 590 to 660 MHz, the largest fine step, band 31 at
+       fine 0 and band 0 at fine 127 from the first run, and the worst pair of neighbouring bands that reach: their
+       band step (the larger difference at fine 0 and 127), the smaller of their fine ranges, and the ratio of the
+       two. It also prints the time points, iterations and CPU time of its runs.
+   * - ring_law, ring_law_full
+     - the model's table of section 4.2 against codes read in paced windows: both fine ends of bands 0, 15, 16 and
+       31 (ring_law) or of every band (ring_law_full), the three codes either side of the anchor, and the code
+       nearest 625 MHz in every other band that holds it. They print the worst difference in fine steps, overall
+       and near the anchor. `make ring-law` runs ring_law_full at tt and ring_law at ss and 125 C and at ff and
+       -40 C from benches/ring_law.toml, outside CI.
    * - ring_logic
      - band 31, fine 127, pdn with kp = 3, every code from a kit inverter on vdd_logic, with vdd_logic at vdd,
        0.95 vdd and 1.05 vdd in turn. It prints the largest frequency change in ppm.

@@ -79,7 +79,7 @@ BOTH_EXTRA_NS = 2.0
 WINDOW_PERIODS = 1.25
 # Without a measured prior the period is bounded by the slowest corner (ss,
 # 125 C), where fine 0 ran 1.41 ns at band 0 and 2.37 ns at band 31 on the
-# drawn ring; the bound is 5% above that.
+# drawn ring. The bound is 5% above that.
 SLOW_PERIOD_NS = (1.48, 2.49)
 
 # Largest time step in ps. ngspice runs the ring slow by an amount set by the
@@ -904,8 +904,8 @@ class BandCapacitance:
 # at -40 C), the law leaves 100 to 200 ppm, where a line in C left 1%, a
 # quadratic 800 to 1300 ppm and a fine exponent linear in F 500 to 700 ppm.
 # The capacitance axis comes from the netlist, since seven measured codes
-# cannot carry 32 bands; the unit value of the band MIM with its switch is
-# fitted, because it moved from 10 to 17 fF between the corners.
+# cannot carry 32 bands. The unit value of the band MIM with its switch is
+# fitted, because it moved from 10 to 17 fF a 2 um unit between the corners.
 UNIT_RANGE = (1.5e-15, 6.0e-15)
 ANCHOR_WEIGHT = 5.0
 

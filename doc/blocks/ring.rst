@@ -286,6 +286,50 @@ once at 15 ps and once in a paced window. The ratio of the two scales the law's 
 frequency, the law is fitted again with the anchor at five times the weight of a code, and the table is scaled to
 be exact at the anchor. The model bench prints every measured code, and every band's range as taken from the law.
 
+`make ring-law` compares the table with codes read in paced windows on the extracted ring. The next table gives the
+largest differences in fine steps of the table's own band, with the cost of the table, from the runs of that target
+on this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 13 13 13 13
+
+   * - Corner
+     - Codes compared
+     - Worst
+     - Within 3 codes of the anchor
+     - Nearest 625 MHz, other bands
+     - Table time points
+   * - tt, 25 C
+     - every band at fine 0 and 127
+     - 0.523 (band 24, fine 0)
+     - 0.029
+     - 0.264
+     - 11722
+   * - ss, 125 C
+     - bands 0, 15, 16, 31 at fine 0 and 127
+     - 0.726 (band 15, fine 127)
+     - 0.021
+     - 0.220
+     - 11711
+   * - ff, -40 C
+     - bands 0, 15, 16, 31 at fine 0 and 127
+     - 0.766 (band 0, fine 127)
+     - 0.012
+     - 0.081
+     - 13269
+   * - Limit
+     -
+     - 1
+     - 0.25
+     -
+     - 10000 (architecture)
+
+The law stays within the one fine step that the lane's start check allows, and within 0.03 steps next to the
+anchor, where the model trains. Its largest errors sit in the bands farthest from the anchor. The table takes 11 700
+to 13 300 time points and 61 to 94 CPU seconds a corner, against the architecture's 10 000 points, because its eight
+codes each need 15 to 19 ns of settling on the drawn ring.
+
 4.3 Band Sweep
 --------------
 
@@ -340,13 +384,22 @@ model --corner tt`), on the extracted ring, with another simulation running besi
      - 31344
      - 120532
      - 180.8
-   * - Budget of the architecture
+   * - model table, tt, 25 C
+     - 11722
+     - 44929
+     - 81.9
+   * - Budget of the architecture, sweep
      - 25000
      -
      -
+   * - Budget of the architecture, model table
+     - 10000
+     -
+     -
 
-The sweep reads 24 to 28 band ends and six fine-step codes, and each code costs 14 to 19 ns of simulated ring on
-the drawn ring, so the sweep exceeds the architecture's budget of 25 000 time points at five of the six points.
+The sweep reads 20 to 26 band ends and six fine-step codes, and each code costs 12 to 19 ns of simulated ring on
+the drawn ring, so the sweep exceeds the architecture's budget of 25 000 time points at five of the six points. Both
+figures are held by project rows at the architecture's budgets and are open.
 
 5. Benches
 ==========

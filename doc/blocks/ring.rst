@@ -333,17 +333,17 @@ codes each need 15 to 19 ns of settling on the drawn ring.
 4.3 Band Sweep
 --------------
 
-The ring rows rest on measured codes only. A first run reads bands 31 and 16 at fine 0 and band 0 at fine 127 at
-25 ps, and a quadratic in C(b) with a fixed fine exponent of 0.56 places every band within 0.4 to 0.6%. Every band
+The ring rows rest on measured codes only. A first run reads bands 31 and 16 at fine 0 and band 0 at fine 127 at 25
+ps, and a quadratic in C(b) with a fixed fine exponent of 0.56 places every band within 0.4 to 0.6%. Every band
 whose placed range meets 590 to 660 MHz widened by 0.8% is then read at both fine ends in one run at 25 ps. The
-fine-127 ends come first and end at the fastest of those bands, where fine 127 and 126, 64 and 63, and 1 and 0 are
-read in paced windows at about 7 ps, and the fine-0 ends follow. The fine step grows with frequency and shrinks
-towards fine 127 (0.436 MHz from fine 0 to 1 and 0.406 MHz from 126 to 127 in band 14 at tt and -40 C), so the
-fastest band holds the largest step. Where the sweep puts that band just outside the interval, as at tt and -40 C
-(band 14 from 660.33 MHz), the step read there is larger than any reaching band's, and where it finds a faster
-reaching band, the step is scaled up by the ratio of the two bands' fine-127 ends. The band ends are scaled by the
-ratio of the paced to the 25 ps readings of that band's ends. If any swept band end lies more than 0.8% from where the first run placed it, a band outside the
-sweep might reach the interval, and the bench fails.
+fine-127 ends come first and end at the fastest band that the first run places in the interval, where fine 127 and
+126, 64 and 63, and 1 and 0 are read in paced windows at about 7 ps, and the fine-0 ends follow. The fine step grows
+with frequency and shrinks towards fine 127 (0.436 MHz from fine 0 to 1 and 0.406 MHz from 126 to 127 in band 14 at
+tt and -40 C), so the fastest band holds the largest step. Where the sweep puts that band just outside the interval,
+as at tt and -40 C (band 14 from 660.33 MHz), the step read there is larger than any reaching band's, and where it
+finds a faster reaching band, the step is scaled up by the ratio of the two bands' fine-127 ends. The band ends are
+scaled by the ratio of the paced to the 25 ps readings of that band's ends. If any swept band end lies more than
+0.8% from where the first run placed it, a band outside the sweep might reach the interval, and the bench fails.
 
 4.4 Cost
 --------
@@ -825,5 +825,7 @@ ramp is slowest at ff_hot_low (3.855 ns). The cause of the slower settling at ff
 8. Open Items
 =============
 
-The DAC headroom has not been checked by a bench of its own. The figures of this document are from the schematic
-ring unless a table says otherwise. The drawn ring's own figures are in the ring layout document.
+The band sweep and the model's table exceed the time points that the architecture gives them (section 4.4), and
+their project rows stay open. The DAC headroom has not been checked by a bench of its own. The figures of this
+document are from the schematic ring unless a table says otherwise. The drawn ring's own figures are in the ring
+layout document.

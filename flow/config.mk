@@ -44,7 +44,17 @@ export ABC_CLOCK_PERIOD_IN_PS = 2009
 export CORE_UTILIZATION  = 35
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 4
-export PLACE_DENSITY     = 0.55
+export PLACE_DENSITY     = 0.45
+
+# One site of padding on each side of every cell after global placement, so
+# that pin access has no rows of abutting cells to solve together. Those rows
+# took most of its time, and pin access runs again after every antenna repair.
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# ------------------------------------------------------------------------------
+# Routing
+# ------------------------------------------------------------------------------
+export FASTROUTE_TCL = $(DESIGN_DIR)/fastroute.tcl
 
 # ------------------------------------------------------------------------------
 # Repair

@@ -9,7 +9,7 @@ Logic Place and Route
 1. Design
 =========
 
-The logic (rx_logic, rtl/*.sv) is taken from RTL to a routed layout on sky130hd by the kit's stock
+The logic (rx_logic, ``rtl/*.sv``) is taken from RTL to a routed layout on sky130hd by the kit's stock
 OpenROAD flow scripts, unchanged, in one run. ``make flow`` (mk/flow.mk) calls the flow's own makefile with
 flow/config.mk and flow/constraint.sdc and keeps every work folder under build/flow. Synthesis reads the
 SystemVerilog through the flow's slang front end. The flow repairs and times the design at the slow and the fast
@@ -57,8 +57,14 @@ The settings of flow/config.mk are listed in the table below. Everything else is
      - 35 %, 1, 4 um
      - a small square die that routes quickly
    * - PLACE_DENSITY
-     - 0.55
-     -
+     - 0.45
+     - the cells spread over the whole core, which eases detailed routing
+   * - CELL_PAD_IN_SITES_DETAIL_PLACEMENT
+     - 1 site
+     - no cells abut, so pin access has no rows of cells to solve together
+   * - FASTROUTE_TCL
+     - flow/fastroute.tcl
+     - met1 keeps 40 % of its tracks in global routing, every other layer the platform's 80 %
    * - SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN
      - 0.05 ns, 0.10 ns
      - repair beyond zero, so that routing keeps the slack
@@ -67,7 +73,7 @@ The settings of flow/config.mk are listed in the table below. Everything else is
      - every failing endpoint is repaired
    * - OR_SEED, NUM_CORES
      - 1, 4
-     - a fixed seed, and four cores, since one run took 65 minutes on two, most of it in the detailed router
+     - a fixed seed, and four threads for placement and routing
    * - POST_FINAL_REPORT_TCL
      - flow/corner_timing.tcl
      - worst path of each corner and check
@@ -215,12 +221,11 @@ by the RTL change in the table below, and every Icarus testbench of the logic pa
 6. Results
 ==========
 
-The flow meets every row. One run with the settings of section 2 on four cores, on the logic of revision
-da4e238 from an empty work folder, gave the figures below after routing with extracted parasitics (flow/figures.py on
-its reports). It was run as the flow's own make targets in two steps, to clock tree synthesis and then on to the
-end in the same work folder, and took 38 minutes of wall time beside other runs on the machine (the flow's own
-stage times add up to 2225 s). The detailed router took 1542 s of it (about 50 CPU minutes on four threads),
-global routing with its repair 282 s and global placement 167 s.
+The flow meets every row. The run of revision c3e6cc5 with the settings of section 2, from an empty work folder
+on four threads (``signoff sim signoff/hakro_rx.toml flow --corner tt``), gave the figures below after routing
+with extracted parasitics (flow/figures.py on its reports). The logic is that of revision da4e238. The run took
+1226 s of wall time and 3406 CPU seconds beside other runs on the machine, and an earlier run of the same
+settings gave the same figures and the same violation count after every router iteration (section 7).
 
 .. list-table::
    :header-rows: 1
@@ -230,39 +235,35 @@ global routing with its repair 282 s and global placement 167 s.
      - Value
      - Row
    * - flow.setup_slack_slow_ns
-     - 0.112
+     - 0.0817
      - at least 0
    * - flow.hold_slack_slow_ns
-     - 0.256
+     - 0.2622
      - at least 0
    * - flow.setup_slack_fast_ns
-     - 1.177
+     - 1.1718
      - at least 0
    * - flow.hold_slack_fast_ns
-     - 0.103
+     - 0.0946
      - at least 0
    * - flow.route_violations
      - 0
      - at most 0
    * - q to the ck156 fall registers, hold slack, slow and fast
-     - 0.479, 0.195
+     - 0.547, 0.207
      -
 
-The worst setup path at the slow corner is the vote tree, from the boundary bit last_edge to pup (0.112 ns),
-then the register read (0.157 ns), the loop filter's ck78 registers (0.205 ns) and the ring count (0.391 ns).
-The vote tree lost 0.033 ns against the run of revision edcafc5 (0.145 ns), because q's earlier minimum input
-delay makes the hold repair put a longer delay gate on q (1.24 ns at the slow corner), which stands in the vote
-tree's setup path too.
-
-Of the stages, only the detailed router takes long. A lower CORE_UTILIZATION or PLACE_DENSITY would ease routing,
-and a cap on the detailed router's iterations would end it sooner; none of them changes what is timed, since the
-final timing at both corners is taken on the routed design whatever the settings, but each may cost slack, and a
-capped router may leave violations that fail the route row. None was tried.
+The worst setup path at the slow corner is the proportional gain, from the track_gain register through its
+output mux to the kp[0] port (0.082 ns). The port's bound counts from the ck156 edge at the logic's input, and
+the register is clocked 1.14 ns later behind three levels of clock buffers. Next come the vote tree from the
+boundary bit last_edge to pup (0.089 ns, OpenSTA on the run's 6_final.odb and 6_final.spef), the register read
+(0.114 ns), the loop filter's ck78 registers (0.278 ns) and the ring count (0.343 ns). The hold repair put a delay
+gate of 0.63 ns (slow corner) on q[0], which no longer lies in the vote tree's worst path.
 
 Earlier runs, on the logic before the ring count became a carry-save counter, missed setup at the slow
 corner. Four of them ended global routing with the worst setup slack in the table below (the flow's own repair
-log, ``5_1_grt.log``); the first, with the settings of section 2, ran to the end and gave -0.098 ns on the ring
-count's bit 1, as did the CI run of revision 6139bb9.
+log, ``5_1_grt.log``); the first, with placement density 0.55 and the platform's routing capacities, ran to the
+end and gave -0.098 ns on the ring count's bit 1, as did the CI run of revision 6139bb9.
 
 .. list-table::
    :header-rows: 1
@@ -271,7 +272,7 @@ count's bit 1, as did the CI run of revision 6139bb9.
    * - Settings
      - Worst setup slack, slow (ns)
      - Endpoint
-   * - as in section 2
+   * - placement density 0.55
      - -0.111
      - loop.filter.pup
    * - setup repair margin 0.15 ns
@@ -290,7 +291,70 @@ flag, ended at -0.098 ns. The ring count's lowest bits took the count enable fro
 merged with the gate's last value and that fed eight loads through a repair buffer, then a nand, an exclusive
 or and the load: 0.91 ns from the clock to q, 0.33 ns of buffer and 0.59 ns of gates in a 2.04 ns cycle (design
 notes 1.52). In every run the repair puts a delay gate on q's inputs, because q may change soon after the ck156
-fall at the port while the logic's clock tree delays the fall by about 0.8 ns, and hold on q to the fall
-registers rests on the vote tree's least delay. The gate stands in the vote tree's setup path too. It was about
-0.76 ns at the slow corner with q's minimum input delay at 0.22 ns, and is 1.24 ns with 0.13 ns, and the vote
-tree meets setup with it.
+fall at the port while the logic's clock tree delays the fall by 0.8 to 1.0 ns, and hold on q to the fall
+registers rests on the vote tree's least delay. The gate stands in the setup path from q through the vote tree
+too. It was about 0.76 ns at the slow corner with q's minimum input delay at 0.22 ns, and 1.24 ns with 0.13 ns
+in the run of revision da4e238, and the vote tree met setup with it.
+
+7. Run Time
+===========
+
+Detailed routing took most of the flow's time, and the placement and routing settings of section 2 were chosen
+to shorten it. None of them touches a constraint, a corner, the derate or the router's iteration limit, and every
+run below ended with 0 router violations. Each run started from an empty work folder on four threads, on the
+logic of revision da4e238, beside other runs on the eight-core machine (load average 5 to 9 in the last four),
+so its wall time varies with their load and its CPU time compares better. Each row adds one change to the one above it. The
+table gives the violations after the first router iteration, the optimization iterations of the first detailed
+routing, the shorter routing passes that follow each antenna repair, and the flow's own stage times.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 16 16 16
+
+   * - Settings
+     - First iteration violations
+     - Iterations, antenna passes
+     - Detailed routing, wall and CPU (s)
+     - Whole flow, wall and CPU (s)
+     - Setup slack, slow (ns)
+   * - PLACE_DENSITY 0.55, the platform's routing capacities (the run of revision da4e238)
+     - 7177
+     - 7, 1
+     - 1542, 4785
+     - 2234, 6328
+     - 0.112
+   * - met1 at 40 % of its tracks in global routing
+     - 3905
+     - 7, 1
+     - 1193, 3742
+     - 1826, 5081
+     - -0.094 (kp[1])
+   * - and PLACE_DENSITY 0.45
+     - 4105
+     - 8, 1
+     - 940, 3116
+     - 1422, 4215
+     - 0.014
+   * - and one site of padding (section 2)
+     - 3033
+     - 6, 2
+     - 708, 2352
+     - 1179, 3287
+     - 0.082
+   * - the same, revision c3e6cc5 (section 6)
+     - 3033
+     - 6, 2
+     - 793, 2603
+     - 1195, 3406
+     - 0.082
+
+The met1 cut moved global routes from met1 to met3 (met3 demand 8474 against 2183) and brought the first
+iteration's shorts on met1 from 4141 to 1692. The placer's routability mode reads the same capacities, so the
+cut also gave another placement and clock tree, and in that run the proportional gain's path to kp[1] missed
+setup at the slow corner. The lower density spread the cells over the whole core and made each full router
+iteration cheaper (about 7 CPU minutes against 8). The padding took most of the time out of pin access, which
+runs in global routing and again at the start of every detailed routing. On the placed design of the third row,
+pin access took 122 s on four threads, 76 s of it on rows of abutting cells, and 50 s once the cells were padded.
+
+The flow was not run alone on the machine, so its time alone was not measured. As the sign-off bench beside
+other runs it took 1213 s and 1226 s of wall time with the settings of section 2.

@@ -32,10 +32,22 @@ void Recording::clear_decisions()
 }
 
 static uint64_t current_seed = 1;
+static int      current_mode = 0;
+static bool     current_patterns = false;
 
 extern "C" unsigned long long lane_seed()
 {
     return current_seed;
+}
+
+extern "C" int far_end_mode()
+{
+    return current_mode;
+}
+
+extern "C" int far_end_patterns()
+{
+    return current_patterns ? 1 : 0;
 }
 
 extern "C" void model_fault(const char *message)
@@ -97,6 +109,8 @@ Lane::Lane(const LaneSettings &settings)
     : context(new VerilatedContext), model(nullptr)
 {
     current_seed = settings.seed;
+    current_mode = 0;
+    current_patterns = settings.lane_patterns;
     context->fatalOnError(false);
     context->fatalOnVpiError(false);
     model.reset(new Vmodel_top(context.get(), "lane"));
@@ -116,8 +130,13 @@ Lane::Lane(const LaneSettings &settings)
     top.aggressor1_ui    = settings.aggressor_ui;
     top.aggressor2_ui    = settings.aggressor_ui;
     top.temp_c           = settings.temp_c;
+    top.ring_drift_ppm   = 0.0;
     top.seed             = settings.seed;
     top.record           = 0;
+    top.data_start_s     = settings.data_start_s;
+    top.lane_mode        = 0;
+    top.lane_en          = 0;
+    top.lane_rst_n       = 0;
     top.eval();
 }
 
@@ -152,11 +171,37 @@ void Lane::watch()
         watch_band = top.band;
         watch_fine = top.fine;
     }
+    if (ck0_rises && top.cycle != last_cycle)
+        ck0_rises->push_back(now());
+    last_cycle = top.cycle;
     if (last_lock && !top.lock)
         drops++;
     if (!last_lock && top.lock)
         rises++;
+
+    if (!last_lock)
+        seen.unlocked_s += now() - seen_s;
+    if (last_running && !top.loop_running)
+        seen.loop_stops++;
+    if (top.loop_running && top.band != last_band)
+        seen.band_moves++;
+    if (top.lock && last_lock) {
+        if (!seen.phase_seen || top.phase_ui < seen.phase_low_ui)
+            seen.phase_low_ui = top.phase_ui;
+        if (!seen.phase_seen || top.phase_ui > seen.phase_high_ui)
+            seen.phase_high_ui = top.phase_ui;
+        seen.phase_seen = true;
+    }
+    seen_s = now();
     last_lock = top.lock;
+    last_running = top.loop_running;
+    last_band = top.band;
+}
+
+void Lane::clear_watched()
+{
+    seen = Watched();
+    seen_s = now();
 }
 
 void Lane::arm_watch()
@@ -273,6 +318,48 @@ struct host Lane::host()
 }
 
 // ------------------------------------------------------------------------------
+// Transistor lane's loop
+// ------------------------------------------------------------------------------
+// rx_logic stays in reset while the lane's own loop drives the ring.
+void Lane::lane_loop(const LaneLoop &loop)
+{
+    Vmodel_top &top = *model;
+    top.rst_n                = 0;
+    top.lane_mode            = 1;
+    top.lane_band            = loop.band;
+    top.lane_fine            = loop.fine;
+    top.lane_acq_length      = loop.acq_length;
+    top.lane_switch_cycle    = loop.switch_cycle;
+    top.lane_kp_acq          = loop.kp_acq;
+    top.lane_kp_track        = loop.kp_track;
+    top.lane_threshold_acq   = loop.threshold_acq;
+    top.lane_threshold_track = loop.threshold_track;
+    top.eval();
+}
+
+void Lane::lane_enable(bool on)
+{
+    model->lane_en = on;
+    model->eval();
+}
+
+void Lane::lane_release(bool released)
+{
+    model->lane_rst_n = released;
+    model->eval();
+}
+
+bool Lane::lane_tracking() const
+{
+    return model->lane_tracking;
+}
+
+unsigned Lane::fine_code() const
+{
+    return model->fine;
+}
+
+// ------------------------------------------------------------------------------
 // Bench controls
 // ------------------------------------------------------------------------------
 void Lane::set_record(bool phases, bool margins)
@@ -300,6 +387,24 @@ void Lane::set_aggressors(double ui)
 {
     model->aggressor1_ui = ui;
     model->aggressor2_ui = ui;
+    model->eval();
+}
+
+void Lane::set_far_end(FarEnd mode)
+{
+    switch (mode) {
+    case FarEnd::prbs7:  current_mode = 0; model->prbs31 = 0; break;
+    case FarEnd::prbs31: current_mode = 0; model->prbs31 = 1; break;
+    case FarEnd::random: current_mode = 1; break;
+    case FarEnd::idle:   current_mode = 2; break;
+    case FarEnd::still:  current_mode = 3; break;
+    }
+    model->eval();
+}
+
+void Lane::set_ring_drift(double ppm)
+{
+    model->ring_drift_ppm = ppm;
     model->eval();
 }
 

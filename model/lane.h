@@ -29,6 +29,35 @@ struct LaneSettings {
     double   temp_c           = 25.0;
     uint64_t seed             = 1;
     bool     prbs31           = false;
+    double   data_start_s     = 0.0;
+    bool     lane_patterns    = false;   // the transistor lane's bits from their seeds
+};
+
+// ------------------------------------------------------------------------------
+// Transistor lane's loop on held codes
+// ------------------------------------------------------------------------------
+struct LaneLoop {
+    unsigned band            = 0;
+    unsigned fine            = 64;
+    unsigned acq_length      = 25;
+    unsigned switch_cycle    = 0;      // 0: thresholds change with tracking
+    unsigned kp_acq          = 3;
+    unsigned kp_track        = 1;
+    unsigned threshold_acq   = 8;
+    unsigned threshold_track = 32;
+};
+
+// Victim data at the far end; the codes are model_far_end's modes
+enum class FarEnd { prbs7, prbs31, random, idle, still };
+
+// Link state seen at every model step since the last clear
+struct Watched {
+    double   unlocked_s    = 0.0;       // time with lock low
+    unsigned loop_stops    = 0;         // falls of the loop's run
+    unsigned band_moves    = 0;         // band changes with the loop driving the codes
+    double   phase_low_ui  = 0.0;       // data sampling phase range while locked
+    double   phase_high_ui = 0.0;
+    bool     phase_seen    = false;
 };
 
 // ------------------------------------------------------------------------------
@@ -77,10 +106,19 @@ public:
     struct host host();
     Vmodel_top &top() { return *model; }
 
+    void lane_loop(const LaneLoop &loop);
+    void lane_enable(bool on);
+    void lane_release(bool released);
+    bool lane_tracking() const;
+    unsigned fine_code() const;
+    void keep_ck0_rises(std::vector<double> *rises) { ck0_rises = rises; }
+
     void set_record(bool phases, bool margins);
     void set_temperature(double temp_c);
     void set_jitter(double uipp, double hz);
     void set_aggressors(double ui);
+    void set_far_end(FarEnd mode);
+    void set_ring_drift(double ppm);
     void trace_to(std::FILE *file, double interval_s);
     void eye_scan(double aggressor_ui);
 
@@ -94,6 +132,9 @@ public:
     unsigned lock_rises() const { return rises; }
     bool     top_lock() const;
     bool     top_timeout() const;
+
+    void           clear_watched();
+    const Watched &watched() const { return seen; }
 
 private:
     void step_to(uint64_t ticks);
@@ -114,6 +155,12 @@ private:
     bool        last_lock = false;
     unsigned    drops = 0;
     unsigned    rises = 0;
+    Watched     seen;
+    double      seen_s = 0.0;
+    bool        last_running = false;
+    unsigned    last_band = 0;
+    std::vector<double> *ck0_rises = nullptr;
+    long long   last_cycle = 0;
 };
 
 #endif

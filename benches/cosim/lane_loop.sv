@@ -11,6 +11,8 @@
 //               [1] tracking   [0] window
 //
 // The host's registers are tied through parameters, which the lane sets.
+// The lane's band is fixed in the deck, so a band step of 0 keeps the loop
+// from moving it.
 
 module lane_loop #(
     parameter logic [7:0] ACQ_CYCLES      = 8'd25,
@@ -66,6 +68,8 @@ module lane_loop #(
         .rst_n           (rst_n),
         .q               (in_vector[22:7]),
         .fine_init       (in_vector[6:0]),
+        .band_init       (5'd0),
+        .band_step       (7'd0),
         .acq_length      ({4'd0, ACQ_CYCLES}),
         .kp_acq          (KP_ACQ),
         .kp_track        (KP_TRACK),
@@ -75,7 +79,9 @@ module lane_loop #(
         .pdn             (pdn),
         .kp              (kp),
         .fine            (fine),
-        .tracking        (tracking)
+        .band            (),
+        .tracking        (tracking),
+        .voted           ()
     );
 
     assign out_vector = {pup, pdn, kp, fine, tracking, window};

@@ -825,12 +825,13 @@ def main():
     emit("time_points", start_points + lane_points)
     lane = measure(where, folder, victim, settings, codes, loop_path_s, prop_steps)
 
-    # the model's wander over the same schedule and bits
+    # the model's lane replica over the same schedule and bits, printed as
+    # replica_*, apart from the model bench's own model_wander_uipp above
     mark = clock.start()
     try:
         model_uipp, edges = model_wander(params, folder / "model_wander", codes, settings, lane["window_s"])
-        emit("model_wander_uipp", model_uipp)
-        emit("model_wander_edges", edges)
+        emit("replica_wander_uipp", model_uipp)
+        emit("replica_wander_edges", edges)
         emit("wander_agreement", wander_agreement(model_uipp, lane["wander_uipp"]))
         failed = []
     except SystemExit as error:

@@ -1022,8 +1022,8 @@ def write_sheet(runs, revision, output, pending_path, configs_given=None, missin
     lines += section("Eye at the Slow Corner")
     lines += paragraph("The lane bench carries PRBS7 through the channel with both aggressors running their own "
                        "PRBS. Its figures at the slow corner (ss) are listed below. The eye is measured over the "
-                       "compare window, which opens 32 bits after the lock indication and holds a few hundred "
-                       "bits, so it proves no error rate.")
+                       "compare window, which opens 8 bits after the lock indication, once the loop has balanced, "
+                       "and holds 256 bits, so it proves no error rate.")
     lines += lane_figures(receiver_rows, "ss", ["eye_height", "eye_width", "pad_eye_height", "prbs7_errors",
                                                 "prbs7_bits_compared", "model_eye_agreement"])
     lines += image("eye_ss.png", "Eye at the sampler inputs at the slow corner over the compare window.",

@@ -567,9 +567,216 @@ the search bench's lock with the default registers moved from 39.3 to 39.8 us. T
 in 296 bits (`signoff sim signoff/hakro_rx.toml model` at each corner and `lane --corner tt`, extracted ring,
 revision edcafc5). The flow with the settings of the Logic Place and Route document then met all five rows: setup
 0.145 ns and hold 0.247 ns at the slow corner, setup 1.215 ns and hold 0.096 ns at the fast corner, and 0 router
-violations, with no ck312 path under 0.376 ns (Logic Place and Route document, section 6). The CI run of
-revision 3be6a07 printed the same five flow figures and the same model figures, and its spec check failed only on
-the two wander rows.
+violations, with no ck312 path under 0.376 ns (the run then given in section 6 of the Logic Place and Route
+document, which now gives the run of 1.56). The CI run of revision 3be6a07 printed the same five flow figures and
+the same model figures, and its spec check failed only on the two wander rows.
+
+1.53 Tracking that needed PRBS
+------------------------------
+
+rx_sequencer left tracking when the PRBS checker lost sync, so a lane that locked on PRBS7 and then carried
+random data, idle words or PRBS31 with the checker on PRBS7 stopped its loop within about 51 ns, searched again,
+and ended in the time-out flag, since the lock check waited for a PRBS sync that never came (Design Review Table,
+section 5, C4). Moving that dependence to the relock left a lane that warms after training to reach a fine end
+near 110 C and time out about 30 us later (section 6, D1). The checker now decides the first lock after start
+only and then just counts errors. In tracking the loop filter moves the band by one when fine reaches 119 or 8
+and moves fine back by the band step that the search measured, both on one ck78 edge, and runs at its
+acquisition gains for 64 ck78 cycles after a move. A search started from tracking takes lock from its final count
+and the loop reaching tracking gain. STATUS.voting reports line activity from the words that contradict their
+neighbours, so a silent line is seen beside a lock that stays high (D6). The logic bench of revision da4e238 ran
+340 cases with no failure, among them 100 us each of random data, idle words and PRBS31 after a PRBS7 lock, the
+same traffic with the model's ring slowing by 5% over 1 ms (three band moves, no outage, no search), a far end
+held still for 100 us (STATUS.voting 1, 0, 1) and a die warming from -40 to 125 C over 1 ms (Logic document,
+sections 7 and 11). The model's error-rate run now trains on PRBS7 and tracks random data. The band and fine
+codes leave the logic on one ck78 edge but reach the ring through drivers of their own, so a band move steps the
+ring by the step's error and by whatever the two codes' skew does there; that skew was not measured and belongs
+with the DAC's retiming register bank of the next ring (signoff/pending).
+
+1.54 The model's proportional step from another operating point
+---------------------------------------------------------------
+
+The model took its proportional step from one kp = 3 pup edge 16.5 ns after ring enable, shared over kp as
+1 : 3 : 5 : 7, which gave 2554 to 3079 ppm for kp = 1 where ring_prop reads 1774 to 1826 ppm, and a settling of
+1.2 to 143 ps where the ring takes 7.8 to 10.4 ns. Its wander run without jitter still held the ring's period
+jitter estimate (Design Review Table, section 5, C3). The model bench now runs its own deck,
+benches/blocks/prop.sp, with the receiver's ring and buffers at the model's start code, and takes the pup and pdn
+steps of every kp, the ring's overshoot (ring_jump) and its settling from it: kp = 1 gives 1818, 1764 and
+1857 ppm at tt, ss and ff, within 2.4% of ring_prop (Lane Model document, sections 3.1 and 9). wander_uipp is now
+the noiseless limit cycle and wander_noise_uipp the same with the ring jitter estimate and the front end's noise.
+The model also runs a replica of the transistor lane (the lane command) on the lane's codes and timeline, and the
+lane holds the two wanders to each other (1.57). On the corrected model wander_uipp is 0.149, 0.127 and 0.157 UIpp
+at tt, ss and ff against 0.08, and wander_sj_uipp 0.242, 0.213 and 0.320 against 0.20. Three attempts on this
+design were made at seeds 1 to 3 at each corner (Phase Loop document, section 8.4): every kp_track and
+threshold_track that the registers offer; the filtered DAC reference of 1.50 as a lower ring jitter; and pup and
+pdn driven only in the half cycle after the ck156 fall, with kp = 1 also scaled to 1000 and 1250 ppm in copies of
+the folders. No usable setting brought wander_uipp under about 0.10 UIpp; where it fell that far, the loop
+followed the 1 MHz jitter with too little to spare. wander_sj_uipp met 0.20 only with the filtered reference
+(0.180 and 0.169 UIpp at tt and ss, 0.199 at ff with a worst seed of 0.216, kp_track 1 and threshold 128), which
+the next ring's quieter reference is to give. Both rows stay on signoff/pending. The limit deck now loads the
+buffer with the samplers, which moved the clip level by less than 0.06%.
+
+1.55 Ring tables shared between benches
+---------------------------------------
+
+The kept ring tables of 1.48 broke the rule that benches share no results: a planted fault or a changed cell
+reached a bench only if the table's digest changed, and the drawn ring's configuration read back what the
+receiver's runs had measured (Design Review Table, section 5, C5). The kept runs and the read-back are gone, and
+every bench measures the codes it uses at its own corner. A full table cost 1000 to 1400 CPU s a corner, so the
+model's table now comes from the ring's own law, period following node capacitance over DAC current, fitted to
+seven codes and made exact at an anchor near the target. Its fine axis is a fitted power of the current, since the
+fine code's 14.4% of the current moves the drawn ring by 7.4 to 8.2% (D4). The ring rows rest on measured codes
+only: a band sweep reads both fine ends of every band that reaches 590 to 660 MHz and the fine steps in the
+fastest of them. `make ring-law` compared the law's table with codes read in paced windows on the extracted ring:
+at worst 0.523 fine steps at tt (every band at both ends), 0.726 at ss and 125 C and 0.766 at ff and -40 C (bands
+0, 15, 16 and 31 at both ends), and 0.012 to 0.029 steps within three codes of the anchor, against one step and a
+quarter (Ring Oscillator document, section 4.2). Every ring row held at every corner and both temperature ends
+with the sweep (cover 100%, fine step at most 0.436 MHz, band step ratio at most 0.290). Both runs exceed the
+architecture's time points: the model's table 11 711 to 13 269 against 10 000, and the sweep 24 800 to 32 518
+against 25 000, met only at ss and 125 C, because each code needs 12 to 19 ns of settling on the drawn ring, whose
+band bits act 3 to 5 ns late through weak restoring inverters (section 4.4 there). Their project rows stay open
+for the redrawn ring. clk_load now carries the sampler's 0.8 um resets, 6.35 um of pMOS gate a pin.
+
+1.56 Detailed routing of the logic
+----------------------------------
+
+With every table measured by its own bench, CI has less time to give the logic flow, which took 2234 s of wall
+time and 6328 CPU s in the run of revision da4e238 beside other runs. Detailed routing took most of it (1542 s of
+wall and 4785 CPU s, 7177 violations after the first router iteration). A placement density of 0.45, one site of
+detailed placement padding and met1 at 40% of its tracks in global routing (flow/fastroute.tcl) brought the flow to
+1226 s of wall time and 3406 CPU s beside other runs, with 0 router violations and every flow row met (setup
+0.0817 ns and hold 0.2622 ns at the slow corner, setup 1.1718 ns and hold 0.0946 ns at the fast corner; Logic Place
+and Route document, sections 6 and 7). q's minimum input delay is now 0.13 ns, the lanes' earliest change of
+164 ps less a margin, where it was 0.22 ns.
+
+1.57 Lanes compared while the loop unwound
+------------------------------------------
+
+In the CI run of revision 4d8c4a5 the integral path stepped fine one code during acquisition in every lane, and
+pup was high on 23 to 30 of the 40 ck156 cycles of the compare window, so bits were compared while the loop still
+unwound about 1000 ppm (Design Review Table, section 5, m3). Waiting for the integral path at its tracking
+threshold would have doubled the lane (D3). The lane now converges before it compares. A start deck runs the
+whole lane with the loop held in reset at the trained codes and measures the ring from 12 to 24 ns; the fine
+code is then corrected to the one that the model's table, shifted to the measured frequency, puts nearest half
+the bit rate. The loop's reset is released at 4 ns (24 ns before), the far end leaves its balanced start at
+1.85 ns, and with the integral path left nothing to pull in, both thresholds are 32. Keeping the acquisition
+threshold at 8 let the phase pull-in's votes step fine the wrong way (58 to 57 at tt). Acquisition lasts 12
+ck156 cycles (96 UI, just under the 100 to 200 UI of the Architecture, section 3.6) and the window opens at
+cycle 13, counted as the loop counts its acquisition, after which 32 words are simulated. The lane fails unless
+the window's net votes, times the tracking gain's step in fine steps, stay within one fine step and fine moves by
+at most one code. The codes are no longer read from another run. The lane prints the window's cycle, its votes,
+the start and lane decks' time points, and the wander of ck0 against the far end's bit grid over the compared bits
+beside the model's lane replica on the same codes and schedule (lane_wander_agreement).
+
+The table gives the lanes of revision cbc4c7d (`signoff sim signoff/hakro_rx.toml BENCH --corner C -j 1`,
+schematic front end and samplers, extracted ring, eight runs at once on this machine). The replica's wander was
+taken again by hand on the mended harness (below), from the same folders, codes and window.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 11 11 11 11 11 12 11
+
+   * - Figure
+     - lane tt
+     - lane ss
+     - lane ff
+     - 1.5 Gb/s
+     - -20 dB
+     - Limit
+     -
+   * - trained fine, correction
+     - 59, 0
+     - 56, 0
+     - 63, +1
+     - 68, 0
+     - 59, 0
+     -
+     -
+   * - start error (fine steps)
+     - 0.258
+     - 0.178
+     - 0.343
+     - 0.249
+     - 0.213
+     - 1
+     -
+   * - window cycle; net votes of allowed; fine moved
+     - 13; -2 of 10.4; 0
+     - 13; +1 of 10.3; 0
+     - 13; -7 of 10.3; 0
+     - 13; -2 of 10.3; 0
+     - 13; -3 of 10.4; 0
+     -
+     -
+   * - pup, pdn cycles in the window
+     - 12, 14
+     - 15, 14
+     - 10, 17
+     - 14, 16
+     - 13, 16
+     -
+     -
+   * - errors in bits compared
+     - 0 in 256
+     - 0 in 256
+     - 0 in 256
+     - 0 in 256
+     - 0 in 256
+     - 0, at least 254
+     -
+   * - time points, start and lane decks
+     - 3227 + 41203
+     - 3007 + 38138
+     - 3430 + 45446
+     - 3381 + 36299
+     - 3402 + 44057
+     - 50000
+     -
+   * - ring table time points (model part)
+     - 11722
+     - 11711
+     - 13269
+     - 11600
+     - 11722
+     - 10000
+     -
+   * - CPU s: model, start, deck
+     - 160, 49, 526
+     - 151, 55, 452
+     - 211, 64, 531
+     - 171, 72, 474
+     - 158, 66, 564
+     -
+     -
+   * - ck0 wander, lane and replica (UIpp)
+     - 0.125, 0.088
+     - 0.122, 0.120
+     - 0.102, 0.108
+     - 0.154, 0.117
+     - 0.128, 0.107
+     -
+     -
+   * - wander agreement
+     - 1.18
+     - 0.08
+     - 0.23
+     - 0.98
+     - 0.67
+     - 1
+     -
+
+Every lane balanced within its window and compared 256 bits with no error in at most 48 876 time points. The
+replica's wander agrees at ss and ff but not at tt, where the lane's ck0 holds one direction of its limit cycle for
+up to about 16 ns where the replica turns after about 8 ns (edge by edge over the window); the cause has not been
+found and the row stands on signoff/pending. The model bench's own noiseless wander, over 10 us at +300 and
+-300 ppm, reads 0.140, 0.143 and 0.156 UIpp at these corners, wider than either 256-bit figure.
+
+`make lane-fine` started the typical lane one fine code below and one above its trained code (58 and 60). The
+start deck corrected both back to 59, and both lanes then ran as the typical lane: window at cycle 13, net votes
+-2 of 10.4, 0 errors in 256 bits, 44 414 and 44 415 time points. In that run and in the lanes above, the model
+replica never ended: the harness's lane command stepped 1 ns at a time while the rest to the stop time was
+positive, and a rest under half of the model's time step rounds to no step, so at a stop time such as 306.6 ns it
+looped for ever. Those replica runs were stopped, and the lanes ended without a wander agreement. The command now
+ends once the rest is under half a step, and a test runs it at stop times between steps.
 
 2. Run Times
 ============

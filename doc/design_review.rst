@@ -135,14 +135,14 @@ the fix or the reason for none, and the test or run that covers it.
      - serious
      - The coupling corner is 79 kHz at the typical corner and 62 kHz at the slow one. The error-rate estimate
        on PRBS31 statistics with wander belongs to the model.
-     - Bench amp prints corner_hz, held below 1 MHz by its own row. Bench model's error-rate run uses PRBS31
-       with the corner's measured coupling zero and prints baseline_sigma_uv.
+     - Bench amp prints corner_hz, held below 1 MHz by its own row. Bench model's error-rate run trains on PRBS7
+       and then tracks random data with the corner's measured coupling zero, and prints baseline_sigma_uv.
    * - S4
      - A lane of about 450 bits waits for a lock indication from the count and checker that comes thousands of
        bits later.
      - serious
-     - The acquisition length is a register (LOOP.acq_length). The transistor lane runs 25 ck156 cycles (200 UI)
-       and takes the loop's tracking output as its lock indication. The sequencer's own lock, from the count and
+     - The acquisition length is a register (LOOP.acq_length). The transistor lane runs 12 ck156 cycles (96 UI;
+       25 before D3) and takes the loop's tracking output as its lock indication. The sequencer's own lock, from the count and
        the checker, is checked on the model.
      - Bench lane prints tracking_ns, lead_in_bits and bits_compared.
 
@@ -247,3 +247,153 @@ failing case, its severity, the fix and the test or run that covers it.
        two bands either side of the target.
      - The ring bench prints the largest band step near the target against the fine range, held by a project
        row.
+
+5. Review of the Complete Lane
+==============================
+
+With every row of the specification built, one fresh reviewer read the netlists, benches, logic, model and
+documents of revision 4d8c4a5 and the lane waveforms of a clean-clone CI run of it, and ran two short ring_prop
+decks on the extracted ring. Each entry gives the failing case in short, the fix and the test or run that covers
+it. C1 and C2 are mended in the redrawn ring that comes next; until then they stand on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - Stepping fine 63 to 64 and back on the extracted ring leaves the edges 39.5 ps late and 88.5 ps
+       (0.11 UI) early within 3.3 ns, because every fine bit has the same small driver and a switched-off
+       group's drain floats to vdd and is dumped into vtop when it turns on.
+     - serious
+     - Not yet mended: thermometer segments for fine[6:4], drivers sized to their loads, off units steered into a
+       node at vtop's level, in the redrawn ring.
+     - Not yet built: a ring bench stepping fine across 15/16, 31/32, 63/64 and 95/96 both ways at every
+       corner, held at 0.02 UI (signoff/pending).
+   * - C2
+     - The ring moves by about +-3600 ppm for vdd at +-5% (ring_prop at tt, band 15, fine 64), because the
+       DAC's units and reference sink are single short devices whose drains see vdd.
+     - serious
+     - Not yet mended: cascoded DAC units and reference, or vtop from a regulated replica, in the redrawn ring.
+     - Not yet built: the ring bench at vdd +-5% at every corner, held at 500 ppm, and a model case with a
+       90 mV droop (signoff/pending).
+   * - C3
+     - The model's proportional step was 1.44 to 1.70 times ring_prop's and its settling 1.2 to 143 ps against
+       7.8 to 10.4 ns, and its wander without jitter held the ring's jitter, so no row compared its loop with the
+       transistors'.
+     - serious
+     - The model bench takes every kp's pup and pdn steps, the overshoot and the settling from its own deck at
+       the start code. wander_uipp is taken without noise. The model runs a replica of the transistor lane on
+       the lane's codes and timeline (design notes 1.54).
+     - The lane prints its clock wander against the far end's bit grid over the compared bits and the model's
+       over the same schedule, held by lane_wander_agreement. model_wander and model_wander_jitter stay open
+       with three recorded attempts (Phase Loop document, section 8.4).
+   * - C4
+     - The sequencer left tracking when the PRBS checker lost sync, so a lane carrying other data than the
+       checker's dropped lock within about 51 ns and ended in the time-out flag.
+     - serious
+     - The checker decides only the first lock after start; tracking ends only on a count out of tolerance or
+       a fine end with no band move left (design notes 1.53).
+     - Logic bench case traffic: PRBS7 lock, then 100 us each of random data, idle words and PRBS31 with the
+       checker on PRBS7, with its rows. The model's error-rate run tracks random data after PRBS7 training.
+   * - C5
+     - Benches shared ring tables through a kept folder, and without it CI ran 144 minutes.
+     - serious
+     - No kept runs: every bench measures what it uses at its own corner. The model's table comes from seven
+       measured codes and the ring's law, the ring rows from a band sweep of measured codes (design notes
+       1.55).
+     - `.ci/run` on a clean clone with nothing kept under build/, its wall and CPU time, and the ss lane run side
+       by side with that of revision 4d8c4a5 (design notes 2.5).
+   * - m1
+     - clk_load modelled four 0.5 um sampler resets where the sampler has 0.8 um.
+     - minor
+     - clk_load carries the 0.8 um resets.
+     - Every ring and lane bench loads the odd phases with it.
+   * - m2
+     - The flow took q's earliest change as 0.22 ns after the ck156 fall, where the lanes show 164 ps at ff.
+     - minor
+     - q's minimum input delay is 0.13 ns, 164 ps less a margin.
+     - The flow bench's hold rows on q (Logic Place and Route document, section 6).
+   * - m3
+     - The lanes compared bits while the loop still unwound about 1000 ppm.
+     - minor
+     - As D3 below.
+     - As D3 below.
+   * - m4
+     - Four clk_buf cells drive only dummy loads and each drawn ring node carries 102 to 125 fF of wiring, so
+       the ring draws 4.77 mA, three times its budget.
+     - minor
+     - Not yet mended: the redrawn ring (D5).
+     - Not yet built: an energy row at 9.1 pJ/bit (signoff/pending).
+   * - m5
+     - The buffer's clip level was measured with no sampler on its outputs.
+     - minor
+     - The limit deck loads the buffer with the samplers.
+     - Bench model's limit deck; the clip level moved by less than 0.06%.
+
+6. Review of the Revised Plan
+=============================
+
+The plan's answers to C1 to C5 were read by one fresh reviewer by hand calculation. Each entry gives the failing
+case in short, the fix and the test or run that covers it. D2, D5 and D7 belong to the redrawn ring that comes
+next and stand on signoff/pending until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - A search started from tracking still waited for PRBS, so a lane that warms after training times out
+       near 110 C.
+     - serious
+     - In tracking a fine code near an end moves the band by one and re-centres fine by the measured band step;
+       a search from tracking takes lock from its final count and the loop (design notes 1.53).
+     - Logic bench cases slow_ring (the model's ring slowing by 5% over 1 ms under traffic) and
+       drift_m40_to_125, with their rows.
+   * - D2
+     - Binary fine bits decoded inside the DAC bring the carry kick back when they arrive apart.
+     - serious
+     - Not yet mended: one register bank beside the switches, after the decoder, in the redrawn ring.
+     - Not yet built: the kick bench with the fine inputs skewed 0 and +-0.4 ns (signoff/pending).
+   * - D3
+     - A compare window that waits for the integral path at its tracking threshold makes the lane twice as long.
+     - serious
+     - The lane corrects the trained fine code from its own start-frequency check before enable, opens its
+       window at a fixed ck156 cycle and fails if the loop has not balanced there (design notes 1.57).
+     - Bench lane prints window_cycle, the window's votes and time_points, held by lane_time_points (50 000)
+       and its 1.5 Gb/s and -20 dB rows; in the lanes of revision cbc4c7d every window opened balanced at cycle
+       13 within 39 680 to 48 876 points. `make lane-fine` starts the typical lane one fine code either side of
+       its trained code (design notes 1.57).
+   * - D4
+     - The ring's law taken as period over current misstates the fine axis by nearly two.
+     - serious
+     - The fine axis is a power of the current fitted at each corner, and the ring rows rest on measured codes
+       (design notes 1.55).
+     - `make ring-law` against measured codes: worst 0.523, 0.726 and 0.766 fine steps at tt, ss and 125 C, and
+       ff and -40 C, 0.012 to 0.029 near the anchor (Ring Oscillator document, section 4.2).
+   * - D5
+     - A 2.0 mA ring cannot reach 660 MHz at ss and 125 C with today's wiring.
+     - serious
+     - Not yet mended: a ring of at most 3.0 mA, redrawn.
+     - Not yet built (signoff/pending).
+   * - D6
+     - Lock stays high on a silent line.
+     - minor
+     - STATUS.voting reports line activity beside lock.
+     - Logic bench case still: far end held still for 100 us after lock, STATUS.voting 1, 0, 1.
+   * - D7
+     - No kp setting gives a tracking step between 920 and 1250 ppm, where the limit cycle holds 0.08 UI at the
+       measured loop delay.
+     - minor
+     - Not yet mended: a tracking step in that range in the redrawn ring's proportional segment.
+     - The model's noiseless wander against the lane's, lane_wander_agreement; model_wander stays open
+       (signoff/pending).

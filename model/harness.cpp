@@ -388,9 +388,10 @@ static int command_lane(int argc, char **argv)
     lane.run(reset_s - enable_s);
     lane.lane_release(true);
 
-    // the first ck156 rise in tracking, to 1 ns
+    // the first ck156 rise in tracking, to 1 ns; a rest under half a tick
+    // rounds to no step, so it ends the run
     double tracking_s = NAN;
-    while (lane.now() < stop_s) {
+    while (stop_s - lane.now() >= 0.5 * lane.tick()) {
         lane.run(std::fmin(1e-9, stop_s - lane.now()));
         if (std::isnan(tracking_s) && lane.lane_tracking())
             tracking_s = lane.now();

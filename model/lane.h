@@ -99,6 +99,7 @@ public:
     ~Lane();
 
     double   now() const;
+    double   tick() const { return tick_s; }   // the simulation's time step, s
     int      run(double seconds, bool stop_on_flag = false);
     void     write(unsigned address, uint32_t value);
     uint32_t read(unsigned address);

@@ -2,6 +2,7 @@
 # test_model_wander.py  clock wander against the far end's bit grid
 # ==============================================================================
 import shutil
+import subprocess
 import stat
 import sys
 
@@ -148,3 +149,23 @@ def test_lane_wander_refuses_a_bad_timeline(tmp_path, monkeypatch):
         model_bench.lane_wander(folder, tmp_path / "log", 15, 64, {**TIMELINE, "switch_cycle": 0})
     with pytest.raises(model_bench.BenchError):
         model_bench.lane_wander(tmp_path / "none", tmp_path / "log", 15, 64, TIMELINE)
+
+
+# ------------------------------------------------------------------------------
+# The harness's lane command itself
+# ------------------------------------------------------------------------------
+# The lane's stop time is no whole number of the model's time steps. The last
+# rest then rounded to no step, and the command ran for ever at 306.6 ns.
+@pytest.mark.parametrize("stop_ns", [306.6, 306.513279140325, 120])
+def test_lane_command_ends_at_a_stop_between_time_steps(tmp_path, stop_ns):
+    folder = tmp_path / "params"
+    shutil.copytree(CASES / "model_typical", folder)
+    arguments = [str(model_bench.model_binary()), str(folder), "lane", "--band", "14", "--fine", "69",
+                 "--enable-ns", "1", "--reset-ns", "4", "--data-ns", "1.85", "--acq-cycles", "12",
+                 "--stop-ns", str(stop_ns), "--edges", str(tmp_path / "edges.txt")]
+    done = subprocess.run(arguments, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(figures["sim_us"]) == pytest.approx(stop_ns * 1e-3, abs=1e-6)
+    # one ck0 rise every 1.6 ns from the first, 10.5 ns in at these codes
+    assert float(figures["ck0_rises"]) == pytest.approx((stop_ns - 10.5) / 1.6 + 1, rel=0.02)

@@ -20,8 +20,10 @@ the threshold. rx_loop joins the two blocks and holds a reset synchroniser for e
 After reset the loop runs in acquisition, with the gain kp_acq on the proportional segment (1 + 2 kp fine steps)
 and the integral threshold threshold_acq. After acq_length ck156 cycles it switches to tracking, with kp_track and
 threshold_track, and asserts tracking. The gains, thresholds and length are ports, set from the LOOP register in
-rx_logic and tied in the lane's co-simulation wrapper to kp 3 and 1, thresholds 8 and 32 and 25 cycles. The lane
-opens its compare window 32 bits after tracking rises.
+rx_logic and set in the lane's co-simulation wrapper (benches/cosim/lane_loop.sv) by parameters: kp 3 and 1, both
+thresholds 32 and 12 cycles. The lane starts from a fine code that its own start deck has corrected to the ring's
+target, so the integral path has nothing to pull in, and it opens its compare window at ck156 cycle 13, one cycle
+after tracking rises (design notes 1.57).
 
 2. Ports
 ========
@@ -59,7 +61,7 @@ The ports of rx_loop are listed in the table below. Every signal is active high 
    * - acq_length[11:0]
      - in
      - static
-     - length of acquisition in ck156 cycles (25 in the lane, 200 UI, and 625 in rx_logic)
+     - length of acquisition in ck156 cycles (12 in the lane, 96 UI, and 625 in rx_logic)
    * - kp_acq[1:0], kp_track[1:0]
      - in
      - static

@@ -50,6 +50,17 @@ def environment(*names):
 # ------------------------------------------------------------------------------
 # Band cover, span and steps
 # ------------------------------------------------------------------------------
+def wave_points(name, time):
+    """Print a deck's time points from its wave file's time column.
+
+    ngspice writes one row for every time point it accepts, as no deck here
+    sets interpolation, so the rows count the points."""
+    time = np.asarray(time, dtype=float)
+    if time.size < 2 or not np.all(np.isfinite(time)) or np.any(np.diff(time) < 0) or time[-1] <= time[0]:
+        raise RingTableError(f"the {name} wave's time column is too short, not finite or not rising")
+    print(f"{name}_points = {time.size}")
+
+
 def points(name, cost):
     print(f"{name}_points = {cost.points}")
     print(f"{name}_iterations = {cost.iterations}")
@@ -150,6 +161,7 @@ def start():
     (folder,) = environment("SIGNOFF_DIR")
     data = ring_table.read_columns(Path(folder) / "ring_start.txt", 1 + 2 * len(START_RINGS) * STAGES)
     time = data[:, 0]
+    wave_points("start", time)
     worst = 0.0
     column = 1
     for supply, enable in zip(("operating point", "supply ramp"), START_ENABLE_NS):
@@ -170,6 +182,7 @@ def quad():
     (folder,) = environment("SIGNOFF_DIR")
     vdd = float(environment("SIGNOFF_VDD")[0])
     data = ring_table.read_columns(Path(folder) / "ring_quad.txt", 1 + 4 * len(QUAD_BANDS))
+    wave_points("quad", data[:, 0])
     keep = data[:, 0] >= QUAD_FROM_NS * 1e-9
     time = data[keep, 0]
     worst = 0.0
@@ -190,6 +203,7 @@ def quad():
 def prop():
     (folder,) = environment("SIGNOFF_DIR")
     time, difference = ring_table.read_wave(Path(folder) / "ring_prop.txt")
+    wave_points("prop", time)
     crossings = ring_table.rising_crossings(time, difference)
     up, up_ns = ring_table.step_settling(crossings, 30e-9, (20e-9, 30e-9), (45e-9, 60e-9))
     down, down_ns = ring_table.step_settling(crossings, 60e-9, (45e-9, 60e-9), (75e-9, 90e-9))
@@ -272,6 +286,7 @@ def logic():
     ring_table.check_run(done.returncode, log)
 
     time, difference = ring_table.read_wave(wave)
+    wave_points("logic", time)
     opens = [start * 1e-9 for start, _ in LOGIC_WINDOWS_NS]
     spans = [(stop - start) * 1e-9 for start, stop in LOGIC_WINDOWS_NS]
     found = [ring_table.window_frequencies(time, difference, [low], span)[0] for low, span in zip(opens, spans)]

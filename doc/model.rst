@@ -373,7 +373,8 @@ fine step between two codes of the band whose code lies nearest fine 64, so that
 the hand-over error cannot be below half a step. A run that does not lock counts as its whole limit in
 lock_time_us, and after lock each run holds for --hold-us and counts in lock_lost_runs if lock falls.
 
-error-rate trains on PRBS31 at +ppm and again at -ppm. At each offset it first trains a lane with every simulated
+error-rate trains on PRBS7 at +ppm and again at -ppm, and after lock the far end sends random data with the
+checker left on PRBS7, as a lane carries traffic. At each offset it first trains a lane with every simulated
 noise of section 4 at zero and measures the sampling phase of every data decision for --wander-us after
 --settle-us (wander_uipp). It then trains a second lane with the folder's noise, measures the same again
 (wander_noise_uipp), turns on the sinusoidal jitter and records every data decision for --record-us at each
@@ -689,12 +690,15 @@ The ring tables of these runs were read back from build/ring_table, where the ru
 (880, 610 and 1185 CPU s). The wander rows stay unmet. Their analysis and the attempts to meet them are in the
 Phase Loop document (section 8.4).
 
-The lane command gives the replica of the transistor lane on the same folders, at the codes that training found
-(tt 16 and 58, ss 8 and 55, ff 28 and 63), with the lane's timeline (ring enabled at 1 ns, loop released at 24 ns,
-data from 2 ns, 25 cycles of acquisition). Over 256 ns of tracking from 230 ns (160 ck0 rises) its clock wanders
-0.091, 0.086 and 0.091 UIpp against the far end's bit grid, and over 2 us from 230 ns (1250 rises) 0.122, 0.110
-and 0.136 UIpp. The longer the window, the wider the wander, so the row's 10 us at +300 and -300 ppm reads more
-than a lane's 256 ns.
+The lane command gives the replica of the transistor lane on the same folders. On the codes that each lane of
+revision cbc4c7d started from (tt 16 and 59, ss 8 and 56, ff 28 and 64) and the lane's timeline (ring enabled at
+1 ns, loop released at 4 ns, data from 1.85 ns, 12 cycles of acquisition, both thresholds 32), the replica's ck0
+wandered 0.088, 0.120 and 0.108 UIpp against the far end's bit grid over the 124 rises of the compare window,
+where the lanes' ck0 wandered 0.125, 0.122 and 0.102 UIpp (design notes 1.57). The typical corner misses the
+project's agreement row. On an earlier timeline (loop released at 24 ns, data from 2 ns, 25 cycles of
+acquisition) the replica wandered 0.091, 0.086 and 0.091 UIpp over 256 ns of tracking and 0.122, 0.110 and 0.136
+UIpp over 2 us. The longer the window, the wider the wander, so the row's 10 us at +300 and -300 ppm reads more
+than a lane's 256 bits.
 
 10. Limitations
 ===============

@@ -12,7 +12,8 @@ for four half-rate StrongARM samplers. Latch deserialisers gather the data and e
 156.25 MHz. A four-stage differential ring at 625 MHz, tuned by band capacitors on all eight nodes and a fine
 current DAC with a proportional segment, gives the sampling phases. The logic, rx_logic in SystemVerilog, counts
 the ring against the reference clock, searches the band and fine codes, hands over to a bang-bang phase detector
-and second-order digital loop, and holds lock from the frequency count and a PRBS checker. A real-number model of
+and second-order digital loop, takes the first lock from the frequency count and a PRBS checker, and then holds
+it on any data from the count and the loop, moving the band itself when fine nears an end. A real-number model of
 the lane, with the logic's own RTL in Verilator, trains the codes at each corner and estimates the lock time and
 error rate.
 
@@ -79,8 +80,8 @@ reasons and a comment in rtl/rx_freq_detect.sv. Each lane starts in acquisition 
 and fine codes that rx_logic found by training on the model at the same corner, so the ring's frequency at those
 codes is checked against the model's table (lane_start_frequency).
 
-The lane compares 296 bits a corner, so it shows no error rate below a few parts in a thousand. The model's rate is
-an estimate: it records about 10 000 data decisions of PRBS31 at each of eight aggressor phases and at +300 and
+The lane compares 256 bits a corner, so it shows no error rate below a few parts in a thousand. The model's rate is
+an estimate: it trains on PRBS7, then records about 10 000 data decisions of random data at each of eight aggressor phases and at +300 and
 -300 ppm (160 000 in all) under 0.3 UIpp of 1 MHz sinusoidal jitter, takes the worst phase and offset (ber_bits
 gives the decisions behind it), and carries the Gaussian tails of the noise and jitter that
 the Lane Model document (section 4) lists with their sources: the ring's period jitter (an estimate from the DAC's current
@@ -128,7 +129,9 @@ make test
 `make signoff` runs the whole sign-off, and `.ci/run` is what CI runs on every landing. `make layout` draws the
 ring in Magic and writes its merged extraction (it is part of `make build`). Outside CI, `make lane-phase` and
 `make lane-tail` run the slow-corner sweeps of aggressor phase and victim tail, `make lane-delay` runs the typical
-lane with the far end's data delayed and its rate at +300 and -300 ppm, `make crossings` runs each block bench
+lane with the far end's data delayed and its rate at +300 and -300 ppm, `make lane-fine` starts the typical lane
+one fine code below and one above its trained code, `make ring-law` compares the model's ring table from the
+ring's law with codes measured on the extracted ring at three corners, `make crossings` runs each block bench
 once at the crossed corners of benches/crossings.toml, `make layout-image` draws the layout picture and
 `make model-plots` draws the training trace and bathtub. `make package-sweep` runs the model over package trace
 lengths and the typical lane at the present and the longest passing length (Package Trace Sweep document).

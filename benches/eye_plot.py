@@ -32,10 +32,11 @@ def main():
     ui_s = 1.0 / args.rate
     time_s, wave = raw.read_raw(args.run / "lane.raw")
     diff = wave["v(xrx.smp_p)"] - wave["v(xrx.smp_n)"]
-    tracking = bits.rising_crossings(time_s, wave["v(tracking)"], args.vdd / 2)
-    if tracking.size == 0:
-        raise SystemExit("eye_plot: the run never reached tracking")
-    span = (tracking[0] + lane.SKIP_BITS * ui_s, time_s[-1] - ui_s)
+    # over the compare window, as the lane measures its eyes
+    opened = bits.rising_crossings(time_s, wave["v(window)"], args.vdd / 2)
+    if opened.size == 0:
+        raise SystemExit("eye_plot: the run's compare window never opened")
+    span = (opened[0], time_s[-1] - ui_s)
     sent = prbs.bits("prbs7", int((time_s[-1] - lane.DATA_S) / ui_s) + 2)
     opened = eye.measure_eye(time_s, diff, ui_s, span, sent, search_s=(lane.DATA_S, lane.DATA_S + 3e-9))
 

@@ -70,7 +70,8 @@ def read_text(path):
 def table_cells(line, where):
     if not (line.startswith("|") and line.endswith("|")):
         raise DatasheetError(f"{where}: not a table line: {line!r}")
-    return [cell.strip() for cell in line[1:-1].split("|")]
+    # A pipe inside a cell comes escaped as \|.
+    return [cell.replace("\\|", "|").strip() for cell in re.split(r"(?<!\\)\|", line[1:-1])]
 
 
 def read_table(path):
@@ -142,7 +143,8 @@ def read_figures(path):
     """Lines 'name = number' of a bench's command.log."""
     found = {}
     for line_number, line in enumerate(read_text(path).splitlines(), start=1):
-        if not line.strip():
+        # benches print their measured codes as comment lines
+        if not line.strip() or line.lstrip().startswith("#"):
             continue
         match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
         if not match:

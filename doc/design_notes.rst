@@ -604,9 +604,11 @@ steps of every kp, the ring's overshoot (ring_jump) and its settling from it: kp
 1857 ppm at tt, ss and ff, within 2.4% of ring_prop (Lane Model document, sections 3.1 and 9). wander_uipp is now
 the noiseless limit cycle and wander_noise_uipp the same with the ring jitter estimate and the front end's noise.
 The model also runs a replica of the transistor lane (the lane command) on the lane's codes and timeline, and the
-lane holds the two wanders to each other (1.57). On the corrected model wander_uipp is 0.149, 0.127 and 0.157 UIpp
-at tt, ss and ff against 0.08, and wander_sj_uipp 0.242, 0.213 and 0.320 against 0.20. Three attempts on this
-design were made at seeds 1 to 3 at each corner (Phase Loop document, section 8.4): every kp_track and
+lane holds the two wanders to each other (1.57). On the corrected model, before the logic's tracking changes of
+1.53, wander_uipp was 0.149, 0.127 and 0.157 UIpp at tt, ss and ff against 0.08, and wander_sj_uipp 0.242, 0.213
+and 0.320 against 0.20; in the CI run of revision ee28872, with those changes, they are 0.140, 0.143 and 0.156,
+and 0.232, 0.206 and 0.281 UIpp. Three attempts were made on the earlier model at seeds 1 to 3 at each corner
+(Phase Loop document, section 8.4): every kp_track and
 threshold_track that the registers offer; the filtered DAC reference of 1.50 as a lower ring jitter; and pup and
 pdn driven only in the half cycle after the ck156 fall, with kp = 1 also scaled to 1000 and 1250 ppm in copies of
 the folders. No usable setting brought wander_uipp under about 0.10 UIpp; where it fell that far, the loop
@@ -960,6 +962,120 @@ With the typical lane of 2.2 (38% less, at tt, before the training was added), o
 so lane_cpu_cut stays open with these figures. The ring table that each present lane reads back was measured
 once for all the benches at its corner; counted with it, each present lane costs more than the first lane's.
 A lane that compares 254 bits in place of 296 would take about 8% less deck time; it was not run.
+
+2.5 The CI run of revision ee28872
+----------------------------------
+
+With no kept results, `.ci/run` on a clean clone of revision ee28872, with an empty HOME, took 28 min 54 s of wall
+time on this eight-core machine: 1492 s for the receiver's `signoff run` (SIGNOFF OPEN, 71 of 76 spec items,
+every fault caught) and 118 s for the drawn ring's (SIGNOFF PASS), the rest for the build and the tests. The
+whole run took 10 397 s of user and 136 s of system CPU time (`time` around `.ci/run`, and the shell's `times`
+at its end). The logic flow ran inside the receiver's run for 906 s of wall time, beside the lanes.
+
+The next table gives what each lane printed in that run, with eight simulations at once. CPU and wall time are
+the lane script's: the model bench at its corner, the start deck and the lane deck (the model's lane replica took
+0.01 to 0.02 CPU s).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 20 14 12 12
+
+   * - Bench and corner
+     - CPU s: model, start, deck (all)
+     - Time points: start + lane (table)
+     - Wall (s)
+     - Window cycle
+     - Errors, bits
+   * - lane, tt
+     - 169, 39, 541 (749)
+     - 3227 + 41203 (11722)
+     - 852
+     - 13
+     - 0, 256
+   * - lane, ss
+     - 158, 34, 468 (661)
+     - 3007 + 38138 (11711)
+     - 757
+     - 13
+     - 0, 256
+   * - lane, ff
+     - 194, 52, 615 (862)
+     - 3430 + 45446 (13269)
+     - 1012
+     - 13
+     - 0, 256
+   * - lane_1g5, tt
+     - 178, 43, 425 (648)
+     - 3381 + 36299 (11600)
+     - 761
+     - 13
+     - 0, 256
+   * - lane_xtalk20, tt
+     - 168, 45, 515 (729)
+     - 3402 + 44057 (11722)
+     - 830
+     - 13
+     - 0, 256
+
+The model bench took 181, 160 and 202 CPU s at tt, ss and ff, of which its proportional deck took 58, 53 and 69 s
+(15 934, 13 724 and 17 036 time points) and its ring table 38, 34 and 42 s (11 722, 11 711 and 13 269 time points,
+44 929, 42 377 and 52 860 Newton iterations). Its other block decks (front end, samplers, divider, DAC noise)
+do not print their time points, so the model bench's whole count is not given here. The ring benches printed the time points below (the band sweep's
+CPU time in brackets, as the receiver's run printed it; the drawn ring's run repeated the same sweeps in 71 to
+97 CPU s).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Bench
+     - tt, -40 C
+     - tt, 125 C
+     - ss, -40 C
+     - ss, 125 C
+     - ff, -40 C
+     - ff, 125 C
+   * - ring (band sweep)
+     - 32518 (108 s)
+     - 27951 (96 s)
+     - 31538 (106 s)
+     - 24800 (83 s)
+     - 29934 (113 s)
+     - 31344 (92 s)
+   * - ring_logic
+     - 8177
+     - 8177
+     - 8177
+     - 8177
+     - 8177
+     - 8177
+   * - ring_start
+     - 2747
+     - 2225
+     - 2443
+     - 2225
+     - 2944
+     - 2240
+   * - ring_quad
+     - 2744
+     - 2615
+     - 2623
+     - 2615
+     - 2963
+     - 2623
+
+ring_prop printed 5684, 5045 and 6847 time points at tt, ss and ff. The decks run by signoff print their points
+from the rows of their wave files, which ngspice writes one an accepted time point (a test holds that against
+ngspice's own count). The band sweep and the model's table stay above the architecture's 25 000 and 10 000
+points (1.55).
+
+Run side by side on this machine, eight simulations at once, the ss lane of revision cbc4c7d (this lane) took
+658 CPU s: 151 s of model bench, 55 s of start deck and 452 s of lane deck for 41 145 time points. The ss lane of
+revision 4d8c4a5 (`signoff sim signoff/hakro_rx.toml lane --corner ss -j 1` in a clone of its own, with nothing
+kept under build/) took 1044 CPU s: 365 s of model bench, 301 s of it the 64-code ring table that it measured
+itself, and 678 s of deck for 57 645 time points. The new lane took 37% less CPU time. A time point cost the same
+in both (11.8 ms), so the saving comes from 29% fewer deck points and a ring table of about 40 CPU s in place of
+301 s. SIDE_BY_SIDE_FIRST
 
 3. Slow-corner Sweeps on Transistors
 ====================================

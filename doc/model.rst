@@ -647,7 +647,9 @@ The timing deck's fit that the folder used before (one kp = 3 pup edge 16.5 ns a
 were taken on a machine with six to seven runs at once on eight cores, where the ring_prop bench took 42 to 65
 CPU s for its 90 ns (5075 to 6922 saved points).
 
-The model's figures at the corners are listed in the next table, each from the bench at seed 1.
+The model's figures at the corners are listed in the next table, each from the bench at seed 1, in the CI run of
+revision ee28872 (`.ci/run` on a clean clone), after the logic's tracking on any data was merged. The bench
+measured its own ring table at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -658,37 +660,38 @@ The model's figures at the corners are listed in the next table, each from the b
      - ss
      - ff
    * - wander_uipp, no noise (row 0.08 UIpp)
-     - 0.149
-     - 0.127
-     - 0.157
+     - 0.140
+     - 0.143
+     - 0.156
    * - wander_noise_uipp, ring jitter estimate and noise
-     - 0.204
-     - 0.198
-     - 0.229
+     - 0.222
+     - 0.171
+     - 0.231
    * - wander_sj_uipp, 0.3 UIpp at 1 MHz (row 0.20 UIpp)
-     - 0.242
-     - 0.213
-     - 0.320
+     - 0.232
+     - 0.206
+     - 0.281
    * - ring_jitter_ps, estimate
-     - 4.91
-     - 4.04
+     - 4.92
+     - 4.05
      - 5.77
    * - lock_time_us, worst of 64
-     - 39.82
-     - 39.84
-     - 39.78
+     - 43.51
+     - 43.53
+     - 43.47
    * - ber (estimate), decisions behind it
-     - 7.5e-258, 9997
-     - 9.6e-276, 9997
-     - 7.9e-141, 9997
-   * - model bench CPU time, ring table read back
-     - 308 s
-     - 241 s
-     - 318 s
+     - 1.8e-253, 9997
+     - 1e-300 (the least it prints), 10003
+     - 1.9e-137, 10003
+   * - model bench CPU time, its ring table included
+     - 181 s
+     - 160 s
+     - 202 s
 
-The ring tables of these runs were read back from build/ring_table, where the runs before them had measured them
-(880, 610 and 1185 CPU s). The wander rows stay unmet. Their analysis and the attempts to meet them are in the
-Phase Loop document (section 8.4).
+The lock time grew from about 39.8 us with the band step's count of the search (Logic document, section 9). The
+wander figures of the table before it and of the Phase Loop document's attempts (section 8.4) were taken before
+that merge, on the same blocks: 0.149, 0.127 and 0.157 UIpp without noise. The wander rows stay unmet. Their
+analysis and the attempts to meet them are in the Phase Loop document (section 8.4).
 
 The lane command gives the replica of the transistor lane on the same folders. On the codes that each lane of
 revision cbc4c7d started from (tt 16 and 59, ss 8 and 56, ff 28 and 64) and the lane's timeline (ring enabled at

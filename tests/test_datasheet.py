@@ -269,6 +269,12 @@ def test_command_log_with_a_stray_line_fails(tmp_path):
     assert datasheet.read_figures(log) == {"errors": 0.0, "model_dac_ma": 4.8}
 
 
+def test_command_log_comment_lines_are_passed_over(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("# band  0 fine   0    708.770 MHz  measured at 15 ps\nerrors = 0\n  # note = 3\n")
+    assert datasheet.read_figures(log) == {"errors": 0.0}
+
+
 # ------------------------------------------------------------------------------
 # reST text
 # ------------------------------------------------------------------------------
@@ -343,3 +349,20 @@ def test_energy_without_the_ring_current_fails(tmp_path):
     log.write_text("errors = 0\n")
     with pytest.raises(DatasheetError, match="no model_dac_ma"):
         datasheet.energy_section(rows, config, tmp_path)
+
+
+def test_escaped_pipe_stays_in_its_cell():
+    line = r"| \|model - lane\| wander | at most 1 | 1.18 | ratio | tt | 0.08 | 1.18 | missed on the schematic |"
+    cells = datasheet.table_cells(line, "table.md:3")
+    assert len(cells) == 8
+    assert cells[0] == "|model - lane| wander" and cells[1] == "at most 1" and cells[7] == "missed on the schematic"
+
+
+
+def test_unescaped_pipe_in_a_cell_fails(tmp_path):
+    header = "| " + " | ".join(datasheet.TABLE_HEADER) + " |"
+    rule = "|" + "---|" * len(datasheet.TABLE_HEADER)
+    row = "| |model - lane| wander | at most 1 | 1.18 | ratio | tt | 0.08 | 1.18 | missed on the schematic |"
+    (tmp_path / "table.md").write_text("\n".join([header, rule, row]) + "\n")
+    with pytest.raises(datasheet.DatasheetError, match="10 cells against 8 columns"):
+        datasheet.read_table(tmp_path / "table.md")

@@ -42,43 +42,51 @@ the band cover on the extracted ring alone).
 
 | Row | Limit | Result | Source | Bench |
 |---|---|---|---|---|
-| 1. PRBS7 errors, both aggressors | 0 | 0 errors at tt, ss and ff, each lane from the codes trained on the model | schematic front, extracted ring | lane |
-| 1. bits compared after lock | ≥ 254 | 296 at each corner, after 259 bits of lead-in | schematic front, extracted ring | lane |
-| 2. eye height at the sampler inputs | ≥ 150 mV at ss | 2517 mV at ss, the buffer's clipped swing (pad eye 229 mV) | schematic front, extracted ring | lane |
-| 2. eye width at the sampler inputs | ≥ 0.5 UI at ss | 0.891 UI at ss | schematic front, extracted ring | lane |
-| 3. band cover of 590 to 660 MHz | 100% | 100% at tt, ss and ff, −40 and 125 °C | extracted ring | ring |
-| 3. fine step | ≤ 0.6 MHz | 0.4349 MHz worst (ss, −40 °C) | extracted ring | ring |
+| 1. PRBS7 errors, both aggressors | 0 | 0 errors at tt, ss and ff, each lane from the codes trained on the model and corrected by its own start deck | schematic front, extracted ring | lane |
+| 1. bits compared after lock | ≥ 254 | 256 at each corner, after 107 bits of lead-in | schematic front, extracted ring | lane |
+| 2. eye height at the sampler inputs | ≥ 150 mV at ss | 2508 mV at ss, the buffer's clipped swing (pad eye 229 mV) | schematic front, extracted ring | lane |
+| 2. eye width at the sampler inputs | ≥ 0.5 UI at ss | 0.890 UI at ss | schematic front, extracted ring | lane |
+| 3. band cover of 590 to 660 MHz | 100% | 100% at tt, ss and ff, −40 and 125 °C, on measured band ends | extracted ring | ring |
+| 3. fine step | ≤ 0.6 MHz | 0.4361 MHz worst (ss, −40 °C), measured | extracted ring | ring |
 | 4. sampler offset, worst of 30 samples | ≤ 35 mV | 16.96 mV | schematic | sampler |
-| 5. receiver energy | ≤ 24 pJ/bit at tt | 12.33 pJ/bit | schematic front, extracted ring | lane |
-| 6. lock time, worst of 32 starting bands at ±300 ppm | ≤ 60 µs | 39.84 µs worst (ss), 0 of 64 runs unlocked at each corner | model, with blocks measured at the corner and the extracted ring's table | model |
-| 6. error-rate estimate | < 1e-12 | 1.3e-143 worst (ff), from about 10 000 decisions at the worst phase and offset | model, as above | model |
-| 7. model against transistors, sampler eye height | ≤ 20% | 2.83% worst (tt), 2.62% at ss, 1.28% at ff | model against the lane | lane |
-| logic bench failures | 0 | 0 of 335 closed-loop cases | logic RTL around the model | logic |
+| 5. receiver energy | ≤ 24 pJ/bit at tt | 12.34 pJ/bit | schematic front, extracted ring | lane |
+| 6. lock time, worst of 32 starting bands at ±300 ppm | ≤ 60 µs | 43.53 µs worst (ss), 0 of 64 runs unlocked at each corner | model, with blocks measured at the corner and the extracted ring's table | model |
+| 6. error-rate estimate | < 1e-12 | 1.9e-137 worst (ff), from about 10 000 decisions at the worst phase and offset | model, as above | model |
+| 7. model against transistors, sampler eye height | ≤ 20% | 2.59% worst (tt), 2.27% at ss, 1.07% at ff | model against the lane | lane |
+| logic bench failures | 0 | 0 of 340 closed-loop cases | logic RTL around the model | logic |
 | logic time-out on an unreachable reference | 1 | 1 | logic RTL around the model | logic |
 | logic outputs unknown after reset | 0 | 0, with the clocks running and with ck312, ck156 and ck78 stopped | logic RTL in Icarus | logic |
-| logic flow slack and route violations | ≥ 0 ns, 0 | setup 0.145 ns and hold 0.247 ns at the slow corner, setup 1.215 ns and hold 0.096 ns at the fast corner, 0 router violations | routed logic, stock OpenROAD flow on sky130hd | flow |
-| stretch: PRBS7 at 1.5 Gb/s | 0 | 0 errors in 296 bits | schematic front, extracted ring | lane_1g5 |
-| stretch: PRBS7 with −20 dB crosstalk | 0 | 0 errors in 296 bits | schematic front, extracted ring | lane_xtalk20 |
-| project: lane start within the model's table | ≤ 1 fine step | 0.32 steps worst (ff) | extracted ring against the model's table | lane |
+| logic flow slack and route violations | ≥ 0 ns, 0 | setup 0.0817 ns and hold 0.2622 ns at the slow corner, setup 1.1718 ns and hold 0.0946 ns at the fast corner, 0 router violations | routed logic, stock OpenROAD flow on sky130hd | flow |
+| stretch: PRBS7 at 1.5 Gb/s | 0 | 0 errors in 256 bits | schematic front, extracted ring | lane_1g5 |
+| stretch: PRBS7 with −20 dB crosstalk | 0 | 0 errors in 256 bits | schematic front, extracted ring | lane_xtalk20 |
+| project: lane start within the model's table | ≤ 1 fine step | 0.34 steps worst (ff) | extracted ring against the model's table | lane |
+| project: lane decks' time points | ≤ 50 000 | 41 145 (ss) to 48 876 (ff); 39 680 at 1.5 Gb/s, 47 459 at −20 dB | schematic front, extracted ring | lane |
+| project: model's lane replica against the lane's clock wander | ≤ 1 | 1.18 at tt, not met (signoff/pending); 0.08 at ss, 0.23 at ff | model against the lane | lane |
 | project: pad eye height | ≥ 50 mV | 183 mV worst (ff) | schematic front, extracted ring | lane |
 | project: model against transistors, amplifier eye height | ≤ 20% | 10.2% worst (ff), 8.1% at ss, 2.6% at tt | model against the lane | lane |
-| project: amplifier gate offset at the first compared bit | ≤ 5 mV | 0.092 mV worst | schematic front, extracted ring | lane |
+| project: amplifier gate offset at the first compared bit | ≤ 5 mV | 0.051 mV worst | schematic front, extracted ring | lane |
 | project: termination in the lane | 83 to 121 Ω | 84.3 Ω (ff) to 119.6 Ω (ss) | schematic | lane |
-| project: sampling-phase wander in tracking | ≤ 0.08 UIpp | 0.21 to 0.25 UIpp, not met (signoff/pending) | model | model |
-| project: wander under 0.3 UIpp of 1 MHz jitter | ≤ 0.20 UIpp | 0.23 to 0.30 UIpp, not met (signoff/pending) | model | model |
+| project: sampling-phase wander in tracking, no noise | ≤ 0.08 UIpp | 0.140 to 0.156 UIpp, not met (signoff/pending) | model | model |
+| project: wander under 0.3 UIpp of 1 MHz jitter | ≤ 0.20 UIpp | 0.206 to 0.281 UIpp, not met (signoff/pending) | model | model |
 | project: unreachable references on the corner's ring table | 1 | 1 at tt, ss and ff | model | model |
-| project: band step near the target against the fine range | ≤ 1/3 | 0.293 worst (ss, 125 °C) | extracted ring | ring |
-| project: ring frequency change for vdd_logic at ±5% | ≤ 100 ppm | 24.1 ppm worst (ff, 125 °C) | extracted ring | ring_logic |
-| project: Icarus logic benches failed | 0 | 0 of 9 | logic RTL in Icarus | logic |
+| project: lock held on random data, idle words and PRBS31 after a PRBS7 lock, and with the ring slowing 5% over 1 ms | no outage, no time-out | no outage, no time-out, loop running, 3 band moves, 0 decision errors | logic RTL around the model | logic |
+| project: line activity on a still far end | 0 while still, 1 after | 0, then 1 | logic RTL around the model | logic |
+| project: band step near the target against the fine range | ≤ 1/3 | 0.290 worst (ss, 125 °C) | extracted ring | ring |
+| project: ring table time points, model | ≤ 10 000 | 11 711 to 13 269, not met (signoff/pending) | extracted ring | model |
+| project: band sweep time points | ≤ 25 000 | 24 800 to 32 518, met only at ss and 125 °C (signoff/pending) | extracted ring | ring |
+| project: ring frequency change for vdd_logic at ±5% | ≤ 100 ppm | 24 ppm worst (ff, 125 °C) | extracted ring | ring_logic |
+| project: Icarus logic benches failed | 0 | 0 of 10 | logic RTL in Icarus | logic |
 
-Every figure above comes from one run of `.ci/run` on a clean clone of revision 3be6a07, with eight simulations at
-once (76 minutes in all: `signoff run` took 4337 s of wall time for the receiver and 54 s for the drawn ring, which
-read back the receiver's ring tables and ended in SIGNOFF PASS). The receiver's run ended in SIGNOFF OPEN: its spec
-check passed 57 of 59 items and failed only on the two wander rows, which stand in signoff/pending, and its faults
-check caught all three planted slips. Later commits changed only the documents, the plots, the pending list's
-reasons and a comment in rtl/rx_freq_detect.sv. Each lane starts in acquisition from the band
-and fine codes that rx_logic found by training on the model at the same corner, so the ring's frequency at those
-codes is checked against the model's table (lane_start_frequency).
+Every figure above comes from one run of `.ci/run` on a clean clone of revision ee28872 with an empty HOME, eight
+simulations at once on eight cores: 28 min 54 s in all and 10 533 CPU s, of which `signoff run` took 1492 s of wall
+time for the receiver and 118 s for the drawn ring, which ended in SIGNOFF PASS. No bench reads a result that
+another wrote: each measures the ring codes it uses at its own corner. The receiver's run ended in SIGNOFF OPEN: its
+spec check passed 71 of 76 items and failed only on the rows that stand in signoff/pending, and its faults check
+caught all three planted slips. Later commits changed only the documents, the plots, the pending list's reasons,
+the datasheet's table reader and the eye plot's window. Each lane starts in acquisition from the band and fine
+codes that rx_logic found by training on the model at the same corner, checks the ring's frequency there against
+the model's table (lane_start_frequency), moves fine to the code nearest the target, and compares bits from
+ck156 cycle 13, failing if the loop has not balanced by then (design notes 1.57).
 
 The lane compares 256 bits a corner, so it shows no error rate below a few parts in a thousand. The model's rate is
 an estimate: it trains on PRBS7, then records about 10 000 data decisions of random data at each of eight aggressor phases and at +300 and
@@ -125,7 +133,8 @@ make lane
 make test
 ```
 
-`make lane` ends in success when the lane meets its rows, and names every row that it could not measure.
+`make lane` ends in success when the lane meets its rows, and names every row that it could not measure or
+missed; at present it ends in failure on lane_wander_agreement, which stands in signoff/pending.
 `make signoff` runs the whole sign-off, and `.ci/run` is what CI runs on every landing. `make layout` draws the
 ring in Magic and writes its merged extraction (it is part of `make build`). Outside CI, `make lane-phase` and
 `make lane-tail` run the slow-corner sweeps of aggressor phase and victim tail, `make lane-delay` runs the typical

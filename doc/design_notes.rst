@@ -774,8 +774,9 @@ found and the row stands on signoff/pending. The model bench's own noiseless wan
 
 `make lane-fine` started the typical lane one fine code below and one above its trained code (58 and 60). The
 start deck corrected both back to 59, and both lanes then ran as the typical lane: window at cycle 13, net votes
--2 of 10.4, 0 errors in 256 bits, 44 414 and 44 415 time points. In that run and in the lanes above, the model
-replica never ended: the harness's lane command stepped 1 ns at a time while the rest to the stop time was
+-2 of 10.4, 0 errors in 256 bits, 44 414 and 44 415 time points, and a wander agreement of 1.18 as at tt (run of
+revision ee28872 beside three other simulations, 767 and 788 CPU s). In its first run and in the lanes above, on
+revision cbc4c7d, the model replica never ended: the harness's lane command stepped 1 ns at a time while the rest to the stop time was
 positive, and a rest under half of the model's time step rounds to no step, so at a stop time such as 306.6 ns it
 looped for ever. Those replica runs were stopped, and the lanes ended without a wander agreement. The command now
 ends once the rest is under half a step, and a test runs it at stop times between steps.
@@ -1067,7 +1068,9 @@ CPU time in brackets, as the receiver's run printed it; the drawn ring's run rep
 ring_prop printed 5684, 5045 and 6847 time points at tt, ss and ff. The decks run by signoff print their points
 from the rows of their wave files, which ngspice writes one an accepted time point (a test holds that against
 ngspice's own count). The band sweep and the model's table stay above the architecture's 25 000 and 10 000
-points (1.55).
+points (1.55). The pending row on the model bench's cost (2.4) is closed: with its own ring table the bench now
+takes 160 to 202 CPU s a corner on this machine, within the plan's 6 CPU minutes, and the table's time points are
+held by their own row.
 
 Run side by side on this machine, eight simulations at once, the ss lane of revision cbc4c7d (this lane) took
 658 CPU s: 151 s of model bench, 55 s of start deck and 452 s of lane deck for 41 145 time points. The ss lane of
@@ -1075,7 +1078,16 @@ revision 4d8c4a5 (`signoff sim signoff/hakro_rx.toml lane --corner ss -j 1` in a
 kept under build/) took 1044 CPU s: 365 s of model bench, 301 s of it the 64-code ring table that it measured
 itself, and 678 s of deck for 57 645 time points. The new lane took 37% less CPU time. A time point cost the same
 in both (11.8 ms), so the saving comes from 29% fewer deck points and a ring table of about 40 CPU s in place of
-301 s. SIDE_BY_SIDE_FIRST
+301 s.
+
+The plan asks each lane to take a third less CPU time than the first lane's bench (revision 611fc2a: a ring
+table, two calibration decks and a Sparse deck with the loop in d_cosim). Run side by side on this machine, four
+simulations at once (`signoff sim signoff/hakro_rx.toml lane --corner ss -j 1` in a clone of each revision, beside
+`make lane-fine`), the ss lane of revision ee28872 took 706 CPU s for 256 compared bits (147 s of model bench,
+38 s of start deck and 521 s of deck, 41 145 time points), and the first lane's 1006 CPU s for 288 bits (a lane
+deck of 55 054 time points, calibration decks of 2746 and 2759, and its ring table runs). That is 29.8% less, short
+of a third, so lane_cpu_cut stays open. The model bench that trains the lane's codes costs 147 s of it; the
+first lane had no training and read its codes from its own ring table.
 
 3. Slow-corner Sweeps on Transistors
 ====================================

@@ -238,8 +238,9 @@ failing case, its severity, the fix and the test or run that covers it.
      - The CI budget was taken from a short deck.
      - serious
      - The lane runs with KLU and starts from trained codes, without the table and calibration runs.
-     - The design notes record each lane's CPU and wall time in the CI run, and the side-by-side run at tt
-       (38% less CPU). The third asked of every lane is not shown at the other lanes (signoff/pending).
+     - The design notes record each lane's CPU and wall time in the CI run (2.5), and side-by-side runs against
+       the first lane's bench: 38% less CPU at tt in an early run, 29.8% less at ss for the present lane, which
+       trains its codes on the model. The third asked of every lane is not met (signoff/pending).
    * - P5
      - The band overlap rule accepts banks the search cannot use.
      - serious

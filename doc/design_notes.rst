@@ -971,7 +971,12 @@ With no kept results, `.ci/run` on a clean clone of revision ee28872, with an em
 time on this eight-core machine: 1492 s for the receiver's `signoff run` (SIGNOFF OPEN, 71 of 76 spec items,
 every fault caught) and 118 s for the drawn ring's (SIGNOFF PASS), the rest for the build and the tests. The
 whole run took 10 397 s of user and 136 s of system CPU time (`time` around `.ci/run`, and the shell's `times`
-at its end). The logic flow ran inside the receiver's run for 906 s of wall time, beside the lanes.
+at its end). The logic flow ran inside the receiver's run for 906 s of wall time, beside the lanes. A second
+run of `.ci/run` on a clean clone of revision 95d0eda, which changed only documents, the datasheet's readers and
+the eye plot, gave every value of values.csv the same, in 32 min 44 s and 12 320 s of user and 143 s of system
+CPU time (1715 s for the receiver's `signoff run`, 124 s for the drawn ring's). Its lanes took 812 to 1050 CPU s
+against 648 to 862 in the first, on the same machine with the same time points, so CPU times of runs that were not
+side by side differ by a fifth here.
 
 The next table gives what each lane printed in that run, with eight simulations at once. CPU and wall time are
 the lane script's: the model bench at its corner, the start deck and the lane deck (the model's lane replica took

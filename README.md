@@ -83,7 +83,8 @@ time for the receiver and 118 s for the drawn ring, which ended in SIGNOFF PASS.
 another wrote: each measures the ring codes it uses at its own corner. The receiver's run ended in SIGNOFF OPEN: its
 spec check passed 71 of 76 items and failed only on the rows that stand in signoff/pending, and its faults check
 caught all three planted slips. Later commits changed only the documents, the plots, the pending list's reasons,
-the datasheet's table and log readers with their tests, and the eye plot's window. Each lane starts in acquisition from the band and fine
+the datasheet's table and log readers with their tests, and the eye plot's window; a second clean-clone run of
+`.ci/run` on revision 95d0eda gave the same values in 32 min 44 s (design notes 2.5). Each lane starts in acquisition from the band and fine
 codes that rx_logic found by training on the model at the same corner, checks the ring's frequency there against
 the model's table (lane_start_frequency), moves fine to the code nearest the target, and compares bits from
 ck156 cycle 13, failing if the loop has not balanced by then (design notes 1.57).

@@ -13,6 +13,9 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "benches/crossings.toml"
 BENCHES = ("term", "amp", "sampler", "deser", "div", "ring_prop", "ring_quad", "ring_start", "ring")
+# The lane runs at the cold slow corner alone, where the divided clocks are
+# slowest against the sampling phases.
+LANE_CORNERS = ("ss_cold",)
 OUT = ROOT / "build" / "crossings"
 
 ROW = re.compile(r"^row (\S+), (met|missed|not measured)\b(.*)$")
@@ -50,6 +53,15 @@ def corners(path=ROOT / CONFIG):
 # ------------------------------------------------------------------------------
 def label(bench, corner):
     return f"{bench}@{corner}"
+
+
+def pairs(path=ROOT / CONFIG):
+    """Every bench and crossed corner that the table holds, block benches first."""
+    found = corners(path)
+    missing = [corner for corner in LANE_CORNERS if corner not in found]
+    if missing:
+        raise SummaryError(f"{path}: no corner {', '.join(missing)} for the lane")
+    return [(bench, corner) for bench in BENCHES for corner in found] + [("lane", corner) for corner in LANE_CORNERS]
 
 
 def run(bench, corner, out=OUT, signoff="signoff"):
@@ -191,7 +203,7 @@ def write_tables(entries, out=OUT):
 
 
 def table(out=OUT):
-    entries = [result(bench, corner, out) for bench in BENCHES for corner in corners()]
+    entries = [result(bench, corner, out) for bench, corner in pairs()]
     write_tables(entries, out)
     for entry in entries:
         print(f"{entry['bench']:<12} {entry['corner']:<16} {verdict(entry)}")
@@ -203,18 +215,18 @@ def table(out=OUT):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("action", choices=["run", "table", "list"])
-    parser.add_argument("bench", nargs="?", choices=BENCHES)
+    parser.add_argument("bench", nargs="?", choices=BENCHES + ("lane",))
     parser.add_argument("corner", nargs="?")
     parser.add_argument("--out", type=pathlib.Path, default=OUT)
     args = parser.parse_args()
     try:
         if args.action == "list":
-            print(" ".join(label(bench, corner) for bench in BENCHES for corner in corners()))
+            print(" ".join(label(bench, corner) for bench, corner in pairs()))
             return 0
         if args.action == "table":
             return table(args.out)
-        if not args.bench or args.corner not in corners():
-            raise SummaryError(f"run takes a bench and one of {', '.join(corners())}")
+        if (args.bench, args.corner) not in pairs():
+            raise SummaryError(f"run takes one of {', '.join(label(*pair) for pair in pairs())}")
         run(args.bench, args.corner, args.out)
         return 0
     except SummaryError as error:

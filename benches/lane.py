@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches" / "cosim"))
 
 import gates  # noqa: E402
-from hakro import bits, energy, eye, model_params, prbs, pwl, raw, ring_table  # noqa: E402
+from hakro import bits, clocks, energy, eye, model_params, prbs, pwl, raw, ring_table  # noqa: E402
 
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 LOOP_TOP = "lane_loop"
@@ -268,7 +268,7 @@ def loop_lines(fine_init):
 
 PROBES = ["v(pad_p)", "v(pad_n)", "v(xrx.amp_p)", "v(xrx.amp_n)", "v(xrx.smp_p)", "v(xrx.smp_n)",
           "v(xrx.xamp.gnp)", "v(xrx.xamp.gnn)", "v(xrx.xamp.gpp)", "v(xrx.xamp.gpn)",
-          "v(xrx.ck0)", "v(ck156)", "v(ck78)", "v(rst)", "v(tracking)", "v(window)", "v(pup)", "v(pdn)",
+          "v(xrx.ck0)", "v(ck312)", "v(ck156)", "v(ck78)", "v(rst)", "v(tracking)", "v(window)", "v(pup)", "v(pdn)",
           "i(vdd)", "i(vterm)"] + \
          [f"v(q{index})" for index in range(16)] + [f"v(fine{index})" for index in range(7)]
 
@@ -289,6 +289,7 @@ def write_deck(where, folder, codes, settings, stop_s, name="lane", reset_s=RESE
         f".include {where['header']}",
         f".include {where['netlist']}",
         f".include {ROOT}/cells/clk_load.sp",
+        f".include {ROOT}/cells/clk_roots.sp",
         f".include {ROOT}/cells/hakro_rx.sp",
         f".include {ROOT}/benches/lib/channel.sp",
         f".include {ROOT}/benches/lib/driver.sp",
@@ -319,6 +320,9 @@ def write_deck(where, folder, codes, settings, stop_s, name="lane", reset_s=RESE
         "* receiver",
         "xrx pad_p pad_n iref en " + bus("band", 5) + " " + bus("fine", 7) + " pup pdn kp1 kp0 " +
         bus("q", 16) + " ck312 ck156 ck78 vdd vss hakro_rx",
+        "",
+        "* the logic's clock-tree roots on the divided clocks",
+        "xroots ck312 ck156 ck78 vdd_logic vss clk_roots",
         "",
         "* termination check",
         "xtermchk term_top vss rx_term",
@@ -567,6 +571,59 @@ def wander_agreement(model_uipp, lane_uipp):
     return abs(model_uipp - lane_uipp) / max(0.25 * lane_uipp, 0.02)
 
 
+def word_timing(time_s, wave, vdd, span_s):
+    """The word and the divided clocks at the receiver's ports, from their own crossings.
+
+    Prints each figure that the waves allow and returns what could not be
+    measured. Missed words are counted over span_s, timing after the reset.
+    """
+    half = vdd / 2
+    inside = time_s > RESET_S
+
+    def edges(name, sign=1):
+        found = clocks.crossings(time_s, wave[name], half, sign)
+        return found[found > RESET_S]
+
+    def word():
+        rises, falls = edges("v(ck156)"), edges("v(ck156)", -1)
+        changes = np.sort(np.concatenate([edges(f"v(q{index})", sign) for index in range(16) for sign in (1, -1)]))
+        missed, cycles = clocks.missed_words(changes, rises, span_s)
+        emit("words_missed", missed)
+        emit("words_checked", cycles)
+        offsets = clocks.fall_offsets(changes, falls)
+        setup_s, hold_s = clocks.word_margins(changes, rises)
+        emit("q_fall_earliest_ns", float(np.min(offsets)) * 1e9)
+        emit("q_fall_latest_ns", float(np.max(offsets)) * 1e9)
+        emit("word_setup_ns", setup_s * 1e9)
+        emit("word_hold_ns", hold_s * 1e9)
+
+    # 20 to 80% edges, as Liberty takes a slew
+    def transition():
+        worst_s = 0.0
+        for name in ("v(ck312)", "v(ck156)", "v(ck78)"):
+            rise_s, fall_s = clocks.transitions(time_s[inside], wave[name][inside], 0.2 * vdd, 0.8 * vdd)
+            worst_s = max(worst_s, float(np.max(rise_s)), float(np.max(fall_s)))
+        emit("clock_transition_ps", worst_s * 1e12)
+
+    # Each divided clock rises after the ck312 rise that launched it, well
+    # within half a ck312 cycle.
+    def latency():
+        ck312 = edges("v(ck312)")
+        longest_s = float(np.median(np.diff(ck312))) / 2
+        for name in ("ck156", "ck78"):
+            delays = clocks.latencies(ck312, edges(f"v({name})"), longest_s)
+            emit(f"{name}_latency_early_ps", float(np.min(delays)) * 1e12)
+            emit(f"{name}_latency_late_ps", float(np.max(delays)) * 1e12)
+
+    problems = []
+    for name, step in (("word timing", word), ("clock transition", transition), ("clock latency", latency)):
+        try:
+            step()
+        except clocks.ClockError as error:
+            problems.append(f"lane: {name}: {error}")
+    return problems
+
+
 def measure(where, folder, victim, settings, codes, loop_path_s, prop_steps):
     """Figures of the lane run in folder; the compare window, the lane's wander and the balance."""
     ui_s = settings.ui_s
@@ -581,14 +638,19 @@ def measure(where, folder, victim, settings, codes, loop_path_s, prop_steps):
         crossings = bits.rising_crossings(time_s, sign * wave[name], sign * vdd / 2)
         return bridge_times(time_s, crossings[crossings > RESET_S])
 
+    problems = []
     skew_s = clock_skew(seen("v(ck156)"), seen("v(ck78)"))
-    changes = np.concatenate([seen(f"v(q{index})", sign) for index in range(16) for sign in (1, -1)])
-    hold_s = edge_margin(changes, seen("v(ck156)", -1))
     emit("ck78_skew_ps", skew_s * 1e12)
-    emit("q_fall_margin_ps", hold_s * 1e12)
     emit("loop_path_ps", loop_path_s * 1e12)
-    if min(skew_s, hold_s) <= loop_path_s:
-        raise SystemExit("lane: a loop clock edge falls inside the gates' settling time, so they may not follow the RTL")
+    changes = np.concatenate([seen(f"v(q{index})", sign) for index in range(16) for sign in (1, -1)])
+    if changes.size:
+        hold_s = edge_margin(changes, seen("v(ck156)", -1))
+        emit("q_fall_margin_ps", hold_s * 1e12)
+        if min(skew_s, hold_s) <= loop_path_s:
+            raise SystemExit("lane: a loop clock edge falls inside the gates' settling time, "
+                             "so they may not follow the RTL")
+    else:
+        problems.append("lane: q never changed after the loop's reset")
 
     # tracking and window, timed by the gates' own outputs
     tracking = bits.rising_crossings(time_s, wave["v(tracking)"], vdd / 2)
@@ -617,6 +679,7 @@ def measure(where, folder, victim, settings, codes, loop_path_s, prop_steps):
     emit("errors", result.errors)
     emit("bits_compared", result.bits_compared)
     emit("lead_in_bits", start - result.latency)
+    problems += word_timing(time_s, wave, vdd, (window_s, float(instants[-1])))
 
     # Fine codes are read half a word after each ck156 rise, away from the
     # ck78 rise that changes them, and the votes at each rise, half a cycle
@@ -669,7 +732,8 @@ def measure(where, folder, victim, settings, codes, loop_path_s, prop_steps):
     # energy and termination
     emit("energy_pj_per_bit", energy.energy_per_bit_pj(time_s, wave["i(vdd)"], vdd, settings.rate, span))
     emit("term_ohm", 0.1 / abs(float(np.mean(wave["i(vterm)"][:10]))))
-    return {"window_s": (float(window_s), close_s), "wander_uipp": wander_uipp, "balance": found}
+    return {"window_s": (float(window_s), close_s), "wander_uipp": wander_uipp, "balance": found,
+            "problems": problems}
 
 
 # ------------------------------------------------------------------------------
@@ -844,6 +908,7 @@ def main():
     emit("cpu_s", sum(clock.cpu_s.values()))
     emit("wall_s", sum(clock.wall_s.values()))
 
+    failed = lane["problems"] + failed
     found = lane["balance"]
     if not found.balanced:
         failed.insert(0, f"lane: the loop had not balanced when the window opened at cycle {settings.window_cycle}: "

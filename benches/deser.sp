@@ -1,6 +1,8 @@
 * ==============================================================================
 * deser.sp  deserialiser word order and timing testbench
 * ==============================================================================
+.include $ROOT/cells/clk_roots.sp
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -81,8 +83,9 @@ re1   se1  e1  1k
 * ------------------------------------------------------------------------------
 * Divider and deserialiser
 * ------------------------------------------------------------------------------
-xdiv  ck0 ck312 ck156 ck78 vdd 0 clk_div
-xdut  d0 e0 d1 e1 ck0 ck90 ck180 ck270 ck156 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 vdes 0 deser
+xdiv  ck0 ck312 ck156 ck78 ck156_local vdd 0 clk_div
+xdut  d0 e0 d1 e1 ck0 ck90 ck180 ck270 ck156_local q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 vdes 0 deser
+cwl   ck156_local 0 10f
 
 * ------------------------------------------------------------------------------
 * Loads, the logic's flop inputs and their route
@@ -128,13 +131,9 @@ crq13  q13  0   15f
 crq14  q14  0   15f
 crq15  q15  0   15f
 
-* clock pins of the logic on ck312 and ck78
-.subckt pin in vdd vss
-xpn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-.ends pin
-xp312 ck312 vdd 0 pin
-xp78  ck78  vdd 0 pin
+* the logic's clock-tree roots on the divided clocks
+vlogic vlogic 0 {vdd}
+xroots ck312 ck156 ck78 vlogic 0 clk_roots
 
 .control
 set num_threads=1

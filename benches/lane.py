@@ -584,9 +584,12 @@ def word_timing(time_s, wave, vdd, span_s):
         found = clocks.crossings(time_s, wave[name], half, sign)
         return found[found > RESET_S]
 
+    # The word window's own flops start in any state, so a word may load
+    # once at any time before the first ck156 rise after the reset.
     def word():
         rises, falls = edges("v(ck156)"), edges("v(ck156)", -1)
         changes = np.sort(np.concatenate([edges(f"v(q{index})", sign) for index in range(16) for sign in (1, -1)]))
+        changes = changes[changes > rises[0]] if rises.size else changes
         missed, cycles = clocks.missed_words(changes, rises, span_s)
         emit("words_missed", missed)
         emit("words_checked", cycles)

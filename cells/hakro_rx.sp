@@ -39,9 +39,10 @@ xse1   smp_p smp_n ck270 e1 e1b vdd vss sampler
 * ------------------------------------------------------------------------------
 * Deserialiser and divider
 * ------------------------------------------------------------------------------
-xdes   d0 e0 d1 e1 ck0 ck90 ck180 ck270 ck156
+* The deserialiser takes the divider's local ck156, which the logic does not load.
+xdes   d0 e0 d1 e1 ck0 ck90 ck180 ck270 ck156_local
 +      q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 vdd vss deser
-xdiv   ck0 ck312 ck156 ck78 vdd vss clk_div
+xdiv   ck0 ck312 ck156 ck78 ck156_local vdd vss clk_div
 
 * ------------------------------------------------------------------------------
 * Logic inputs on q
@@ -122,5 +123,5 @@ cw_d0     d0     vss 5f
 cw_e0     e0     vss 5f
 cw_d1     d1     vss 5f
 cw_e1     e1     vss 5f
-cw_ck156  ck156  vss 10f
+cw_ck156  ck156_local vss 10f
 .ends hakro_rx

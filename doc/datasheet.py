@@ -625,10 +625,14 @@ ANALOG_PORTS = {
     "pup":    ("input",  "proportional DAC step up"),
     "pdn":    ("input",  "proportional DAC step down"),
     "kp":     ("input",  "proportional step size"),
-    "q":      ("output", "deserialised data and edge samples, retimed to ck156"),
-    "ck312":  ("output", "ring clock divided by 2 (312.5 MHz)"),
-    "ck156":  ("output", "ring clock divided by 4 (156.25 MHz)"),
-    "ck78":   ("output", "ring clock divided by 8, the word clock (78.125 MHz)"),
+    "q":      ("output", "deserialised data and edge samples, retimed to ck156, each driving one flop input "
+                         "and 15 fF of route"),
+    "ck312":  ("output", "ring clock divided by 2 (312.5 MHz) that drives the logic's clock-tree root (one clkbuf_16) "
+                         "and up to 25 fF of route"),
+    "ck156":  ("output", "ring clock divided by 4 (156.25 MHz) that drives the logic's clock-tree root (one clkbuf_16) "
+                         "and up to 40 fF of route"),
+    "ck78":   ("output", "ring clock divided by 8, the word clock (78.125 MHz) that drives the logic's clock-tree root "
+                         "(one clkbuf_16) and up to 45 fF of route"),
     "vdd":    ("supply", "1.8 V receiver supply"),
     "vss":    ("supply", "ground"),
 }

@@ -781,6 +781,95 @@ positive, and a rest under half of the model's time step rounds to no step, so a
 looped for ever. Those replica runs were stopped, and the lanes ended without a wander agreement. The command now
 ends once the rest is under half a step, and a test runs it at stop times between steps.
 
+1.58 Divided clocks under the logic's clock roots
+-------------------------------------------------
+
+The routed logic takes each of ck312, ck156 and ck78 into one clkbuf_16 at the root of its clock tree, behind
+8.7, 20.1 and 27.3 fF of its own wire (the flow's extraction) and about 15 fF from the receiver. No bench carried
+that load. The divider's 0.84 / 1.26 um output inverters drove the port, the next stage and, for ck156, the
+deserialiser's word window from one node, and the window samples ck156 on the next ck180 rise. With the roots and
+25, 40 and 45 fF of route on the ports (cells/clk_roots.sp, now in the lanes and in the deserialiser, divider and
+model testbenches), the lanes of revision 373653d at ss and at ss and -40 C (crossing ss_cold) compared 0 errors
+in 256 bits, because their far end runs at the nominal rate, but every word loaded one ck0 cycle late. q changed
+1.48 to 1.66 ns after the ck156 fall at the port, 1.59 and 1.66 ns before the next rise against the 2.5 ns of the
+deserialiser rows, and the ports' edges took 479 and 560 ps from 20 to 80%. The new lane rows lane_word_setup and
+lane_q_fall_latest missed at both corners (41 118 and 43 795 time points, 745 and 799 CPU s).
+
+The stages and the window now run on local clocks. Each stage's output drives its local inverter, as before, and
+a port driver in parallel (1.26 / 3.15, 1.68 / 4.2 and 2.1 / 5.25 um), so the port's load reaches the local
+clocks only through the driver's gate-to-drain capacitance. The deserialiser takes the local ck156 (new port
+ck156_local of clk_div) with the top level's 10 fF of wire. Copies of the deserialiser testbench with capacitance
+added on the local ck156 place the window's limit between 0.603 and 0.627 ns from the ck0 rise at ss and -40 C
+and between 0.611 and 0.631 ns at ss and 125 C, where the testbench gives 0.381 and 0.406 ns.
+
+The lanes of the mended circuit, with the same loads, are listed in the table below (`signoff sim
+signoff/hakro_rx.toml lane --corner C -j 1` and the crossing ss_cold, six simulations at once on this machine).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14 14 10
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - ss_cold
+     - Limit
+   * - errors in bits compared, words missed
+     - 0 in 256, 0
+     - 0 in 256, 0
+     - 0 in 256, 0
+     - 0 in 256, 0
+     - 0
+   * - q change after the ck156 fall (ns)
+     - 0.079 to 0.191
+     - 0.099 to 0.255
+     - 0.072 to 0.141
+     - 0.125 to 0.288
+     - 0.03 to 0.40
+   * - word setup and hold at the ck156 rise (ns)
+     - 2.90, 3.36
+     - 2.81, 3.40
+     - 2.95, 3.35
+     - 2.77, 3.44
+     - 2.5
+   * - clock ports' worst 20 to 80% edge (ps)
+     - 102
+     - 131
+     - 85
+     - 128
+     -
+   * - ck156 and ck78 after ck312 at the ports (ps)
+     - 147, 347
+     - 201, 464
+     - 111, 269
+     - 186, 446
+     -
+   * - time points, CPU s
+     - 44 517, 836
+     - 41 139, 702
+     - 49 621, 905
+     - 43 787, 771
+     - 50 000
+   * - energy (pJ/bit)
+     - 12.41
+     - 11.43
+     - 14.08
+     - 10.66
+     - 24 at tt
+
+The flow's input delays on q (0.03 to 0.40 ns after the ck156 fall) and the clocks' source latencies (ck156 0.111
+to 0.201 ns and ck78 0.269 to 0.464 ns after ck312) now come from these lanes. The ports' edges stay under the
+flow's 0.15 ns input transition. With those constraints and the setup repair margin of 0.05 ns the vote tree from
+last_edge to pup missed setup at the slow corner by 0.025 ns after routing, because the wider latency span counts
+against a path from ck156 to ck156. With a margin of 0.10 ns it met by 0.018 ns, and with 0.15 ns, now in
+flow/config.mk, every flow row held (Logic Place and Route document, section 6).
+
+At ss and -40 C the first word after the loop's reset loaded 1.31 ns before a ck156 fall, from the window's own
+flops, which start in any state. The word's timing is therefore taken from the first ck156 rise after the reset.
+The divider's current, now charging the roots and their route, is 0.068 to 0.081 mA against 0.024 to 0.029 mA
+with the few clock pins that the divider testbench loaded before (limit 0.3 mA).
+
 2. Run Times
 ============
 

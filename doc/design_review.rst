@@ -317,7 +317,7 @@ it. C1 and C2 are mended in the redrawn ring that comes next; until then they st
    * - m2
      - The flow took q's earliest change as 0.22 ns after the ck156 fall, where the lanes show 164 ps at ff.
      - minor
-     - q's minimum input delay is 0.13 ns, 164 ps less a margin.
+     - q's input delays follow the lanes, now with the logic's clock roots (m6).
      - The flow bench's hold rows on q (Logic Place and Route document, section 6).
    * - m3
      - The lanes compared bits while the loop still unwound about 1000 ppm.
@@ -335,6 +335,11 @@ it. C1 and C2 are mended in the redrawn ring that comes next; until then they st
      - minor
      - The limit deck loads the buffer with the samplers.
      - Bench model's limit deck; the clip level moved by less than 0.06%.
+   * - m6
+     - A clock-tree root on each divided clock delayed ck156 past the ck180 sample at ss, so words loaded late.
+     - serious
+     - Separate port drivers, and a local ck156 for the deserialiser.
+     - Lane word rows with those roots, and the ss_cold lane crossing.
 
 6. Review of the Revised Plan
 =============================

@@ -242,7 +242,9 @@ with a message. The names are listed in the table below with the design values o
 
 model/design_params.py writes the design folder (``make model-params``), and its files say so in their first
 lines. These are design values and estimates, not simulations at a corner. The folder that the model bench uses at
-each corner is written from the block benches.
+each corner is written from the block benches. Its divider and deserialiser delays come from the timing deck
+(benches/blocks/timing.sp), whose divided clocks carry the logic's clock-tree roots and route (cells/clk_roots.sp),
+so div_delay_s is taken at the receiver's ports.
 
 3.1 Proportional Steps at a Corner
 ----------------------------------

@@ -59,7 +59,7 @@ export FASTROUTE_TCL = $(DESIGN_DIR)/fastroute.tcl
 # ------------------------------------------------------------------------------
 # Repair
 # ------------------------------------------------------------------------------
-export SETUP_SLACK_MARGIN = 0.05
+export SETUP_SLACK_MARGIN = 0.15
 export HOLD_SLACK_MARGIN  = 0.10
 export TNS_END_PERCENT    = 100
 

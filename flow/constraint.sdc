@@ -17,15 +17,15 @@ set ck78_period  [expr {4.0 * $ck312_period}]
 create_clock -name ck312 -period $ck312_period [get_ports ck312]
 
 # Divided clocks: each stage of the ripple divider toggles on the rise of the
-# one before. Their source latencies are the stage delays of the divider at the
-# ff and ss corners (model bench), 128 to 198 ps to ck156 and 82 to 147 ps more
-# to ck78, so the skew between the domains spans both corners.
+# one before. Their source latencies are the delays between the ports in the
+# lanes at ff and ss, each port loaded by its clock-tree root and route: 111 to
+# 201 ps from ck312 to ck156 and 269 to 464 ps from ck312 to ck78.
 create_generated_clock -name ck156 -source [get_ports ck312] -divide_by 2 [get_ports ck156]
 create_generated_clock -name ck78  -source [get_ports ck156] -divide_by 2 [get_ports ck78]
-set_clock_latency -source -early 0.128 [get_clocks ck156]
-set_clock_latency -source -late  0.198 [get_clocks ck156]
-set_clock_latency -source -early 0.210 [get_clocks ck78]
-set_clock_latency -source -late  0.345 [get_clocks ck78]
+set_clock_latency -source -early 0.111 [get_clocks ck156]
+set_clock_latency -source -late  0.201 [get_clocks ck156]
+set_clock_latency -source -early 0.269 [get_clocks ck78]
+set_clock_latency -source -late  0.464 [get_clocks ck78]
 
 # ------------------------------------------------------------------------------
 # Reference clock
@@ -53,14 +53,15 @@ set_false_path -hold -from $ring_clocks -to [get_clocks refclk]
 # ------------------------------------------------------------------------------
 set_input_transition 0.15 [all_inputs]
 
-# The deserialiser's word changes 0.13 to 0.50 ns after the ck156 fall. The
-# lanes saw the earliest change 164 ps after it (ff, q_fall_margin_ps), and
-# 34 ps are kept below that for the bridges, which place each crossing up to
-# one time step late, and for mismatch among the deserialiser's latches,
-# which no lane simulates.
+# The deserialiser's word changes 0.072 (ff) to 0.288 ns (ss, -40 C) after
+# the ck156 fall at the port in the lanes, whose ports carry the logic's
+# clock-tree roots and route. The least delay keeps 40 ps below that for the bridges, which place
+# each crossing up to one time step late, and for mismatch among the latches,
+# which no lane simulates. The largest delay covers a port with no route, whose
+# fall came about 0.09 ns earlier at ss in a deck of the divider alone.
 set q_ports [get_ports {q[*]}]
-set_input_delay -clock ck156 -clock_fall -min 0.13 $q_ports
-set_input_delay -clock ck156 -clock_fall -max 0.50 $q_ports
+set_input_delay -clock ck156 -clock_fall -min 0.03 $q_ports
+set_input_delay -clock ck156 -clock_fall -max 0.40 $q_ports
 
 # Host port on refclk. A register read is combinational from addr to rdata,
 # so the host's own paths get a third of the period at each end.

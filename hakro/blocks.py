@@ -15,6 +15,7 @@ from hakro import prbs, pwl, raw, ring_table
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "blocks"
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
@@ -106,6 +107,11 @@ def render(template, tokens):
     for name, value in tokens.items():
         text = text.replace(f"@{name}@", str(value))
     return text
+
+
+def kit_cells():
+    """The kit's sky130_fd_sc_hd cells, which hold the logic's clock buffers."""
+    return pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_CELLS
 
 
 def corner_tokens(corner):
@@ -670,7 +676,7 @@ def timing_deck(corner, rate_bps, band, fine, kp=1):
         f"ven en_src 0 pwl(0 0 1n 0 1.05n {vdd:g})", "ren en_src en 1k", "rpup pup 0 1k", "rpdn pdn 0 1k",
     ]
     tokens = {**corner_tokens(corner), "DATA": "\n".join(data), "CODES": "\n".join(lines),
-              "STOP": f"{TIMING_STOP_S:g}", "SAVE": " ".join(TIMING_PROBES)}
+              "STOP": f"{TIMING_STOP_S:g}", "SAVE": " ".join(TIMING_PROBES), "KIT_CELLS": kit_cells()}
     return render("timing.sp", tokens)
 
 

@@ -66,8 +66,8 @@ The settings of flow/config.mk are listed in the table below. Everything else is
      - flow/fastroute.tcl
      - met1 keeps 40 % of its tracks in global routing, every other layer the platform's 80 %
    * - SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN
-     - 0.05 ns, 0.10 ns
-     - repair beyond zero, so that routing keeps the slack
+     - 0.15 ns, 0.10 ns
+     - repair beyond zero, so that routing keeps the slack (at 0.05 ns the vote tree missed by 0.025 ns)
    * - TNS_END_PERCENT
      - 100
      - every failing endpoint is repaired
@@ -87,8 +87,9 @@ fastest band at ff and -40 C, 979.85 MHz (ring bench, band_high_mhz, ``signoff s
 6139bb9 and 3be6a07, so the clocks are 0.02% faster than those runs' ring), at both
 corners. The ripple divider gives ck312, ck156 and ck78 from the ring's 0 degree phase, each stage toggling on
 the rise of the one before, so ck156 and ck78 are generated clocks of ck312 and are timed with it. Their source
-latencies are the divider's stage delays from the model bench of the same CI run (schematic), which span both
-corners. The clocks are listed in the table below.
+latencies are the delays between the ports in the lanes at ff and ss (schematic divider, extracted ring), with each
+port loaded by the logic's clock-tree root and its route as the datasheet specifies, so they span both corners. The
+clocks are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -104,12 +105,12 @@ corners. The clocks are listed in the table below.
      - ring / 2, 489.9 MHz
    * - ck156
      - 4.082 ns
-     - 0.128 to 0.198 ns
-     - ck312 / 2, one divider stage (ff 128 ps, ss 198 ps)
+     - 0.111 to 0.201 ns
+     - ck312 / 2, one divider stage (ff 111 ps, ss 201 ps)
    * - ck78
      - 8.164 ns
-     - 0.210 to 0.345 ns
-     - ck156 / 2, one more stage (ff 82 ps, ss 147 ps)
+     - 0.269 to 0.464 ns
+     - ck156 / 2, one more stage (ff 158 ps, ss 263 ps)
    * - refclk
      - 12.8 ns
      - 0
@@ -129,10 +130,12 @@ at the port, before the logic's own clock tree.
      - Constraint
      - Reason
    * - q[15:0]
-     - input delay 0.13 (min) to 0.50 ns (max) after the ck156 fall
-     - the deserialiser's output latches, so hold is checked on q to pup and pdn; the lanes' earliest change
-       is 164 ps after the fall (ff, q_fall_margin_ps), and 34 ps are kept below it for the bridges, which place
-       each crossing up to one time step late, and for mismatch among the latches, which no lane simulates
+     - input delay 0.03 (min) to 0.40 ns (max) after the ck156 fall
+     - the deserialiser's output latches, so hold is checked on q to pup and pdn. With the logic's clock-tree
+       root and route on each divided clock, the lanes' q changes 72 ps (ff) to 288 ps (ss, -40 C) after the
+       fall at the port (q_fall_earliest_ns, q_fall_latest_ns). 40 ps are kept below the earliest for the
+       bridges, which place each crossing up to one time step late, and for mismatch among the latches, which
+       no lane simulates. The largest covers a port with no route, which falls earlier
    * - the phase loop's paths: q to the ck156 fall registers, pup and pdn to their sum and activity on the
        rise, the ck78 accumulator, fine code and band moves, and the pup, pdn and kp ports
      - the time that a 660 MHz ring gives each: one ck156 period (6.06 ns), half of it, one ck78 period
@@ -221,11 +224,11 @@ by the RTL change in the table below, and every Icarus testbench of the logic pa
 6. Results
 ==========
 
-The flow meets every row. The run of revision c3e6cc5 with the settings of section 2, from an empty work folder
-on four threads (``signoff sim signoff/hakro_rx.toml flow --corner tt``), gave the figures below after routing
-with extracted parasitics (flow/figures.py on its reports). The logic is that of revision da4e238. The run took
-1226 s of wall time and 3406 CPU seconds beside other runs on the machine, and an earlier run of the same
-settings gave the same figures and the same violation count after every router iteration (section 7).
+The flow meets every row. The run with the settings of section 2 and the constraints of section 4, from an empty
+work folder on four threads (``make -f mk/flow.mk flow`` with SETUP_SLACK_MARGIN given as 0.15 on the command
+line, before it was set in flow/config.mk), gave the figures below after routing with extracted parasitics
+(flow/figures.py on its reports). The logic is that of revision da4e238. The run took 535 s of wall time beside
+another flow run on the machine (section 7).
 
 .. list-table::
    :header-rows: 1
@@ -235,30 +238,28 @@ settings gave the same figures and the same violation count after every router i
      - Value
      - Row
    * - flow.setup_slack_slow_ns
-     - 0.0817
+     - 0.0726
      - at least 0
    * - flow.hold_slack_slow_ns
-     - 0.2622
+     - 0.1563
      - at least 0
    * - flow.setup_slack_fast_ns
-     - 1.1718
+     - 1.2708
      - at least 0
    * - flow.hold_slack_fast_ns
-     - 0.0946
+     - 0.0802
      - at least 0
    * - flow.route_violations
      - 0
      - at most 0
    * - q to the ck156 fall registers, hold slack, slow and fast
-     - 0.547, 0.207
+     - 0.462, 0.115
      -
 
-The worst setup path at the slow corner is the proportional gain, from the track_gain register through its
-output mux to the kp[0] port (0.082 ns). The port's bound counts from the ck156 edge at the logic's input, and
-the register is clocked 1.14 ns later behind three levels of clock buffers. Next come the vote tree from the
-boundary bit last_edge to pup (0.089 ns, OpenSTA on the run's 6_final.odb and 6_final.spef), the register read
-(0.114 ns), the loop filter's ck78 registers (0.278 ns) and the ring count (0.343 ns). The hold repair put a delay
-gate of 0.63 ns (slow corner) on q[0], which no longer lies in the vote tree's worst path.
+The worst setup path at the slow corner runs from the settings snapshot (target_data) into the loop filter's
+step_known register on ck312 (0.073 ns). Next come the proportional gain from track_gain to the kp[1] port
+(0.087 ns), the register read (0.266 ns) and the ring count (0.401 ns). The hold repair put a delay gate of
+1.03 ns and a 0.48 ns input buffer (slow corner) on q[7] in front of the vote tree's boundary register.
 
 Earlier runs, on the logic before the ring count became a carry-save counter, missed setup at the slow
 corner. Four of them ended global routing with the worst setup slack in the table below (the flow's own repair
@@ -294,7 +295,8 @@ notes 1.52). In every run the repair puts a delay gate on q's inputs, because q 
 fall at the port while the logic's clock tree delays the fall by 0.8 to 1.0 ns, and hold on q to the fall
 registers rests on the vote tree's least delay. The gate stands in the setup path from q through the vote tree
 too. It was about 0.76 ns at the slow corner with q's minimum input delay at 0.22 ns, and 1.24 ns with 0.13 ns
-in the run of revision da4e238, and the vote tree met setup with it.
+in the run of revision da4e238, and the vote tree met setup with it. With 0.03 ns (section 6) the gate on q[7]
+is 1.03 ns behind a 0.48 ns input buffer.
 
 7. Run Time
 ===========
@@ -341,12 +343,18 @@ routing, the shorter routing passes that follow each antenna repair, and the flo
      - 708, 2352
      - 1179, 3287
      - 0.082
-   * - the same, revision c3e6cc5 (section 6)
+   * - the same, revision c3e6cc5
      - 3033
      - 6, 2
      - 793, 2603
      - 1195, 3406
      - 0.082
+   * - the constraints of section 4 and a setup repair margin of 0.15 ns (section 6)
+     - 2978
+     - 4, 1
+     - 350, not taken
+     - 535, not taken
+     - 0.073
 
 The met1 cut moved global routes from met1 to met3 (met3 demand 8474 against 2183) and brought the first
 iteration's shorts on met1 from 4141 to 1692. The placer's routability mode reads the same capacities, so the

@@ -143,22 +143,27 @@ e[7]. This costs no cycle of latency. The word on q when reset is released casts
 5. Timing
 =========
 
-The deserialiser's static output latches change q 3.49 to 3.70 ns after a ck156 rise and hold it until 3.42 to
-3.55 ns after the next rise (Samplers 4, ff to ss). The first ck156 rise after the change leaves 2.70 ns at the slow
+The deserialiser's static output latches change q 3.43 to 3.57 ns after a ck156 rise and hold it until 3.36 to
+3.42 ns after the next rise (Samplers 4, ff to ss). The first ck156 rise after the change leaves 2.83 ns at the slow
 corner, too little for the vote tree, so pup and pdn are registered on the fall after that rise, 5.9 ns after q
-settles. That fall comes 0.22 ns before q can change again, so hold on the paths from q to pup and pdn rests on the
-vote tree's minimum delay. Every other register takes q on a rise. The first vote therefore reaches the DAC half a
-ck156 cycle after the rise that first sees its word.
+settles. With the logic's clock-tree root and route on each divided clock (one clkbuf_16 and up to 25, 40 and 45 fF
+on ck312, ck156 and ck78), q changes 0.072 (ff) to 0.288 ns (ss, -40 C) after the ck156 fall at the port in the
+lanes. That fall therefore comes at least 0.07 ns before q can change again, and the logic's own clock tree delays
+it further, so hold on the paths from q to pup and pdn rests on the vote tree's minimum delay. Every other register
+takes q on a rise. The first vote therefore reaches the DAC half a ck156 cycle after the rise that first sees its
+word.
 
-The logic flow must give q an input delay of 0.22 ns (hold) to 0.50 ns (setup) after the ck156 fall. The
-exception covers every path from q, because the rise-edge registers then see q settle 2.7 ns ahead of their edge
-and change 3.4 ns after it. While the sequencer searches, rst_n holds the loop in reset, so pup and pdn need to be
-timed only at the lane's rate (a 6.4 ns ck156).
+The logic flow must give q an input delay of 0.03 ns (hold) to 0.40 ns (setup) after the ck156 fall at the port. The
+least delay is the lanes' earliest change less a margin for the co-simulation's bridges and for mismatch among the
+latches. The largest covers a port with no route, whose fall came about 0.09 ns earlier at ss in a deck of the
+divider alone that is not kept. The exception covers every path from q, because the rise-edge registers then see q
+settle 2.8 ns ahead of their edge and change 3.4 ns after it. While the sequencer searches, rst_n holds the loop in
+reset, so pup and pdn need to be timed only at the lane's rate (a 6.4 ns ck156).
 
-The loop alone was synthesised by yosys (stock abc mapping, no timing target) for three sky130_fd_sc_hd corners
-and timed by OpenSTA with ideal clocks, a 6.4 ns ck156, the input delay above, 150 ps edges on q and 10 fF on every
-output. This is a check on the structure, not the logic flow. The slacks are listed in the next table, with the
-register on the first rise as the alternative that was rejected.
+The loop alone was synthesised by yosys (stock abc mapping, no timing target) for three sky130_fd_sc_hd corners and
+timed by OpenSTA with ideal clocks, a 6.4 ns ck156, q's input delay then in force (0.22 to 0.50 ns), 150 ps edges on
+q and 10 fF on every output. This is a check on the structure, not the logic flow. The slacks are listed in the next
+table, with the register on the first rise as the alternative that was rejected.
 
 .. list-table::
    :header-rows: 1

@@ -67,8 +67,13 @@ supply soon after the window closes. A probe of the deserialiser testbench at
 the slow corner showed ``q`` crossing about 0.12 ns after the window's gate
 fell, with the latch node keeping its new level.
 
-Note that the divider delay from ``ck0`` to ``ck156`` must stay below about
-0.7 ns, because ``ck156`` is sampled on the next ``ck180`` rise.
+The window is timed from the divider's local ``ck156``, which the logic does
+not load (section 1.3). Note that the delay from a ``ck0`` rise to the rise of
+that clock must stay below about 0.6 ns at the slow corner, because it is
+sampled on the next ``ck180`` rise. With extra capacitance on the local clock
+in copies of the deserialiser testbench, every word still loaded at 0.603 ns
+(ss, -40 C) and 0.611 ns (ss, 125 C), and words were lost from 0.627 and
+0.631 ns. Without the extra capacitance the delay is 0.381 and 0.406 ns there.
 
 ``ck0`` also drives the divider's first stage. The inverters on ``ck90``,
 ``ck180`` and ``ck270`` are therefore sized to the gate area of the ``ck0``
@@ -78,14 +83,29 @@ of the ring equally loaded. ``ck270`` is not used otherwise.
 1.3 Clock divider
 -----------------
 
-The divider is three toggle stages in a ripple chain, 33 transistors in all.
+The divider is three toggle stages in a ripple chain, 35 transistors in all.
 Each stage is a nine-transistor true single-phase clock (TSPC) flip-flop whose
-inverting output is fed straight back as data, followed by an output
-inverter that also clocks the next stage. Every internal node is rewritten
+inverting output is fed straight back as data. In the first two stages an
+inverter on that output gives the local clock of the next stage, and the local
+``ck156`` also clocks the deserialiser's word window. Every internal node is rewritten
 within one cycle of its clock, so every starting state leads to toggling and
 no reset is needed. Every output edge follows a rising edge of ``ck``. Each
 stage's output node is dynamic while its clock is low, for 3.2 ns at most in
 the last stage.
+
+Each output port has a driver of its own on the stage's output, in parallel
+with the local inverter. The logic's clock-tree root and its route therefore
+load no stage and not the word window, and reach the local clocks only
+through the drivers' gate-to-drain capacitance. The ports are specified for
+one clkbuf_16 and up to 25 fF (``ck312``), 40 fF (``ck156``) and 45 fF
+(``ck78``) of route, which every deserialiser, divider, model and lane
+testbench hangs on them (cells/clk_roots.sp). At that load the ports' edges
+take 85 to 131 ps from 20 to 80% in the lanes (ff to ss), and ``q`` changes
+0.07 to 0.29 ns after the port's ``ck156`` fall (Phase Loop document, section
+5). Before the drivers were
+added, the divider's output inverters drove the ports, the next stage and the
+window from one node, and the same load moved the window one ``ck0`` cycle
+late at ss (design notes 1.58).
 
 The divider and the deserialiser's shift registers hold no static state.
 While the ring is stopped their nodes are left to leakage, so ``ck312``,
@@ -148,7 +168,9 @@ phase inverters             2.1 n, 3.15 p      ring load of ``ck0`` and divider
 The phase inverters on ``ck90``, ``ck180`` and ``ck270`` carry the sizes that
 the odd-phase dummy loads of the top level copy. The divider's stages use
 0.84 um devices, with 0.42 um for the input nMOS and 0.64 um for the precharge
-pMOS, and 0.84 / 1.26 um output inverters.
+pMOS, and 0.84 / 1.26 um local inverters. The port drivers are 1.26 / 3.15 um
+on ``ck312``, 1.68 / 4.2 um on ``ck156`` and 2.1 / 5.25 um on ``ck78``, sized to
+the port's route.
 
 4. Measured results
 ===================
@@ -167,10 +189,10 @@ Quantity                          tt         ss         ff         Limit
 sampler clock to q (ps)           183.7      233.4      150.6      250
 sampler supply current (uA)       64.40      64.85      64.58      75
 deserialiser word errors          0          0          0          0
-q setup to the ck156 rise (ns)    2.82       2.70       2.91       2.5
-q hold after the ck156 rise (ns)  3.47       3.55       3.42       2.5
-latest q change after ck156 (ns)  3.58       3.70       3.49       none
-deserialiser current (mA)         0.227      0.221      0.235      0.6
+q setup to the ck156 rise (ns)    2.91       2.83       2.97       2.5
+q hold after the ck156 rise (ns)  3.38       3.42       3.36       2.5
+latest q change after ck156 (ns)  3.49       3.57       3.43       none
+deserialiser current (mA)         0.227      0.221      0.234      0.6
 ================================  =========  =========  =========  ===========
 
 Over the 30 mismatch samples at tt the worst offset was 17.0 mV and the sigma
@@ -179,9 +201,11 @@ and the supply current from 64.22 to 64.71 uA. Without mismatch the offset was
 0.03 mV.
 
 The divider started from all five states and divided by 2, 4 and 8 at tt, ss
-and ff at -40 C and 125 C, and at tt and 25 C. Its current was 0.026 mA at tt,
-0.0256 mA at ss and 0.0267 mA at ff, and between 0.0239 and 0.0290 mA over all
-seven runs (limit 0.3 mA).
+and ff at -40 C and 125 C, and at tt and 25 C, with its local ``ck156`` at the
+port's period. Its current was 0.073 mA at tt, 0.071 mA at ss and 0.076 mA at
+ff, and between 0.068 and 0.081 mA over all nine runs (limit 0.3 mA). Most of
+it charges the clock roots and their route, which the earlier testbench, with
+a few logic clock pins on each output, left out (0.024 to 0.029 mA).
 
 The threshold after a high decision less the one after a low decision
 (sampler_memory_mv of the model bench) was taken by hand with the model
@@ -202,11 +226,11 @@ Quantity                          ss_rc_low  ss_cold  ff_hot_low  ff_rc_high  ss
 sampler clock to q (ps)           233.4      234.1    172.1       150.6       234.1
 sampler supply current (uA)       64.85      60.97    63.74       64.58       60.97
 deserialiser word errors          0          0        0           0           0
-q setup to the ck156 rise (ns)    2.70       2.67     2.84        2.91        2.67
-q hold after the ck156 rise (ns)  3.55       3.57     3.45        3.42        3.57
-deserialiser current (mA)         0.221      0.210    0.225       0.235       0.210
+q setup to the ck156 rise (ns)    2.83       2.78     2.93        2.97        2.78
+q hold after the ck156 rise (ns)  3.42       3.46     3.36        3.36        3.46
+deserialiser current (mA)         0.221      0.210    0.225       0.234       0.210
 divider start                     1          1        1           1           1
-divider current (mA)              0.0256     0.0239   0.0259      0.0267      0.0239
+divider current (mA)              0.071      0.068    0.072       0.076       0.068
 ================================  =========  =======  ==========  ==========  ==============
 
 The sampler testbench drives ``clk`` through 200 ohm with 50 ps edges and the
@@ -220,7 +244,9 @@ half supply.
 
 The deserialiser testbench drives the four streams from PRBS7 patterns with
 50 ps edges through 1 kohm, each changing 0.2 ns after its phase clock, and
-takes ``ck156`` from the divider. Each ``q`` is loaded by the D input of a
+takes the local ``ck156`` from the divider with the top level's 10 fF of wire.
+The divider's ports carry the logic's clock-tree roots and route, and setup and
+hold are taken against the port ``ck156``. Each ``q`` is loaded by the D input of a
 sky130_fd_sc_hd__dfrtp_1 (its first inverter) and 15 fF of route, as in the top
 level. A bit is counted as an error if it differs from the expected sample at
 the ``ck156`` rise or 2.5 ns before or after it. The last 16 samples of each
@@ -231,4 +257,7 @@ The divider testbench runs five dividers for 112 ns: one from the operating
 point, two forced into inconsistent input and output states, one with every
 stage node at half supply and the clock starting high, and one powered by a
 10 ns supply ramp. For each output the period averaged over four cycles after
-30 ns must lie within 1% of two, four or eight ``ck`` periods.
+30 ns must lie within 1% of two, four or eight ``ck`` periods, and that of the
+local ``ck156`` within 1% of four. Each divider's ports carry the logic's clock
+roots and route, and its local ``ck156`` the deserialiser's window input and
+10 fF of wire.

@@ -142,7 +142,7 @@ ring in Magic and writes its merged extraction (it is part of `make build`). Out
 lane with the far end's data delayed and its rate at +300 and -300 ppm, `make lane-fine` starts the typical lane
 one fine code below and one above its trained code, `make ring-law` compares the model's ring table from the
 ring's law with codes measured on the extracted ring at three corners, `make crossings` runs each block bench
-once at the crossed corners of benches/crossings.toml, `make layout-image` draws the layout picture and
+once at the crossed corners of benches/crossings.toml and the lane at ss and -40 C, `make layout-image` draws the layout picture and
 `make model-plots` draws the training trace and bathtub. `make package-sweep` runs the model over package trace
 lengths and the typical lane at the present and the longest passing length (Package Trace Sweep document).
 `make flow` takes the logic through the stock OpenROAD flow and `make flow-image`
@@ -156,7 +156,7 @@ The table lists the folders.
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block, the ring (drawn) with its stage, band and DAC, the clock-pin load that benches include (clk_load.sp) and the top level hakro_rx.sp |
+| cells/ | one SPICE subcircuit a block, the ring (drawn) with its stage, band and DAC, the loads that benches include (clk_load.sp on the sampling phases, clk_roots.sp on the divided clocks) and the top level hakro_rx.sp |
 | flow/ | the logic's settings and constraints for the stock OpenROAD flow, its corner report, figure reader and picture renderer |
 | layout/ | the ring's Magic script from the kit's device generators, the merge of its extraction's parallel fingers and the layout picture's renderer |
 | rtl/ | the receiver's logic in SystemVerilog: deserialiser, frequency count, band and fine search, sequencer, registers, PRBS checker, phase loop, top rx_logic |

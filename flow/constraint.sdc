@@ -51,6 +51,8 @@ set_false_path -hold -from $ring_clocks -to [get_clocks refclk]
 # ------------------------------------------------------------------------------
 # Inputs
 # ------------------------------------------------------------------------------
+# The divided clocks' ports take at most 0.13 ns from 20 to 80% in the lanes
+# (ss), with the logic's clock-tree roots and route on them
 set_input_transition 0.15 [all_inputs]
 
 # The deserialiser's word changes 0.072 (ff) to 0.288 ns (ss, -40 C) after

@@ -228,7 +228,8 @@ The flow meets every row. The run with the settings of section 2 and the constra
 work folder on four threads (``make -f mk/flow.mk flow`` with SETUP_SLACK_MARGIN given as 0.15 on the command
 line, before it was set in flow/config.mk), gave the figures below after routing with extracted parasitics
 (flow/figures.py on its reports). The logic is that of revision da4e238. The run took 535 s of wall time beside
-another flow run on the machine (section 7).
+another flow run on the machine (section 7). The flow bench in the CI run of revision 613d623, with the margin in
+flow/config.mk, gave the same figures.
 
 .. list-table::
    :header-rows: 1

@@ -49,25 +49,28 @@ the band cover on the extracted ring alone).
 | 3. band cover of 590 to 660 MHz | 100% | 100% at tt, ss and ff, −40 and 125 °C, on measured band ends | extracted ring | ring |
 | 3. fine step | ≤ 0.6 MHz | 0.4361 MHz worst (ss, −40 °C), measured | extracted ring | ring |
 | 4. sampler offset, worst of 30 samples | ≤ 35 mV | 16.96 mV | schematic | sampler |
-| 5. receiver energy | ≤ 24 pJ/bit at tt | 12.34 pJ/bit | schematic front, extracted ring | lane |
+| 5. receiver energy | ≤ 24 pJ/bit at tt | 12.41 pJ/bit | schematic front, extracted ring | lane |
 | 6. lock time, worst of 32 starting bands at ±300 ppm | ≤ 60 µs | 43.53 µs worst (ss), 0 of 64 runs unlocked at each corner | model, with blocks measured at the corner and the extracted ring's table | model |
-| 6. error-rate estimate | < 1e-12 | 1.9e-137 worst (ff), from about 10 000 decisions at the worst phase and offset | model, as above | model |
-| 7. model against transistors, sampler eye height | ≤ 20% | 2.59% worst (tt), 2.27% at ss, 1.07% at ff | model against the lane | lane |
+| 6. error-rate estimate | < 1e-12 | 2.2e-137 worst (ff), from about 10 000 decisions at the worst phase and offset | model, as above | model |
+| 7. model against transistors, sampler eye height | ≤ 20% | 2.60% worst (tt), 2.28% at ss, 1.06% at ff | model against the lane | lane |
 | logic bench failures | 0 | 0 of 340 closed-loop cases | logic RTL around the model | logic |
 | logic time-out on an unreachable reference | 1 | 1 | logic RTL around the model | logic |
 | logic outputs unknown after reset | 0 | 0, with the clocks running and with ck312, ck156 and ck78 stopped | logic RTL in Icarus | logic |
-| logic flow slack and route violations | ≥ 0 ns, 0 | setup 0.0817 ns and hold 0.2622 ns at the slow corner, setup 1.1718 ns and hold 0.0946 ns at the fast corner, 0 router violations | routed logic, stock OpenROAD flow on sky130hd | flow |
+| logic flow slack and route violations | ≥ 0 ns, 0 | setup 0.0726 ns and hold 0.1563 ns at the slow corner, setup 1.2708 ns and hold 0.0802 ns at the fast corner, 0 router violations | routed logic, stock OpenROAD flow on sky130hd | flow |
 | stretch: PRBS7 at 1.5 Gb/s | 0 | 0 errors in 256 bits | schematic front, extracted ring | lane_1g5 |
 | stretch: PRBS7 with −20 dB crosstalk | 0 | 0 errors in 256 bits | schematic front, extracted ring | lane_xtalk20 |
 | project: lane start within the model's table | ≤ 1 fine step | 0.34 steps worst (ff) | extracted ring against the model's table | lane |
-| project: lane decks' time points | ≤ 50 000 | 41 145 (ss) to 48 876 (ff); 39 680 at 1.5 Gb/s, 47 459 at −20 dB | schematic front, extracted ring | lane |
-| project: model's lane replica against the lane's clock wander | ≤ 1 | 1.18 at tt, not met (signoff/pending); 0.08 at ss, 0.23 at ff | model against the lane | lane |
+| project: lane decks' time points | ≤ 50 000 | 41 139 (ss) to 49 621 (ff); 39 769 at 1.5 Gb/s, 47 446 at −20 dB | schematic front, extracted ring | lane |
+| project: model's lane replica against the lane's clock wander | ≤ 1 | 1.20 at tt, not met (signoff/pending); 0.63 at ss, 0.24 at ff | model against the lane | lane |
+| project: words not loaded in the compare window, the logic's clock roots on ck312, ck156 and ck78 | 0 | 0 at tt, ss and ff | schematic front, extracted ring | lane |
+| project: word setup and hold at the ck156 rise of the port | ≥ 2.5 ns | 2.81 ns setup (ss), 3.35 ns hold (ff) worst | schematic front, extracted ring | lane |
+| project: q change after the ck156 fall of the port | 0.03 to 0.40 ns, the flow's input delays | 0.072 (ff) to 0.255 ns (ss) | schematic front, extracted ring | lane |
 | project: pad eye height | ≥ 50 mV | 183 mV worst (ff) | schematic front, extracted ring | lane |
 | project: model against transistors, amplifier eye height | ≤ 20% | 10.2% worst (ff), 8.1% at ss, 2.6% at tt | model against the lane | lane |
 | project: amplifier gate offset at the first compared bit | ≤ 5 mV | 0.051 mV worst | schematic front, extracted ring | lane |
 | project: termination in the lane | 83 to 121 Ω | 84.3 Ω (ff) to 119.6 Ω (ss) | schematic | lane |
-| project: sampling-phase wander in tracking, no noise | ≤ 0.08 UIpp | 0.140 to 0.156 UIpp, not met (signoff/pending) | model | model |
-| project: wander under 0.3 UIpp of 1 MHz jitter | ≤ 0.20 UIpp | 0.206 to 0.281 UIpp, not met (signoff/pending) | model | model |
+| project: sampling-phase wander in tracking, no noise | ≤ 0.08 UIpp | 0.140 to 0.150 UIpp, not met (signoff/pending) | model | model |
+| project: wander under 0.3 UIpp of 1 MHz jitter | ≤ 0.20 UIpp | 0.217 to 0.268 UIpp, not met (signoff/pending) | model | model |
 | project: unreachable references on the corner's ring table | 1 | 1 at tt, ss and ff | model | model |
 | project: lock held on random data, idle words and PRBS31 after a PRBS7 lock, and with the ring slowing 5% over 1 ms | no outage, no time-out | no outage, no time-out, loop running, 3 band moves, 0 decision errors | logic RTL around the model | logic |
 | project: line activity on a still far end | 0 while still, 1 after | 0, then 1 | logic RTL around the model | logic |
@@ -77,14 +80,14 @@ the band cover on the extracted ring alone).
 | project: ring frequency change for vdd_logic at ±5% | ≤ 100 ppm | 24 ppm worst (ff, 125 °C) | extracted ring | ring_logic |
 | project: Icarus logic benches failed | 0 | 0 of 10 | logic RTL in Icarus | logic |
 
-Every figure above comes from one run of `.ci/run` on a clean clone of revision ee28872 with an empty HOME, eight
-simulations at once on eight cores: 28 min 54 s in all and 10 533 CPU s, of which `signoff run` took 1492 s of wall
-time for the receiver and 118 s for the drawn ring, which ended in SIGNOFF PASS. No bench reads a result that
+Every figure above comes from one run of `.ci/run` on a clean clone of revision 613d623 with an empty HOME, eight
+simulations at once on eight cores: 34 min 20 s in all and 12 757 CPU s, of which `signoff run` took 1800 s of wall
+time for the receiver and 156 s for the drawn ring, which ended in SIGNOFF PASS. No bench reads a result that
 another wrote: each measures the ring codes it uses at its own corner. The receiver's run ended in SIGNOFF OPEN: its
-spec check passed 71 of 76 items and failed only on the rows that stand in signoff/pending, and its faults check
-caught all three planted slips. Later commits changed only the documents, the plots, the pending list's reasons,
-the datasheet's table and log readers with their tests, and the eye plot's window; a second clean-clone run of
-`.ci/run` on revision 95d0eda gave the same values in 32 min 44 s (design notes 2.5). Each lane starts in acquisition from the band and fine
+spec check passed 76 of 81 items and failed only on the rows that stand in signoff/pending, and its faults check
+caught all three planted slips. Later commits changed only the documents, the datasheet and the pending list's
+reasons. In every lane the logic's clock-tree roots and their route load ck312, ck156 and ck78
+(cells/clk_roots.sp), as the datasheet specifies for those ports (design notes 1.58). Each lane starts in acquisition from the band and fine
 codes that rx_logic found by training on the model at the same corner, checks the ring's frequency there against
 the model's table (lane_start_frequency), moves fine to the code nearest the target, and compares bits from
 ck156 cycle 13, failing if the loop has not balanced by then (design notes 1.57).

@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches" / "cosim"))
 
 import gates  # noqa: E402
-from hakro import bits, clocks, energy, eye, model_params, prbs, pwl, raw, ring_table  # noqa: E402
+from hakro import bits, blocks, clocks, energy, eye, model_params, prbs, pwl, raw, ring_table  # noqa: E402
 
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 LOOP_TOP = "lane_loop"
@@ -614,7 +614,7 @@ def word_timing(time_s, wave, vdd, span_s):
         ck312 = edges("v(ck312)")
         longest_s = float(np.median(np.diff(ck312))) / 2
         for name in ("ck156", "ck78"):
-            delays = clocks.latencies(ck312, edges(f"v({name})"), longest_s)
+            delays = blocks.edge_delays(ck312, edges(f"v({name})"), longest_s)
             emit(f"{name}_latency_early_ps", float(np.min(delays)) * 1e12)
             emit(f"{name}_latency_late_ps", float(np.max(delays)) * 1e12)
 
@@ -622,7 +622,7 @@ def word_timing(time_s, wave, vdd, span_s):
     for name, step in (("word timing", word), ("clock transition", transition), ("clock latency", latency)):
         try:
             step()
-        except clocks.ClockError as error:
+        except (clocks.ClockError, blocks.BlockError) as error:
             problems.append(f"lane: {name}: {error}")
     return problems
 

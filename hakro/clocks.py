@@ -103,20 +103,3 @@ def missed_words(changes_s, rises_s, span_s):
         np.searchsorted(changes_s, starts[whole], side="right")
     return int(np.count_nonzero(counts == 0)), int(np.count_nonzero(whole))
 
-
-def latencies(reference_s, later_s, longest_s):
-    """Delay from the latest reference edge at or before each later edge.
-
-    A later edge more than longest_s after its reference is not the one that
-    the reference launched, so it fails.
-    """
-    reference_s = _edges(reference_s, "reference edges")
-    later_s = _edges(later_s, "later edges")
-    index = np.searchsorted(reference_s, later_s, side="right") - 1
-    kept = index >= 0
-    if not np.any(kept):
-        raise ClockError("every later edge comes before the first reference edge")
-    delays = later_s[kept] - reference_s[index[kept]]
-    if np.max(delays) > longest_s:
-        raise ClockError(f"a delay of {np.max(delays):.4g} s exceeds {longest_s:.4g} s")
-    return delays

@@ -179,6 +179,8 @@ def test_edge_delays_pair_with_the_latest_reference():
         blocks.edge_delays(reference, later, 0.25e-9)
     with pytest.raises(blocks.BlockError):
         blocks.edge_delays([], later, 1e-9)
+    with pytest.raises(blocks.BlockError):
+        blocks.edge_delays(reference[1:], np.array([1.0]) * 1e-9, 1.6e-9)
 
 
 def test_quarter_positions_keep_sign_and_order():

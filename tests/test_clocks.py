@@ -110,12 +110,3 @@ def test_missed_words_fail_on_a_span_without_a_cycle():
     with pytest.raises(clocks.ClockError):
         clocks.missed_words([1 * NS], 6.4 * NS * np.arange(3), (1 * NS, 5 * NS))
 
-
-def test_latencies_pair_each_edge_with_the_one_before():
-    reference = np.array([0.0, 3.2, 6.4]) * NS
-    later = np.array([0.2, 6.9]) * NS
-    assert np.allclose(clocks.latencies(reference, later, 1.6 * NS) / NS, [0.2, 0.5])
-    with pytest.raises(clocks.ClockError):
-        clocks.latencies(reference, np.array([2.0]) * NS, 1.6 * NS)
-    with pytest.raises(clocks.ClockError):
-        clocks.latencies(reference[1:], np.array([1.0]) * NS, 1.6 * NS)
